@@ -1,0 +1,35 @@
+PYTHON := .venv/bin/python
+KIT ?= sky130A
+ROWS ?= 16
+COLS ?= 16
+KITS := sky130A
+CONFIGS := signoff/sram8t_sky130.toml
+TIED := sram8t_tile sram8t_tap
+
+.PHONY: all build build-kits test ties signoff
+
+all: build-kits
+
+.venv/done: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+build: .venv/done
+	$(PYTHON) -m frieze_tile build --kit $(KIT) --rows $(ROWS) --cols $(COLS)
+
+build-kits: .venv/done
+	for kit in $(KITS); do $(PYTHON) -m frieze_tile build --kit $$kit --rows $(ROWS) --cols $(COLS) || exit 1; done
+
+ties: build-kits
+	for kit in $(KITS); do $(PYTHON) -m frieze_tile.checks.ties --kit $$kit $(TIED:%=build/$$kit/gds/%.gds) || exit 1; done
+
+signoff: build-kits
+	tools/signoff-all $(CONFIGS)
+
+test: .venv/done
+	$(PYTHON) -m pytest -q
+	$(MAKE) ties
+	$(MAKE) signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending

@@ -1,0 +1,3 @@
+from frieze_tile.errors import InputError
+
+__all__ = ["InputError"]

@@ -1,0 +1,70 @@
+from pathlib import Path
+
+from frieze_tile.cell import bitcell, primitives, tile
+from frieze_tile.errors import InputError
+from frieze_tile.floorplan import floorplan
+from frieze_tile.grids import technology
+from frieze_tile.kits import load_kit
+from frieze_tile.layout import Library
+from frieze_tile.netlist import write_schematic
+from frieze_tile.sizes import default_sizes_file, load_sizes
+from frieze_tile.views.lef import macro_lef, site_lef, write_lef
+
+ROW_CELLS = ("sram8t_xhalf", "sram8t_wpair", "sram8t_rstack", "sram8t_tap", "sram8t_cell")
+BLOCKS = ("sram8t_tile",)
+SIZE_RANGE = (8, 16)
+
+
+def array_dimension(name, value):
+    """Rows or columns of an array: an integer from 8 to 16."""
+    lo, hi = SIZE_RANGE
+    text = str(value).strip()
+    if isinstance(value, bool) or not text.lstrip("+").isdigit():
+        raise InputError(f"{name} = {value!r} is not an integer: give an integer from {lo} to {hi}")
+    n = int(text)
+    if not lo <= n <= hi:
+        raise InputError(f"{name} = {n} is out of range: give an integer from {lo} to {hi}")
+    return n
+
+
+CELLS = ROW_CELLS + BLOCKS
+
+
+def cell_list(text):
+    if text is None:
+        return CELLS
+    names = tuple(n for n in text.split(",") if n)
+    unknown = [n for n in names if n not in CELLS]
+    if unknown or not names:
+        raise InputError(f"cells {text!r}: name cells from {', '.join(CELLS)}")
+    return names
+
+
+def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
+    """Generate every cell of one kit, or only the cells named, after all inputs are checked."""
+    kit = load_kit(kit_name)
+    if kit.devices != "drawn":
+        raise InputError(f"kit {kit.name}: its {kit.devices} device templates are not part of this "
+                         f"release yet, so only sky130A builds (see signoff/pending)")
+    rows = array_dimension("rows", rows)
+    cols = array_dimension("cols", cols)
+    sizes = load_sizes(sizes_file or default_sizes_file(kit.name), kit)
+    wanted = cell_list(only)
+    fp = floorplan(kit, sizes)
+    lib = Library(kit)
+    grids = technology(lib, fp)
+    prims = primitives(lib, fp, grids, sizes)
+    cells = {p.name: p for p in prims.values()}
+    cells["sram8t_cell"] = bitcell(lib, fp, grids, prims)
+    cells["sram8t_tile"] = tile(lib, fp, grids, cells["sram8t_cell"], prims["tap"])
+
+    root = Path(out) / kit.name
+    for name, cell in cells.items():
+        if name not in wanted:
+            continue
+        lib.write(name, root / "gds" / f"{name}.gds", cell.pins)
+        write_schematic(kit, sizes, name, root / "spice" / f"{name}.spice")
+        if name in ROW_CELLS:
+            write_lef(root / "lef" / f"{name}.lef", macro_lef(lib, cell))
+    write_lef(root / "lef" / f"{kit.site['name']}.lef", site_lef(kit, fp.height))
+    return {name: cells[name] for name in wanted}

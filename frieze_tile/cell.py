@@ -1,0 +1,85 @@
+from frieze_tile.primitives import rstack, tap, wpair, xhalf
+from frieze_tile.primitives.common import Builder, shift
+
+CELL_PORTS = ("WWL", "RWL", "WBL", "WBLB", "RBL", "VDD", "VSS", "Q", "QB")
+
+
+def primitives(lib, fp, grids, sizes):
+    return {
+        "xhalf": xhalf(lib, fp, grids, sizes),
+        "wpair": wpair(lib, fp, grids, sizes),
+        "rstack": rstack(lib, fp, grids, sizes),
+        "tap": tap(lib, fp, grids, sizes),
+    }
+
+
+def bitcell(lib, fp, grids, prims, name="sram8t_cell"):
+    """The 8T cell: xhalf, wpair, xhalf mirrored, then the read stack, left to right.
+
+    Q joins the left half's drain to AXL in the first routing layer and reaches the right
+    half's gate on the Q track. QB joins AXR to the right half's drain and reaches the left
+    half's gate and RDG on the QB track."""
+    b = Builder(lib, fp, grids, name)
+    r = b.rules
+    xh, wp, rs = prims["xhalf"], prims["wpair"], prims["rstack"]
+    x_wpair = xh.width
+    x_right = x_wpair + wp.width + xh.width
+    x_rstack = x_right
+    width = x_rstack + rs.width
+    b.place(xh.name, 0, 0)
+    b.place(wp.name, x_wpair, 0)
+    b.place(xh.name, x_right, 0, transform="MY")
+    b.place(rs.name, x_rstack, 0)
+    b.width = width
+
+    left_drain = xh.pins["D"][1]
+    right_drain = (x_right - left_drain[2], left_drain[1], x_right - left_drain[0], left_drain[3])
+    left_gate_x = xh.anchors["gate"]
+    right_gate_x = x_right - xh.anchors["gate"]
+    left_drain_x = xh.anchors["drain"]
+    right_drain_x = x_right - xh.anchors["drain"]
+    rdg_x = x_rstack + rs.anchors["gate"]
+
+    # storage node links in the first routing layer
+    q_col = shift(wp.anchors["q_column"], x_wpair)
+    qb_col = shift(wp.anchors["qb_column"], x_wpair)
+    lw = r["local_width"]
+    b.rect("local", left_drain[0], q_col[1], q_col[2], q_col[1] + lw)
+    b.rect("local", qb_col[0], qb_col[1], right_drain[2], qb_col[1] + lw)
+
+    q = b.track("Q", left_drain_x, right_gate_x, cuts=(left_drain_x, right_gate_x))
+    qb = b.track("QB", left_gate_x, rdg_x, cuts=(left_gate_x, right_drain_x, rdg_x))
+    wwl = b.full_track("WWL", width)
+    rwl = b.full_track("RWL", width)
+    vss = b.rect("h", 0, 0, width, fp.rail)
+    vdd = b.rect("h", 0, fp.height - fp.rail, width, fp.height)
+
+    b.pins.update({
+        "WWL": wwl, "RWL": rwl,
+        "WBL": shift_pin(wp.pins["WBL"], x_wpair), "WBLB": shift_pin(wp.pins["WBLB"], x_wpair),
+        "RBL": shift_pin(rs.pins["RBL"], x_rstack),
+        "VDD": vdd, "VSS": vss, "Q": q, "QB": qb,
+    })
+    cell = b.finish()
+    cell.ports = CELL_PORTS
+    return cell
+
+
+def shift_pin(pin, dx):
+    role, box = pin
+    return (role, shift(box, dx))
+
+
+def tile(lib, fp, grids, cell, tap_cell, name="sram8t_tile"):
+    """One bitcell with a tap strip on its right, so both wells are tied inside."""
+    b = Builder(lib, fp, grids, name)
+    b.place(cell.name, 0, 0)
+    b.place(tap_cell.name, cell.width, 0)
+    b.width = cell.width + tap_cell.width
+    for net, (role, box) in cell.pins.items():
+        b.pins[net] = (role, box)
+    b.pins["VDD"] = b.rect("h", 0, fp.height - fp.rail, b.width, fp.height)
+    b.pins["VSS"] = b.rect("h", 0, 0, b.width, fp.rail)
+    out = b.finish()
+    out.ports = CELL_PORTS
+    return out

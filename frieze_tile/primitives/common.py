@@ -1,0 +1,144 @@
+import numpy as np
+
+from frieze_tile.layout import new_design, rect
+
+
+class Builder:
+    """One row cell under construction: a laygo2 design on the kit's grids, its pins and its width."""
+
+    def __init__(self, lib, fp, grids, name):
+        self.lib, self.fp, self.grids = lib, fp, grids
+        self.kit, self.rules = lib.kit, lib.kit.rules
+        self.design = new_design(lib.kit, name)
+        self.name = name
+        self.pins = {}
+
+    def mn(self, x):
+        g = self.kit.grid_nm
+        if x % g:
+            raise ValueError(f"{self.name}: x = {x} nm is off the {g} nm grid")
+        return x // g
+
+    def rect(self, role, x0, y0, x1, y1):
+        box = tuple(int(v) for v in (x0, y0, x1, y1))
+        rect(self.design, role, *box)
+        return (role, box)
+
+    def place(self, template_name, x, y, transform="R0"):
+        tmpl = self.lib.templates[template_name]
+        inst = tmpl.generate(name=f"I{len(self.design.instances)}", transform=transform)
+        grid = self.grids["placement"]
+        row = {0: 0, self.fp.n_bottom: 1, self.fp.p_bottom: 2}[y]
+        self.design.place(inst=inst, grid=grid, mn=[self.mn(x), row])
+        return inst
+
+    def track(self, name, x0, x1, cuts=()):
+        """A horizontal track between two cut centres, with a local cut at each of cuts."""
+        grid = self.grids["tracks"]
+        row = list(self.fp.tracks).index(name)
+        self.design.route(grid=grid, mn=np.array([[self.mn(x0), row], [self.mn(x1), row]]))
+        for x in cuts:
+            self.design.via(grid=grid, mn=np.array([self.mn(x), row]))
+        ext = int(grid.hextension[row])
+        half = self.fp.track_width // 2
+        y = self.fp.tracks[name]
+        return ("h", (int(x0) - ext, y - half, int(x1) + ext, y + half))
+
+    def full_track(self, name, width):
+        ext = int(self.grids["tracks"].hextension[list(self.fp.tracks).index(name)])
+        return self.track(name, ext, width - ext)
+
+    def bitline(self, x):
+        """A full-height vertical bitline at x, joined to a pad in the nfet band."""
+        grid = self.grids["bitlines"]
+        self.design.route(grid=grid, mn=np.array([[self.mn(x), 0], [self.mn(x), 2]]))
+        self.design.via(grid=grid, mn=np.array([self.mn(x), 1]))
+        half = int(grid.vwidth[0]) // 2
+        return ("v", (int(x) - half, 0, int(x) + half, self.fp.height))
+
+    def bitline_drop(self, column):
+        """Join a contact column to a bitline above it: column extension, local cut, pad and bitline."""
+        x0, y0, x1, y1 = column
+        cx = (x0 + x1) // 2
+        y = self.fp.bitline_pad_y
+        half = self.rules["local_cut"] // 2
+        self.rect("local", x0, min(y0, y - half), x1, max(y1, y + half))
+        self.rect("local_cut", cx - half, y - half, cx + half, y + half)
+        pad_w, pad_h = self.fp.bitline_pad
+        self.rect("h", cx - pad_w // 2, y - pad_h // 2, cx + pad_w // 2, y + pad_h // 2)
+        return self.bitline(cx)
+
+    def rail_drop(self, column, rail):
+        """Join a contact column to the VSS or VDD rail with a local strap and a local cut."""
+        x0, y0, x1, y1 = column
+        cx = (x0 + x1) // 2
+        size = self.rules["local_cut"]
+        if rail == "VSS":
+            cy0 = self.fp.rail_cut_y
+            self.rect("local", x0, cy0, x1, y1)
+        else:
+            cy0 = self.fp.height - self.fp.rail_cut_y - size
+            self.rect("local", x0, y0, x1, cy0 + size)
+        self.rect("local_cut", cx - size // 2, cy0, cx - size // 2 + size, cy0 + size)
+
+    def poly_contact(self, cx, cy, poly_axis, local_axis):
+        """Poly pad, poly cut and nitride opening around (cx, cy); returns the local pad box.
+
+        The poly and the local pad each reach further along their axis ('x' or 'y'), as the
+        end enclosure rules ask on two opposite sides."""
+        r = self.rules
+        half = r["cut"] // 2
+        side, end = r["cut_poly_enclosure"], r["cut_poly_enclosure_end"]
+        px, py = (half + end, half + side) if poly_axis == "x" else (half + side, half + end)
+        self.rect("poly", cx - px, cy - py, cx + px, cy + py)
+        self.rect("poly_cut", cx - half, cy - half, cx + half, cy + half)
+        if "npc" in self.kit.layers:
+            e = r["npc_enclosure"]
+            self.rect("npc", cx - half - e, cy - half - e, cx + half + e, cy + half + e)
+        lend = r["local_cut_enclosure_end"]
+        lx, ly = (half + lend, half) if local_axis == "x" else (half, half + lend)
+        return (cx - lx, cy - ly, cx + lx, cy + ly)
+
+    def frame(self, width, nfets=True, pfets=False, tap=False):
+        """Rails, well and implant bands of a row cell of the given width."""
+        fp = self.fp
+        vss = self.rect("h", 0, 0, width, fp.rail)
+        vdd = self.rect("h", 0, fp.height - fp.rail, width, fp.height)
+        self.rect("well", 0, fp.well_y, width, fp.height)
+        low, high = ("pimp", "nimp") if tap else ("nimp", "pimp")
+        if tap or nfets:
+            self.rect(low, 0, 0, width, fp.implant_n_top)
+        if tap or pfets:
+            self.rect(high, 0, fp.implant_p_bottom, width, fp.height)
+        self.pins["VDD"] = vdd
+        self.pins["VSS"] = vss
+        self.width = width
+
+    def finish(self):
+        bbox = [[0, 0], [self.width, self.fp.height]]
+        pins = {net: {"xy": [[b[0], b[1]], [b[2], b[3]]], "role": role} for net, (role, b) in self.pins.items()}
+        self.lib.export(self.design, bbox=bbox, pins=pins)
+        return Cell(self.name, self.width, self.fp.height, dict(self.pins))
+
+
+def margins(rules):
+    """Distance from a cell side to an nfet diffusion and to a diffusion inside the well.
+
+    A diffusion in the well keeps the well's enclosure to the side, so that a cell standing
+    alone at the end of a row is clean too."""
+    half = rules["diff_space"] // 2
+    return half, max(half, rules["well_pdiff_enclosure"], rules["well_tap_enclosure"])
+
+
+class Cell:
+    def __init__(self, name, width, height, pins, ports=None):
+        self.name, self.width, self.height, self.pins = name, width, height, pins
+        self.ports = ports
+
+
+def shift(box, dx, mirror_at=None):
+    """Move a box by dx, or mirror it about x = mirror_at first."""
+    x0, y0, x1, y1 = box
+    if mirror_at is not None:
+        x0, x1 = 2 * mirror_at - x1, 2 * mirror_at - x0
+    return (x0 + dx, y0, x1 + dx, y1)

@@ -1,0 +1,68 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from frieze_tile.errors import InputError
+
+# device roles of the bitcell and the kind of each
+ROLES = {"pu": "pfet", "pd": "nfet", "ax": "nfet", "rdg": "nfet", "rda": "nfet"}
+
+
+@dataclass(frozen=True)
+class Size:
+    w: int
+    l: int
+
+
+@dataclass(frozen=True)
+class Sizes:
+    path: str
+    devices: dict
+
+    def __getitem__(self, role):
+        return self.devices[role]
+
+
+def default_sizes_file(kit_name):
+    return Path(__file__).resolve().parent.parent / "designs" / f"{kit_name}.toml"
+
+
+def _length_nm(path, role, key, value, kit):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise InputError(f"sizes file {path}: {role}.{key} must be a number in um, got {value!r}")
+    nm = value * 1000.0
+    grid = kit.grid_nm
+    if abs(nm / grid - round(nm / grid)) > 1e-6:
+        raise InputError(f"sizes file {path}: {role}.{key} = {value} um is off the {grid} nm grid of {kit.name}")
+    return int(round(nm))
+
+
+def load_sizes(path, kit):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"sizes file {path} is missing: give a TOML file with sections {', '.join(ROLES)}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as err:
+        raise InputError(f"sizes file {path} is not valid TOML: {err}") from None
+    if data.get("kit") != kit.name:
+        raise InputError(f"sizes file {path} is for kit {data.get('kit')!r}: it must say kit = {kit.name!r}")
+    devices = {}
+    for role, kind in ROLES.items():
+        entry = data.get(role)
+        if not isinstance(entry, dict) or set(entry) != {"w_um", "l_um"}:
+            raise InputError(f"sizes file {path}: section [{role}] must hold exactly w_um and l_um")
+        w = _length_nm(path, role, "w_um", entry["w_um"], kit)
+        l = _length_nm(path, role, "l_um", entry["l_um"], kit)
+        mos = kit.mos[kind]
+        if w < mos.min_w_nm:
+            raise InputError(f"sizes file {path}: {role}.w_um = {w / 1000:g} um is below the {kit.name} "
+                             f"minimum of {mos.min_w_nm / 1000:g} um for {mos.model}")
+        if l < mos.min_l_nm:
+            raise InputError(f"sizes file {path}: {role}.l_um = {l / 1000:g} um is below the {kit.name} "
+                             f"minimum of {mos.min_l_nm / 1000:g} um for {mos.model}")
+        devices[role] = Size(w, l)
+    unknown = set(data) - set(ROLES) - {"kit"}
+    if unknown:
+        raise InputError(f"sizes file {path} has unknown sections {', '.join(sorted(unknown))}")
+    return Sizes(str(path), devices)

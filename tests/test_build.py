@@ -1,0 +1,44 @@
+import subprocess
+
+import klayout.db as kdb
+
+from conftest import ROOT
+from frieze_tile.build import BLOCKS, ROW_CELLS
+from frieze_tile.kits import load_kit
+from frieze_tile.sizes import default_sizes_file, load_sizes
+
+KIT = load_kit("sky130A")
+BUILD_OUTPUT = (".gds", ".gds2", ".oas", ".spef", ".def", ".raw", ".log", ".ext", ".sim", ".mag")
+
+
+def test_every_cell_has_layout_schematic_and_row_lef(built):
+    for name in ROW_CELLS + BLOCKS:
+        assert (built / "gds" / f"{name}.gds").is_file()
+        assert (built / "spice" / f"{name}.spice").is_file()
+        assert (built / "lef" / f"{name}.lef").is_file() == (name in ROW_CELLS)
+    assert "SITE sram8t_site" in (built / "lef" / "sram8t_site.lef").read_text()
+
+
+def test_schematic_follows_the_sizes(built):
+    sizes = load_sizes(default_sizes_file("sky130A"), KIT)
+    text = (built / "spice" / "sram8t_cell.spice").read_text()
+    devices = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert len(devices) == 8
+    pul = next(d for d in devices if d[0] == "XPUL")
+    assert pul[1:6] == ["Q", "QB", "VDD", "VDD", "sky130_fd_pr__pfet_01v8"]
+    assert pul[6:] == [f"w={sizes['pu'].w / 1000:g}", f"l={sizes['pu'].l / 1000:g}"]
+    assert not [d for d in devices if any(p.startswith("m=") for p in d)]
+
+
+def test_bitcell_labels_its_storage_nodes(built):
+    layout = kdb.Layout()
+    layout.read(str(built / "gds" / "sram8t_cell.gds"))
+    top = layout.top_cells()[0]
+    labels = {s.text.string for s in top.shapes(layout.layer(*KIT.labels["h"])).each() if s.is_text()}
+    assert {"Q", "QB", "WWL", "RWL", "VDD", "VSS"} <= labels
+
+
+def test_git_tracks_no_build_output():
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, check=True, capture_output=True, text=True).stdout.split()
+    assert files, "git lists no tracked files"
+    assert not [f for f in files if f.startswith("build/") or f.endswith(BUILD_OUTPUT)]
