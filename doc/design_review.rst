@@ -1,0 +1,88 @@
+Design review
+=============
+
+Each finding of the design review of the plan is listed with its failing case, its severity, the
+fix or the reason for none, and the test or run that covers it. Case S1 comes from a second
+reading of the plan and the specification. Where the covering test does not exist yet, the entry
+says so and the part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A bare bitcell has no well tie, so LVS and every bench would see floating bodies.
+     - high
+     - The untapped cells are signoff row cells checked between tap strips. The tile holds a tap
+       strip, so its wells are tied inside.
+     - signoff drc and lvs of the six sky130A cells; ``tests/test_ties.py`` checks that the tile
+       ties the n-well to VDD and the substrate to VSS. The ihp-sg13g2 cells are not built yet.
+   * - R2
+     - Q and QB were internal nets that a testbench could not reach.
+     - high
+     - Q and QB are labelled pins of sram8t_cell and sram8t_tile.
+     - signoff lvs of sram8t_cell and sram8t_tile with nine ports;
+       ``tests/test_build.py::test_bitcell_labels_its_storage_nodes``.
+   * - R3
+     - A read in which RBL falls below 50 mV before RWL rises would print a negative access time
+       and pass.
+     - high
+     - The row read_rbl_before_rwl is locked, and the access bench prints no time for a read that
+       fails the criterion.
+     - Not written yet: the access bench and its planted waveforms come with sram8t_col16.
+   * - R4
+     - sky130A write margin at fs, -40 C was 53 mV with minimum-length pull-ups.
+     - high
+     - The starting sizes use 0.3 um pull-ups. Sizing over all fifteen corners is to follow.
+     - Not written yet: the write bench and the sizing report.
+   * - R5
+     - CI would exceed its time budget on a 2-core machine.
+     - high
+     - Each signoff run is measured and recorded, and faults rebuild only the cells they touch.
+     - ``doc/ci_budget.md``.
+   * - R6
+     - CI would pass when one kit's signoff run died without a verdict.
+     - high
+     - ``tools/signoff-all`` waits for each run by its process id under a time-out and accepts
+       only exit 0 with a last line of SIGNOFF PASS or SIGNOFF OPEN.
+     - The recorded run with one kit's signoff killed comes with the second kit.
+   * - R7
+     - The tap and dummy checks passed on an empty build folder, and a crash counted as a catch.
+     - high
+     - The own checks read an explicit list of GDS files and exit 2 when they cannot run.
+     - ``tests/test_ties.py`` for the tie check (missing and garbled GDS). The tap distance check
+       is not written yet.
+   * - R8
+     - access_min_width could count as caught by an fs corner alone.
+     - medium
+     - A project test is to read the fault run's report and require an ss corner.
+     - Not written yet: the fault needs the write bench.
+   * - R9
+     - A wrong SNM deck would go unseen if the SNM function were tested only on ideal curves.
+     - medium
+     - Hold SNM of the extracted tile is to be compared with a second method on the schematic.
+     - Not written yet.
+   * - R10
+     - Hold power taken as supply current only is off by a factor of VDD and leaves out bitline
+       leakage.
+     - low
+     - hold.leakage_nw is VDD times the current from VDD and from the bitlines held at VDD.
+     - Not written yet: the hold bench.
+   * - R11
+     - The access time was taken only with the neighbour pattern that leaks most.
+     - low
+     - The access bench runs both patterns and prints the slower time.
+     - Not written yet: the access bench.
+   * - S1
+     - Arrays with 9, 11, 13 or 15 rows are accepted by the build, but every listed array has an
+       even row count. Rows are mirrored in y, so an odd count ends on an unmirrored row, and that
+       top edge would never be seen by DRC or LVS.
+     - medium
+     - None yet, because no array is built. The array work must list one odd-row array in both
+       signoff configurations, or refuse odd rows.
+     - ``frieze:array:odd_rows`` in ``signoff/pending``.
