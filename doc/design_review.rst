@@ -36,7 +36,8 @@ says so and the part is listed in ``signoff/pending``.
        fails the criterion.
      - Not written yet: the access bench and its planted waveforms come with sram8t_col16.
    * - R4
-     - sky130A write margin at fs, -40 C was 53 mV with minimum-length pull-ups.
+     - In the plan's schematic probe, sky130A write margin at fs, -40 C was 53 mV with
+       minimum-length pull-ups, below the 80 mV row.
      - high
      - The starting sizes use 0.3 um pull-ups. Sizing over all fifteen corners is to follow.
      - Not written yet: the write bench and the sizing report.

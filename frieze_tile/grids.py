@@ -1,5 +1,4 @@
-import numpy as np
-from laygo2.object.database import GridLibrary
+from laygo2.object.database import TemplateLibrary
 from laygo2.object.technology import BaseTechnology
 
 TRACKS = ("Q", "QB", "WWL", "RWL")
@@ -13,7 +12,6 @@ class KitTechnology(BaseTechnology):
         BaseTechnology.__init__(self, {"templates": {lib.kit.name: {}}, "grids": {lib.kit.name: grid_params(lib.kit, fp)}})
 
     def load_tech_templates(self, libname=None):
-        from laygo2.object.database import TemplateLibrary
         tlib = TemplateLibrary(name=self.lib.kit.name)
         for name in ("via_local_h", "via_h_v"):
             tlib.append(via_template(self.lib, name))

@@ -62,6 +62,9 @@ def load_sizes(path, kit):
             raise InputError(f"sizes file {path}: {role}.l_um = {l / 1000:g} um is below the {kit.name} "
                              f"minimum of {mos.min_l_nm / 1000:g} um for {mos.model}")
         devices[role] = Size(w, l)
+    if devices["rdg"].w != devices["rda"].w:
+        raise InputError(f"sizes file {path}: rdg.w_um and rda.w_um must be equal, because the read "
+                         f"stack is one diffusion")
     unknown = set(data) - set(ROLES) - {"kit"}
     if unknown:
         raise InputError(f"sizes file {path} has unknown sections {', '.join(sorted(unknown))}")

@@ -132,3 +132,11 @@ def test_unbuilt_kit_stops_before_writing(tmp_path):
     with pytest.raises(InputError, match="ihp-sg13g2"):
         build("ihp-sg13g2", out=out)
     assert not out.exists()
+
+
+def test_sizes_read_stack_widths_must_match(tmp_path):
+    path = sizes_file(tmp_path)
+    text = path.read_text().replace("[rda]\nw_um = 0.84", "[rda]\nw_um = 0.86")
+    path.write_text(text)
+    with pytest.raises(InputError, match="rdg.w_um and rda.w_um must be equal"):
+        load_sizes(path, load_kit("sky130A"))

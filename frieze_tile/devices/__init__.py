@@ -22,8 +22,7 @@ def mos(lib, kind, w, gates, contacts):
     """Device template of kind nfet or pfet with width w, gate lengths gates and contacted regions."""
     if len(contacts) != len(gates) + 1:
         raise ValueError("a device needs one contact flag for each diffusion region")
-    if lib.kit.devices == "drawn":
-        from frieze_tile.devices import drawn
-        return drawn.mos(lib, kind, w, tuple(gates), tuple(contacts))
-    from frieze_tile.devices import pcell
-    return pcell.mos(lib, kind, w, tuple(gates), tuple(contacts))
+    if lib.kit.devices != "drawn":
+        raise ValueError(f"{lib.kit.name}: no {lib.kit.devices} device templates in this release")
+    from frieze_tile.devices import drawn
+    return drawn.mos(lib, kind, w, tuple(gates), tuple(contacts))

@@ -34,22 +34,10 @@ class Kit:
     site: dict
     extra: dict = field(default_factory=dict)
 
-    @property
-    def root(self):
-        return Path(pdk_root()) / self.name
-
-    def rule(self, name):
-        return self.rules[name]
-
     def snap(self, value_nm):
         """Round a length up to the manufacturing grid."""
         g = self.grid_nm
         return -(-int(round(value_nm)) // g) * g
-
-
-def pdk_root():
-    import os
-    return os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
 def kit_file(name):

@@ -131,14 +131,15 @@ def margins(rules):
 
 
 class Cell:
-    def __init__(self, name, width, height, pins, ports=None):
+    """A finished cell: its outline, its pins as (role, box), its port order and the x
+    positions that the cells above it join to."""
+
+    def __init__(self, name, width, height, pins):
         self.name, self.width, self.height, self.pins = name, width, height, pins
-        self.ports = ports
+        self.ports = ()
+        self.anchors = {}
 
 
-def shift(box, dx, mirror_at=None):
-    """Move a box by dx, or mirror it about x = mirror_at first."""
+def shift(box, dx):
     x0, y0, x1, y1 = box
-    if mirror_at is not None:
-        x0, x1 = 2 * mirror_at - x1, 2 * mirror_at - x0
     return (x0 + dx, y0, x1 + dx, y1)
