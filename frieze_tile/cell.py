@@ -24,12 +24,11 @@ def bitcell(lib, fp, grids, prims, name="sram8t_cell"):
     xh, wp, rs = prims["xhalf"], prims["wpair"], prims["rstack"]
     x_wpair = xh.width
     x_right = x_wpair + wp.width + xh.width
-    x_rstack = x_right
-    width = x_rstack + rs.width
+    width = x_right + rs.width
     b.place(xh.name, 0, 0)
     b.place(wp.name, x_wpair, 0)
     b.place(xh.name, x_right, 0, transform="MY")
-    b.place(rs.name, x_rstack, 0)
+    b.place(rs.name, x_right, 0)
     b.width = width
 
     left_drain = xh.pins["D"][1]
@@ -38,7 +37,7 @@ def bitcell(lib, fp, grids, prims, name="sram8t_cell"):
     right_gate_x = x_right - xh.anchors["gate"]
     left_drain_x = xh.anchors["drain"]
     right_drain_x = x_right - xh.anchors["drain"]
-    rdg_x = x_rstack + rs.anchors["gate"]
+    rdg_x = x_right + rs.anchors["gate"]
 
     # storage node links in the first routing layer
     q_col = shift(wp.anchors["q_column"], x_wpair)
@@ -57,7 +56,7 @@ def bitcell(lib, fp, grids, prims, name="sram8t_cell"):
     b.pins.update({
         "WWL": wwl, "RWL": rwl,
         "WBL": shift_pin(wp.pins["WBL"], x_wpair), "WBLB": shift_pin(wp.pins["WBLB"], x_wpair),
-        "RBL": shift_pin(rs.pins["RBL"], x_rstack),
+        "RBL": shift_pin(rs.pins["RBL"], x_right),
         "VDD": vdd, "VSS": vss, "Q": q, "QB": qb,
     })
     cell = b.finish()

@@ -19,7 +19,6 @@ class Library:
         self.layout = kdb.Layout()
         self.layout.dbu = kit.dbu_um
         self.templates = {}
-        self.pins = {}
 
     def layer(self, spec):
         return self.layout.layer(*spec)
@@ -38,7 +37,6 @@ class Library:
             b = cell.bbox()
             bbox = [[b.left, b.bottom], [b.right, b.top]]
         pins = pins or {}
-        self.pins[name] = pins
         self.templates[name] = NativeInstanceTemplate(
             libname=self.kit.name, cellname=name, bbox=bbox,
             pins={k: Pin(xy=v["xy"], layer=[v["role"], "pin"], netname=k) for k, v in pins.items()},

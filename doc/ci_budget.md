@@ -1,14 +1,14 @@
 # CI budget
 
 The plan allows 60 minutes for a whole CI run on a 2-core machine, with 45 minutes for both
-kits' signoff runs in parallel. This page records the measured times. Only sky130A is signed off
-in this release, with six cells, no benches and three faults.
+kits' signoff runs in parallel. This page records the measured times. In this release CI runs signoff on sky130A
+only, with six cells, no benches and three faults.
 
 ## Runs
 
 | run | what was run | where |
 |---|---|---|
-| ci-1 | `bash .ci/run` on a fresh clone of commit 603f4ac plus its fault commit, with an empty HOME | all 8 cores of the development machine |
+| ci-1 | `bash .ci/run` on a fresh clone of commit 0ccc733, with an empty HOME | all 8 cores of the development machine |
 | ci-2 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 16ff3a1, with an empty HOME | cores 0 and 1 only, standing in for the 2-core CI machine |
 | so-2 | `taskset -c 0,1 signoff run signoff/sram8t_sky130.toml` in the ci-2 clone | cores 0 and 1 |
 | so-1 | `taskset -c 0 signoff run signoff/sram8t_sky130.toml` in the ci-2 clone | core 0 only, as each kit will have one core |
