@@ -2,8 +2,8 @@ PYTHON := .venv/bin/python
 KIT ?= sky130A
 ROWS ?= 16
 COLS ?= 16
-KITS := sky130A
-CONFIGS := signoff/sram8t_sky130.toml
+KITS := sky130A ihp-sg13g2
+CONFIGS := signoff/sram8t_sky130.toml signoff/sram8t_sg13g2.toml
 TIED := sram8t_tile sram8t_tap
 
 .PHONY: all build build-kits test ties signoff

@@ -20,8 +20,9 @@ says so and the part is listed in ``signoff/pending``.
      - high
      - The untapped cells are signoff row cells checked between tap strips. The tile holds a tap
        strip, so its wells are tied inside.
-     - signoff drc and lvs of the six sky130A cells; ``tests/test_ties.py`` checks that the tile
-       ties the n-well to VDD and the substrate to VSS. The ihp-sg13g2 cells are not built yet.
+     - signoff drc and lvs of the six cells on each kit; ``tests/test_ties.py`` checks on both
+       kits that the tile ties the n-well to VDD and the substrate to VSS. On ihp-sg13g2 signoff's
+       lvs of sram8t_tap alone is a listed tool row, and the tie check stands in for it.
    * - R2
      - Q and QB were internal nets that a testbench could not reach.
      - high
@@ -51,7 +52,11 @@ says so and the part is listed in ``signoff/pending``.
      - high
      - ``tools/signoff-all`` waits for each run by its process id under a time-out and accepts
        only exit 0 with a last line of SIGNOFF PASS or SIGNOFF OPEN.
-     - The recorded run with one kit's signoff killed comes with the second kit.
+     - Run r6-kill (2026-12-24): ``tools/signoff-all`` on both configurations, with the
+       sram8t_sg13g2 signoff process killed by its id 4 s after its start. sram8t_sky130 ended
+       SIGNOFF OPEN; sram8t_sg13g2 was reported as failed (exit 143) and signoff-all exited 1, so
+       ``make test`` and CI fail. A time-out (SIGNOFF_TIMEOUT=2) and a missing configuration also
+       exit 1.
    * - R7
      - The tap and dummy checks passed on an empty build folder, and a crash counted as a catch.
      - high

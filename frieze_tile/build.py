@@ -43,9 +43,6 @@ def cell_list(text):
 def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
     """Generate every cell of one kit, or only the cells named, after all inputs are checked."""
     kit = load_kit(kit_name)
-    if kit.devices != "drawn":
-        raise InputError(f"kit {kit.name}: its {kit.devices} device templates are not part of this "
-                         f"release yet, so only sky130A builds (see signoff/pending)")
     rows = array_dimension("rows", rows)
     cols = array_dimension("cols", cols)
     sizes = load_sizes(sizes_file or default_sizes_file(kit.name), kit)

@@ -1,6 +1,8 @@
 from laygo2.object.database import TemplateLibrary
 from laygo2.object.technology import BaseTechnology
 
+from frieze_tile.primitives.common import via_landing
+
 TRACKS = ("Q", "QB", "WWL", "RWL")
 
 
@@ -25,7 +27,13 @@ def via_template(lib, name):
     r = lib.kit.rules
     role, size = {"via_local_h": ("local_cut", r["local_cut"]), "via_h_v": ("h_cut", r["h_cut"])}[name]
     half = size // 2
-    return lib.add_cell(name, lambda cell: lib.box(cell, role, -half, -half, size - half, size - half))
+
+    def draw(cell):
+        lib.box(cell, role, -half, -half, size - half, size - half)
+        if name == "via_local_h":
+            lib.box(cell, "local", *via_landing(r, 0, 0))
+
+    return lib.add_cell(name, draw)
 
 
 def grid_params(kit, fp):
@@ -39,7 +47,7 @@ def grid_params(kit, fp):
         "placement": {
             "type": "placement",
             "vertical": fine,
-            "horizontal": {"scope": [0, fp.height], "elements": [0, fp.n_bottom, fp.p_bottom]},
+            "horizontal": {"scope": [0, fp.height], "elements": fp.placement_rows},
         },
         "tracks": {
             "type": "routing",

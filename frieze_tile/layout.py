@@ -19,6 +19,7 @@ class Library:
         self.layout = kdb.Layout()
         self.layout.dbu = kit.dbu_um
         self.templates = {}
+        self.devices = {}
 
     def layer(self, spec):
         return self.layout.layer(*spec)

@@ -31,9 +31,9 @@ def _length_nm(path, role, key, value, kit):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise InputError(f"sizes file {path}: {role}.{key} must be a number in um, got {value!r}")
     nm = value * 1000.0
-    grid = kit.grid_nm
+    grid = kit.size_grid_nm
     if abs(nm / grid - round(nm / grid)) > 1e-6:
-        raise InputError(f"sizes file {path}: {role}.{key} = {value} um is off the {grid} nm grid of {kit.name}")
+        raise InputError(f"sizes file {path}: {role}.{key} = {value} um is off the {grid} nm sizing grid of {kit.name}")
     return int(round(nm))
 
 

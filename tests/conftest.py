@@ -4,16 +4,18 @@ from pathlib import Path
 
 import pytest
 
+from frieze_tile.kits import KITS
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.fixture(scope="session")
-def built(tmp_path_factory):
-    """The default sky130A build, made once in a folder of its own."""
-    out = tmp_path_factory.mktemp("build")
-    subprocess.run([sys.executable, "-m", "frieze_tile", "build", "--kit", "sky130A", "--out", str(out)],
+@pytest.fixture(scope="session", params=KITS)
+def built(request, tmp_path_factory):
+    """The default build of each kit, made once in a folder of its own; the folder is named after the kit."""
+    out = tmp_path_factory.mktemp(f"build-{request.param}")
+    subprocess.run([sys.executable, "-m", "frieze_tile", "build", "--kit", request.param, "--out", str(out)],
                    cwd=ROOT, check=True, capture_output=True, text=True)
-    return out / "sky130A"
+    return out / request.param
 
 
 def run_build(*args, cwd=ROOT):

@@ -7,7 +7,6 @@ from frieze_tile.build import BLOCKS, ROW_CELLS
 from frieze_tile.kits import load_kit
 from frieze_tile.sizes import default_sizes_file, load_sizes
 
-KIT = load_kit("sky130A")
 BUILD_OUTPUT = (".gds", ".gds2", ".oas", ".spef", ".def", ".raw", ".log", ".ext", ".sim", ".mag")
 
 
@@ -20,21 +19,24 @@ def test_every_cell_has_layout_schematic_and_row_lef(built):
 
 
 def test_schematic_follows_the_sizes(built):
-    sizes = load_sizes(default_sizes_file("sky130A"), KIT)
+    kit = load_kit(built.name)
+    sizes = load_sizes(default_sizes_file(kit.name), kit)
     text = (built / "spice" / "sram8t_cell.spice").read_text()
     devices = [line.split() for line in text.splitlines() if line.startswith("X")]
     assert len(devices) == 8
     pul = next(d for d in devices if d[0] == "XPUL")
-    assert pul[1:6] == ["Q", "QB", "VDD", "VDD", "sky130_fd_pr__pfet_01v8"]
-    assert pul[6:] == [f"w={sizes['pu'].w / 1000:g}", f"l={sizes['pu'].l / 1000:g}"]
+    unit = kit.spice.get("unit", "")
+    assert pul[1:6] == ["Q", "QB", "VDD", "VDD", kit.mos["pfet"].model]
+    assert pul[6:] == [f"w={sizes['pu'].w / 1000:g}{unit}", f"l={sizes['pu'].l / 1000:g}{unit}"]
     assert not [d for d in devices if any(p.startswith("m=") for p in d)]
 
 
 def test_bitcell_labels_its_storage_nodes(built):
+    kit = load_kit(built.name)
     layout = kdb.Layout()
     layout.read(str(built / "gds" / "sram8t_cell.gds"))
     top = layout.top_cells()[0]
-    labels = {s.text.string for s in top.shapes(layout.layer(*KIT.labels["h"])).each() if s.is_text()}
+    labels = {s.text.string for s in top.shapes(layout.layer(*kit.labels["h"])).each() if s.is_text()}
     assert {"Q", "QB", "WWL", "RWL", "VDD", "VSS"} <= labels
 
 

@@ -2,7 +2,7 @@ import pytest
 
 from conftest import run_build
 from frieze_tile import InputError
-from frieze_tile.build import array_dimension, build
+from frieze_tile.build import array_dimension
 from frieze_tile.kits import KITS, load_kit
 from frieze_tile.sizes import load_sizes
 
@@ -92,7 +92,7 @@ def test_sizes_just_below_minimum(tmp_path, ax_w, rdg_l, word):
 
 
 def test_sizes_off_grid(tmp_path):
-    with pytest.raises(InputError, match="off the 5 nm grid"):
+    with pytest.raises(InputError, match="off the 5 nm sizing grid"):
         load_sizes(sizes_file(tmp_path, ax_w="0.602"), load_kit("sky130A"))
 
 
@@ -127,11 +127,49 @@ def test_cli_bad_sizes_writes_nothing(tmp_path):
     assert not out.exists()
 
 
-def test_unbuilt_kit_stops_before_writing(tmp_path):
-    out = tmp_path / "out"
-    with pytest.raises(InputError, match="ihp-sg13g2"):
-        build("ihp-sg13g2", out=out)
-    assert not out.exists()
+IHP_SIZES = """kit = "ihp-sg13g2"
+[pu]
+w_um = {pu_w}
+l_um = 0.26
+[pd]
+w_um = 0.40
+l_um = 0.13
+[ax]
+w_um = 0.40
+l_um = {ax_l}
+[rdg]
+w_um = 0.40
+l_um = 0.13
+[rda]
+w_um = 0.40
+l_um = 0.13
+"""
+
+
+@pytest.mark.parametrize("pu_w, ax_l", [("0.15", "0.13"), ("0.16", "0.13")])
+def test_ihp_sizes_just_inside(tmp_path, pu_w, ax_l):
+    path = sizes_file(tmp_path, text=IHP_SIZES.format(pu_w=pu_w, ax_l=ax_l))
+    sizes = load_sizes(path, load_kit("ihp-sg13g2"))
+    assert sizes["pu"].w == round(float(pu_w) * 1000) and sizes["ax"].l == 130
+
+
+@pytest.mark.parametrize("pu_w, ax_l, message", [
+    ("0.14", "0.13", "pu.w_um = 0.14 um is below the ihp-sg13g2 minimum"),
+    ("0.15", "0.12", "ax.l_um = 0.12 um is below the ihp-sg13g2 minimum"),
+    ("0.155", "0.13", "off the 10 nm sizing grid"),
+])
+def test_ihp_sizes_just_past(tmp_path, pu_w, ax_l, message):
+    path = sizes_file(tmp_path, text=IHP_SIZES.format(pu_w=pu_w, ax_l=ax_l))
+    with pytest.raises(InputError, match=message):
+        load_sizes(path, load_kit("ihp-sg13g2"))
+
+
+def test_ihp_needs_the_kit_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    result = run_build("--kit", "ihp-sg13g2", "--out", str(tmp_path / "out"), "--cells", "sram8t_tap")
+    assert result.returncode != 0
+    assert result.stderr.strip().splitlines() == [result.stderr.strip()]
+    assert "PDK_ROOT is not set" in result.stderr
 
 
 def test_sizes_read_stack_widths_must_match(tmp_path):

@@ -43,7 +43,7 @@ def ties(path, kit):
     layout, top = read_layout(path)
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
     layer = {}
-    for role in {r for pair in WIRES for r in pair} | {"tap", "well", "nimp", "pimp", "poly", "diff"}:
+    for role in {r for pair in WIRES for r in pair} | {"tap", "well", "pimp", "poly", "diff"}:
         layer[role] = l2n.make_layer(layout.layer(*kit.layers[role]), role)
     ntap = layer["tap"] & layer["well"]
     ntap -= layer["pimp"]

@@ -1,4 +1,4 @@
-from frieze_tile.devices import MosGeometry
+from frieze_tile.devices import MosGeometry, TieGeometry
 
 
 def region_widths(rules, gates, contacts):
@@ -54,7 +54,7 @@ def mos(lib, kind, w, gates, contacts):
             cx0 = x0 + rules["cut_gate_space"]
         columns.append((cx0, rows[0] - ext, cx0 + cut, rows[-1] + cut + ext))
 
-    geometry = MosGeometry(name=name, kind=kind, w=w, width=total, gates=tuple(gate_boxes),
+    geometry = MosGeometry(name=name, kind=kind, w=w, height=w, width=total, gates=tuple(gate_boxes),
                            columns=tuple(columns), poly_bottom=-endcap, poly_top=w + endcap)
     if lib.has(name):
         return geometry
@@ -76,4 +76,29 @@ def mos(lib, kind, w, gates, contacts):
         lib.box(cell, implant, -enc, -enc, total + enc, w + enc)
 
     lib.add_cell(name, draw, bbox=[[0, -endcap], [total, w + endcap]])
+    return geometry
+
+
+def tie(lib, kind, w, l):
+    """Tap diffusion with one centred column of cuts and its first routing layer.
+
+    The implant comes from the row cell's bands, which the tap strip swaps."""
+    rules = lib.kit.rules
+    name = f"{kind}_w{w}_l{l}"
+    cut, ext = rules["cut"], rules["local_cut_enclosure_end"]
+    rows = cut_rows(rules, l, lib.kit.grid_nm)
+    cx0 = (w - cut) // 2
+    cx0 -= cx0 % lib.kit.grid_nm
+    column = (cx0, rows[0] - ext, cx0 + cut, rows[-1] + cut + ext)
+    geometry = TieGeometry(name=name, kind=kind, diffusion=(0, 0, w, l), column=column)
+    if lib.has(name):
+        return geometry
+
+    def draw(cell):
+        lib.box(cell, "tap", 0, 0, w, l)
+        for y in rows:
+            lib.box(cell, "diff_cut", cx0, y, cx0 + cut, y + cut)
+        lib.box(cell, "local", *column)
+
+    lib.add_cell(name, draw, bbox=[[0, 0], [w, l]])
     return geometry

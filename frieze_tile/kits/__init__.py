@@ -23,6 +23,7 @@ class Kit:
     latchup_um: float
     dbu_um: float
     grid_nm: int
+    size_grid_nm: int
     devices: str
     mos: dict
     spice: dict
@@ -56,12 +57,12 @@ def load_kit(name):
     for role in ROLES:
         if role not in data["layers"]:
             raise InputError(f"technology file {path} has no layer for role {role!r}")
-    known = {"name", "signoff_kit", "vmin", "latchup_um", "dbu_um", "grid_nm", "devices",
+    known = {"name", "signoff_kit", "vmin", "latchup_um", "dbu_um", "grid_nm", "size_grid_nm", "devices",
              "mos", "spice", "layers", "pins", "labels", "lef_layers", "rules", "site"}
     extra = {k: v for k, v in data.items() if k not in known}
     return Kit(
         name=data["name"], signoff_kit=data["signoff_kit"], vmin=data["vmin"],
-        latchup_um=data["latchup_um"], dbu_um=data["dbu_um"], grid_nm=data["grid_nm"],
+        latchup_um=data["latchup_um"], dbu_um=data["dbu_um"], grid_nm=data["grid_nm"], size_grid_nm=data["size_grid_nm"],
         devices=data["devices"], mos=mos, spice=data["spice"],
         layers={k: tuple(v) for k, v in data["layers"].items()},
         pins={k: tuple(v) for k, v in data["pins"].items()},

@@ -28,7 +28,7 @@ class Builder:
         tmpl = self.lib.templates[template_name]
         inst = tmpl.generate(name=f"I{len(self.design.instances)}", transform=transform)
         grid = self.grids["placement"]
-        row = {0: 0, self.fp.n_bottom: 1, self.fp.p_bottom: 2}[y]
+        row = self.fp.placement_rows.index(y)
         self.design.place(inst=inst, grid=grid, mn=[self.mn(x), row])
         return inst
 
@@ -63,23 +63,43 @@ class Builder:
         y = self.fp.bitline_pad_y
         half = self.rules["local_cut"] // 2
         self.rect("local", x0, min(y0, y - half), x1, max(y1, y + half))
-        self.rect("local_cut", cx - half, y - half, cx + half, y + half)
+        self.local_via(cx, y)
         pad_w, pad_h = self.fp.bitline_pad
         self.rect("h", cx - pad_w // 2, y - pad_h // 2, cx + pad_w // 2, y + pad_h // 2)
         return self.bitline(cx)
+
+    def local_via(self, cx, cy):
+        """A local cut centred on (cx, cy) with the local layer's landing around it."""
+        half = self.rules["local_cut"] // 2
+        self.rect("local_cut", cx - half, cy - half, cx + half, cy + half)
+        self.rect("local", *via_landing(self.rules, cx, cy))
 
     def rail_drop(self, column, rail):
         """Join a contact column to the VSS or VDD rail with a local strap and a local cut."""
         x0, y0, x1, y1 = column
         cx = (x0 + x1) // 2
-        size = self.rules["local_cut"]
+        half = self.rules["local_cut"] // 2
         if rail == "VSS":
-            cy0 = self.fp.rail_cut_y
-            self.rect("local", x0, cy0, x1, y1)
+            cy = self.fp.rail_cut_y + half
+            self.rect("local", x0, cy, x1, y1)
         else:
-            cy0 = self.fp.height - self.fp.rail_cut_y - size
-            self.rect("local", x0, y0, x1, cy0 + size)
-        self.rect("local_cut", cx - size // 2, cy0, cx - size // 2 + size, cy0 + size)
+            cy = self.fp.height - self.fp.rail_cut_y - half
+            self.rect("local", x0, y0, x1, cy)
+        self.local_via(cx, cy)
+
+    def min_area(self, box, axis="y"):
+        """A local box grown about its centre along axis until it meets the layer's least area."""
+        x0, y0, x1, y1 = box
+        least = self.rules["local_min_area"]
+        if axis == "y":
+            need = self.kit.snap(-(-least // (x1 - x0)))
+            grow = max(0, self.kit.snap((need - (y1 - y0)) / 2))
+            box = (x0, y0 - grow, x1, y1 + grow)
+        else:
+            need = self.kit.snap(-(-least // (y1 - y0)))
+            grow = max(0, self.kit.snap((need - (x1 - x0)) / 2))
+            box = (x0 - grow, y0, x1 + grow, y1)
+        return self.rect("local", *box)
 
     def poly_contact(self, cx, cy, poly_axis, local_axis):
         """Poly pad, poly cut and nitride opening around (cx, cy); returns the local pad box.
@@ -105,11 +125,18 @@ class Builder:
         vss = self.rect("h", 0, 0, width, fp.rail)
         vdd = self.rect("h", 0, fp.height - fp.rail, width, fp.height)
         self.rect("well", 0, fp.well_y, width, fp.height)
-        low, high = ("pimp", "nimp") if tap else ("nimp", "pimp")
-        if tap or nfets:
-            self.rect(low, 0, 0, width, fp.implant_n_top)
-        if tap or pfets:
-            self.rect(high, 0, fp.implant_p_bottom, width, fp.height)
+        if tap:
+            # where the kit draws both implants, a tap strip swaps the bands so that they
+            # abut its neighbours'; otherwise each tie keeps its own implant, clear of the
+            # neighbours' diffusion
+            if "nimp" in self.kit.layers:
+                self.rect("pimp", 0, 0, width, fp.implant_n_top)
+                self.rect("nimp", 0, fp.implant_p_bottom, width, fp.height)
+        else:
+            if nfets and "nimp" in self.kit.layers:
+                self.rect("nimp", 0, 0, width, fp.implant_n_top)
+            if pfets:
+                self.rect("pimp", 0, fp.implant_p_bottom, width, fp.height)
         self.pins["VDD"] = vdd
         self.pins["VSS"] = vss
         self.width = width
@@ -119,6 +146,18 @@ class Builder:
         pins = {net: {"xy": [[b[0], b[1]], [b[2], b[3]]], "role": role} for net, (role, b) in self.pins.items()}
         self.lib.export(self.design, bbox=bbox, pins=pins)
         return Cell(self.name, self.width, self.fp.height, dict(self.pins))
+
+
+def via_landing(rules, cx, cy):
+    """The local layer's landing under a local cut at (cx, cy), its end enclosure along y."""
+    half = rules["local_cut"] // 2
+    side, end = rules["local_via_enclosure"], rules["local_via_enclosure_end"]
+    return (cx - half - side, cy - half - end, cx + half + side, cy + half + end)
+
+
+def landing_width(rules):
+    """Width of a local strap where a local cut lands on it."""
+    return max(rules["local_width"], rules["local_cut"] + 2 * rules["local_via_enclosure"])
 
 
 def margins(rules):

@@ -23,7 +23,9 @@ def rstack(lib, fp, grids, sizes, name=NAME):
 
     b.rail_drop(col(0), "VSS")
     b.pins["RBL"] = b.bitline_drop(col(2))
-    top = fp.n_bottom + dev.w
+    if dev.columns[1] is not None:
+        b.min_area(col(1))
+    top = fp.n_bottom + dev.height
     (g0, g1), (a0, a1) = [(x + u, x + v) for u, v in dev.gates]
     half = r["cut"] // 2
 
@@ -33,13 +35,13 @@ def rstack(lib, fp, grids, sizes, name=NAME):
     cx = min((g0 + g1) // 2, a0 - r["poly_space"] - pad_half)
     gate = b.poly_contact(cx, qb, "y", "y")
     b.rect("poly", g0, top, g1, qb)
-    b.pins["G"] = b.rect("local", *gate)
+    b.pins["G"] = b.min_area(gate)
 
     # wordline gate: contacted under RWL
     rwl = fp.tracks["RWL"]
     ca = lib.kit.snap((a0 + a1) / 2)
     pad = b.poly_contact(ca, rwl, "x", "x")
-    b.rect("local", *pad)
+    b.min_area(pad, "x")
     b.rect("poly", a0, top, a1, rwl)
     b.pins["RWL"] = b.full_track("RWL", width)
     b.design.via(grid=grids["tracks"], mn=[b.mn(ca), list(fp.tracks).index("RWL")])

@@ -26,18 +26,18 @@ def wpair(lib, fp, grids, sizes, name=NAME):
     q, wbl, wblb, qb = col(xl, 0), col(xl, 1), col(xr, 0), col(xr, 1)
     b.pins["WBL"] = b.bitline_drop(wbl)
     b.pins["WBLB"] = b.bitline_drop(wblb)
-    b.pins["Q"] = b.rect("local", *q)
-    b.pins["QB"] = b.rect("local", *qb)
+    b.pins["Q"] = b.min_area(q)
+    b.pins["QB"] = b.min_area(qb)
 
     # poly bridge between the two gates, contacted midway under WWL
     y = fp.tracks["WWL"]
     gl, gr = xl + dev.gates[0][0], xr + dev.gates[0][1]
     cx = lib.kit.snap((gl + gr) / 2)
     pad = b.poly_contact(cx, y, "y", "x")
-    b.rect("local", *pad)
+    b.min_area(pad, "x")
     half = r["cut"] // 2 + r["cut_poly_enclosure"]
     b.rect("poly", gl, y - half, gr, y + half)
-    top = fp.n_bottom + dev.w
+    top = fp.n_bottom + dev.height
     for x in (xl, xr):
         b.rect("poly", x + dev.gates[0][0], top, x + dev.gates[0][1], y)
     b.pins["WWL"] = b.full_track("WWL", width)

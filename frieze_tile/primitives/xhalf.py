@@ -1,5 +1,5 @@
 from frieze_tile.devices import mos
-from frieze_tile.primitives.common import Builder, margins
+from frieze_tile.primitives.common import Builder, landing_width, margins
 
 NAME = "sram8t_xhalf"
 PORTS = ("G", "D", "VDD", "VSS")
@@ -43,7 +43,7 @@ def xhalf(lib, fp, grids, sizes, name=NAME):
 
     # gate contact midway between the Q and QB tracks, its pad spanning both
     q, qb = fp.tracks["Q"], fp.tracks["QB"]
-    cx = n_drain[0] - r["local_space"] - r["local_width"] // 2
+    cx = n_drain[0] - r["local_space"] - landing_width(r) // 2
     cy = lib.kit.snap((q + qb) / 2)
     pad = b.poly_contact(cx, cy, "x", "y")
     half = r["local_cut"] // 2
@@ -53,7 +53,7 @@ def xhalf(lib, fp, grids, sizes, name=NAME):
     poly_y1 = cy + r["cut"] // 2 + r["cut_poly_enclosure"]
     b.rect("poly", poly_x0, poly_y0, gate_right, poly_y1)
     ngate, pgate = nfet.gates[0], pfet.gates[0]
-    b.rect("poly", xn + ngate[0], fp.n_bottom + nfet.w, xn + ngate[1], poly_y1)
+    b.rect("poly", xn + ngate[0], fp.n_bottom + nfet.height, xn + ngate[1], poly_y1)
     b.rect("poly", xp + pgate[0], poly_y0, xp + pgate[1], fp.p_bottom)
 
     b.pins["G"] = gate

@@ -9,8 +9,8 @@ locked specification in `signoff/sram8t_<kit>.limits.toml`.
 
 ## Cells
 
-This release generates the following cells on sky130A. The ihp-sg13g2 cells, the column and the
-arrays are listed in `signoff/pending` until they are built.
+This release generates the following cells on sky130A and on ihp-sg13g2, from the same cell code.
+The column, the arrays and the benches are listed in `signoff/pending` until they are built.
 
 | cell | content | signoff kind |
 |---|---|---|
@@ -29,13 +29,22 @@ The bitcell's ports are WWL and RWL (wordlines, active high), WBL and WBLB (writ
 Two commands cover normal use:
 
     make         # creates .venv when it is missing, then builds the default design
-    make test    # pytest, the build, the own checks and a whole signoff run, then prints signoff/pending
+    make test    # pytest, the build of both kits, the own checks and a whole signoff run of each
+                 # kit in parallel, then prints signoff/pending
 
 `make build KIT=sky130A ROWS=16 COLS=16` builds one kit into `build/<kit>/` (GDS, SPICE and LEF).
 The build stops with one line naming the input and what is allowed when the kit is not one of
 sky130A and ihp-sg13g2, when rows or columns are not integers from 8 to 16, or when the sizes file
 is missing, garbled, off the kit's grid or below a kit minimum. Nothing is written in that case.
-The sizes are read from `designs/<kit>.toml`.
+The sizes are read from `designs/<kit>.toml`; on ihp-sg13g2 they lie on a 10 nm grid, because the
+kit's transistor PCell draws no contacts on a narrow finger off that grid.
+
+The kits differ only in their technology data (`frieze_tile/kits/<kit>.toml`), their grids and
+their sizes. sky130A transistors and ties are drawn with klayout.db, since that kit's KLayout PCell
+library does not run here. ihp-sg13g2 transistors and ties are the kit's SG13_dev PCells (nmos,
+pmos, ntap1, ptap1), made in the build's own process with `KLAYOUT_PATH` set to the kit's
+`libs.tech/klayout` and the layout's technology set to sg13g2, then flattened into the project's
+cells; the build needs `PDK_ROOT` for them.
 
 ## Required tools
 
@@ -43,7 +52,10 @@ The project needs Python 3.11 with the packages in `pyproject.toml` (klayout, la
 Jinja2, spicelib, numpy and pytest), the process kits under `$PDK_ROOT`, and the `signoff`
 command, which runs the kit's KLayout and Magic DRC, Magic and netgen LVS, and extraction. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`. The test command accepts both and fails on anything else.
+failed is listed in `signoff/pending`. The test command runs `signoff run` on
+`signoff/sram8t_sky130.toml` and `signoff/sram8t_sg13g2.toml` in parallel, each under a time-out
+of 50 minutes, accepts only exit 0 with a last line of `SIGNOFF PASS` or `SIGNOFF OPEN` from both,
+and fails on anything else.
 
 ## Sign-off state
 
