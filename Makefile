@@ -6,7 +6,7 @@ KITS := sky130A ihp-sg13g2
 CONFIGS := signoff/sram8t_sky130.toml signoff/sram8t_sg13g2.toml
 TIED := sram8t_tile sram8t_tap
 
-.PHONY: all build build-kits test ties signoff
+.PHONY: all build build-kits test ties signoff second
 
 all: build-kits
 
@@ -27,9 +27,14 @@ ties: build-kits
 signoff: build-kits
 	tools/signoff-all $(CONFIGS)
 
+# figures of the last signoff runs against a second method
+second: .venv/done
+	$(PYTHON) -m pytest -q --after-signoff tests/after_signoff
+
 test: .venv/done
 	$(PYTHON) -m pytest -q
 	$(MAKE) ties
 	$(MAKE) signoff
+	$(MAKE) second
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -42,13 +42,16 @@ def um(nm):
     return f"{nm / 1000:g}"
 
 
+def device(kit, sizes, dev, kind, role, d, g, s):
+    prefix, unit = kit.spice["prefix"], kit.spice.get("unit", "")
+    size = sizes[role]
+    return f"{prefix}{dev} {d} {g} {s} {BODY[kind]} {kit.mos[kind].model} w={um(size.w)}{unit} l={um(size.l)}{unit}"
+
+
 def subckt(kit, sizes, name):
     ports, devices = TOPOLOGY[name]
-    prefix, unit = kit.spice["prefix"], kit.spice.get("unit", "")
     lines = [f".subckt {name} {' '.join(ports)}"]
-    for dev, kind, role, d, g, s in devices:
-        size = sizes[role]
-        lines.append(f"{prefix}{dev} {d} {g} {s} {BODY[kind]} {kit.mos[kind].model} w={um(size.w)}{unit} l={um(size.l)}{unit}")
+    lines += [device(kit, sizes, *entry) for entry in devices]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

@@ -21,3 +21,17 @@ def built(request, tmp_path_factory):
 def run_build(*args, cwd=ROOT):
     return subprocess.run([sys.executable, "-m", "frieze_tile", "build", *args],
                           cwd=cwd, capture_output=True, text=True)
+
+
+AFTER_SIGNOFF = ROOT / "tests" / "after_signoff"
+
+
+def pytest_addoption(parser):
+    parser.addoption("--after-signoff", action="store_true",
+                     help="run the second-method checks, which read the figures of the last signoff run")
+
+
+def pytest_ignore_collect(collection_path, config):
+    # the second-method checks need a whole signoff run, so make test runs them after it
+    inside = AFTER_SIGNOFF == collection_path or AFTER_SIGNOFF in collection_path.parents
+    return inside and not config.getoption("--after-signoff")

@@ -1,0 +1,38 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from frieze_tile.benches import BENCHES, Run
+from frieze_tile.errors import InputError
+from frieze_tile.kits import load_kit
+from frieze_tile.measure import MeasureError
+from frieze_tile.sim import SimulationError
+
+SETTINGS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m frieze_tile.benches")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--kit", required=True)
+    args = parser.parse_args(argv)
+    try:
+        kit = load_kit(args.kit)
+        missing = [name for name in SETTINGS if not os.environ.get(name)]
+        if missing:
+            raise InputError(f"{', '.join(missing)} not set: the bench runs under signoff")
+        run = Run(kit=kit, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                  folder=Path(os.environ["SIGNOFF_DIR"]), corner=os.environ["SIGNOFF_CORNER"],
+                  supply=float(os.environ["SIGNOFF_VDD"]))
+        figures = BENCHES[args.bench](run)
+    except (InputError, MeasureError, SimulationError, ValueError) as err:
+        print(f"{args.bench}: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,22 @@
+* sram8t_tile hold leakage with Q = {{ q }}, {{ corner }}
+{% include "tile.sp.j2" %}
+vwwl wwl 0 0
+vrwl rwl 0 0
+vwbl wbl 0 {supply}
+vwblb wblb 0 {supply}
+vrbl rbl 0 {supply}
+.nodeset v(q)={{ vq }} v(qb)={{ vqb }}
+
+.control
+set num_threads=1
+op
+let ivdd = -i(vdd)
+let iwbl = -i(vwbl)
+let iwblb = -i(vwblb)
+let irbl = -i(vrbl)
+let vq = v(q)
+let vqb = v(qb)
+print ivdd iwbl iwblb irbl vq vqb
+echo {{ done }}
+.endc
+.end

@@ -1,0 +1,90 @@
+"""Figures of the last signoff run against a second method or a hand calculation, at tt_27."""
+import csv
+from pathlib import Path
+
+import pytest
+
+from frieze_tile import benches, sim
+from frieze_tile.kits import load_kit
+from frieze_tile.sizes import default_sizes_file, load_sizes
+
+ROOT = Path(__file__).resolve().parents[2]
+CONFIGS = {"sky130A": "sram8t_sky130", "ihp-sg13g2": "sram8t_sg13g2"}
+CORNER = "tt_27"
+
+
+def spec_folder(kit_name):
+    folder = ROOT / "build" / "signoff" / CONFIGS[kit_name] / "spec"
+    if not (folder / "values.csv").is_file():
+        pytest.fail(f"{folder}/values.csv is missing: run signoff on {CONFIGS[kit_name]} first")
+    return folder
+
+
+def row_value(kit_name, row, where=CORNER):
+    with open(spec_folder(kit_name) / "values.csv", newline="") as handle:
+        hits = [float(r["value"]) for r in csv.DictReader(handle) if r["row"] == row and r["where"] == where]
+    if len(hits) != 1:
+        pytest.fail(f"{row} at {where}: {len(hits)} values in the signoff table, expected one")
+    return hits[0]
+
+
+def printed(kit_name, bench, names):
+    log = spec_folder(kit_name) / bench / CORNER / "command.log"
+    if not log.is_file():
+        pytest.fail(f"{log} is missing")
+    return sim.values(log.read_text(), names)
+
+
+@pytest.fixture(params=sorted(CONFIGS))
+def kit(request):
+    return load_kit(request.param)
+
+
+@pytest.fixture
+def sizes(kit):
+    return load_sizes(default_sizes_file(kit.name), kit)
+
+
+def test_hold_snm_against_noise_sources(kit, sizes, tmp_path):
+    # design review R9: extracted butterfly SNM within 10% of the schematic's noise-source SNM
+    extracted = row_value(kit.name, "hold_snm") / 1000
+    schematic = min(benches.noise_snm(kit, sizes, "tt", 27, tmp_path))
+    assert extracted == pytest.approx(schematic, rel=0.10)
+
+
+def test_write_margin_against_a_dc_sweep(kit, sizes, tmp_path):
+    extracted = row_value(kit.name, "write_margin") / 1000
+    run = benches.schematic(kit, sizes, "tt", 27, tmp_path)
+    schematic = min(benches.write_margins_dc(run).values())
+    assert extracted == pytest.approx(schematic, rel=0.10)
+
+
+def test_leakage_power_against_the_printed_currents(kit):
+    # design review R10: VDD times the currents from VDD and the three bitlines, in nA to nW
+    found = printed(kit.name, "hold", ["leakage_nw", "ivdd_na", "iwbl_na", "iwblb_na", "irbl_na"])
+    by_hand = kit.vmin * (found["ivdd_na"] + found["iwbl_na"] + found["iwblb_na"] + found["irbl_na"])
+    assert found["leakage_nw"] == pytest.approx(by_hand, rel=1e-3)
+    assert row_value(kit.name, "hold_leakage_power") == pytest.approx(found["leakage_nw"], rel=1e-5)
+
+
+def test_read_ratio_against_the_printed_currents(kit):
+    found = printed(kit.name, "read", ["current_ratio", "ion_ua", "ioff_pa"])
+    by_hand = found["ion_ua"] * 1e-6 / (15 * found["ioff_pa"] * 1e-12)
+    assert found["current_ratio"] == pytest.approx(by_hand, rel=1e-3)
+
+
+def test_drv_against_operating_points(kit, tmp_path):
+    # the extracted cell keeps both values 10 mV above the printed DRV and loses one 10 mV below
+    drv = row_value(kit.name, "drv")
+    folder = spec_folder(kit.name) / "drv" / CORNER
+    run = benches.Run(kit=kit, header=str(folder / "header.spice"), netlist=str(folder / "cells.spice"),
+                      folder=tmp_path, corner=CORNER, supply=kit.vmin)
+
+    def keeps(supply, q):
+        _, log = run.deck("hold_leak.sp.j2", f"keep_{supply:.4f}_q{q}", supply=supply, q=q,
+                          **benches.start_nodes(q, supply))
+        found = sim.values(log, ["vq", "vqb"])
+        return (found["vq"] > found["vqb"]) == bool(q)
+
+    assert keeps(drv + 0.010, 1) and keeps(drv + 0.010, 0)
+    assert not (keeps(drv - 0.010, 1) and keeps(drv - 0.010, 0))

@@ -21,8 +21,41 @@ The column, the arrays and the benches are listed in `signoff/pending` until the
 | sram8t_cell | the bitcell, with Q and QB as labelled pins | row cell, checked between tap strips |
 | sram8t_tile | one bitcell beside one tap strip, wells tied inside | block |
 
-The bitcell's ports are WWL and RWL (wordlines, active high), WBL and WBLB (write bitlines), RBL
-(read bitline, precharged high), VDD and VSS, and Q and QB, which are reached only by testbenches.
+The bitcell's ports:
+
+| port | direction | function |
+|---|---|---|
+| WWL | input | write wordline, active high |
+| RWL | input | read wordline, active high |
+| WBL, WBLB | inout | write bitlines, complementary during a write |
+| RBL | output | read bitline, precharged high |
+| VDD, VSS | supply | cell supply and ground |
+| Q, QB | inout | storage nodes, for testbenches only |
+
+WWL opens the write port of every cell in its row, so a write always writes the whole row, and
+every column must drive complementary values on WBL and WBLB while WWL is high. Holding both
+bitlines of a column high does not mask the write. It puts those cells in a 6T read disturb,
+which no row of the specification bounds, so their data is not guaranteed. A model of the
+array stores an unknown value in such a cell.
+
+## Cell benches
+
+The benches run in signoff on the extracted sram8t_tile at every corner of their rows. Each is
+a Jinja2 deck template in `frieze_tile/benches/`, run in batch ngspice through spicelib with one
+thread, and prints its figures as `name = value`.
+
+| bench | method | figures |
+|---|---|---|
+| hold | Q and then QB forced through a resistor while the other node is read; SNM is the side of the largest square in the smaller lobe of the butterfly. Leakage is VDD times the current from VDD, WBL, WBLB and RBL held at VDD, for the worse stored value | snm_mv, leakage_nw |
+| write | WWL ramps slowly to twice VDD with the bitlines set to flip the cell, writing 0 and then 1; the margin is VDD less WWL where Q and QB cross, worse of the two | margin_mv |
+| read | read stack current with RWL and RBL at VDD and QB high, over 15 times the worse off current with RWL low | current_ratio |
+| drv | bisection on the supply, to 5 mV, for the lowest supply at which both lobes of the butterfly stay open | drv_v |
+
+After the signoff runs, `make test` compares figures at tt_27 with a second method on the
+schematic or with the printed currents (`tests/after_signoff/`): hold SNM against two series
+noise sources stepped until the cell flips, write margin against a DC sweep of WWL, leakage and
+the read ratio against their printed currents, and DRV against operating points 10 mV above and
+below it.
 
 ## Building and testing
 
