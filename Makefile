@@ -5,8 +5,9 @@ COLS ?= 16
 KITS := sky130A ihp-sg13g2
 CONFIGS := signoff/sram8t_sky130.toml signoff/sram8t_sg13g2.toml
 TIED := sram8t_tile sram8t_tap
+ARRAYS := sram8t_col16 sram8t_array_8x8 sram8t_array_12x8 sram8t_array_13x9 sram8t_array_16x16
 
-.PHONY: all build build-kits test ties signoff second
+.PHONY: all build build-kits test ties taps signoff second
 
 all: build-kits
 
@@ -24,6 +25,10 @@ build-kits: .venv/done
 ties: build-kits
 	for kit in $(KITS); do $(PYTHON) -m frieze_tile.checks.ties --kit $$kit $(TIED:%=build/$$kit/gds/%.gds) || exit 1; done
 
+# every diffusion within the latch-up distance of a tap of its well, and the dummy edge on all sides
+taps: build-kits
+	for kit in $(KITS); do $(PYTHON) -m frieze_tile.checks.taps --kit $$kit $(ARRAYS:%=build/$$kit/gds/%.gds) || exit 1; done
+
 signoff: build-kits
 	tools/signoff-all $(CONFIGS)
 
@@ -34,6 +39,7 @@ second: .venv/done
 test: .venv/done
 	$(PYTHON) -m pytest -q
 	$(MAKE) ties
+	$(MAKE) taps
 	$(MAKE) signoff
 	$(MAKE) second
 	@echo "signoff/pending:"

@@ -71,14 +71,19 @@ says so and the part is listed in ``signoff/pending``.
    * - R9
      - A wrong SNM deck would go unseen if the SNM function were tested only on ideal curves.
      - medium
-     - Hold SNM of the extracted tile is to be compared with a second method on the schematic.
-     - Not written yet.
+     - Hold SNM of the extracted tile at tt_27 is compared with the SNM of the schematic found
+       by two equal noise sources in the latch loop, stepped until the cell flips. The SNM
+       function itself is tested on piecewise-linear curves with known squares.
+     - ``tests/after_signoff/test_second_methods.py::test_hold_snm_against_noise_sources``
+       (within 10%, both kits), run by ``make test`` after signoff; ``tests/test_measure.py``.
    * - R10
      - Hold power taken as supply current only is off by a factor of VDD and leaves out bitline
        leakage.
      - low
-     - hold.leakage_nw is VDD times the current from VDD and from the bitlines held at VDD.
-     - Not written yet: the hold bench.
+     - hold.leakage_nw is VDD times the current from VDD and from WBL, WBLB and RBL held at
+       VDD, for the worse stored value. The hold bench prints the four currents as well.
+     - ``tests/after_signoff/test_second_methods.py::test_leakage_power_against_the_printed_currents``
+       (both kits, tt_27).
    * - R11
      - The access time was taken only with the neighbour pattern that leaks most.
      - low
@@ -92,3 +97,25 @@ says so and the part is listed in ``signoff/pending``.
      - None yet, because no array is built. The array work must list one odd-row array in both
        signoff configurations, or refuse odd rows.
      - ``frieze:array:odd_rows`` in ``signoff/pending``.
+   * - S2
+     - Holding both write bitlines of a column high while WWL is high does not mask a write. It
+       puts those cells in a 6T read disturb, which no row bounds and the sizing does not limit.
+     - medium
+     - The README's port table states that WWL writes the whole row and needs complementary
+       bitlines in every column. The Verilog model and the datasheet carry the rule in their
+       pending rows. A schematic study (run masked-1, 15 corners, no mismatch) found the cell
+       keeping its value with both bitlines high, with a smallest read-disturb SNM of 104 mV on
+       ihp-sg13g2 at fs, 125 C.
+     - ``frieze:view:verilog`` and ``frieze:view:datasheet`` in ``signoff/pending``.
+   * - S3
+     - RBL has no keeper, and no longest time from precharge release to the read is given, so
+       the read_rbl_before_rwl row passes with any short wait while a slow clock reads every
+       stored 1 as 0.
+     - high
+     - Rule for the access bench, the datasheet and the Verilog model: a longest time from PRE_N
+       release to the end of a read, used as the bench's wait at every corner, reading a 1 as
+       well. From the read bench at ff_125 on ihp-sg13g2 (spec-1), one cell leaks 1.95 nA into
+       RBL, so 15 cells on about 13 fF of RBL (the extracted tile's coupling to RBL and an
+       estimate of the junctions) droop it by about 2.2 mV per ns, and a stored 1 reads as 0
+       after roughly 340 ns.
+     - ``frieze:bench:access`` in ``signoff/pending``; not written yet.

@@ -1,17 +1,23 @@
 from pathlib import Path
 
+from frieze_tile.array import array
 from frieze_tile.cell import bitcell, primitives, tile
 from frieze_tile.errors import InputError
 from frieze_tile.floorplan import floorplan
 from frieze_tile.grids import technology
 from frieze_tile.kits import load_kit
 from frieze_tile.layout import Library
-from frieze_tile.netlist import write_schematic
+from frieze_tile.netlist import write_array_schematic, write_schematic
+from frieze_tile.primitives.precharge import precharge
 from frieze_tile.sizes import default_sizes_file, load_sizes
 from frieze_tile.views.lef import macro_lef, site_lef, write_lef
 
-ROW_CELLS = ("sram8t_xhalf", "sram8t_wpair", "sram8t_rstack", "sram8t_tap", "sram8t_cell")
+ROW_CELLS = ("sram8t_xhalf", "sram8t_wpair", "sram8t_rstack", "sram8t_tap", "sram8t_cell",
+             "sram8t_precharge", "sram8t_dummy")
 BLOCKS = ("sram8t_tile",)
+# arrays of every build, as (name, rows, columns); the column is an array one live column wide
+ARRAYS = (("sram8t_col16", 16, 1), ("sram8t_array_8x8", 8, 8), ("sram8t_array_12x8", 12, 8),
+          ("sram8t_array_13x9", 13, 9), ("sram8t_array_16x16", 16, 16))
 SIZE_RANGE = (8, 16)
 
 
@@ -27,16 +33,18 @@ def array_dimension(name, value):
     return n
 
 
-CELLS = ROW_CELLS + BLOCKS
+def array_name(rows, cols):
+    return f"sram8t_array_{rows}x{cols}"
 
 
-def cell_list(text):
+def cell_list(text, arrays):
+    cells = ROW_CELLS + BLOCKS + tuple(name for name, _, _ in arrays)
     if text is None:
-        return CELLS
+        return cells
     names = tuple(n for n in text.split(",") if n)
-    unknown = [n for n in names if n not in CELLS]
+    unknown = [n for n in names if n not in cells]
     if unknown or not names:
-        raise InputError(f"cells {text!r}: name cells from {', '.join(CELLS)}")
+        raise InputError(f"cells {text!r}: name cells from {', '.join(cells)}")
     return names
 
 
@@ -46,7 +54,9 @@ def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
     rows = array_dimension("rows", rows)
     cols = array_dimension("cols", cols)
     sizes = load_sizes(sizes_file or default_sizes_file(kit.name), kit)
-    wanted = cell_list(only)
+    extra = array_name(rows, cols)
+    arrays = ARRAYS if any(name == extra for name, _, _ in ARRAYS) else ARRAYS + ((extra, rows, cols),)
+    wanted = cell_list(only, arrays)
     fp = floorplan(kit, sizes)
     lib = Library(kit)
     grids = technology(lib, fp)
@@ -54,6 +64,9 @@ def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
     cells = {p.name: p for p in prims.values()}
     cells["sram8t_cell"] = bitcell(lib, fp, grids, prims)
     cells["sram8t_tile"] = tile(lib, fp, grids, cells["sram8t_cell"], prims["tap"])
+    cells["sram8t_precharge"] = precharge(lib, fp, grids, sizes, cells["sram8t_cell"])
+    cells["sram8t_dummy"] = bitcell(lib, fp, grids, prims, name="sram8t_dummy", dummy=True)
+    del cells["sram8t_rstack_short"]
 
     root = Path(out) / kit.name
     for name, cell in cells.items():
@@ -64,4 +77,13 @@ def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
         if name in ROW_CELLS:
             write_lef(root / "lef" / f"{name}.lef", macro_lef(lib, cell))
     write_lef(root / "lef" / f"{kit.site['name']}.lef", site_lef(kit, fp.height))
-    return {name: cells[name] for name in wanted}
+
+    built = {name: cells[name] for name in wanted if name in cells}
+    for name, array_rows, array_cols in arrays:
+        if name not in wanted:
+            continue
+        plan, pins = array(lib, fp, cells, array_rows, array_cols, name)
+        lib.write_hierarchy(name, root / "gds" / f"{name}.gds", pins)
+        write_array_schematic(kit, sizes, name, array_rows, array_cols, root / "spice" / f"{name}.spice")
+        built[name] = plan
+    return built

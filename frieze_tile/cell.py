@@ -4,24 +4,33 @@ from frieze_tile.primitives.common import Builder, shift
 CELL_PORTS = ("WWL", "RWL", "WBL", "WBLB", "RBL", "VDD", "VSS", "Q", "QB")
 
 
+DUMMY_PORTS = ("WBL", "WBLB", "RBL", "VDD", "VSS")
+
+
 def primitives(lib, fp, grids, sizes):
     return {
         "xhalf": xhalf(lib, fp, grids, sizes),
         "wpair": wpair(lib, fp, grids, sizes),
         "rstack": rstack(lib, fp, grids, sizes),
+        "rstack_short": rstack(lib, fp, grids, sizes, name="sram8t_rstack_short", reach=False),
         "tap": tap(lib, fp, grids, sizes),
     }
 
 
-def bitcell(lib, fp, grids, prims, name="sram8t_cell"):
+def bitcell(lib, fp, grids, prims, name="sram8t_cell", dummy=False):
     """The 8T cell: xhalf, wpair, xhalf mirrored, then the read stack, left to right.
 
     Q joins the left half's drain to AXL in the first routing layer and reaches the right
     half's gate on the Q track. QB joins AXR to the right half's drain and reaches the left
-    half's gate and RDG on the QB track."""
+    half's gate and RDG on the QB track.
+
+    The dummy is the same cell with WWL and RWL tied to VSS by a strap near its left side.
+    Its wordlines keep a track spacing from both sides, so that it can stand beside a live
+    cell in a row without joining the live wordlines."""
     b = Builder(lib, fp, grids, name)
     r = b.rules
-    xh, wp, rs = prims["xhalf"], prims["wpair"], prims["rstack"]
+    xh, wp = prims["xhalf"], prims["wpair"]
+    rs = prims["rstack_short" if dummy else "rstack"]
     x_wpair = xh.width
     x_right = x_wpair + wp.width + xh.width
     width = x_right + rs.width
@@ -48,11 +57,20 @@ def bitcell(lib, fp, grids, prims, name="sram8t_cell"):
 
     q = b.track("Q", left_drain_x, right_gate_x, cuts=(left_drain_x, right_gate_x))
     qb = b.track("QB", left_gate_x, rdg_x, cuts=(left_gate_x, right_drain_x, rdg_x))
-    wwl = b.full_track("WWL", width)
-    rwl = b.full_track("RWL", width)
     vss = b.rect("h", 0, 0, width, fp.rail)
     vdd = b.rect("h", 0, fp.height - fp.rail, width, fp.height)
+    if dummy:
+        tie_off(b, width, qb)
+        b.pins.update({
+            "WBL": shift_pin(wp.pins["WBL"], x_wpair), "WBLB": shift_pin(wp.pins["WBLB"], x_wpair),
+            "RBL": shift_pin(rs.pins["RBL"], x_right), "VDD": vdd, "VSS": vss,
+        })
+        cell = b.finish()
+        cell.ports = DUMMY_PORTS
+        return cell
 
+    wwl = b.full_track("WWL", width)
+    rwl = b.full_track("RWL", width)
     b.pins.update({
         "WWL": wwl, "RWL": rwl,
         "WBL": shift_pin(wp.pins["WBL"], x_wpair), "WBLB": shift_pin(wp.pins["WBLB"], x_wpair),
@@ -62,6 +80,23 @@ def bitcell(lib, fp, grids, prims, name="sram8t_cell"):
     cell = b.finish()
     cell.ports = CELL_PORTS
     return cell
+
+
+def tie_off(b, width, qb):
+    """Wordlines of a dummy, joined to the VSS rail by an h strap left of the QB track.
+
+    The strap keeps a track spacing from the cell's left side and from the QB track's end,
+    and both wordlines stop a track spacing short of the right side."""
+    fp, r = b.fp, b.rules
+    space = r["h_space"]
+    x0 = space
+    x1 = qb[1][0] - space
+    if x1 - x0 < r["h_width"]:
+        raise ValueError(f"{b.name}: no room for the wordline tie left of the QB track ({x1 - x0} nm)")
+    for name in ("WWL", "RWL"):
+        y, half = fp.tracks[name], fp.track_width // 2
+        b.rect("h", x0, y - half, width - space, y + half)
+    b.rect("h", x0, 0, x1, fp.tracks["RWL"] + fp.track_width // 2)
 
 
 def shift_pin(pin, dx):

@@ -37,7 +37,8 @@ class Floorplan:
 def floorplan(kit, sizes):
     r, snap = kit.rules, kit.snap
     half_local = r["local_space"] // 2
-    rail_cut_y = half_local + r["local_via_enclosure_end"]
+    # rows mirrored in y face their rail cuts across the shared rail
+    rail_cut_y = snap(max(half_local + r["local_via_enclosure_end"], r["local_cut_space"] / 2))
     rail = snap(rail_cut_y + r["local_cut"] + r["h_local_cut_enclosure"])
     n_bottom = snap(max(r["gate_endcap"] + r["poly_space"] / 2, r["diff_space"] / 2))
     n_top = n_bottom + max(diff_height(r, sizes[role].w) for role in ("pd", "ax", "rdg", "rda"))
@@ -65,11 +66,13 @@ def floorplan(kit, sizes):
     pu_height = diff_height(r, sizes["pu"].w)
     p_extension = max(enc, r["implant_gate_enclosure"] - (pu_height - sizes["pu"].w) // 2)
     p_bottom = max(qb + gap_p, n_top + enc + r["implant_space"] + p_extension)
-    well_y = max(n_top + r["well_ndiff_space"], p_bottom - r["well_pdiff_enclosure"])
+    # where a well tie brings a buried layer under the well, the nfets keep its spacing too
+    well_y = max(n_top + r["well_ndiff_space"], n_top + r["buried_ndiff_space"], p_bottom - r["well_pdiff_enclosure"])
     p_top = p_bottom + pu_height
     wwl = qb + pitch
     rwl = wwl + pitch
-    height = snap(max(rwl + track_width / 2 + r["h_space"] + rail,
+    # two rows' rails merge into one wide line, which some kits space further from a track
+    height = snap(max(rwl + track_width / 2 + r["h_rail_space"] + rail,
                       p_top + r["well_pdiff_enclosure"],
                       well_y + r["well_width"]))
 

@@ -88,6 +88,23 @@ class Library:
         write_atomic(path, lambda tmp: out.write(tmp))
 
 
+    def write_hierarchy(self, name, path, pins):
+        """Write cell name to GDS keeping its own instances, each of them flattened.
+
+        Arrays are written so, which lets the own checks tell live cells from dummies by name."""
+        out = kdb.Layout()
+        out.dbu = self.layout.dbu
+        top = out.create_cell(name)
+        top.copy_tree(self.layout.cell(name))
+        for index in list(top.each_child_cell()):
+            out.cell(index).flatten(-1, True)
+        for net, (role, (x0, y0, x1, y1)) in pins.items():
+            top.shapes(out.layer(*self.kit.pins[role])).insert(kdb.Box(int(x0), int(y0), int(x1), int(y1)))
+            label = kdb.Text(net, kdb.Trans(int((x0 + x1) // 2), int((y0 + y1) // 2)))
+            top.shapes(out.layer(*self.kit.labels[role])).insert(label)
+        write_atomic(path, lambda tmp: out.write(tmp))
+
+
 def write_atomic(path, write):
     """Write through a temporary name and rename, so no half-written file is left."""
     path = Path(path)

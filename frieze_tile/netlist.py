@@ -2,8 +2,11 @@
 
 from pathlib import Path
 
-from frieze_tile.cell import CELL_PORTS
+from frieze_tile.cell import CELL_PORTS, DUMMY_PORTS
 from frieze_tile.layout import write_atomic
+from frieze_tile.primitives.precharge import FINGERS
+from frieze_tile.primitives.precharge import PORTS as PRECHARGE_PORTS
+from frieze_tile.sizes import Size
 
 # device: kind, size role, drain, gate, source
 BITCELL = (
@@ -33,6 +36,11 @@ TOPOLOGY = {
     "sram8t_tap": (("VDD", "VSS"), ()),
     "sram8t_cell": (CELL_PORTS, BITCELL),
     "sram8t_tile": (CELL_PORTS, BITCELL),
+    # the dummy's wordlines are tied to VSS inside it
+    "sram8t_dummy": (DUMMY_PORTS, tuple((dev, kind, role, d, "VSS" if g in ("WWL", "RWL") else g, s)
+                                        for dev, kind, role, d, g, s in BITCELL)),
+    "sram8t_precharge": (PRECHARGE_PORTS, tuple((f"PRE{i}", "pfet", "pre", "RBL", "PRE_N", "VDD")
+                                                for i in range(FINGERS))),
 }
 
 BODY = {"nfet": "VSS", "pfet": "VDD"}
@@ -48,12 +56,65 @@ def device(kit, sizes, dev, kind, role, d, g, s):
     return f"{prefix}{dev} {d} {g} {s} {BODY[kind]} {kit.mos[kind].model} w={um(size.w)}{unit} l={um(size.l)}{unit}"
 
 
+def with_precharge(kit, sizes):
+    """The sizes with the precharge pfet's: the pull-up's width at the kit's least length."""
+    roles = dict(sizes.devices) if hasattr(sizes, "devices") else dict(sizes)
+    roles["pre"] = Size(w=roles["pu"].w, l=kit.mos["pfet"].min_l_nm)
+    return roles
+
+
 def subckt(kit, sizes, name):
     ports, devices = TOPOLOGY[name]
+    sizes = with_precharge(kit, sizes)
     lines = [f".subckt {name} {' '.join(ports)}"]
     lines += [device(kit, sizes, *entry) for entry in devices]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def bus(name, width):
+    return [f"{name}[{i}]" for i in reversed(range(width))]
+
+
+def array_ports(rows, cols):
+    return (bus("WWL", rows) + bus("RWL", rows) + bus("WBL", cols) + bus("WBLB", cols) + bus("RBL", cols)
+            + ["PRE_N", "VDD", "VSS"])
+
+
+def array_subckt(kit, sizes, name, rows, cols):
+    """An array of live cells inside a ring of dummies, with one precharge cell on every column.
+
+    The dummy rows share the column bitlines; the dummy columns have bitlines of their own,
+    precharged like the live ones. Storage nodes are internal nets."""
+    lines = [subckt(kit, sizes, cell) for cell in ("sram8t_cell", "sram8t_dummy", "sram8t_precharge")]
+    lines.append(f".subckt {name} {' '.join(array_ports(rows, cols))}")
+
+    def column_nets(c):
+        if c in (-1, cols):
+            side = "L" if c < 0 else "R"
+            return [f"D{side}_WBL", f"D{side}_WBLB", f"D{side}_RBL"]
+        return [f"WBL[{c}]", f"WBLB[{c}]", f"RBL[{c}]"]
+
+    for c in range(-1, cols + 1):
+        wbl, wblb, rbl = column_nets(c)
+        tag = f"C{c + 1}"
+        lines.append(f"XPRE_{tag} PRE_N {rbl} VDD VSS sram8t_precharge")
+        for row in ("B", "T"):
+            lines.append(f"XD{row}_{tag} {wbl} {wblb} {rbl} VDD VSS sram8t_dummy")
+        for r in range(rows):
+            if c in (-1, cols):
+                lines.append(f"XD_R{r}_{tag} {wbl} {wblb} {rbl} VDD VSS sram8t_dummy")
+            else:
+                lines.append(f"XCELL_R{r}_{tag} WWL[{r}] RWL[{r}] {wbl} {wblb} {rbl} VDD VSS "
+                             f"Q_R{r}_{tag} QB_R{r}_{tag} sram8t_cell")
+    lines.append(f".ends {name}\n")
+    return "\n".join(lines)
+
+
+def write_array_schematic(kit, sizes, name, rows, cols, path):
+    text = (f"* {name}, {kit.name}, written by frieze_tile.netlist from {Path(sizes.path).name}\n"
+            + array_subckt(kit, sizes, name, rows, cols))
+    write_atomic(path, lambda tmp: open(tmp, "w").write(text))
 
 
 def write_schematic(kit, sizes, name, path):

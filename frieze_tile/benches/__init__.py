@@ -49,10 +49,14 @@ class Run:
         return folder, log
 
 
-def butterfly(run, supply=None):
-    """Lobes of the hold butterfly, in volts: (Q low, Q high)."""
+def butterfly(run, supply=None, wordline=False):
+    """Lobes of the butterfly, in volts: (Q low, Q high).
+
+    With wordline set, WWL is high with both write bitlines at the supply, which is the read
+    disturb of a cell whose column holds both bitlines high during a write of its row."""
     supply = run.supply if supply is None else supply
-    folder, _ = run.deck("hold_snm.sp.j2", f"hold_snm_{supply:.4f}", supply=supply,
+    name = f"{'disturb' if wordline else 'hold'}_snm_{supply:.4f}"
+    folder, _ = run.deck("hold_snm.sp.j2", name, supply=supply, wwl=f"{supply:.6g}" if wordline else "0",
                          low=f"{-OVERSWEEP * supply:.6g}", high=f"{(1 + OVERSWEEP) * supply:.6g}",
                          step=f"{supply / SWEEP_STEPS:.6g}", short=SHORT, open=OPEN)
     _, forced_q = sim.table(folder / "q_forced.txt", ["q", "qb"])

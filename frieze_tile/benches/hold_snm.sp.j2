@@ -1,6 +1,6 @@
-* sram8t_tile hold butterfly, {{ corner }}
+* sram8t_tile butterfly with WWL at {{ wwl }} V, {{ corner }}
 {% include "tile.sp.j2" %}
-vwwl wwl 0 0
+vwwl wwl 0 {{ wwl }}
 vrwl rwl 0 0
 vwbl wbl 0 {supply}
 vwblb wblb 0 {supply}

@@ -79,12 +79,17 @@ class Builder:
         x0, y0, x1, y1 = column
         cx = (x0 + x1) // 2
         half = self.rules["local_cut"] // 2
+        # the strap runs on to half a spacing from the cell side, to give a narrow column's
+        # strap the layer's least area; a mirrored neighbour's strap faces it there
+        edge = self.rules["local_space"] // 2
+        land = landing_width(self.rules) // 2
+        sx0, sx1 = min(x0, cx - land), max(x1, cx + land)
         if rail == "VSS":
             cy = self.fp.rail_cut_y + half
-            self.rect("local", x0, cy, x1, y1)
+            self.rect("local", sx0, edge, sx1, y1)
         else:
             cy = self.fp.height - self.fp.rail_cut_y - half
-            self.rect("local", x0, y0, x1, cy)
+            self.rect("local", sx0, y0, sx1, self.fp.height - edge)
         self.local_via(cx, cy)
 
     def min_area(self, box, axis="y"):

@@ -5,8 +5,11 @@ NAME = "sram8t_rstack"
 PORTS = ("RWL", "RBL", "G", "VDD", "VSS")
 
 
-def rstack(lib, fp, grids, sizes, name=NAME):
-    """RDG and RDA in series on one diffusion, the shared node RDN left uncontacted."""
+def rstack(lib, fp, grids, sizes, name=NAME, reach=True):
+    """RDG and RDA in series on one diffusion, the shared node RDN left uncontacted.
+
+    Without reach, the RWL track stops a track spacing short of the right side, so that a
+    neighbour's wordline can abut that side without joining it."""
     b = Builder(lib, fp, grids, name)
     r = b.rules
     rdg, rda = sizes["rdg"], sizes["rda"]
@@ -43,7 +46,11 @@ def rstack(lib, fp, grids, sizes, name=NAME):
     pad = b.poly_contact(ca, rwl, "x", "x")
     b.min_area(pad, "x")
     b.rect("poly", a0, top, a1, rwl)
-    b.pins["RWL"] = b.full_track("RWL", width)
+    if reach:
+        b.pins["RWL"] = b.full_track("RWL", width)
+    else:
+        ext = int(grids["tracks"].hextension[list(fp.tracks).index("RWL")])
+        b.pins["RWL"] = b.track("RWL", ext, width - r["h_space"] - ext)
     b.design.via(grid=grids["tracks"], mn=[b.mn(ca), list(fp.tracks).index("RWL")])
     cell = b.finish()
     cell.ports = PORTS

@@ -2,7 +2,7 @@ import klayout.db as kdb
 
 from frieze_tile.layout import write_atomic
 
-DIRECTIONS = {"WWL": "INPUT", "RWL": "INPUT", "G": "INPUT", "RBL": "OUTPUT", "D": "OUTPUT"}
+DIRECTIONS = {"WWL": "INPUT", "RWL": "INPUT", "G": "INPUT", "PRE_N": "INPUT", "RBL": "OUTPUT", "D": "OUTPUT"}
 USES = {"VDD": "POWER", "VSS": "GROUND"}
 HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 

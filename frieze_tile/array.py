@@ -1,0 +1,281 @@
+import math
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from frieze_tile.primitives.common import landing_width, via_landing
+
+DUMMY, LIVE, TAP = "dummy", "live", "tap"
+
+
+@dataclass(frozen=True)
+class ArrayPlan:
+    """Where the columns and rows of an array stand.
+
+    columns lists (kind, x, index) left to right, where kind is tap, dummy or live and
+    index counts live columns. rows lists (kind, index) bottom to top: the bottom dummy row,
+    the live rows, the top dummy row and the precharge row. Row k is mirrored in y when k
+    is odd, so that neighbouring rows share their rails and wells."""
+
+    name: str
+    rows: int
+    cols: int
+    columns: tuple
+    row_kinds: tuple
+    width: int
+    height: int
+    cell_width: int
+    tap_width: int
+    row_height: int
+    cells_per_segment: int
+    tap_distance: int
+    next_distance: int
+
+    def row_y(self, k):
+        return k * self.row_height
+
+    def mirrored(self, k):
+        return k % 2 == 1
+
+    def track_y(self, k, y):
+        """A height inside row k, measured in the unmirrored cell."""
+        return self.row_y(k) + (self.row_height - y if self.mirrored(k) else y)
+
+
+def farthest_from_taps(lib, cell, tap, cells):
+    """Largest horizontal distance from a diffusion of `cells` bitcells to the nearer tap strip
+    on either side of them, in nm."""
+    taps = lib.flat_region(tap.name, "tap").bbox()
+    left_tap = taps.right
+    right_tap = tap.width + cells * cell.width + taps.left
+    worst = 0
+    for box in (p.bbox() for p in lib.flat_region(cell.name, "diff").each()):
+        for i in range(cells):
+            a = tap.width + i * cell.width + box.left
+            b = tap.width + i * cell.width + box.right
+            middle = (left_tap + right_tap) / 2
+            point = min(max(middle, a), b)
+            worst = max(worst, min(point - left_tap, right_tap - point))
+    return worst
+
+
+def plan(lib, fp, cell, tap, rows, cols, name):
+    """Columns split into segments between tap strips, as few strips as keep every diffusion
+    within the kit's latch-up distance D of a tap, so the strip pitch lies above D."""
+    limit = round(lib.kit.latchup_um * 1000)
+    total = cols + 2
+    per_segment = 0
+    while per_segment < total and farthest_from_taps(lib, cell, tap, per_segment + 1) <= limit:
+        per_segment += 1
+    if per_segment == 0:
+        raise ValueError(f"{name}: one bitcell between two tap strips is already farther than {limit} nm from them")
+    pitch = per_segment * cell.width + tap.width
+    if per_segment < total and pitch <= limit:
+        raise ValueError(f"{name}: tap pitch {pitch} nm does not exceed the latch-up distance {limit} nm")
+
+    segments = math.ceil(total / per_segment)
+    base, extra = divmod(total, segments)
+    columns, x, position = [], 0, 0
+    for s in range(segments):
+        columns.append((TAP, x, None))
+        x += tap.width
+        for _ in range(base + (1 if s < extra else 0)):
+            if position == 0 or position == total - 1:
+                columns.append((DUMMY, x, None))
+            else:
+                columns.append((LIVE, x, position - 1))
+            x += cell.width
+            position += 1
+    columns.append((TAP, x, None))
+    x += tap.width
+
+    row_kinds = ((DUMMY, None),) + tuple((LIVE, r) for r in range(rows)) + ((DUMMY, None), ("precharge", None))
+    return ArrayPlan(name=name, rows=rows, cols=cols, columns=tuple(columns), row_kinds=row_kinds, width=x,
+                     height=len(row_kinds) * fp.height, cell_width=cell.width, tap_width=tap.width,
+                     row_height=fp.height, cells_per_segment=per_segment,
+                     tap_distance=farthest_from_taps(lib, cell, tap, base + (1 if extra else 0)),
+                     next_distance=farthest_from_taps(lib, cell, tap, per_segment + 1))
+
+
+class ArrayBuilder:
+    """Shapes of an array's own cell, drawn with klayout.db on the library's layout."""
+
+    def __init__(self, lib, fp, p):
+        self.lib, self.fp, self.plan = lib, fp, p
+        self.rules = lib.kit.rules
+        self.cell = lib.layout.create_cell(p.name)
+        self.pins = {}
+
+    def box(self, role, x0, y0, x1, y1):
+        self.lib.box(self.cell, role, x0, y0, x1, y1)
+        return (role, (int(x0), int(y0), int(x1), int(y1)))
+
+    def place(self, name, x, k):
+        sub = self.lib.layout.cell(name)
+        p = self.plan
+        if p.mirrored(k):
+            trans = kdb.Trans(kdb.Trans.M0, x, p.row_y(k) + p.row_height)
+        else:
+            trans = kdb.Trans(x, p.row_y(k))
+        self.cell.insert(kdb.CellInstArray(sub.cell_index(), trans))
+
+    def h_via(self, cx, cy):
+        """An h cut with the v layer's landing, its end enclosure along y."""
+        r = self.rules
+        half = r["h_cut"] // 2
+        self.box("h_cut", cx - half, cy - half, cx + half, cy + half)
+        side, end = r["v_cut_enclosure"], r["v_cut_enclosure_end"]
+        self.box("v", cx - half - side, cy - half - end, cx + half + side, cy + half + end)
+
+    def local_via(self, cx, cy):
+        r = self.rules
+        half = r["local_cut"] // 2
+        self.box("local_cut", cx - half, cy - half, cx + half, cy + half)
+        self.box("local", *via_landing(r, cx, cy))
+
+
+def assemble(lib, fp, p, cells):
+    """Instances, wordline feeds over the inner tap strips, VDD straps and the guard ring."""
+    a = ArrayBuilder(lib, fp, p)
+    r = lib.kit.rules
+    names = {TAP: "sram8t_tap", DUMMY: "sram8t_dummy", LIVE: "sram8t_cell"}
+
+    # instances
+    for k, (row_kind, _) in enumerate(p.row_kinds):
+        for kind, x, _ in p.columns:
+            if kind == TAP:
+                name = names[TAP]
+            elif row_kind == "precharge":
+                name = "sram8t_precharge"
+            elif row_kind == DUMMY or kind == DUMMY:
+                name = names[DUMMY]
+            else:
+                name = names[LIVE]
+            a.place(name, x, k)
+
+    # wordlines and PRE_N carried over the tap strips that stand between live or precharge cells
+    half = fp.track_width // 2
+    inner = [x for i, (kind, x, _) in enumerate(p.columns)
+             if kind == TAP and 0 < i < len(p.columns) - 1
+             and p.columns[i - 1][0] == LIVE and p.columns[i + 1][0] == LIVE]
+    pre_y = lib.kit.snap((fp.tracks["Q"] + fp.tracks["QB"]) / 2)
+    for k, (row_kind, row) in enumerate(p.row_kinds):
+        tracks = {LIVE: (("WWL", fp.tracks["WWL"]), ("RWL", fp.tracks["RWL"])),
+                  "precharge": (("PRE_N", pre_y),)}.get(row_kind, ())
+        for net, y in tracks:
+            cy = p.track_y(k, y)
+            for x in inner:
+                a.box("h", x, cy - half, x + p.tap_width, cy + half)
+
+    # a VDD strap down the middle of every tap strip, cut to each VDD rail
+    rows = len(p.row_kinds)
+    strap = r["h_cut"] + 2 * r["v_cut_enclosure"]
+    vdd_boundaries = [b for b in range(rows + 1) if b % 2 == 1]
+    edge = lib.kit.snap(fp.rail / 2)
+    rail_centre = {b: (edge if b == 0 else rows * fp.height - edge if b == rows else b * fp.height)
+                   for b in range(rows + 1)}
+    end = r["h_cut"] // 2 + r["v_cut_enclosure_end"]
+    straps = []
+    for kind, x, _ in p.columns:
+        if kind != TAP:
+            continue
+        cx = x + p.tap_width // 2
+        y0 = rail_centre[vdd_boundaries[0]] - end
+        y1 = rail_centre[vdd_boundaries[-1]] + end
+        straps.append(a.box("v", cx - strap // 2, y0, cx + strap // 2, y1))
+        for b in vdd_boundaries:
+            a.h_via(cx, rail_centre[b])
+
+    ring = guard_ring(a, fp, p, rail_centre)
+    return a, straps, ring
+
+
+def guard_ring(a, fp, p, rail_centre):
+    """A p-tap ring to VSS around the array, joined to every VSS rail at both sides.
+
+    Its inner edge keeps the tap-to-well spacing and the implant's enclosure from the array,
+    whose wells reach the left and right sides."""
+    lib, r = a.lib, a.rules
+    snap = lib.kit.snap
+    width = snap(r["cut"] + 2 * r["tap_cut_enclosure"])
+    gap = snap(max(r["tap_well_space"], r["well_ndiff_space"], r["diff_space"], r["implant_space"])
+               + r["implant_diff_enclosure"])
+    x0, y0 = -gap - width, -gap - width
+    x1, y1 = p.width + gap + width, p.height + gap + width
+    sides = ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+             (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1))
+    enc = r["implant_diff_enclosure"]
+    lw = snap(r["cut"] + 2 * r["local_cut_enclosure_end"])
+    for bx0, by0, bx1, by1 in sides:
+        a.box("tap", bx0, by0, bx1, by1)
+        a.box("pimp", bx0 - enc, by0 - enc, bx1 + enc, by1 + enc)
+        cx, cy = (bx0 + bx1) // 2, (by0 + by1) // 2
+        if bx1 - bx0 > by1 - by0:
+            a.box("local", bx0, cy - lw // 2, bx1, cy + lw // 2)
+        else:
+            a.box("local", cx - lw // 2, by0, cx + lw // 2, by1)
+
+    # contacts along each side, clear of the corners
+    cut, space = r["cut"], r["cut_space"]
+    pitch = cut + space
+    for horizontal, (bx0, by0, bx1, by1) in zip((True, True, False, False), sides):
+        # each side's contacts stop a contact spacing short of the crossing side
+        clear = width + space
+        start, stop = (bx0 + clear, bx1 - clear) if horizontal else (by0 + clear, by1 - clear)
+        count = (stop - start - cut) // pitch + 1
+        offset = start + (stop - start - (count - 1) * pitch - cut) // 2
+        for i in range(count):
+            lo = offset + i * pitch
+            if horizontal:
+                cy = (by0 + by1) // 2
+                a.box("diff_cut", lo, cy - cut // 2, lo + cut, cy + cut // 2)
+            else:
+                cx = (bx0 + bx1) // 2
+                a.box("diff_cut", cx - cut // 2, lo, cx + cut // 2, lo + cut)
+
+    # VSS rails carried out to the ring on both sides
+    rows = len(p.row_kinds)
+    for b in range(0, rows + 1, 2):
+        cy = rail_centre[b]
+        ry0, ry1 = (0, fp.rail) if b == 0 else (rows * fp.height - fp.rail, rows * fp.height) if b == rows \
+            else (cy - fp.rail, cy + fp.rail)
+        left_x, right_x = x0 + width // 2, x1 - width // 2
+        half = r["local_cut"] // 2 + r["h_local_cut_enclosure_end"]
+        a.box("h", left_x - half, ry0, 0, ry1)
+        a.box("h", p.width, ry0, right_x + half, ry1)
+        for cx in (left_x, right_x):
+            a.local_via(cx, cy)
+    return (x0, y0, x1, y1)
+
+
+def array(lib, fp, cells, rows, cols, name):
+    """Build array cell name in the library; returns its plan and its pins for the labels."""
+    p = plan(lib, fp, cells["sram8t_cell"], cells["sram8t_tap"], rows, cols, name)
+    a, straps, ring = assemble(lib, fp, p, cells)
+    cell = cells["sram8t_cell"]
+    pins = {}
+    first_live = next(x for kind, x, _ in p.columns if kind == LIVE)
+
+    # wordlines on the first live cell of their row
+    half = fp.track_width // 2
+    for k, (row_kind, row) in enumerate(p.row_kinds):
+        if row_kind == LIVE:
+            for net in ("WWL", "RWL"):
+                cy = p.track_y(k, fp.tracks[net])
+                pins[f"{net}[{row}]"] = ("h", (first_live, cy - half, first_live + cell.width, cy + half))
+        if row_kind == "precharge":
+            cy = p.track_y(k, lib.kit.snap((fp.tracks["Q"] + fp.tracks["QB"]) / 2))
+            pins["PRE_N"] = ("h", (first_live, cy - half, first_live + cell.width, cy + half))
+
+    # bitlines in the first live row
+    y0, y1 = p.row_y(1), p.row_y(2)
+    for kind, x, index in p.columns:
+        if kind != LIVE:
+            continue
+        for net in ("WBL", "WBLB", "RBL"):
+            bx0, _, bx1, _ = cell.pins[net][1]
+            pins[f"{net}[{index}]"] = ("v", (x + bx0, y0, x + bx1, y1))
+
+    pins["VDD"] = straps[len(straps) // 2]
+    pins["VSS"] = ("h", (0, 0, p.width, fp.rail))
+    return p, pins
