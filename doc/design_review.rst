@@ -2,8 +2,8 @@ Design review
 =============
 
 Each finding of the design review of the plan is listed with its failing case, its severity, the
-fix or the reason for none, and the test or run that covers it. Case S1 comes from a second
-reading of the plan and the specification. Where the covering test does not exist yet, the entry
+fix or the reason for none, and the test or run that covers it. Cases S1 to S3 come from a
+second reading of the plan and the specification. Where the covering test does not exist yet, the entry
 says so and the part is listed in ``signoff/pending``.
 
 .. list-table::
@@ -40,8 +40,12 @@ says so and the part is listed in ``signoff/pending``.
      - In the plan's schematic probe, sky130A write margin at fs, -40 C was 53 mV with
        minimum-length pull-ups, below the 80 mV row.
      - high
-     - The starting sizes use 0.3 um pull-ups. Sizing over all fifteen corners is to follow.
-     - Not written yet: the write bench and the sizing report.
+     - ``frieze_tile/sizing.py`` sweeps the schematic at all fifteen corners of each kit and
+       lengthens the pull-ups first. With its sizes (run sizing-sky130A-2026-12-24) the
+       schematic's worst write margin is 227 mV at fs, 27 C, and hold SNM and DRV were
+       measured again at every corner.
+     - The bitcell sizing report (``doc/sizing.md``); signoff's write_margin row at all fifteen
+       corners on the extracted tile, on both kits.
    * - R5
      - CI would exceed its time budget on a 2-core machine.
      - high
@@ -61,13 +65,21 @@ says so and the part is listed in ``signoff/pending``.
      - The tap and dummy checks passed on an empty build folder, and a crash counted as a catch.
      - high
      - The own checks read an explicit list of GDS files and exit 2 when they cannot run.
-     - ``tests/test_ties.py`` for the tie check (missing and garbled GDS). The tap distance check
-       is not written yet.
+     - ``tests/test_ties.py`` for the tie check and ``tests/test_taps.py`` for the tap and dummy
+       check (planted layouts just inside and just past D, a missing side of dummies, a missing
+       and a garbled GDS); ``make taps`` on every built array and column; the fault
+       tap_strip_deleted on both kits.
    * - R8
      - access_min_width could count as caught by an fs corner alone.
      - medium
-     - A project test is to read the fault run's report and require an ss corner.
-     - Not written yet: the fault needs the write bench.
+     - The fault access_min_width is in both signoff configurations, and a project test reads
+       the failing corners of its own run and requires an ss corner among them. With the
+       generated sizes the write no longer depends on a wide access device. In the fault's own
+       signoff runs (ci-5) AX at the least width still left 101.3 mV at sky130A fs_125 and
+       158.0 mV at ihp-sg13g2 ss_m40 on the extracted tile, so the fault is not caught on either
+       kit. It is a listed miss, and the design is not weakened to catch it.
+     - ``tests/after_signoff/test_second_methods.py::test_access_min_width_fails_at_an_ss_corner``
+       (expected to fail, listed); ``sram8t_*:faults:access_min_width`` in ``signoff/pending``.
    * - R9
      - A wrong SNM deck would go unseen if the SNM function were tested only on ideal curves.
      - medium
@@ -94,18 +106,21 @@ says so and the part is listed in ``signoff/pending``.
        even row count. Rows are mirrored in y, so an odd count ends on an unmirrored row, and that
        top edge would never be seen by DRC or LVS.
      - medium
-     - None yet, because no array is built. The array work must list one odd-row array in both
-       signoff configurations, or refuse odd rows.
-     - ``frieze:array:odd_rows`` in ``signoff/pending``.
+     - sram8t_array_13x9 is listed in both signoff configurations beside the 8x8, 12x8 and 16x16
+       arrays, so an odd row count and an odd column count are signed off. Every row of an array,
+       the dummy rows and the precharge row included, continues the alternation of
+       orientations, so the precharge row always meets the rail and well of the row below it.
+     - signoff drc, lvs and pex of sram8t_array_13x9 on both kits; ``make taps``;
+       ``tests/test_array.py::test_odd_rows_and_columns_build``.
    * - S2
      - Holding both write bitlines of a column high while WWL is high does not mask a write. It
        puts those cells in a 6T read disturb, which no row bounds and the sizing does not limit.
      - medium
      - The README's port table states that WWL writes the whole row and needs complementary
        bitlines in every column. The Verilog model and the datasheet carry the rule in their
-       pending rows. A schematic study (run masked-1, 15 corners, no mismatch) found the cell
-       keeping its value with both bitlines high, with a smallest read-disturb SNM of 104 mV on
-       ihp-sg13g2 at fs, 125 C.
+       pending rows. A schematic study (run masked-1, 15 corners, no mismatch, in
+       ``doc/masked_write.md``) found a read-disturb SNM of only 47 mV on ihp-sg13g2 at ff,
+       125 C and 105 mV on sky130A at its worst corner, so the case holds.
      - ``frieze:view:verilog`` and ``frieze:view:datasheet`` in ``signoff/pending``.
    * - S3
      - RBL has no keeper, and no longest time from precharge release to the read is given, so

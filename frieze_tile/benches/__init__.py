@@ -186,7 +186,8 @@ def schematic(kit, sizes, process, temp, folder, supply=None):
     """A run of the benches on the schematic of sram8t_tile, for sizing and second methods.
 
     The header and netlist are written into folder, as signoff writes its own for a bench."""
-    folder = Path(folder)
+    # the decks run in folders of their own below this one, so every path in them is absolute
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(sim.model_header(kit, process, temp))

@@ -29,7 +29,8 @@ def main(argv=None):
                 run = benches.schematic(kit, sizes, process, temp, Path(args.out) / f"{name}_{process}_{temp}")
                 hold = min(benches.butterfly(run))
                 disturb = min(benches.butterfly(run, wordline=True))
-                print(f"| {name} | {process}_{temp} | {1000 * hold:.1f} | {1000 * disturb:.1f} |")
+                corner = f"{process}_{'m' if temp < 0 else ''}{abs(temp)}"
+                print(f"| {name} | {corner} | {1000 * hold:.1f} | {1000 * disturb:.1f} |")
     return 0
 
 

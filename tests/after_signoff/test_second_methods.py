@@ -88,3 +88,28 @@ def test_drv_against_operating_points(kit, tmp_path):
 
     assert keeps(drv + 0.010, 1) and keeps(drv + 0.010, 0)
     assert not (keeps(drv - 0.010, 1) and keeps(drv - 0.010, 0))
+
+
+def failing_corners(kit_name, fault, bench, figure, limit):
+    """Corners at which a figure fell below its limit in a fault's own signoff run."""
+    folder = ROOT / "build" / "signoff" / CONFIGS[kit_name] / "faults" / fault / "run" / "spec" / bench
+    logs = sorted(folder.glob("*/command.log"))
+    if not logs:
+        pytest.fail(f"{folder} holds no run of bench {bench}: the fault {fault} was not run")
+    return sorted(log.parent.name for log in logs if sim.values(log.read_text(), [figure])[figure] < limit)
+
+
+# design review R8: with the sizes that sizing.py chose, the write needs no wide access device
+# (pull-downs at or near the least width and long pull-ups), so AX at the least width still
+# leaves write margin above the row on both kits, and the fault is not caught
+@pytest.mark.xfail(reason="listed miss: access_min_width is not caught with the generated sizes", strict=False)
+def test_access_min_width_fails_at_an_ss_corner(kit):
+    corners = failing_corners(kit.name, "access_min_width", "write", "margin_mv", 80.0)
+    assert any(corner.startswith("ss_") for corner in corners), f"failing corners: {corners}"
+
+
+def test_access_min_width_ran_at_every_corner(kit):
+    # the listed miss above must fail on its figures, not on a run that is missing
+    folder = ROOT / "build" / "signoff" / CONFIGS[kit.name] / "faults" / "access_min_width" / "run" / "spec" / "write"
+    assert len(list(folder.glob("*/command.log"))) == 15
+    failing_corners(kit.name, "access_min_width", "write", "margin_mv", 80.0)

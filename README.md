@@ -10,7 +10,8 @@ locked specification in `signoff/sram8t_<kit>.limits.toml`.
 ## Cells
 
 This release generates the following cells on sky130A and on ihp-sg13g2, from the same cell code.
-The column, the arrays and the benches are listed in `signoff/pending` until they are built.
+What is not built yet (the access and pattern benches and most views) is listed in
+`signoff/pending`.
 
 | cell | content | signoff kind |
 |---|---|---|
@@ -19,7 +20,11 @@ The column, the arrays and the benches are listed in `signoff/pending` until the
 | sram8t_rstack | the read stack RDG and RDA in series | row cell, checked between tap strips |
 | sram8t_tap | n-tap to VDD and p-tap to VSS, one row high | row cell |
 | sram8t_cell | the bitcell, with Q and QB as labelled pins | row cell, checked between tap strips |
+| sram8t_precharge | one pfet per RBL, gate PRE_N, as wide as the bitcell | row cell, checked between tap strips |
+| sram8t_dummy | the bitcell with WWL and RWL tied to VSS | row cell, checked between tap strips |
 | sram8t_tile | one bitcell beside one tap strip, wells tied inside | block |
+| sram8t_col16 | one column of 16 cells with its dummies, precharge, taps and guard ring | block |
+| sram8t_array_8x8, _12x8, _13x9, _16x16 | arrays of R rows and C columns | block |
 
 The bitcell's ports:
 
@@ -37,6 +42,30 @@ every column must drive complementary values on WBL and WBLB while WWL is high. 
 bitlines of a column high does not mask the write. It puts those cells in a 6T read disturb,
 which no row of the specification bounds, so their data is not guaranteed. A model of the
 array stores an unknown value in such a cell.
+
+## Arrays
+
+An array places the bitcell in R rows and C columns (each from 8 to 16), with rows mirrored in y
+so that neighbouring rows share their rails and wells. A ring of dummy cells surrounds the live
+cells, a row of precharge cells heads every column above the top dummy row, and a p-tap guard
+ring to VSS surrounds the whole. Tap strips stand at both sides and between columns, as few as
+keep every diffusion within the kit's latch-up distance D of a tap of its own well, so their
+pitch lies between D and 2D. Every tap strip carries a VDD strap that joins the VDD rails of
+all rows, and the VSS rails run out to the guard ring.
+
+| port | width | function |
+|---|---|---|
+| WWL[R-1:0], RWL[R-1:0] | R | write and read wordlines |
+| WBL[C-1:0], WBLB[C-1:0] | C | write bitlines |
+| RBL[C-1:0] | C | read bitlines |
+| PRE_N | 1 | precharge, active low |
+| VDD, VSS | supply | |
+
+The array GDS keeps one level of hierarchy (sram8t_cell, sram8t_dummy, sram8t_precharge and
+sram8t_tap), so that `make taps` can tell the live cells from the dummies. That check
+(`frieze_tile.checks.taps`) reads the list of built arrays and the column, and fails when a
+diffusion lies farther than D from a tap of its own well or when the dummies are missing on a
+side. It exits 2 when it cannot judge a file.
 
 ## Cell benches
 
@@ -65,7 +94,8 @@ Two commands cover normal use:
     make test    # pytest, the build of both kits, the own checks and a whole signoff run of each
                  # kit in parallel, then prints signoff/pending
 
-`make build KIT=sky130A ROWS=16 COLS=16` builds one kit into `build/<kit>/` (GDS, SPICE and LEF).
+`make build KIT=sky130A ROWS=16 COLS=16` builds one kit into `build/<kit>/` (GDS, SPICE and LEF),
+with the array of the size asked for beside the listed ones.
 The build stops with one line naming the input and what is allowed when the kit is not one of
 sky130A and ihp-sg13g2, when rows or columns are not integers from 8 to 16, or when the sizes file
 is missing, garbled, off the kit's grid or below a kit minimum. Nothing is written in that case.
