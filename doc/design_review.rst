@@ -18,9 +18,11 @@ says so and the part is listed in ``signoff/pending``.
    * - R1
      - A bare bitcell has no well tie, so LVS and every bench would see floating bodies.
      - high
-     - The untapped cells are signoff row cells checked between tap strips. The tile holds a tap
-       strip, so its wells are tied inside.
-     - signoff drc and lvs of the six cells on each kit; ``tests/test_ties.py`` checks on both
+     - The untapped cells, the precharge and dummy cells among them, are signoff row cells
+       checked between tap strips. The tile, the column and the arrays hold tap strips, so their
+       wells are tied inside.
+     - signoff drc and lvs of the 13 cells on each kit; ``make taps`` on the column and the
+       arrays; ``tests/test_ties.py`` checks on both
        kits that the tile ties the n-well to VDD and the substrate to VSS. On ihp-sg13g2 signoff's
        lvs of sram8t_tap alone is a listed tool row, and the tie check stands in for it.
    * - R2

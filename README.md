@@ -40,8 +40,8 @@ The bitcell's ports:
 WWL opens the write port of every cell in its row, so a write always writes the whole row, and
 every column must drive complementary values on WBL and WBLB while WWL is high. Holding both
 bitlines of a column high does not mask the write. It puts those cells in a 6T read disturb,
-which no row of the specification bounds, so their data is not guaranteed. A model of the
-array stores an unknown value in such a cell.
+which no row of the specification bounds, so their data is not guaranteed (`doc/masked_write.md`).
+A model of the array stores an unknown value in such a cell.
 
 ## Arrays
 
@@ -51,7 +51,9 @@ cells, a row of precharge cells heads every column above the top dummy row, and 
 ring to VSS surrounds the whole. Tap strips stand at both sides and between columns, as few as
 keep every diffusion within the kit's latch-up distance D of a tap of its own well, so their
 pitch lies between D and 2D. Every tap strip carries a VDD strap that joins the VDD rails of
-all rows, and the VSS rails run out to the guard ring.
+all rows, and the VSS rails run out to the guard ring. The dummy rows sit on the column
+bitlines with their wordlines tied to VSS, and the dummy columns have bitlines of their own,
+which are precharged like the live ones.
 
 | port | width | function |
 |---|---|---|
@@ -66,6 +68,14 @@ sram8t_tap), so that `make taps` can tell the live cells from the dummies. That 
 (`frieze_tile.checks.taps`) reads the list of built arrays and the column, and fails when a
 diffusion lies farther than D from a tap of its own well or when the dummies are missing on a
 side. It exits 2 when it cannot judge a file.
+
+## Sizing
+
+`designs/<kit>.toml` is written by `python -m frieze_tile.sizing --kit <kit> --jobs N`, which
+sweeps the schematic at all fifteen corners of the specification. It chooses the pull-up length
+and the pull-down and access widths that maximise the smaller relative margin of hold SNM and
+write margin, then the narrowest read stack whose estimated access time is half the limit.
+`doc/sizing.md` gives the chosen sizes and the margins at every corner, naming its runs.
 
 ## Cell benches
 
@@ -91,8 +101,9 @@ below it.
 Two commands cover normal use:
 
     make         # creates .venv when it is missing, then builds the default design
-    make test    # pytest, the build of both kits, the own checks and a whole signoff run of each
-                 # kit in parallel, then prints signoff/pending
+    make test    # pytest, the build of both kits, the own checks (make ties, make taps), a whole
+                 # signoff run of each kit in parallel, the second-method checks, then prints
+                 # signoff/pending
 
 `make build KIT=sky130A ROWS=16 COLS=16` builds one kit into `build/<kit>/` (GDS, SPICE and LEF),
 with the array of the size asked for beside the listed ones.
@@ -112,7 +123,8 @@ cells; the build needs `PDK_ROOT` for them.
 ## Required tools
 
 The project needs Python 3.11 with the packages in `pyproject.toml` (klayout, laygo2, PyYAML,
-Jinja2, spicelib, numpy and pytest), the process kits under `$PDK_ROOT`, and the `signoff`
+Jinja2, spicelib, numpy and pytest), ngspice for the benches and the sizing, the process kits
+under `$PDK_ROOT`, and the `signoff`
 command, which runs the kit's KLayout and Magic DRC, Magic and netgen LVS, and extraction. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`. The test command runs `signoff run` on

@@ -1,37 +1,62 @@
 # CI budget
 
 The plan allows 60 minutes for a whole CI run on a 2-core machine, with 45 minutes for both
-kits' signoff runs in parallel. This page records the measured times. In this release CI runs signoff on sky130A
-only, with six cells, no benches and three faults.
+kits' signoff runs in parallel. This page records the measured times. In this release each
+kit's signoff run judges 13 cells in DRC, LVS and extraction (the six cells of the tile, the
+precharge and dummy cells, the column and four arrays), runs the hold, write, read and drv
+benches at their corners with 40 mismatch samples for the hold and write rows, and plants five
+faults.
 
 ## Runs
 
 | run | what was run | where |
 |---|---|---|
-| ci-1 | `bash .ci/run` on a fresh clone of commit 0ccc733, with an empty HOME | all 8 cores of the development machine |
-| ci-2 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 16ff3a1, with an empty HOME | cores 0 and 1 only, standing in for the 2-core CI machine |
-| so-2 | `taskset -c 0,1 signoff run signoff/sram8t_sky130.toml` in the ci-2 clone | cores 0 and 1 |
-| so-1 | `taskset -c 0 signoff run signoff/sram8t_sky130.toml` in the ci-2 clone | core 0 only, as each kit will have one core |
+| ci-6 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 0 and 1 only, standing in for the 2-core CI machine |
+| ci-5 | `bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 2 to 7 |
+| ci-4 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6098b64 (both kits, six cells, no benches) | cores 0 and 1 |
+| ci-3 | `bash .ci/run` on a fresh clone of commit 6098b64 | all 8 cores |
 
-## Times
+## Times of ci-6
 
-| step | time | run |
-|---|---|---|
-| whole CI run | 47 s | ci-1 |
-| whole CI run | 71 s | ci-2 |
-| pytest (49 tests) | 10 s | ci-2 |
-| signoff run, whole | 24 s | so-2 |
-| signoff run, whole | 27 s | so-1 |
-
-The largest items of the signoff run, as signoff printed them in so-2:
-
-| item | time |
+| step | time |
 |---|---|
-| faults (q_qb_short, rbl_contact_open, spacing_cut) | 17 s |
-| drc of six cells (KLayout and Magic) | 7 s |
-| lvs of six cells | 3 s |
-| pex of six cells | 3 s |
-| lef of five row cells | 2 s |
+| whole CI run | 10 min 1 s (4 min 52 s in ci-5, on six cores) |
+| pytest (167 tests) | 19 s |
+| second-method checks after signoff (12 tests, 2 listed misses) | 26 s |
+| signoff run of sram8t_sky130, whole (from the creation to the last write of its output) | 501 s |
+| signoff run of sram8t_sg13g2, whole, in parallel with it | 508 s |
 
-The rest of the CI run is the package installation into .venv and the two builds, which take
-about one second each. Peak memory of the whole run was 405 MB (ci-2).
+The largest items of each signoff run, as signoff printed them in ci-6 (both runs shared the two
+cores):
+
+| item | sram8t_sky130 | sram8t_sg13g2 |
+|---|---|---|
+| spec: hold, write, read and drv benches, 15 corners, 80 mismatch samples | 358 s | 343 s |
+| faults (q_qb_short, rbl_contact_open, spacing_cut, access_min_width, tap_strip_deleted) | 143 s | 164 s |
+| lvs and pex of 13 cells (one extraction serves both) | 57 s | 85 s |
+| drc of 13 cells | 26 s | 76 s |
+| lef of seven row cells | 4 s | 0 s |
+
+signoff checks all cells of a kit in one DRC job per deck, so the 16x16 array has no DRC time of
+its own. The times below are taken from the start and end of each tool's log in ci-6.
+
+| sram8t_array_16x16 | sky130A | ihp-sg13g2 |
+|---|---|---|
+| extraction (lvs and pex) | 10 s | 14 s |
+| netgen LVS, 2664 devices | 5 s | 4 s |
+| DRC of all 13 cells, KLayout deck | 24 s | 21 s (front end), 16 s (back end), 74 s (maximal deck) |
+| DRC of all 13 cells, Magic | 20 s | |
+
+The write bench is the largest bench item. Each of its runs ramps WWL over 64 us, so that the
+crossing of Q and QB lags a DC sweep by about 1 mV, and runs once for each of the 15 corners and
+40 mismatch samples. The fault access_min_width runs it again at 15 corners. Peak memory of ci-6
+was 485 MB.
+
+## Earlier runs
+
+| step | ci-3 | ci-4 |
+|---|---|---|
+| whole CI run | 73 s | 93 s |
+| pytest (70 tests) | 12 s | 12 s |
+| faults of one kit (three) | 16 s | 18 s (sky130A), 25 s (ihp-sg13g2) |
+| drc of six cells | 8 s | 10 s (sky130A), 19 s (ihp-sg13g2) |
