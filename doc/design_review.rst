@@ -131,8 +131,8 @@ says so and the part is listed in ``signoff/pending``.
      - high
      - Rule for the access bench, the datasheet and the Verilog model: a longest time from PRE_N
        release to the end of a read, used as the bench's wait at every corner, reading a 1 as
-       well. From the read bench at ff_125 on ihp-sg13g2 (spec-1), one cell leaks 1.95 nA into
-       RBL, so 15 cells on about 13 fF of RBL (the extracted tile's coupling to RBL and an
-       estimate of the junctions) droop it by about 2.2 mV per ns, and a stored 1 reads as 0
-       after roughly 340 ns.
+       well. From the read bench at ff_125 on ihp-sg13g2 (ci-6), one cell leaks 1.75 nA into
+       RBL, so 15 cells on about 11 fF of RBL (16 times the extracted tile's coupling to RBL
+       and an estimate of its junction) droop it by about 2.4 mV per ns, and a stored 1 reads
+       as 0 after roughly 310 ns.
      - ``frieze:bench:access`` in ``signoff/pending``; not written yet.
