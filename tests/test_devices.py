@@ -52,3 +52,19 @@ def test_ties(kit_name):
         assert t.diffusion[0] <= x0 < x1 <= t.diffusion[2]
     with pytest.raises(ValueError, match="ntap or ptap"):
         devices.tie(lib, "nwell", 500, 1000)
+
+
+def test_pcell_builds_side_by_side(tmp_path):
+    # signoff builds its faults in parallel, and the kit's PCell library writes temporary
+    # modules under fixed names; before each process got a temporary folder of its own,
+    # about one build in eight failed here
+    import subprocess
+    import sys
+
+    from conftest import ROOT
+    runs = [subprocess.Popen([sys.executable, "-m", "frieze_tile", "build", "--kit", "ihp-sg13g2",
+                              "--out", str(tmp_path / str(i)), "--cells", "sram8t_rstack"],
+                             cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            for i in range(8)]
+    outputs = [run.communicate()[0] for run in runs]
+    assert [run.returncode for run in runs] == [0] * 8, "\n".join(outputs)

@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as kdb
@@ -34,8 +35,17 @@ def load_library(kit):
         path = str(root / folder)
         if path not in sys.path:
             sys.path.insert(0, path)
-    for module in pcell["modules"]:
-        __import__(module)
+    # the library writes preprocessed modules under fixed names in the temporary folder and
+    # removes them again, so builds running side by side (signoff's faults) race on them;
+    # each process imports it with a temporary folder of its own
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="frieze-pcell-") as private:
+        tempfile.tempdir = private
+        try:
+            for module in pcell["modules"]:
+                __import__(module)
+        finally:
+            tempfile.tempdir = shared
     if kdb.Library.library_by_name(pcell["library"], pcell["technology"]) is None:
         raise InputError(f"kit {kit.name}: PCell library {pcell['library']} did not load")
     _loaded.add(pcell["library"])
