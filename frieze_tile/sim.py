@@ -29,23 +29,13 @@ def render(template, **values):
     return env.get_template(template).render(done=DONE, **values)
 
 
-def kit_root(kit):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise InputError(f"kit {kit.name}: PDK_ROOT is not set, so its models cannot be found")
-    path = Path(root) / kit.name
-    if not path.is_dir():
-        raise InputError(f"kit {kit.name}: {path} is missing")
-    return path
-
-
 def model_header(kit, process, temp):
     """Models of one process corner, for schematic runs outside signoff (sizing, second methods).
 
     The corner library and its section are those that signoff's own header names."""
     if process not in ("tt", "ss", "ff", "sf", "fs"):
         raise InputError(f"process corner {process!r} is not one of tt, ss, ff, sf, fs")
-    lib = kit_root(kit) / kit.spice["lib"]
+    lib = kit.root("models") / kit.spice["lib"]
     section = kit.spice["section"].format(process=process)
     return f"* {kit.name} {process} {temp} C\n.lib {lib} {section}\n.temp {temp}\n"
 
@@ -63,7 +53,7 @@ def run(deck, folder, kit, name):
     os.environ["OMP_NUM_THREADS"] = "1"
     os.environ["PDK"] = kit.name
     if "init" in kit.spice:
-        shutil.copyfile(kit_root(kit) / kit.spice["init"], folder / ".spiceinit")
+        shutil.copyfile(kit.root("models") / kit.spice["init"], folder / ".spiceinit")
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     NGspiceSimulator.set_compatibility_mode("")

@@ -43,7 +43,5 @@ def test_bitcell_labels_its_storage_nodes(built):
 def test_git_tracks_no_build_output():
     files = subprocess.run(["git", "ls-files"], cwd=ROOT, check=True, capture_output=True, text=True).stdout.split()
     assert files, "git lists no tracked files"
-    # planted layouts of the own checks are test inputs, written by their committed generators
-    output = [f for f in files if f.startswith("build/") or (f.endswith(BUILD_OUTPUT) and not f.startswith("tests/cases/"))]
-    assert not output
-    assert all((ROOT / f).stat().st_size < 64_000 for f in files if f.startswith("tests/cases/") and f.endswith(".gds"))
+    # planted layouts too are written by their generators in tests/cases/ at test time
+    assert not [f for f in files if f.startswith("build/") or f.endswith(BUILD_OUTPUT)]

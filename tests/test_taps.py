@@ -3,39 +3,43 @@ import sys
 
 import pytest
 
+from cases.plant_taps import plant
 from conftest import ROOT
 from frieze_tile.checks.taps import classify, latchup, main
 from frieze_tile.checks.ties import read_layout
 from frieze_tile.kits import KITS, load_kit
 
-CASES = ROOT / "tests" / "cases" / "taps"
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    """The planted layouts, written once for this module."""
+    return plant(tmp_path_factory.mktemp("taps"))
 
 
-def check(capsys, kit, *names):
-    code = main(["--kit", kit, *(str(CASES / name) for name in names)])
+def check(capsys, cases, kit, *names):
+    code = main(["--kit", kit, *(str(cases / name) for name in names)])
     out = capsys.readouterr()
     return code, out.out.splitlines(), out.err
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_clean_array_passes(capsys, kit):
-    code, lines, _ = check(capsys, kit, f"{kit}_array.gds")
+def test_clean_array_passes(capsys, cases, kit):
+    code, lines, _ = check(capsys, cases, kit, f"{kit}_array.gds")
     assert code == 0
     assert lines == [f"taps: 1 layout keeps every diffusion within {load_kit(kit).latchup_um:.2f} um of a tap "
                      "of its well, with dummies on all four sides"]
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_diffusion_just_inside_the_distance_passes(capsys, kit):
-    code, lines, _ = check(capsys, kit, f"{kit}_reach_inside.gds")
+def test_diffusion_just_inside_the_distance_passes(capsys, cases, kit):
+    code, lines, _ = check(capsys, cases, kit, f"{kit}_reach_inside.gds")
     assert code == 0, lines
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_diffusion_just_past_the_distance_is_reported(capsys, kit):
+def test_diffusion_just_past_the_distance_is_reported(capsys, cases, kit):
     limit = load_kit(kit).latchup_um
-    code, lines, _ = check(capsys, kit, f"{kit}_reach_past.gds")
-    path = CASES / f"{kit}_reach_past.gds"
+    code, lines, _ = check(capsys, cases, kit, f"{kit}_reach_past.gds")
+    path = cases / f"{kit}_reach_past.gds"
 
     # the planted diffusions end 0.05 um past the distance from the right edge of their tap at x = 0.7 um
     far = 0.7 + limit + 0.05
@@ -49,10 +53,10 @@ def test_diffusion_just_past_the_distance_is_reported(capsys, kit):
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_n_tap_of_another_well_does_not_count(capsys, kit):
-    code, lines, _ = check(capsys, kit, f"{kit}_other_well.gds")
+def test_n_tap_of_another_well_does_not_count(capsys, cases, kit):
+    code, lines, _ = check(capsys, cases, kit, f"{kit}_other_well.gds")
     assert code == 1
-    assert lines == [f"taps: {CASES / f'{kit}_other_well.gds'}: p-diffusion at (3.700, -4.900)-(5.000, -4.100) um "
+    assert lines == [f"taps: {cases / f'{kit}_other_well.gds'}: p-diffusion at (3.700, -4.900)-(5.000, -4.100) um "
                      "has no n-tap of its well"]
 
 
@@ -62,35 +66,35 @@ def test_n_tap_of_another_well_does_not_count(capsys, kit):
     ("bottom", "y = 3.000 um, x from 3.000 to 7.000, 8.000 to 12.000 um"),
     ("top", "y = 9.000 um, x from 3.000 to 7.000, 8.000 to 12.000 um"),
 ])
-def test_missing_dummies_are_reported_by_side(capsys, side, place):
+def test_missing_dummies_are_reported_by_side(capsys, cases, side, place):
     name = f"sky130A_no_{side}_dummies.gds"
-    code, lines, _ = check(capsys, "sky130A", name)
+    code, lines, _ = check(capsys, cases, "sky130A", name)
     assert code == 1
-    assert lines == [f"taps: {CASES / name}: dummy edge missing on the {side} side at {place}"]
+    assert lines == [f"taps: {cases / name}: dummy edge missing on the {side} side at {place}"]
 
 
-def test_inputs_it_cannot_judge_stop_the_check(capsys):
+def test_inputs_it_cannot_judge_stop_the_check(capsys, cases):
     # a layout without live cells is no array, and a clean file beside a bad one never passes
     for names in (["sky130A_no_live_cell.gds"], ["garbled.gds"], ["sky130A_array.gds", "missing.gds"]):
-        code, _, err = check(capsys, "sky130A", *names)
+        code, _, err = check(capsys, cases, "sky130A", *names)
         assert code == 2, names
         assert names[-1] in err
-    code, _, err = check(capsys, "nokit", "sky130A_array.gds")
+    code, _, err = check(capsys, cases, "nokit", "sky130A_array.gds")
     assert code == 2 and "nokit" in err
 
     # read with the other kit's layers the array holds no diffusion at all
-    code, _, err = check(capsys, "sky130A", "ihp-sg13g2_array.gds")
+    code, _, err = check(capsys, cases, "sky130A", "ihp-sg13g2_array.gds")
     assert code == 2 and "no diffusion" in err
 
 
-def test_command_exit_codes():
+def test_command_exit_codes(cases):
     def run(*args):
         return subprocess.run([sys.executable, "-m", "frieze_tile.checks.taps", *map(str, args)],
                               cwd=ROOT, capture_output=True, text=True).returncode
 
-    assert run("--kit", "sky130A", CASES / "sky130A_array.gds") == 0
-    assert run("--kit", "sky130A", CASES / "sky130A_no_top_dummies.gds") == 1
-    assert run("--kit", "sky130A", CASES / "missing.gds") == 2
+    assert run("--kit", "sky130A", cases / "sky130A_array.gds") == 0
+    assert run("--kit", "sky130A", cases / "sky130A_no_top_dummies.gds") == 1
+    assert run("--kit", "sky130A", cases / "missing.gds") == 2
     assert run("--kit", "sky130A") == 2
 
 

@@ -1,7 +1,6 @@
 import os
 import sys
 import tempfile
-from pathlib import Path
 
 import klayout.db as kdb
 
@@ -9,16 +8,6 @@ from frieze_tile.devices import MosGeometry, TieGeometry
 from frieze_tile.errors import InputError
 
 _loaded = set()
-
-
-def kit_root(kit):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise InputError(f"kit {kit.name}: PDK_ROOT is not set, so its PCells cannot be found")
-    path = Path(root) / kit.name
-    if not path.is_dir():
-        raise InputError(f"kit {kit.name}: {path} is missing")
-    return path
 
 
 def load_library(kit):
@@ -29,7 +18,7 @@ def load_library(kit):
     pcell = kit.extra["pcell"]
     if pcell["library"] in _loaded:
         return
-    root = kit_root(kit)
+    root = kit.root("PCells")
     os.environ.setdefault("KLAYOUT_PATH", str(root / pcell["klayout_path"]))
     for folder in reversed(pcell["python_path"]):
         path = str(root / folder)

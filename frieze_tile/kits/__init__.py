@@ -1,3 +1,4 @@
+import os
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -34,6 +35,16 @@ class Kit:
     rules: dict
     site: dict
     extra: dict = field(default_factory=dict)
+
+    def root(self, wanted):
+        """The kit's folder under PDK_ROOT; wanted names what is looked for there, for the error."""
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise InputError(f"kit {self.name}: PDK_ROOT is not set, so its {wanted} cannot be found")
+        path = Path(root) / self.name
+        if not path.is_dir():
+            raise InputError(f"kit {self.name}: {path} is missing")
+        return path
 
     def snap(self, value_nm):
         """Round a length up to the manufacturing grid."""
