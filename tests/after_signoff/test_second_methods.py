@@ -1,5 +1,6 @@
 """Figures of the last signoff run against a second method or a hand calculation, at tt_27."""
 import csv
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -90,6 +91,15 @@ def test_drv_against_operating_points(kit, tmp_path):
     assert not (keeps(drv - 0.010, 1) and keeps(drv - 0.010, 0))
 
 
+def row_min(kit_name, row):
+    """The least value that the locked limits allow for a specification row."""
+    limits = tomllib.loads((ROOT / "signoff" / f"{CONFIGS[kit_name]}.limits.toml").read_text())
+    hits = [spec["min"] for spec in limits.get("spec", []) if spec.get("name") == row]
+    if len(hits) != 1:
+        pytest.fail(f"{row}: {len(hits)} rows with a least value in the limits of {CONFIGS[kit_name]}")
+    return hits[0]
+
+
 def failing_corners(kit_name, fault, bench, figure, limit):
     """Corners at which a figure fell below its limit in a fault's own signoff run."""
     folder = ROOT / "build" / "signoff" / CONFIGS[kit_name] / "faults" / fault / "run" / "spec" / bench
@@ -104,7 +114,7 @@ def failing_corners(kit_name, fault, bench, figure, limit):
 # leaves write margin above the row on both kits, and the fault is not caught
 @pytest.mark.xfail(reason="listed miss: access_min_width is not caught with the generated sizes", strict=False)
 def test_access_min_width_fails_at_an_ss_corner(kit):
-    corners = failing_corners(kit.name, "access_min_width", "write", "margin_mv", 80.0)
+    corners = failing_corners(kit.name, "access_min_width", "write", "margin_mv", row_min(kit.name, "write_margin"))
     assert any(corner.startswith("ss_") for corner in corners), f"failing corners: {corners}"
 
 
@@ -112,4 +122,4 @@ def test_access_min_width_ran_at_every_corner(kit):
     # the listed miss above must fail on its figures, not on a run that is missing
     folder = ROOT / "build" / "signoff" / CONFIGS[kit.name] / "faults" / "access_min_width" / "run" / "spec" / "write"
     assert len(list(folder.glob("*/command.log"))) == 15
-    failing_corners(kit.name, "access_min_width", "write", "margin_mv", 80.0)
+    failing_corners(kit.name, "access_min_width", "write", "margin_mv", row_min(kit.name, "write_margin"))
