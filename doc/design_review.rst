@@ -62,7 +62,10 @@ says so and the part is listed in ``signoff/pending``.
        sram8t_sg13g2 signoff process killed by its id 4 s after its start. sram8t_sky130 ended
        SIGNOFF OPEN; sram8t_sg13g2 was reported as failed (exit 143) and signoff-all exited 1, so
        ``make test`` and CI fail. A time-out (SIGNOFF_TIMEOUT=2) and a missing configuration also
-       exit 1.
+       exit 1. Run r6 (2026-12-25): ``bash .ci/run`` on a fresh clone of commit 2a8bf66 with an
+       empty HOME, with the sram8t_sky130 signoff process sent SIGTERM by its id about a minute
+       after its start. signoff-all reported sram8t_sky130 as failed (exit 143) while
+       sram8t_sg13g2 ended SIGNOFF OPEN, and .ci/run exited 2.
    * - R7
      - The tap and dummy checks passed on an empty build folder, and a crash counted as a catch.
      - high

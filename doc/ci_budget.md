@@ -11,46 +11,47 @@ faults.
 
 | run | what was run | where |
 |---|---|---|
-| ci-6 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 0 and 1 only, standing in for the 2-core CI machine |
+| ci-7 | `taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit 8c07365, with an empty HOME | cores 0 and 1 only, standing in for the 2-core CI machine |
+| ci-6 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 0 and 1 only |
 | ci-5 | `bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 2 to 7 |
 | ci-4 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6098b64 (both kits, six cells, no benches) | cores 0 and 1 |
 | ci-3 | `bash .ci/run` on a fresh clone of commit 6098b64 | all 8 cores |
 
-## Times of ci-6
+## Times of ci-7
 
-| step | time |
-|---|---|
-| whole CI run | 10 min 1 s (4 min 52 s in ci-5, on six cores) |
-| pytest (167 tests) | 19 s |
-| second-method checks after signoff (12 tests, 2 listed misses) | 26 s |
-| signoff run of sram8t_sky130, whole (from the creation to the last write of its output) | 501 s |
-| signoff run of sram8t_sg13g2, whole, in parallel with it | 508 s |
-
-The largest items of each signoff run, as signoff printed them in ci-6 (both runs shared the two
-cores):
-
-| item | sram8t_sky130 | sram8t_sg13g2 |
+| step | ci-7 | ci-6 |
 |---|---|---|
-| spec: hold, write, read and drv benches, 15 corners, 80 mismatch samples | 358 s | 343 s |
-| faults (q_qb_short, rbl_contact_open, spacing_cut, access_min_width, tap_strip_deleted) | 143 s | 164 s |
-| lvs and pex of 13 cells (one extraction serves both) | 57 s | 85 s |
-| drc of 13 cells | 26 s | 76 s |
-| lef of seven row cells | 4 s | 0 s |
+| whole CI run | 7 min 23 s | 10 min 1 s (4 min 52 s in ci-5, on six cores) |
+| pytest (168 tests in ci-7, 167 in ci-6) | 21 s | 19 s |
+| second-method checks after signoff (12 tests, 2 listed misses) | 18 s | 26 s |
+| signoff run of sram8t_sky130, whole (from the creation to the last write of its output) | 367 s | 501 s |
+| signoff run of sram8t_sg13g2, whole, in parallel with it | 360 s | 508 s |
+
+The largest items of each signoff run, as signoff printed them (both runs shared the two cores):
+
+| item | sram8t_sky130, ci-7 | sram8t_sg13g2, ci-7 | sram8t_sky130, ci-6 | sram8t_sg13g2, ci-6 |
+|---|---|---|---|---|
+| spec: hold, write, read and drv benches, 15 corners, 80 mismatch samples | 261 s | 228 s | 358 s | 343 s |
+| faults (q_qb_short, rbl_contact_open, spacing_cut, access_min_width, tap_strip_deleted) | 105 s | 131 s | 143 s | 164 s |
+| lvs and pex of 13 cells (one extraction serves both) | 43 s | 57 s | 57 s | 85 s |
+| drc of 13 cells | 35 s | 44 s | 26 s | 76 s |
+| lef of seven row cells | 4 s | 0 s | 4 s | 0 s |
 
 signoff checks all cells of a kit in one DRC job per deck, so the 16x16 array has no DRC time of
-its own. The times below are taken from the start and end of each tool's log in ci-6.
+its own. The times below are taken from the creation and the last write of each tool's log.
 
-| sram8t_array_16x16 | sky130A | ihp-sg13g2 |
-|---|---|---|
-| extraction (lvs and pex) | 10 s | 14 s |
-| netgen LVS, 2664 devices | 5 s | 4 s |
-| DRC of all 13 cells, KLayout deck | 24 s | 21 s (front end), 16 s (back end), 74 s (maximal deck) |
-| DRC of all 13 cells, Magic | 20 s | |
+| sram8t_array_16x16 | sky130A, ci-7 | ihp-sg13g2, ci-7 | sky130A, ci-6 | ihp-sg13g2, ci-6 |
+|---|---|---|---|---|
+| extraction (lvs and pex) | 5 s | 3 s | 10 s | 14 s |
+| netgen LVS (2693 devices in ci-7, 2664 in ci-6) | 1 s | 1 s | 5 s | 4 s |
+| DRC of all 13 cells, KLayout deck | 19 s | 14 s (front end), 17 s (back end), 41 s (maximal deck) | 24 s | 21 s (front end), 16 s (back end), 74 s (maximal deck) |
+| DRC of all 13 cells, Magic | 24 s | | 20 s | |
 
 The write bench is the largest bench item. Each of its runs ramps WWL over 64 us, so that the
 crossing of Q and QB lags a DC sweep by about 1 mV, and runs once for each of the 15 corners and
-40 mismatch samples. The fault access_min_width runs it again at 15 corners. Peak memory of ci-6
-was 485 MB.
+40 mismatch samples. The fault access_min_width runs it again at 15 corners. Peak memory was
+484 MB in ci-7 and 485 MB in ci-6. Both runs were limited to the same two cores of one
+8-core machine; why ci-7 was shorter was not studied.
 
 ## Earlier runs
 
