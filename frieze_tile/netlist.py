@@ -20,6 +20,9 @@ BITCELL = (
     ("RDA", "nfet", "rda", "RBL", "RWL", "RDN"),
 )
 
+# the dummy's wordlines and QB are tied to VSS inside it, so that it stores a 1
+DUMMY_TIES = {"WWL": "VSS", "RWL": "VSS", "QB": "VSS"}
+
 TOPOLOGY = {
     "sram8t_xhalf": (("G", "D", "VDD", "VSS"), (
         ("PU", "pfet", "pu", "D", "G", "VDD"),
@@ -36,8 +39,7 @@ TOPOLOGY = {
     "sram8t_tap": (("VDD", "VSS"), ()),
     "sram8t_cell": (CELL_PORTS, BITCELL),
     "sram8t_tile": (CELL_PORTS, BITCELL),
-    # the dummy's wordlines are tied to VSS inside it
-    "sram8t_dummy": (DUMMY_PORTS, tuple((dev, kind, role, d, "VSS" if g in ("WWL", "RWL") else g, s)
+    "sram8t_dummy": (DUMMY_PORTS, tuple((dev, kind, role, *(DUMMY_TIES.get(net, net) for net in (d, g, s)))
                                         for dev, kind, role, d, g, s in BITCELL)),
     "sram8t_precharge": (PRECHARGE_PORTS, tuple((f"PRE{i}", "pfet", "pre", "RBL", "PRE_N", "VDD")
                                                 for i in range(FINGERS))),

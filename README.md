@@ -21,7 +21,7 @@ What is not built yet (the access and pattern benches and most views) is listed 
 | sram8t_tap | n-tap to VDD and p-tap to VSS, one row high | row cell |
 | sram8t_cell | the bitcell, with Q and QB as labelled pins | row cell, checked between tap strips |
 | sram8t_precharge | one pfet per RBL, gate PRE_N, as wide as the bitcell | row cell, checked between tap strips |
-| sram8t_dummy | the bitcell with WWL and RWL tied to VSS | row cell, checked between tap strips |
+| sram8t_dummy | the bitcell with WWL, RWL and QB tied to VSS, so that it stores a 1 | row cell, checked between tap strips |
 | sram8t_tile | one bitcell beside one tap strip, wells tied inside | block |
 | sram8t_col16 | one column of 16 cells with its dummies, precharge, taps and guard ring | block |
 | sram8t_array_8x8, _12x8, _13x9, _16x16 | arrays of R rows and C columns | block |
@@ -53,7 +53,8 @@ keep every diffusion within the kit's latch-up distance D of a tap of its own we
 pitch lies between D and 2D. Every tap strip carries a VDD strap that joins the VDD rails of
 all rows, and the VSS rails run out to the guard ring. The dummy rows sit on the column
 bitlines with their wordlines tied to VSS, and the dummy columns have bitlines of their own,
-which are precharged like the live ones.
+which are precharged like the live ones. Every dummy has QB strapped to VSS. It holds Q high
+from power-up, and its read stack stays off.
 
 | port | width | function |
 |---|---|---|
