@@ -4,9 +4,7 @@ from pathlib import Path
 
 from frieze_tile.cell import CELL_PORTS, DUMMY_PORTS
 from frieze_tile.layout import write_atomic
-from frieze_tile.primitives.precharge import FINGERS
 from frieze_tile.primitives.precharge import PORTS as PRECHARGE_PORTS
-from frieze_tile.sizes import Size
 
 # device: kind, size role, drain, gate, source
 BITCELL = (
@@ -20,6 +18,13 @@ BITCELL = (
     ("RDA", "nfet", "rda", "RBL", "RWL", "RDN"),
 )
 
+
+def precharge_devices(sizes):
+    """One precharge pfet for each finger of the pre size."""
+    return tuple((f"PRE{i}", "pre", "pre", "RBL", "PRE_N", "VDD") for i in range(sizes["pre"].fingers))
+
+
+# cell: ports, and its devices or a function of the sizes that gives them
 TOPOLOGY = {
     "sram8t_xhalf": (("G", "D", "VDD", "VSS"), (
         ("PU", "pfet", "pu", "D", "G", "VDD"),
@@ -39,11 +44,10 @@ TOPOLOGY = {
     # the dummy's wordlines are tied to VSS inside it
     "sram8t_dummy": (DUMMY_PORTS, tuple((dev, kind, role, d, "VSS" if g in ("WWL", "RWL") else g, s)
                                         for dev, kind, role, d, g, s in BITCELL)),
-    "sram8t_precharge": (PRECHARGE_PORTS, tuple((f"PRE{i}", "pfet", "pre", "RBL", "PRE_N", "VDD")
-                                                for i in range(FINGERS))),
+    "sram8t_precharge": (PRECHARGE_PORTS, precharge_devices),
 }
 
-BODY = {"nfet": "VSS", "pfet": "VDD"}
+BODY = {"nfet": "VSS", "pfet": "VDD", "pre": "VDD"}
 
 
 def um(nm):
@@ -56,16 +60,10 @@ def device(kit, sizes, dev, kind, role, d, g, s):
     return f"{prefix}{dev} {d} {g} {s} {BODY[kind]} {kit.mos[kind].model} w={um(size.w)}{unit} l={um(size.l)}{unit}"
 
 
-def with_precharge(kit, sizes):
-    """The sizes with the precharge pfet's: the pull-up's width at the kit's least length."""
-    roles = dict(sizes.devices) if hasattr(sizes, "devices") else dict(sizes)
-    roles["pre"] = Size(w=roles["pu"].w, l=kit.mos["pfet"].min_l_nm)
-    return roles
-
-
 def subckt(kit, sizes, name):
     ports, devices = TOPOLOGY[name]
-    sizes = with_precharge(kit, sizes)
+    if callable(devices):
+        devices = devices(sizes)
     lines = [f".subckt {name} {' '.join(ports)}"]
     lines += [device(kit, sizes, *entry) for entry in devices]
     lines.append(f".ends {name}")

@@ -4,14 +4,17 @@ from pathlib import Path
 
 from frieze_tile.errors import InputError
 
-# device roles of the bitcell and the kind of each
-ROLES = {"pu": "pfet", "pd": "nfet", "ax": "nfet", "rdg": "nfet", "rda": "nfet"}
+# device roles of the bitcell and the precharge, and the kind of each
+ROLES = {"pu": "pfet", "pd": "nfet", "ax": "nfet", "rdg": "nfet", "rda": "nfet", "pre": "pre"}
+# keys of each section beyond the width and length
+EXTRA_KEYS = {"pre": ("fingers",)}
 
 
 @dataclass(frozen=True)
 class Size:
     w: int
     l: int
+    fingers: int = 1
 
 
 @dataclass(frozen=True)
@@ -37,6 +40,12 @@ def _length_nm(path, role, key, value, kit):
     return int(round(nm))
 
 
+def _fingers(path, role, value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise InputError(f"sizes file {path}: {role}.fingers must be an integer of 1 or more, got {value!r}")
+    return value
+
+
 def load_sizes(path, kit):
     path = Path(path)
     if not path.is_file():
@@ -50,8 +59,10 @@ def load_sizes(path, kit):
     devices = {}
     for role, kind in ROLES.items():
         entry = data.get(role)
-        if not isinstance(entry, dict) or set(entry) != {"w_um", "l_um"}:
-            raise InputError(f"sizes file {path}: section [{role}] must hold exactly w_um and l_um")
+        keys = ("w_um", "l_um") + EXTRA_KEYS.get(role, ())
+        if not isinstance(entry, dict) or set(entry) != set(keys):
+            raise InputError(f"sizes file {path}: section [{role}] must hold exactly "
+                             f"{', '.join(keys[:-1])} and {keys[-1]}")
         w = _length_nm(path, role, "w_um", entry["w_um"], kit)
         l = _length_nm(path, role, "l_um", entry["l_um"], kit)
         mos = kit.mos[kind]
@@ -61,7 +72,8 @@ def load_sizes(path, kit):
         if l < mos.min_l_nm:
             raise InputError(f"sizes file {path}: {role}.l_um = {l / 1000:g} um is below the {kit.name} "
                              f"minimum of {mos.min_l_nm / 1000:g} um for {mos.model}")
-        devices[role] = Size(w, l)
+        fingers = _fingers(path, role, entry["fingers"]) if "fingers" in keys else 1
+        devices[role] = Size(w, l, fingers)
     if devices["rdg"].w != devices["rda"].w:
         raise InputError(f"sizes file {path}: rdg.w_um and rda.w_um must be equal, because the read "
                          f"stack is one diffusion")

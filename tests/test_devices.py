@@ -25,6 +25,42 @@ def test_two_gate_stack(kit_name):
     assert region(lib, "poly", g.name).count() == 2
 
 
+@pytest.mark.parametrize("kit_name", ["sky130A", "ihp-sg13g2"])
+def test_precharge_template_is_a_pfet_of_its_own(kit_name):
+    lib = Library(load_kit(kit_name))
+    kit = lib.kit
+    w, l = kit.mos["pre"].min_w_nm, kit.mos["pre"].min_l_nm
+    pre = devices.mos(lib, "pre", w, (l,) * 2, (True,) * 3)
+    pfet = devices.mos(lib, "pfet", w, (l,) * 2, (True,) * 3)
+    assert pre.name != pfet.name
+    assert (pre.gates, pre.columns, pre.height, pre.width) == (pfet.gates, pfet.columns, pfet.height, pfet.width)
+    for role in ("diff", "poly", "diff_cut", "local", "pimp"):
+        assert (region(lib, role, pre.name) ^ region(lib, role, pfet.name)).is_empty()
+    role = kit.mos["pre"].threshold
+    if role is None:
+        assert pre.threshold is None
+        return
+    implant = region(lib, role, pre.name)
+    gates = region(lib, "diff", pre.name) & region(lib, "poly", pre.name)
+    assert gates.count() == 2
+    assert (gates.sized(kit.rules[f"{role}_gate_enclosure"]) - implant).is_empty()
+    assert region(lib, role, pfet.name).is_empty()
+
+
+def test_small_threshold_implant_meets_width_and_area():
+    kit = load_kit("sky130A")
+    x0, y0, x1, y1 = devices.threshold_box(kit, "pre", 10, 10)
+    assert min(x1 - x0, y1 - y0) >= kit.rules["lvt_width"]
+    assert (x1 - x0) * (y1 - y0) >= kit.rules["lvt_min_area"]
+    assert devices.threshold_box(kit, "pfet", 10, 10) is None
+
+
+def test_unknown_device_kind():
+    lib = Library(load_kit("sky130A"))
+    with pytest.raises(ValueError, match="use one of nfet, pfet, pre"):
+        devices.mos(lib, "lvtpfet", 420, (350,), (True, True))
+
+
 def test_pcell_narrow_device_grows_its_contacted_ends():
     # sg13g2: a 0.15 um finger holds a 0.16 um cut with 0.07 um of diffusion round it
     lib = Library(load_kit("ihp-sg13g2"))

@@ -1,4 +1,5 @@
-from frieze_tile.devices import MosGeometry, TieGeometry
+from frieze_tile.devices import MosGeometry, TieGeometry, threshold_box
+from frieze_tile.kits import MOS_KINDS
 
 
 def region_widths(rules, gates, contacts):
@@ -54,12 +55,13 @@ def mos(lib, kind, w, gates, contacts):
             cx0 = x0 + rules["cut_gate_space"]
         columns.append((cx0, rows[0] - ext, cx0 + cut, rows[-1] + cut + ext))
 
+    threshold = threshold_box(kit, kind, total, w)
     geometry = MosGeometry(name=name, kind=kind, w=w, height=w, width=total, gates=tuple(gate_boxes),
-                           columns=tuple(columns), poly_bottom=-endcap, poly_top=w + endcap)
+                           columns=tuple(columns), poly_bottom=-endcap, poly_top=w + endcap, threshold=threshold)
     if lib.has(name):
         return geometry
 
-    implant = "nimp" if kind == "nfet" else "pimp"
+    implant = "nimp" if MOS_KINDS[kind] == "nfet" else "pimp"
 
     def draw(cell):
         lib.box(cell, "diff", 0, 0, total, w)
@@ -74,6 +76,8 @@ def mos(lib, kind, w, gates, contacts):
             lib.box(cell, "local", *column)
         enc = rules["implant_diff_enclosure"]
         lib.box(cell, implant, -enc, -enc, total + enc, w + enc)
+        if threshold is not None:
+            lib.box(cell, kit.mos[kind].threshold, *threshold)
 
     lib.add_cell(name, draw, bbox=[[0, -endcap], [total, w + endcap]])
     return geometry

@@ -4,8 +4,9 @@ import tempfile
 
 import klayout.db as kdb
 
-from frieze_tile.devices import MosGeometry, TieGeometry
+from frieze_tile.devices import MosGeometry, TieGeometry, threshold_box
 from frieze_tile.errors import InputError
+from frieze_tile.kits import MOS_KINDS
 
 _loaded = set()
 
@@ -81,7 +82,7 @@ def mos(lib, kind, w, gates, contacts):
     name = f"{kind}_w{w}_" + "_".join(f"l{l}" for l in gates)
     if name in lib.devices:
         return lib.devices[name]
-    device = kit.extra["pcell"][kind]
+    device = kit.extra["pcell"][MOS_KINDS[kind]]
     diff, poly, local = (layer_of(kit, role) for role in ("diff", "poly", "local"))
 
     merged, x = {}, 0
@@ -104,14 +105,18 @@ def mos(lib, kind, w, gates, contacts):
     columns = tuple((b.left, b.bottom, b.right, b.top) for b in polygons(merged[local]))
     if len(gate_boxes) != len(gates) or len(columns) != len(gates) + 1:
         raise ValueError(f"{name}: {len(gate_boxes)} gates and {len(columns)} contact columns after merging")
+    threshold = threshold_box(kit, kind, box.right, box.height())
 
     def draw(cell):
         for (layer, datatype), region in merged.items():
             cell.shapes(lib.layout.layer(layer, datatype)).insert(region)
+        if threshold is not None:
+            lib.box(cell, kit.mos[kind].threshold, *threshold)
 
     lib.add_cell(name, draw, bbox=[[0, poly_box.bottom], [box.right, poly_box.top]])
     geometry = MosGeometry(name=name, kind=kind, w=w, height=box.height(), width=box.right,
-                           gates=gate_boxes, columns=columns, poly_bottom=poly_box.bottom, poly_top=poly_box.top)
+                           gates=gate_boxes, columns=columns, poly_bottom=poly_box.bottom, poly_top=poly_box.top,
+                           threshold=threshold)
     lib.devices[name] = geometry
     return geometry
 

@@ -20,7 +20,7 @@ What is not built yet (the access and pattern benches and most views) is listed 
 | sram8t_rstack | the read stack RDG and RDA in series | row cell, checked between tap strips |
 | sram8t_tap | n-tap to VDD and p-tap to VSS, one row high | row cell |
 | sram8t_cell | the bitcell, with Q and QB as labelled pins | row cell, checked between tap strips |
-| sram8t_precharge | one pfet per RBL, gate PRE_N, as wide as the bitcell | row cell, checked between tap strips |
+| sram8t_precharge | the precharge pfet of one RBL in the fingers of the pre size, gate PRE_N, as wide as the bitcell | row cell, checked between tap strips |
 | sram8t_dummy | the bitcell with WWL and RWL tied to VSS | row cell, checked between tap strips |
 | sram8t_tile | one bitcell beside one tap strip, wells tied inside | block |
 | sram8t_col16 | one column of 16 cells with its dummies, precharge, taps and guard ring | block |
@@ -77,6 +77,14 @@ and the pull-down and access widths that maximise the smaller relative margin of
 write margin, then the narrowest read stack whose estimated access time is half the limit.
 `doc/sizing.md` gives the chosen sizes and the margins at every corner, naming its runs.
 
+The section `[pre]` of the same file sizes the precharge pfet by the width of one finger (`w_um`),
+its length (`l_um`) and the number of fingers (`fingers`). It is written by hand, not by the
+sizing tool. The device is the one that the kit's `[mos.pre]` names, with its own least width and
+length. On sky130A that is the low-threshold pfet sky130_fd_pr__pfet_01v8_lvt, drawn under the
+kit's lvtn implant, because the standard pfet restores RBL too slowly at the slow pfet corners.
+On ihp-sg13g2 it is sg13_lv_pmos, as for the pull-ups. The fingers stand in the pfet band of the
+row and grow upwards where `w_um` is wider than the pull-up.
+
 ## Cell benches
 
 The benches run in signoff on the extracted sram8t_tile at every corner of their rows. Each is
@@ -108,8 +116,10 @@ Two commands cover normal use:
 `make build KIT=sky130A ROWS=16 COLS=16` builds one kit into `build/<kit>/` (GDS, SPICE and LEF),
 with the array of the size asked for beside the listed ones.
 The build stops with one line naming the input and what is allowed when the kit is not one of
-sky130A and ihp-sg13g2, when rows or columns are not integers from 8 to 16, or when the sizes file
-is missing, garbled, off the kit's grid or below a kit minimum. Nothing is written in that case.
+sky130A and ihp-sg13g2, when rows or columns are not integers from 8 to 16, when the sizes file is
+missing, garbled, off the kit's grid or below a kit minimum, or when the precharge fingers do not
+fit the precharge cell. For the last, the line gives the most fingers and the widest finger that
+fit. Nothing is written in that case.
 The sizes are read from `designs/<kit>.toml`; on ihp-sg13g2 they lie on a 10 nm grid, because the
 kit's transistor PCell draws no contacts on a narrow finger off that grid.
 
