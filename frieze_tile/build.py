@@ -48,6 +48,28 @@ def cell_list(text, arrays):
     return names
 
 
+def bitcell_outline(kit, sizes):
+    """Width and height in nm of the bitcell drawn with sizes, without writing any file."""
+    fp = floorplan(kit, sizes)
+    lib = Library(kit)
+    grids = technology(lib, fp)
+    cell = bitcell(lib, fp, grids, primitives(lib, fp, grids, sizes))
+    return cell.width, fp.height
+
+
+def drawable(kit, sizes):
+    """None where the bitcell and the precharge cell can be drawn with sizes, else the reason."""
+    try:
+        fp = floorplan(kit, sizes)
+        lib = Library(kit)
+        grids = technology(lib, fp)
+        cell = bitcell(lib, fp, grids, primitives(lib, fp, grids, sizes))
+        precharge(lib, fp, grids, sizes, cell)
+    except (InputError, ValueError) as err:
+        return str(err)
+    return None
+
+
 def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
     """Generate every cell of one kit, or only the cells named, after all inputs are checked."""
     kit = load_kit(kit_name)

@@ -127,3 +127,62 @@ def worst(values, sense):
     pick = min if sense == "min" else max
     name = pick(values, key=values.get)
     return name, values[name]
+
+
+def entry_time(t, v, threshold, above):
+    """Time at which v last enters the side of threshold that above names and stays there.
+
+    The crossing is linearly interpolated. Returns t[0] when v lies on that side throughout,
+    and None when it is not there at the end of the trace."""
+    t, v = _curve(t, v, "entry")
+    inside = v >= threshold if above else v <= threshold
+    if not inside[-1]:
+        return None
+    outside = np.nonzero(~inside)[0]
+    if len(outside) == 0:
+        return float(t[0])
+    i = outside[-1]
+    return float(t[i] + (t[i + 1] - t[i]) * (threshold - v[i]) / (v[i + 1] - v[i]))
+
+
+def settle_time(t, rising, falling, since, supply, share):
+    """Time from since until the rising node stays within share of the supply from the top
+    and the falling one within share from the bottom; None if either is not there at the end.
+
+    A node that settled before since counts as settled at since."""
+    t = np.asarray(t, dtype=float)
+    if not (len(t) and t[0] <= since <= t[-1]):
+        raise MeasureError(f"settle: the start {since:g} lies outside the trace")
+    if not (supply > 0 and 0 < share < 0.5):
+        raise MeasureError(f"settle: supply {supply!r} and share {share!r} are out of range")
+    high = entry_time(t, rising, (1 - share) * supply, above=True)
+    low = entry_time(t, falling, share * supply, above=False)
+    if high is None or low is None:
+        return None
+    return max(high, low, since) - since
+
+
+def charge_time(cap_v, cap, current_v, current, start, end):
+    """Time in s for a current to carry a node of capacitance cap from start to end.
+
+    The integral of C dV / I over the way, with C in F and I in A taken positive in the
+    direction of travel. C and I are each given on their own rising grid of node voltages,
+    both covering the way, and I must stay positive on it."""
+    cap_v, cap = _curve(cap_v, cap, "capacitance")
+    current_v, current = _curve(current_v, current, "current")
+    low, high = min(start, end), max(start, end)
+    if not high > low:
+        raise MeasureError("charge time: start and end must differ")
+    for name, grid in (("capacitance", cap_v), ("current", current_v)):
+        if grid[0] > low or grid[-1] < high:
+            raise MeasureError(f"charge time: the {name} covers {grid[0]:g} to {grid[-1]:g} V, "
+                               f"not the way from {start:g} to {end:g} V")
+    way = np.linspace(low, high, 2001)
+    c = np.interp(way, cap_v, cap)
+    i = np.interp(way, current_v, current)
+    if np.any(c <= 0):
+        raise MeasureError("charge time: the capacitance is not positive on the way")
+    if np.any(i <= 0):
+        stop = way[np.argmax(i <= 0)] if end > start else way[len(way) - 1 - np.argmax(i[::-1] <= 0)]
+        raise MeasureError(f"charge time: no current carries the node past {stop:.3f} V")
+    return float(np.trapezoid(c / i, way))

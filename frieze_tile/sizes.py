@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from frieze_tile.errors import InputError
+from frieze_tile.timing import timing_from
 
 # device roles of the bitcell and the precharge, and the kind of each
 ROLES = {"pu": "pfet", "pd": "nfet", "ax": "nfet", "rdg": "nfet", "rda": "nfet", "pre": "pre"}
@@ -77,7 +78,9 @@ def load_sizes(path, kit):
     if devices["rdg"].w != devices["rda"].w:
         raise InputError(f"sizes file {path}: rdg.w_um and rda.w_um must be equal, because the read "
                          f"stack is one diffusion")
-    unknown = set(data) - set(ROLES) - {"kit"}
+    if "timing" in data:
+        timing_from(data["timing"], f"sizes file {path}")
+    unknown = set(data) - set(ROLES) - {"kit", "timing"}
     if unknown:
         raise InputError(f"sizes file {path} has unknown sections {', '.join(sorted(unknown))}")
     return Sizes(str(path), devices)

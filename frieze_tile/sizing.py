@@ -8,15 +8,21 @@ import shutil
 import sys
 import time
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from frieze_tile import benches, netlist, sim
+from frieze_tile.benches import Run, dynamic
+from frieze_tile.build import bitcell_outline, drawable
 from frieze_tile.errors import InputError
+from frieze_tile.extracted import extract, sizes_text, um
 from frieze_tile.kits import KITS, load_kit
 from frieze_tile.layout import write_atomic
 from frieze_tile.measure import MeasureError, worst
-from frieze_tile.sizes import Size, Sizes, default_sizes_file
+from frieze_tile.sizes import Size, Sizes, default_sizes_file, load_sizes
+from frieze_tile.timing import ABOUT as TIMING_ABOUT
+from frieze_tile.timing import NAMES as TIMING_NAMES
+from frieze_tile.timing import Timing
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF = ROOT / "signoff"
@@ -27,29 +33,42 @@ CORE_ROWS = ("hold_snm", "write_margin")
 ACCESS_ROW = "read_access"
 RATIO_ROW = "read_current_ratio"
 
-# candidates within this much relative margin of the best are ties, broken by the least area
-TIE = 0.01
-
-# Pull-up width stays at the minimum and the pull-ups are lengthened, because with minimum-length
-# pull-ups write margin at the cold skewed corner is the tight row. Their length steps by the minimum length on sky130A
-# and by half of it on ihp-sg13g2, because a sky130A deck takes about ten times longer to load.
-# PD and AX widths stay within about twice the starting widths chosen by hand, because the cell
-# pitch follows them. The read stack width is walked on the sizing grid between the two ends
-# of read_w. All values are in nm.
-SEARCH = {
-    "sky130A": {"pu_l": (150, 300, 450), "pd_w": (420, 840), "ax_w": (840, 1200),
-                "read_w": (420, 1680)},
-    "ihp-sg13g2": {"pu_l": (130, 200, 260, 330, 390, 460, 520), "pd_w": (150, 300, 450),
-                   "ax_w": (300, 400, 600, 800), "read_w": (150, 800)},
+# The design's timing rules. Sizing meets them at every corner and writes them into the
+# designs file, which every bench, model and document reads.
+TIMING = {
+    "sky130A": Timing(edge_ns=0.2, write_pulse_ns=2.0, write_to_read_ns=20.0, precharge_min_ns=4.0,
+                      read_end_max_ns=50.0),
+    "ihp-sg13g2": Timing(edge_ns=0.2, write_pulse_ns=2.0, write_to_read_ns=2.0, precharge_min_ns=2.0,
+                         read_end_max_ns=50.0),
 }
 
-# read stack estimate: a 16-row RBL falls from the supply to the 50 mV read criterion
-RBL_ROWS = 16
-READ_LEVEL = 0.05
-# The estimate must stay within half the access limit, because it leaves out the RBL wire and
-# the precharge device.
-ACCESS_SHARE = 0.5
+# Candidate sizes in nm. The pull-ups are short and may be widened, because on sky130A at the
+# cold corner with the slow pfet a long or narrow pull-up leaves a written high node far below
+# the supply for tens of ns. PD and AX widths stay within about twice the starting widths,
+# because the cell pitch follows them. The read stack width is walked on READ_STEP_NM between
+# the two ends of read_w, and the precharge tries every finger count with each finger width.
+SEARCH = {
+    "sky130A": {"pu_w": (420, 630, 840, 1050, 1260), "pu_l": (150, 300), "pd_w": (420, 840), "ax_w": (840, 1200),
+                "read_w": (1000, 2500), "pre_w": (420, 520, 600), "pre_fingers": (1, 2, 3, 4, 5, 6)},
+    "ihp-sg13g2": {"pu_w": (150,), "pu_l": (130, 200, 260, 330, 390), "pd_w": (150, 300, 450),
+                   "ax_w": (300, 400, 600, 800), "read_w": (150, 800), "pre_w": (150, 300, 450),
+                   "pre_fingers": (1, 2, 3, 4, 5, 6)},
+}
+READ_STEP_NM = 10
+
+# a core candidate keeps this relative margin on hold SNM and write margin at every corner
+CORE_FLOOR = 0.5
+# candidates within this share of the least area are ties, won by the larger margin
+TIE = 0.01
+# shares of the timing rules that the extracted figures may use, leaving room for mismatch
+SETTLE_SHARE = 0.8
+PRECHARGE_SHARE = 0.8
+# the read stack aims at this C dV / I time on the extracted column at its slowest corner
+READ_TARGET_NS = 4.0
+# column stages until the precharge and the read stack stop moving
+ROUNDS = 4
 CAP_FREQUENCY = 1e6
+TILE, COLUMN = "sram8t_tile", "sram8t_col16"
 
 
 @dataclass(frozen=True)
@@ -124,23 +143,31 @@ def score(table, limits):
     return min(relative for _, _, relative in relative_margins(table, limits).values())
 
 
-def choose(tables, limits, areas):
-    """Key of the candidate with the largest smaller relative margin.
+def area_groups(tables, limits, areas, floor):
+    """Candidates whose score is floor or more, in groups of rising area.
 
-    Candidates that meet every limit and lie within TIE of the best are ties, and the one
-    with the least area wins. A candidate that misses a limit never wins a tie."""
+    A group holds the candidates within TIE of its least area, the largest score first.
+    Candidates below the floor are left out; none above it fails."""
     if not tables:
         raise MeasureError("no candidates to choose from")
     scores = {key: score(table, limits) for key, table in tables.items()}
-    _, best = worst(scores, "max")
-    if best < 0:
-        raise MeasureError(f"no candidate meets every limit: the best misses by {-best:.1%}")
-    ties = [key for key in tables if scores[key] >= max(best - TIE, 0.0)]
-    for key in ties:
+    passing = [key for key in tables if scores[key] >= floor]
+    if not passing:
+        _, best = worst(scores, "max")
+        raise MeasureError(f"no candidate keeps a relative margin of {floor:g} on every row: the best "
+                           f"keeps {best:.3f}")
+    for key in passing:
         area = areas.get(key)
-        if not isinstance(area, (int, float)) or not math.isfinite(area):
-            raise MeasureError(f"candidate {key}: area {area!r} is not a number")
-    return min(ties, key=lambda key: (areas[key], -scores[key]))
+        if isinstance(area, bool) or not isinstance(area, (int, float)) or not math.isfinite(area) or area <= 0:
+            raise MeasureError(f"candidate {key}: area {area!r} is not a positive number")
+    order = sorted(passing, key=lambda key: (areas[key], -scores[key], key))
+    groups = []
+    while order:
+        least = areas[order[0]]
+        group = [key for key in order if areas[key] <= least * (1 + TIE)]
+        order = [key for key in order if key not in group]
+        groups.append(sorted(group, key=lambda key: (-scores[key], areas[key], key)))
+    return groups
 
 
 def smallest_passing(widths, test, batch):
@@ -172,11 +199,15 @@ def smallest_passing(widths, test, batch):
     raise MeasureError("the width search did not converge")
 
 
-def access_estimate(cap, current, vdd):
-    """Time in ns for current to discharge cap from vdd to the read criterion."""
-    if not (cap > 0 and current > 0):
-        raise MeasureError(f"RBL capacitance {cap:g} F and read current {current:g} A must be positive")
-    return 1e9 * cap * (vdd - READ_LEVEL) / current
+def slowest(values):
+    """Name and value of the largest of named times, where a time that was not reached is inf."""
+    if not values:
+        raise MeasureError("no times to pick the slowest from")
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+            raise MeasureError(f"{name}: {value!r} is not a time")
+    name = max(values, key=values.get)
+    return name, values[name]
 
 
 def core_area(sizes):
@@ -184,33 +215,54 @@ def core_area(sizes):
     return 2 * sum(sizes[role].w * sizes[role].l for role in ("pu", "pd", "ax")) / 1e6
 
 
-def candidates(kit, search):
-    """Sizes of every candidate of the grid, by name, with a minimum read stack."""
-    nfet, pfet = kit.mos["nfet"], kit.mos["pfet"]
-    read = Size(search["read_w"][0], nfet.min_l_nm)
+def precharge_options(search):
+    """(fingers, finger width) pairs by rising total width, fewer fingers first."""
+    pairs = itertools.product(search["pre_fingers"], search["pre_w"])
+    return sorted(pairs, key=lambda pair: (pair[0] * pair[1], pair[0]))
+
+
+def read_widths(kit, search):
+    step = max(READ_STEP_NM, kit.size_grid_nm)
+    low, high = search["read_w"]
+    return list(range(low, high + 1, step))
+
+
+def with_roles(sizes, **roles):
+    return Sizes(sizes.path, {**sizes.devices, **roles})
+
+
+def read_size(kit, width):
+    return Size(width, kit.mos["nfet"].min_l_nm)
+
+
+def pre_size(kit, option):
+    fingers, width = option
+    return Size(width, kit.mos["pre"].min_l_nm, fingers)
+
+
+def candidates(kit, search, base):
+    """Core candidates of the grid, by name, each with the read stack and precharge of base."""
+    nfet = kit.mos["nfet"]
     found = {}
-    for pu_l, pd_w, ax_w in itertools.product(search["pu_l"], search["pd_w"], search["ax_w"]):
-        name = f"pu{pu_l}_pd{pd_w}_ax{ax_w}"
-        found[name] = Sizes(f"candidate {name}", {
-            "pu": Size(pfet.min_w_nm, pu_l), "pd": Size(pd_w, nfet.min_l_nm), "ax": Size(ax_w, nfet.min_l_nm),
-            "rdg": read, "rda": read})
+    for pu_w, pu_l, pd_w, ax_w in itertools.product(search["pu_w"], search["pu_l"], search["pd_w"], search["ax_w"]):
+        name = f"pu{pu_w}x{pu_l}_pd{pd_w}_ax{ax_w}"
+        found[name] = with_roles(Sizes(f"candidate {name}", dict(base.devices)), pu=Size(pu_w, pu_l),
+                                 pd=Size(pd_w, nfet.min_l_nm), ax=Size(ax_w, nfet.min_l_nm))
     return found
 
 
 def check_search(kit, search):
     grid = kit.size_grid_nm
-    bounds = {"pu_l": kit.mos["pfet"].min_l_nm, "pd_w": kit.mos["nfet"].min_w_nm,
-              "ax_w": kit.mos["nfet"].min_w_nm, "read_w": kit.mos["nfet"].min_w_nm}
+    bounds = {"pu_w": kit.mos["pfet"].min_w_nm, "pu_l": kit.mos["pfet"].min_l_nm,
+              "pd_w": kit.mos["nfet"].min_w_nm, "ax_w": kit.mos["nfet"].min_w_nm,
+              "read_w": kit.mos["nfet"].min_w_nm, "pre_w": kit.mos["pre"].min_w_nm}
     for key, least in bounds.items():
         for value in search[key]:
             if value % grid or value < least:
                 raise InputError(f"search {key} = {value} nm of {kit.name} is off the {grid} nm grid "
                                  f"or below {least} nm")
-
-
-def with_read(sizes, width):
-    read = Size(width, sizes["rda"].l)
-    return Sizes(sizes.path, {**sizes.devices, "rdg": read, "rda": read})
+    if any(not isinstance(n, int) or n < 1 for n in search["pre_fingers"]):
+        raise InputError(f"search pre_fingers of {kit.name} must be whole numbers of 1 or more")
 
 
 def device_sizes(kit, width_nm):
@@ -230,16 +282,27 @@ def device_sizes(kit, width_nm):
 
 # jobs, one run folder each
 
+def header(kit, corner, folder):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text(sim.model_header(kit, corner.process, corner.temp))
+    return str(path)
+
+
+def netlist_run(kit, path, corner, timing, folder):
+    folder = Path(folder).resolve()
+    return Run(kit=kit, header=header(kit, corner, folder), netlist=str(path), folder=folder, corner=corner.name,
+               supply=corner.vdd, timing=timing)
+
+
 def device_job(task):
     kit, corner, width_nm, folder = task
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(sim.model_header(kit, corner.process, corner.temp))
     nfet_size, pfet_size, drain = device_sizes(kit, width_nm)
-    deck = sim.render("device.sp.j2", header=str(header), corner=corner.name, supply=f"{corner.vdd:.6g}",
-                      nfet=kit.mos["nfet"].model, pfet=kit.mos["pfet"].model, nfet_size=nfet_size,
-                      pfet_size=pfet_size, drain_size=drain, frequency=f"{CAP_FREQUENCY:g}")
+    deck = sim.render("device.sp.j2", header=header(kit, corner, folder), corner=corner.name,
+                      supply=f"{corner.vdd:.6g}", nfet=kit.mos["nfet"].model, pfet=kit.mos["pfet"].model,
+                      nfet_size=nfet_size, pfet_size=pfet_size, drain_size=drain, frequency=f"{CAP_FREQUENCY:g}")
     log = sim.run(deck, folder, kit, "device")
     found = sim.values(log, ["nfet_on", "nfet_off", "pfet_on", "pfet_off", "drain_cap"])
     for name, value in found.items():
@@ -256,13 +319,40 @@ def core_job(task):
     return {"hold_snm": 1000 * snm, "write_margin": 1000 * write}
 
 
-def read_job(task):
+def ratio_job(task):
     kit, sizes, corner, folder = task
-    run = benches.schematic(kit, sizes, corner.process, corner.temp, folder, supply=corner.vdd)
-    read = benches.read(run)
-    cap = RBL_ROWS * device_job((kit, corner, sizes["rda"].w, Path(folder) / "device"))["drain_cap"]
-    return {"ion_ua": read["ion_ua"], "current_ratio": read["current_ratio"], "cap_ff": 1e15 * cap,
-            "access_ns": access_estimate(cap, 1e-6 * read["ion_ua"], corner.vdd)}
+    read = benches.read(benches.schematic(kit, sizes, corner.process, corner.temp, folder, supply=corner.vdd))
+    return {"ion_ua": read["ion_ua"], "current_ratio": read["current_ratio"]}
+
+
+def extract_job(task):
+    kit, sizes, timing, folder, cells = task
+    return extract(kit, sizes, timing, folder, cells)
+
+
+def settle_job(task):
+    """Write settle on an extracted tile; a write that does not settle in the bench's window is inf."""
+    kit, path, corner, timing, folder = task
+    try:
+        return {"settle_ns": dynamic.write_settle(netlist_run(kit, path, corner, timing, folder))["time_ns"]}
+    except MeasureError:
+        return {"settle_ns": math.inf}
+
+
+def column_job(task):
+    """Precharge and read figures of an extracted column; a precharge that does not end is inf."""
+    kit, path, corner, timing, folder, wanted = task
+    run = netlist_run(kit, path, corner, timing, folder)
+    figures = {}
+    if "precharge" in wanted:
+        try:
+            figures["precharge_ns"] = dynamic.precharge(run)["time_ns"]
+        except MeasureError:
+            figures["precharge_ns"] = math.inf
+    if "read" in wanted:
+        found = dynamic.read_charge_time(run)
+        figures.update(read_ns=found["time_ns"], rbl_cap_ff=found["cap_ff"], read_ua=found["current_ua"])
+    return figures
 
 
 def parallel(function, tasks, jobs):
@@ -278,6 +368,7 @@ def parallel(function, tasks, jobs):
 class Result:
     kit: object
     spec: Spec
+    timing: Timing
     run: str
     command: str
     date: str
@@ -285,61 +376,140 @@ class Result:
     devices: dict
     tables: dict
     areas: dict
+    outlines: dict
+    settled: dict
     chosen: str
     sizes: Sizes
     final: dict
-    ladder: list
+    ladders: dict = field(default_factory=dict)
+    rounds: list = field(default_factory=list)
     seconds: float = 0.0
     decks: int = 0
 
 
-def read_stage(kit, spec, core, folder, jobs, log):
+class ColumnSearch:
+    """Precharge and read-stack searches on extracted columns, with one extraction per size."""
+
+    def __init__(self, kit, spec, timing, folder, jobs, log):
+        self.kit, self.spec, self.timing, self.folder, self.jobs, self.log = kit, spec, timing, folder, jobs, log
+        self.paths = {}
+        self.count = 0
+
+    def key(self, sizes):
+        return tuple((role, size) for role, size in sorted(sizes.devices.items()))
+
+    def netlists(self, many):
+        fresh = []
+        for sizes in many:
+            if self.key(sizes) not in self.paths and all(self.key(sizes) != self.key(s) for s in fresh):
+                fresh.append(sizes)
+        tasks = []
+        for sizes in fresh:
+            self.count += 1
+            tasks.append((self.kit, sizes, self.timing, self.folder / f"column{self.count}", [COLUMN]))
+        for sizes, paths in zip(fresh, parallel(extract_job, tasks, self.jobs)):
+            self.paths[self.key(sizes)] = paths[COLUMN]
+        return [self.paths[self.key(sizes)] for sizes in many]
+
+    def measure(self, pairs, wanted):
+        """Figures of (sizes, corner) pairs, each sizes extracted once; wanted is precharge or read."""
+        paths = self.netlists([sizes for sizes, _ in pairs])
+        tasks = [(self.kit, path, corner, self.timing, path.parent.parent.parent / wanted / corner.name, (wanted,))
+                 for path, (_, corner) in zip(paths, pairs)]
+        return parallel(column_job, tasks, self.jobs)
+
+    def smallest(self, options, sizes_of, wanted, figure, target, label, ladder):
+        """Smallest option that keeps figure at target or below at every corner."""
+        corners = self.spec.corners
+        widest = sizes_of(options[-1])
+        values = {c.name: f[figure] for c, f in zip(corners, self.measure([(widest, c) for c in corners], wanted))}
+        corner_name, worst_value = slowest(values)
+        ladder.append((options[-1], corner_name, worst_value))
+        if worst_value > target:
+            raise MeasureError(f"{label}: {worst_value:.2f} ns at {corner_name} with the largest option "
+                               f"{options[-1]}, above the {target:g} ns target")
+        by_name = {c.name: c for c in corners}
+        floor = 0
+        for _ in range(len(corners)):
+            corner = by_name[corner_name]
+            self.log(f"{self.kit.name}: {label} searched at {corner.name}")
+
+            def test(batch):
+                found = self.measure([(sizes_of(option), corner) for option in batch], wanted)
+                ladder.extend((option, corner.name, f[figure]) for option, f in zip(batch, found))
+                return [f[figure] <= target for f in found]
+
+            pick = smallest_passing(options[floor:], test, self.jobs)
+            found = self.measure([(sizes_of(pick), c) for c in corners], wanted)
+            values = {c.name: f[figure] for c, f in zip(corners, found)}
+            corner_name, worst_value = slowest(values)
+            if worst_value <= target:
+                return pick
+            floor = options.index(pick) + 1
+        raise MeasureError(f"{label}: the search moved between corners without settling")
+
+    def size(self, sizes, search, ladders):
+        """Precharge and read stack for the core of sizes, searched in turn until neither moves."""
+        kit, timing = self.kit, self.timing
+        options = [option for option in precharge_options(search)
+                   if drawable(kit, with_roles(sizes, pre=pre_size(kit, option))) is None]
+        widths = [w for w in read_widths(kit, search)
+                  if drawable(kit, with_roles(sizes, rdg=read_size(kit, w), rda=read_size(kit, w))) is None]
+        if not options or not widths:
+            raise MeasureError(f"{kit.name}: no precharge or read stack of the search can be drawn")
+        for _ in range(ROUNDS):
+            pre = self.smallest(options, lambda option: with_roles(sizes, pre=pre_size(kit, option)), "precharge",
+                                "precharge_ns", PRECHARGE_SHARE * timing.precharge_min_ns, "precharge",
+                                ladders.setdefault("precharge", []))
+            sized = with_roles(sizes, pre=pre_size(kit, pre))
+            width = self.smallest(widths, lambda w: with_roles(sized, rdg=read_size(kit, w), rda=read_size(kit, w)),
+                                  "read", "read_ns", READ_TARGET_NS, "read stack", ladders.setdefault("read", []))
+            found = with_roles(sized, rdg=read_size(kit, width), rda=read_size(kit, width))
+            if found.devices == sizes.devices:
+                return found
+            sizes = found
+        raise MeasureError(f"precharge and read stack still moved after {ROUNDS} rounds")
+
+
+def settle_tiles(kit, timing, group, grid, corners, folder, jobs):
+    """Worst write settle of each candidate of group on its own extracted tile, by corner."""
+    tasks = [(kit, grid[name], timing, folder / name / "cell", [TILE]) for name in group]
+    paths = [found[TILE] for found in parallel(extract_job, tasks, jobs)]
+    tasks = [(kit, path, corner, timing, folder / name / corner.name)
+             for name, path in zip(group, paths) for corner in corners]
+    found = iter(parallel(settle_job, tasks, jobs))
+    return {name: {corner.name: next(found)["settle_ns"] for corner in corners} for name in group}
+
+
+def core_stage(kit, spec, timing, base, folder, jobs, log):
+    """The 6T core: the least bitcell area among candidates that keep CORE_FLOOR on the DC rows
+    at every corner and settle within SETTLE_SHARE of the write-to-read time."""
     search = SEARCH[kit.name]
-    grid = kit.size_grid_nm
-    low, high = search["read_w"]
-    widths = list(range(low, high + grid, grid))
-    target = ACCESS_SHARE * spec.access_ns
-    ladder = []
-
-    def sweep(width, corners):
-        sizes = with_read(core, width)
-        tasks = [(kit, sizes, c, folder / f"w{width}" / c.name) for c in corners]
-        return dict(zip((c.name for c in corners), parallel(read_job, tasks, jobs)))
-
-    widest = sweep(widths[-1], spec.corners)
-    corner_name, slowest = worst({name: f["access_ns"] for name, f in widest.items()}, "max")
-    ladder.append((widths[-1], corner_name, slowest))
-    if slowest > target:
-        raise MeasureError(f"read stack: {slowest:.2f} ns at {corner_name} with the widest RDG and RDA "
-                           f"({widths[-1] / 1000:g} um), above the {target:g} ns target")
-    by_name = {c.name: c for c in spec.corners}
-    floor = 0
-    for _ in range(len(spec.corners)):
-        corner = by_name[corner_name]
-        log(f"{kit.name}: read stack searched at {corner.name}")
-
-        def test(batch):
-            tasks = [(kit, with_read(core, w), corner, folder / f"w{w}" / corner.name) for w in batch]
-            results = parallel(read_job, tasks, jobs)
-            ladder.extend((w, corner.name, r["access_ns"]) for w, r in zip(batch, results))
-            return [r["access_ns"] <= target for r in results]
-
-        width = smallest_passing(widths[floor:], test, jobs)
-        final = sweep(width, spec.corners)
-        corner_name, slowest = worst({name: f["access_ns"] for name, f in final.items()}, "max")
-        if slowest <= target:
-            return with_read(core, width), final, ladder
-        floor = widths.index(width) + 1
-    raise MeasureError("read stack: the width search moved between corners without settling")
+    grid = candidates(kit, search, base)
+    log(f"{kit.name}: {len(grid)} core candidates at {len(spec.corners)} corners")
+    tasks = [(kit, sizes, c, folder / "core" / name / c.name) for name, sizes in grid.items() for c in spec.corners]
+    figures = iter(parallel(core_job, tasks, jobs))
+    tables = {name: {c.name: next(figures) for c in spec.corners} for name in grid}
+    outlines = {name: bitcell_outline(kit, sizes) for name, sizes in grid.items()}
+    areas = {name: w * h / 1e6 for name, (w, h) in outlines.items()}
+    settled = {}
+    target = SETTLE_SHARE * timing.write_to_read_ns
+    for group in area_groups(tables, spec.limits, areas, CORE_FLOOR):
+        log(f"{kit.name}: write settle of {', '.join(group)}")
+        settled.update(settle_tiles(kit, timing, group, grid, spec.corners, folder / "settle", jobs))
+        meeting = [name for name in group if slowest(settled[name])[1] <= target]
+        if meeting:
+            return meeting[0], grid, tables, areas, outlines, settled
+    raise MeasureError(f"no core candidate settles within {target:g} ns at every corner")
 
 
 def size_kit(kit, out, jobs, command, log):
     spec = load_spec(kit)
+    timing = TIMING[kit.name]
     search = SEARCH[kit.name]
     check_search(kit, search)
     folder = Path(out).resolve() / kit.name
-    for stage in ("devices", "core", "read"):
-        shutil.rmtree(folder / stage, ignore_errors=True)
+    shutil.rmtree(folder, ignore_errors=True)
     started = time.monotonic()
     date = datetime.date.today().isoformat()
 
@@ -348,34 +518,57 @@ def size_kit(kit, out, jobs, command, log):
     tasks = [(kit, c, 1000, folder / "devices" / c.name) for c in spec.corners]
     devices = dict(zip((c.name for c in spec.corners), parallel(device_job, tasks, jobs)))
 
-    # 6T core
-    grid = candidates(kit, search)
-    log(f"{kit.name}: {len(grid)} candidates at {len(spec.corners)} corners")
-    tasks = [(kit, sizes, c, folder / "core" / name / c.name) for name, sizes in grid.items() for c in spec.corners]
-    figures = iter(parallel(core_job, tasks, jobs))
-    tables = {name: {c.name: next(figures) for c in spec.corners} for name in grid}
-    areas = {name: core_area(sizes) for name, sizes in grid.items()}
-    chosen = choose(tables, spec.limits, areas)
-    log(f"{kit.name}: chose {chosen}")
+    # precharge and read stack for the present core, then the core, then both again for it
+    start = load_sizes(default_sizes_file(kit.name), kit)
+    columns = ColumnSearch(kit, spec, timing, folder / "column", jobs, log)
+    ladders = {}
+    first = columns.size(start, search, ladders)
+    chosen, grid, tables, areas, outlines, settled = core_stage(kit, spec, timing, first, folder, jobs, log)
+    log(f"{kit.name}: chose core {chosen}")
+    sizes = columns.size(grid[chosen], search, ladders)
+    rounds = [("present core", first), (f"core {chosen}", sizes)]
 
-    # read stack
-    sizes, read, ladder = read_stage(kit, spec, grid[chosen], folder / "read", jobs, log)
+    # every figure of the final sizes on their own extracted tile and column
+    log(f"{kit.name}: final sizes at every corner")
+    paths = extract(kit, sizes, timing, folder / "final" / "cells", [TILE, COLUMN])
+    tasks = [(kit, paths[COLUMN], c, timing, folder / "final" / "column" / c.name, ("precharge", "read"))
+             for c in spec.corners]
+    column = dict(zip((c.name for c in spec.corners), parallel(column_job, tasks, jobs)))
+    tasks = [(kit, paths[TILE], c, timing, folder / "final" / "tile" / c.name) for c in spec.corners]
+    tile = dict(zip((c.name for c in spec.corners), parallel(settle_job, tasks, jobs)))
+    core = with_roles(grid[chosen], rdg=sizes["rdg"], rda=sizes["rda"], pre=sizes["pre"])
+    tasks = [(kit, core, c, folder / "final" / "ratio" / c.name) for c in spec.corners]
+    ratio = dict(zip((c.name for c in spec.corners), parallel(ratio_job, tasks, jobs)))
+    final = {c.name: {**tables[chosen][c.name], **column[c.name], **tile[c.name], **ratio[c.name]}
+             for c in spec.corners}
+    check_final(kit, spec, timing, final)
+
     sizes = Sizes(str(default_sizes_file(kit.name)), sizes.devices)
-    final = {c.name: {**tables[chosen][c.name], **read[c.name]} for c in spec.corners}
-
-    result = Result(kit=kit, spec=spec, run=f"sizing-{kit.name}-{date}", command=command, date=date,
-                    jobs=jobs, devices=devices, tables=tables, areas=areas, chosen=chosen, sizes=sizes,
-                    final=final, ladder=ladder)
+    result = Result(kit=kit, spec=spec, timing=timing, run=f"sizing-{kit.name}-{date}", command=command, date=date,
+                    jobs=jobs, devices=devices, tables=tables, areas=areas, outlines=outlines, settled=settled,
+                    chosen=chosen, sizes=sizes, final=final, ladders=ladders, rounds=rounds)
     result.seconds = time.monotonic() - started
     result.decks = sum(1 for _ in folder.rglob("*.sp"))
     return result
 
 
+def check_final(kit, spec, timing, final):
+    """The final sizes meet the timing rules and the read target at every corner."""
+    bounds = (("settle_ns", timing.write_to_read_ns, "write settle"),
+              ("precharge_ns", timing.precharge_min_ns, "precharge"),
+              ("read_ns", READ_TARGET_NS, "read C dV / I"))
+    for figure, bound, label in bounds:
+        corner, value = slowest({name: f[figure] for name, f in final.items()})
+        if value > bound:
+            raise MeasureError(f"{kit.name}: the final sizes give a {label} of {value:.2f} ns at {corner}, "
+                               f"above {bound:g} ns")
+    for row, (minimum, corners) in spec.limits.items():
+        corner, value = worst({name: final[name][row] for name in corners}, "min")
+        if value < minimum:
+            raise MeasureError(f"{kit.name}: the final sizes give {row} {value:.1f} at {corner}, below {minimum:g}")
+
+
 # outputs
-
-def um_text(nm):
-    return f"{nm / 1000:.2f}" if nm % 10 == 0 else f"{nm / 1000:.3f}"
-
 
 def corner_text(corner):
     return f"{corner.process}, {corner.temp:g} C"
@@ -386,16 +579,14 @@ def designs_text(result):
     by_name = {c.name: c for c in result.spec.corners}
     hold_corner, hold, _ = margins["hold_snm"]
     write_corner, write, _ = margins["write_margin"]
-    lines = [f"# Generated by frieze_tile/sizing.py in run {result.run} with",
-             f"#   {result.command}",
-             f"# On the schematic the worst hold SNM is {hold:.0f} mV ({corner_text(by_name[hold_corner])}) and the "
-             f"worst write margin",
-             f"# {write:.0f} mV ({corner_text(by_name[write_corner])}). The bitcell sizing report gives every corner.",
-             f"kit = \"{result.kit.name}\""]
-    for role in ("pu", "pd", "ax", "rdg", "rda"):
-        size = result.sizes[role]
-        lines += ["", f"[{role}]", f"w_um = {um_text(size.w)}", f"l_um = {um_text(size.l)}"]
-    return "\n".join(lines) + "\n"
+    comments = (f"Generated by frieze_tile/sizing.py in run {result.run} with",
+                f"  {result.command}",
+                f"On the schematic the worst hold SNM is {hold:.0f} mV ({corner_text(by_name[hold_corner])}) and the "
+                f"worst write margin",
+                f"{write:.0f} mV ({corner_text(by_name[write_corner])}). The bitcell sizing report gives every "
+                f"corner and the timing",
+                "figures on the extracted tile and column.")
+    return sizes_text(result.kit.name, result.sizes, result.timing, comments)
 
 
 def table(header, rows):
@@ -404,56 +595,78 @@ def table(header, rows):
     return "\n".join(lines)
 
 
+def ns(value):
+    return "not reached" if math.isinf(value) else f"{value:.2f}"
+
+
 def kit_section(result):
-    kit, spec = result.kit, result.spec
+    kit, spec, timing = result.kit, result.spec, result.timing
     corners = {c.name: c for c in spec.corners}
     minutes = result.seconds / 60
-    target = ACCESS_SHARE * spec.access_ns
     hold_min, write_min = spec.limits["hold_snm"][0], spec.limits["write_margin"][0]
-    chosen = relative_margins(result.tables[result.chosen], spec.limits)
     final = relative_margins(result.final, spec.limits)
-    access_corner, slowest = worst({name: f["access_ns"] for name, f in result.final.items()}, "max")
     ratio_corner, ratio = worst({name: f["current_ratio"] for name, f in result.final.items()}, "min")
     parts = [f"## {kit.name}"]
 
     parts.append(table(("run", "command", "date", "jobs", "ngspice runs", "wall time"), [
         (result.run, f"`{result.command}`", result.date, result.jobs, result.decks, f"{minutes:.1f} min")]))
+    parts.append(f"Every figure in this section is from run {result.run}. The chosen sizes and the timing "
+                 f"rules are written to the kit's designs file.")
 
-    parts.append(f"Every figure in this section is from run {result.run}. The chosen sizes are written to "
-                 f"the kit's designs file.")
-    parts.append(table(("device", "W (um)", "L (um)"), [
-        (role.upper(), um_text(result.sizes[role].w), um_text(result.sizes[role].l))
-        for role in ("pu", "pd", "ax", "rdg", "rda")]))
+    parts.append(table(("rule", "value (ns)", "meaning"), [
+        (name, f"{getattr(timing, name):g}", TIMING_ABOUT[name]) for name in TIMING_NAMES]))
+
+    sizes = result.sizes
+    rows = [(role.upper(), um(sizes[role].w), um(sizes[role].l), "")
+            for role in ("pu", "pd", "ax", "rdg", "rda")]
+    rows.append(("PRE", um(sizes["pre"].w), um(sizes["pre"].l), f"{sizes['pre'].fingers} fingers, "
+                 f"{kit.mos['pre'].model}"))
+    width, height = result.outlines[result.chosen]
+    parts.append(table(("device", "W (um)", "L (um)", "note"), rows))
+    parts.append(f"The bitcell of the chosen core measures {width / 1000:g} um by {height / 1000:g} um "
+                 f"({result.areas[result.chosen]:.2f} um2) with the read stack of the first column stage. "
+                 f"A PRE finger width is that of one finger of the precharge pfet.")
 
     summary = [
         ("hold SNM", f"{final['hold_snm'][1]:.1f} mV", corner_text(corners[final["hold_snm"][0]]),
-         f"{hold_min:g} mV or more", f"{final['hold_snm'][2]:.2f}"),
+         f"{hold_min:g} mV or more", "schematic"),
         ("write margin", f"{final['write_margin'][1]:.1f} mV", corner_text(corners[final["write_margin"][0]]),
-         f"{write_min:g} mV or more", f"{final['write_margin'][2]:.2f}"),
-        ("read current ratio", f"{ratio:.3g}", corner_text(corners[ratio_corner]), f"{spec.ratio:g} or more", ""),
-        ("access estimate", f"{slowest:.2f} ns", corner_text(corners[access_corner]), f"{target:g} ns or less", ""),
+         f"{write_min:g} mV or more", "schematic"),
+        ("read current ratio", f"{ratio:.3g}", corner_text(corners[ratio_corner]), f"{spec.ratio:g} or more",
+         "schematic"),
     ]
-    parts.append("The worst corner of each figure of the chosen sizes:")
-    parts.append(table(("figure", "worst", "corner", "target", "relative margin"), summary))
+    for figure, label, bound, where in (("settle_ns", "write settle", timing.write_to_read_ns, "extracted tile"),
+                                        ("precharge_ns", "precharge", timing.precharge_min_ns, "extracted column"),
+                                        ("read_ns", "read, C dV / I", READ_TARGET_NS, "extracted column")):
+        corner, value = slowest({name: f[figure] for name, f in result.final.items()})
+        summary.append((label, f"{ns(value)} ns", corner_text(corners[corner]), f"{bound:g} ns or less", where))
+    parts.append("The worst corner of each figure of the final sizes:")
+    parts.append(table(("figure", "worst", "corner", "target", "netlist"), summary))
 
     rows = []
     for name, corner in corners.items():
         f = result.final[name]
-        rows.append((corner_text(corner), f"{f['hold_snm']:.1f}", f"{f['write_margin']:.1f}", f"{f['ion_ua']:.2f}",
-                     f"{f['cap_ff']:.2f}", f"{f['access_ns']:.2f}", f"{f['current_ratio']:.3g}"))
-    parts.append(f"Margins and read figures of the chosen sizes at every corner, at {spec.corners[0].vdd:g} V. "
-                 f"RBL C is {RBL_ROWS} times the drain capacitance of RDA, and the access estimate is "
-                 f"C (VDD - {1000 * READ_LEVEL:g} mV) over the read current. Hold SNM and write margin are "
-                 f"those of the chosen candidate.")
-    parts.append(table(("corner", "hold SNM (mV)", "write margin (mV)", "read current (uA)", "RBL C (fF)",
-                        "access estimate (ns)", "read current ratio"), rows))
+        rows.append((corner_text(corner), f"{f['hold_snm']:.1f}", f"{f['write_margin']:.1f}", ns(f["settle_ns"]),
+                     ns(f["precharge_ns"]), f"{f['read_ns']:.2f}", f"{f['rbl_cap_ff']:.1f}", f"{f['read_ua']:.2f}",
+                     f"{f['current_ratio']:.3g}"))
+    parts.append(
+        f"Figures of the final sizes at every corner, at {spec.corners[0].vdd:g} V. Hold SNM, write margin and "
+        f"the read current ratio are DC figures of the schematic. The write settle is the time from WWL "
+        f"falling until both storage nodes are within 10% of their rails, worse of writing 0 and 1, on the "
+        f"extracted sram8t_tile with the design's write pulse and edge. The precharge time runs from PRE_N "
+        f"falling with RBL at 0 V until RBL is within 10 mV of the supply, and the read time is the integral "
+        f"of C dV / I from the supply down to 50 mV, with I the DC current into RBL with RWL of row 0 at the "
+        f"supply and C the small-signal capacitance of RBL, both on the extracted sram8t_col16. RBL C and the "
+        f"read current are taken at the supply.")
+    parts.append(table(("corner", "hold SNM (mV)", "write margin (mV)", "write settle (ns)", "precharge (ns)",
+                        "read C dV / I (ns)", "RBL C (fF)", "read current (uA)", "read current ratio"), rows))
 
     rows = []
     for name, corner in corners.items():
         d = result.devices[name]
         rows.append((corner_text(corner), f"{1e6 * d['nfet_on']:.1f}", f"{1e6 * d['pfet_on']:.1f}",
                      f"{1e12 * d['nfet_off']:.3g}", f"{1e12 * d['pfet_off']:.3g}", f"{1e15 * d['drain_cap']:.3f}"))
-    length = um_text(kit.mos["nfet"].min_l_nm)
+    length = um(kit.mos["nfet"].min_l_nm)
     parts.append(f"Single devices of W/L = 1 um / {length} um: on current at |Vgs| = |Vds| = "
                  f"{spec.corners[0].vdd:g} V, off current at Vgs = 0, and the capacitance of a 1 um drain "
                  f"with gate, source and body at ground.")
@@ -461,81 +674,98 @@ def kit_section(result):
                         "drain C (fF/um)"), rows))
 
     scores = {name: score(t, spec.limits) for name, t in result.tables.items()}
-    ranked = sorted(scores, key=lambda name: (-scores[name], result.areas[name]))[:10]
+    ranked = sorted(result.tables, key=lambda name: (name not in result.settled, result.areas[name], -scores[name]))
     rows = []
-    for name in ranked:
+    for name in ranked[:max(12, len(result.settled))]:
         m = relative_margins(result.tables[name], spec.limits)
-        size = name.replace("pu", "").replace("_pd", " ").replace("_ax", " ").split()
-        rows.append((um_text(int(size[0])), um_text(int(size[1])), um_text(int(size[2])),
-                     f"{m['hold_snm'][1]:.1f} ({corner_text(corners[m['hold_snm'][0]])})",
+        core = name.replace("pu", "").replace("_pd", " ").replace("_ax", " ").replace("x", " ").split()
+        settle = "" if name not in result.settled else ns(slowest(result.settled[name])[1])
+        rows.append((um(int(core[0])), um(int(core[1])), um(int(core[2])), um(int(core[3])),
+                     f"{result.areas[name]:.2f}", f"{m['hold_snm'][1]:.1f} ({corner_text(corners[m['hold_snm'][0]])})",
                      f"{m['write_margin'][1]:.1f} ({corner_text(corners[m['write_margin'][0]])})",
-                     f"{scores[name]:.3f}", f"{result.areas[name]:.3f}"))
-    parts.append(f"The ten best of the {len(result.tables)} candidates, with the read stack at its minimum "
-                 f"width. The chosen candidate ({result.chosen}) gave {chosen['hold_snm'][1]:.1f} mV of hold "
-                 f"SNM and {chosen['write_margin'][1]:.1f} mV of write margin at their worst corners.")
-    parts.append(table(("PU L (um)", "PD W (um)", "AX W (um)", "hold SNM (mV)", "write margin (mV)",
-                        "score", "core W*L (um2)"), rows))
+                     f"{scores[name]:.3f}", settle, "chosen" if name == result.chosen else ""))
+    parts.append(f"Core candidates of the {len(result.tables)} in the grid: those whose write settle was "
+                 f"simulated first, then the others by area. Area is the bitcell outline with the read stack "
+                 f"and precharge of the first column stage. Settle is the worst corner on the candidate's own "
+                 f"extracted tile, against {SETTLE_SHARE * timing.write_to_read_ns:g} ns.")
+    parts.append(table(("PU W (um)", "PU L (um)", "PD W (um)", "AX W (um)", "bitcell (um2)", "hold SNM (mV)",
+                        "write margin (mV)", "score", "settle (ns)", ""), rows))
 
-    rows = [(um_text(w), corner_text(corners[name]), f"{t:.2f}", "yes" if t <= target else "no")
-            for w, name, t in sorted(result.ladder)]
-    parts.append(f"Widths of RDG and RDA tried at the slowest corner, against the {target:g} ns target:")
-    parts.append(table(("W (um)", "corner", "access estimate (ns)", "meets"), rows))
+    pre_target = PRECHARGE_SHARE * timing.precharge_min_ns
+    rows = [(f"{fingers} x {um(width)}", um(fingers * width), corner_text(corners[name]), ns(t),
+             "yes" if t <= pre_target else "no")
+            for (fingers, width), name, t in sorted(result.ladders.get("precharge", []))]
+    parts.append(f"Precharge pfets tried on their own extracted column, against {pre_target:g} ns:")
+    parts.append(table(("fingers x W (um)", "total W (um)", "corner", "precharge (ns)", "meets"), rows))
+    rows = [(um(w), corner_text(corners[name]), ns(t), "yes" if t <= READ_TARGET_NS else "no")
+            for w, name, t in sorted(result.ladders.get("read", []))]
+    parts.append(f"Widths of RDG and RDA tried on their own extracted column, against {READ_TARGET_NS:g} ns:")
+    parts.append(table(("W (um)", "corner", "read C dV / I (ns)", "meets"), rows))
     return "\n\n".join(parts) + "\n"
 
 
 def report_head():
     rows = []
     for name, search in SEARCH.items():
-        rows.append((name, ", ".join(um_text(v) for v in search["pu_l"]),
-                     ", ".join(um_text(v) for v in search["pd_w"]),
-                     ", ".join(um_text(v) for v in search["ax_w"]),
-                     f"{um_text(search['read_w'][0])} to {um_text(search['read_w'][1])}"))
+        rows.append((name, ", ".join(um(v) for v in search["pu_w"]), ", ".join(um(v) for v in search["pu_l"]),
+                     ", ".join(um(v) for v in search["pd_w"]), ", ".join(um(v) for v in search["ax_w"]),
+                     f"{um(search['read_w'][0])} to {um(search['read_w'][1])}",
+                     f"{', '.join(str(n) for n in search['pre_fingers'])} of {', '.join(um(v) for v in search['pre_w'])}"))
     return f"""# Bitcell sizing
 
-The sizes of the 8T bitcell are chosen by frieze_tile/sizing.py from DC simulations of the
-schematic of sram8t_tile at every corner of the specification, at the specification's supply.
-The 6T core is sized first and the read stack second. The choice depends only on the rows of
-the locked limits file, so the same command gives the same sizes.
+The sizes of the 8T bitcell, its precharge pfet and the design's timing rules are set by
+frieze_tile/sizing.py from simulations at every corner of the specification, at the
+specification's supply. DC figures come from the schematic of sram8t_tile. Every figure in
+time comes from a netlist that `signoff extract` made from a layout built with the candidate
+sizes, so that the wiring, the junctions of every drain on RBL and the precharge drain are
+counted. The choice depends only on the locked limits file and the timing rules, so the same
+command gives the same sizes.
+
+## Timing rules
+
+The rules are fixed per kit in frieze_tile/sizing.py and written to the designs file, from
+which the benches, the models and the documents read them. Every input ramps linearly from
+rail to rail in the edge time, and times are taken where signals cross half the supply. A read
+ends with the sample of RBL, at the latest the read access limit after RWL rises. The sizes
+meet the rules with margin: the write settle on the extracted tile within {SETTLE_SHARE:.0%} of
+the write-to-read time and the precharge on the extracted column within {PRECHARGE_SHARE:.0%} of the
+least PRE_N low time, at every corner.
+
+## Precharge and read stack
+
+The precharge pfet and the read stack are sized on sram8t_col16. The precharge time is that of
+the precharge bench: every row is written with Q = 0 through the ports, RBL is held at 0 V
+through its port, and PRE_N falls with the design's edge. The read time is the integral of
+C dV / I from the supply to the 50 mV criterion, with I(V) from a DC sweep of RBL with RWL of
+row 0 (the row farthest from the precharge) at the supply and the other rows storing 1, and
+C(V) from small-signal analyses of RBL at the same bias, so that the wire, all 18 read-stack
+drains on RBL and the precharge drain are in it. The read stack aims at {READ_TARGET_NS:g} ns at its
+slowest corner, below the 5 ns read access limit, because the access testbench adds the RWL
+edge and the other neighbour pattern.
+
+Each option is first simulated at its largest size at every corner, then the slowest corner
+is searched in batches, and the size found is checked at every corner again. The precharge is
+sized with the present read stack and the read stack with the precharge found, in turn until
+neither moves. On sky130A the precharge pfet is the kit's low-threshold pfet: at the cold
+corner with the slow pfet, the standard pfet at 0.9 V could not restore RBL within 5 ns at any
+width, because its own drain capacitance grows with it.
 
 ## 6T core
 
 Every candidate of a small grid of sizes is simulated at every corner. Hold SNM is the smaller
 lobe of the hold butterfly (the hold testbench's own deck), and write margin is the worse of
 writing 0 and 1 from a DC sweep of WWL (the second method of the write testbench). The relative
-margin of a row is its worst-corner value less the limit, over the limit (100 mV for hold SNM,
-80 mV for write margin). The chosen candidate has the largest smaller relative margin of the
-two rows. Candidates within {TIE:g} of the best that meet both limits are taken as ties, and the
-one with the least sum of W*L over the six core devices is chosen, because the cell area grows
-with the widths.
+margin of a row is its worst-corner value less the limit, over the limit. Candidates that keep
+a relative margin of {CORE_FLOOR:g} on both rows are taken in order of bitcell area, the outline of
+the bitcell drawn with their sizes. Their write settle is simulated on their own extracted
+tile, and the first candidate that settles in time at every corner is chosen. Candidates
+within {TIE:.0%} of the same area are ties, and the one with the larger margin is tried first.
+The precharge and read stack are then sized again for the chosen core.
 
-The pull-up width stays at the kit minimum. The pull-ups are lengthened first, because with
-minimum-length pull-ups write margin is the tight row, at the cold corner with the slow nfet and
-the fast pfet (the design review, finding R4). The pull-down and access widths are kept between the minimum and
-about twice the starting sizes, because the cell pitch follows them. Every size lies on the kit's
-sizing grid, and every length not listed is the minimum.
+{table(("kit", "PU W (um)", "PU L (um)", "PD W (um)", "AX W (um)", "RDG and RDA W (um)", "PRE fingers of W (um)"), rows)}
 
-{table(("kit", "PU L (um)", "PD W (um)", "AX W (um)", "RDG and RDA W (um)"), rows)}
-
-## Read stack
-
-RDG and RDA have equal widths, because the layout draws them on one diffusion, and the minimum
-length. Their width is the smallest on the sizing grid for which the access estimate is at most
-half the {ACCESS_ROW} limit at every corner. The estimate is C (VDD - {1000 * READ_LEVEL:g} mV) / I,
-with I the read current of the read testbench on the schematic (RWL and RBL at VDD, QB high) and
-C {RBL_ROWS} times the drain capacitance of one RDA. The drain capacitance is taken from an AC
-simulation of the device model at 0 V on the drain, where the junction is widest, with gate,
-source and body at ground, as on an unselected cell. Its diffusion reaches the kit's source and
-drain extension rule beyond the gate.
-
-The widest width is simulated first at every corner, and the corner with the slowest estimate is
-searched in batches of widths, one simulation each. The width found is then simulated at every
-corner, and the search repeats at any corner that still misses. The 6T core candidates carry a
-read stack of the minimum width. Their hold SNM and write margin hold for the chosen read stack
-as well, because RDG loads QB with its gate alone and the DC sweeps see no gate current.
-
-Note that this is an estimate until the access testbench on sram8t_col16 exists. It leaves out
-the RBL wire, the precharge device and the fall of the read current as RBL drops, which the
-factor of two is meant to cover.
+Every size lies on the kit's sizing grid, and every length not listed is the minimum of its
+device. The read stack widths are walked in steps of {READ_STEP_NM} nm.
 """
 
 

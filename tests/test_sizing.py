@@ -31,30 +31,34 @@ def test_the_smaller_relative_margin_is_the_score():
     assert sizing.score(margins(130.0, 240.0), LIMITS) == pytest.approx(0.3)
 
 
-def test_the_larger_score_wins_in_either_order():
-    write_bound = margins(400.0, 120.0, write_fs=100.0)
-    hold_bound = margins(160.0, 300.0)
+FLOOR = 0.5
+
+
+def test_the_least_area_wins_in_either_order():
+    # both keep a relative margin of 0.5 or more; b is smaller
+    wide, narrow = margins(400.0, 160.0), margins(200.0, 120.0)
     for order in (("a", "b"), ("b", "a")):
-        tables = {name: {"a": write_bound, "b": hold_bound}[name] for name in order}
-        assert sizing.choose(tables, LIMITS, {"a": 1.0, "b": 1.0}) == "b"
+        tables = {name: {"a": wide, "b": narrow}[name] for name in order}
+        assert sizing.area_groups(tables, LIMITS, {"a": 1.0, "b": 0.9}, FLOOR) == [["b"], ["a"]]
+        assert sizing.area_groups(tables, LIMITS, {"a": 0.9, "b": 1.0}, FLOOR) == [["a"], ["b"]]
 
 
-def test_a_candidate_just_inside_the_limit_beats_a_smaller_one_just_past_it():
-    tables = {"past": margins(300.0, 79.9), "inside": margins(300.0, 80.1)}
-    assert sizing.choose(tables, LIMITS, {"past": 0.5, "inside": 1.0}) == "inside"
-    with pytest.raises(MeasureError, match="no candidate meets every limit"):
-        sizing.choose({"past": margins(300.0, 79.9)}, LIMITS, {"past": 0.5})
-    assert sizing.choose({"inside": margins(300.0, 80.1)}, LIMITS, {"inside": 1.0}) == "inside"
+def test_a_candidate_just_inside_the_floor_stays_and_one_just_past_it_goes():
+    # write margin 120 mV is 0.5 above 80 mV; 119.9 mV is just below the floor
+    tables = {"past": margins(300.0, 119.9), "inside": margins(300.0, 120.1)}
+    assert sizing.area_groups(tables, LIMITS, {"past": 0.5, "inside": 1.0}, FLOOR) == [["inside"]]
+    with pytest.raises(MeasureError, match="no candidate keeps a relative margin of 0.5"):
+        sizing.area_groups({"past": margins(300.0, 119.9)}, LIMITS, {"past": 0.5}, FLOOR)
 
 
-def test_ties_go_to_the_smaller_area_in_either_order():
-    # 0.500 and 0.495 lie within the tie, 0.480 does not
-    best, close, far = margins(300.0, 120.0), margins(300.0, 119.6), margins(300.0, 118.4)
+def test_ties_in_area_go_to_the_larger_margin_first_in_either_order():
+    # areas 1.0 and 1.009 lie within the tie, 1.02 does not
+    best, close = margins(300.0, 160.0), margins(300.0, 140.0)
     for order in (("best", "close"), ("close", "best")):
         tables = {name: {"best": best, "close": close}[name] for name in order}
-        assert sizing.choose(tables, LIMITS, {"best": 2.0, "close": 1.0}) == "close"
-        assert sizing.choose(tables, LIMITS, {"best": 1.0, "close": 2.0}) == "best"
-    assert sizing.choose({"best": best, "far": far}, LIMITS, {"best": 2.0, "far": 1.0}) == "best"
+        assert sizing.area_groups(tables, LIMITS, {"best": 1.009, "close": 1.0}, FLOOR) == [["best", "close"]]
+        assert sizing.area_groups(tables, LIMITS, {"best": 1.0, "close": 1.009}, FLOOR) == [["best", "close"]]
+        assert sizing.area_groups(tables, LIMITS, {"best": 1.02, "close": 1.0}, FLOOR) == [["close"], ["best"]]
 
 
 @pytest.mark.parametrize("table", [
@@ -66,14 +70,31 @@ def test_ties_go_to_the_smaller_area_in_either_order():
 ], ids=["corner missing", "row missing", "nan", "text", "none"])
 def test_missing_or_garbled_figures_fail(table):
     with pytest.raises(MeasureError):
-        sizing.choose({"good": margins(300.0, 200.0), "bad": table}, LIMITS, {"good": 1.0, "bad": 1.0})
+        sizing.area_groups({"good": margins(300.0, 200.0), "bad": table}, LIMITS, {"good": 1.0, "bad": 1.0}, FLOOR)
 
 
 def test_a_missing_area_or_no_candidate_fails():
     with pytest.raises(MeasureError, match="area"):
-        sizing.choose({"a": margins(300.0, 200.0)}, LIMITS, {})
+        sizing.area_groups({"a": margins(300.0, 200.0)}, LIMITS, {}, FLOOR)
+    with pytest.raises(MeasureError, match="area"):
+        sizing.area_groups({"a": margins(300.0, 200.0)}, LIMITS, {"a": 0.0}, FLOOR)
     with pytest.raises(MeasureError, match="no candidates"):
-        sizing.choose({}, LIMITS, {})
+        sizing.area_groups({}, LIMITS, {}, FLOOR)
+
+
+def test_the_slowest_time_is_the_largest_in_either_order_and_inf_counts():
+    assert sizing.slowest({"a": 1.0, "b": 2.0}) == ("b", 2.0)
+    assert sizing.slowest({"b": 2.0, "a": 1.0}) == ("b", 2.0)
+    assert sizing.slowest({"a": 1.0, "b": math.inf}) == ("b", math.inf)
+    with pytest.raises(MeasureError):
+        sizing.slowest({"a": 1.0, "b": math.nan})
+    with pytest.raises(MeasureError):
+        sizing.slowest({})
+
+
+def test_precharge_options_rise_in_total_width_with_fewer_fingers_first():
+    options = sizing.precharge_options({"pre_fingers": (1, 2, 3), "pre_w": (420, 630)})
+    assert options == [(1, 420), (1, 630), (2, 420), (2, 630), (3, 420), (3, 630)]
 
 
 def test_width_search_finds_the_first_passing_width_in_batches():
@@ -91,13 +112,6 @@ def test_width_search_finds_the_first_passing_width_in_batches():
 def test_width_search_refuses_a_wider_width_that_fails():
     with pytest.raises(MeasureError, match="passes but the wider"):
         sizing.smallest_passing(list(range(10)), lambda batch: [w % 2 == 0 for w in batch], 9)
-
-
-def test_access_estimate_is_c_dv_over_i():
-    # 16 fF from 0.9 V to 50 mV at 4 uA
-    assert sizing.access_estimate(16e-15, 4e-6, 0.9) == pytest.approx(3.4)
-    with pytest.raises(MeasureError):
-        sizing.access_estimate(16e-15, 0.0, 0.9)
 
 
 @pytest.mark.parametrize("name", KITS)

@@ -1,4 +1,4 @@
-"""Cell benches on the extracted sram8t_tile: hold, write, read and drv.
+"""Cell benches on the extracted sram8t_tile (hold, write, read, drv and settle) and sram8t_col16 (precharge).
 
 Each bench renders its Jinja2 decks into the run folder that signoff gives, runs them in
 batch ngspice, and prints its figures as 'name = value'."""
@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from frieze_tile import netlist, sim
+from frieze_tile.benches import dynamic
 from frieze_tile.measure import MeasureError, bisect, first_crossing, snm_lobes, value_at, worst
 
 # a storage node is forced through a shorted resistor and left free through an open one
@@ -39,6 +40,7 @@ class Run:
     folder: Path
     corner: str
     supply: float
+    timing: object = None
 
     def deck(self, template, name, supply=None, **values):
         supply = self.supply if supply is None else supply
@@ -179,7 +181,8 @@ def drv(run):
     return {"drv_v": bisect(holds, DRV_LOW, run.supply, DRV_RESOLUTION, DRV_STEPS)}
 
 
-BENCHES = {"hold": hold, "write": write, "read": read, "drv": drv}
+BENCHES = {"hold": hold, "write": write, "read": read, "drv": drv, "settle": dynamic.write_settle,
+           "precharge": dynamic.precharge}
 
 
 def schematic(kit, sizes, process, temp, folder, supply=None):

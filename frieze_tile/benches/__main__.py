@@ -8,6 +8,8 @@ from frieze_tile.errors import InputError
 from frieze_tile.kits import load_kit
 from frieze_tile.measure import MeasureError
 from frieze_tile.sim import SimulationError
+from frieze_tile.sizes import default_sizes_file
+from frieze_tile.timing import load_timing
 
 SETTINGS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
 
@@ -24,7 +26,7 @@ def main(argv=None):
             raise InputError(f"{', '.join(missing)} not set: the bench runs under signoff")
         run = Run(kit=kit, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                   folder=Path(os.environ["SIGNOFF_DIR"]), corner=os.environ["SIGNOFF_CORNER"],
-                  supply=float(os.environ["SIGNOFF_VDD"]))
+                  supply=float(os.environ["SIGNOFF_VDD"]), timing=load_timing(default_sizes_file(kit.name)))
         figures = BENCHES[args.bench](run)
     except (InputError, MeasureError, SimulationError, ValueError) as err:
         print(f"{args.bench}: {err}", file=sys.stderr)
