@@ -63,7 +63,9 @@ def drawable(kit, sizes):
         fp = floorplan(kit, sizes)
         lib = Library(kit)
         grids = technology(lib, fp)
-        cell = bitcell(lib, fp, grids, primitives(lib, fp, grids, sizes))
+        prims = primitives(lib, fp, grids, sizes)
+        cell = bitcell(lib, fp, grids, prims)
+        bitcell(lib, fp, grids, prims, name="sram8t_dummy", dummy=True)
         precharge(lib, fp, grids, sizes, cell)
     except (InputError, ValueError) as err:
         return str(err)

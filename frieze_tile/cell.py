@@ -24,8 +24,8 @@ def bitcell(lib, fp, grids, prims, name="sram8t_cell", dummy=False):
     half's gate on the Q track. QB joins AXR to the right half's drain and reaches the left
     half's gate and RDG on the QB track.
 
-    The dummy is the same cell with WWL and RWL tied to VSS by a strap near its left side
-    and QB tied to VSS by a strap near RDG, so that it stores a 1 and its read stack is off.
+    The dummy is the same cell with WWL, RWL and QB tied to VSS by one strap near RDG, so that
+    it stores a 1 and its read stack is off.
     Its wordlines keep a track spacing from both sides, so that it can stand beside a live
     cell in a row without joining the live wordlines."""
     b = Builder(lib, fp, grids, name)
@@ -61,7 +61,7 @@ def bitcell(lib, fp, grids, prims, name="sram8t_cell", dummy=False):
     vss = b.rect("h", 0, 0, width, fp.rail)
     vdd = b.rect("h", 0, fp.height - fp.rail, width, fp.height)
     if dummy:
-        tie_off(b, width, qb)
+        tie_off(b, width)
         tie_storage(b, q, qb, shift_pin(rs.pins["RBL"], x_right))
         b.pins.update({
             "WBL": shift_pin(wp.pins["WBL"], x_wpair), "WBLB": shift_pin(wp.pins["WBLB"], x_wpair),
@@ -84,28 +84,23 @@ def bitcell(lib, fp, grids, prims, name="sram8t_cell", dummy=False):
     return cell
 
 
-def tie_off(b, width, qb):
-    """Wordlines of a dummy, joined to the VSS rail by an h strap left of the QB track.
+def tie_off(b, width):
+    """Wordline tracks of a dummy, a track spacing short of both sides of the cell.
 
-    The strap keeps a track spacing from the cell's left side and from the QB track's end,
-    and both wordlines stop a track spacing short of the right side."""
-    fp, r = b.fp, b.rules
-    space = r["h_space"]
-    x0 = space
-    x1 = qb[1][0] - space
-    if x1 - x0 < r["h_width"]:
-        raise ValueError(f"{b.name}: no room for the wordline tie left of the QB track ({x1 - x0} nm)")
+    tie_storage() joins them to QB and the VSS rail."""
+    fp, space = b.fp, b.rules["h_space"]
     for name in ("WWL", "RWL"):
         y, half = fp.tracks[name], fp.track_width // 2
-        b.rect("h", x0, y - half, width - space, y + half)
-    b.rect("h", x0, 0, x1, fp.tracks["RWL"] + fp.track_width // 2)
+        b.rect("h", space, y - half, width - space, y + half)
 
 
 def tie_storage(b, q, qb, rbl):
-    """QB of a dummy, joined to the VSS rail by an h strap right of the Q track's end.
+    """QB and the wordlines of a dummy, joined to the VSS rail by one h strap right of the Q
+    track's end.
 
-    The Q track lies under QB over most of the cell, so the strap drops where QB runs on
-    alone towards RDG. It keeps a track spacing from the Q track and from the RBL pad."""
+    The Q track lies under QB over most of the cell, so the strap runs where QB goes on alone
+    towards RDG, from the rail up through QB, WWL and RWL. It keeps a track spacing from the Q
+    track and from the RBL pad."""
     fp, r = b.fp, b.rules
     space = r["h_space"]
     rbl_x = (rbl[1][0] + rbl[1][2]) // 2
@@ -113,7 +108,7 @@ def tie_storage(b, q, qb, rbl):
     x1 = min(x0 + fp.track_width, qb[1][2], rbl_x - fp.bitline_pad[0] // 2 - space)
     if x1 - x0 < r["h_width"]:
         raise ValueError(f"{b.name}: no room for the QB tie right of the Q track ({x1 - x0} nm)")
-    b.rect("h", x0, 0, x1, qb[1][3])
+    b.rect("h", x0, 0, x1, fp.tracks["RWL"] + fp.track_width // 2)
 
 
 def shift_pin(pin, dx):
