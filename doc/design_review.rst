@@ -42,10 +42,12 @@ says so and the part is listed in ``signoff/pending``.
      - In the plan's schematic probe, sky130A write margin at fs, -40 C was 53 mV with
        minimum-length pull-ups, below the 80 mV row.
      - high
-     - ``frieze_tile/sizing.py`` sweeps the schematic at all fifteen corners of each kit and
-       lengthens the pull-ups first. With its sizes (run sizing-sky130A-2026-12-24) the
-       schematic's worst write margin is 227 mV at fs, 27 C, and hold SNM and DRV were
-       measured again at every corner.
+     - ``frieze_tile/sizing.py`` sweeps the schematic at all fifteen corners of each kit. The
+       pull-ups were first lengthened (run sizing-sky130A-2026-12-24). The write-to-read rule of
+       D1 brought them back to the least length, and the write margin now rests on wider access
+       devices (AX 1.73 um against PU 1.05/0.15 um): the schematic's worst write margin is
+       150.0 mV at fs, 125 C in run sizing-sky130A-2026-12-25, with hold SNM and DRV measured
+       again at every corner of their rows.
      - The bitcell sizing report (``doc/sizing.md``); signoff's write_margin row at all fifteen
        corners on the extracted tile, on both kits.
    * - R5
@@ -78,13 +80,16 @@ says so and the part is listed in ``signoff/pending``.
      - access_min_width could count as caught by an fs corner alone.
      - medium
      - The fault access_min_width is in both signoff configurations, and a project test reads
-       the failing corners of its own run and requires an ss corner among them. With the
-       generated sizes the write no longer depends on a wide access device. In the fault's own
-       signoff runs (ci-5) AX at the least width still left 101.3 mV at sky130A fs_125 and
-       158.0 mV at ihp-sg13g2 ss_m40 on the extracted tile, so the fault is not caught on either
-       kit. It is a listed miss, and the design is not weakened to catch it.
+       the failing corners of its own run and requires an ss corner among them. With the sizes
+       of run sizing-sky130A-2026-12-25 the write rests on a wide access device (AX 1.73 um
+       against PU 1.05/0.15 um), and in the fault's own run (so-10) AX at the least width fails
+       write margin at fs_125, fs_27, fs_m40 and ss_125 (26.0 mV) on sky130A, so the fault is
+       caught there with an ss corner. On ihp-sg13g2 it still leaves 108.3 mV at sf_m40 and
+       139.5 mV at ss_m40 (so-10), so it is a listed miss there, and the design is not weakened
+       to catch it.
      - ``tests/after_signoff/test_second_methods.py::test_access_min_width_fails_at_an_ss_corner``
-       (expected to fail, listed); ``sram8t_*:faults:access_min_width`` in ``signoff/pending``.
+       (passes on sky130A, expected to fail on ihp-sg13g2, listed);
+       ``sram8t_sg13g2:faults:access_min_width`` in ``signoff/pending``.
    * - R9
      - A wrong SNM deck would go unseen if the SNM function were tested only on ideal curves.
      - medium
@@ -123,9 +128,10 @@ says so and the part is listed in ``signoff/pending``.
      - medium
      - The README's port table states that WWL writes the whole row and needs complementary
        bitlines in every column. The Verilog model and the datasheet carry the rule in their
-       pending rows. A schematic study (run masked-1, 15 corners, no mismatch, in
-       ``doc/masked_write.md``) found a read-disturb SNM of only 47 mV on ihp-sg13g2 at ff,
-       125 C and 105 mV on sky130A at its worst corner, so the case holds.
+       pending rows. A schematic study (15 corners, no mismatch, in ``doc/masked_write.md``) found a
+       read-disturb SNM of only 47 mV on ihp-sg13g2 at ff, 125 C and 105 mV on sky130A at its worst
+       corner with the earlier sizes (run masked-1), and 57 mV and 138 mV with the present ones
+       (run masked-3), so the case holds.
      - ``frieze:view:verilog`` and ``frieze:view:datasheet`` in ``signoff/pending``.
    * - S3
      - RBL has no keeper, and no longest time from precharge release to the read is given, so
@@ -139,3 +145,66 @@ says so and the part is listed in ``signoff/pending``.
        and an estimate of its junction) droop it by about 2.4 mV per ns, and a stored 1 reads
        as 0 after roughly 310 ns.
      - ``frieze:bench:access`` in ``signoff/pending``; not written yet.
+   * - D1
+     - On the extracted sky130A column a write of 0 left QB at 0.06 to 0.18 V when WWL fell, and
+       the 0.42/0.30 um pull-up took tens of ns to raise it at the cold corners with a slow pfet,
+       so a read soon after the write saw a weak or wrong value. The 64 us ramp of the write
+       bench could not see it.
+     - high
+     - The write-to-read time is a timing rule of the design (25 ns on sky130A, 2 ns on
+       ihp-sg13g2, in ``designs/<kit>.toml``). ``frieze_tile/sizing.py`` chooses the core of
+       least bitcell area whose write settles within 80% of it on the candidate's own
+       extracted tile at every corner, and which holds both values at 90% of the DRV limit.
+       Three sky130A runs led there. In run sizing-sky130A-try1 a 20 ns rule was met by no
+       candidate (at sf, -40 C the 0.84/0.15 um pull-up settled in 19.0 ns and the 1.05/0.15 um
+       one in 17.3 ns, against 16 ns, and 1.26/0.15 um pull-ups kept at most 114.9 mV of write
+       margin, below the floor of 120 mV). Run sizing-sky130A-try2, with the 25 ns rule, chose
+       PU 0.84/0.15 um with PD 0.42 um, whose DRV was 0.429 V at fs, 27 C in signoff run so-9,
+       above 0.40 V. The same run found poly.2 in the column and the arrays, where the wider
+       pull-ups of two mirrored rows brought their gate ends within 0.10 um, so the floorplan
+       now keeps half the poly spacing beyond each pfet gate. Run sizing-sky130A-2026-12-25,
+       with the DRV screen, chose PU 1.05/0.15 um, PD 0.84 um and AX 1.73 um, which settle in
+       18.95 ns at sf, -40 C (with PD 0.84 um the 0.84/0.15 um pull-up took 20.8 ns). On
+       ihp-sg13g2 run sizing-ihp-sg13g2-2026-12-25 chose PU 0.15/0.13 um, which settles in
+       0.16 ns.
+     - The row write_settle of both signoff configurations, at all fifteen corners on the
+       extracted tile (run so-10); ``tests/test_dynamic_benches.py`` and
+       ``tests/test_dynamic_measure.py`` for the measurement;
+       ``tests/after_signoff/test_second_methods.py::test_write_settle_against_ngspice_measures``
+       at tt_27 and at the slowest corner. The access and pattern benches, which write through
+       the ports at the rule's timing, are not written yet.
+   * - D2
+     - The read stack was sized on 16 RDA drains alone, so the estimate left out the RBL wire,
+       the dummies, the precharge drain and the slow tail of the discharge, and the extracted
+       sky130A column read in 5.35 ns at fs, -40 C.
+     - high
+     - The read stack is sized on the candidate's own extracted sram8t_col16 by the integral of
+       C dV / I from VDD to 50 mV, with I(V) from a DC sweep of RBL and C(V) from small-signal
+       analyses of RBL, so that the wire, all 18 read-stack drains and the precharge drain are
+       counted, aiming at 4 ns at the slowest corner. RDG and RDA are 1.76 um on sky130A
+       (3.98 ns at fs, -40 C) and stay 0.15 um on ihp-sg13g2 (2.23 ns at ss, -40 C).
+     - Finally the row read_access on the access bench, which is not written yet
+       (``frieze:bench:access`` in ``signoff/pending``). Until then the figures are those of
+       the sizing runs in ``doc/sizing.md``.
+   * - D3
+     - The precharge pfet had the pull-up's width, and from 0 V it restored RBL to within
+       10 mV of VDD in 41 ns at ss, -40 C and 168 ns at sf, -40 C on sky130A.
+     - high
+     - The least PRE_N low time is a timing rule (4 ns on sky130A, 2 ns on ihp-sg13g2) and the
+       precharge pfet is a sized device of its own. On sky130A it is the low-threshold pfet
+       (sky130_fd_pr__pfet_01v8_lvt at 0.35 um), because in a probe on the extracted column of
+       commit d66e10c at sf, -40 C even 80 um of standard pfet beside the precharge took
+       6.8 ns, while 2 um of the low-threshold pfet took 2.2 ns. Sizing chose three fingers of
+       0.60 um (3.14 ns at sf, -40 C) on sky130A and two fingers of 0.15 um of sg13_lv_pmos
+       (1.35 ns at ss, -40 C) on ihp-sg13g2.
+     - The row precharge_time of both signoff configurations at all fifteen corners on the
+       extracted column (run so-10);
+       ``tests/after_signoff/test_second_methods.py::test_precharge_time_against_c_dv_over_i``
+       at tt_27. R3's case with PRE_N held high comes with the access bench.
+   * - D5
+     - The dummies on RBL had no labelled storage nets and no defined state at power-up.
+     - medium
+     - Each dummy has QB and its wordlines strapped to VSS by one strap in its drawing and in
+       its schematic, so that it stores a 1 and its read stack is off.
+     - signoff lvs of sram8t_dummy, the column and the arrays on both kits (run so-10);
+       ``tests/test_dummy.py``.

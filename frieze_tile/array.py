@@ -223,7 +223,8 @@ def guard_ring(a, fp, p, rail_centre):
         clear = width + space
         start, stop = (bx0 + clear, bx1 - clear) if horizontal else (by0 + clear, by1 - clear)
         count = (stop - start - cut) // pitch + 1
-        offset = start + (stop - start - (count - 1) * pitch - cut) // 2
+        grid = lib.kit.grid_nm
+        offset = start + (stop - start - (count - 1) * pitch - cut) // 2 // grid * grid
         for i in range(count):
             lo = offset + i * pitch
             if horizontal:

@@ -71,9 +71,12 @@ def floorplan(kit, sizes):
     p_top = p_bottom + pu_height
     wwl = qb + pitch
     rwl = wwl + pitch
-    # two rows' rails merge into one wide line, which some kits space further from a track
+    # two rows' rails merge into one wide line, which some kits space further from a track;
+    # rows mirrored in y face their pfet gates across the VDD rail, so each keeps half the
+    # poly spacing beyond its gate end
     height = snap(max(rwl + track_width / 2 + r["h_rail_space"] + rail,
                       p_top + r["well_pdiff_enclosure"],
+                      p_top + r["gate_endcap"] + r["poly_space"] / 2,
                       well_y + r["well_width"]))
 
     implant_p_bottom = p_bottom - p_extension

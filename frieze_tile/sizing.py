@@ -32,11 +32,12 @@ REPORT = ROOT / "doc" / "sizing.md"
 CORE_ROWS = ("hold_snm", "write_margin")
 ACCESS_ROW = "read_access"
 RATIO_ROW = "read_current_ratio"
+DRV_ROW = "drv"
 
 # The design's timing rules. Sizing meets them at every corner and writes them into the
 # designs file, which every bench, model and document reads.
 TIMING = {
-    "sky130A": Timing(edge_ns=0.2, write_pulse_ns=2.0, write_to_read_ns=20.0, precharge_min_ns=4.0,
+    "sky130A": Timing(edge_ns=0.2, write_pulse_ns=2.0, write_to_read_ns=25.0, precharge_min_ns=4.0,
                       read_end_max_ns=50.0),
     "ihp-sg13g2": Timing(edge_ns=0.2, write_pulse_ns=2.0, write_to_read_ns=2.0, precharge_min_ns=2.0,
                          read_end_max_ns=50.0),
@@ -48,7 +49,7 @@ TIMING = {
 # because the cell pitch follows them. The read stack width is walked on READ_STEP_NM between
 # the two ends of read_w, and the precharge tries every finger count with each finger width.
 SEARCH = {
-    "sky130A": {"pu_w": (420, 630, 840, 1050, 1260), "pu_l": (150, 300), "pd_w": (420, 840), "ax_w": (840, 1200),
+    "sky130A": {"pu_w": (630, 840, 1050), "pu_l": (150, 200), "pd_w": (420, 840, 1260), "ax_w": (1200, 1500, 1730),
                 "read_w": (1000, 2500), "pre_w": (420, 520, 600), "pre_fingers": (1, 2, 3, 4, 5, 6)},
     "ihp-sg13g2": {"pu_w": (150,), "pu_l": (130, 200, 260, 330, 390), "pd_w": (150, 300, 450),
                    "ax_w": (300, 400, 600, 800), "read_w": (150, 800), "pre_w": (150, 300, 450),
@@ -56,8 +57,10 @@ SEARCH = {
 }
 READ_STEP_NM = 10
 
-# a core candidate keeps this relative margin on hold SNM and write margin at every corner
+# a core candidate keeps this relative margin on hold SNM and write margin at every corner,
+# and holds both values at this share of the DRV limit at the corners of the DRV row
 CORE_FLOOR = 0.5
+DRV_SHARE = 0.9
 # candidates within this share of the least area are ties, won by the larger margin
 TIE = 0.01
 # shares of the timing rules that the extracted figures may use, leaving room for mismatch
@@ -86,6 +89,7 @@ class Spec:
     limits: dict
     access_ns: float
     ratio: float
+    drv: tuple = (0.0, ())
 
 
 def load_spec(kit, folder=SIGNOFF):
@@ -116,7 +120,11 @@ def load_spec(kit, folder=SIGNOFF):
         raise InputError(f"{path}: row {ACCESS_ROW} with an upper limit is missing")
     if ratio is None or "min" not in ratio:
         raise InputError(f"{path}: row {RATIO_ROW} with a lower limit is missing")
-    return Spec(path, corners, limits, float(access["max"]), float(ratio["min"]))
+    drv = rows.get(DRV_ROW)
+    if drv is None or "max" not in drv:
+        raise InputError(f"{path}: row {DRV_ROW} with an upper limit is missing")
+    return Spec(path, corners, limits, float(access["max"]), float(ratio["min"]),
+                (float(drv["max"]), tuple(drv.get("corners", names))))
 
 
 def relative_margins(table, limits):
@@ -312,11 +320,29 @@ def device_job(task):
 
 
 def core_job(task):
-    kit, sizes, corner, folder = task
+    """Hold SNM and write margin, and where check is a supply, the smaller butterfly lobe there."""
+    kit, sizes, corner, folder, check = task
     run = benches.schematic(kit, sizes, corner.process, corner.temp, folder, supply=corner.vdd)
     snm = min(benches.butterfly(run))
     _, write = worst(benches.write_margins_dc(run), "min")
-    return {"hold_snm": 1000 * snm, "write_margin": 1000 * write}
+    figures = {"hold_snm": 1000 * snm, "write_margin": 1000 * write}
+    if check:
+        figures["retention_mv"] = 1000 * min(benches.butterfly(run, supply=check))
+    return figures
+
+
+def retains(table, corners):
+    """Both values are held (the smaller lobe is open) at the check supply at every corner."""
+    for corner in corners:
+        value = table.get(corner, {}).get("retention_mv")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+            raise MeasureError(f"retention at {corner}: {value!r} is not a number")
+    return all(table[corner]["retention_mv"] > 0 for corner in corners)
+
+
+def drv_job(task):
+    kit, sizes, corner, folder = task
+    return benches.drv(benches.schematic(kit, sizes, corner.process, corner.temp, folder, supply=corner.vdd))
 
 
 def ratio_job(task):
@@ -394,6 +420,7 @@ class ColumnSearch:
         self.kit, self.spec, self.timing, self.folder, self.jobs, self.log = kit, spec, timing, folder, jobs, log
         self.paths = {}
         self.count = 0
+        self.stage = ""
 
     def key(self, sizes):
         return tuple((role, size) for role, size in sorted(sizes.devices.items()))
@@ -424,7 +451,7 @@ class ColumnSearch:
         widest = sizes_of(options[-1])
         values = {c.name: f[figure] for c, f in zip(corners, self.measure([(widest, c) for c in corners], wanted))}
         corner_name, worst_value = slowest(values)
-        ladder.append((options[-1], corner_name, worst_value))
+        ladder[(self.stage, options[-1], corner_name)] = worst_value
         if worst_value > target:
             raise MeasureError(f"{label}: {worst_value:.2f} ns at {corner_name} with the largest option "
                                f"{options[-1]}, above the {target:g} ns target")
@@ -436,7 +463,7 @@ class ColumnSearch:
 
             def test(batch):
                 found = self.measure([(sizes_of(option), corner) for option in batch], wanted)
-                ladder.extend((option, corner.name, f[figure]) for option, f in zip(batch, found))
+                ladder.update(((self.stage, option, corner.name), f[figure]) for option, f in zip(batch, found))
                 return [f[figure] <= target for f in found]
 
             pick = smallest_passing(options[floor:], test, self.jobs)
@@ -460,10 +487,10 @@ class ColumnSearch:
         for _ in range(ROUNDS):
             pre = self.smallest(options, lambda option: with_roles(sizes, pre=pre_size(kit, option)), "precharge",
                                 "precharge_ns", PRECHARGE_SHARE * timing.precharge_min_ns, "precharge",
-                                ladders.setdefault("precharge", []))
+                                ladders.setdefault("precharge", {}))
             sized = with_roles(sizes, pre=pre_size(kit, pre))
             width = self.smallest(widths, lambda w: with_roles(sized, rdg=read_size(kit, w), rda=read_size(kit, w)),
-                                  "read", "read_ns", READ_TARGET_NS, "read stack", ladders.setdefault("read", []))
+                                  "read", "read_ns", READ_TARGET_NS, "read stack", ladders.setdefault("read", {}))
             found = with_roles(sized, rdg=read_size(kit, width), rda=read_size(kit, width))
             if found.devices == sizes.devices:
                 return found
@@ -487,14 +514,20 @@ def core_stage(kit, spec, timing, base, folder, jobs, log):
     search = SEARCH[kit.name]
     grid = candidates(kit, search, base)
     log(f"{kit.name}: {len(grid)} core candidates at {len(spec.corners)} corners")
-    tasks = [(kit, sizes, c, folder / "core" / name / c.name) for name, sizes in grid.items() for c in spec.corners]
+    limit, drv_corners = spec.drv
+    check = DRV_SHARE * limit
+    tasks = [(kit, sizes, c, folder / "core" / name / c.name, check if c.name in drv_corners else None)
+             for name, sizes in grid.items() for c in spec.corners]
     figures = iter(parallel(core_job, tasks, jobs))
     tables = {name: {c.name: next(figures) for c in spec.corners} for name in grid}
     outlines = {name: bitcell_outline(kit, sizes) for name, sizes in grid.items()}
     areas = {name: w * h / 1e6 for name, (w, h) in outlines.items()}
     settled = {}
     target = SETTLE_SHARE * timing.write_to_read_ns
-    for group in area_groups(tables, spec.limits, areas, CORE_FLOOR):
+    holding = {name: table for name, table in tables.items() if retains(table, drv_corners)}
+    if not holding:
+        raise MeasureError(f"no core candidate holds both values at {check:g} V at every corner of the DRV row")
+    for group in area_groups(holding, spec.limits, areas, CORE_FLOOR):
         log(f"{kit.name}: write settle of {', '.join(group)}")
         settled.update(settle_tiles(kit, timing, group, grid, spec.corners, folder / "settle", jobs))
         meeting = [name for name in group if slowest(settled[name])[1] <= target]
@@ -522,9 +555,11 @@ def size_kit(kit, out, jobs, command, log):
     start = load_sizes(default_sizes_file(kit.name), kit)
     columns = ColumnSearch(kit, spec, timing, folder / "column", jobs, log)
     ladders = {}
+    columns.stage = "present core"
     first = columns.size(start, search, ladders)
     chosen, grid, tables, areas, outlines, settled = core_stage(kit, spec, timing, first, folder, jobs, log)
     log(f"{kit.name}: chose core {chosen}")
+    columns.stage = "chosen core"
     sizes = columns.size(grid[chosen], search, ladders)
     rounds = [("present core", first), (f"core {chosen}", sizes)]
 
@@ -539,8 +574,11 @@ def size_kit(kit, out, jobs, command, log):
     core = with_roles(grid[chosen], rdg=sizes["rdg"], rda=sizes["rda"], pre=sizes["pre"])
     tasks = [(kit, core, c, folder / "final" / "ratio" / c.name) for c in spec.corners]
     ratio = dict(zip((c.name for c in spec.corners), parallel(ratio_job, tasks, jobs)))
-    final = {c.name: {**tables[chosen][c.name], **column[c.name], **tile[c.name], **ratio[c.name]}
-             for c in spec.corners}
+    drv_corners = [c for c in spec.corners if c.name in spec.drv[1]]
+    tasks = [(kit, core, c, folder / "final" / "drv" / c.name) for c in drv_corners]
+    drv = dict(zip((c.name for c in drv_corners), parallel(drv_job, tasks, jobs)))
+    final = {c.name: {**tables[chosen][c.name], **column[c.name], **tile[c.name], **ratio[c.name],
+                      **drv.get(c.name, {})} for c in spec.corners}
     check_final(kit, spec, timing, final)
 
     sizes = Sizes(str(default_sizes_file(kit.name)), sizes.devices)
@@ -566,6 +604,10 @@ def check_final(kit, spec, timing, final):
         corner, value = worst({name: final[name][row] for name in corners}, "min")
         if value < minimum:
             raise MeasureError(f"{kit.name}: the final sizes give {row} {value:.1f} at {corner}, below {minimum:g}")
+    limit, corners = spec.drv
+    corner, value = worst({name: final[name]["drv_v"] for name in corners}, "max")
+    if value > limit:
+        raise MeasureError(f"{kit.name}: the final sizes give a DRV of {value:.3f} V at {corner}, above {limit:g} V")
 
 
 # outputs
@@ -635,6 +677,9 @@ def kit_section(result):
         ("read current ratio", f"{ratio:.3g}", corner_text(corners[ratio_corner]), f"{spec.ratio:g} or more",
          "schematic"),
     ]
+    drv_corner, drv = worst({name: result.final[name]["drv_v"] for name in spec.drv[1]}, "max")
+    summary.append(("DRV", f"{drv:.3f} V", corner_text(corners[drv_corner]), f"{spec.drv[0]:g} V or less",
+                    "schematic"))
     for figure, label, bound, where in (("settle_ns", "write settle", timing.write_to_read_ns, "extracted tile"),
                                         ("precharge_ns", "precharge", timing.precharge_min_ns, "extracted column"),
                                         ("read_ns", "read, C dV / I", READ_TARGET_NS, "extracted column")):
@@ -646,20 +691,23 @@ def kit_section(result):
     rows = []
     for name, corner in corners.items():
         f = result.final[name]
-        rows.append((corner_text(corner), f"{f['hold_snm']:.1f}", f"{f['write_margin']:.1f}", ns(f["settle_ns"]),
-                     ns(f["precharge_ns"]), f"{f['read_ns']:.2f}", f"{f['rbl_cap_ff']:.1f}", f"{f['read_ua']:.2f}",
-                     f"{f['current_ratio']:.3g}"))
+        drv = f"{f['drv_v']:.3f}" if "drv_v" in f else ""
+        rows.append((corner_text(corner), f"{f['hold_snm']:.1f}", f"{f['write_margin']:.1f}", drv,
+                     ns(f["settle_ns"]), ns(f["precharge_ns"]), f"{f['read_ns']:.2f}", f"{f['rbl_cap_ff']:.1f}",
+                     f"{f['read_ua']:.2f}", f"{f['current_ratio']:.3g}"))
     parts.append(
-        f"Figures of the final sizes at every corner, at {spec.corners[0].vdd:g} V. Hold SNM, write margin and "
-        f"the read current ratio are DC figures of the schematic. The write settle is the time from WWL "
+        f"Figures of the final sizes at every corner, at {spec.corners[0].vdd:g} V. Hold SNM, write margin, "
+        f"the read current ratio and DRV (at the corners of its row, bisected to 5 mV) are DC figures of the "
+        f"schematic. The write settle is the time from WWL "
         f"falling until both storage nodes are within 10% of their rails, worse of writing 0 and 1, on the "
         f"extracted sram8t_tile with the design's write pulse and edge. The precharge time runs from PRE_N "
         f"falling with RBL at 0 V until RBL is within 10 mV of the supply, and the read time is the integral "
         f"of C dV / I from the supply down to 50 mV, with I the DC current into RBL with RWL of row 0 at the "
         f"supply and C the small-signal capacitance of RBL, both on the extracted sram8t_col16. RBL C and the "
         f"read current are taken at the supply.")
-    parts.append(table(("corner", "hold SNM (mV)", "write margin (mV)", "write settle (ns)", "precharge (ns)",
-                        "read C dV / I (ns)", "RBL C (fF)", "read current (uA)", "read current ratio"), rows))
+    parts.append(table(("corner", "hold SNM (mV)", "write margin (mV)", "DRV (V)", "write settle (ns)",
+                        "precharge (ns)", "read C dV / I (ns)", "RBL C (fF)", "read current (uA)",
+                        "read current ratio"), rows))
 
     rows = []
     for name, corner in corners.items():
@@ -680,27 +728,32 @@ def kit_section(result):
         m = relative_margins(result.tables[name], spec.limits)
         core = name.replace("pu", "").replace("_pd", " ").replace("_ax", " ").replace("x", " ").split()
         settle = "" if name not in result.settled else ns(slowest(result.settled[name])[1])
+        holds = "yes" if retains(result.tables[name], spec.drv[1]) else "no"
         rows.append((um(int(core[0])), um(int(core[1])), um(int(core[2])), um(int(core[3])),
                      f"{result.areas[name]:.2f}", f"{m['hold_snm'][1]:.1f} ({corner_text(corners[m['hold_snm'][0]])})",
                      f"{m['write_margin'][1]:.1f} ({corner_text(corners[m['write_margin'][0]])})",
-                     f"{scores[name]:.3f}", settle, "chosen" if name == result.chosen else ""))
+                     f"{scores[name]:.3f}", holds, settle, "chosen" if name == result.chosen else ""))
     parts.append(f"Core candidates of the {len(result.tables)} in the grid: those whose write settle was "
                  f"simulated first, then the others by area. Area is the bitcell outline with the read stack "
                  f"and precharge of the first column stage. Settle is the worst corner on the candidate's own "
                  f"extracted tile, against {SETTLE_SHARE * timing.write_to_read_ns:g} ns.")
     parts.append(table(("PU W (um)", "PU L (um)", "PD W (um)", "AX W (um)", "bitcell (um2)", "hold SNM (mV)",
-                        "write margin (mV)", "score", "settle (ns)", ""), rows))
+                        "write margin (mV)", "score", f"holds at {DRV_SHARE * spec.drv[0]:g} V", "settle (ns)", ""),
+                       rows))
 
     pre_target = PRECHARGE_SHARE * timing.precharge_min_ns
-    rows = [(f"{fingers} x {um(width)}", um(fingers * width), corner_text(corners[name]), ns(t),
-             "yes" if t <= pre_target else "no")
-            for (fingers, width), name, t in sorted(result.ladders.get("precharge", []))]
-    parts.append(f"Precharge pfets tried on their own extracted column, against {pre_target:g} ns:")
-    parts.append(table(("fingers x W (um)", "total W (um)", "corner", "precharge (ns)", "meets"), rows))
-    rows = [(um(w), corner_text(corners[name]), ns(t), "yes" if t <= READ_TARGET_NS else "no")
-            for w, name, t in sorted(result.ladders.get("read", []))]
+    order = {"present core": 0, "chosen core": 1}
+    entries = sorted(result.ladders.get("precharge", {}).items(), key=lambda e: (order[e[0][0]], e[0][1], e[0][2]))
+    rows = [(stage, f"{fingers} x {um(width)}", um(fingers * width), corner_text(corners[name]), ns(t),
+             "yes" if t <= pre_target else "no") for (stage, (fingers, width), name), t in entries]
+    parts.append(f"Precharge pfets tried on their own extracted column, against {pre_target:g} ns, for the "
+                 f"present core and for the chosen one (the last round of each):")
+    parts.append(table(("core", "fingers x W (um)", "total W (um)", "corner", "precharge (ns)", "meets"), rows))
+    entries = sorted(result.ladders.get("read", {}).items(), key=lambda e: (order[e[0][0]], e[0][1], e[0][2]))
+    rows = [(stage, um(w), corner_text(corners[name]), ns(t), "yes" if t <= READ_TARGET_NS else "no")
+            for (stage, w, name), t in entries]
     parts.append(f"Widths of RDG and RDA tried on their own extracted column, against {READ_TARGET_NS:g} ns:")
-    parts.append(table(("W (um)", "corner", "read C dV / I (ns)", "meets"), rows))
+    parts.append(table(("core", "W (um)", "corner", "read C dV / I (ns)", "meets"), rows))
     return "\n\n".join(parts) + "\n"
 
 
@@ -755,9 +808,10 @@ width, because its own drain capacitance grows with it.
 Every candidate of a small grid of sizes is simulated at every corner. Hold SNM is the smaller
 lobe of the hold butterfly (the hold testbench's own deck), and write margin is the worse of
 writing 0 and 1 from a DC sweep of WWL (the second method of the write testbench). The relative
-margin of a row is its worst-corner value less the limit, over the limit. Candidates that keep
-a relative margin of {CORE_FLOOR:g} on both rows are taken in order of bitcell area, the outline of
-the bitcell drawn with their sizes. Their write settle is simulated on their own extracted
+margin of a row is its worst-corner value less the limit, over the limit. A candidate must also
+hold both values at {DRV_SHARE:.0%} of the DRV limit, both lobes of its butterfly open, at the corners of
+the DRV row. Candidates that do and keep a relative margin of {CORE_FLOOR:g} on both rows are taken in
+order of bitcell area, the outline of the bitcell drawn with their sizes. Their write settle is simulated on their own extracted
 tile, and the first candidate that settles in time at every corner is chosen. Candidates
 within {TIE:.0%} of the same area are ties, and the one with the larger margin is tried first.
 The precharge and read stack are then sized again for the chosen core.

@@ -45,3 +45,16 @@ def test_git_tracks_no_build_output():
     assert files, "git lists no tracked files"
     # planted layouts too are written by their generators in tests/cases/ at test time
     assert not [f for f in files if f.startswith("build/") or f.endswith(BUILD_OUTPUT)]
+
+
+def test_every_vertex_lies_on_the_manufacturing_grid(built):
+    # the guard ring's contacts once fell off the grid when the row height changed
+    kit = load_kit(built.name)
+    for gds in sorted((built / "gds").glob("*.gds")):
+        layout = kdb.Layout()
+        layout.read(str(gds))
+        top = layout.top_cell()
+        for index in layout.layer_indexes():
+            for shape in kdb.Region(top.begin_shapes_rec(index)).each():
+                off = [(p.x, p.y) for p in shape.each_point_hull() if p.x % kit.grid_nm or p.y % kit.grid_nm]
+                assert not off, f"{gds.name} layer {layout.get_info(index)}: {off[:3]} off the {kit.grid_nm} nm grid"

@@ -8,6 +8,8 @@ from frieze_tile.measure import MeasureError
 from frieze_tile.sim import SimulationError
 from frieze_tile.timing import Timing
 
+from cases.plant_reads import PlantedRun
+
 VDD = 0.9
 TIMING = Timing(edge_ns=0.2, write_pulse_ns=2.0, write_to_read_ns=20.0, precharge_min_ns=4.0, read_end_max_ns=50.0)
 
@@ -23,18 +25,8 @@ def falls(text):
     return [(t0 + t1) / 2 for (t0, v0), (t1, v1) in zip(found, found[1:]) if v0 > v1]
 
 
-class PlantedRun:
-    """A bench run whose simulator writes planted waveforms instead of running ngspice."""
-
-    def __init__(self, folder, plant):
-        self.kit, self.supply, self.timing, self.corner = None, VDD, TIMING, "tt_27"
-        self.folder, self.plant = Path(folder), plant
-
-    def deck(self, template, name, **values):
-        folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        self.plant(folder, values)
-        return folder, ""
+def planted(folder, plant):
+    return PlantedRun(Path(folder), {"settle": plant, "precharge": plant}, timing=TIMING)
 
 
 def write_file(path, time_ns, *traces):
@@ -64,7 +56,7 @@ def settle_plant(after_write1, after_write0, reach=0.9 * VDD):
 
 @pytest.mark.parametrize("write1, write0", [(3.0, 5.0), (5.0, 3.0)])
 def test_settle_prints_the_slower_write_in_either_order(tmp_path, write1, write0):
-    found = dynamic.write_settle(PlantedRun(tmp_path, settle_plant(write1, write0)))
+    found = dynamic.write_settle(planted(tmp_path, settle_plant(write1, write0)))
     assert found["time_write1_ns"] == pytest.approx(write1, abs=0.01)
     assert found["time_write0_ns"] == pytest.approx(write0, abs=0.01)
     assert found["time_ns"] == pytest.approx(max(write1, write0), abs=0.01)
@@ -72,20 +64,20 @@ def test_settle_prints_the_slower_write_in_either_order(tmp_path, write1, write0
 
 
 def test_settle_just_inside_and_just_past_the_band(tmp_path):
-    inside = dynamic.write_settle(PlantedRun(tmp_path / "in", settle_plant(3.0, 4.0, reach=0.9 * VDD + 1e-4)))
+    inside = dynamic.write_settle(planted(tmp_path / "in", settle_plant(3.0, 4.0, reach=0.9 * VDD + 1e-4)))
     assert inside["time_ns"] == pytest.approx(4.0, abs=0.01)
     with pytest.raises(MeasureError, match="were not within 10%"):
-        dynamic.write_settle(PlantedRun(tmp_path / "past", settle_plant(3.0, 4.0, reach=0.9 * VDD - 1e-4)))
+        dynamic.write_settle(planted(tmp_path / "past", settle_plant(3.0, 4.0, reach=0.9 * VDD - 1e-4)))
 
 
 def test_settle_fails_on_a_missing_or_garbled_waveform(tmp_path):
     with pytest.raises(SimulationError, match="missing"):
-        dynamic.write_settle(PlantedRun(tmp_path / "none", lambda folder, values: None))
+        dynamic.write_settle(planted(tmp_path / "none", lambda folder, values: None))
 
     def garbled(folder, values):
         (folder / "settle.txt").write_text("0 0 0 0 0 0\n1e-9 0.1 1e-9 nan\n")
     with pytest.raises(SimulationError):
-        dynamic.write_settle(PlantedRun(tmp_path / "garbled", garbled))
+        dynamic.write_settle(planted(tmp_path / "garbled", garbled))
 
 
 def precharge_plant(delay, end, start_level=0.0):
@@ -101,30 +93,30 @@ def precharge_plant(delay, end, start_level=0.0):
 
 def test_precharge_time_runs_from_pre_n_falling(tmp_path):
     # a ramp to the supply over 3 ns is within 10 mV of it at 3 * 0.89 / 0.9 ns
-    found = dynamic.precharge(PlantedRun(tmp_path, precharge_plant(3.0, VDD)))
+    found = dynamic.precharge(planted(tmp_path, precharge_plant(3.0, VDD)))
     assert found["time_ns"] == pytest.approx(3.0 * 0.89 / 0.9, abs=0.01)
 
 
 def test_precharge_just_inside_and_just_past_10_mv(tmp_path):
-    inside = dynamic.precharge(PlantedRun(tmp_path / "in", precharge_plant(3.0, VDD - 0.0099)))
+    inside = dynamic.precharge(planted(tmp_path / "in", precharge_plant(3.0, VDD - 0.0099)))
     assert inside["time_ns"] == pytest.approx(3.0 * 0.89 / 0.8901, abs=0.01)
     with pytest.raises(MeasureError, match="not within 10 mV"):
-        dynamic.precharge(PlantedRun(tmp_path / "past", precharge_plant(3.0, VDD - 0.0101)))
+        dynamic.precharge(planted(tmp_path / "past", precharge_plant(3.0, VDD - 0.0101)))
 
 
 def test_precharge_refuses_rbl_that_did_not_start_at_0_v(tmp_path):
     with pytest.raises(MeasureError, match="not 0 V"):
-        dynamic.precharge(PlantedRun(tmp_path, precharge_plant(3.0, VDD, start_level=0.2)))
+        dynamic.precharge(planted(tmp_path, precharge_plant(3.0, VDD, start_level=0.2)))
 
 
 def test_precharge_fails_on_a_missing_or_garbled_waveform(tmp_path):
     with pytest.raises(SimulationError, match="missing"):
-        dynamic.precharge(PlantedRun(tmp_path / "none", lambda folder, values: None))
+        dynamic.precharge(planted(tmp_path / "none", lambda folder, values: None))
 
     def garbled(folder, values):
         (folder / "precharge.txt").write_text("0 0 0\n")
     with pytest.raises(SimulationError):
-        dynamic.precharge(PlantedRun(tmp_path / "garbled", garbled))
+        dynamic.precharge(planted(tmp_path / "garbled", garbled))
 
 
 def test_the_column_ports_follow_the_schematic_order():

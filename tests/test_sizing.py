@@ -92,6 +92,17 @@ def test_the_slowest_time_is_the_largest_in_either_order_and_inf_counts():
         sizing.slowest({})
 
 
+def test_retention_needs_an_open_lobe_at_every_corner_of_the_row():
+    held = {"tt": {"retention_mv": 0.1}, "fs": {"retention_mv": 2.0}}
+    assert sizing.retains(held, ("tt", "fs"))
+    assert not sizing.retains({**held, "fs": {"retention_mv": 0.0}}, ("tt", "fs"))
+    assert not sizing.retains({"tt": {"retention_mv": 0.0}, "fs": {"retention_mv": 2.0}}, ("tt", "fs"))
+    with pytest.raises(MeasureError):
+        sizing.retains({"tt": {"retention_mv": 0.1}}, ("tt", "fs"))
+    with pytest.raises(MeasureError):
+        sizing.retains({"tt": {"retention_mv": math.nan}, "fs": {"retention_mv": 2.0}}, ("tt", "fs"))
+
+
 def test_precharge_options_rise_in_total_width_with_fewer_fingers_first():
     options = sizing.precharge_options({"pre_fingers": (1, 2, 3), "pre_w": (420, 630)})
     assert options == [(1, 420), (1, 630), (2, 420), (2, 630), (3, 420), (3, 630)]
@@ -122,6 +133,7 @@ def test_the_rows_and_corners_come_from_the_locked_limits(name):
     assert {c.temp for c in spec.corners} == {-40, 27, 125}
     assert spec.limits["hold_snm"][0] == 100 and spec.limits["write_margin"][0] == 80
     assert spec.access_ns == 5
+    assert spec.drv == (0.40, ("tt_27", "ss_27", "ff_27", "sf_27", "fs_27"))
 
 
 def test_an_unknown_kit_stops_with_one_line(capsys, tmp_path):

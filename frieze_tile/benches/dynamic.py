@@ -47,6 +47,14 @@ class Wave:
         return pwl(*self.points)
 
 
+class Figures(dict):
+    """Figures of a bench run, with notes on what failed, which the command prints apart."""
+
+    def __init__(self, *args, notes=(), **kwargs):
+        super().__init__(*args, **kwargs)
+        self.notes = list(notes)
+
+
 def timing_of(run):
     if run.timing is None:
         raise MeasureError("the bench needs the design's timing rules")

@@ -6,8 +6,10 @@ from pathlib import Path
 import pytest
 
 from frieze_tile import benches, sim
+from frieze_tile.benches import dynamic
 from frieze_tile.kits import load_kit
 from frieze_tile.sizes import default_sizes_file, load_sizes
+from frieze_tile.timing import load_timing
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIGS = {"sky130A": "sram8t_sky130", "ihp-sg13g2": "sram8t_sg13g2"}
@@ -29,8 +31,8 @@ def row_value(kit_name, row, where=CORNER):
     return hits[0]
 
 
-def printed(kit_name, bench, names):
-    log = spec_folder(kit_name) / bench / CORNER / "command.log"
+def printed(kit_name, bench, names, corner=CORNER):
+    log = spec_folder(kit_name) / bench / corner / "command.log"
     if not log.is_file():
         pytest.fail(f"{log} is missing")
     return sim.values(log.read_text(), names)
@@ -85,7 +87,11 @@ def test_drv_against_operating_points(kit, tmp_path):
         _, log = run.deck("hold_leak.sp.j2", f"keep_{supply:.4f}_q{q}", supply=supply, q=q,
                           **benches.start_nodes(q, supply))
         found = sim.values(log, ["vq", "vqb"])
-        return (found["vq"] > found["vqb"]) == bool(q)
+        # a value is kept when the nodes stand apart by a tenth of the supply: below the DRV the
+        # operating point can settle on the latch's metastable point, a few uV apart, while
+        # 10 mV above it the low node of a held value still rises to half the supply
+        apart = (found["vq"] - found["vqb"]) * (1 if q else -1)
+        return apart >= benches.HELD * supply
 
     assert keeps(drv + 0.010, 1) and keeps(drv + 0.010, 0)
     assert not (keeps(drv - 0.010, 1) and keeps(drv - 0.010, 0))
@@ -109,11 +115,12 @@ def failing_corners(kit_name, fault, bench, figure, limit):
     return sorted(log.parent.name for log in logs if sim.values(log.read_text(), [figure])[figure] < limit)
 
 
-# design review R8: with the sizes that sizing.py chose, the write needs no wide access device
-# (pull-downs at or near the least width and long pull-ups), so AX at the least width still
-# leaves write margin above the row on both kits, and the fault is not caught
-@pytest.mark.xfail(reason="listed miss: access_min_width is not caught with the generated sizes", strict=False)
-def test_access_min_width_fails_at_an_ss_corner(kit):
+# design review R8: on ihp-sg13g2 the write does not rest on a wide access device with the
+# generated sizes, so AX at the least width still leaves write margin above the row there
+def test_access_min_width_fails_at_an_ss_corner(kit, request):
+    if kit.name == "ihp-sg13g2":
+        request.applymarker(pytest.mark.xfail(reason="listed miss: access_min_width is not caught on ihp-sg13g2 "
+                                                     "with the generated sizes", strict=True))
     corners = failing_corners(kit.name, "access_min_width", "write", "margin_mv", row_min(kit.name, "write_margin"))
     assert any(corner.startswith("ss_") for corner in corners), f"failing corners: {corners}"
 
@@ -123,3 +130,48 @@ def test_access_min_width_ran_at_every_corner(kit):
     folder = ROOT / "build" / "signoff" / CONFIGS[kit.name] / "faults" / "access_min_width" / "run" / "spec" / "write"
     assert len(list(folder.glob("*/command.log"))) == 15
     failing_corners(kit.name, "access_min_width", "write", "margin_mv", row_min(kit.name, "write_margin"))
+
+
+def slowest_corner(kit_name, row):
+    with open(spec_folder(kit_name) / "values.csv", newline="") as handle:
+        found = {r["where"]: float(r["value"]) for r in csv.DictReader(handle) if r["row"] == row}
+    if len(found) != 15:
+        pytest.fail(f"{row}: {len(found)} corners in the signoff table, expected 15")
+    return max(found, key=found.get)
+
+
+def bench_run(kit, bench, corner, folder):
+    """A run on the very header and netlist that signoff gave the bench at corner."""
+    source = spec_folder(kit.name) / bench / corner
+    for name in ("header.spice", "cells.spice"):
+        if not (source / name).is_file():
+            pytest.fail(f"{source / name} is missing")
+    return benches.Run(kit=kit, header=str(source / "header.spice"), netlist=str(source / "cells.spice"),
+                       folder=folder, corner=corner, supply=kit.vmin,
+                       timing=load_timing(default_sizes_file(kit.name)))
+
+
+# The pull-up's C dV / I is no second method for the settle: the falling WWL edge pulls the low
+# node 0.1 to 0.15 V below ground through the access device, which drives the pull-up harder for
+# tens of ns, and the bound with the node held at 0 V came out 1.6 to 1.9 times the settle time at
+# four sky130A corners. The same writes are simulated again instead and measured by ngspice, at
+# tt_27 and at the kit's slowest corner, where tt_27's settle is too short to tell a factor of 2.
+@pytest.mark.parametrize("where", ["tt_27", "slowest"])
+def test_write_settle_against_ngspice_measures(kit, where, tmp_path):
+    corner = CORNER if where == "tt_27" else slowest_corner(kit.name, "write_settle")
+    found = printed(kit.name, "settle", ["time_ns", "time_write0_ns", "time_write1_ns"], corner)
+    second = dynamic.settle_by_meas(bench_run(kit, "settle", corner, tmp_path))
+    pulse = load_timing(default_sizes_file(kit.name)).write_pulse_ns
+    for write, (width, settled) in second.items():
+        assert width == pytest.approx(pulse, abs=0.01)
+        assert found[f"time_{write}_ns"] == pytest.approx(settled, rel=0.02, abs=0.02)
+    assert found["time_ns"] == pytest.approx(max(settled for _, settled in second.values()), rel=0.02, abs=0.02)
+    assert row_value(kit.name, "write_settle", corner) == pytest.approx(found["time_ns"], rel=1e-5, abs=1e-6)
+
+
+def test_precharge_time_against_c_dv_over_i(kit, tmp_path):
+    # RBL from 0 V to 10 mV below VDD: the integral of C dV / I with PRE_N held low, on the same netlist
+    found = printed(kit.name, "precharge", ["time_ns"])["time_ns"]
+    second = dynamic.precharge_charge_time(bench_run(kit, "precharge", CORNER, tmp_path))["time_ns"]
+    assert found == pytest.approx(second, rel=0.25)
+    assert row_value(kit.name, "precharge_time") == pytest.approx(found, rel=1e-5)

@@ -70,40 +70,74 @@ sram8t_tap), so that `make taps` can tell the live cells from the dummies. That 
 diffusion lies farther than D from a tap of its own well or when the dummies are missing on a
 side. It exits 2 when it cannot judge a file.
 
+## Timing rules
+
+The array is used under five timing rules, which sizing chooses per kit and writes into the
+`[timing]` section of `designs/<kit>.toml`. The benches, the models and the documents read them
+from there. `doc/sizing.md` gives their values and the corners that set them.
+
+| rule | meaning |
+|---|---|
+| edge_ns | every input ramps linearly from rail to rail in this time |
+| write_pulse_ns | WWL pulse width |
+| write_to_read_ns | least time from WWL falling to RWL rising on the same row |
+| precharge_min_ns | least PRE_N low time |
+| read_end_max_ns | longest time from PRE_N release to the end of a read |
+
+Times between two events are taken where the signals cross half the supply. A read ends when
+RBL is sampled, at the latest the read access limit of the specification after RWL rises, so
+RWL may rise up to read_end_max_ns less that limit after PRE_N is released. RBL has no keeper,
+and a later read can lose a stored 1 to the leakage of the other cells on RBL.
+
 ## Sizing
 
-`designs/<kit>.toml` is written by `python -m frieze_tile.sizing --kit <kit> --jobs N`, which
-sweeps the schematic at all fifteen corners of the specification. It chooses the pull-up length
-and the pull-down and access widths that maximise the smaller relative margin of hold SNM and
-write margin, then the narrowest read stack whose estimated access time is half the limit.
-`doc/sizing.md` gives the chosen sizes and the margins at every corner, naming its runs.
+`designs/<kit>.toml` is written by `python -m frieze_tile.sizing --kit <kit> --jobs N`. DC
+figures come from the schematic at all fifteen corners of the specification. Every figure in
+time comes from a netlist that `signoff extract` made of a tile or column built with the
+candidate sizes in a folder of its own, so that the wiring and every drain on a node are
+counted. The tool sizes the precharge pfet for the least PRE_N low time and the read stack by
+the integral of C dV / I on RBL, then chooses among the core candidates that keep half their
+limit in margin on hold SNM and write margin the one of least bitcell area whose write settles
+within the write-to-read time and which holds both values at 90% of the DRV limit, and sizes
+the precharge and read stack again for it.
+`doc/sizing.md` gives the chosen sizes, the rules and every figure at every corner, naming its
+runs.
 
 The section `[pre]` of the same file sizes the precharge pfet by the width of one finger (`w_um`),
-its length (`l_um`) and the number of fingers (`fingers`). It is written by hand, not by the
-sizing tool. The device is the one that the kit's `[mos.pre]` names, with its own least width and
-length. On sky130A that is the low-threshold pfet sky130_fd_pr__pfet_01v8_lvt, drawn under the
-kit's lvtn implant, because the standard pfet restores RBL too slowly at the slow pfet corners.
-On ihp-sg13g2 it is sg13_lv_pmos, as for the pull-ups. The fingers stand in the pfet band of the
+its length (`l_um`) and the number of fingers (`fingers`). The device is the one that the kit's
+`[mos.pre]` names, with its own least width and length. On sky130A that is the low-threshold
+pfet sky130_fd_pr__pfet_01v8_lvt, drawn under the kit's lvtn implant, because the standard pfet
+cannot restore RBL within 5 ns at the cold corner with the slow pfet at any width. On
+ihp-sg13g2 it is sg13_lv_pmos, as for the pull-ups. The fingers stand in the pfet band of the
 row and grow upwards where `w_um` is wider than the pull-up.
 
 ## Cell benches
 
-The benches run in signoff on the extracted sram8t_tile at every corner of their rows. Each is
-a Jinja2 deck template in `frieze_tile/benches/`, run in batch ngspice through spicelib with one
-thread, and prints its figures as `name = value`.
+The benches run in signoff on the extracted sram8t_tile or sram8t_col16 at every corner of their
+rows. Each is a Jinja2 deck template in `frieze_tile/benches/`, run in batch ngspice through
+spicelib with one thread, and prints its figures as `name = value`.
 
-| bench | method | figures |
-|---|---|---|
-| hold | Q and then QB forced through a resistor while the other node is read; SNM is the side of the largest square in the smaller lobe of the butterfly. Leakage is VDD times the current from VDD, WBL, WBLB and RBL held at VDD, for the worse stored value | snm_mv, leakage_nw |
-| write | WWL ramps slowly to twice VDD with the bitlines set to flip the cell, writing 0 and then 1; the margin is VDD less WWL where Q and QB cross, worse of the two | margin_mv |
-| read | read stack current with RWL and RBL at VDD and QB high, over 15 times the worse off current with RWL low | current_ratio |
-| drv | bisection on the supply, to 5 mV, for the lowest supply at which both lobes of the butterfly stay open | drv_v |
+| bench | cell | method | figures |
+|---|---|---|---|
+| hold | tile | Q and then QB forced through a resistor while the other node is read; SNM is the side of the largest square in the smaller lobe of the butterfly. Leakage is VDD times the current from VDD, WBL, WBLB and RBL held at VDD, for the worse stored value | snm_mv, leakage_nw |
+| write | tile | WWL ramps slowly to twice VDD with the bitlines set to flip the cell, writing 0 and then 1; the margin is VDD less WWL where Q and QB cross, worse of the two | margin_mv |
+| read | tile | read stack current with RWL and RBL at VDD and QB high, over 15 times the worse off current with RWL low | current_ratio |
+| drv | tile | bisection on the supply, to 5 mV, for the lowest supply at which both lobes of the butterfly stay open | drv_v |
+| settle | tile | 1 and then 0 written through the ports with the design's write pulse and edge; the time from WWL falling until Q and QB are both within 10% of their rails, worse of the two writes | time_ns |
+| precharge | column | every row written with Q = 0 through the ports, RBL held at 0 V through its port, then PRE_N falls; the time until RBL is within 10 mV of VDD | time_ns |
 
-After the signoff runs, `make test` compares figures at tt_27 with a second method on the
-schematic or with the printed currents (`tests/after_signoff/`): hold SNM against two series
-noise sources stepped until the cell flips, write margin against a DC sweep of WWL, leakage and
-the read ratio against their printed currents, and DRV against operating points 10 mV above and
-below it.
+The settle and precharge benches hold the design to its own rows write_settle and
+precharge_time, written in both signoff configurations beside the locked include, whose limits
+are the write-to-read time and the least PRE_N low time. A test checks that the limits equal
+the rules of the designs file.
+
+After the signoff runs, `make test` compares figures with a second method on the schematic, on
+the bench's own netlist or with the printed currents (`tests/after_signoff/`): hold SNM against
+two series noise sources stepped until the cell flips, write margin against a DC sweep of WWL,
+leakage and the read ratio against their printed currents, DRV against operating points 10 mV
+above and below it, the precharge time against C dV / I of RBL at tt_27, and the write settle
+against the same writes measured by ngspice's own meas statements at tt_27 and at the slowest
+corner.
 
 ## Building and testing
 
