@@ -4,18 +4,48 @@ The plan allows 60 minutes for a whole CI run on a 2-core machine, with 45 minut
 kits' signoff runs in parallel. This page records the measured times. In this release each
 kit's signoff run judges 13 cells in DRC, LVS and extraction (the six cells of the tile, the
 precharge and dummy cells, the column and four arrays), runs the hold, write, read and drv
-benches at their corners with 40 mismatch samples for the hold and write rows, and plants five
+benches at their corners with 40 mismatch samples for the hold and write rows, the settle bench
+on the tile and the precharge bench on the column at all fifteen corners, and plants five
 faults.
 
 ## Runs
 
 | run | what was run | where |
 |---|---|---|
+| ci-9 | `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit 843c50f | cores 0 and 1 only, while other work ran on cores 2 to 7 |
 | ci-7 | `taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit 8c07365, with an empty HOME | cores 0 and 1 only, standing in for the 2-core CI machine |
 | ci-6 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 0 and 1 only |
 | ci-5 | `bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 2 to 7 |
 | ci-4 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6098b64 (both kits, six cells, no benches) | cores 0 and 1 |
 | ci-3 | `bash .ci/run` on a fresh clone of commit 6098b64 | all 8 cores |
+
+## Times of ci-9
+
+ci-9 exited 0 in 14 min 58 s, with a peak memory of 509 MB. Both signoff runs ended SIGNOFF
+OPEN. Note that signoff in a fresh clone outside the project's folder finds no ../shared/lock,
+so its lock check was not applicable there.
+
+| step | ci-9 |
+|---|---|
+| pytest (262 tests) | 29 s |
+| second-method checks after signoff (19 passed, 1 listed miss) | 46 s |
+| signoff run of sram8t_sky130, whole (from its start to the last write of its output) | 784 s |
+| signoff run of sram8t_sg13g2, whole, in parallel with it | 667 s |
+
+The largest items as signoff printed them, and the share of the two benches added with the
+timing rules, taken from the first to the last write of their run logs:
+
+| item | sram8t_sky130 | sram8t_sg13g2 |
+|---|---|---|
+| spec, all benches | 710 s | 494 s |
+| of it, the precharge bench on sram8t_col16, 15 corners | 323 s | 172 s |
+| of it, the settle bench on sram8t_tile, 15 corners | 34 s | 20 s |
+| faults (five) | 74 s | 173 s |
+| lvs and pex of 13 cells | 70 s | 81 s |
+| drc of 13 cells | 40 s | 63 s |
+
+The precharge bench is the largest new item, because it runs with a time step of a twentieth of
+the edge over about 50 ns of the column at each corner.
 
 ## Times of ci-7
 
