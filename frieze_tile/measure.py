@@ -186,3 +186,56 @@ def charge_time(cap_v, cap, current_v, current, start, end):
         stop = way[np.argmax(i <= 0)] if end > start else way[len(way) - 1 - np.argmax(i[::-1] <= 0)]
         raise MeasureError(f"charge time: no current carries the node past {stop:.3f} V")
     return float(np.trapezoid(c / i, way))
+
+
+def lowest_between(t, v, start, end):
+    """Least value of v from start to end, the ends interpolated."""
+    t, v = _curve(t, v, "lowest")
+    if not t[0] <= start < end <= t[-1]:
+        raise MeasureError(f"lowest: {start:g} to {end:g} is not inside the trace {t[0]:g} to {t[-1]:g}")
+    inside = (t > start) & (t < end)
+    ends = np.interp([start, end], t, v)
+    return float(min(np.min(v[inside], initial=np.inf), *ends))
+
+
+def read_zero(t, rbl, since, rwl_at, window, level):
+    """Decision of a read of a stored 0, as (time, reason).
+
+    time runs from rwl_at until RBL first falls below level, and is given only for a read
+    that meets the criterion: RBL stays at level or above from since (the precharge release)
+    to rwl_at, and falls below it within window after rwl_at. Otherwise time is None and
+    reason says which way the read failed."""
+    t, rbl = _curve(t, rbl, "read")
+    if not t[0] <= since < rwl_at < rwl_at + window <= t[-1]:
+        raise MeasureError(f"read: the release at {since:g}, RWL at {rwl_at:g} and the window of {window:g} "
+                           f"do not lie inside the trace {t[0]:g} to {t[-1]:g}")
+    if lowest_between(t, rbl, since, rwl_at) < level:
+        return None, f"RBL fell below {1000 * level:g} mV before RWL rose"
+    later = t > rwl_at
+    ts = np.concatenate(([rwl_at], t[later]))
+    vs = np.concatenate(([np.interp(rwl_at, t, rbl)], rbl[later]))
+    below = np.nonzero(vs < level)[0]
+    if len(below) == 0:
+        return None, f"RBL did not fall below {1000 * level:g} mV within {window:g} ns of RWL"
+    j = below[0]
+    crossing = float(ts[j - 1] + (ts[j] - ts[j - 1]) * (vs[j - 1] - level) / (vs[j - 1] - vs[j]))
+    if crossing - rwl_at > window:
+        return None, f"RBL did not fall below {1000 * level:g} mV within {window:g} ns of RWL"
+    return crossing - rwl_at, ""
+
+
+def read_one(t, rbl, since, rwl_at, window, level, supply):
+    """Decision of a read of a stored 1, as (held, reason): RBL stays at level or above from
+    since to the end of the window after rwl_at and ends at half the supply or above."""
+    t, rbl = _curve(t, rbl, "read")
+    end = rwl_at + window
+    if not t[0] <= since < rwl_at < end <= t[-1]:
+        raise MeasureError(f"read: the release at {since:g}, RWL at {rwl_at:g} and the window of {window:g} "
+                           f"do not lie inside the trace {t[0]:g} to {t[-1]:g}")
+    lowest = lowest_between(t, rbl, since, end)
+    if lowest < level:
+        return False, f"RBL of a stored 1 fell to {1000 * lowest:.1f} mV, below {1000 * level:g} mV"
+    last = float(np.interp(end, t, rbl))
+    if last < supply / 2:
+        return False, f"RBL of a stored 1 ended the window at {1000 * last:.1f} mV, below half the supply"
+    return True, ""

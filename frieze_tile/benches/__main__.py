@@ -31,6 +31,8 @@ def main(argv=None):
     except (InputError, MeasureError, SimulationError, ValueError) as err:
         print(f"{args.bench}: {err}", file=sys.stderr)
         return 1
+    for note in getattr(figures, "notes", ()):
+        print(f"{args.bench}: {note}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from frieze_tile import benches, sim
-from frieze_tile.benches import dynamic
+from frieze_tile.benches import access, dynamic
 from frieze_tile.kits import load_kit
 from frieze_tile.sizes import default_sizes_file, load_sizes
 from frieze_tile.timing import load_timing
@@ -175,3 +175,26 @@ def test_precharge_time_against_c_dv_over_i(kit, tmp_path):
     second = dynamic.precharge_charge_time(bench_run(kit, "precharge", CORNER, tmp_path))["time_ns"]
     assert found == pytest.approx(second, rel=0.25)
     assert row_value(kit.name, "precharge_time") == pytest.approx(found, rel=1e-5)
+
+
+def test_read_access_against_c_dv_over_i(kit, tmp_path):
+    # the read with the other rows storing 1 (least leakage) against the integral of C dV / I
+    # on RBL with the same states, on the same netlist; 25% tells a factor of 2 in either sense
+    found = printed(kit.name, "access", ["time_ns", "read0_least_time_ns"])
+    run = bench_run(kit, "access", CORNER, tmp_path)
+    second = dynamic.read_charge_time(run, row=access.ROW, neighbours=access.LEAST)["time_ns"]
+    assert found["read0_least_time_ns"] == pytest.approx(second, rel=0.25)
+    assert row_value(kit.name, "read_access") == pytest.approx(found["time_ns"], rel=1e-5)
+
+
+# design review R3 and D3: RBL starts at 0 V and is never precharged. On sky130A at 125 C with the
+# fast pfet the low-threshold precharge pfet leaks about 1 uA while off and charges RBL through
+# the wait (run held-off-1), so both rows pass there; that corner is a listed miss.
+@pytest.mark.parametrize("corner", [CORNER, "ff_125"])
+def test_a_read_with_pre_n_held_high_fails_both_rows(kit, corner, tmp_path, request):
+    if kit.name == "sky130A" and corner == "ff_125":
+        request.applymarker(pytest.mark.xfail(reason="listed miss: the off precharge pfet charges RBL at "
+                                                     "sky130A ff_125", strict=True))
+    figures = access.access(bench_run(kit, "access", corner, tmp_path), precharge=False)
+    assert "time_ns" not in figures
+    assert figures["rbl_before_rwl_mv"] < row_min(kit.name, "read_rbl_before_rwl")

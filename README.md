@@ -125,19 +125,28 @@ spicelib with one thread, and prints its figures as `name = value`.
 | drv | tile | bisection on the supply, to 5 mV, for the lowest supply at which both lobes of the butterfly stay open | drv_v |
 | settle | tile | 1 and then 0 written through the ports with the design's write pulse and edge; the time from WWL falling until Q and QB are both within 10% of their rails, worse of the two writes | time_ns |
 | precharge | column | every row written with Q = 0 through the ports, RBL held at 0 V through its port, then PRE_N falls; the time until RBL is within 10 mV of VDD | time_ns |
+| access | column | every row written to the neighbours' value, then row 0 (the row farthest from the precharge) to its own, through the ports; RBL held at 0 V through its port, precharged for the least PRE_N low time and released; RWL of row 0 rises the longest wait after the release, which is exactly the write-to-read time after the write of row 0; a 0 is read with the neighbours storing 1 and storing 0, a 1 with the neighbours storing 0. A read of a 0 that falls below 50 mV before RWL rises or not within 20 ns, or a read of a 1 that falls below 50 mV or ends below VDD/2, prints its reason and no time | time_ns, rbl_before_rwl_mv, swing_mv |
+
+The access bench prints the slower of the two times for a 0 as time_ns, the lowest RBL
+between the release of PRE_N and RWL at half the supply in the reads with the leakiest
+neighbours as rbl_before_rwl_mv, and as swing_mv the RBL of the 1 read less the higher RBL of
+the two 0 reads, 5 ns after RWL at half the supply. It prints each read's time, levels and the
+QB of the accessed cell when RWL rises as well, so that an unfinished write is never taken for
+a weak read stack.
 
 The settle and precharge benches hold the design to its own rows write_settle and
 precharge_time, written in both signoff configurations beside the locked include, whose limits
 are the write-to-read time and the least PRE_N low time. A test checks that the limits equal
 the rules of the designs file.
 
-After the signoff runs, `make test` compares figures with a second method on the schematic, on
-the bench's own netlist or with the printed currents (`tests/after_signoff/`): hold SNM against
-two series noise sources stepped until the cell flips, write margin against a DC sweep of WWL,
-leakage and the read ratio against their printed currents, DRV against operating points 10 mV
-above and below it, the precharge time against C dV / I of RBL at tt_27, and the write settle
-against the same writes measured by ngspice's own meas statements at tt_27 and at the slowest
-corner.
+After the signoff runs, `make test` compares figures with a second method on the schematic, on the
+bench's own netlist or with the printed currents (`tests/after_signoff/`): hold SNM against two
+series noise sources stepped until the cell flips, write margin against a DC sweep of WWL, leakage
+and the read ratio against their printed currents, DRV against operating points 10 mV above and
+below it, the access time against C dV / I of RBL at tt_27, the access bench with PRE_N held high
+(both read rows must fail), the precharge time against C dV / I of RBL at tt_27, and the write
+settle against the same writes measured by ngspice's own meas statements at tt_27 and at the
+slowest corner.
 
 ## Building and testing
 
