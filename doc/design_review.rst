@@ -37,7 +37,16 @@ says so and the part is listed in ``signoff/pending``.
      - high
      - The row read_rbl_before_rwl is locked, and the access bench prints no time for a read that
        fails the criterion.
-     - Not written yet: the access bench and its planted waveforms come with sram8t_col16.
+     - The access bench on the extracted sram8t_col16 at all fifteen corners of both kits (run
+       so-12); ``tests/test_access.py`` on planted waveforms (a fall just inside and just past
+       50 mV, a fall before RWL, no fall, a 1 that sags or ends low, unequal times in both
+       orders, a missing and a garbled waveform file). With PRE_N held high throughout, run
+       held-off-2 failed both rows at every corner of ihp-sg13g2 and at 13 corners of sky130A.
+       At ff, 125 C and fs, 125 C on sky130A the off low-threshold precharge pfets leak about
+       1 uA into RBL and charge it through the 45 ns wait, so the reads pass there (1.10 ns and
+       2.51 ns, RBL at 130 mV and 187 mV before RWL). That is a listed miss, kept as
+       ``tests/after_signoff/test_second_methods.py::test_a_read_with_pre_n_held_high_fails_both_rows``
+       at tt_27 on both kits and at ff_125 (expected to fail on sky130A).
    * - R4
      - In the plan's schematic probe, sky130A write margin at fs, -40 C was 53 mV with
        minimum-length pull-ups, below the 80 mV row.
@@ -109,8 +118,11 @@ says so and the part is listed in ``signoff/pending``.
    * - R11
      - The access time was taken only with the neighbour pattern that leaks most.
      - low
-     - The access bench runs both patterns and prints the slower time.
-     - Not written yet: the access bench.
+     - The access bench reads a 0 with the 15 other live cells storing 1 (least leakage into RBL)
+       and storing 0 (most leakage) and prints the slower time. A 1 is read with the neighbours
+       storing 0.
+     - The access bench at all fifteen corners of both kits (run so-12);
+       ``tests/test_access.py::test_the_slower_zero_read_is_printed_in_either_order``.
    * - S1
      - Arrays with 9, 11, 13 or 15 rows are accepted by the build, but every listed array has an
        even row count. Rows are mirrored in y, so an odd count ends on an unmirrored row, and that
@@ -144,7 +156,12 @@ says so and the part is listed in ``signoff/pending``.
        RBL, so 15 cells on about 11 fF of RBL (16 times the extracted tile's coupling to RBL
        and an estimate of its junction) droop it by about 2.4 mV per ns, and a stored 1 reads
        as 0 after roughly 310 ns.
-     - ``frieze:bench:access`` in ``signoff/pending``; not written yet.
+     - The design's rule is a longest time of 50 ns from PRE_N release to the end of a read on
+       both kits (``designs/<kit>.toml``), so the access bench waits 45 ns from the release
+       before RWL rises and reads a stored 1 with the leakiest neighbours, at all fifteen
+       corners. In run so-12 the lowest RBL before RWL was 862 mV on sky130A and 713 mV on
+       ihp-sg13g2, both at ff, 125 C, against the row's 50 mV. The datasheet and the Verilog model
+       carry the rule in their pending rows.
    * - D1
      - On the extracted sky130A column a write of 0 left QB at 0.06 to 0.18 V when WWL fell, and
        the 0.42/0.30 um pull-up took tens of ns to raise it at the cold corners with a slow pfet,
@@ -171,8 +188,9 @@ says so and the part is listed in ``signoff/pending``.
        extracted tile (run so-10); ``tests/test_dynamic_benches.py`` and
        ``tests/test_dynamic_measure.py`` for the measurement;
        ``tests/after_signoff/test_second_methods.py::test_write_settle_against_ngspice_measures``
-       at tt_27 and at the slowest corner. The access and pattern benches, which write through
-       the ports at the rule's timing, are not written yet.
+       at tt_27 and at the slowest corner. The access bench writes through the ports at the
+       rule's timing and prints QB of the read cell when RWL rises (run so-12). The pattern
+       bench, which reads row 15 soon after its write, is not written yet.
    * - D2
      - The read stack was sized on 16 RDA drains alone, so the estimate left out the RBL wire,
        the dummies, the precharge drain and the slow tail of the discharge, and the extracted
@@ -183,9 +201,12 @@ says so and the part is listed in ``signoff/pending``.
        analyses of RBL, so that the wire, all 18 read-stack drains and the precharge drain are
        counted, aiming at 4 ns at the slowest corner. RDG and RDA are 1.76 um on sky130A
        (3.98 ns at fs, -40 C) and stay 0.15 um on ihp-sg13g2 (2.23 ns at ss, -40 C).
-     - Finally the row read_access on the access bench, which is not written yet
-       (``frieze:bench:access`` in ``signoff/pending``). Until then the figures are those of
-       the sizing runs in ``doc/sizing.md``.
+     - The row read_access on the access bench at all fifteen corners (run so-12): 4.18 ns at
+       fs, -40 C on sky130A and 2.36 ns at ss, -40 C on ihp-sg13g2, with QB of the read cell
+       printed at RWL.
+       ``tests/after_signoff/test_second_methods.py::test_read_access_against_c_dv_over_i``
+       compares the read with the least leaky neighbours at tt_27 with C dV / I on the same
+       netlist, within 25%.
    * - D3
      - The precharge pfet had the pull-up's width, and from 0 V it restored RBL to within
        10 mV of VDD in 41 ns at ss, -40 C and 168 ns at sf, -40 C on sky130A.
@@ -200,7 +221,9 @@ says so and the part is listed in ``signoff/pending``.
      - The row precharge_time of both signoff configurations at all fifteen corners on the
        extracted column (run so-10);
        ``tests/after_signoff/test_second_methods.py::test_precharge_time_against_c_dv_over_i``
-       at tt_27. R3's case with PRE_N held high comes with the access bench.
+       at tt_27. R3's case with PRE_N held high is the access bench's own (see R3): it fails
+       both read rows at every corner except sky130A ff, 125 C and fs, 125 C, where the off
+       precharge pfets charge RBL (run held-off-2, a listed miss).
    * - D5
      - The dummies on RBL had no labelled storage nets and no defined state at power-up.
      - medium

@@ -189,7 +189,7 @@ def test_read_access_against_c_dv_over_i(kit, tmp_path):
 
 # design review R3 and D3: RBL starts at 0 V and is never precharged. On sky130A at 125 C with the
 # fast pfet the low-threshold precharge pfet leaks about 1 uA while off and charges RBL through
-# the wait (run held-off-1), so both rows pass there; that corner is a listed miss.
+# the wait (run held-off-2), so both rows pass there; that corner is a listed miss.
 @pytest.mark.parametrize("corner", [CORNER, "ff_125"])
 def test_a_read_with_pre_n_held_high_fails_both_rows(kit, corner, tmp_path, request):
     if kit.name == "sky130A" and corner == "ff_125":
