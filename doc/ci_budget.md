@@ -5,19 +5,48 @@ kits' signoff runs in parallel. This page records the measured times. In this re
 kit's signoff run judges 13 cells in DRC, LVS and extraction (the six cells of the tile, the
 precharge and dummy cells, the column and four arrays), runs the hold, write, read and drv
 benches at their corners with 40 mismatch samples for the hold and write rows, the settle bench
-on the tile and the precharge bench on the column at all fifteen corners, and plants five
-faults.
+on the tile and the precharge and access benches on the column at all fifteen corners, and
+plants six faults.
 
 ## Runs
 
 | run | what was run | where |
 |---|---|---|
+| ci-10 | `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit dc5ba55 | cores 0 and 1 only, while other work ran on cores 2 to 7 |
 | ci-9 | `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit 843c50f | cores 0 and 1 only, while other work ran on cores 2 to 7 |
 | ci-7 | `taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit 8c07365, with an empty HOME | cores 0 and 1 only, standing in for the 2-core CI machine |
 | ci-6 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 0 and 1 only |
 | ci-5 | `bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 2 to 7 |
 | ci-4 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6098b64 (both kits, six cells, no benches) | cores 0 and 1 |
 | ci-3 | `bash .ci/run` on a fresh clone of commit 6098b64 | all 8 cores |
+
+## Times of ci-10
+
+ci-10 exited 0 in 29 min 54 s, with a peak memory of 500 MB. Both signoff runs ended SIGNOFF
+OPEN. The other six cores carried a load of about 20 processes during the run, more than
+during ci-9, so part of the growth is the machine's and not the design's.
+
+| step | ci-10 |
+|---|---|
+| pytest (280 tests) | 44 s |
+| second-method checks after signoff (24 passed, 2 listed misses) | 148 s |
+| signoff run of sram8t_sky130, whole | 1555 s |
+| signoff run of sram8t_sg13g2, whole, in parallel with it | 1497 s |
+
+The share of each bench, from the first to the last write of its run logs (the benches of one
+run overlap in time, so the shares do not add up to the spec item):
+
+| item | sram8t_sky130 | sram8t_sg13g2 |
+|---|---|---|
+| spec, all benches | 1157 s | 921 s |
+| of it, the access bench on sram8t_col16, 15 corners, three reads each | 319 s | 325 s |
+| of it, the precharge bench on sram8t_col16, 15 corners | 435 s | 217 s |
+| of it, the hold bench, 15 corners and 40 mismatch samples | 612 s | 600 s |
+| of it, the write bench, 15 corners and 40 mismatch samples | 587 s | 572 s |
+| faults (six) | 398 s | 576 s |
+| of it, read_stack_double_l (the access bench again at 15 corners) | 304 s | 398 s |
+| lvs and pex of 13 cells | 78 s | 106 s |
+| drc of 13 cells | 68 s | 82 s |
 
 ## Times of ci-9
 
