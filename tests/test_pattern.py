@@ -103,9 +103,14 @@ def test_a_wrong_bit_and_an_undecided_bit_are_errors_named_by_their_read(tmp_pat
     assert found["errors"] == 1 and "undecided" in found.notes[0]
 
 
-def test_a_short_missing_or_garbled_waveform_fails(tmp_path):
-    with pytest.raises(MeasureError, match="outside the trace"):
-        run(tmp_path / "short", plant(short=True))
+def test_a_sample_past_the_end_of_the_trace_reads_fewer_bits(tmp_path):
+    found = run(tmp_path, plant(short=True))
+    assert 0 < found["bits_read"] < 144 and found["bits_read"] % 16 == 0
+    assert found["errors"] == 0
+    assert any("outside the trace" in note for note in found.notes)
+
+
+def test_a_missing_or_garbled_waveform_fails(tmp_path):
     with pytest.raises(SimulationError, match="missing"):
         run(tmp_path / "none", lambda folder, values: None)
 

@@ -1,4 +1,5 @@
-"""Cell benches on the extracted sram8t_tile (hold, write, read, drv and settle) and sram8t_col16 (precharge and access).
+"""Cell benches on the extracted sram8t_tile (hold, write, read, drv and settle), sram8t_col16
+(precharge and access) and sram8t_array_16x16 (pattern).
 
 Each bench renders its Jinja2 decks into the run folder that signoff gives, runs them in
 batch ngspice, and prints its figures as 'name = value'."""
@@ -7,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from frieze_tile import netlist, sim
-from frieze_tile.benches import access, dynamic
+from frieze_tile.benches import access, dynamic, pattern
 from frieze_tile.measure import MeasureError, bisect, first_crossing, snm_lobes, value_at, worst
 
 # a storage node is forced through a shorted resistor and left free through an open one
@@ -182,7 +183,8 @@ def drv(run):
 
 
 BENCHES = {"hold": hold, "write": write, "read": read, "drv": drv, "settle": dynamic.write_settle,
-           "precharge": dynamic.precharge, "access": access.access}
+           "precharge": dynamic.precharge, "access": access.access,
+           "pattern": pattern.pattern}
 
 
 def schematic(kit, sizes, process, temp, folder, supply=None):

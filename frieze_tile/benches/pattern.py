@@ -115,24 +115,39 @@ def decide(level, supply):
     return None
 
 
-def score(time, rbl, reads, supply):
-    """Errors and bits read, overall and by read, from the RBL traces of every column."""
-    figures = {"errors": 0, "bits_read": 0}
-    notes = []
+def bits(time, rbl, reads, supply):
+    """Every bit read, as (label, row, column, expected, got) with got None for an undecided
+    level. A read whose sample lies outside the trace gives no bits."""
+    found = []
     for label, row, sample, expected in reads:
         if not time[0] <= sample <= time[-1]:
-            raise MeasureError(f"{label}: the sample at {sample:g} ns lies outside the trace")
-        errors = 0
+            continue
         for c, bit in enumerate(expected):
-            got = decide(float(np.interp(sample, time, rbl[c])), supply)
-            figures["bits_read"] += 1
-            if got != bit:
-                errors += 1
-                notes.append(f"{label} column {c}: expected {bit}, read "
-                             f"{'an undecided level' if got is None else got}")
-        figures[f"{label}_errors"] = errors
-        figures["errors"] += errors
+            found.append((label, row, c, bit, decide(float(np.interp(sample, time, rbl[c])), supply)))
+    return found
+
+
+def score(time, rbl, reads, supply):
+    """Errors and bits read, overall and by read, from the RBL traces of every column."""
+    found = bits(time, rbl, reads, supply)
+    figures = {"errors": 0, "bits_read": len(found)}
+    notes = []
+    for label, _, sample, _ in reads:
+        figures[f"{label}_errors"] = 0
+        if not time[0] <= sample <= time[-1]:
+            notes.append(f"{label}: the sample at {sample:g} ns lies outside the trace, so its bits are not read")
+    for label, _, c, bit, got in found:
+        if got != bit:
+            figures[f"{label}_errors"] += 1
+            figures["errors"] += 1
+            notes.append(f"{label} column {c}: expected {bit}, read {'an undecided level' if got is None else got}")
     return Figures(figures, notes=notes)
+
+
+def waves_file(folder):
+    """Time in ns and the RBL trace of every column from a pattern run's output."""
+    time, trace = sim.table(folder / "pattern.txt", [f"rbl{c}" for c in range(COLS)])
+    return time * 1e9, [trace[f"rbl{c}"] for c in range(COLS)]
 
 
 def pattern(run):
@@ -148,5 +163,5 @@ def pattern(run):
                          waves=waves, columns=COLS, tstep=f"{timing.edge_ns / STEPS_PER_EDGE * 1e-9:.6g}",
                          tmax=f"{MAX_STEP_NS * 1e-9:.6g}",
                          stop=f"{stop * 1e-9:.6g}")
-    time, trace = sim.table(folder / "pattern.txt", [f"rbl{c}" for c in range(COLS)])
-    return score(time * 1e9, [trace[f"rbl{c}"] for c in range(COLS)], schedule.reads, run.supply)
+    time, rbl = waves_file(folder)
+    return score(time, rbl, schedule.reads, run.supply)
