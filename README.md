@@ -126,6 +126,7 @@ spicelib with one thread, and prints its figures as `name = value`.
 | settle | tile | 1 and then 0 written through the ports with the design's write pulse and edge; the time from WWL falling until Q and QB are both within 10% of their rails, worse of the two writes | time_ns |
 | precharge | column | every row written with Q = 0 through the ports, RBL held at 0 V through its port, then PRE_N falls; the time until RBL is within 10 mV of VDD | time_ns |
 | access | column | every row written to the neighbours' value, then row 0 (the row farthest from the precharge) to its own, through the ports; RBL held at 0 V through its port, precharged for the least PRE_N low time and released; RWL of row 0 rises the longest wait after the release, which is exactly the write-to-read time after the write of row 0; a 0 is read with the neighbours storing 1 and storing 0, a 1 with the neighbours storing 0. A read of a 0 that falls below 50 mV before RWL rises or not within 20 ns, or a read of a 1 that falls below 50 mV or ends below VDD/2, prints its reason and no time | time_ns, rbl_before_rwl_mv, swing_mv |
+| pattern | 16x16 array | every row but 0 and 15 written with 0, the value that leaks most into RBL; then for each of checkerboard, inverse checkerboard, all 0 and all 1, a write of row 0 and of row 15 and a read of both, and last a read of row 1. Every write drives complementary bitlines in all sixteen columns. Every read precharges for the least PRE_N low time, raises RWL 1 ns after the release and no sooner than the write-to-read time after the row's last write, and samples RBL of every column at RWL at VDD/2 plus the read_access limit. Below 50 mV is a 0, above VDD/2 a 1, and a level between is an error; a sample outside the trace is not read | errors, bits_read, and the errors of each read |
 
 The access bench prints the slower of the two times for a 0 as time_ns, the lowest RBL
 between the release of PRE_N and RWL at half the supply in the reads with the leakiest
@@ -133,6 +134,11 @@ neighbours as rbl_before_rwl_mv, and as swing_mv the RBL of the 1 read less the 
 the two 0 reads, 5 ns after RWL at half the supply. It prints each read's time, levels and the
 QB of the accessed cell when RWL rises as well, so that an unfinished write is never taken for
 a weak read stack.
+
+The pattern bench reads row 15 as soon as the write-to-read time allows after its write, which
+is where an unfinished write would show. Its sequence and the expected data are described once,
+in `frieze_tile.benches.pattern.sequence`, and bits_read counts the samples actually taken from
+the waveforms, so a run that ends early reads fewer bits and fails the pattern_bits row.
 
 The settle and precharge benches hold the design to its own rows write_settle and
 precharge_time, written in both signoff configurations beside the locked include, whose limits
