@@ -7,10 +7,10 @@ from frieze_tile.floorplan import floorplan
 from frieze_tile.grids import technology
 from frieze_tile.kits import load_kit
 from frieze_tile.layout import Library
-from frieze_tile.netlist import write_array_schematic, write_schematic
+from frieze_tile.netlist import array_ports, write_array_schematic, write_schematic
 from frieze_tile.primitives.precharge import precharge
 from frieze_tile.sizes import default_sizes_file, load_sizes
-from frieze_tile.views.lef import macro_lef, site_lef, write_lef
+from frieze_tile.views.lef import block_lef, macro_lef, site_lef, write_lef
 
 ROW_CELLS = ("sram8t_xhalf", "sram8t_wpair", "sram8t_rstack", "sram8t_tap", "sram8t_cell",
              "sram8t_precharge", "sram8t_dummy")
@@ -108,6 +108,7 @@ def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
             continue
         plan, pins = array(lib, fp, cells, array_rows, array_cols, name)
         lib.write_hierarchy(name, root / "gds" / f"{name}.gds", pins)
+        write_lef(root / "lef" / f"{name}.lef", block_lef(lib, name, pins, array_ports(array_rows, array_cols)))
         write_array_schematic(kit, sizes, name, array_rows, array_cols, root / "spice" / f"{name}.spice")
         built[name] = plan
     return built

@@ -1,10 +1,12 @@
+import re
 import subprocess
 
 import klayout.db as kdb
 
 from conftest import ROOT
-from frieze_tile.build import BLOCKS, ROW_CELLS
+from frieze_tile.build import ARRAYS, BLOCKS, ROW_CELLS
 from frieze_tile.kits import load_kit
+from frieze_tile.netlist import array_ports
 from frieze_tile.sizes import default_sizes_file, load_sizes
 
 BUILD_OUTPUT = (".gds", ".gds2", ".oas", ".spef", ".def", ".raw", ".log", ".ext", ".sim", ".mag")
@@ -16,6 +18,21 @@ def test_every_cell_has_layout_schematic_and_row_lef(built):
         assert (built / "spice" / f"{name}.spice").is_file()
         assert (built / "lef" / f"{name}.lef").is_file() == (name in ROW_CELLS)
     assert "SITE sram8t_site" in (built / "lef" / "sram8t_site.lef").read_text()
+
+
+def test_block_lef_holds_the_layout_box_and_the_ports_in_order(built):
+    for name, rows, cols in ARRAYS:
+        text = (built / "lef" / f"{name}.lef").read_text()
+        assert text.startswith(f"# {name}, {built.name}, written by frieze_tile.views.lef\n")
+        assert "CLASS BLOCK ;" in text and "SITE" not in text
+        assert re.findall(r"^  PIN (\S+)$", text, re.M) == array_ports(rows, cols)
+        layout = kdb.Layout()
+        layout.read(str(built / "gds" / f"{name}.gds"))
+        box = layout.top_cells()[0].dbbox()
+        origin = [float(v) for v in re.search(r"ORIGIN (\S+) (\S+) ;", text).groups()]
+        size = [float(v) for v in re.search(r"SIZE (\S+) BY (\S+) ;", text).groups()]
+        assert origin == [round(-box.left, 3), round(-box.bottom, 3)]
+        assert size == [round(box.width(), 3), round(box.height(), 3)]
 
 
 def test_schematic_follows_the_sizes(built):

@@ -5,6 +5,7 @@ from frieze_tile.layout import write_atomic
 DIRECTIONS = {"WWL": "INPUT", "RWL": "INPUT", "G": "INPUT", "PRE_N": "INPUT", "RBL": "OUTPUT", "D": "OUTPUT"}
 USES = {"VDD": "POWER", "VSS": "GROUND"}
 HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
+ROUTING = ("local", "h", "v")
 
 
 def um(nm):
@@ -16,36 +17,73 @@ def rect(box):
     return f"        RECT {um(x0)} {um(y0)} {um(x1)} {um(y1)} ;"
 
 
+def banner(name, kit):
+    return f"# {name}, {kit.name}, written by frieze_tile.views.lef\n"
+
+
 def site_lef(kit, height):
     site = kit.site
-    return (HEADER + f"SITE {site['name']}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
+    return (banner(site["name"], kit) + HEADER + f"SITE {site['name']}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
             f"  SIZE {um(site['width_nm'])} BY {um(height)} ;\nEND {site['name']}\n\nEND LIBRARY\n")
+
+
+def pin_lines(kit, net, role, box, abutment):
+    base = net.split("[")[0]
+    lines = [f"  PIN {net}", f"    DIRECTION {DIRECTIONS.get(base, 'INOUT')} ;", f"    USE {USES.get(base, 'SIGNAL')} ;"]
+    if abutment and base in USES:
+        lines.append("    SHAPE ABUTMENT ;")
+    return lines + ["    PORT", f"      LAYER {kit.lef_layers[role]} ;", rect(box), "    END", f"  END {net}"]
+
+
+def obstruction_lines(lib, name, pin_boxes):
+    """Every wire of the cell on the routing layers, less its pin shapes."""
+    lines = ["  OBS"]
+    for role in ROUTING:
+        region = lib.flat_region(name, role)
+        for box in pin_boxes.get(role, []):
+            region -= kdb.Region(kdb.Box(*box))
+        boxes = [p.bbox() for p in region.decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each()]
+        if boxes:
+            lines.append(f"      LAYER {lib.kit.lef_layers[role]} ;")
+            lines += [rect((b.left, b.bottom, b.right, b.top)) for b in sorted(boxes, key=lambda b: (b.bottom, b.left))]
+    return lines + ["  END"]
 
 
 def macro_lef(lib, cell):
     """LEF abstract of a row cell: its outline on the site, its pins, and every other wire as obstruction."""
     kit = lib.kit
-    lines = [HEADER, f"MACRO {cell.name}", "  CLASS CORE ;", f"  FOREIGN {cell.name} 0 0 ;", "  ORIGIN 0 0 ;",
-             f"  SIZE {um(cell.width)} BY {um(cell.height)} ;", "  SYMMETRY X Y ;", f"  SITE {kit.site['name']} ;"]
+    lines = [banner(cell.name, kit) + HEADER, f"MACRO {cell.name}", "  CLASS CORE ;", f"  FOREIGN {cell.name} 0 0 ;",
+             "  ORIGIN 0 0 ;", f"  SIZE {um(cell.width)} BY {um(cell.height)} ;", "  SYMMETRY X Y ;",
+             f"  SITE {kit.site['name']} ;"]
     pin_boxes = {}
     for net in cell.ports:
         role, box = cell.pins[net]
         pin_boxes.setdefault(role, []).append(box)
-        lines += [f"  PIN {net}", f"    DIRECTION {DIRECTIONS.get(net, 'INOUT')} ;",
-                  f"    USE {USES.get(net, 'SIGNAL')} ;"]
-        if net in USES:
-            lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", f"      LAYER {kit.lef_layers[role]} ;", rect(box), "    END", f"  END {net}"]
-    lines.append("  OBS")
-    for role in ("local", "h", "v"):
-        region = lib.flat_region(cell.name, role)
-        for box in pin_boxes.get(role, []):
-            region -= kdb.Region(kdb.Box(*box))
-        boxes = [p.bbox() for p in region.decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each()]
-        if boxes:
-            lines.append(f"      LAYER {kit.lef_layers[role]} ;")
-            lines += [rect((b.left, b.bottom, b.right, b.top)) for b in sorted(boxes, key=lambda b: (b.bottom, b.left))]
-    lines += ["  END", f"END {cell.name}", "", "END LIBRARY", ""]
+        lines += pin_lines(kit, net, role, box, abutment=True)
+    lines += obstruction_lines(lib, cell.name, pin_boxes)
+    lines += [f"END {cell.name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def block_lef(lib, name, pins, ports):
+    """LEF abstract of a block: the bounding box of every layer, the labelled pins in the order of
+    ports, and every other wire as obstruction.
+
+    The shapes keep the layout's coordinates, and ORIGIN moves the lower left corner of the
+    bounding box, which the guard ring of an array puts below and left of (0, 0), onto the
+    placement point."""
+    kit = lib.kit
+    box = lib.layout.cell(name).bbox()
+    lines = [banner(name, kit) + HEADER, f"MACRO {name}", "  CLASS BLOCK ;", f"  FOREIGN {name} 0 0 ;",
+             f"  ORIGIN {um(-box.left)} {um(-box.bottom)} ;", f"  SIZE {um(box.width())} BY {um(box.height())} ;",
+             "  SYMMETRY X Y ;"]
+    pin_boxes = {}
+    for net in ports:
+        role, pin_box = pins[net]
+        pin_boxes.setdefault(role, []).append(pin_box)
+        lines += pin_lines(kit, net, role, pin_box, abutment=False)
+    lines += obstruction_lines(lib, name, pin_boxes)
+    lines += [f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 
 
