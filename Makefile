@@ -7,7 +7,7 @@ CONFIGS := signoff/sram8t_sky130.toml signoff/sram8t_sg13g2.toml
 TIED := sram8t_tile sram8t_tap
 ARRAYS := sram8t_col16 sram8t_array_8x8 sram8t_array_12x8 sram8t_array_13x9 sram8t_array_16x16
 
-.PHONY: all build build-kits test ties taps signoff second
+.PHONY: all build build-kits views refresh-views test ties taps signoff second
 
 all: build-kits
 
@@ -22,6 +22,17 @@ build: .venv/done
 build-kits: .venv/done
 	for kit in $(KITS); do $(PYTHON) -m frieze_tile build --kit $$kit --rows $(ROWS) --cols $(COLS) || exit 1; done
 
+# the Verilog model and the symbols, beside the LEF that the build writes
+views: build-kits
+	for kit in $(KITS); do $(PYTHON) -m frieze_tile.views write --kit $$kit || exit 1; done
+
+# The committed copies in views/<kit>/ come from a fresh build of both kits, so that no file of
+# an older build or of another array size is copied.
+refresh-views: .venv/done
+	rm -rf $(KITS:%=build/%)
+	$(MAKE) views ROWS=16 COLS=16
+	for kit in $(KITS); do $(PYTHON) -m frieze_tile.views copy --kit $$kit || exit 1; done
+
 ties: build-kits
 	for kit in $(KITS); do $(PYTHON) -m frieze_tile.checks.ties --kit $$kit $(TIED:%=build/$$kit/gds/%.gds) || exit 1; done
 
@@ -29,7 +40,7 @@ ties: build-kits
 taps: build-kits
 	for kit in $(KITS); do $(PYTHON) -m frieze_tile.checks.taps --kit $$kit $(ARRAYS:%=build/$$kit/gds/%.gds) || exit 1; done
 
-signoff: build-kits
+signoff: views
 	tools/signoff-all $(CONFIGS)
 
 # figures of the last signoff runs against a second method
@@ -38,6 +49,7 @@ second: .venv/done
 
 test: .venv/done
 	$(PYTHON) -m pytest -q
+	$(MAKE) views
 	$(MAKE) ties
 	$(MAKE) taps
 	$(MAKE) signoff

@@ -1,0 +1,17 @@
+// sram8t_array_8x8, sky130A, written by frieze_tile.views.verilog
+`timescale 1ns/1ps
+
+module sram8t_array_8x8 (
+    input [7:0] WWL,
+    input [7:0] RWL,
+    inout [7:0] WBL,
+    inout [7:0] WBLB,
+    output [7:0] RBL,
+    input PRE_N,
+    inout VDD,
+    inout VSS
+);
+    sram8t_array #(.ROWS(8), .COLS(8)) core (
+        .WWL(WWL), .RWL(RWL), .WBL(WBL), .WBLB(WBLB), .RBL(RBL), .PRE_N(PRE_N), .VDD(VDD), .VSS(VSS)
+    );
+endmodule

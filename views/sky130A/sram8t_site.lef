@@ -1,0 +1,11 @@
+# sram8t_site, sky130A, written by frieze_tile.views.lef
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+SITE sram8t_site
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.005 BY 3.46 ;
+END sram8t_site
+
+END LIBRARY

@@ -1,0 +1,38 @@
+# sram8t_tap, sky130A, written by frieze_tile.views.lef
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO sram8t_tap
+  CLASS CORE ;
+  FOREIGN sram8t_tap 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 0.77 BY 3.46 ;
+  SYMMETRY X Y ;
+  SITE sram8t_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0 3.165 0.77 3.46 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0 0 0.77 0.295 ;
+    END
+  END VSS
+  OBS
+      LAYER li1 ;
+        RECT 0.3 0.085 0.47 1.385 ;
+        RECT 0.3 2.55 0.47 3.375 ;
+  END
+END sram8t_tap
+
+END LIBRARY
