@@ -122,11 +122,12 @@ says so and the part is listed in ``signoff/pending``.
        puts those cells in a 6T read disturb, which no row bounds and the sizing does not limit.
      - medium
      - The README's port table states that WWL writes the whole row and needs complementary
-       bitlines in every column. The Verilog model and the datasheet carry the rule in their
-       pending rows. A schematic study (run masked-1, 15 corners, no mismatch, in
-       ``doc/masked_write.md``) found a read-disturb SNM of only 47 mV on ihp-sg13g2 at ff,
-       125 C and 105 mV on sky130A at its worst corner, so the case holds.
-     - ``frieze:view:verilog`` and ``frieze:view:datasheet`` in ``signoff/pending``.
+       bitlines in every column. The Verilog model stores X in such a cell, and the datasheet
+       carries the rule in its pending row. A schematic study (run masked-1, 15 corners, no
+       mismatch, in ``doc/masked_write.md``) found a read-disturb SNM of only 47 mV on
+       ihp-sg13g2 at ff, 125 C and 105 mV on sky130A at its worst corner, so the case holds.
+     - ``tests/test_verilog.py::test_bitlines_that_are_not_complementary_store_x``;
+       ``frieze:view:datasheet`` in ``signoff/pending``.
    * - S3
      - RBL has no keeper, and no longest time from precharge release to the read is given, so
        the read_rbl_before_rwl row passes with any short wait while a slow clock reads every
@@ -137,5 +138,7 @@ says so and the part is listed in ``signoff/pending``.
        well. From the read bench at ff_125 on ihp-sg13g2 (ci-6), one cell leaks 1.75 nA into
        RBL, so 15 cells on about 11 fF of RBL (16 times the extracted tile's coupling to RBL
        and an estimate of its junction) droop it by about 2.4 mV per ns, and a stored 1 reads
-       as 0 after roughly 310 ns.
-     - ``frieze:bench:access`` in ``signoff/pending``; not written yet.
+       as 0 after roughly 310 ns. The Verilog model returns X for a read whose RWL rises more
+       than read_end_max_ns less the read_access limit after PRE_N rose.
+     - ``tests/test_verilog.py::test_longest_wait_from_precharge_to_read``;
+       ``frieze:bench:access`` in ``signoff/pending``, not written yet.

@@ -10,8 +10,8 @@ locked specification in `signoff/sram8t_<kit>.limits.toml`.
 ## Cells
 
 This release generates the following cells on sky130A and on ihp-sg13g2, from the same cell code.
-What is not built yet (the access and pattern benches and most views) is listed in
-`signoff/pending`.
+What is not built yet (the access and pattern benches, the Liberty files and the datasheet) is
+listed in `signoff/pending`.
 
 | cell | content | signoff kind |
 |---|---|---|
@@ -105,14 +105,67 @@ noise sources stepped until the cell flips, write margin against a DC sweep of W
 the read ratio against their printed currents, and DRV against operating points 10 mV above and
 below it.
 
+## Views
+
+Beside the GDS and the SPICE schematics, three views of the cells are generated and committed,
+one folder for each kit in `views/<kit>/`.
+
+| view | cells | written by | checked by |
+|---|---|---|---|
+| LEF abstract (`.lef`) | every row cell and the site, sram8t_col16 and the four arrays | `frieze_tile.views.lef`, in every build | signoff's lef check |
+| behavioural Verilog (`.v`) | sram8t_array, and a wrapper for sram8t_col16 and each array | `frieze_tile.views.verilog` | `tests/test_verilog.py` under Icarus Verilog |
+| xschem symbol (`.sym`) | sram8t_cell, sram8t_col16 and the four arrays | `frieze_tile.views.symbol` | `tests/test_symbol.py`, against the built SPICE and in xschem |
+
+A row cell's LEF is CLASS CORE on `sram8t_site`. The column and the arrays are CLASS BLOCK. A
+block's SIZE is the bounding box of all its layers, guard ring and implants included. Its shapes
+keep the layout's coordinates, and ORIGIN moves the lower left corner of that box, which lies
+below and left of (0, 0), onto the placement point. The pins are the labelled pin shapes of the
+build: each wordline over the first live cell of its row, PRE_N over the first live precharge
+cell, the bitlines in the first live row, VDD on the middle tap strip's strap and VSS on the
+bottom rail. Every other wire on the three routing layers is an obstruction. A LEF names its
+pins in the order of the SPICE subcircuit.
+
+The Verilog model is one module, sram8t_array, with the parameters ROWS and COLS and the ports of
+the SPICE subcircuit in their order (see Arrays). Each wrapper (sram8t_col16, sram8t_array_8x8
+and so on) has the same ports as vectors and sets the size. The comment above the module states
+every rule that the model keeps, and the timescale is 1ns/1ps. Its times are parameters whose
+defaults come from the kit's design:
+
+| parameter | source |
+|---|---|
+| WRITE_PULSE_NS | `write_pulse_ns` of `[timing]` in `designs/<kit>.toml` |
+| WRITE_TO_READ_NS | `write_to_read_ns` of the same section |
+| PRECHARGE_MIN_NS | `precharge_min_ns` of the same section |
+| RWL_WAIT_MAX_NS | `read_end_max_ns` less the upper limit of row read_access in `signoff/sram8t_<kit>.limits.toml` |
+
+`frieze_tile.views.verilog.testbench(events, sample_times)` turns a list of timed port events into
+a testbench that prints RBL at each sample time, and `simulate()` compiles and runs it with
+Icarus Verilog. The tests drive every timed rule 10 ps inside and 10 ps past its limit.
+
+A symbol has one pin for each port or bus of the subcircuit, in the subcircuit's order, so that
+xschem's pin list is the SPICE port list. WWL, RWL and PRE_N are inputs, RBL is an output, and
+every other pin is inout. A symbol has no schematic of its own: its netlist is the built SPICE.
+
+The build writes the LEF views. `make views` builds both kits and writes the Verilog and the
+symbols into `build/<kit>/verilog/` and `build/<kit>/symbol/`. After any change to the sizes, the
+timing rules, the layout code or the views code, the committed copies are refreshed with
+
+    make refresh-views
+
+which removes `build/<kit>/` of both kits, builds them afresh with the listed arrays, writes the
+views and copies them into `views/<kit>/`. The `[[rebuilt]]` entries of both signoff
+configurations compare every committed file with the one just built, and fail on any difference.
+A build with an array of another size adds a LEF that is not committed, so signoff needs a build
+of the listed arrays.
+
 ## Building and testing
 
 Two commands cover normal use:
 
     make         # creates .venv when it is missing, then builds the default design
-    make test    # pytest, the build of both kits, the own checks (make ties, make taps), a whole
-                 # signoff run of each kit in parallel, the second-method checks, then prints
-                 # signoff/pending
+    make test    # pytest, the build of both kits and their views, the own checks (make ties,
+                 # make taps), a whole signoff run of each kit in parallel, the second-method
+                 # checks, then prints signoff/pending
 
 `make build KIT=sky130A ROWS=16 COLS=16` builds one kit into `build/<kit>/` (GDS, SPICE and LEF),
 with the array of the size asked for beside the listed ones.
@@ -134,7 +187,8 @@ cells; the build needs `PDK_ROOT` for them.
 ## Required tools
 
 The project needs Python 3.11 with the packages in `pyproject.toml` (klayout, laygo2, PyYAML,
-Jinja2, spicelib, numpy and pytest), ngspice for the benches and the sizing, the process kits
+Jinja2, spicelib, numpy and pytest), ngspice for the benches and the sizing, Icarus Verilog
+(iverilog and vvp) and xschem for the tests of the views, the process kits
 under `$PDK_ROOT`, and the `signoff`
 command, which runs the kit's KLayout and Magic DRC, Magic and netgen LVS, and extraction. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
