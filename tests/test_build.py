@@ -1,5 +1,6 @@
 import re
 import subprocess
+from collections import defaultdict
 
 import klayout.db as kdb
 
@@ -9,6 +10,7 @@ from frieze_tile.kits import load_kit
 from frieze_tile.netlist import array_ports
 from frieze_tile.sizes import default_sizes_file, load_sizes
 
+ROUTING = ("local", "h", "v")
 BUILD_OUTPUT = (".gds", ".gds2", ".oas", ".spef", ".def", ".raw", ".log", ".ext", ".sim", ".mag")
 
 
@@ -33,6 +35,59 @@ def test_block_lef_holds_the_layout_box_and_the_ports_in_order(built):
         size = [float(v) for v in re.search(r"SIZE (\S+) BY (\S+) ;", text).groups()]
         assert origin == [round(-box.left, 3), round(-box.bottom, 3)]
         assert size == [round(box.width(), 3), round(box.height(), 3)]
+
+
+def block_abstract(built, name):
+    """The flat layout of a block and its LEF shapes as {(PIN name or OBS, LEF layer): Region}."""
+    layout = kdb.Layout()
+    layout.read(str(built / "gds" / f"{name}.gds"))
+    shapes, owner, layer = defaultdict(kdb.Region), None, None
+    for words in (line.split() for line in (built / "lef" / f"{name}.lef").read_text().splitlines()):
+        if words[:1] == ["PIN"]:
+            owner = words[1]
+        elif words[:1] == ["OBS"]:
+            owner = "OBS"
+        elif words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            x0, y0, x1, y1 = (round(float(word) / layout.dbu) for word in words[1:5])
+            shapes[owner, layer].insert(kdb.Box(x0, y0, x1, y1))
+    return layout, shapes
+
+
+def test_block_lef_covers_every_metal_shape(built):
+    kit = load_kit(built.name)
+    for name, _, _ in ARRAYS:
+        layout, shapes = block_abstract(built, name)
+        top = layout.top_cells()[0]
+        for role in ROUTING:
+            layer = kit.lef_layers[role]
+            metal = kdb.Region(top.begin_shapes_rec(layout.layer(*kit.layers[role])))
+            cover = sum((region for (_, on), region in shapes.items() if on == layer), kdb.Region())
+            bare = metal - cover
+            assert bare.is_empty(), f"{name}: {layer} at {bare.bbox()} is under no PIN or OBS"
+
+
+def test_block_obstruction_fills_the_outline_and_keeps_off_the_pins(built):
+    kit = load_kit(built.name)
+    for name, _, _ in ARRAYS:
+        layout, shapes = block_abstract(built, name)
+        top = layout.top_cells()[0]
+        for role in ROUTING:
+            if kdb.Region(top.begin_shapes_rec(layout.layer(*kit.layers[role]))).is_empty():
+                continue
+            layer, space = kit.lef_layers[role], kit.rules[f"{role}_space"]
+            pins = [region for (owner, on), region in shapes.items() if on == layer and owner != "OBS"]
+            obstruction = shapes["OBS", layer]
+            for region in pins:
+                assert (obstruction & region).is_empty(), f"{name}: an OBS on {layer} overlaps a PIN"
+            cleared = sum((region.sized(space) for region in pins), kdb.Region())
+            open_area = kdb.Region(top.bbox()) - obstruction - cleared
+            assert open_area.is_empty(), f"{name}: {layer} at {open_area.bbox()} is neither obstructed nor beside a pin"
+
+
+def test_largest_block_abstract_stays_small(built):
+    assert (built / "lef" / "sram8t_array_16x16.lef").stat().st_size < 50_000
 
 
 def test_schematic_follows_the_sizes(built):

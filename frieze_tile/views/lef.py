@@ -27,12 +27,19 @@ def site_lef(kit, height):
             f"  SIZE {um(site['width_nm'])} BY {um(height)} ;\nEND {site['name']}\n\nEND LIBRARY\n")
 
 
-def pin_lines(kit, net, role, box, abutment):
+def pin_lines(kit, net, role, boxes, abutment):
     base = net.split("[")[0]
     lines = [f"  PIN {net}", f"    DIRECTION {DIRECTIONS.get(base, 'INOUT')} ;", f"    USE {USES.get(base, 'SIGNAL')} ;"]
     if abutment and base in USES:
         lines.append("    SHAPE ABUTMENT ;")
-    return lines + ["    PORT", f"      LAYER {kit.lef_layers[role]} ;", rect(box), "    END", f"  END {net}"]
+    return lines + ["    PORT", f"      LAYER {kit.lef_layers[role]} ;"] + [rect(box) for box in boxes] + ["    END", f"  END {net}"]
+
+
+def rectangles(region):
+    """Boxes of a Manhattan region, cut into horizontal or vertical slabs, whichever gives fewer."""
+    slabs = [region.decompose_trapezoids_to_region(mode) for mode in (kdb.Polygon.TD_htrapezoids, kdb.Polygon.TD_vtrapezoids)]
+    boxes = [p.bbox() for p in min(slabs, key=lambda r: r.count()).each()]
+    return [(b.left, b.bottom, b.right, b.top) for b in sorted(boxes, key=lambda b: (b.bottom, b.left))]
 
 
 def obstruction_lines(lib, name, pin_boxes):
@@ -49,6 +56,34 @@ def obstruction_lines(lib, name, pin_boxes):
     return lines + ["  END"]
 
 
+def block_shapes(lib, name, pins):
+    """PIN shapes and obstructions of a block, by routing layer.
+
+    Each routing layer that the block uses is obstructed across the outline, except within the
+    layer's spacing of a pin, so that a via landing on a pin is not refused for its spacing to an
+    obstruction that abuts the pin. The pin's own metal in that clearance is added to its PIN, and
+    any other metal there to the obstruction, so that every shape of the layer stays covered."""
+    outline = lib.layout.cell(name).bbox()
+    shapes, obstructions = {}, {}
+    for role in ROUTING:
+        metal = lib.flat_region(name, role)
+        if metal.is_empty():
+            continue
+        space = lib.kit.rules[f"{role}_space"]
+        clear, covered = kdb.Region(), kdb.Region()
+        for net, (pin_role, box) in pins.items():
+            if pin_role != role:
+                continue
+            pin = kdb.Region(kdb.Box(*box))
+            around = kdb.Region(kdb.Box(*box).enlarged(space, space))
+            own = (pin + (metal.interacting(pin) & around)).merged()
+            shapes[net] = rectangles(own)
+            clear += around
+            covered += own
+        obstructions[role] = rectangles((kdb.Region(outline) - clear) + ((metal & clear) - covered))
+    return shapes, obstructions
+
+
 def macro_lef(lib, cell):
     """LEF abstract of a row cell: its outline on the site, its pins, and every other wire as obstruction."""
     kit = lib.kit
@@ -59,7 +94,7 @@ def macro_lef(lib, cell):
     for net in cell.ports:
         role, box = cell.pins[net]
         pin_boxes.setdefault(role, []).append(box)
-        lines += pin_lines(kit, net, role, box, abutment=True)
+        lines += pin_lines(kit, net, role, [box], abutment=True)
     lines += obstruction_lines(lib, cell.name, pin_boxes)
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
@@ -67,7 +102,7 @@ def macro_lef(lib, cell):
 
 def block_lef(lib, name, pins, ports):
     """LEF abstract of a block: the bounding box of every layer, the labelled pins in the order of
-    ports, and every other wire as obstruction.
+    ports, and one obstruction on each routing layer (see block_shapes).
 
     The shapes keep the layout's coordinates, and ORIGIN moves the lower left corner of the
     bounding box, which the guard ring of an array puts below and left of (0, 0), onto the
@@ -77,13 +112,14 @@ def block_lef(lib, name, pins, ports):
     lines = [banner(name, kit) + HEADER, f"MACRO {name}", "  CLASS BLOCK ;", f"  FOREIGN {name} 0 0 ;",
              f"  ORIGIN {um(-box.left)} {um(-box.bottom)} ;", f"  SIZE {um(box.width())} BY {um(box.height())} ;",
              "  SYMMETRY X Y ;"]
-    pin_boxes = {}
+    shapes, obstructions = block_shapes(lib, name, {net: pins[net] for net in ports})
     for net in ports:
-        role, pin_box = pins[net]
-        pin_boxes.setdefault(role, []).append(pin_box)
-        lines += pin_lines(kit, net, role, pin_box, abutment=False)
-    lines += obstruction_lines(lib, name, pin_boxes)
-    lines += [f"END {name}", "", "END LIBRARY", ""]
+        lines += pin_lines(kit, net, pins[net][0], shapes[net], abutment=False)
+    lines.append("  OBS")
+    for role, boxes in obstructions.items():
+        lines.append(f"      LAYER {kit.lef_layers[role]} ;")
+        lines += [rect(box) for box in boxes]
+    lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 
 

@@ -122,8 +122,16 @@ keep the layout's coordinates, and ORIGIN moves the lower left corner of that bo
 below and left of (0, 0), onto the placement point. The pins are the labelled pin shapes of the
 build: each wordline over the first live cell of its row, PRE_N over the first live precharge
 cell, the bitlines in the first live row, VDD on the middle tap strip's strap and VSS on the
-bottom rail. Every other wire on the three routing layers is an obstruction. A LEF names its
-pins in the order of the SPICE subcircuit.
+bottom rail. A LEF names its pins in the order of the SPICE subcircuit.
+
+A row cell's LEF lists every other wire on the three routing layers as an obstruction. A block's
+LEF is coarse. Each routing layer that the block uses has one obstruction over the whole SIZE,
+less a clearance of the layer's spacing (`local_space`, `h_space` and `v_space` in the kit file)
+around each pin of that layer. The pin net's metal inside the clearance is part of the PIN, and
+any other metal there is part of the obstruction, so every shape of the three layers lies under
+a PIN or an OBS of its layer and no OBS overlaps a PIN. Note that the obstruction of the layer
+above also covers the pins on the lower two layers, so a router can reach only the pins on the
+top routing layer (met2 on sky130A, Metal3 on ihp-sg13g2), from above.
 
 The Verilog model is one module, sram8t_array, with the parameters ROWS and COLS and the ports of
 the SPICE subcircuit in their order (see Arrays). Each wrapper (sram8t_col16, sram8t_array_8x8
