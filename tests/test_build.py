@@ -68,22 +68,55 @@ def test_block_lef_covers_every_metal_shape(built):
             assert bare.is_empty(), f"{name}: {layer} at {bare.bbox()} is under no PIN or OBS"
 
 
+def drawn_metal(layout, kit, role):
+    top = layout.top_cells()[0]
+    return kdb.Region(top.begin_shapes_rec(layout.layer(*kit.layers[role]))).merged()
+
+
+def pins_on(kit, shapes, roles):
+    layers = {kit.lef_layers[role] for role in roles}
+    return {owner: region for (owner, on), region in shapes.items() if on in layers and owner != "OBS"}
+
+
 def test_block_obstruction_fills_the_outline_and_keeps_off_the_pins(built):
     kit = load_kit(built.name)
     for name, _, _ in ARRAYS:
         layout, shapes = block_abstract(built, name)
         top = layout.top_cells()[0]
-        for role in ROUTING:
-            if kdb.Region(top.begin_shapes_rec(layout.layer(*kit.layers[role]))).is_empty():
+        for index, role in enumerate(ROUTING):
+            if drawn_metal(layout, kit, role).is_empty():
                 continue
             layer, space = kit.lef_layers[role], kit.rules[f"{role}_space"]
-            pins = [region for (owner, on), region in shapes.items() if on == layer and owner != "OBS"]
+            pins = list(pins_on(kit, shapes, [role]).values())
+            lower = list(pins_on(kit, shapes, ROUTING[:index]).values())
             obstruction = shapes["OBS", layer]
             for region in pins:
                 assert (obstruction & region).is_empty(), f"{name}: an OBS on {layer} overlaps a PIN"
-            cleared = sum((region.sized(space) for region in pins), kdb.Region())
+            cleared = sum((region.sized(space) for region in pins + lower), kdb.Region())
             open_area = kdb.Region(top.bbox()) - obstruction - cleared
             assert open_area.is_empty(), f"{name}: {layer} at {open_area.bbox()} is neither obstructed nor beside a pin"
+
+
+def test_block_obstruction_leaves_a_via_landing_on_every_pin(built):
+    kit = load_kit(built.name)
+    for name, _, _ in ARRAYS:
+        layout, shapes = block_abstract(built, name)
+        for index, role in enumerate(ROUTING):
+            for upper in ROUTING[index + 1:]:
+                layer, space, width = kit.lef_layers[upper], kit.rules[f"{upper}_space"], kit.rules[f"{upper}_width"]
+                metal = drawn_metal(layout, kit, upper)
+                wires = metal - sum(pins_on(kit, shapes, [upper]).values(), kdb.Region())
+                obstruction = shapes["OBS", layer]
+                for pin, region in pins_on(kit, shapes, [role]).items():
+                    window = region.sized(space)
+                    blocked = (window - metal) & obstruction
+                    assert blocked.is_empty(), f"{name}: OBS on {layer} at {blocked.bbox()} lies over {pin} where no metal is"
+                    stray = (window & wires) ^ (window & obstruction)
+                    assert stray.is_empty(), f"{name}: OBS on {layer} at {stray.bbox()} over {pin} is not the block's own wire"
+
+                    # centres of a least-width pad that keeps its spacing to the block's wires
+                    centres = region - metal.sized(space + width // 2)
+                    assert not centres.is_empty(), f"{name}: {pin} has no room on {layer} for a pad of least width"
 
 
 def test_largest_block_abstract_stays_small(built):

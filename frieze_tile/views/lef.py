@@ -62,9 +62,13 @@ def block_shapes(lib, name, pins):
     Each routing layer that the block uses is obstructed across the outline, except within the
     layer's spacing of a pin, so that a via landing on a pin is not refused for its spacing to an
     obstruction that abuts the pin. The pin's own metal in that clearance is added to its PIN, and
-    any other metal there to the obstruction, so that every shape of the layer stays covered."""
+    any other metal there to the obstruction, so that every shape of the layer stays covered.
+
+    Every PIN rectangle of a lower layer, grown by this layer's spacing, is a window in the
+    obstruction, so that a via and its landing fit over the pin. Inside a window only the block's
+    own wires are obstructed, each by rectangles of its own rather than merged into the rest."""
     outline = lib.layout.cell(name).bbox()
-    shapes, obstructions = {}, {}
+    shapes, obstructions, below = {}, {}, []
     for role in ROUTING:
         metal = lib.flat_region(name, role)
         if metal.is_empty():
@@ -80,7 +84,15 @@ def block_shapes(lib, name, pins):
             shapes[net] = rectangles(own)
             clear += around
             covered += own
-        obstructions[role] = rectangles((kdb.Region(outline) - clear) + ((metal & clear) - covered))
+
+        windows = kdb.Region()
+        for x0, y0, x1, y1 in below:
+            windows.insert(kdb.Box(x0, y0, x1, y1).enlarged(space, space))
+        windows.merge()
+        outside = (kdb.Region(outline) - clear - windows) + ((metal & clear) - covered - windows)
+        obstructions[role] = rectangles(outside) + rectangles((metal & windows) - covered)
+
+        below += [box for net, (pin_role, _) in pins.items() if pin_role == role for box in shapes[net]]
     return shapes, obstructions
 
 

@@ -719,12 +719,35 @@ MACRO sram8t_array_16x16
         RECT 8.08 55.395 15.57 60.31 ;
         RECT -0.97 60.93 134.33 63.29 ;
       LAYER Metal3 ;
-        RECT -0.97 -0.97 134.33 2.925 ;
-        RECT -0.97 2.925 73.44 3.07 ;
+        RECT -0.97 -0.97 133.78 -0.21 ;
+        RECT 133.78 -0.97 134.33 0.545 ;
+        RECT -0.97 -0.21 -0.42 0.755 ;
+        RECT -0.42 0.545 5.95 0.755 ;
+        RECT 6.57 0.545 13.02 0.755 ;
+        RECT 13.64 0.545 20.09 0.755 ;
+        RECT 20.71 0.545 27.16 0.755 ;
+        RECT 27.78 0.545 34.23 0.755 ;
+        RECT 34.85 0.545 42.52 0.755 ;
+        RECT 43.14 0.545 49.59 0.755 ;
+        RECT 50.21 0.545 56.66 0.755 ;
+        RECT 57.28 0.545 63.73 0.755 ;
+        RECT 64.35 0.545 70.8 0.755 ;
+        RECT 71.42 0.545 79.09 0.755 ;
+        RECT 79.71 0.545 86.16 0.755 ;
+        RECT 86.78 0.545 93.23 0.755 ;
+        RECT 93.85 0.545 100.3 0.755 ;
+        RECT 100.92 0.545 108.59 0.755 ;
+        RECT 109.21 0.545 115.66 0.755 ;
+        RECT 116.28 0.545 122.73 0.755 ;
+        RECT 123.35 0.545 129.8 0.755 ;
+        RECT 130.42 0.545 134.33 2.925 ;
+        RECT -0.97 0.755 130.42 2.925 ;
+        RECT -0.97 2.925 73.195 3.07 ;
+        RECT 73.195 2.925 73.44 8.445 ;
         RECT 74.06 2.925 134.33 3.07 ;
-        RECT -0.97 3.07 10.435 6.77 ;
-        RECT 11.565 3.07 14.795 6.77 ;
-        RECT 15.415 3.07 17.505 6.77 ;
+        RECT -0.97 3.07 10.435 3.645 ;
+        RECT 11.565 3.07 14.795 3.645 ;
+        RECT 15.415 3.07 17.505 3.645 ;
         RECT 18.635 3.07 21.865 6.77 ;
         RECT 22.485 3.07 24.575 6.77 ;
         RECT 25.705 3.07 28.935 6.77 ;
@@ -740,7 +763,6 @@ MACRO sram8t_array_16x16
         RECT 62.275 3.07 65.505 6.77 ;
         RECT 66.125 3.07 68.215 6.77 ;
         RECT 69.345 3.07 72.575 6.77 ;
-        RECT 73.195 3.07 73.44 62.505 ;
         RECT 74.06 3.07 76.505 6.77 ;
         RECT 77.635 3.07 80.865 6.77 ;
         RECT 81.485 3.07 83.575 6.77 ;
@@ -756,9 +778,164 @@ MACRO sram8t_array_16x16
         RECT 118.055 3.07 120.145 6.77 ;
         RECT 121.275 3.07 124.505 6.77 ;
         RECT 125.125 3.07 134.33 62.505 ;
-        RECT -0.97 6.77 73.195 62.505 ;
+        RECT -0.97 3.645 8.08 4.675 ;
+        RECT 15.78 3.645 17.505 4.675 ;
+        RECT -0.97 4.675 10.435 6.77 ;
+        RECT 11.565 4.675 14.795 6.77 ;
+        RECT 15.415 4.675 17.505 6.77 ;
+        RECT -0.97 6.77 73.195 8.445 ;
         RECT 74.06 6.77 125.125 62.505 ;
+        RECT -0.97 8.445 8.08 9.475 ;
+        RECT 15.78 8.445 73.44 60.93 ;
+        RECT -0.97 9.475 15.78 10.205 ;
+        RECT -0.97 10.205 8.08 11.235 ;
+        RECT -0.97 11.235 15.78 15.005 ;
+        RECT -0.97 15.005 8.08 16.035 ;
+        RECT -0.97 16.035 15.78 16.765 ;
+        RECT -0.97 16.765 8.08 17.795 ;
+        RECT -0.97 17.795 15.78 21.565 ;
+        RECT -0.97 21.565 8.08 22.595 ;
+        RECT -0.97 22.595 15.78 23.325 ;
+        RECT -0.97 23.325 8.08 24.355 ;
+        RECT -0.97 24.355 15.78 28.125 ;
+        RECT -0.97 28.125 8.08 29.155 ;
+        RECT -0.97 29.155 15.78 29.885 ;
+        RECT -0.97 29.885 8.08 30.915 ;
+        RECT -0.97 30.915 15.78 34.685 ;
+        RECT -0.97 34.685 8.08 35.715 ;
+        RECT -0.97 35.715 15.78 36.445 ;
+        RECT -0.97 36.445 8.08 37.475 ;
+        RECT -0.97 37.475 15.78 41.245 ;
+        RECT -0.97 41.245 8.08 42.275 ;
+        RECT -0.97 42.275 15.78 43.005 ;
+        RECT -0.97 43.005 8.08 44.035 ;
+        RECT -0.97 44.035 15.78 47.805 ;
+        RECT -0.97 47.805 8.08 48.835 ;
+        RECT -0.97 48.835 15.78 49.565 ;
+        RECT -0.97 49.565 8.08 50.595 ;
+        RECT -0.97 50.595 15.78 54.365 ;
+        RECT -0.97 54.365 8.08 55.395 ;
+        RECT -0.97 55.395 15.78 60.31 ;
+        RECT -0.97 60.31 7.87 60.93 ;
+        RECT -0.97 60.93 73.44 62.505 ;
         RECT -0.97 62.505 134.33 63.29 ;
+        RECT 3.575 0 3.775 0.545 ;
+        RECT 4.085 0 4.285 0.545 ;
+        RECT 7.935 0 8.135 0.545 ;
+        RECT 10.645 0 10.845 0.545 ;
+        RECT 11.155 0 11.355 0.545 ;
+        RECT 15.005 0 15.205 0.545 ;
+        RECT 17.715 0 17.915 0.545 ;
+        RECT 18.225 0 18.425 0.545 ;
+        RECT 22.075 0 22.275 0.545 ;
+        RECT 24.785 0 24.985 0.545 ;
+        RECT 25.295 0 25.495 0.545 ;
+        RECT 29.145 0 29.345 0.545 ;
+        RECT 31.855 0 32.055 0.545 ;
+        RECT 32.365 0 32.565 0.545 ;
+        RECT 36.215 0 36.415 0.545 ;
+        RECT 40.145 0 40.345 0.545 ;
+        RECT 40.655 0 40.855 0.545 ;
+        RECT 44.505 0 44.705 0.545 ;
+        RECT 47.215 0 47.415 0.545 ;
+        RECT 47.725 0 47.925 0.545 ;
+        RECT 51.575 0 51.775 0.545 ;
+        RECT 54.285 0 54.485 0.545 ;
+        RECT 54.795 0 54.995 0.545 ;
+        RECT 58.645 0 58.845 0.545 ;
+        RECT 61.355 0 61.555 0.545 ;
+        RECT 61.865 0 62.065 0.545 ;
+        RECT 65.715 0 65.915 0.545 ;
+        RECT 68.425 0 68.625 0.545 ;
+        RECT 68.935 0 69.135 0.545 ;
+        RECT 72.785 0 72.985 0.545 ;
+        RECT 76.715 0 76.915 0.545 ;
+        RECT 77.225 0 77.425 0.545 ;
+        RECT 81.075 0 81.275 0.545 ;
+        RECT 83.785 0 83.985 0.545 ;
+        RECT 84.295 0 84.495 0.545 ;
+        RECT 88.145 0 88.345 0.545 ;
+        RECT 90.855 0 91.055 0.545 ;
+        RECT 91.365 0 91.565 0.545 ;
+        RECT 95.215 0 95.415 0.545 ;
+        RECT 97.925 0 98.125 0.545 ;
+        RECT 98.435 0 98.635 0.545 ;
+        RECT 102.285 0 102.485 0.545 ;
+        RECT 106.215 0 106.415 0.545 ;
+        RECT 106.725 0 106.925 0.545 ;
+        RECT 110.575 0 110.775 0.545 ;
+        RECT 113.285 0 113.485 0.545 ;
+        RECT 113.795 0 113.995 0.545 ;
+        RECT 117.645 0 117.845 0.545 ;
+        RECT 120.355 0 120.555 0.545 ;
+        RECT 120.865 0 121.065 0.545 ;
+        RECT 124.715 0 124.915 0.545 ;
+        RECT 127.425 0 127.625 0.545 ;
+        RECT 127.935 0 128.135 0.545 ;
+        RECT 131.785 0 131.985 0.545 ;
+        RECT 8.08 3.645 8.135 4.675 ;
+        RECT 8.08 8.445 8.135 9.475 ;
+        RECT 10.645 8.445 10.845 9.475 ;
+        RECT 11.155 8.445 11.355 9.475 ;
+        RECT 15.005 8.445 15.205 9.475 ;
+        RECT 8.08 10.205 8.135 11.235 ;
+        RECT 10.645 10.205 10.845 11.235 ;
+        RECT 11.155 10.205 11.355 11.235 ;
+        RECT 15.005 10.205 15.205 11.235 ;
+        RECT 8.08 15.005 8.135 16.035 ;
+        RECT 10.645 15.005 10.845 16.035 ;
+        RECT 11.155 15.005 11.355 16.035 ;
+        RECT 15.005 15.005 15.205 16.035 ;
+        RECT 8.08 16.765 8.135 17.795 ;
+        RECT 10.645 16.765 10.845 17.795 ;
+        RECT 11.155 16.765 11.355 17.795 ;
+        RECT 15.005 16.765 15.205 17.795 ;
+        RECT 8.08 21.565 8.135 22.595 ;
+        RECT 10.645 21.565 10.845 22.595 ;
+        RECT 11.155 21.565 11.355 22.595 ;
+        RECT 15.005 21.565 15.205 22.595 ;
+        RECT 8.08 23.325 8.135 24.355 ;
+        RECT 10.645 23.325 10.845 24.355 ;
+        RECT 11.155 23.325 11.355 24.355 ;
+        RECT 15.005 23.325 15.205 24.355 ;
+        RECT 8.08 28.125 8.135 29.155 ;
+        RECT 10.645 28.125 10.845 29.155 ;
+        RECT 11.155 28.125 11.355 29.155 ;
+        RECT 15.005 28.125 15.205 29.155 ;
+        RECT 8.08 29.885 8.135 30.915 ;
+        RECT 10.645 29.885 10.845 30.915 ;
+        RECT 11.155 29.885 11.355 30.915 ;
+        RECT 15.005 29.885 15.205 30.915 ;
+        RECT 8.08 34.685 8.135 35.715 ;
+        RECT 10.645 34.685 10.845 35.715 ;
+        RECT 11.155 34.685 11.355 35.715 ;
+        RECT 15.005 34.685 15.205 35.715 ;
+        RECT 8.08 36.445 8.135 37.475 ;
+        RECT 10.645 36.445 10.845 37.475 ;
+        RECT 11.155 36.445 11.355 37.475 ;
+        RECT 15.005 36.445 15.205 37.475 ;
+        RECT 8.08 41.245 8.135 42.275 ;
+        RECT 10.645 41.245 10.845 42.275 ;
+        RECT 11.155 41.245 11.355 42.275 ;
+        RECT 15.005 41.245 15.205 42.275 ;
+        RECT 8.08 43.005 8.135 44.035 ;
+        RECT 10.645 43.005 10.845 44.035 ;
+        RECT 11.155 43.005 11.355 44.035 ;
+        RECT 15.005 43.005 15.205 44.035 ;
+        RECT 8.08 47.805 8.135 48.835 ;
+        RECT 10.645 47.805 10.845 48.835 ;
+        RECT 11.155 47.805 11.355 48.835 ;
+        RECT 15.005 47.805 15.205 48.835 ;
+        RECT 8.08 49.565 8.135 50.595 ;
+        RECT 10.645 49.565 10.845 50.595 ;
+        RECT 11.155 49.565 11.355 50.595 ;
+        RECT 15.005 49.565 15.205 50.595 ;
+        RECT 8.08 54.365 8.135 55.395 ;
+        RECT 10.645 54.365 10.845 55.395 ;
+        RECT 11.155 54.365 11.355 55.395 ;
+        RECT 15.005 54.365 15.205 55.395 ;
+        RECT 7.935 60.31 8.135 60.93 ;
+        RECT 15.005 60.31 15.205 60.93 ;
   END
 END sram8t_array_16x16
 

@@ -383,18 +383,32 @@ MACRO sram8t_array_8x8
         RECT 8.08 29.155 15.57 34.07 ;
         RECT -0.97 34.69 75.33 37.05 ;
       LAYER Metal3 ;
-        RECT -0.97 -0.97 75.33 2.925 ;
-        RECT -0.97 2.925 36.87 3.07 ;
+        RECT -0.97 -0.97 74.78 -0.21 ;
+        RECT 74.78 -0.97 75.33 0.545 ;
+        RECT -0.97 -0.21 -0.42 0.755 ;
+        RECT -0.42 0.545 5.95 0.755 ;
+        RECT 6.57 0.545 13.02 0.755 ;
+        RECT 13.64 0.545 20.09 0.755 ;
+        RECT 20.71 0.545 27.16 0.755 ;
+        RECT 27.78 0.545 34.23 0.755 ;
+        RECT 34.85 0.545 42.52 0.755 ;
+        RECT 43.14 0.545 49.59 0.755 ;
+        RECT 50.21 0.545 56.66 0.755 ;
+        RECT 57.28 0.545 63.73 0.755 ;
+        RECT 64.35 0.545 70.8 0.755 ;
+        RECT 71.42 0.545 75.33 2.925 ;
+        RECT -0.97 0.755 71.42 2.925 ;
+        RECT -0.97 2.925 36.625 3.07 ;
+        RECT 36.625 2.925 36.87 8.445 ;
         RECT 37.49 2.925 75.33 3.07 ;
-        RECT -0.97 3.07 10.435 6.77 ;
-        RECT 11.565 3.07 14.795 6.77 ;
-        RECT 15.415 3.07 17.505 6.77 ;
+        RECT -0.97 3.07 10.435 3.645 ;
+        RECT 11.565 3.07 14.795 3.645 ;
+        RECT 15.415 3.07 17.505 3.645 ;
         RECT 18.635 3.07 21.865 6.77 ;
         RECT 22.485 3.07 24.575 6.77 ;
         RECT 25.705 3.07 28.935 6.77 ;
         RECT 29.555 3.07 31.645 6.77 ;
         RECT 32.775 3.07 36.005 6.77 ;
-        RECT 36.625 3.07 36.87 36.265 ;
         RECT 37.49 3.07 39.935 6.77 ;
         RECT 41.065 3.07 44.295 6.77 ;
         RECT 44.915 3.07 47.005 6.77 ;
@@ -404,9 +418,92 @@ MACRO sram8t_array_8x8
         RECT 59.055 3.07 61.145 6.77 ;
         RECT 62.275 3.07 65.505 6.77 ;
         RECT 66.125 3.07 75.33 36.265 ;
-        RECT -0.97 6.77 36.625 36.265 ;
+        RECT -0.97 3.645 8.08 4.675 ;
+        RECT 15.78 3.645 17.505 4.675 ;
+        RECT -0.97 4.675 10.435 6.77 ;
+        RECT 11.565 4.675 14.795 6.77 ;
+        RECT 15.415 4.675 17.505 6.77 ;
+        RECT -0.97 6.77 36.625 8.445 ;
         RECT 37.49 6.77 66.125 36.265 ;
+        RECT -0.97 8.445 8.08 9.475 ;
+        RECT 15.78 8.445 36.87 34.69 ;
+        RECT -0.97 9.475 15.78 10.205 ;
+        RECT -0.97 10.205 8.08 11.235 ;
+        RECT -0.97 11.235 15.78 15.005 ;
+        RECT -0.97 15.005 8.08 16.035 ;
+        RECT -0.97 16.035 15.78 16.765 ;
+        RECT -0.97 16.765 8.08 17.795 ;
+        RECT -0.97 17.795 15.78 21.565 ;
+        RECT -0.97 21.565 8.08 22.595 ;
+        RECT -0.97 22.595 15.78 23.325 ;
+        RECT -0.97 23.325 8.08 24.355 ;
+        RECT -0.97 24.355 15.78 28.125 ;
+        RECT -0.97 28.125 8.08 29.155 ;
+        RECT -0.97 29.155 15.78 34.07 ;
+        RECT -0.97 34.07 7.87 34.69 ;
+        RECT -0.97 34.69 36.87 36.265 ;
         RECT -0.97 36.265 75.33 37.05 ;
+        RECT 3.575 0 3.775 0.545 ;
+        RECT 4.085 0 4.285 0.545 ;
+        RECT 7.935 0 8.135 0.545 ;
+        RECT 10.645 0 10.845 0.545 ;
+        RECT 11.155 0 11.355 0.545 ;
+        RECT 15.005 0 15.205 0.545 ;
+        RECT 17.715 0 17.915 0.545 ;
+        RECT 18.225 0 18.425 0.545 ;
+        RECT 22.075 0 22.275 0.545 ;
+        RECT 24.785 0 24.985 0.545 ;
+        RECT 25.295 0 25.495 0.545 ;
+        RECT 29.145 0 29.345 0.545 ;
+        RECT 31.855 0 32.055 0.545 ;
+        RECT 32.365 0 32.565 0.545 ;
+        RECT 36.215 0 36.415 0.545 ;
+        RECT 40.145 0 40.345 0.545 ;
+        RECT 40.655 0 40.855 0.545 ;
+        RECT 44.505 0 44.705 0.545 ;
+        RECT 47.215 0 47.415 0.545 ;
+        RECT 47.725 0 47.925 0.545 ;
+        RECT 51.575 0 51.775 0.545 ;
+        RECT 54.285 0 54.485 0.545 ;
+        RECT 54.795 0 54.995 0.545 ;
+        RECT 58.645 0 58.845 0.545 ;
+        RECT 61.355 0 61.555 0.545 ;
+        RECT 61.865 0 62.065 0.545 ;
+        RECT 65.715 0 65.915 0.545 ;
+        RECT 68.425 0 68.625 0.545 ;
+        RECT 68.935 0 69.135 0.545 ;
+        RECT 72.785 0 72.985 0.545 ;
+        RECT 8.08 3.645 8.135 4.675 ;
+        RECT 8.08 8.445 8.135 9.475 ;
+        RECT 10.645 8.445 10.845 9.475 ;
+        RECT 11.155 8.445 11.355 9.475 ;
+        RECT 15.005 8.445 15.205 9.475 ;
+        RECT 8.08 10.205 8.135 11.235 ;
+        RECT 10.645 10.205 10.845 11.235 ;
+        RECT 11.155 10.205 11.355 11.235 ;
+        RECT 15.005 10.205 15.205 11.235 ;
+        RECT 8.08 15.005 8.135 16.035 ;
+        RECT 10.645 15.005 10.845 16.035 ;
+        RECT 11.155 15.005 11.355 16.035 ;
+        RECT 15.005 15.005 15.205 16.035 ;
+        RECT 8.08 16.765 8.135 17.795 ;
+        RECT 10.645 16.765 10.845 17.795 ;
+        RECT 11.155 16.765 11.355 17.795 ;
+        RECT 15.005 16.765 15.205 17.795 ;
+        RECT 8.08 21.565 8.135 22.595 ;
+        RECT 10.645 21.565 10.845 22.595 ;
+        RECT 11.155 21.565 11.355 22.595 ;
+        RECT 15.005 21.565 15.205 22.595 ;
+        RECT 8.08 23.325 8.135 24.355 ;
+        RECT 10.645 23.325 10.845 24.355 ;
+        RECT 11.155 23.325 11.355 24.355 ;
+        RECT 15.005 23.325 15.205 24.355 ;
+        RECT 8.08 28.125 8.135 29.155 ;
+        RECT 10.645 28.125 10.845 29.155 ;
+        RECT 11.155 28.125 11.355 29.155 ;
+        RECT 15.005 28.125 15.205 29.155 ;
+        RECT 7.935 34.07 8.135 34.69 ;
+        RECT 15.005 34.07 15.205 34.69 ;
   END
 END sram8t_array_8x8
 

@@ -493,14 +493,29 @@ MACRO sram8t_array_13x9
         RECT 6.46 46.155 12.57 53.12 ;
         RECT -1.04 53.63 68.25 56.4 ;
       LAYER met2 ;
-        RECT -1.04 -1.04 68.25 3.16 ;
+        RECT -1.04 -1.04 67.49 -0.14 ;
+        RECT 67.49 -1.04 68.25 0.435 ;
+        RECT -1.04 -0.14 -0.28 0.575 ;
+        RECT -0.28 0.435 4.79 0.575 ;
+        RECT 5.3 0.435 10.62 0.575 ;
+        RECT 11.13 0.435 16.45 0.575 ;
+        RECT 16.96 0.435 22.28 0.575 ;
+        RECT 22.79 0.435 28.88 0.575 ;
+        RECT 29.39 0.435 34.71 0.575 ;
+        RECT 35.22 0.435 40.54 0.575 ;
+        RECT 41.05 0.435 46.37 0.575 ;
+        RECT 46.88 0.435 52.97 0.575 ;
+        RECT 53.48 0.435 58.8 0.575 ;
+        RECT 59.31 0.435 64.63 0.575 ;
+        RECT 65.14 0.435 68.25 3.16 ;
+        RECT -1.04 0.575 65.14 3.16 ;
         RECT -1.04 3.16 48.17 3.32 ;
         RECT 48.17 3.16 48.295 7.06 ;
         RECT 48.835 3.16 68.25 3.32 ;
-        RECT -1.04 3.32 8.27 7.06 ;
-        RECT 8.81 3.32 8.83 7.06 ;
-        RECT 9.37 3.32 11.88 7.06 ;
-        RECT 12.42 3.32 14.1 7.06 ;
+        RECT -1.04 3.32 8.27 3.755 ;
+        RECT 8.81 3.32 8.83 3.755 ;
+        RECT 9.37 3.32 11.88 3.755 ;
+        RECT 12.42 3.32 14.1 3.755 ;
         RECT 14.64 3.32 14.66 7.06 ;
         RECT 15.2 3.32 17.71 7.06 ;
         RECT 18.25 3.32 19.93 7.06 ;
@@ -525,9 +540,114 @@ MACRO sram8t_array_13x9
         RECT 56.99 3.32 57.01 7.06 ;
         RECT 57.55 3.32 60.06 7.06 ;
         RECT 60.6 3.32 68.25 52.2 ;
-        RECT -1.04 7.06 48.295 52.2 ;
+        RECT -1.04 3.755 6.46 4.635 ;
+        RECT 12.71 3.755 14.1 4.635 ;
+        RECT -1.04 4.635 8.27 7.06 ;
+        RECT 8.81 4.635 8.83 7.06 ;
+        RECT 9.37 4.635 11.88 7.06 ;
+        RECT 12.42 4.635 14.1 7.06 ;
+        RECT -1.04 7.06 48.295 9.205 ;
         RECT 48.835 7.06 60.6 52.2 ;
-        RECT -1.04 52.2 68.25 56.4 ;
+        RECT -1.04 9.205 6.46 10.085 ;
+        RECT 12.71 9.205 48.295 46.155 ;
+        RECT -1.04 10.085 12.71 10.675 ;
+        RECT -1.04 10.675 6.46 11.555 ;
+        RECT -1.04 11.555 12.71 16.125 ;
+        RECT -1.04 16.125 6.46 17.005 ;
+        RECT -1.04 17.005 12.71 17.595 ;
+        RECT -1.04 17.595 6.46 18.475 ;
+        RECT -1.04 18.475 12.71 23.045 ;
+        RECT -1.04 23.045 6.46 23.925 ;
+        RECT -1.04 23.925 12.71 24.515 ;
+        RECT -1.04 24.515 6.46 25.395 ;
+        RECT -1.04 25.395 12.71 29.965 ;
+        RECT -1.04 29.965 6.46 30.845 ;
+        RECT -1.04 30.845 12.71 31.435 ;
+        RECT -1.04 31.435 6.46 32.315 ;
+        RECT -1.04 32.315 12.71 36.885 ;
+        RECT -1.04 36.885 6.46 37.765 ;
+        RECT -1.04 37.765 12.71 38.355 ;
+        RECT -1.04 38.355 6.46 39.235 ;
+        RECT -1.04 39.235 12.71 43.805 ;
+        RECT -1.04 43.805 6.46 44.685 ;
+        RECT -1.04 44.685 12.71 45.275 ;
+        RECT -1.04 45.275 6.46 46.155 ;
+        RECT -1.04 46.155 48.295 52.2 ;
+        RECT -1.04 52.2 68.25 53.12 ;
+        RECT -1.04 53.12 6.32 53.63 ;
+        RECT 12.71 53.12 68.25 53.63 ;
+        RECT -1.04 53.63 68.25 56.4 ;
+        RECT 2.58 0 2.84 0.435 ;
+        RECT 3.14 0 3.4 0.435 ;
+        RECT 6.19 0 6.45 0.435 ;
+        RECT 8.41 0 8.67 0.435 ;
+        RECT 8.97 0 9.23 0.435 ;
+        RECT 12.02 0 12.28 0.435 ;
+        RECT 14.24 0 14.5 0.435 ;
+        RECT 14.8 0 15.06 0.435 ;
+        RECT 17.85 0 18.11 0.435 ;
+        RECT 20.07 0 20.33 0.435 ;
+        RECT 20.63 0 20.89 0.435 ;
+        RECT 23.68 0 23.94 0.435 ;
+        RECT 26.67 0 26.93 0.435 ;
+        RECT 27.23 0 27.49 0.435 ;
+        RECT 30.28 0 30.54 0.435 ;
+        RECT 32.5 0 32.76 0.435 ;
+        RECT 33.06 0 33.32 0.435 ;
+        RECT 36.11 0 36.37 0.435 ;
+        RECT 38.33 0 38.59 0.435 ;
+        RECT 38.89 0 39.15 0.435 ;
+        RECT 41.94 0 42.2 0.435 ;
+        RECT 44.16 0 44.42 0.435 ;
+        RECT 44.72 0 44.98 0.435 ;
+        RECT 47.77 0 48.03 0.435 ;
+        RECT 50.76 0 51.02 0.435 ;
+        RECT 51.32 0 51.58 0.435 ;
+        RECT 54.37 0 54.63 0.435 ;
+        RECT 56.59 0 56.85 0.435 ;
+        RECT 57.15 0 57.41 0.435 ;
+        RECT 60.2 0 60.46 0.435 ;
+        RECT 62.42 0 62.68 0.435 ;
+        RECT 62.98 0 63.24 0.435 ;
+        RECT 66.03 0 66.29 0.435 ;
+        RECT 8.41 9.205 8.67 10.085 ;
+        RECT 8.97 9.205 9.23 10.085 ;
+        RECT 12.02 9.205 12.28 10.085 ;
+        RECT 8.41 10.675 8.67 11.555 ;
+        RECT 8.97 10.675 9.23 11.555 ;
+        RECT 12.02 10.675 12.28 11.555 ;
+        RECT 8.41 16.125 8.67 17.005 ;
+        RECT 8.97 16.125 9.23 17.005 ;
+        RECT 12.02 16.125 12.28 17.005 ;
+        RECT 8.41 17.595 8.67 18.475 ;
+        RECT 8.97 17.595 9.23 18.475 ;
+        RECT 12.02 17.595 12.28 18.475 ;
+        RECT 8.41 23.045 8.67 23.925 ;
+        RECT 8.97 23.045 9.23 23.925 ;
+        RECT 12.02 23.045 12.28 23.925 ;
+        RECT 8.41 24.515 8.67 25.395 ;
+        RECT 8.97 24.515 9.23 25.395 ;
+        RECT 12.02 24.515 12.28 25.395 ;
+        RECT 8.41 29.965 8.67 30.845 ;
+        RECT 8.97 29.965 9.23 30.845 ;
+        RECT 12.02 29.965 12.28 30.845 ;
+        RECT 8.41 31.435 8.67 32.315 ;
+        RECT 8.97 31.435 9.23 32.315 ;
+        RECT 12.02 31.435 12.28 32.315 ;
+        RECT 8.41 36.885 8.67 37.765 ;
+        RECT 8.97 36.885 9.23 37.765 ;
+        RECT 12.02 36.885 12.28 37.765 ;
+        RECT 8.41 38.355 8.67 39.235 ;
+        RECT 8.97 38.355 9.23 39.235 ;
+        RECT 12.02 38.355 12.28 39.235 ;
+        RECT 8.41 43.805 8.67 44.685 ;
+        RECT 8.97 43.805 9.23 44.685 ;
+        RECT 12.02 43.805 12.28 44.685 ;
+        RECT 8.41 45.275 8.67 46.155 ;
+        RECT 8.97 45.275 9.23 46.155 ;
+        RECT 12.02 45.275 12.28 46.155 ;
+        RECT 6.32 53.12 6.45 53.63 ;
+        RECT 12.02 53.12 12.28 53.63 ;
   END
 END sram8t_array_13x9
 

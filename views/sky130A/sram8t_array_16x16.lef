@@ -719,14 +719,36 @@ MACRO sram8t_array_16x16
         RECT 6.46 58.525 12.57 64.01 ;
         RECT -1.04 64.52 109.83 66.78 ;
       LAYER met2 ;
-        RECT -1.04 -1.04 109.83 3.16 ;
+        RECT -1.04 -1.04 109.07 -0.14 ;
+        RECT 109.07 -1.04 109.83 0.435 ;
+        RECT -1.04 -0.14 -0.28 0.575 ;
+        RECT -0.28 0.435 4.79 0.575 ;
+        RECT 5.3 0.435 10.62 0.575 ;
+        RECT 11.13 0.435 16.45 0.575 ;
+        RECT 16.96 0.435 22.28 0.575 ;
+        RECT 22.79 0.435 28.11 0.575 ;
+        RECT 28.62 0.435 34.71 0.575 ;
+        RECT 35.22 0.435 40.54 0.575 ;
+        RECT 41.05 0.435 46.37 0.575 ;
+        RECT 46.88 0.435 52.2 0.575 ;
+        RECT 52.71 0.435 58.03 0.575 ;
+        RECT 58.54 0.435 64.63 0.575 ;
+        RECT 65.14 0.435 70.46 0.575 ;
+        RECT 70.97 0.435 76.29 0.575 ;
+        RECT 76.8 0.435 82.12 0.575 ;
+        RECT 82.63 0.435 88.72 0.575 ;
+        RECT 89.23 0.435 94.55 0.575 ;
+        RECT 95.06 0.435 100.38 0.575 ;
+        RECT 100.89 0.435 106.21 0.575 ;
+        RECT 106.72 0.435 109.83 3.16 ;
+        RECT -1.04 0.575 106.72 3.16 ;
         RECT -1.04 3.16 59.83 3.32 ;
         RECT 59.83 3.16 59.955 7.06 ;
         RECT 60.495 3.16 109.83 3.32 ;
-        RECT -1.04 3.32 8.27 7.06 ;
-        RECT 8.81 3.32 8.83 7.06 ;
-        RECT 9.37 3.32 11.88 7.06 ;
-        RECT 12.42 3.32 14.1 7.06 ;
+        RECT -1.04 3.32 8.27 3.755 ;
+        RECT 8.81 3.32 8.83 3.755 ;
+        RECT 9.37 3.32 11.88 3.755 ;
+        RECT 12.42 3.32 14.1 3.755 ;
         RECT 14.64 3.32 14.66 7.06 ;
         RECT 15.2 3.32 17.71 7.06 ;
         RECT 18.25 3.32 19.93 7.06 ;
@@ -772,9 +794,149 @@ MACRO sram8t_array_16x16
         RECT 98.57 3.32 98.59 7.06 ;
         RECT 99.13 3.32 101.64 7.06 ;
         RECT 102.18 3.32 109.83 65.89 ;
-        RECT -1.04 7.06 59.955 65.89 ;
+        RECT -1.04 3.755 6.46 4.635 ;
+        RECT 12.71 3.755 14.1 4.635 ;
+        RECT -1.04 4.635 8.27 7.06 ;
+        RECT 8.81 4.635 8.83 7.06 ;
+        RECT 9.37 4.635 11.88 7.06 ;
+        RECT 12.42 4.635 14.1 7.06 ;
+        RECT -1.04 7.06 59.955 9.205 ;
         RECT 60.495 7.06 102.18 65.89 ;
+        RECT -1.04 9.205 6.46 10.085 ;
+        RECT 12.71 9.205 59.955 64.52 ;
+        RECT -1.04 10.085 12.71 10.675 ;
+        RECT -1.04 10.675 6.46 11.555 ;
+        RECT -1.04 11.555 12.71 16.125 ;
+        RECT -1.04 16.125 6.46 17.005 ;
+        RECT -1.04 17.005 12.71 17.595 ;
+        RECT -1.04 17.595 6.46 18.475 ;
+        RECT -1.04 18.475 12.71 23.045 ;
+        RECT -1.04 23.045 6.46 23.925 ;
+        RECT -1.04 23.925 12.71 24.515 ;
+        RECT -1.04 24.515 6.46 25.395 ;
+        RECT -1.04 25.395 12.71 29.965 ;
+        RECT -1.04 29.965 6.46 30.845 ;
+        RECT -1.04 30.845 12.71 31.435 ;
+        RECT -1.04 31.435 6.46 32.315 ;
+        RECT -1.04 32.315 12.71 36.885 ;
+        RECT -1.04 36.885 6.46 37.765 ;
+        RECT -1.04 37.765 12.71 38.355 ;
+        RECT -1.04 38.355 6.46 39.235 ;
+        RECT -1.04 39.235 12.71 43.805 ;
+        RECT -1.04 43.805 6.46 44.685 ;
+        RECT -1.04 44.685 12.71 45.275 ;
+        RECT -1.04 45.275 6.46 46.155 ;
+        RECT -1.04 46.155 12.71 50.725 ;
+        RECT -1.04 50.725 6.46 51.605 ;
+        RECT -1.04 51.605 12.71 52.195 ;
+        RECT -1.04 52.195 6.46 53.075 ;
+        RECT -1.04 53.075 12.71 57.645 ;
+        RECT -1.04 57.645 6.46 58.525 ;
+        RECT -1.04 58.525 12.71 64.01 ;
+        RECT -1.04 64.01 6.32 64.52 ;
+        RECT -1.04 64.52 59.955 65.89 ;
         RECT -1.04 65.89 109.83 66.78 ;
+        RECT 2.58 0 2.84 0.435 ;
+        RECT 3.14 0 3.4 0.435 ;
+        RECT 6.19 0 6.45 0.435 ;
+        RECT 8.41 0 8.67 0.435 ;
+        RECT 8.97 0 9.23 0.435 ;
+        RECT 12.02 0 12.28 0.435 ;
+        RECT 14.24 0 14.5 0.435 ;
+        RECT 14.8 0 15.06 0.435 ;
+        RECT 17.85 0 18.11 0.435 ;
+        RECT 20.07 0 20.33 0.435 ;
+        RECT 20.63 0 20.89 0.435 ;
+        RECT 23.68 0 23.94 0.435 ;
+        RECT 25.9 0 26.16 0.435 ;
+        RECT 26.46 0 26.72 0.435 ;
+        RECT 29.51 0 29.77 0.435 ;
+        RECT 32.5 0 32.76 0.435 ;
+        RECT 33.06 0 33.32 0.435 ;
+        RECT 36.11 0 36.37 0.435 ;
+        RECT 38.33 0 38.59 0.435 ;
+        RECT 38.89 0 39.15 0.435 ;
+        RECT 41.94 0 42.2 0.435 ;
+        RECT 44.16 0 44.42 0.435 ;
+        RECT 44.72 0 44.98 0.435 ;
+        RECT 47.77 0 48.03 0.435 ;
+        RECT 49.99 0 50.25 0.435 ;
+        RECT 50.55 0 50.81 0.435 ;
+        RECT 53.6 0 53.86 0.435 ;
+        RECT 55.82 0 56.08 0.435 ;
+        RECT 56.38 0 56.64 0.435 ;
+        RECT 59.43 0 59.69 0.435 ;
+        RECT 62.42 0 62.68 0.435 ;
+        RECT 62.98 0 63.24 0.435 ;
+        RECT 66.03 0 66.29 0.435 ;
+        RECT 68.25 0 68.51 0.435 ;
+        RECT 68.81 0 69.07 0.435 ;
+        RECT 71.86 0 72.12 0.435 ;
+        RECT 74.08 0 74.34 0.435 ;
+        RECT 74.64 0 74.9 0.435 ;
+        RECT 77.69 0 77.95 0.435 ;
+        RECT 79.91 0 80.17 0.435 ;
+        RECT 80.47 0 80.73 0.435 ;
+        RECT 83.52 0 83.78 0.435 ;
+        RECT 86.51 0 86.77 0.435 ;
+        RECT 87.07 0 87.33 0.435 ;
+        RECT 90.12 0 90.38 0.435 ;
+        RECT 92.34 0 92.6 0.435 ;
+        RECT 92.9 0 93.16 0.435 ;
+        RECT 95.95 0 96.21 0.435 ;
+        RECT 98.17 0 98.43 0.435 ;
+        RECT 98.73 0 98.99 0.435 ;
+        RECT 101.78 0 102.04 0.435 ;
+        RECT 104 0 104.26 0.435 ;
+        RECT 104.56 0 104.82 0.435 ;
+        RECT 107.61 0 107.87 0.435 ;
+        RECT 8.41 9.205 8.67 10.085 ;
+        RECT 8.97 9.205 9.23 10.085 ;
+        RECT 12.02 9.205 12.28 10.085 ;
+        RECT 8.41 10.675 8.67 11.555 ;
+        RECT 8.97 10.675 9.23 11.555 ;
+        RECT 12.02 10.675 12.28 11.555 ;
+        RECT 8.41 16.125 8.67 17.005 ;
+        RECT 8.97 16.125 9.23 17.005 ;
+        RECT 12.02 16.125 12.28 17.005 ;
+        RECT 8.41 17.595 8.67 18.475 ;
+        RECT 8.97 17.595 9.23 18.475 ;
+        RECT 12.02 17.595 12.28 18.475 ;
+        RECT 8.41 23.045 8.67 23.925 ;
+        RECT 8.97 23.045 9.23 23.925 ;
+        RECT 12.02 23.045 12.28 23.925 ;
+        RECT 8.41 24.515 8.67 25.395 ;
+        RECT 8.97 24.515 9.23 25.395 ;
+        RECT 12.02 24.515 12.28 25.395 ;
+        RECT 8.41 29.965 8.67 30.845 ;
+        RECT 8.97 29.965 9.23 30.845 ;
+        RECT 12.02 29.965 12.28 30.845 ;
+        RECT 8.41 31.435 8.67 32.315 ;
+        RECT 8.97 31.435 9.23 32.315 ;
+        RECT 12.02 31.435 12.28 32.315 ;
+        RECT 8.41 36.885 8.67 37.765 ;
+        RECT 8.97 36.885 9.23 37.765 ;
+        RECT 12.02 36.885 12.28 37.765 ;
+        RECT 8.41 38.355 8.67 39.235 ;
+        RECT 8.97 38.355 9.23 39.235 ;
+        RECT 12.02 38.355 12.28 39.235 ;
+        RECT 8.41 43.805 8.67 44.685 ;
+        RECT 8.97 43.805 9.23 44.685 ;
+        RECT 12.02 43.805 12.28 44.685 ;
+        RECT 8.41 45.275 8.67 46.155 ;
+        RECT 8.97 45.275 9.23 46.155 ;
+        RECT 12.02 45.275 12.28 46.155 ;
+        RECT 8.41 50.725 8.67 51.605 ;
+        RECT 8.97 50.725 9.23 51.605 ;
+        RECT 12.02 50.725 12.28 51.605 ;
+        RECT 8.41 52.195 8.67 53.075 ;
+        RECT 8.97 52.195 9.23 53.075 ;
+        RECT 12.02 52.195 12.28 53.075 ;
+        RECT 8.41 57.645 8.67 58.525 ;
+        RECT 8.97 57.645 9.23 58.525 ;
+        RECT 12.02 57.645 12.28 58.525 ;
+        RECT 6.32 64.01 6.45 64.52 ;
+        RECT 12.02 64.01 12.28 64.52 ;
   END
 END sram8t_array_16x16
 

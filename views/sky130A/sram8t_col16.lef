@@ -344,15 +344,104 @@ MACRO sram8t_col16
         RECT 6.46 58.525 12.57 64.01 ;
         RECT -1.04 64.52 12.57 66.78 ;
       LAYER met2 ;
-        RECT -1.04 -1.04 20.07 3.16 ;
-        RECT -1.04 3.16 18.375 3.32 ;
-        RECT 18.915 3.16 20.07 65.89 ;
-        RECT -1.04 3.32 8.27 7.06 ;
-        RECT 8.81 3.32 8.83 7.06 ;
-        RECT 9.37 3.32 11.88 7.06 ;
-        RECT 12.42 3.32 18.375 65.89 ;
-        RECT -1.04 7.06 12.42 65.89 ;
-        RECT -1.04 65.89 20.07 66.78 ;
+        RECT -1.04 -1.04 -0.28 64.52 ;
+        RECT -0.28 -1.04 19.31 -0.14 ;
+        RECT 19.31 -1.04 20.07 65.89 ;
+        RECT -0.28 0.435 4.79 64.52 ;
+        RECT 5.3 0.435 6.32 64.52 ;
+        RECT 6.32 0.435 6.46 64.01 ;
+        RECT 6.46 0.435 8.27 3.755 ;
+        RECT 8.27 0.435 10.62 3.32 ;
+        RECT 11.13 0.435 12.42 3.32 ;
+        RECT 12.42 0.435 12.57 3.755 ;
+        RECT 12.57 0.435 12.71 64.01 ;
+        RECT 12.71 0.435 16.45 66.78 ;
+        RECT 16.96 0.435 18.375 65.89 ;
+        RECT 18.375 0.435 18.915 3.16 ;
+        RECT 18.915 0.435 19.31 65.89 ;
+        RECT 4.79 0.575 5.3 64.52 ;
+        RECT 10.62 0.575 11.13 3.32 ;
+        RECT 16.45 0.575 16.96 65.89 ;
+        RECT 8.81 3.32 8.83 3.755 ;
+        RECT 9.37 3.32 11.88 3.755 ;
+        RECT 6.46 4.635 8.27 9.205 ;
+        RECT 8.81 4.635 8.83 7.06 ;
+        RECT 9.37 4.635 11.88 7.06 ;
+        RECT 12.42 4.635 12.57 9.205 ;
+        RECT 8.27 7.06 12.42 9.205 ;
+        RECT 6.46 10.085 12.57 10.675 ;
+        RECT 6.46 11.555 12.57 16.125 ;
+        RECT 6.46 17.005 12.57 17.595 ;
+        RECT 6.46 18.475 12.57 23.045 ;
+        RECT 6.46 23.925 12.57 24.515 ;
+        RECT 6.46 25.395 12.57 29.965 ;
+        RECT 6.46 30.845 12.57 31.435 ;
+        RECT 6.46 32.315 12.57 36.885 ;
+        RECT 6.46 37.765 12.57 38.355 ;
+        RECT 6.46 39.235 12.57 43.805 ;
+        RECT 6.46 44.685 12.57 45.275 ;
+        RECT 6.46 46.155 12.57 50.725 ;
+        RECT 6.46 51.605 12.57 52.195 ;
+        RECT 6.46 53.075 12.57 57.645 ;
+        RECT 6.46 58.525 12.57 64.01 ;
+        RECT -1.04 64.52 12.71 66.78 ;
+        RECT 16.45 65.89 20.07 66.78 ;
+        RECT 2.58 0 2.84 0.435 ;
+        RECT 3.14 0 3.4 0.435 ;
+        RECT 6.19 0 6.45 0.435 ;
+        RECT 8.41 0 8.67 0.435 ;
+        RECT 8.97 0 9.23 0.435 ;
+        RECT 12.02 0 12.28 0.435 ;
+        RECT 14.24 0 14.5 0.435 ;
+        RECT 14.8 0 15.06 0.435 ;
+        RECT 17.85 0 18.11 0.435 ;
+        RECT 8.41 9.205 8.67 10.085 ;
+        RECT 8.97 9.205 9.23 10.085 ;
+        RECT 12.02 9.205 12.28 10.085 ;
+        RECT 8.41 10.675 8.67 11.555 ;
+        RECT 8.97 10.675 9.23 11.555 ;
+        RECT 12.02 10.675 12.28 11.555 ;
+        RECT 8.41 16.125 8.67 17.005 ;
+        RECT 8.97 16.125 9.23 17.005 ;
+        RECT 12.02 16.125 12.28 17.005 ;
+        RECT 8.41 17.595 8.67 18.475 ;
+        RECT 8.97 17.595 9.23 18.475 ;
+        RECT 12.02 17.595 12.28 18.475 ;
+        RECT 8.41 23.045 8.67 23.925 ;
+        RECT 8.97 23.045 9.23 23.925 ;
+        RECT 12.02 23.045 12.28 23.925 ;
+        RECT 8.41 24.515 8.67 25.395 ;
+        RECT 8.97 24.515 9.23 25.395 ;
+        RECT 12.02 24.515 12.28 25.395 ;
+        RECT 8.41 29.965 8.67 30.845 ;
+        RECT 8.97 29.965 9.23 30.845 ;
+        RECT 12.02 29.965 12.28 30.845 ;
+        RECT 8.41 31.435 8.67 32.315 ;
+        RECT 8.97 31.435 9.23 32.315 ;
+        RECT 12.02 31.435 12.28 32.315 ;
+        RECT 8.41 36.885 8.67 37.765 ;
+        RECT 8.97 36.885 9.23 37.765 ;
+        RECT 12.02 36.885 12.28 37.765 ;
+        RECT 8.41 38.355 8.67 39.235 ;
+        RECT 8.97 38.355 9.23 39.235 ;
+        RECT 12.02 38.355 12.28 39.235 ;
+        RECT 8.41 43.805 8.67 44.685 ;
+        RECT 8.97 43.805 9.23 44.685 ;
+        RECT 12.02 43.805 12.28 44.685 ;
+        RECT 8.41 45.275 8.67 46.155 ;
+        RECT 8.97 45.275 9.23 46.155 ;
+        RECT 12.02 45.275 12.28 46.155 ;
+        RECT 8.41 50.725 8.67 51.605 ;
+        RECT 8.97 50.725 9.23 51.605 ;
+        RECT 12.02 50.725 12.28 51.605 ;
+        RECT 8.41 52.195 8.67 53.075 ;
+        RECT 8.97 52.195 9.23 53.075 ;
+        RECT 12.02 52.195 12.28 53.075 ;
+        RECT 8.41 57.645 8.67 58.525 ;
+        RECT 8.97 57.645 9.23 58.525 ;
+        RECT 12.02 57.645 12.28 58.525 ;
+        RECT 6.32 64.01 6.45 64.52 ;
+        RECT 12.02 64.01 12.28 64.52 ;
   END
 END sram8t_col16
 

@@ -128,10 +128,17 @@ A row cell's LEF lists every other wire on the three routing layers as an obstru
 LEF is coarse. Each routing layer that the block uses has one obstruction over the whole SIZE,
 less a clearance of the layer's spacing (`local_space`, `h_space` and `v_space` in the kit file)
 around each pin of that layer. The pin net's metal inside the clearance is part of the PIN, and
-any other metal there is part of the obstruction, so every shape of the three layers lies under
-a PIN or an OBS of its layer and no OBS overlaps a PIN. Note that the obstruction of the layer
-above also covers the pins on the lower two layers, so a router can reach only the pins on the
-top routing layer (met2 on sky130A, Metal3 on ihp-sg13g2), from above.
+any other metal there is part of the obstruction.
+
+The wordlines, PRE_N and VSS lie on the middle routing layer (met1 on sky130A, Metal2 on
+ihp-sg13g2) and are reached through windows in the obstruction above them. On every routing
+layer above a pin, each rectangle of the PIN, grown by that layer's spacing, is cut out of the
+obstruction. Inside the window only the block's own wires of that layer are obstructed, each by
+rectangles of its own, and the rest of the window is free. A router can drop a via onto the pin
+wherever the block has no metal above it, because the window reaches one spacing beyond the pin
+for the via's landing. The bitlines and VDD lie on the top routing layer (met2 and Metal3) and
+are reached from above. Every shape of the
+three layers lies under a PIN or an OBS of its layer, and no OBS overlaps a PIN.
 
 The Verilog model is one module, sram8t_array, with the parameters ROWS and COLS and the ports of
 the SPICE subcircuit in their order (see Arrays). Each wrapper (sram8t_col16, sram8t_array_8x8
