@@ -7,14 +7,14 @@ MACRO sram8t_array_16x16
   CLASS BLOCK ;
   FOREIGN sram8t_array_16x16 0 0 ;
   ORIGIN 0.97 0.97 ;
-  SIZE 135.3 BY 64.26 ;
+  SIZE 128.1 BY 64.26 ;
   SYMMETRY X Y ;
   PIN WWL[15]
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 54.575 15.57 54.775 ;
+        RECT 7.89 54.575 14.77 54.775 ;
     END
   END WWL[15]
   PIN WWL[14]
@@ -22,7 +22,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 50.185 15.57 50.385 ;
+        RECT 7.89 50.185 14.77 50.385 ;
     END
   END WWL[14]
   PIN WWL[13]
@@ -30,7 +30,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 48.015 15.57 48.215 ;
+        RECT 7.89 48.015 14.77 48.215 ;
     END
   END WWL[13]
   PIN WWL[12]
@@ -38,7 +38,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 43.625 15.57 43.825 ;
+        RECT 7.89 43.625 14.77 43.825 ;
     END
   END WWL[12]
   PIN WWL[11]
@@ -46,7 +46,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 41.455 15.57 41.655 ;
+        RECT 7.89 41.455 14.77 41.655 ;
     END
   END WWL[11]
   PIN WWL[10]
@@ -54,7 +54,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 37.065 15.57 37.265 ;
+        RECT 7.89 37.065 14.77 37.265 ;
     END
   END WWL[10]
   PIN WWL[9]
@@ -62,7 +62,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 34.895 15.57 35.095 ;
+        RECT 7.89 34.895 14.77 35.095 ;
     END
   END WWL[9]
   PIN WWL[8]
@@ -70,7 +70,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 30.505 15.57 30.705 ;
+        RECT 7.89 30.505 14.77 30.705 ;
     END
   END WWL[8]
   PIN WWL[7]
@@ -78,7 +78,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 28.335 15.57 28.535 ;
+        RECT 7.89 28.335 14.77 28.535 ;
     END
   END WWL[7]
   PIN WWL[6]
@@ -86,7 +86,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 23.945 15.57 24.145 ;
+        RECT 7.89 23.945 14.77 24.145 ;
     END
   END WWL[6]
   PIN WWL[5]
@@ -94,7 +94,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 21.775 15.57 21.975 ;
+        RECT 7.89 21.775 14.77 21.975 ;
     END
   END WWL[5]
   PIN WWL[4]
@@ -102,7 +102,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 17.385 15.57 17.585 ;
+        RECT 7.89 17.385 14.77 17.585 ;
     END
   END WWL[4]
   PIN WWL[3]
@@ -110,7 +110,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 15.215 15.57 15.415 ;
+        RECT 7.89 15.215 14.77 15.415 ;
     END
   END WWL[3]
   PIN WWL[2]
@@ -118,7 +118,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 10.825 15.57 11.025 ;
+        RECT 7.89 10.825 14.77 11.025 ;
     END
   END WWL[2]
   PIN WWL[1]
@@ -126,7 +126,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 8.655 15.57 8.855 ;
+        RECT 7.89 8.655 14.77 8.855 ;
     END
   END WWL[1]
   PIN WWL[0]
@@ -134,7 +134,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 4.265 15.57 4.465 ;
+        RECT 7.89 4.265 14.77 4.465 ;
     END
   END WWL[0]
   PIN RWL[15]
@@ -142,7 +142,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 54.985 15.57 55.185 ;
+        RECT 7.89 54.985 14.77 55.185 ;
     END
   END RWL[15]
   PIN RWL[14]
@@ -150,7 +150,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 49.775 15.57 49.975 ;
+        RECT 7.89 49.775 14.77 49.975 ;
     END
   END RWL[14]
   PIN RWL[13]
@@ -158,7 +158,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 48.425 15.57 48.625 ;
+        RECT 7.89 48.425 14.77 48.625 ;
     END
   END RWL[13]
   PIN RWL[12]
@@ -166,7 +166,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 43.215 15.57 43.415 ;
+        RECT 7.89 43.215 14.77 43.415 ;
     END
   END RWL[12]
   PIN RWL[11]
@@ -174,7 +174,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 41.865 15.57 42.065 ;
+        RECT 7.89 41.865 14.77 42.065 ;
     END
   END RWL[11]
   PIN RWL[10]
@@ -182,7 +182,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 36.655 15.57 36.855 ;
+        RECT 7.89 36.655 14.77 36.855 ;
     END
   END RWL[10]
   PIN RWL[9]
@@ -190,7 +190,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 35.305 15.57 35.505 ;
+        RECT 7.89 35.305 14.77 35.505 ;
     END
   END RWL[9]
   PIN RWL[8]
@@ -198,7 +198,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 30.095 15.57 30.295 ;
+        RECT 7.89 30.095 14.77 30.295 ;
     END
   END RWL[8]
   PIN RWL[7]
@@ -206,7 +206,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 28.745 15.57 28.945 ;
+        RECT 7.89 28.745 14.77 28.945 ;
     END
   END RWL[7]
   PIN RWL[6]
@@ -214,7 +214,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 23.535 15.57 23.735 ;
+        RECT 7.89 23.535 14.77 23.735 ;
     END
   END RWL[6]
   PIN RWL[5]
@@ -222,7 +222,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 22.185 15.57 22.385 ;
+        RECT 7.89 22.185 14.77 22.385 ;
     END
   END RWL[5]
   PIN RWL[4]
@@ -230,7 +230,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 16.975 15.57 17.175 ;
+        RECT 7.89 16.975 14.77 17.175 ;
     END
   END RWL[4]
   PIN RWL[3]
@@ -238,7 +238,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 15.625 15.57 15.825 ;
+        RECT 7.89 15.625 14.77 15.825 ;
     END
   END RWL[3]
   PIN RWL[2]
@@ -246,7 +246,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 10.415 15.57 10.615 ;
+        RECT 7.89 10.415 14.77 10.615 ;
     END
   END RWL[2]
   PIN RWL[1]
@@ -254,7 +254,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 9.065 15.57 9.265 ;
+        RECT 7.89 9.065 14.77 9.265 ;
     END
   END RWL[1]
   PIN RWL[0]
@@ -262,7 +262,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 3.855 15.57 4.055 ;
+        RECT 7.89 3.855 14.77 4.055 ;
     END
   END RWL[0]
   PIN WBL[15]
@@ -270,7 +270,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 120.355 3.07 120.555 6.77 ;
+        RECT 113.755 3.07 113.955 6.77 ;
     END
   END WBL[15]
   PIN WBL[14]
@@ -278,7 +278,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 113.285 3.07 113.485 6.77 ;
+        RECT 107.085 3.07 107.285 6.77 ;
     END
   END WBL[14]
   PIN WBL[13]
@@ -286,7 +286,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 106.215 3.07 106.415 6.77 ;
+        RECT 100.415 3.07 100.615 6.77 ;
     END
   END WBL[13]
   PIN WBL[12]
@@ -294,7 +294,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 97.925 3.07 98.125 6.77 ;
+        RECT 92.525 3.07 92.725 6.77 ;
     END
   END WBL[12]
   PIN WBL[11]
@@ -302,7 +302,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 90.855 3.07 91.055 6.77 ;
+        RECT 85.855 3.07 86.055 6.77 ;
     END
   END WBL[11]
   PIN WBL[10]
@@ -310,7 +310,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 83.785 3.07 83.985 6.77 ;
+        RECT 79.185 3.07 79.385 6.77 ;
     END
   END WBL[10]
   PIN WBL[9]
@@ -318,7 +318,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 76.715 3.07 76.915 6.77 ;
+        RECT 72.515 3.07 72.715 6.77 ;
     END
   END WBL[9]
   PIN WBL[8]
@@ -326,7 +326,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 68.425 3.07 68.625 6.77 ;
+        RECT 64.625 3.07 64.825 6.77 ;
     END
   END WBL[8]
   PIN WBL[7]
@@ -334,7 +334,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 61.355 3.07 61.555 6.77 ;
+        RECT 57.955 3.07 58.155 6.77 ;
     END
   END WBL[7]
   PIN WBL[6]
@@ -342,7 +342,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 54.285 3.07 54.485 6.77 ;
+        RECT 51.285 3.07 51.485 6.77 ;
     END
   END WBL[6]
   PIN WBL[5]
@@ -350,7 +350,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 47.215 3.07 47.415 6.77 ;
+        RECT 44.615 3.07 44.815 6.77 ;
     END
   END WBL[5]
   PIN WBL[4]
@@ -358,7 +358,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 40.145 3.07 40.345 6.77 ;
+        RECT 37.945 3.07 38.145 6.77 ;
     END
   END WBL[4]
   PIN WBL[3]
@@ -366,7 +366,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 31.855 3.07 32.055 6.77 ;
+        RECT 30.055 3.07 30.255 6.77 ;
     END
   END WBL[3]
   PIN WBL[2]
@@ -374,7 +374,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 24.785 3.07 24.985 6.77 ;
+        RECT 23.385 3.07 23.585 6.77 ;
     END
   END WBL[2]
   PIN WBL[1]
@@ -382,7 +382,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 17.715 3.07 17.915 6.77 ;
+        RECT 16.715 3.07 16.915 6.77 ;
     END
   END WBL[1]
   PIN WBL[0]
@@ -390,7 +390,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 10.645 3.07 10.845 6.77 ;
+        RECT 10.045 3.07 10.245 6.77 ;
     END
   END WBL[0]
   PIN WBLB[15]
@@ -398,7 +398,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 120.865 3.07 121.065 6.77 ;
+        RECT 114.265 3.07 114.465 6.77 ;
     END
   END WBLB[15]
   PIN WBLB[14]
@@ -406,7 +406,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 113.795 3.07 113.995 6.77 ;
+        RECT 107.595 3.07 107.795 6.77 ;
     END
   END WBLB[14]
   PIN WBLB[13]
@@ -414,7 +414,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 106.725 3.07 106.925 6.77 ;
+        RECT 100.925 3.07 101.125 6.77 ;
     END
   END WBLB[13]
   PIN WBLB[12]
@@ -422,7 +422,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 98.435 3.07 98.635 6.77 ;
+        RECT 93.035 3.07 93.235 6.77 ;
     END
   END WBLB[12]
   PIN WBLB[11]
@@ -430,7 +430,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 91.365 3.07 91.565 6.77 ;
+        RECT 86.365 3.07 86.565 6.77 ;
     END
   END WBLB[11]
   PIN WBLB[10]
@@ -438,7 +438,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 84.295 3.07 84.495 6.77 ;
+        RECT 79.695 3.07 79.895 6.77 ;
     END
   END WBLB[10]
   PIN WBLB[9]
@@ -446,7 +446,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 77.225 3.07 77.425 6.77 ;
+        RECT 73.025 3.07 73.225 6.77 ;
     END
   END WBLB[9]
   PIN WBLB[8]
@@ -454,7 +454,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 68.935 3.07 69.135 6.77 ;
+        RECT 65.135 3.07 65.335 6.77 ;
     END
   END WBLB[8]
   PIN WBLB[7]
@@ -462,7 +462,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 61.865 3.07 62.065 6.77 ;
+        RECT 58.465 3.07 58.665 6.77 ;
     END
   END WBLB[7]
   PIN WBLB[6]
@@ -470,7 +470,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 54.795 3.07 54.995 6.77 ;
+        RECT 51.795 3.07 51.995 6.77 ;
     END
   END WBLB[6]
   PIN WBLB[5]
@@ -478,7 +478,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 47.725 3.07 47.925 6.77 ;
+        RECT 45.125 3.07 45.325 6.77 ;
     END
   END WBLB[5]
   PIN WBLB[4]
@@ -486,7 +486,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 40.655 3.07 40.855 6.77 ;
+        RECT 38.455 3.07 38.655 6.77 ;
     END
   END WBLB[4]
   PIN WBLB[3]
@@ -494,7 +494,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 32.365 3.07 32.565 6.77 ;
+        RECT 30.565 3.07 30.765 6.77 ;
     END
   END WBLB[3]
   PIN WBLB[2]
@@ -502,7 +502,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 25.295 3.07 25.495 6.77 ;
+        RECT 23.895 3.07 24.095 6.77 ;
     END
   END WBLB[2]
   PIN WBLB[1]
@@ -510,7 +510,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 18.225 3.07 18.425 6.77 ;
+        RECT 17.225 3.07 17.425 6.77 ;
     END
   END WBLB[1]
   PIN WBLB[0]
@@ -518,7 +518,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.155 3.07 11.355 6.77 ;
+        RECT 10.555 3.07 10.755 6.77 ;
     END
   END WBLB[0]
   PIN RBL[15]
@@ -526,7 +526,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 124.715 3.07 124.915 6.77 ;
+        RECT 117.915 3.07 118.115 6.77 ;
     END
   END RBL[15]
   PIN RBL[14]
@@ -534,7 +534,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 117.645 3.07 117.845 6.77 ;
+        RECT 111.245 3.07 111.445 6.77 ;
     END
   END RBL[14]
   PIN RBL[13]
@@ -542,7 +542,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 110.575 3.07 110.775 6.77 ;
+        RECT 104.575 3.07 104.775 6.77 ;
     END
   END RBL[13]
   PIN RBL[12]
@@ -550,7 +550,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 102.285 3.07 102.485 6.77 ;
+        RECT 96.685 3.07 96.885 6.77 ;
     END
   END RBL[12]
   PIN RBL[11]
@@ -558,7 +558,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 95.215 3.07 95.415 6.77 ;
+        RECT 90.015 3.07 90.215 6.77 ;
     END
   END RBL[11]
   PIN RBL[10]
@@ -566,7 +566,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 88.145 3.07 88.345 6.77 ;
+        RECT 83.345 3.07 83.545 6.77 ;
     END
   END RBL[10]
   PIN RBL[9]
@@ -574,7 +574,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 81.075 3.07 81.275 6.77 ;
+        RECT 76.675 3.07 76.875 6.77 ;
     END
   END RBL[9]
   PIN RBL[8]
@@ -582,7 +582,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 72.785 3.07 72.985 6.77 ;
+        RECT 68.785 3.07 68.985 6.77 ;
     END
   END RBL[8]
   PIN RBL[7]
@@ -590,7 +590,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 65.715 3.07 65.915 6.77 ;
+        RECT 62.115 3.07 62.315 6.77 ;
     END
   END RBL[7]
   PIN RBL[6]
@@ -598,7 +598,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 58.645 3.07 58.845 6.77 ;
+        RECT 55.445 3.07 55.645 6.77 ;
     END
   END RBL[6]
   PIN RBL[5]
@@ -606,7 +606,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 51.575 3.07 51.775 6.77 ;
+        RECT 48.775 3.07 48.975 6.77 ;
     END
   END RBL[5]
   PIN RBL[4]
@@ -614,7 +614,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 44.505 3.07 44.705 6.77 ;
+        RECT 42.105 3.07 42.305 6.77 ;
     END
   END RBL[4]
   PIN RBL[3]
@@ -622,7 +622,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 36.215 3.07 36.415 6.77 ;
+        RECT 34.215 3.07 34.415 6.77 ;
     END
   END RBL[3]
   PIN RBL[2]
@@ -630,7 +630,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 29.145 3.07 29.345 6.77 ;
+        RECT 27.545 3.07 27.745 6.77 ;
     END
   END RBL[2]
   PIN RBL[1]
@@ -638,7 +638,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 22.075 3.07 22.275 6.77 ;
+        RECT 20.875 3.07 21.075 6.77 ;
     END
   END RBL[1]
   PIN RBL[0]
@@ -646,7 +646,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 15.005 3.07 15.205 6.77 ;
+        RECT 14.205 3.07 14.405 6.77 ;
     END
   END RBL[0]
   PIN PRE_N
@@ -654,7 +654,7 @@ MACRO sram8t_array_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.08 60.52 15.57 60.72 ;
+        RECT 7.68 60.52 14.77 60.72 ;
     END
   END PRE_N
   PIN VDD
@@ -662,7 +662,7 @@ MACRO sram8t_array_16x16
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 73.65 3.135 73.85 62.295 ;
+        RECT 69.65 3.135 69.85 62.295 ;
     END
   END VDD
   PIN VSS
@@ -670,272 +670,272 @@ MACRO sram8t_array_16x16
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT -0.21 0 133.57 0.335 ;
-        RECT 6.16 0.335 6.36 0.545 ;
-        RECT 13.23 0.335 13.43 0.545 ;
-        RECT 20.3 0.335 20.5 0.545 ;
-        RECT 27.37 0.335 27.57 0.545 ;
-        RECT 34.44 0.335 34.64 0.545 ;
-        RECT 42.73 0.335 42.93 0.545 ;
-        RECT 49.8 0.335 50 0.545 ;
-        RECT 56.87 0.335 57.07 0.545 ;
-        RECT 63.94 0.335 64.14 0.545 ;
-        RECT 71.01 0.335 71.21 0.545 ;
-        RECT 79.3 0.335 79.5 0.545 ;
-        RECT 86.37 0.335 86.57 0.545 ;
-        RECT 93.44 0.335 93.64 0.545 ;
-        RECT 100.51 0.335 100.71 0.545 ;
-        RECT 108.8 0.335 109 0.545 ;
-        RECT 115.87 0.335 116.07 0.545 ;
-        RECT 122.94 0.335 123.14 0.545 ;
-        RECT 130.01 0.335 130.21 0.545 ;
+        RECT -0.21 0 126.37 0.335 ;
+        RECT 5.93 0.335 6.13 0.545 ;
+        RECT 12.6 0.335 12.8 0.545 ;
+        RECT 19.27 0.335 19.47 0.545 ;
+        RECT 25.94 0.335 26.14 0.545 ;
+        RECT 32.61 0.335 32.81 0.545 ;
+        RECT 40.5 0.335 40.7 0.545 ;
+        RECT 47.17 0.335 47.37 0.545 ;
+        RECT 53.84 0.335 54.04 0.545 ;
+        RECT 60.51 0.335 60.71 0.545 ;
+        RECT 67.18 0.335 67.38 0.545 ;
+        RECT 75.07 0.335 75.27 0.545 ;
+        RECT 81.74 0.335 81.94 0.545 ;
+        RECT 88.41 0.335 88.61 0.545 ;
+        RECT 95.08 0.335 95.28 0.545 ;
+        RECT 102.97 0.335 103.17 0.545 ;
+        RECT 109.64 0.335 109.84 0.545 ;
+        RECT 116.31 0.335 116.51 0.545 ;
+        RECT 122.98 0.335 123.18 0.545 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT -0.97 -0.97 134.33 63.29 ;
+        RECT -0.97 -0.97 127.13 63.29 ;
       LAYER Metal2 ;
         RECT -0.97 -0.97 -0.21 60.93 ;
-        RECT -0.21 -0.97 133.57 -0.21 ;
-        RECT 133.57 -0.97 134.33 60.93 ;
-        RECT -0.21 0.545 8.08 60.93 ;
-        RECT 8.08 0.545 15.57 3.645 ;
-        RECT 15.57 0.545 133.57 60.93 ;
-        RECT 8.08 4.675 15.57 8.445 ;
-        RECT 8.08 9.475 15.57 10.205 ;
-        RECT 8.08 11.235 15.57 15.005 ;
-        RECT 8.08 16.035 15.57 16.765 ;
-        RECT 8.08 17.795 15.57 21.565 ;
-        RECT 8.08 22.595 15.57 23.325 ;
-        RECT 8.08 24.355 15.57 28.125 ;
-        RECT 8.08 29.155 15.57 29.885 ;
-        RECT 8.08 30.915 15.57 34.685 ;
-        RECT 8.08 35.715 15.57 36.445 ;
-        RECT 8.08 37.475 15.57 41.245 ;
-        RECT 8.08 42.275 15.57 43.005 ;
-        RECT 8.08 44.035 15.57 47.805 ;
-        RECT 8.08 48.835 15.57 49.565 ;
-        RECT 8.08 50.595 15.57 54.365 ;
-        RECT 8.08 55.395 15.57 60.31 ;
-        RECT -0.97 60.93 134.33 63.29 ;
+        RECT -0.21 -0.97 126.37 -0.21 ;
+        RECT 126.37 -0.97 127.13 60.93 ;
+        RECT -0.21 0.545 7.68 60.93 ;
+        RECT 7.68 0.545 14.77 3.645 ;
+        RECT 14.77 0.545 126.37 60.93 ;
+        RECT 7.68 4.675 14.77 8.445 ;
+        RECT 7.68 9.475 14.77 10.205 ;
+        RECT 7.68 11.235 14.77 15.005 ;
+        RECT 7.68 16.035 14.77 16.765 ;
+        RECT 7.68 17.795 14.77 21.565 ;
+        RECT 7.68 22.595 14.77 23.325 ;
+        RECT 7.68 24.355 14.77 28.125 ;
+        RECT 7.68 29.155 14.77 29.885 ;
+        RECT 7.68 30.915 14.77 34.685 ;
+        RECT 7.68 35.715 14.77 36.445 ;
+        RECT 7.68 37.475 14.77 41.245 ;
+        RECT 7.68 42.275 14.77 43.005 ;
+        RECT 7.68 44.035 14.77 47.805 ;
+        RECT 7.68 48.835 14.77 49.565 ;
+        RECT 7.68 50.595 14.77 54.365 ;
+        RECT 7.68 55.395 14.77 60.31 ;
+        RECT -0.97 60.93 127.13 63.29 ;
       LAYER Metal3 ;
-        RECT -0.97 -0.97 133.78 -0.21 ;
-        RECT 133.78 -0.97 134.33 0.545 ;
+        RECT -0.97 -0.97 126.58 -0.21 ;
+        RECT 126.58 -0.97 127.13 0.545 ;
         RECT -0.97 -0.21 -0.42 0.755 ;
-        RECT -0.42 0.545 5.95 0.755 ;
-        RECT 6.57 0.545 13.02 0.755 ;
-        RECT 13.64 0.545 20.09 0.755 ;
-        RECT 20.71 0.545 27.16 0.755 ;
-        RECT 27.78 0.545 34.23 0.755 ;
-        RECT 34.85 0.545 42.52 0.755 ;
-        RECT 43.14 0.545 49.59 0.755 ;
-        RECT 50.21 0.545 56.66 0.755 ;
-        RECT 57.28 0.545 63.73 0.755 ;
-        RECT 64.35 0.545 70.8 0.755 ;
-        RECT 71.42 0.545 79.09 0.755 ;
-        RECT 79.71 0.545 86.16 0.755 ;
-        RECT 86.78 0.545 93.23 0.755 ;
-        RECT 93.85 0.545 100.3 0.755 ;
-        RECT 100.92 0.545 108.59 0.755 ;
-        RECT 109.21 0.545 115.66 0.755 ;
-        RECT 116.28 0.545 122.73 0.755 ;
-        RECT 123.35 0.545 129.8 0.755 ;
-        RECT 130.42 0.545 134.33 2.925 ;
-        RECT -0.97 0.755 130.42 2.925 ;
-        RECT -0.97 2.925 73.195 3.07 ;
-        RECT 73.195 2.925 73.44 8.445 ;
-        RECT 74.06 2.925 134.33 3.07 ;
-        RECT -0.97 3.07 10.435 3.645 ;
-        RECT 11.565 3.07 14.795 3.645 ;
-        RECT 15.415 3.07 17.505 3.645 ;
-        RECT 18.635 3.07 21.865 6.77 ;
-        RECT 22.485 3.07 24.575 6.77 ;
-        RECT 25.705 3.07 28.935 6.77 ;
-        RECT 29.555 3.07 31.645 6.77 ;
-        RECT 32.775 3.07 36.005 6.77 ;
-        RECT 36.625 3.07 39.935 6.77 ;
-        RECT 41.065 3.07 44.295 6.77 ;
-        RECT 44.915 3.07 47.005 6.77 ;
-        RECT 48.135 3.07 51.365 6.77 ;
-        RECT 51.985 3.07 54.075 6.77 ;
-        RECT 55.205 3.07 58.435 6.77 ;
-        RECT 59.055 3.07 61.145 6.77 ;
-        RECT 62.275 3.07 65.505 6.77 ;
-        RECT 66.125 3.07 68.215 6.77 ;
-        RECT 69.345 3.07 72.575 6.77 ;
-        RECT 74.06 3.07 76.505 6.77 ;
-        RECT 77.635 3.07 80.865 6.77 ;
-        RECT 81.485 3.07 83.575 6.77 ;
-        RECT 84.705 3.07 87.935 6.77 ;
-        RECT 88.555 3.07 90.645 6.77 ;
-        RECT 91.775 3.07 95.005 6.77 ;
-        RECT 95.625 3.07 97.715 6.77 ;
-        RECT 98.845 3.07 102.075 6.77 ;
-        RECT 102.695 3.07 106.005 6.77 ;
-        RECT 107.135 3.07 110.365 6.77 ;
-        RECT 110.985 3.07 113.075 6.77 ;
-        RECT 114.205 3.07 117.435 6.77 ;
-        RECT 118.055 3.07 120.145 6.77 ;
-        RECT 121.275 3.07 124.505 6.77 ;
-        RECT 125.125 3.07 134.33 62.505 ;
-        RECT -0.97 3.645 8.08 4.675 ;
-        RECT 15.78 3.645 17.505 4.675 ;
-        RECT -0.97 4.675 10.435 6.77 ;
-        RECT 11.565 4.675 14.795 6.77 ;
-        RECT 15.415 4.675 17.505 6.77 ;
-        RECT -0.97 6.77 73.195 8.445 ;
-        RECT 74.06 6.77 125.125 62.505 ;
-        RECT -0.97 8.445 8.08 9.475 ;
-        RECT 15.78 8.445 73.44 60.93 ;
-        RECT -0.97 9.475 15.78 10.205 ;
-        RECT -0.97 10.205 8.08 11.235 ;
-        RECT -0.97 11.235 15.78 15.005 ;
-        RECT -0.97 15.005 8.08 16.035 ;
-        RECT -0.97 16.035 15.78 16.765 ;
-        RECT -0.97 16.765 8.08 17.795 ;
-        RECT -0.97 17.795 15.78 21.565 ;
-        RECT -0.97 21.565 8.08 22.595 ;
-        RECT -0.97 22.595 15.78 23.325 ;
-        RECT -0.97 23.325 8.08 24.355 ;
-        RECT -0.97 24.355 15.78 28.125 ;
-        RECT -0.97 28.125 8.08 29.155 ;
-        RECT -0.97 29.155 15.78 29.885 ;
-        RECT -0.97 29.885 8.08 30.915 ;
-        RECT -0.97 30.915 15.78 34.685 ;
-        RECT -0.97 34.685 8.08 35.715 ;
-        RECT -0.97 35.715 15.78 36.445 ;
-        RECT -0.97 36.445 8.08 37.475 ;
-        RECT -0.97 37.475 15.78 41.245 ;
-        RECT -0.97 41.245 8.08 42.275 ;
-        RECT -0.97 42.275 15.78 43.005 ;
-        RECT -0.97 43.005 8.08 44.035 ;
-        RECT -0.97 44.035 15.78 47.805 ;
-        RECT -0.97 47.805 8.08 48.835 ;
-        RECT -0.97 48.835 15.78 49.565 ;
-        RECT -0.97 49.565 8.08 50.595 ;
-        RECT -0.97 50.595 15.78 54.365 ;
-        RECT -0.97 54.365 8.08 55.395 ;
-        RECT -0.97 55.395 15.78 60.31 ;
-        RECT -0.97 60.31 7.87 60.93 ;
-        RECT -0.97 60.93 73.44 62.505 ;
-        RECT -0.97 62.505 134.33 63.29 ;
-        RECT 3.575 0 3.775 0.545 ;
-        RECT 4.085 0 4.285 0.545 ;
-        RECT 7.935 0 8.135 0.545 ;
-        RECT 10.645 0 10.845 0.545 ;
-        RECT 11.155 0 11.355 0.545 ;
-        RECT 15.005 0 15.205 0.545 ;
-        RECT 17.715 0 17.915 0.545 ;
-        RECT 18.225 0 18.425 0.545 ;
-        RECT 22.075 0 22.275 0.545 ;
-        RECT 24.785 0 24.985 0.545 ;
-        RECT 25.295 0 25.495 0.545 ;
-        RECT 29.145 0 29.345 0.545 ;
-        RECT 31.855 0 32.055 0.545 ;
-        RECT 32.365 0 32.565 0.545 ;
-        RECT 36.215 0 36.415 0.545 ;
-        RECT 40.145 0 40.345 0.545 ;
-        RECT 40.655 0 40.855 0.545 ;
-        RECT 44.505 0 44.705 0.545 ;
-        RECT 47.215 0 47.415 0.545 ;
-        RECT 47.725 0 47.925 0.545 ;
-        RECT 51.575 0 51.775 0.545 ;
-        RECT 54.285 0 54.485 0.545 ;
-        RECT 54.795 0 54.995 0.545 ;
-        RECT 58.645 0 58.845 0.545 ;
-        RECT 61.355 0 61.555 0.545 ;
-        RECT 61.865 0 62.065 0.545 ;
-        RECT 65.715 0 65.915 0.545 ;
-        RECT 68.425 0 68.625 0.545 ;
-        RECT 68.935 0 69.135 0.545 ;
-        RECT 72.785 0 72.985 0.545 ;
-        RECT 76.715 0 76.915 0.545 ;
-        RECT 77.225 0 77.425 0.545 ;
-        RECT 81.075 0 81.275 0.545 ;
-        RECT 83.785 0 83.985 0.545 ;
-        RECT 84.295 0 84.495 0.545 ;
-        RECT 88.145 0 88.345 0.545 ;
-        RECT 90.855 0 91.055 0.545 ;
-        RECT 91.365 0 91.565 0.545 ;
-        RECT 95.215 0 95.415 0.545 ;
-        RECT 97.925 0 98.125 0.545 ;
-        RECT 98.435 0 98.635 0.545 ;
-        RECT 102.285 0 102.485 0.545 ;
-        RECT 106.215 0 106.415 0.545 ;
-        RECT 106.725 0 106.925 0.545 ;
-        RECT 110.575 0 110.775 0.545 ;
-        RECT 113.285 0 113.485 0.545 ;
-        RECT 113.795 0 113.995 0.545 ;
-        RECT 117.645 0 117.845 0.545 ;
-        RECT 120.355 0 120.555 0.545 ;
-        RECT 120.865 0 121.065 0.545 ;
-        RECT 124.715 0 124.915 0.545 ;
-        RECT 127.425 0 127.625 0.545 ;
-        RECT 127.935 0 128.135 0.545 ;
-        RECT 131.785 0 131.985 0.545 ;
-        RECT 8.08 3.645 8.135 4.675 ;
-        RECT 8.08 8.445 8.135 9.475 ;
-        RECT 10.645 8.445 10.845 9.475 ;
-        RECT 11.155 8.445 11.355 9.475 ;
-        RECT 15.005 8.445 15.205 9.475 ;
-        RECT 8.08 10.205 8.135 11.235 ;
-        RECT 10.645 10.205 10.845 11.235 ;
-        RECT 11.155 10.205 11.355 11.235 ;
-        RECT 15.005 10.205 15.205 11.235 ;
-        RECT 8.08 15.005 8.135 16.035 ;
-        RECT 10.645 15.005 10.845 16.035 ;
-        RECT 11.155 15.005 11.355 16.035 ;
-        RECT 15.005 15.005 15.205 16.035 ;
-        RECT 8.08 16.765 8.135 17.795 ;
-        RECT 10.645 16.765 10.845 17.795 ;
-        RECT 11.155 16.765 11.355 17.795 ;
-        RECT 15.005 16.765 15.205 17.795 ;
-        RECT 8.08 21.565 8.135 22.595 ;
-        RECT 10.645 21.565 10.845 22.595 ;
-        RECT 11.155 21.565 11.355 22.595 ;
-        RECT 15.005 21.565 15.205 22.595 ;
-        RECT 8.08 23.325 8.135 24.355 ;
-        RECT 10.645 23.325 10.845 24.355 ;
-        RECT 11.155 23.325 11.355 24.355 ;
-        RECT 15.005 23.325 15.205 24.355 ;
-        RECT 8.08 28.125 8.135 29.155 ;
-        RECT 10.645 28.125 10.845 29.155 ;
-        RECT 11.155 28.125 11.355 29.155 ;
-        RECT 15.005 28.125 15.205 29.155 ;
-        RECT 8.08 29.885 8.135 30.915 ;
-        RECT 10.645 29.885 10.845 30.915 ;
-        RECT 11.155 29.885 11.355 30.915 ;
-        RECT 15.005 29.885 15.205 30.915 ;
-        RECT 8.08 34.685 8.135 35.715 ;
-        RECT 10.645 34.685 10.845 35.715 ;
-        RECT 11.155 34.685 11.355 35.715 ;
-        RECT 15.005 34.685 15.205 35.715 ;
-        RECT 8.08 36.445 8.135 37.475 ;
-        RECT 10.645 36.445 10.845 37.475 ;
-        RECT 11.155 36.445 11.355 37.475 ;
-        RECT 15.005 36.445 15.205 37.475 ;
-        RECT 8.08 41.245 8.135 42.275 ;
-        RECT 10.645 41.245 10.845 42.275 ;
-        RECT 11.155 41.245 11.355 42.275 ;
-        RECT 15.005 41.245 15.205 42.275 ;
-        RECT 8.08 43.005 8.135 44.035 ;
-        RECT 10.645 43.005 10.845 44.035 ;
-        RECT 11.155 43.005 11.355 44.035 ;
-        RECT 15.005 43.005 15.205 44.035 ;
-        RECT 8.08 47.805 8.135 48.835 ;
-        RECT 10.645 47.805 10.845 48.835 ;
-        RECT 11.155 47.805 11.355 48.835 ;
-        RECT 15.005 47.805 15.205 48.835 ;
-        RECT 8.08 49.565 8.135 50.595 ;
-        RECT 10.645 49.565 10.845 50.595 ;
-        RECT 11.155 49.565 11.355 50.595 ;
-        RECT 15.005 49.565 15.205 50.595 ;
-        RECT 8.08 54.365 8.135 55.395 ;
-        RECT 10.645 54.365 10.845 55.395 ;
-        RECT 11.155 54.365 11.355 55.395 ;
-        RECT 15.005 54.365 15.205 55.395 ;
-        RECT 7.935 60.31 8.135 60.93 ;
-        RECT 15.005 60.31 15.205 60.93 ;
+        RECT -0.42 0.545 5.72 0.755 ;
+        RECT 6.34 0.545 12.39 0.755 ;
+        RECT 13.01 0.545 19.06 0.755 ;
+        RECT 19.68 0.545 25.73 0.755 ;
+        RECT 26.35 0.545 32.4 0.755 ;
+        RECT 33.02 0.545 40.29 0.755 ;
+        RECT 40.91 0.545 46.96 0.755 ;
+        RECT 47.58 0.545 53.63 0.755 ;
+        RECT 54.25 0.545 60.3 0.755 ;
+        RECT 60.92 0.545 66.97 0.755 ;
+        RECT 67.59 0.545 74.86 0.755 ;
+        RECT 75.48 0.545 81.53 0.755 ;
+        RECT 82.15 0.545 88.2 0.755 ;
+        RECT 88.82 0.545 94.87 0.755 ;
+        RECT 95.49 0.545 102.76 0.755 ;
+        RECT 103.38 0.545 109.43 0.755 ;
+        RECT 110.05 0.545 116.1 0.755 ;
+        RECT 116.72 0.545 122.77 0.755 ;
+        RECT 123.39 0.545 127.13 2.925 ;
+        RECT -0.97 0.755 123.39 2.925 ;
+        RECT -0.97 2.925 69.195 3.07 ;
+        RECT 69.195 2.925 69.44 8.445 ;
+        RECT 70.06 2.925 127.13 3.07 ;
+        RECT -0.97 3.07 9.835 3.645 ;
+        RECT 10.965 3.07 13.995 3.645 ;
+        RECT 14.615 3.07 16.505 3.645 ;
+        RECT 17.635 3.07 20.665 6.77 ;
+        RECT 21.285 3.07 23.175 6.77 ;
+        RECT 24.305 3.07 27.335 6.77 ;
+        RECT 27.955 3.07 29.845 6.77 ;
+        RECT 30.975 3.07 34.005 6.77 ;
+        RECT 34.625 3.07 37.735 6.77 ;
+        RECT 38.865 3.07 41.895 6.77 ;
+        RECT 42.515 3.07 44.405 6.77 ;
+        RECT 45.535 3.07 48.565 6.77 ;
+        RECT 49.185 3.07 51.075 6.77 ;
+        RECT 52.205 3.07 55.235 6.77 ;
+        RECT 55.855 3.07 57.745 6.77 ;
+        RECT 58.875 3.07 61.905 6.77 ;
+        RECT 62.525 3.07 64.415 6.77 ;
+        RECT 65.545 3.07 68.575 6.77 ;
+        RECT 70.06 3.07 72.305 6.77 ;
+        RECT 73.435 3.07 76.465 6.77 ;
+        RECT 77.085 3.07 78.975 6.77 ;
+        RECT 80.105 3.07 83.135 6.77 ;
+        RECT 83.755 3.07 85.645 6.77 ;
+        RECT 86.775 3.07 89.805 6.77 ;
+        RECT 90.425 3.07 92.315 6.77 ;
+        RECT 93.445 3.07 96.475 6.77 ;
+        RECT 97.095 3.07 100.205 6.77 ;
+        RECT 101.335 3.07 104.365 6.77 ;
+        RECT 104.985 3.07 106.875 6.77 ;
+        RECT 108.005 3.07 111.035 6.77 ;
+        RECT 111.655 3.07 113.545 6.77 ;
+        RECT 114.675 3.07 117.705 6.77 ;
+        RECT 118.325 3.07 127.13 62.505 ;
+        RECT -0.97 3.645 7.68 4.675 ;
+        RECT 14.98 3.645 16.505 4.675 ;
+        RECT -0.97 4.675 9.835 6.77 ;
+        RECT 10.965 4.675 13.995 6.77 ;
+        RECT 14.615 4.675 16.505 6.77 ;
+        RECT -0.97 6.77 69.195 8.445 ;
+        RECT 70.06 6.77 118.325 62.505 ;
+        RECT -0.97 8.445 7.68 9.475 ;
+        RECT 14.98 8.445 69.44 60.93 ;
+        RECT -0.97 9.475 14.98 10.205 ;
+        RECT -0.97 10.205 7.68 11.235 ;
+        RECT -0.97 11.235 14.98 15.005 ;
+        RECT -0.97 15.005 7.68 16.035 ;
+        RECT -0.97 16.035 14.98 16.765 ;
+        RECT -0.97 16.765 7.68 17.795 ;
+        RECT -0.97 17.795 14.98 21.565 ;
+        RECT -0.97 21.565 7.68 22.595 ;
+        RECT -0.97 22.595 14.98 23.325 ;
+        RECT -0.97 23.325 7.68 24.355 ;
+        RECT -0.97 24.355 14.98 28.125 ;
+        RECT -0.97 28.125 7.68 29.155 ;
+        RECT -0.97 29.155 14.98 29.885 ;
+        RECT -0.97 29.885 7.68 30.915 ;
+        RECT -0.97 30.915 14.98 34.685 ;
+        RECT -0.97 34.685 7.68 35.715 ;
+        RECT -0.97 35.715 14.98 36.445 ;
+        RECT -0.97 36.445 7.68 37.475 ;
+        RECT -0.97 37.475 14.98 41.245 ;
+        RECT -0.97 41.245 7.68 42.275 ;
+        RECT -0.97 42.275 14.98 43.005 ;
+        RECT -0.97 43.005 7.68 44.035 ;
+        RECT -0.97 44.035 14.98 47.805 ;
+        RECT -0.97 47.805 7.68 48.835 ;
+        RECT -0.97 48.835 14.98 49.565 ;
+        RECT -0.97 49.565 7.68 50.595 ;
+        RECT -0.97 50.595 14.98 54.365 ;
+        RECT -0.97 54.365 7.68 55.395 ;
+        RECT -0.97 55.395 14.98 60.31 ;
+        RECT -0.97 60.31 7.47 60.93 ;
+        RECT -0.97 60.93 69.44 62.505 ;
+        RECT -0.97 62.505 127.13 63.29 ;
+        RECT 3.375 0 3.575 0.545 ;
+        RECT 3.885 0 4.085 0.545 ;
+        RECT 7.535 0 7.735 0.545 ;
+        RECT 10.045 0 10.245 0.545 ;
+        RECT 10.555 0 10.755 0.545 ;
+        RECT 14.205 0 14.405 0.545 ;
+        RECT 16.715 0 16.915 0.545 ;
+        RECT 17.225 0 17.425 0.545 ;
+        RECT 20.875 0 21.075 0.545 ;
+        RECT 23.385 0 23.585 0.545 ;
+        RECT 23.895 0 24.095 0.545 ;
+        RECT 27.545 0 27.745 0.545 ;
+        RECT 30.055 0 30.255 0.545 ;
+        RECT 30.565 0 30.765 0.545 ;
+        RECT 34.215 0 34.415 0.545 ;
+        RECT 37.945 0 38.145 0.545 ;
+        RECT 38.455 0 38.655 0.545 ;
+        RECT 42.105 0 42.305 0.545 ;
+        RECT 44.615 0 44.815 0.545 ;
+        RECT 45.125 0 45.325 0.545 ;
+        RECT 48.775 0 48.975 0.545 ;
+        RECT 51.285 0 51.485 0.545 ;
+        RECT 51.795 0 51.995 0.545 ;
+        RECT 55.445 0 55.645 0.545 ;
+        RECT 57.955 0 58.155 0.545 ;
+        RECT 58.465 0 58.665 0.545 ;
+        RECT 62.115 0 62.315 0.545 ;
+        RECT 64.625 0 64.825 0.545 ;
+        RECT 65.135 0 65.335 0.545 ;
+        RECT 68.785 0 68.985 0.545 ;
+        RECT 72.515 0 72.715 0.545 ;
+        RECT 73.025 0 73.225 0.545 ;
+        RECT 76.675 0 76.875 0.545 ;
+        RECT 79.185 0 79.385 0.545 ;
+        RECT 79.695 0 79.895 0.545 ;
+        RECT 83.345 0 83.545 0.545 ;
+        RECT 85.855 0 86.055 0.545 ;
+        RECT 86.365 0 86.565 0.545 ;
+        RECT 90.015 0 90.215 0.545 ;
+        RECT 92.525 0 92.725 0.545 ;
+        RECT 93.035 0 93.235 0.545 ;
+        RECT 96.685 0 96.885 0.545 ;
+        RECT 100.415 0 100.615 0.545 ;
+        RECT 100.925 0 101.125 0.545 ;
+        RECT 104.575 0 104.775 0.545 ;
+        RECT 107.085 0 107.285 0.545 ;
+        RECT 107.595 0 107.795 0.545 ;
+        RECT 111.245 0 111.445 0.545 ;
+        RECT 113.755 0 113.955 0.545 ;
+        RECT 114.265 0 114.465 0.545 ;
+        RECT 117.915 0 118.115 0.545 ;
+        RECT 120.425 0 120.625 0.545 ;
+        RECT 120.935 0 121.135 0.545 ;
+        RECT 124.585 0 124.785 0.545 ;
+        RECT 7.68 3.645 7.735 4.675 ;
+        RECT 7.68 8.445 7.735 9.475 ;
+        RECT 10.045 8.445 10.245 9.475 ;
+        RECT 10.555 8.445 10.755 9.475 ;
+        RECT 14.205 8.445 14.405 9.475 ;
+        RECT 7.68 10.205 7.735 11.235 ;
+        RECT 10.045 10.205 10.245 11.235 ;
+        RECT 10.555 10.205 10.755 11.235 ;
+        RECT 14.205 10.205 14.405 11.235 ;
+        RECT 7.68 15.005 7.735 16.035 ;
+        RECT 10.045 15.005 10.245 16.035 ;
+        RECT 10.555 15.005 10.755 16.035 ;
+        RECT 14.205 15.005 14.405 16.035 ;
+        RECT 7.68 16.765 7.735 17.795 ;
+        RECT 10.045 16.765 10.245 17.795 ;
+        RECT 10.555 16.765 10.755 17.795 ;
+        RECT 14.205 16.765 14.405 17.795 ;
+        RECT 7.68 21.565 7.735 22.595 ;
+        RECT 10.045 21.565 10.245 22.595 ;
+        RECT 10.555 21.565 10.755 22.595 ;
+        RECT 14.205 21.565 14.405 22.595 ;
+        RECT 7.68 23.325 7.735 24.355 ;
+        RECT 10.045 23.325 10.245 24.355 ;
+        RECT 10.555 23.325 10.755 24.355 ;
+        RECT 14.205 23.325 14.405 24.355 ;
+        RECT 7.68 28.125 7.735 29.155 ;
+        RECT 10.045 28.125 10.245 29.155 ;
+        RECT 10.555 28.125 10.755 29.155 ;
+        RECT 14.205 28.125 14.405 29.155 ;
+        RECT 7.68 29.885 7.735 30.915 ;
+        RECT 10.045 29.885 10.245 30.915 ;
+        RECT 10.555 29.885 10.755 30.915 ;
+        RECT 14.205 29.885 14.405 30.915 ;
+        RECT 7.68 34.685 7.735 35.715 ;
+        RECT 10.045 34.685 10.245 35.715 ;
+        RECT 10.555 34.685 10.755 35.715 ;
+        RECT 14.205 34.685 14.405 35.715 ;
+        RECT 7.68 36.445 7.735 37.475 ;
+        RECT 10.045 36.445 10.245 37.475 ;
+        RECT 10.555 36.445 10.755 37.475 ;
+        RECT 14.205 36.445 14.405 37.475 ;
+        RECT 7.68 41.245 7.735 42.275 ;
+        RECT 10.045 41.245 10.245 42.275 ;
+        RECT 10.555 41.245 10.755 42.275 ;
+        RECT 14.205 41.245 14.405 42.275 ;
+        RECT 7.68 43.005 7.735 44.035 ;
+        RECT 10.045 43.005 10.245 44.035 ;
+        RECT 10.555 43.005 10.755 44.035 ;
+        RECT 14.205 43.005 14.405 44.035 ;
+        RECT 7.68 47.805 7.735 48.835 ;
+        RECT 10.045 47.805 10.245 48.835 ;
+        RECT 10.555 47.805 10.755 48.835 ;
+        RECT 14.205 47.805 14.405 48.835 ;
+        RECT 7.68 49.565 7.735 50.595 ;
+        RECT 10.045 49.565 10.245 50.595 ;
+        RECT 10.555 49.565 10.755 50.595 ;
+        RECT 14.205 49.565 14.405 50.595 ;
+        RECT 7.68 54.365 7.735 55.395 ;
+        RECT 10.045 54.365 10.245 55.395 ;
+        RECT 10.555 54.365 10.755 55.395 ;
+        RECT 14.205 54.365 14.405 55.395 ;
+        RECT 7.535 60.31 7.735 60.93 ;
+        RECT 14.205 60.31 14.405 60.93 ;
   END
 END sram8t_array_16x16
 

@@ -7,14 +7,14 @@ MACRO sram8t_array_8x8
   CLASS BLOCK ;
   FOREIGN sram8t_array_8x8 0 0 ;
   ORIGIN 0.97 0.97 ;
-  SIZE 76.3 BY 38.02 ;
+  SIZE 72.3 BY 38.02 ;
   SYMMETRY X Y ;
   PIN WWL[7]
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 28.335 15.57 28.535 ;
+        RECT 7.89 28.335 14.77 28.535 ;
     END
   END WWL[7]
   PIN WWL[6]
@@ -22,7 +22,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 23.945 15.57 24.145 ;
+        RECT 7.89 23.945 14.77 24.145 ;
     END
   END WWL[6]
   PIN WWL[5]
@@ -30,7 +30,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 21.775 15.57 21.975 ;
+        RECT 7.89 21.775 14.77 21.975 ;
     END
   END WWL[5]
   PIN WWL[4]
@@ -38,7 +38,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 17.385 15.57 17.585 ;
+        RECT 7.89 17.385 14.77 17.585 ;
     END
   END WWL[4]
   PIN WWL[3]
@@ -46,7 +46,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 15.215 15.57 15.415 ;
+        RECT 7.89 15.215 14.77 15.415 ;
     END
   END WWL[3]
   PIN WWL[2]
@@ -54,7 +54,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 10.825 15.57 11.025 ;
+        RECT 7.89 10.825 14.77 11.025 ;
     END
   END WWL[2]
   PIN WWL[1]
@@ -62,7 +62,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 8.655 15.57 8.855 ;
+        RECT 7.89 8.655 14.77 8.855 ;
     END
   END WWL[1]
   PIN WWL[0]
@@ -70,7 +70,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 4.265 15.57 4.465 ;
+        RECT 7.89 4.265 14.77 4.465 ;
     END
   END WWL[0]
   PIN RWL[7]
@@ -78,7 +78,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 28.745 15.57 28.945 ;
+        RECT 7.89 28.745 14.77 28.945 ;
     END
   END RWL[7]
   PIN RWL[6]
@@ -86,7 +86,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 23.535 15.57 23.735 ;
+        RECT 7.89 23.535 14.77 23.735 ;
     END
   END RWL[6]
   PIN RWL[5]
@@ -94,7 +94,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 22.185 15.57 22.385 ;
+        RECT 7.89 22.185 14.77 22.385 ;
     END
   END RWL[5]
   PIN RWL[4]
@@ -102,7 +102,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 16.975 15.57 17.175 ;
+        RECT 7.89 16.975 14.77 17.175 ;
     END
   END RWL[4]
   PIN RWL[3]
@@ -110,7 +110,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 15.625 15.57 15.825 ;
+        RECT 7.89 15.625 14.77 15.825 ;
     END
   END RWL[3]
   PIN RWL[2]
@@ -118,7 +118,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 10.415 15.57 10.615 ;
+        RECT 7.89 10.415 14.77 10.615 ;
     END
   END RWL[2]
   PIN RWL[1]
@@ -126,7 +126,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 9.065 15.57 9.265 ;
+        RECT 7.89 9.065 14.77 9.265 ;
     END
   END RWL[1]
   PIN RWL[0]
@@ -134,7 +134,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.29 3.855 15.57 4.055 ;
+        RECT 7.89 3.855 14.77 4.055 ;
     END
   END RWL[0]
   PIN WBL[7]
@@ -142,7 +142,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 61.355 3.07 61.555 6.77 ;
+        RECT 57.955 3.07 58.155 6.77 ;
     END
   END WBL[7]
   PIN WBL[6]
@@ -150,7 +150,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 54.285 3.07 54.485 6.77 ;
+        RECT 51.285 3.07 51.485 6.77 ;
     END
   END WBL[6]
   PIN WBL[5]
@@ -158,7 +158,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 47.215 3.07 47.415 6.77 ;
+        RECT 44.615 3.07 44.815 6.77 ;
     END
   END WBL[5]
   PIN WBL[4]
@@ -166,7 +166,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 40.145 3.07 40.345 6.77 ;
+        RECT 37.945 3.07 38.145 6.77 ;
     END
   END WBL[4]
   PIN WBL[3]
@@ -174,7 +174,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 31.855 3.07 32.055 6.77 ;
+        RECT 30.055 3.07 30.255 6.77 ;
     END
   END WBL[3]
   PIN WBL[2]
@@ -182,7 +182,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 24.785 3.07 24.985 6.77 ;
+        RECT 23.385 3.07 23.585 6.77 ;
     END
   END WBL[2]
   PIN WBL[1]
@@ -190,7 +190,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 17.715 3.07 17.915 6.77 ;
+        RECT 16.715 3.07 16.915 6.77 ;
     END
   END WBL[1]
   PIN WBL[0]
@@ -198,7 +198,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 10.645 3.07 10.845 6.77 ;
+        RECT 10.045 3.07 10.245 6.77 ;
     END
   END WBL[0]
   PIN WBLB[7]
@@ -206,7 +206,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 61.865 3.07 62.065 6.77 ;
+        RECT 58.465 3.07 58.665 6.77 ;
     END
   END WBLB[7]
   PIN WBLB[6]
@@ -214,7 +214,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 54.795 3.07 54.995 6.77 ;
+        RECT 51.795 3.07 51.995 6.77 ;
     END
   END WBLB[6]
   PIN WBLB[5]
@@ -222,7 +222,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 47.725 3.07 47.925 6.77 ;
+        RECT 45.125 3.07 45.325 6.77 ;
     END
   END WBLB[5]
   PIN WBLB[4]
@@ -230,7 +230,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 40.655 3.07 40.855 6.77 ;
+        RECT 38.455 3.07 38.655 6.77 ;
     END
   END WBLB[4]
   PIN WBLB[3]
@@ -238,7 +238,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 32.365 3.07 32.565 6.77 ;
+        RECT 30.565 3.07 30.765 6.77 ;
     END
   END WBLB[3]
   PIN WBLB[2]
@@ -246,7 +246,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 25.295 3.07 25.495 6.77 ;
+        RECT 23.895 3.07 24.095 6.77 ;
     END
   END WBLB[2]
   PIN WBLB[1]
@@ -254,7 +254,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 18.225 3.07 18.425 6.77 ;
+        RECT 17.225 3.07 17.425 6.77 ;
     END
   END WBLB[1]
   PIN WBLB[0]
@@ -262,7 +262,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 11.155 3.07 11.355 6.77 ;
+        RECT 10.555 3.07 10.755 6.77 ;
     END
   END WBLB[0]
   PIN RBL[7]
@@ -270,7 +270,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 65.715 3.07 65.915 6.77 ;
+        RECT 62.115 3.07 62.315 6.77 ;
     END
   END RBL[7]
   PIN RBL[6]
@@ -278,7 +278,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 58.645 3.07 58.845 6.77 ;
+        RECT 55.445 3.07 55.645 6.77 ;
     END
   END RBL[6]
   PIN RBL[5]
@@ -286,7 +286,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 51.575 3.07 51.775 6.77 ;
+        RECT 48.775 3.07 48.975 6.77 ;
     END
   END RBL[5]
   PIN RBL[4]
@@ -294,7 +294,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 44.505 3.07 44.705 6.77 ;
+        RECT 42.105 3.07 42.305 6.77 ;
     END
   END RBL[4]
   PIN RBL[3]
@@ -302,7 +302,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 36.215 3.07 36.415 6.77 ;
+        RECT 34.215 3.07 34.415 6.77 ;
     END
   END RBL[3]
   PIN RBL[2]
@@ -310,7 +310,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 29.145 3.07 29.345 6.77 ;
+        RECT 27.545 3.07 27.745 6.77 ;
     END
   END RBL[2]
   PIN RBL[1]
@@ -318,7 +318,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 22.075 3.07 22.275 6.77 ;
+        RECT 20.875 3.07 21.075 6.77 ;
     END
   END RBL[1]
   PIN RBL[0]
@@ -326,7 +326,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 15.005 3.07 15.205 6.77 ;
+        RECT 14.205 3.07 14.405 6.77 ;
     END
   END RBL[0]
   PIN PRE_N
@@ -334,7 +334,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.08 34.28 15.57 34.48 ;
+        RECT 7.68 34.28 14.77 34.48 ;
     END
   END PRE_N
   PIN VDD
@@ -342,7 +342,7 @@ MACRO sram8t_array_8x8
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 37.08 3.135 37.28 36.055 ;
+        RECT 35.08 3.135 35.28 36.055 ;
     END
   END VDD
   PIN VSS
@@ -350,160 +350,160 @@ MACRO sram8t_array_8x8
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT -0.21 0 74.57 0.335 ;
-        RECT 6.16 0.335 6.36 0.545 ;
-        RECT 13.23 0.335 13.43 0.545 ;
-        RECT 20.3 0.335 20.5 0.545 ;
-        RECT 27.37 0.335 27.57 0.545 ;
-        RECT 34.44 0.335 34.64 0.545 ;
-        RECT 42.73 0.335 42.93 0.545 ;
-        RECT 49.8 0.335 50 0.545 ;
-        RECT 56.87 0.335 57.07 0.545 ;
-        RECT 63.94 0.335 64.14 0.545 ;
-        RECT 71.01 0.335 71.21 0.545 ;
+        RECT -0.21 0 70.57 0.335 ;
+        RECT 5.93 0.335 6.13 0.545 ;
+        RECT 12.6 0.335 12.8 0.545 ;
+        RECT 19.27 0.335 19.47 0.545 ;
+        RECT 25.94 0.335 26.14 0.545 ;
+        RECT 32.61 0.335 32.81 0.545 ;
+        RECT 40.5 0.335 40.7 0.545 ;
+        RECT 47.17 0.335 47.37 0.545 ;
+        RECT 53.84 0.335 54.04 0.545 ;
+        RECT 60.51 0.335 60.71 0.545 ;
+        RECT 67.18 0.335 67.38 0.545 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT -0.97 -0.97 75.33 37.05 ;
+        RECT -0.97 -0.97 71.33 37.05 ;
       LAYER Metal2 ;
         RECT -0.97 -0.97 -0.21 34.69 ;
-        RECT -0.21 -0.97 74.57 -0.21 ;
-        RECT 74.57 -0.97 75.33 34.69 ;
-        RECT -0.21 0.545 8.08 34.69 ;
-        RECT 8.08 0.545 15.57 3.645 ;
-        RECT 15.57 0.545 74.57 34.69 ;
-        RECT 8.08 4.675 15.57 8.445 ;
-        RECT 8.08 9.475 15.57 10.205 ;
-        RECT 8.08 11.235 15.57 15.005 ;
-        RECT 8.08 16.035 15.57 16.765 ;
-        RECT 8.08 17.795 15.57 21.565 ;
-        RECT 8.08 22.595 15.57 23.325 ;
-        RECT 8.08 24.355 15.57 28.125 ;
-        RECT 8.08 29.155 15.57 34.07 ;
-        RECT -0.97 34.69 75.33 37.05 ;
+        RECT -0.21 -0.97 70.57 -0.21 ;
+        RECT 70.57 -0.97 71.33 34.69 ;
+        RECT -0.21 0.545 7.68 34.69 ;
+        RECT 7.68 0.545 14.77 3.645 ;
+        RECT 14.77 0.545 70.57 34.69 ;
+        RECT 7.68 4.675 14.77 8.445 ;
+        RECT 7.68 9.475 14.77 10.205 ;
+        RECT 7.68 11.235 14.77 15.005 ;
+        RECT 7.68 16.035 14.77 16.765 ;
+        RECT 7.68 17.795 14.77 21.565 ;
+        RECT 7.68 22.595 14.77 23.325 ;
+        RECT 7.68 24.355 14.77 28.125 ;
+        RECT 7.68 29.155 14.77 34.07 ;
+        RECT -0.97 34.69 71.33 37.05 ;
       LAYER Metal3 ;
-        RECT -0.97 -0.97 74.78 -0.21 ;
-        RECT 74.78 -0.97 75.33 0.545 ;
+        RECT -0.97 -0.97 70.78 -0.21 ;
+        RECT 70.78 -0.97 71.33 0.545 ;
         RECT -0.97 -0.21 -0.42 0.755 ;
-        RECT -0.42 0.545 5.95 0.755 ;
-        RECT 6.57 0.545 13.02 0.755 ;
-        RECT 13.64 0.545 20.09 0.755 ;
-        RECT 20.71 0.545 27.16 0.755 ;
-        RECT 27.78 0.545 34.23 0.755 ;
-        RECT 34.85 0.545 42.52 0.755 ;
-        RECT 43.14 0.545 49.59 0.755 ;
-        RECT 50.21 0.545 56.66 0.755 ;
-        RECT 57.28 0.545 63.73 0.755 ;
-        RECT 64.35 0.545 70.8 0.755 ;
-        RECT 71.42 0.545 75.33 2.925 ;
-        RECT -0.97 0.755 71.42 2.925 ;
-        RECT -0.97 2.925 36.625 3.07 ;
-        RECT 36.625 2.925 36.87 8.445 ;
-        RECT 37.49 2.925 75.33 3.07 ;
-        RECT -0.97 3.07 10.435 3.645 ;
-        RECT 11.565 3.07 14.795 3.645 ;
-        RECT 15.415 3.07 17.505 3.645 ;
-        RECT 18.635 3.07 21.865 6.77 ;
-        RECT 22.485 3.07 24.575 6.77 ;
-        RECT 25.705 3.07 28.935 6.77 ;
-        RECT 29.555 3.07 31.645 6.77 ;
-        RECT 32.775 3.07 36.005 6.77 ;
-        RECT 37.49 3.07 39.935 6.77 ;
-        RECT 41.065 3.07 44.295 6.77 ;
-        RECT 44.915 3.07 47.005 6.77 ;
-        RECT 48.135 3.07 51.365 6.77 ;
-        RECT 51.985 3.07 54.075 6.77 ;
-        RECT 55.205 3.07 58.435 6.77 ;
-        RECT 59.055 3.07 61.145 6.77 ;
-        RECT 62.275 3.07 65.505 6.77 ;
-        RECT 66.125 3.07 75.33 36.265 ;
-        RECT -0.97 3.645 8.08 4.675 ;
-        RECT 15.78 3.645 17.505 4.675 ;
-        RECT -0.97 4.675 10.435 6.77 ;
-        RECT 11.565 4.675 14.795 6.77 ;
-        RECT 15.415 4.675 17.505 6.77 ;
-        RECT -0.97 6.77 36.625 8.445 ;
-        RECT 37.49 6.77 66.125 36.265 ;
-        RECT -0.97 8.445 8.08 9.475 ;
-        RECT 15.78 8.445 36.87 34.69 ;
-        RECT -0.97 9.475 15.78 10.205 ;
-        RECT -0.97 10.205 8.08 11.235 ;
-        RECT -0.97 11.235 15.78 15.005 ;
-        RECT -0.97 15.005 8.08 16.035 ;
-        RECT -0.97 16.035 15.78 16.765 ;
-        RECT -0.97 16.765 8.08 17.795 ;
-        RECT -0.97 17.795 15.78 21.565 ;
-        RECT -0.97 21.565 8.08 22.595 ;
-        RECT -0.97 22.595 15.78 23.325 ;
-        RECT -0.97 23.325 8.08 24.355 ;
-        RECT -0.97 24.355 15.78 28.125 ;
-        RECT -0.97 28.125 8.08 29.155 ;
-        RECT -0.97 29.155 15.78 34.07 ;
-        RECT -0.97 34.07 7.87 34.69 ;
-        RECT -0.97 34.69 36.87 36.265 ;
-        RECT -0.97 36.265 75.33 37.05 ;
-        RECT 3.575 0 3.775 0.545 ;
-        RECT 4.085 0 4.285 0.545 ;
-        RECT 7.935 0 8.135 0.545 ;
-        RECT 10.645 0 10.845 0.545 ;
-        RECT 11.155 0 11.355 0.545 ;
-        RECT 15.005 0 15.205 0.545 ;
-        RECT 17.715 0 17.915 0.545 ;
-        RECT 18.225 0 18.425 0.545 ;
-        RECT 22.075 0 22.275 0.545 ;
-        RECT 24.785 0 24.985 0.545 ;
-        RECT 25.295 0 25.495 0.545 ;
-        RECT 29.145 0 29.345 0.545 ;
-        RECT 31.855 0 32.055 0.545 ;
-        RECT 32.365 0 32.565 0.545 ;
-        RECT 36.215 0 36.415 0.545 ;
-        RECT 40.145 0 40.345 0.545 ;
-        RECT 40.655 0 40.855 0.545 ;
-        RECT 44.505 0 44.705 0.545 ;
-        RECT 47.215 0 47.415 0.545 ;
-        RECT 47.725 0 47.925 0.545 ;
-        RECT 51.575 0 51.775 0.545 ;
-        RECT 54.285 0 54.485 0.545 ;
-        RECT 54.795 0 54.995 0.545 ;
-        RECT 58.645 0 58.845 0.545 ;
-        RECT 61.355 0 61.555 0.545 ;
-        RECT 61.865 0 62.065 0.545 ;
-        RECT 65.715 0 65.915 0.545 ;
-        RECT 68.425 0 68.625 0.545 ;
-        RECT 68.935 0 69.135 0.545 ;
-        RECT 72.785 0 72.985 0.545 ;
-        RECT 8.08 3.645 8.135 4.675 ;
-        RECT 8.08 8.445 8.135 9.475 ;
-        RECT 10.645 8.445 10.845 9.475 ;
-        RECT 11.155 8.445 11.355 9.475 ;
-        RECT 15.005 8.445 15.205 9.475 ;
-        RECT 8.08 10.205 8.135 11.235 ;
-        RECT 10.645 10.205 10.845 11.235 ;
-        RECT 11.155 10.205 11.355 11.235 ;
-        RECT 15.005 10.205 15.205 11.235 ;
-        RECT 8.08 15.005 8.135 16.035 ;
-        RECT 10.645 15.005 10.845 16.035 ;
-        RECT 11.155 15.005 11.355 16.035 ;
-        RECT 15.005 15.005 15.205 16.035 ;
-        RECT 8.08 16.765 8.135 17.795 ;
-        RECT 10.645 16.765 10.845 17.795 ;
-        RECT 11.155 16.765 11.355 17.795 ;
-        RECT 15.005 16.765 15.205 17.795 ;
-        RECT 8.08 21.565 8.135 22.595 ;
-        RECT 10.645 21.565 10.845 22.595 ;
-        RECT 11.155 21.565 11.355 22.595 ;
-        RECT 15.005 21.565 15.205 22.595 ;
-        RECT 8.08 23.325 8.135 24.355 ;
-        RECT 10.645 23.325 10.845 24.355 ;
-        RECT 11.155 23.325 11.355 24.355 ;
-        RECT 15.005 23.325 15.205 24.355 ;
-        RECT 8.08 28.125 8.135 29.155 ;
-        RECT 10.645 28.125 10.845 29.155 ;
-        RECT 11.155 28.125 11.355 29.155 ;
-        RECT 15.005 28.125 15.205 29.155 ;
-        RECT 7.935 34.07 8.135 34.69 ;
-        RECT 15.005 34.07 15.205 34.69 ;
+        RECT -0.42 0.545 5.72 0.755 ;
+        RECT 6.34 0.545 12.39 0.755 ;
+        RECT 13.01 0.545 19.06 0.755 ;
+        RECT 19.68 0.545 25.73 0.755 ;
+        RECT 26.35 0.545 32.4 0.755 ;
+        RECT 33.02 0.545 40.29 0.755 ;
+        RECT 40.91 0.545 46.96 0.755 ;
+        RECT 47.58 0.545 53.63 0.755 ;
+        RECT 54.25 0.545 60.3 0.755 ;
+        RECT 60.92 0.545 66.97 0.755 ;
+        RECT 67.59 0.545 71.33 2.925 ;
+        RECT -0.97 0.755 67.59 2.925 ;
+        RECT -0.97 2.925 34.625 3.07 ;
+        RECT 34.625 2.925 34.87 8.445 ;
+        RECT 35.49 2.925 71.33 3.07 ;
+        RECT -0.97 3.07 9.835 3.645 ;
+        RECT 10.965 3.07 13.995 3.645 ;
+        RECT 14.615 3.07 16.505 3.645 ;
+        RECT 17.635 3.07 20.665 6.77 ;
+        RECT 21.285 3.07 23.175 6.77 ;
+        RECT 24.305 3.07 27.335 6.77 ;
+        RECT 27.955 3.07 29.845 6.77 ;
+        RECT 30.975 3.07 34.005 6.77 ;
+        RECT 35.49 3.07 37.735 6.77 ;
+        RECT 38.865 3.07 41.895 6.77 ;
+        RECT 42.515 3.07 44.405 6.77 ;
+        RECT 45.535 3.07 48.565 6.77 ;
+        RECT 49.185 3.07 51.075 6.77 ;
+        RECT 52.205 3.07 55.235 6.77 ;
+        RECT 55.855 3.07 57.745 6.77 ;
+        RECT 58.875 3.07 61.905 6.77 ;
+        RECT 62.525 3.07 71.33 36.265 ;
+        RECT -0.97 3.645 7.68 4.675 ;
+        RECT 14.98 3.645 16.505 4.675 ;
+        RECT -0.97 4.675 9.835 6.77 ;
+        RECT 10.965 4.675 13.995 6.77 ;
+        RECT 14.615 4.675 16.505 6.77 ;
+        RECT -0.97 6.77 34.625 8.445 ;
+        RECT 35.49 6.77 62.525 36.265 ;
+        RECT -0.97 8.445 7.68 9.475 ;
+        RECT 14.98 8.445 34.87 34.69 ;
+        RECT -0.97 9.475 14.98 10.205 ;
+        RECT -0.97 10.205 7.68 11.235 ;
+        RECT -0.97 11.235 14.98 15.005 ;
+        RECT -0.97 15.005 7.68 16.035 ;
+        RECT -0.97 16.035 14.98 16.765 ;
+        RECT -0.97 16.765 7.68 17.795 ;
+        RECT -0.97 17.795 14.98 21.565 ;
+        RECT -0.97 21.565 7.68 22.595 ;
+        RECT -0.97 22.595 14.98 23.325 ;
+        RECT -0.97 23.325 7.68 24.355 ;
+        RECT -0.97 24.355 14.98 28.125 ;
+        RECT -0.97 28.125 7.68 29.155 ;
+        RECT -0.97 29.155 14.98 34.07 ;
+        RECT -0.97 34.07 7.47 34.69 ;
+        RECT -0.97 34.69 34.87 36.265 ;
+        RECT -0.97 36.265 71.33 37.05 ;
+        RECT 3.375 0 3.575 0.545 ;
+        RECT 3.885 0 4.085 0.545 ;
+        RECT 7.535 0 7.735 0.545 ;
+        RECT 10.045 0 10.245 0.545 ;
+        RECT 10.555 0 10.755 0.545 ;
+        RECT 14.205 0 14.405 0.545 ;
+        RECT 16.715 0 16.915 0.545 ;
+        RECT 17.225 0 17.425 0.545 ;
+        RECT 20.875 0 21.075 0.545 ;
+        RECT 23.385 0 23.585 0.545 ;
+        RECT 23.895 0 24.095 0.545 ;
+        RECT 27.545 0 27.745 0.545 ;
+        RECT 30.055 0 30.255 0.545 ;
+        RECT 30.565 0 30.765 0.545 ;
+        RECT 34.215 0 34.415 0.545 ;
+        RECT 37.945 0 38.145 0.545 ;
+        RECT 38.455 0 38.655 0.545 ;
+        RECT 42.105 0 42.305 0.545 ;
+        RECT 44.615 0 44.815 0.545 ;
+        RECT 45.125 0 45.325 0.545 ;
+        RECT 48.775 0 48.975 0.545 ;
+        RECT 51.285 0 51.485 0.545 ;
+        RECT 51.795 0 51.995 0.545 ;
+        RECT 55.445 0 55.645 0.545 ;
+        RECT 57.955 0 58.155 0.545 ;
+        RECT 58.465 0 58.665 0.545 ;
+        RECT 62.115 0 62.315 0.545 ;
+        RECT 64.625 0 64.825 0.545 ;
+        RECT 65.135 0 65.335 0.545 ;
+        RECT 68.785 0 68.985 0.545 ;
+        RECT 7.68 3.645 7.735 4.675 ;
+        RECT 7.68 8.445 7.735 9.475 ;
+        RECT 10.045 8.445 10.245 9.475 ;
+        RECT 10.555 8.445 10.755 9.475 ;
+        RECT 14.205 8.445 14.405 9.475 ;
+        RECT 7.68 10.205 7.735 11.235 ;
+        RECT 10.045 10.205 10.245 11.235 ;
+        RECT 10.555 10.205 10.755 11.235 ;
+        RECT 14.205 10.205 14.405 11.235 ;
+        RECT 7.68 15.005 7.735 16.035 ;
+        RECT 10.045 15.005 10.245 16.035 ;
+        RECT 10.555 15.005 10.755 16.035 ;
+        RECT 14.205 15.005 14.405 16.035 ;
+        RECT 7.68 16.765 7.735 17.795 ;
+        RECT 10.045 16.765 10.245 17.795 ;
+        RECT 10.555 16.765 10.755 17.795 ;
+        RECT 14.205 16.765 14.405 17.795 ;
+        RECT 7.68 21.565 7.735 22.595 ;
+        RECT 10.045 21.565 10.245 22.595 ;
+        RECT 10.555 21.565 10.755 22.595 ;
+        RECT 14.205 21.565 14.405 22.595 ;
+        RECT 7.68 23.325 7.735 24.355 ;
+        RECT 10.045 23.325 10.245 24.355 ;
+        RECT 10.555 23.325 10.755 24.355 ;
+        RECT 14.205 23.325 14.405 24.355 ;
+        RECT 7.68 28.125 7.735 29.155 ;
+        RECT 10.045 28.125 10.245 29.155 ;
+        RECT 10.555 28.125 10.755 29.155 ;
+        RECT 14.205 28.125 14.405 29.155 ;
+        RECT 7.535 34.07 7.735 34.69 ;
+        RECT 14.205 34.07 14.405 34.69 ;
   END
 END sram8t_array_8x8
 

@@ -7,7 +7,7 @@ MACRO sram8t_dummy
   CLASS CORE ;
   FOREIGN sram8t_dummy 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 7.07 BY 3.28 ;
+  SIZE 6.67 BY 3.28 ;
   SYMMETRY X Y ;
   SITE sram8t_site ;
   PIN WBL
@@ -15,7 +15,7 @@ MACRO sram8t_dummy
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 2.355 0 2.555 3.28 ;
+        RECT 2.155 0 2.355 3.28 ;
     END
   END WBL
   PIN WBLB
@@ -23,7 +23,7 @@ MACRO sram8t_dummy
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 2.865 0 3.065 3.28 ;
+        RECT 2.665 0 2.865 3.28 ;
     END
   END WBLB
   PIN RBL
@@ -31,7 +31,7 @@ MACRO sram8t_dummy
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 6.715 0 6.915 3.28 ;
+        RECT 6.315 0 6.515 3.28 ;
     END
   END RBL
   PIN VDD
@@ -40,7 +40,7 @@ MACRO sram8t_dummy
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0 2.945 7.07 3.28 ;
+        RECT 0 2.945 6.67 3.28 ;
     END
   END VDD
   PIN VSS
@@ -49,61 +49,59 @@ MACRO sram8t_dummy
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0 0 7.07 0.335 ;
+        RECT 0 0 6.67 0.335 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.585 0.09 0.795 0.57 ;
-        RECT 4.625 0.09 4.835 0.57 ;
-        RECT 5.57 0.09 5.78 0.55 ;
-        RECT 6.165 0.135 6.325 0.705 ;
-        RECT 1.12 0.27 1.865 0.43 ;
-        RECT 1.865 0.27 2.025 1.07 ;
-        RECT 2.375 0.27 2.535 0.65 ;
-        RECT 2.885 0.27 3.045 0.65 ;
-        RECT 3.395 0.27 4.3 0.43 ;
-        RECT 6.735 0.29 6.895 0.65 ;
-        RECT 1.12 0.43 1.28 1.23 ;
-        RECT 3.395 0.43 3.555 1.07 ;
-        RECT 4.14 0.43 4.3 1.64 ;
-        RECT 2.35 0.65 2.56 0.94 ;
-        RECT 2.86 0.65 3.07 0.94 ;
-        RECT 6.71 0.65 6.92 0.94 ;
-        RECT 2.375 0.94 2.535 1.07 ;
-        RECT 2.885 0.94 3.045 1.07 ;
-        RECT 1.095 1.23 1.305 1.52 ;
-        RECT 4.48 1.23 4.69 1.52 ;
-        RECT 0.755 1.28 0.915 1.64 ;
-        RECT 5.88 1.5 6.04 1.64 ;
-        RECT 1.12 1.52 1.28 2.11 ;
-        RECT 4.505 1.52 4.665 1.88 ;
-        RECT 0.73 1.64 0.94 1.93 ;
-        RECT 4.115 1.64 4.325 1.93 ;
-        RECT 5.855 1.64 6.065 1.93 ;
-        RECT 4.14 1.93 4.3 2.11 ;
-        RECT 5.88 1.93 6.04 2.07 ;
-        RECT 2.605 2.05 2.815 2.34 ;
+        RECT 0.355 0.09 0.565 0.55 ;
+        RECT 4.455 0.09 4.665 0.55 ;
+        RECT 5.17 0.09 5.38 0.55 ;
+        RECT 5.765 0.135 5.925 0.705 ;
+        RECT 0.95 0.27 1.665 0.43 ;
+        RECT 1.665 0.27 1.825 1.07 ;
+        RECT 2.175 0.27 2.335 0.65 ;
+        RECT 2.685 0.27 2.845 0.65 ;
+        RECT 3.195 0.27 4.07 0.43 ;
+        RECT 6.335 0.29 6.495 0.65 ;
+        RECT 0.95 0.43 1.11 1.23 ;
+        RECT 3.195 0.43 3.355 1.07 ;
+        RECT 3.91 0.43 4.07 1.64 ;
+        RECT 2.15 0.65 2.36 0.94 ;
+        RECT 2.66 0.65 2.87 0.94 ;
+        RECT 6.31 0.65 6.52 0.94 ;
+        RECT 2.175 0.94 2.335 1.07 ;
+        RECT 2.685 0.94 2.845 1.07 ;
+        RECT 0.925 1.23 1.135 1.52 ;
+        RECT 4.25 1.23 4.46 1.52 ;
+        RECT 0.585 1.28 0.745 1.64 ;
+        RECT 5.48 1.5 5.64 1.64 ;
+        RECT 0.95 1.52 1.11 2.37 ;
+        RECT 4.275 1.52 4.435 1.88 ;
+        RECT 0.56 1.64 0.77 1.93 ;
+        RECT 3.885 1.64 4.095 1.93 ;
+        RECT 5.455 1.64 5.665 1.93 ;
+        RECT 3.91 1.93 4.07 2.37 ;
+        RECT 5.48 1.93 5.64 2.07 ;
+        RECT 2.405 2.05 2.615 2.34 ;
         RECT 0.355 2.11 0.565 3.19 ;
-        RECT 1.12 2.11 1.31 2.37 ;
-        RECT 4.11 2.11 4.3 2.37 ;
-        RECT 4.855 2.11 5.065 3.19 ;
-        RECT 2.425 2.115 2.605 2.275 ;
-        RECT 2.815 2.115 2.995 2.275 ;
-        RECT 6.425 2.46 6.635 2.75 ;
-        RECT 6.245 2.525 6.425 2.685 ;
-        RECT 6.635 2.525 6.815 2.685 ;
+        RECT 4.455 2.11 4.665 3.19 ;
+        RECT 2.225 2.115 2.405 2.275 ;
+        RECT 2.615 2.115 2.795 2.275 ;
+        RECT 6.025 2.46 6.235 2.75 ;
+        RECT 5.845 2.525 6.025 2.685 ;
+        RECT 6.235 2.525 6.415 2.685 ;
       LAYER Metal2 ;
-        RECT 4.94 0.335 5.14 2.505 ;
-        RECT 2.31 0.545 2.6 1.045 ;
-        RECT 2.82 0.545 3.11 1.045 ;
-        RECT 6.67 0.545 6.96 1.045 ;
-        RECT 1.055 1.275 4.73 1.475 ;
-        RECT 0.69 1.685 4.94 1.885 ;
-        RECT 5.14 1.685 6.105 1.885 ;
-        RECT 0.21 2.095 4.94 2.295 ;
-        RECT 5.14 2.095 6.86 2.295 ;
-        RECT 0.21 2.505 6.86 2.705 ;
+        RECT 4.71 0.335 4.91 2.505 ;
+        RECT 2.11 0.545 2.4 1.045 ;
+        RECT 2.62 0.545 2.91 1.045 ;
+        RECT 6.27 0.545 6.56 1.045 ;
+        RECT 0.885 1.275 4.5 1.475 ;
+        RECT 0.52 1.685 4.71 1.885 ;
+        RECT 4.91 1.685 5.705 1.885 ;
+        RECT 0.21 2.095 4.71 2.295 ;
+        RECT 4.91 2.095 6.46 2.295 ;
+        RECT 0.21 2.505 6.46 2.705 ;
   END
 END sram8t_dummy
 

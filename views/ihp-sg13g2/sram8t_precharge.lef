@@ -7,7 +7,7 @@ MACRO sram8t_precharge
   CLASS CORE ;
   FOREIGN sram8t_precharge 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 7.07 BY 3.28 ;
+  SIZE 6.67 BY 3.28 ;
   SYMMETRY X Y ;
   SITE sram8t_site ;
   PIN PRE_N
@@ -15,7 +15,7 @@ MACRO sram8t_precharge
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 1.48 7.07 1.68 ;
+        RECT 0 1.48 6.67 1.68 ;
     END
   END PRE_N
   PIN RBL
@@ -23,7 +23,7 @@ MACRO sram8t_precharge
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 6.715 0 6.915 3.28 ;
+        RECT 6.315 0 6.515 3.28 ;
     END
   END RBL
   PIN VDD
@@ -32,7 +32,7 @@ MACRO sram8t_precharge
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0 2.945 7.07 3.28 ;
+        RECT 0 2.945 6.67 3.28 ;
     END
   END VDD
   PIN VSS
@@ -41,23 +41,21 @@ MACRO sram8t_precharge
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0 0 7.07 0.335 ;
+        RECT 0 0 6.67 0.335 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 6.71 0.65 6.92 0.94 ;
-        RECT 1.1 0.7 6.71 0.89 ;
+        RECT 6.31 0.65 6.52 0.94 ;
+        RECT 1.1 0.7 6.31 0.89 ;
         RECT 1.1 0.89 1.26 2.37 ;
-        RECT 2.24 0.89 2.4 2.37 ;
         RECT 0.135 1.435 0.345 1.725 ;
         RECT -0.045 1.5 0.135 1.66 ;
         RECT 0.345 1.5 0.525 1.66 ;
         RECT 0.505 2.11 0.715 3.19 ;
         RECT 1.645 2.11 1.855 3.19 ;
-        RECT 2.785 2.11 2.995 3.19 ;
       LAYER Metal2 ;
-        RECT 6.67 0.545 6.96 1.045 ;
+        RECT 6.27 0.545 6.56 1.045 ;
   END
 END sram8t_precharge
 

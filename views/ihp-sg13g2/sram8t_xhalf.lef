@@ -7,7 +7,7 @@ MACRO sram8t_xhalf
   CLASS CORE ;
   FOREIGN sram8t_xhalf 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 1.69 BY 3.28 ;
+  SIZE 1.49 BY 3.28 ;
   SYMMETRY X Y ;
   SITE sram8t_site ;
   PIN G
@@ -15,7 +15,7 @@ MACRO sram8t_xhalf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.755 1.28 0.915 1.88 ;
+        RECT 0.585 1.28 0.745 1.88 ;
     END
   END G
   PIN D
@@ -23,7 +23,7 @@ MACRO sram8t_xhalf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.27 1.28 2.37 ;
+        RECT 0.95 0.29 1.11 2.37 ;
     END
   END D
   PIN VDD
@@ -32,7 +32,7 @@ MACRO sram8t_xhalf
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0 2.945 1.69 3.28 ;
+        RECT 0 2.945 1.49 3.28 ;
     END
   END VDD
   PIN VSS
@@ -41,14 +41,13 @@ MACRO sram8t_xhalf
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0 0 1.69 0.335 ;
+        RECT 0 0 1.49 0.335 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.585 0.09 0.795 0.57 ;
+        RECT 0.355 0.09 0.565 0.55 ;
         RECT 0.355 2.11 0.565 3.19 ;
-        RECT 1.28 2.11 1.31 2.37 ;
   END
 END sram8t_xhalf
 

@@ -24,7 +24,7 @@ module sram8t_array #(
     parameter ROWS = 16,
     parameter COLS = 16,
     parameter real WRITE_PULSE_NS = 2.0,
-    parameter real WRITE_TO_READ_NS = 20.0,
+    parameter real WRITE_TO_READ_NS = 25.0,
     parameter real PRECHARGE_MIN_NS = 4.0,
     parameter real RWL_WAIT_MAX_NS = 45.0
 ) (

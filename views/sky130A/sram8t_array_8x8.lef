@@ -7,14 +7,14 @@ MACRO sram8t_array_8x8
   CLASS BLOCK ;
   FOREIGN sram8t_array_8x8 0 0 ;
   ORIGIN 1.04 1.04 ;
-  SIZE 62.69 BY 40.14 ;
+  SIZE 59.69 BY 48.775 ;
   SYMMETRY X Y ;
   PIN WWL[7]
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 30.105 12.57 30.335 ;
+        RECT 6.3 36.855 11.97 37.085 ;
     END
   END WWL[7]
   PIN WWL[6]
@@ -22,7 +22,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 25.025 12.57 25.255 ;
+        RECT 6.3 30.835 11.97 31.065 ;
     END
   END WWL[6]
   PIN WWL[5]
@@ -30,7 +30,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 23.185 12.57 23.415 ;
+        RECT 6.3 28.365 11.97 28.595 ;
     END
   END WWL[5]
   PIN WWL[4]
@@ -38,7 +38,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 18.105 12.57 18.335 ;
+        RECT 6.3 22.345 11.97 22.575 ;
     END
   END WWL[4]
   PIN WWL[3]
@@ -46,7 +46,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 16.265 12.57 16.495 ;
+        RECT 6.3 19.875 11.97 20.105 ;
     END
   END WWL[3]
   PIN WWL[2]
@@ -54,7 +54,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 11.185 12.57 11.415 ;
+        RECT 6.3 13.855 11.97 14.085 ;
     END
   END WWL[2]
   PIN WWL[1]
@@ -62,7 +62,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 9.345 12.57 9.575 ;
+        RECT 6.3 11.385 11.97 11.615 ;
     END
   END WWL[1]
   PIN WWL[0]
@@ -70,7 +70,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 4.265 12.57 4.495 ;
+        RECT 6.3 5.365 11.97 5.595 ;
     END
   END WWL[0]
   PIN RWL[7]
@@ -78,7 +78,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 30.475 12.57 30.705 ;
+        RECT 6.3 37.225 11.97 37.455 ;
     END
   END RWL[7]
   PIN RWL[6]
@@ -86,7 +86,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 24.655 12.57 24.885 ;
+        RECT 6.3 30.465 11.97 30.695 ;
     END
   END RWL[6]
   PIN RWL[5]
@@ -94,7 +94,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 23.555 12.57 23.785 ;
+        RECT 6.3 28.735 11.97 28.965 ;
     END
   END RWL[5]
   PIN RWL[4]
@@ -102,7 +102,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 17.735 12.57 17.965 ;
+        RECT 6.3 21.975 11.97 22.205 ;
     END
   END RWL[4]
   PIN RWL[3]
@@ -110,7 +110,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 16.635 12.57 16.865 ;
+        RECT 6.3 20.245 11.97 20.475 ;
     END
   END RWL[3]
   PIN RWL[2]
@@ -118,7 +118,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 10.815 12.57 11.045 ;
+        RECT 6.3 13.485 11.97 13.715 ;
     END
   END RWL[2]
   PIN RWL[1]
@@ -126,7 +126,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 9.715 12.57 9.945 ;
+        RECT 6.3 11.755 11.97 11.985 ;
     END
   END RWL[1]
   PIN RWL[0]
@@ -134,7 +134,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 3.895 12.57 4.125 ;
+        RECT 6.3 4.995 11.97 5.225 ;
     END
   END RWL[0]
   PIN WBL[7]
@@ -142,7 +142,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 49.99 3.32 50.25 7.06 ;
+        RECT 47.44 4.105 47.7 8.63 ;
     END
   END WBL[7]
   PIN WBL[6]
@@ -150,7 +150,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 44.16 3.32 44.42 7.06 ;
+        RECT 41.91 4.105 42.17 8.63 ;
     END
   END WBL[6]
   PIN WBL[5]
@@ -158,7 +158,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 38.33 3.32 38.59 7.06 ;
+        RECT 36.38 4.105 36.64 8.63 ;
     END
   END WBL[5]
   PIN WBL[4]
@@ -166,7 +166,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 32.5 3.32 32.76 7.06 ;
+        RECT 30.85 4.105 31.11 8.63 ;
     END
   END WBL[4]
   PIN WBL[3]
@@ -174,7 +174,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 25.9 3.32 26.16 7.06 ;
+        RECT 24.55 4.105 24.81 8.63 ;
     END
   END WBL[3]
   PIN WBL[2]
@@ -182,7 +182,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 20.07 3.32 20.33 7.06 ;
+        RECT 19.02 4.105 19.28 8.63 ;
     END
   END WBL[2]
   PIN WBL[1]
@@ -190,7 +190,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 14.24 3.32 14.5 7.06 ;
+        RECT 13.49 4.105 13.75 8.63 ;
     END
   END WBL[1]
   PIN WBL[0]
@@ -198,7 +198,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 8.41 3.32 8.67 7.06 ;
+        RECT 7.96 4.105 8.22 8.63 ;
     END
   END WBL[0]
   PIN WBLB[7]
@@ -206,7 +206,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 50.55 3.32 50.81 7.06 ;
+        RECT 48 4.105 48.26 8.63 ;
     END
   END WBLB[7]
   PIN WBLB[6]
@@ -214,7 +214,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 44.72 3.32 44.98 7.06 ;
+        RECT 42.47 4.105 42.73 8.63 ;
     END
   END WBLB[6]
   PIN WBLB[5]
@@ -222,7 +222,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 38.89 3.32 39.15 7.06 ;
+        RECT 36.94 4.105 37.2 8.63 ;
     END
   END WBLB[5]
   PIN WBLB[4]
@@ -230,7 +230,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 33.06 3.32 33.32 7.06 ;
+        RECT 31.41 4.105 31.67 8.63 ;
     END
   END WBLB[4]
   PIN WBLB[3]
@@ -238,7 +238,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 26.46 3.32 26.72 7.06 ;
+        RECT 25.11 4.105 25.37 8.63 ;
     END
   END WBLB[3]
   PIN WBLB[2]
@@ -246,7 +246,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 20.63 3.32 20.89 7.06 ;
+        RECT 19.58 4.105 19.84 8.63 ;
     END
   END WBLB[2]
   PIN WBLB[1]
@@ -254,7 +254,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 14.8 3.32 15.06 7.06 ;
+        RECT 14.05 4.105 14.31 8.63 ;
     END
   END WBLB[1]
   PIN WBLB[0]
@@ -262,7 +262,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 8.97 3.32 9.23 7.06 ;
+        RECT 8.52 4.105 8.78 8.63 ;
     END
   END WBLB[0]
   PIN RBL[7]
@@ -270,7 +270,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 53.6 3.32 53.86 7.06 ;
+        RECT 50.9 4.105 51.16 8.63 ;
     END
   END RBL[7]
   PIN RBL[6]
@@ -278,7 +278,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 47.77 3.32 48.03 7.06 ;
+        RECT 45.37 4.105 45.63 8.63 ;
     END
   END RBL[6]
   PIN RBL[5]
@@ -286,7 +286,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 41.94 3.32 42.2 7.06 ;
+        RECT 39.84 4.105 40.1 8.63 ;
     END
   END RBL[5]
   PIN RBL[4]
@@ -294,7 +294,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 36.11 3.32 36.37 7.06 ;
+        RECT 34.31 4.105 34.57 8.63 ;
     END
   END RBL[4]
   PIN RBL[3]
@@ -302,7 +302,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 29.51 3.32 29.77 7.06 ;
+        RECT 28.01 4.105 28.27 8.63 ;
     END
   END RBL[3]
   PIN RBL[2]
@@ -310,7 +310,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 23.68 3.32 23.94 7.06 ;
+        RECT 22.48 4.105 22.74 8.63 ;
     END
   END RBL[2]
   PIN RBL[1]
@@ -318,7 +318,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 17.85 3.32 18.11 7.06 ;
+        RECT 16.95 4.105 17.21 8.63 ;
     END
   END RBL[1]
   PIN RBL[0]
@@ -326,7 +326,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 12.02 3.32 12.28 7.06 ;
+        RECT 11.42 4.105 11.68 8.63 ;
     END
   END RBL[0]
   PIN PRE_N
@@ -334,7 +334,7 @@ MACRO sram8t_array_8x8
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.46 36.47 12.57 36.7 ;
+        RECT 6.16 44.79 11.97 45.02 ;
     END
   END PRE_N
   PIN VDD
@@ -342,7 +342,7 @@ MACRO sram8t_array_8x8
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 30.175 3.3 30.435 38.07 ;
+        RECT 28.675 4.085 28.935 46.705 ;
     END
   END VDD
   PIN VSS
@@ -350,161 +350,161 @@ MACRO sram8t_array_8x8
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT -0.14 0 60.75 0.295 ;
-        RECT 4.93 0.295 5.16 0.435 ;
-        RECT 10.76 0.295 10.99 0.435 ;
-        RECT 16.59 0.295 16.82 0.435 ;
-        RECT 22.42 0.295 22.65 0.435 ;
-        RECT 28.25 0.295 28.48 0.435 ;
-        RECT 34.85 0.295 35.08 0.435 ;
-        RECT 40.68 0.295 40.91 0.435 ;
-        RECT 46.51 0.295 46.74 0.435 ;
-        RECT 52.34 0.295 52.57 0.435 ;
-        RECT 58.17 0.295 58.4 0.435 ;
+        RECT -0.14 0 57.75 0.295 ;
+        RECT 4.78 0.295 5.01 0.435 ;
+        RECT 10.31 0.295 10.54 0.435 ;
+        RECT 15.84 0.295 16.07 0.435 ;
+        RECT 21.37 0.295 21.6 0.435 ;
+        RECT 26.9 0.295 27.13 0.435 ;
+        RECT 33.2 0.295 33.43 0.435 ;
+        RECT 38.73 0.295 38.96 0.435 ;
+        RECT 44.26 0.295 44.49 0.435 ;
+        RECT 49.79 0.295 50.02 0.435 ;
+        RECT 55.32 0.295 55.55 0.435 ;
     END
   END VSS
   OBS
       LAYER li1 ;
-        RECT -1.04 -1.04 61.65 39.1 ;
+        RECT -1.04 -1.04 58.65 47.735 ;
       LAYER met1 ;
-        RECT -1.04 -1.04 -0.14 36.84 ;
-        RECT -0.14 -1.04 60.75 -0.14 ;
-        RECT 60.75 -1.04 61.65 36.84 ;
-        RECT -0.14 0.435 6.46 36.84 ;
-        RECT 6.46 0.435 12.57 3.755 ;
-        RECT 12.57 0.435 60.75 36.84 ;
-        RECT 6.46 4.635 12.57 9.205 ;
-        RECT 6.46 10.085 12.57 10.675 ;
-        RECT 6.46 11.555 12.57 16.125 ;
-        RECT 6.46 17.005 12.57 17.595 ;
-        RECT 6.46 18.475 12.57 23.045 ;
-        RECT 6.46 23.925 12.57 24.515 ;
-        RECT 6.46 25.395 12.57 29.965 ;
-        RECT 6.46 30.845 12.57 36.33 ;
-        RECT -1.04 36.84 61.65 39.1 ;
+        RECT -1.04 -1.04 -0.14 45.16 ;
+        RECT -0.14 -1.04 57.75 -0.14 ;
+        RECT 57.75 -1.04 58.65 45.16 ;
+        RECT -0.14 0.435 6.16 45.16 ;
+        RECT 6.16 0.435 11.97 4.855 ;
+        RECT 11.97 0.435 57.75 45.16 ;
+        RECT 6.16 5.735 11.97 11.245 ;
+        RECT 6.16 12.125 11.97 13.345 ;
+        RECT 6.16 14.225 11.97 19.735 ;
+        RECT 6.16 20.615 11.97 21.835 ;
+        RECT 6.16 22.715 11.97 28.225 ;
+        RECT 6.16 29.105 11.97 30.325 ;
+        RECT 6.16 31.205 11.97 36.715 ;
+        RECT 6.16 37.595 11.97 44.65 ;
+        RECT -1.04 45.16 58.65 47.735 ;
       LAYER met2 ;
-        RECT -1.04 -1.04 60.89 -0.14 ;
-        RECT 60.89 -1.04 61.65 0.435 ;
+        RECT -1.04 -1.04 57.89 -0.14 ;
+        RECT 57.89 -1.04 58.65 0.435 ;
         RECT -1.04 -0.14 -0.28 0.575 ;
-        RECT -0.28 0.435 4.79 0.575 ;
-        RECT 5.3 0.435 10.62 0.575 ;
-        RECT 11.13 0.435 16.45 0.575 ;
-        RECT 16.96 0.435 22.28 0.575 ;
-        RECT 22.79 0.435 28.11 0.575 ;
-        RECT 28.62 0.435 34.71 0.575 ;
-        RECT 35.22 0.435 40.54 0.575 ;
-        RECT 41.05 0.435 46.37 0.575 ;
-        RECT 46.88 0.435 52.2 0.575 ;
-        RECT 52.71 0.435 58.03 0.575 ;
-        RECT 58.54 0.435 61.65 3.16 ;
-        RECT -1.04 0.575 58.54 3.16 ;
-        RECT -1.04 3.16 29.91 3.32 ;
-        RECT 29.91 3.16 30.035 7.06 ;
-        RECT 30.575 3.16 61.65 3.32 ;
-        RECT -1.04 3.32 8.27 3.755 ;
-        RECT 8.81 3.32 8.83 3.755 ;
-        RECT 9.37 3.32 11.88 3.755 ;
-        RECT 12.42 3.32 14.1 3.755 ;
-        RECT 14.64 3.32 14.66 7.06 ;
-        RECT 15.2 3.32 17.71 7.06 ;
-        RECT 18.25 3.32 19.93 7.06 ;
-        RECT 20.47 3.32 20.49 7.06 ;
-        RECT 21.03 3.32 23.54 7.06 ;
-        RECT 24.08 3.32 25.76 7.06 ;
-        RECT 26.3 3.32 26.32 7.06 ;
-        RECT 26.86 3.32 29.37 7.06 ;
-        RECT 30.575 3.32 32.36 7.06 ;
-        RECT 32.9 3.32 32.92 7.06 ;
-        RECT 33.46 3.32 35.97 7.06 ;
-        RECT 36.51 3.32 38.19 7.06 ;
-        RECT 38.73 3.32 38.75 7.06 ;
-        RECT 39.29 3.32 41.8 7.06 ;
-        RECT 42.34 3.32 44.02 7.06 ;
-        RECT 44.56 3.32 44.58 7.06 ;
-        RECT 45.12 3.32 47.63 7.06 ;
-        RECT 48.17 3.32 49.85 7.06 ;
-        RECT 50.39 3.32 50.41 7.06 ;
-        RECT 50.95 3.32 53.46 7.06 ;
-        RECT 54 3.32 61.65 38.21 ;
-        RECT -1.04 3.755 6.46 4.635 ;
-        RECT 12.71 3.755 14.1 4.635 ;
-        RECT -1.04 4.635 8.27 7.06 ;
-        RECT 8.81 4.635 8.83 7.06 ;
-        RECT 9.37 4.635 11.88 7.06 ;
-        RECT 12.42 4.635 14.1 7.06 ;
-        RECT -1.04 7.06 30.035 9.205 ;
-        RECT 30.575 7.06 54 38.21 ;
-        RECT -1.04 9.205 6.46 10.085 ;
-        RECT 12.71 9.205 30.035 36.84 ;
-        RECT -1.04 10.085 12.71 10.675 ;
-        RECT -1.04 10.675 6.46 11.555 ;
-        RECT -1.04 11.555 12.71 16.125 ;
-        RECT -1.04 16.125 6.46 17.005 ;
-        RECT -1.04 17.005 12.71 17.595 ;
-        RECT -1.04 17.595 6.46 18.475 ;
-        RECT -1.04 18.475 12.71 23.045 ;
-        RECT -1.04 23.045 6.46 23.925 ;
-        RECT -1.04 23.925 12.71 24.515 ;
-        RECT -1.04 24.515 6.46 25.395 ;
-        RECT -1.04 25.395 12.71 29.965 ;
-        RECT -1.04 29.965 6.46 30.845 ;
-        RECT -1.04 30.845 12.71 36.33 ;
-        RECT -1.04 36.33 6.32 36.84 ;
-        RECT -1.04 36.84 30.035 38.21 ;
-        RECT -1.04 38.21 61.65 39.1 ;
-        RECT 2.58 0 2.84 0.435 ;
-        RECT 3.14 0 3.4 0.435 ;
-        RECT 6.19 0 6.45 0.435 ;
-        RECT 8.41 0 8.67 0.435 ;
-        RECT 8.97 0 9.23 0.435 ;
-        RECT 12.02 0 12.28 0.435 ;
-        RECT 14.24 0 14.5 0.435 ;
-        RECT 14.8 0 15.06 0.435 ;
-        RECT 17.85 0 18.11 0.435 ;
-        RECT 20.07 0 20.33 0.435 ;
-        RECT 20.63 0 20.89 0.435 ;
-        RECT 23.68 0 23.94 0.435 ;
-        RECT 25.9 0 26.16 0.435 ;
-        RECT 26.46 0 26.72 0.435 ;
-        RECT 29.51 0 29.77 0.435 ;
-        RECT 32.5 0 32.76 0.435 ;
-        RECT 33.06 0 33.32 0.435 ;
-        RECT 36.11 0 36.37 0.435 ;
-        RECT 38.33 0 38.59 0.435 ;
-        RECT 38.89 0 39.15 0.435 ;
-        RECT 41.94 0 42.2 0.435 ;
-        RECT 44.16 0 44.42 0.435 ;
-        RECT 44.72 0 44.98 0.435 ;
-        RECT 47.77 0 48.03 0.435 ;
-        RECT 49.99 0 50.25 0.435 ;
-        RECT 50.55 0 50.81 0.435 ;
-        RECT 53.6 0 53.86 0.435 ;
-        RECT 55.82 0 56.08 0.435 ;
-        RECT 56.38 0 56.64 0.435 ;
-        RECT 59.43 0 59.69 0.435 ;
-        RECT 8.41 9.205 8.67 10.085 ;
-        RECT 8.97 9.205 9.23 10.085 ;
-        RECT 12.02 9.205 12.28 10.085 ;
-        RECT 8.41 10.675 8.67 11.555 ;
-        RECT 8.97 10.675 9.23 11.555 ;
-        RECT 12.02 10.675 12.28 11.555 ;
-        RECT 8.41 16.125 8.67 17.005 ;
-        RECT 8.97 16.125 9.23 17.005 ;
-        RECT 12.02 16.125 12.28 17.005 ;
-        RECT 8.41 17.595 8.67 18.475 ;
-        RECT 8.97 17.595 9.23 18.475 ;
-        RECT 12.02 17.595 12.28 18.475 ;
-        RECT 8.41 23.045 8.67 23.925 ;
-        RECT 8.97 23.045 9.23 23.925 ;
-        RECT 12.02 23.045 12.28 23.925 ;
-        RECT 8.41 24.515 8.67 25.395 ;
-        RECT 8.97 24.515 9.23 25.395 ;
-        RECT 12.02 24.515 12.28 25.395 ;
-        RECT 8.41 29.965 8.67 30.845 ;
-        RECT 8.97 29.965 9.23 30.845 ;
-        RECT 12.02 29.965 12.28 30.845 ;
-        RECT 6.32 36.33 6.45 36.84 ;
-        RECT 12.02 36.33 12.28 36.84 ;
+        RECT -0.28 0.435 4.64 0.575 ;
+        RECT 5.15 0.435 10.17 0.575 ;
+        RECT 10.68 0.435 15.7 0.575 ;
+        RECT 16.21 0.435 21.23 0.575 ;
+        RECT 21.74 0.435 26.76 0.575 ;
+        RECT 27.27 0.435 33.06 0.575 ;
+        RECT 33.57 0.435 38.59 0.575 ;
+        RECT 39.1 0.435 44.12 0.575 ;
+        RECT 44.63 0.435 49.65 0.575 ;
+        RECT 50.16 0.435 55.18 0.575 ;
+        RECT 55.69 0.435 58.65 3.945 ;
+        RECT -1.04 0.575 55.69 3.945 ;
+        RECT -1.04 3.945 28.41 4.105 ;
+        RECT 28.41 3.945 28.535 8.63 ;
+        RECT 29.075 3.945 58.65 4.105 ;
+        RECT -1.04 4.105 7.82 4.855 ;
+        RECT 8.36 4.105 8.38 4.855 ;
+        RECT 8.92 4.105 11.28 4.855 ;
+        RECT 11.82 4.105 13.35 4.855 ;
+        RECT 13.89 4.105 13.91 8.63 ;
+        RECT 14.45 4.105 16.81 8.63 ;
+        RECT 17.35 4.105 18.88 8.63 ;
+        RECT 19.42 4.105 19.44 8.63 ;
+        RECT 19.98 4.105 22.34 8.63 ;
+        RECT 22.88 4.105 24.41 8.63 ;
+        RECT 24.95 4.105 24.97 8.63 ;
+        RECT 25.51 4.105 27.87 8.63 ;
+        RECT 29.075 4.105 30.71 8.63 ;
+        RECT 31.25 4.105 31.27 8.63 ;
+        RECT 31.81 4.105 34.17 8.63 ;
+        RECT 34.71 4.105 36.24 8.63 ;
+        RECT 36.78 4.105 36.8 8.63 ;
+        RECT 37.34 4.105 39.7 8.63 ;
+        RECT 40.24 4.105 41.77 8.63 ;
+        RECT 42.31 4.105 42.33 8.63 ;
+        RECT 42.87 4.105 45.23 8.63 ;
+        RECT 45.77 4.105 47.3 8.63 ;
+        RECT 47.84 4.105 47.86 8.63 ;
+        RECT 48.4 4.105 50.76 8.63 ;
+        RECT 51.3 4.105 58.65 46.845 ;
+        RECT -1.04 4.855 6.16 5.735 ;
+        RECT 12.11 4.855 13.35 5.735 ;
+        RECT -1.04 5.735 7.82 8.63 ;
+        RECT 8.36 5.735 8.38 8.63 ;
+        RECT 8.92 5.735 11.28 8.63 ;
+        RECT 11.82 5.735 13.35 8.63 ;
+        RECT -1.04 8.63 28.535 11.245 ;
+        RECT 29.075 8.63 51.3 46.845 ;
+        RECT -1.04 11.245 6.16 12.125 ;
+        RECT 12.11 11.245 28.535 45.16 ;
+        RECT -1.04 12.125 12.11 13.345 ;
+        RECT -1.04 13.345 6.16 14.225 ;
+        RECT -1.04 14.225 12.11 19.735 ;
+        RECT -1.04 19.735 6.16 20.615 ;
+        RECT -1.04 20.615 12.11 21.835 ;
+        RECT -1.04 21.835 6.16 22.715 ;
+        RECT -1.04 22.715 12.11 28.225 ;
+        RECT -1.04 28.225 6.16 29.105 ;
+        RECT -1.04 29.105 12.11 30.325 ;
+        RECT -1.04 30.325 6.16 31.205 ;
+        RECT -1.04 31.205 12.11 36.715 ;
+        RECT -1.04 36.715 6.16 37.595 ;
+        RECT -1.04 37.595 12.11 44.65 ;
+        RECT -1.04 44.65 6.02 45.16 ;
+        RECT -1.04 45.16 28.535 46.845 ;
+        RECT -1.04 46.845 58.65 47.735 ;
+        RECT 2.43 0 2.69 0.435 ;
+        RECT 2.99 0 3.25 0.435 ;
+        RECT 5.89 0 6.15 0.435 ;
+        RECT 7.96 0 8.22 0.435 ;
+        RECT 8.52 0 8.78 0.435 ;
+        RECT 11.42 0 11.68 0.435 ;
+        RECT 13.49 0 13.75 0.435 ;
+        RECT 14.05 0 14.31 0.435 ;
+        RECT 16.95 0 17.21 0.435 ;
+        RECT 19.02 0 19.28 0.435 ;
+        RECT 19.58 0 19.84 0.435 ;
+        RECT 22.48 0 22.74 0.435 ;
+        RECT 24.55 0 24.81 0.435 ;
+        RECT 25.11 0 25.37 0.435 ;
+        RECT 28.01 0 28.27 0.435 ;
+        RECT 30.85 0 31.11 0.435 ;
+        RECT 31.41 0 31.67 0.435 ;
+        RECT 34.31 0 34.57 0.435 ;
+        RECT 36.38 0 36.64 0.435 ;
+        RECT 36.94 0 37.2 0.435 ;
+        RECT 39.84 0 40.1 0.435 ;
+        RECT 41.91 0 42.17 0.435 ;
+        RECT 42.47 0 42.73 0.435 ;
+        RECT 45.37 0 45.63 0.435 ;
+        RECT 47.44 0 47.7 0.435 ;
+        RECT 48 0 48.26 0.435 ;
+        RECT 50.9 0 51.16 0.435 ;
+        RECT 52.97 0 53.23 0.435 ;
+        RECT 53.53 0 53.79 0.435 ;
+        RECT 56.43 0 56.69 0.435 ;
+        RECT 7.96 11.245 8.22 12.125 ;
+        RECT 8.52 11.245 8.78 12.125 ;
+        RECT 11.42 11.245 11.68 12.125 ;
+        RECT 7.96 13.345 8.22 14.225 ;
+        RECT 8.52 13.345 8.78 14.225 ;
+        RECT 11.42 13.345 11.68 14.225 ;
+        RECT 7.96 19.735 8.22 20.615 ;
+        RECT 8.52 19.735 8.78 20.615 ;
+        RECT 11.42 19.735 11.68 20.615 ;
+        RECT 7.96 21.835 8.22 22.715 ;
+        RECT 8.52 21.835 8.78 22.715 ;
+        RECT 11.42 21.835 11.68 22.715 ;
+        RECT 7.96 28.225 8.22 29.105 ;
+        RECT 8.52 28.225 8.78 29.105 ;
+        RECT 11.42 28.225 11.68 29.105 ;
+        RECT 7.96 30.325 8.22 31.205 ;
+        RECT 8.52 30.325 8.78 31.205 ;
+        RECT 11.42 30.325 11.68 31.205 ;
+        RECT 7.96 36.715 8.22 37.595 ;
+        RECT 8.52 36.715 8.78 37.595 ;
+        RECT 11.42 36.715 11.68 37.595 ;
+        RECT 6.02 44.65 6.15 45.16 ;
+        RECT 11.42 44.65 11.68 45.16 ;
   END
 END sram8t_array_8x8
 

@@ -7,14 +7,14 @@ MACRO sram8t_col16
   CLASS BLOCK ;
   FOREIGN sram8t_col16 0 0 ;
   ORIGIN 1.04 1.04 ;
-  SIZE 21.11 BY 67.82 ;
+  SIZE 20.21 BY 82.735 ;
   SYMMETRY X Y ;
   PIN WWL[15]
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 57.785 12.43 58.015 ;
+        RECT 6.3 70.815 11.83 71.045 ;
     END
   END WWL[15]
   PIN WWL[14]
@@ -22,7 +22,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 52.705 12.43 52.935 ;
+        RECT 6.3 64.795 11.83 65.025 ;
     END
   END WWL[14]
   PIN WWL[13]
@@ -30,7 +30,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 50.865 12.43 51.095 ;
+        RECT 6.3 62.325 11.83 62.555 ;
     END
   END WWL[13]
   PIN WWL[12]
@@ -38,7 +38,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 45.785 12.43 46.015 ;
+        RECT 6.3 56.305 11.83 56.535 ;
     END
   END WWL[12]
   PIN WWL[11]
@@ -46,7 +46,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 43.945 12.43 44.175 ;
+        RECT 6.3 53.835 11.83 54.065 ;
     END
   END WWL[11]
   PIN WWL[10]
@@ -54,7 +54,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 38.865 12.43 39.095 ;
+        RECT 6.3 47.815 11.83 48.045 ;
     END
   END WWL[10]
   PIN WWL[9]
@@ -62,7 +62,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 37.025 12.43 37.255 ;
+        RECT 6.3 45.345 11.83 45.575 ;
     END
   END WWL[9]
   PIN WWL[8]
@@ -70,7 +70,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 31.945 12.43 32.175 ;
+        RECT 6.3 39.325 11.83 39.555 ;
     END
   END WWL[8]
   PIN WWL[7]
@@ -78,7 +78,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 30.105 12.43 30.335 ;
+        RECT 6.3 36.855 11.83 37.085 ;
     END
   END WWL[7]
   PIN WWL[6]
@@ -86,7 +86,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 25.025 12.43 25.255 ;
+        RECT 6.3 30.835 11.83 31.065 ;
     END
   END WWL[6]
   PIN WWL[5]
@@ -94,7 +94,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 23.185 12.43 23.415 ;
+        RECT 6.3 28.365 11.83 28.595 ;
     END
   END WWL[5]
   PIN WWL[4]
@@ -102,7 +102,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 18.105 12.43 18.335 ;
+        RECT 6.3 22.345 11.83 22.575 ;
     END
   END WWL[4]
   PIN WWL[3]
@@ -110,7 +110,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 16.265 12.43 16.495 ;
+        RECT 6.3 19.875 11.83 20.105 ;
     END
   END WWL[3]
   PIN WWL[2]
@@ -118,7 +118,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 11.185 12.43 11.415 ;
+        RECT 6.3 13.855 11.83 14.085 ;
     END
   END WWL[2]
   PIN WWL[1]
@@ -126,7 +126,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 9.345 12.43 9.575 ;
+        RECT 6.3 11.385 11.83 11.615 ;
     END
   END WWL[1]
   PIN WWL[0]
@@ -134,7 +134,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 4.265 12.43 4.495 ;
+        RECT 6.3 5.365 11.83 5.595 ;
     END
   END WWL[0]
   PIN RWL[15]
@@ -142,7 +142,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 58.155 12.43 58.385 ;
+        RECT 6.3 71.185 11.83 71.415 ;
     END
   END RWL[15]
   PIN RWL[14]
@@ -150,7 +150,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 52.335 12.43 52.565 ;
+        RECT 6.3 64.425 11.83 64.655 ;
     END
   END RWL[14]
   PIN RWL[13]
@@ -158,7 +158,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 51.235 12.43 51.465 ;
+        RECT 6.3 62.695 11.83 62.925 ;
     END
   END RWL[13]
   PIN RWL[12]
@@ -166,7 +166,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 45.415 12.43 45.645 ;
+        RECT 6.3 55.935 11.83 56.165 ;
     END
   END RWL[12]
   PIN RWL[11]
@@ -174,7 +174,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 44.315 12.43 44.545 ;
+        RECT 6.3 54.205 11.83 54.435 ;
     END
   END RWL[11]
   PIN RWL[10]
@@ -182,7 +182,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 38.495 12.43 38.725 ;
+        RECT 6.3 47.445 11.83 47.675 ;
     END
   END RWL[10]
   PIN RWL[9]
@@ -190,7 +190,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 37.395 12.43 37.625 ;
+        RECT 6.3 45.715 11.83 45.945 ;
     END
   END RWL[9]
   PIN RWL[8]
@@ -198,7 +198,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 31.575 12.43 31.805 ;
+        RECT 6.3 38.955 11.83 39.185 ;
     END
   END RWL[8]
   PIN RWL[7]
@@ -206,7 +206,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 30.475 12.43 30.705 ;
+        RECT 6.3 37.225 11.83 37.455 ;
     END
   END RWL[7]
   PIN RWL[6]
@@ -214,7 +214,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 24.655 12.43 24.885 ;
+        RECT 6.3 30.465 11.83 30.695 ;
     END
   END RWL[6]
   PIN RWL[5]
@@ -222,7 +222,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 23.555 12.43 23.785 ;
+        RECT 6.3 28.735 11.83 28.965 ;
     END
   END RWL[5]
   PIN RWL[4]
@@ -230,7 +230,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 17.735 12.43 17.965 ;
+        RECT 6.3 21.975 11.83 22.205 ;
     END
   END RWL[4]
   PIN RWL[3]
@@ -238,7 +238,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 16.635 12.43 16.865 ;
+        RECT 6.3 20.245 11.83 20.475 ;
     END
   END RWL[3]
   PIN RWL[2]
@@ -246,7 +246,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 10.815 12.43 11.045 ;
+        RECT 6.3 13.485 11.83 13.715 ;
     END
   END RWL[2]
   PIN RWL[1]
@@ -254,7 +254,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 9.715 12.43 9.945 ;
+        RECT 6.3 11.755 11.83 11.985 ;
     END
   END RWL[1]
   PIN RWL[0]
@@ -262,7 +262,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.6 3.895 12.43 4.125 ;
+        RECT 6.3 4.995 11.83 5.225 ;
     END
   END RWL[0]
   PIN WBL[0]
@@ -270,7 +270,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 8.41 3.32 8.67 7.06 ;
+        RECT 7.96 4.105 8.22 8.63 ;
     END
   END WBL[0]
   PIN WBLB[0]
@@ -278,7 +278,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 8.97 3.32 9.23 7.06 ;
+        RECT 8.52 4.105 8.78 8.63 ;
     END
   END WBLB[0]
   PIN RBL[0]
@@ -286,7 +286,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 12.02 3.32 12.28 7.06 ;
+        RECT 11.42 4.105 11.68 8.63 ;
     END
   END RBL[0]
   PIN PRE_N
@@ -294,7 +294,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.46 64.15 12.57 64.38 ;
+        RECT 6.16 78.75 11.97 78.98 ;
     END
   END PRE_N
   PIN VDD
@@ -302,7 +302,7 @@ MACRO sram8t_col16
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 18.515 3.3 18.775 65.75 ;
+        RECT 17.615 4.085 17.875 80.665 ;
     END
   END VDD
   PIN VSS
@@ -310,138 +310,138 @@ MACRO sram8t_col16
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT -0.14 0 19.17 0.295 ;
-        RECT 4.93 0.295 5.16 0.435 ;
-        RECT 10.76 0.295 10.99 0.435 ;
-        RECT 16.59 0.295 16.82 0.435 ;
+        RECT -0.14 0 18.27 0.295 ;
+        RECT 4.78 0.295 5.01 0.435 ;
+        RECT 10.31 0.295 10.54 0.435 ;
+        RECT 15.84 0.295 16.07 0.435 ;
     END
   END VSS
   OBS
       LAYER li1 ;
-        RECT -1.04 -1.04 20.07 66.78 ;
+        RECT -1.04 -1.04 19.17 81.695 ;
       LAYER met1 ;
-        RECT -1.04 -1.04 -0.14 64.52 ;
-        RECT -0.14 -1.04 19.17 -0.14 ;
-        RECT 19.17 -1.04 20.07 66.78 ;
-        RECT -0.14 0.435 6.46 64.52 ;
-        RECT 6.46 0.435 12.57 3.755 ;
-        RECT 12.57 0.435 19.17 66.78 ;
-        RECT 6.46 4.635 12.57 9.205 ;
-        RECT 6.46 10.085 12.57 10.675 ;
-        RECT 6.46 11.555 12.57 16.125 ;
-        RECT 6.46 17.005 12.57 17.595 ;
-        RECT 6.46 18.475 12.57 23.045 ;
-        RECT 6.46 23.925 12.57 24.515 ;
-        RECT 6.46 25.395 12.57 29.965 ;
-        RECT 6.46 30.845 12.57 31.435 ;
-        RECT 6.46 32.315 12.57 36.885 ;
-        RECT 6.46 37.765 12.57 38.355 ;
-        RECT 6.46 39.235 12.57 43.805 ;
-        RECT 6.46 44.685 12.57 45.275 ;
-        RECT 6.46 46.155 12.57 50.725 ;
-        RECT 6.46 51.605 12.57 52.195 ;
-        RECT 6.46 53.075 12.57 57.645 ;
-        RECT 6.46 58.525 12.57 64.01 ;
-        RECT -1.04 64.52 12.57 66.78 ;
+        RECT -1.04 -1.04 -0.14 79.12 ;
+        RECT -0.14 -1.04 18.27 -0.14 ;
+        RECT 18.27 -1.04 19.17 81.695 ;
+        RECT -0.14 0.435 6.16 79.12 ;
+        RECT 6.16 0.435 11.97 4.855 ;
+        RECT 11.97 0.435 18.27 81.695 ;
+        RECT 6.16 5.735 11.97 11.245 ;
+        RECT 6.16 12.125 11.97 13.345 ;
+        RECT 6.16 14.225 11.97 19.735 ;
+        RECT 6.16 20.615 11.97 21.835 ;
+        RECT 6.16 22.715 11.97 28.225 ;
+        RECT 6.16 29.105 11.97 30.325 ;
+        RECT 6.16 31.205 11.97 36.715 ;
+        RECT 6.16 37.595 11.97 38.815 ;
+        RECT 6.16 39.695 11.97 45.205 ;
+        RECT 6.16 46.085 11.97 47.305 ;
+        RECT 6.16 48.185 11.97 53.695 ;
+        RECT 6.16 54.575 11.97 55.795 ;
+        RECT 6.16 56.675 11.97 62.185 ;
+        RECT 6.16 63.065 11.97 64.285 ;
+        RECT 6.16 65.165 11.97 70.675 ;
+        RECT 6.16 71.555 11.97 78.61 ;
+        RECT -1.04 79.12 11.97 81.695 ;
       LAYER met2 ;
-        RECT -1.04 -1.04 -0.28 64.52 ;
-        RECT -0.28 -1.04 19.31 -0.14 ;
-        RECT 19.31 -1.04 20.07 65.89 ;
-        RECT -0.28 0.435 4.79 64.52 ;
-        RECT 5.3 0.435 6.32 64.52 ;
-        RECT 6.32 0.435 6.46 64.01 ;
-        RECT 6.46 0.435 8.27 3.755 ;
-        RECT 8.27 0.435 10.62 3.32 ;
-        RECT 11.13 0.435 12.42 3.32 ;
-        RECT 12.42 0.435 12.57 3.755 ;
-        RECT 12.57 0.435 12.71 64.01 ;
-        RECT 12.71 0.435 16.45 66.78 ;
-        RECT 16.96 0.435 18.375 65.89 ;
-        RECT 18.375 0.435 18.915 3.16 ;
-        RECT 18.915 0.435 19.31 65.89 ;
-        RECT 4.79 0.575 5.3 64.52 ;
-        RECT 10.62 0.575 11.13 3.32 ;
-        RECT 16.45 0.575 16.96 65.89 ;
-        RECT 8.81 3.32 8.83 3.755 ;
-        RECT 9.37 3.32 11.88 3.755 ;
-        RECT 6.46 4.635 8.27 9.205 ;
-        RECT 8.81 4.635 8.83 7.06 ;
-        RECT 9.37 4.635 11.88 7.06 ;
-        RECT 12.42 4.635 12.57 9.205 ;
-        RECT 8.27 7.06 12.42 9.205 ;
-        RECT 6.46 10.085 12.57 10.675 ;
-        RECT 6.46 11.555 12.57 16.125 ;
-        RECT 6.46 17.005 12.57 17.595 ;
-        RECT 6.46 18.475 12.57 23.045 ;
-        RECT 6.46 23.925 12.57 24.515 ;
-        RECT 6.46 25.395 12.57 29.965 ;
-        RECT 6.46 30.845 12.57 31.435 ;
-        RECT 6.46 32.315 12.57 36.885 ;
-        RECT 6.46 37.765 12.57 38.355 ;
-        RECT 6.46 39.235 12.57 43.805 ;
-        RECT 6.46 44.685 12.57 45.275 ;
-        RECT 6.46 46.155 12.57 50.725 ;
-        RECT 6.46 51.605 12.57 52.195 ;
-        RECT 6.46 53.075 12.57 57.645 ;
-        RECT 6.46 58.525 12.57 64.01 ;
-        RECT -1.04 64.52 12.71 66.78 ;
-        RECT 16.45 65.89 20.07 66.78 ;
-        RECT 2.58 0 2.84 0.435 ;
-        RECT 3.14 0 3.4 0.435 ;
-        RECT 6.19 0 6.45 0.435 ;
-        RECT 8.41 0 8.67 0.435 ;
-        RECT 8.97 0 9.23 0.435 ;
-        RECT 12.02 0 12.28 0.435 ;
-        RECT 14.24 0 14.5 0.435 ;
-        RECT 14.8 0 15.06 0.435 ;
-        RECT 17.85 0 18.11 0.435 ;
-        RECT 8.41 9.205 8.67 10.085 ;
-        RECT 8.97 9.205 9.23 10.085 ;
-        RECT 12.02 9.205 12.28 10.085 ;
-        RECT 8.41 10.675 8.67 11.555 ;
-        RECT 8.97 10.675 9.23 11.555 ;
-        RECT 12.02 10.675 12.28 11.555 ;
-        RECT 8.41 16.125 8.67 17.005 ;
-        RECT 8.97 16.125 9.23 17.005 ;
-        RECT 12.02 16.125 12.28 17.005 ;
-        RECT 8.41 17.595 8.67 18.475 ;
-        RECT 8.97 17.595 9.23 18.475 ;
-        RECT 12.02 17.595 12.28 18.475 ;
-        RECT 8.41 23.045 8.67 23.925 ;
-        RECT 8.97 23.045 9.23 23.925 ;
-        RECT 12.02 23.045 12.28 23.925 ;
-        RECT 8.41 24.515 8.67 25.395 ;
-        RECT 8.97 24.515 9.23 25.395 ;
-        RECT 12.02 24.515 12.28 25.395 ;
-        RECT 8.41 29.965 8.67 30.845 ;
-        RECT 8.97 29.965 9.23 30.845 ;
-        RECT 12.02 29.965 12.28 30.845 ;
-        RECT 8.41 31.435 8.67 32.315 ;
-        RECT 8.97 31.435 9.23 32.315 ;
-        RECT 12.02 31.435 12.28 32.315 ;
-        RECT 8.41 36.885 8.67 37.765 ;
-        RECT 8.97 36.885 9.23 37.765 ;
-        RECT 12.02 36.885 12.28 37.765 ;
-        RECT 8.41 38.355 8.67 39.235 ;
-        RECT 8.97 38.355 9.23 39.235 ;
-        RECT 12.02 38.355 12.28 39.235 ;
-        RECT 8.41 43.805 8.67 44.685 ;
-        RECT 8.97 43.805 9.23 44.685 ;
-        RECT 12.02 43.805 12.28 44.685 ;
-        RECT 8.41 45.275 8.67 46.155 ;
-        RECT 8.97 45.275 9.23 46.155 ;
-        RECT 12.02 45.275 12.28 46.155 ;
-        RECT 8.41 50.725 8.67 51.605 ;
-        RECT 8.97 50.725 9.23 51.605 ;
-        RECT 12.02 50.725 12.28 51.605 ;
-        RECT 8.41 52.195 8.67 53.075 ;
-        RECT 8.97 52.195 9.23 53.075 ;
-        RECT 12.02 52.195 12.28 53.075 ;
-        RECT 8.41 57.645 8.67 58.525 ;
-        RECT 8.97 57.645 9.23 58.525 ;
-        RECT 12.02 57.645 12.28 58.525 ;
-        RECT 6.32 64.01 6.45 64.52 ;
-        RECT 12.02 64.01 12.28 64.52 ;
+        RECT -1.04 -1.04 -0.28 81.695 ;
+        RECT -0.28 -1.04 18.41 -0.14 ;
+        RECT 18.41 -1.04 19.17 80.805 ;
+        RECT -0.28 0.435 4.64 81.695 ;
+        RECT 5.15 0.435 6.02 79.12 ;
+        RECT 6.02 0.435 6.16 78.61 ;
+        RECT 6.16 0.435 7.82 4.855 ;
+        RECT 7.82 0.435 10.17 4.105 ;
+        RECT 10.68 0.435 11.82 4.105 ;
+        RECT 11.82 0.435 11.97 4.855 ;
+        RECT 11.97 0.435 12.11 78.61 ;
+        RECT 12.11 0.435 15.7 81.695 ;
+        RECT 16.21 0.435 17.475 80.805 ;
+        RECT 17.475 0.435 18.015 3.945 ;
+        RECT 18.015 0.435 18.41 80.805 ;
+        RECT 4.64 0.575 5.15 81.695 ;
+        RECT 10.17 0.575 10.68 4.105 ;
+        RECT 15.7 0.575 16.21 80.805 ;
+        RECT 8.36 4.105 8.38 4.855 ;
+        RECT 8.92 4.105 11.28 4.855 ;
+        RECT 6.16 5.735 7.82 11.245 ;
+        RECT 8.36 5.735 8.38 8.63 ;
+        RECT 8.92 5.735 11.28 8.63 ;
+        RECT 11.82 5.735 11.97 11.245 ;
+        RECT 7.82 8.63 11.82 11.245 ;
+        RECT 6.16 12.125 11.97 13.345 ;
+        RECT 6.16 14.225 11.97 19.735 ;
+        RECT 6.16 20.615 11.97 21.835 ;
+        RECT 6.16 22.715 11.97 28.225 ;
+        RECT 6.16 29.105 11.97 30.325 ;
+        RECT 6.16 31.205 11.97 36.715 ;
+        RECT 6.16 37.595 11.97 38.815 ;
+        RECT 6.16 39.695 11.97 45.205 ;
+        RECT 6.16 46.085 11.97 47.305 ;
+        RECT 6.16 48.185 11.97 53.695 ;
+        RECT 6.16 54.575 11.97 55.795 ;
+        RECT 6.16 56.675 11.97 62.185 ;
+        RECT 6.16 63.065 11.97 64.285 ;
+        RECT 6.16 65.165 11.97 70.675 ;
+        RECT 6.16 71.555 11.97 78.61 ;
+        RECT 5.15 79.12 12.11 81.695 ;
+        RECT 15.7 80.805 19.17 81.695 ;
+        RECT 2.43 0 2.69 0.435 ;
+        RECT 2.99 0 3.25 0.435 ;
+        RECT 5.89 0 6.15 0.435 ;
+        RECT 7.96 0 8.22 0.435 ;
+        RECT 8.52 0 8.78 0.435 ;
+        RECT 11.42 0 11.68 0.435 ;
+        RECT 13.49 0 13.75 0.435 ;
+        RECT 14.05 0 14.31 0.435 ;
+        RECT 16.95 0 17.21 0.435 ;
+        RECT 7.96 11.245 8.22 12.125 ;
+        RECT 8.52 11.245 8.78 12.125 ;
+        RECT 11.42 11.245 11.68 12.125 ;
+        RECT 7.96 13.345 8.22 14.225 ;
+        RECT 8.52 13.345 8.78 14.225 ;
+        RECT 11.42 13.345 11.68 14.225 ;
+        RECT 7.96 19.735 8.22 20.615 ;
+        RECT 8.52 19.735 8.78 20.615 ;
+        RECT 11.42 19.735 11.68 20.615 ;
+        RECT 7.96 21.835 8.22 22.715 ;
+        RECT 8.52 21.835 8.78 22.715 ;
+        RECT 11.42 21.835 11.68 22.715 ;
+        RECT 7.96 28.225 8.22 29.105 ;
+        RECT 8.52 28.225 8.78 29.105 ;
+        RECT 11.42 28.225 11.68 29.105 ;
+        RECT 7.96 30.325 8.22 31.205 ;
+        RECT 8.52 30.325 8.78 31.205 ;
+        RECT 11.42 30.325 11.68 31.205 ;
+        RECT 7.96 36.715 8.22 37.595 ;
+        RECT 8.52 36.715 8.78 37.595 ;
+        RECT 11.42 36.715 11.68 37.595 ;
+        RECT 7.96 38.815 8.22 39.695 ;
+        RECT 8.52 38.815 8.78 39.695 ;
+        RECT 11.42 38.815 11.68 39.695 ;
+        RECT 7.96 45.205 8.22 46.085 ;
+        RECT 8.52 45.205 8.78 46.085 ;
+        RECT 11.42 45.205 11.68 46.085 ;
+        RECT 7.96 47.305 8.22 48.185 ;
+        RECT 8.52 47.305 8.78 48.185 ;
+        RECT 11.42 47.305 11.68 48.185 ;
+        RECT 7.96 53.695 8.22 54.575 ;
+        RECT 8.52 53.695 8.78 54.575 ;
+        RECT 11.42 53.695 11.68 54.575 ;
+        RECT 7.96 55.795 8.22 56.675 ;
+        RECT 8.52 55.795 8.78 56.675 ;
+        RECT 11.42 55.795 11.68 56.675 ;
+        RECT 7.96 62.185 8.22 63.065 ;
+        RECT 8.52 62.185 8.78 63.065 ;
+        RECT 11.42 62.185 11.68 63.065 ;
+        RECT 7.96 64.285 8.22 65.165 ;
+        RECT 8.52 64.285 8.78 65.165 ;
+        RECT 11.42 64.285 11.68 65.165 ;
+        RECT 7.96 70.675 8.22 71.555 ;
+        RECT 8.52 70.675 8.78 71.555 ;
+        RECT 11.42 70.675 11.68 71.555 ;
+        RECT 6.02 78.61 6.15 79.12 ;
+        RECT 11.42 78.61 11.68 79.12 ;
   END
 END sram8t_col16
 

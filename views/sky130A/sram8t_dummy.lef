@@ -7,7 +7,7 @@ MACRO sram8t_dummy
   CLASS CORE ;
   FOREIGN sram8t_dummy 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 5.83 BY 3.46 ;
+  SIZE 5.53 BY 4.245 ;
   SYMMETRY X Y ;
   SITE sram8t_site ;
   PIN WBL
@@ -15,7 +15,7 @@ MACRO sram8t_dummy
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.81 0 2.07 3.46 ;
+        RECT 1.66 0 1.92 4.245 ;
     END
   END WBL
   PIN WBLB
@@ -23,7 +23,7 @@ MACRO sram8t_dummy
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 2.37 0 2.63 3.46 ;
+        RECT 2.22 0 2.48 4.245 ;
     END
   END WBLB
   PIN RBL
@@ -31,7 +31,7 @@ MACRO sram8t_dummy
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 5.42 0 5.68 3.46 ;
+        RECT 5.12 0 5.38 4.245 ;
     END
   END RBL
   PIN VDD
@@ -40,7 +40,7 @@ MACRO sram8t_dummy
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0 3.165 5.83 3.46 ;
+        RECT 0 3.95 5.53 4.245 ;
     END
   END VDD
   PIN VSS
@@ -49,42 +49,41 @@ MACRO sram8t_dummy
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0 0 5.83 0.295 ;
+        RECT 0 0 5.53 0.295 ;
     END
   END VSS
   OBS
       LAYER li1 ;
-        RECT 0.39 0.085 0.56 0.61 ;
-        RECT 3.88 0.085 4.05 0.61 ;
-        RECT 4.635 0.085 4.805 1.385 ;
-        RECT 0.82 0.28 0.99 0.5 ;
-        RECT 3.45 0.28 3.62 2.865 ;
-        RECT 0.99 0.33 1.595 0.5 ;
-        RECT 1.855 0.33 2.025 1.34 ;
-        RECT 2.415 0.33 2.585 1.34 ;
-        RECT 2.845 0.33 3.45 0.5 ;
-        RECT 5.465 0.375 5.635 1.385 ;
-        RECT 0.82 0.5 0.99 2.865 ;
-        RECT 1.425 0.5 1.595 1.34 ;
-        RECT 2.845 0.5 3.015 1.34 ;
-        RECT 0.48 1.715 0.65 2.255 ;
-        RECT 3.79 1.715 3.96 2.255 ;
-        RECT 4.83 2.005 5 2.335 ;
-        RECT 2.055 2.455 2.385 2.625 ;
-        RECT 0.24 2.535 0.41 3.375 ;
-        RECT 4.03 2.535 4.2 3.375 ;
-        RECT 5.17 2.825 5.5 2.995 ;
+        RECT 0.24 0.085 0.41 0.99 ;
+        RECT 3.73 0.085 3.9 0.99 ;
+        RECT 4.335 0.085 4.505 1.96 ;
+        RECT 0.67 0.255 1.445 0.425 ;
+        RECT 1.705 0.255 1.875 1.945 ;
+        RECT 2.265 0.255 2.435 1.945 ;
+        RECT 2.695 0.255 3.47 0.425 ;
+        RECT 5.165 0.27 5.335 1.96 ;
+        RECT 0.67 0.425 0.84 3.99 ;
+        RECT 1.275 0.425 1.445 1.945 ;
+        RECT 2.695 0.425 2.865 1.945 ;
+        RECT 3.3 0.425 3.47 3.99 ;
+        RECT 0.33 2.185 0.5 2.725 ;
+        RECT 3.64 2.185 3.81 2.725 ;
+        RECT 4.53 2.475 4.7 2.805 ;
+        RECT 1.905 2.925 2.235 3.095 ;
+        RECT 0.24 2.98 0.41 4.16 ;
+        RECT 3.73 2.98 3.9 4.16 ;
+        RECT 4.87 3.295 5.2 3.465 ;
       LAYER met1 ;
-        RECT 4.16 0.295 4.39 2.795 ;
-        RECT 1.78 0.435 2.1 0.725 ;
-        RECT 2.34 0.435 2.66 0.725 ;
-        RECT 5.39 0.435 5.71 0.725 ;
-        RECT 0.76 1.685 4.02 1.915 ;
-        RECT 0.42 2.055 4.16 2.285 ;
-        RECT 4.39 2.055 5.06 2.285 ;
-        RECT 0.14 2.425 4.16 2.655 ;
-        RECT 4.39 2.425 5.69 2.655 ;
-        RECT 0.14 2.795 5.69 3.025 ;
+        RECT 4.01 0.295 4.24 3.265 ;
+        RECT 1.63 0.435 1.95 0.725 ;
+        RECT 2.19 0.435 2.51 0.725 ;
+        RECT 5.09 0.435 5.41 0.725 ;
+        RECT 0.61 2.155 3.87 2.385 ;
+        RECT 0.27 2.525 4.01 2.755 ;
+        RECT 4.24 2.525 4.76 2.755 ;
+        RECT 0.14 2.895 4.01 3.125 ;
+        RECT 4.24 2.895 5.39 3.125 ;
+        RECT 0.14 3.265 5.39 3.495 ;
   END
 END sram8t_dummy
 

@@ -7,7 +7,7 @@ MACRO sram8t_rstack
   CLASS CORE ;
   FOREIGN sram8t_rstack 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 1.39 BY 3.46 ;
+  SIZE 1.39 BY 4.245 ;
   SYMMETRY X Y ;
   SITE sram8t_site ;
   PIN RWL
@@ -15,7 +15,7 @@ MACRO sram8t_rstack
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0 2.795 1.39 3.025 ;
+        RECT 0 3.265 1.39 3.495 ;
     END
   END RWL
   PIN RBL
@@ -23,7 +23,7 @@ MACRO sram8t_rstack
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.98 0 1.24 3.46 ;
+        RECT 0.98 0 1.24 4.245 ;
     END
   END RBL
   PIN G
@@ -31,7 +31,7 @@ MACRO sram8t_rstack
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.39 2.005 0.56 2.335 ;
+        RECT 0.39 2.475 0.56 2.805 ;
     END
   END G
   PIN VDD
@@ -40,7 +40,7 @@ MACRO sram8t_rstack
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0 3.165 1.39 3.46 ;
+        RECT 0 3.95 1.39 4.245 ;
     END
   END VDD
   PIN VSS
@@ -54,9 +54,9 @@ MACRO sram8t_rstack
   END VSS
   OBS
       LAYER li1 ;
-        RECT 0.195 0.085 0.365 1.385 ;
-        RECT 1.025 0.375 1.195 1.385 ;
-        RECT 0.73 2.825 1.06 2.995 ;
+        RECT 0.195 0.085 0.365 1.96 ;
+        RECT 1.025 0.27 1.195 1.96 ;
+        RECT 0.73 3.295 1.06 3.465 ;
       LAYER met1 ;
         RECT 0.95 0.435 1.27 0.725 ;
   END

@@ -5,7 +5,7 @@ DIVIDERCHAR "/" ;
 SITE sram8t_site
   CLASS CORE ;
   SYMMETRY Y ;
-  SIZE 0.005 BY 3.46 ;
+  SIZE 0.005 BY 4.245 ;
 END sram8t_site
 
 END LIBRARY

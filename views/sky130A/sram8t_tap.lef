@@ -7,7 +7,7 @@ MACRO sram8t_tap
   CLASS CORE ;
   FOREIGN sram8t_tap 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 0.77 BY 3.46 ;
+  SIZE 0.77 BY 4.245 ;
   SYMMETRY X Y ;
   SITE sram8t_site ;
   PIN VDD
@@ -16,7 +16,7 @@ MACRO sram8t_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0 3.165 0.77 3.46 ;
+        RECT 0 3.95 0.77 4.245 ;
     END
   END VDD
   PIN VSS
@@ -30,8 +30,8 @@ MACRO sram8t_tap
   END VSS
   OBS
       LAYER li1 ;
-        RECT 0.3 0.085 0.47 1.385 ;
-        RECT 0.3 2.55 0.47 3.375 ;
+        RECT 0.3 0.085 0.47 1.96 ;
+        RECT 0.3 3.005 0.47 4.16 ;
   END
 END sram8t_tap
 

@@ -7,7 +7,7 @@ MACRO sram8t_xhalf
   CLASS CORE ;
   FOREIGN sram8t_xhalf 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 1.23 BY 3.46 ;
+  SIZE 1.08 BY 4.245 ;
   SYMMETRY X Y ;
   SITE sram8t_site ;
   PIN G
@@ -15,7 +15,7 @@ MACRO sram8t_xhalf
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.48 1.715 0.65 2.255 ;
+        RECT 0.33 2.185 0.5 2.725 ;
     END
   END G
   PIN D
@@ -23,7 +23,7 @@ MACRO sram8t_xhalf
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.82 0.28 0.99 2.865 ;
+        RECT 0.67 0.32 0.84 3.99 ;
     END
   END D
   PIN VDD
@@ -32,7 +32,7 @@ MACRO sram8t_xhalf
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0 3.165 1.23 3.46 ;
+        RECT 0 3.95 1.08 4.245 ;
     END
   END VDD
   PIN VSS
@@ -41,13 +41,13 @@ MACRO sram8t_xhalf
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0 0 1.23 0.295 ;
+        RECT 0 0 1.08 0.295 ;
     END
   END VSS
   OBS
       LAYER li1 ;
-        RECT 0.39 0.085 0.56 0.61 ;
-        RECT 0.24 2.535 0.41 3.375 ;
+        RECT 0.24 0.085 0.41 0.99 ;
+        RECT 0.24 2.98 0.41 4.16 ;
   END
 END sram8t_xhalf
 
