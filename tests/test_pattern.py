@@ -118,3 +118,12 @@ def test_a_missing_or_garbled_waveform_fails(tmp_path):
         (folder / "pattern.txt").write_text("0 1 0\n")
     with pytest.raises(SimulationError):
         run(tmp_path / "garbled", garbled)
+
+
+def test_the_points_of_the_schedule_are_its_waves_by_port():
+    schedule = pattern.sequence(VDD, TIMING, 5.0)
+    found, texts = schedule.points(), schedule.texts()
+    assert len(found) == 4 * 16 + 1
+    for port, node in (("PRE_N", "pre_n"), ("WWL[15]", "wwl15"), ("RWL[0]", "rwl0"), ("WBLB[3]", "wblb3")):
+        assert [x for point in found[port] for x in point] == pytest.approx(
+            [x for point in points(texts[node]) for x in point], abs=1e-6)

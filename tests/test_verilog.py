@@ -2,13 +2,15 @@ import re
 
 import pytest
 
+from frieze_tile.benches import pattern
+from frieze_tile.benches.access import access_limit_ns
 from frieze_tile.build import ARRAYS
 from frieze_tile.errors import InputError
-from frieze_tile.kits import KITS
+from frieze_tile.kits import KITS, load_kit
 from frieze_tile.netlist import array_ports
 from frieze_tile.sizes import default_sizes_file
 from frieze_tile.timing import load_timing
-from frieze_tile.views.verilog import Event, VerilogError, access_limit_ns, samples, simulate, write_verilog
+from frieze_tile.views.verilog import Event, VerilogError, edges, pwl_events, samples, simulate, write_verilog
 # imported under another name, so that pytest does not collect it
 from frieze_tile.views.verilog import testbench as bench_text
 
@@ -197,6 +199,32 @@ def test_testbench_refuses_what_it_cannot_drive(event, message):
         bench_text([event], [1], rows=ROWS, cols=COLS)
 
 
+def test_edges_fall_where_a_ramp_crosses_the_threshold():
+    assert edges([(0.0, 0.9), (1.0, 0.9), (1.2, 0.0), (3.0, 0.0), (3.2, 0.9)], 0.45) == [
+        (0.0, 1), (pytest.approx(1.1), 0), (pytest.approx(3.1), 1)]
+    assert edges([(0.0, 0.0), (2.0, 0.0), (2.0, 0.9)], 0.45) == [(0.0, 0), (2.0, 1)]
+
+
+@pytest.mark.parametrize("top, expected", [(0.4501, [(0.0, 0), (pytest.approx(1.0, abs=1e-3), 1)]),
+                                           (0.45, [(0.0, 0)])], ids=["just_above", "at_threshold"])
+def test_a_level_counts_as_1_only_above_the_threshold(top, expected):
+    assert edges([(0.0, 0.0), (1.0, top), (5.0, top)], 0.45) == expected
+
+
+@pytest.mark.parametrize("points, message", [
+    ([], "at least one point"), ([(0.0, 0.0), (2.0, 0.9), (1.0, 0.0)], "lies before"),
+    ([(0.0, 0.0), (1.0, float("nan"))], "not a number"),
+])
+def test_edges_refuse_a_garbled_wave(points, message):
+    with pytest.raises(ValueError, match=message):
+        edges(points, 0.45)
+
+
+def test_pwl_events_drive_every_port_from_its_first_level():
+    events = pwl_events({"PRE_N": [(0.0, 0.9), (5.0, 0.9), (5.2, 0.0)], "WWL[3]": [(0.0, 0.0)]}, 0.45)
+    assert events == [Event(0.0, "PRE_N", 1), Event(pytest.approx(5.1), "PRE_N", 0), Event(0.0, "WWL[3]", 0)]
+
+
 def test_samples_reads_only_sample_lines():
     assert samples("VCD info\nsample 1.500 10x1\nsample 2.000 1111\n") == {1.5: "10x1", 2.0: "1111"}
 
@@ -243,3 +271,14 @@ def test_each_wrapper_has_the_ports_of_the_schematic_in_order(built, tmp_path):
 def test_every_wrapper_compiles_with_the_model(model, tmp_path):
     bench = "`timescale 1ns/1ps\nmodule bench;\nendmodule\n"
     assert simulate(model.sources, bench, tmp_path) == {}
+
+
+def test_the_pattern_sequence_reads_back_its_words(model, tmp_path):
+    """The model, driven by the port edges of the pattern bench, reads back every word it wrote."""
+    supply = load_kit(model.kit).vmin
+    schedule = pattern.sequence(supply, model.timing, access_limit_ns(model.kit))
+    events = pwl_events(schedule.points(), supply / 2)
+    found = simulate(model.sources, bench_text(events, [s for _, _, s, _ in schedule.reads], module=pattern.ARRAY),
+                     tmp_path)
+    for label, _, sample, expected in schedule.reads:
+        assert found[round(sample, 3)] == "".join(map(str, reversed(expected))), label

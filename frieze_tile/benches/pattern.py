@@ -79,6 +79,15 @@ class Schedule:
         self.reads.append((label, row, sample, expected))
         self.now = sample + 2 * edge
 
+    def points(self):
+        """Points of every input wave in ns and volts, by the array's port name."""
+        found = {}
+        for name, group in (("WWL", self.wwl), ("RWL", self.rwl), ("WBL", self.wbl), ("WBLB", self.wblb)):
+            for index, wave in group.items():
+                found[f"{name}[{index}]"] = list(wave.points)
+        found["PRE_N"] = list(self.pre_n.points)
+        return found
+
     def texts(self):
         waves = {}
         for name, group in (("wwl", self.wwl), ("rwl", self.rwl), ("wbl", self.wbl), ("wblb", self.wblb)):

@@ -1,10 +1,10 @@
+import math
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
-from frieze_tile.errors import InputError
+from frieze_tile.benches.access import access_limit_ns
 from frieze_tile.extracted import CONFIGS
 from frieze_tile.layout import write_atomic
 from frieze_tile.netlist import array_ports
@@ -13,7 +13,6 @@ from frieze_tile.timing import load_timing
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 MODEL = "sram8t_array"
-ACCESS_ROW = "read_access"
 BUSES = ("WWL", "RWL", "WBL", "WBLB", "RBL")
 
 MODEL_TEXT = """\
@@ -183,19 +182,6 @@ DECLARATIONS = (("input", "WWL", "rows"), ("input", "RWL", "rows"), ("inout", "W
                 ("inout", "VDD", None), ("inout", "VSS", None))
 
 
-def access_limit_ns(kit_name, folder=None):
-    """Upper limit of the read_access row in the kit's locked limits, in ns."""
-    path = Path(folder or ROOT / "signoff") / f"{CONFIGS[kit_name]}.limits.toml"
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as err:
-        raise InputError(f"limits file {path} cannot be read: {err}") from None
-    row = next((row for row in data.get("spec", ()) if row.get("name") == ACCESS_ROW), None)
-    if row is None or "max" not in row:
-        raise InputError(f"{path}: row {ACCESS_ROW} with an upper limit is missing")
-    return float(row["max"])
-
-
 def real(value):
     return repr(float(value))
 
@@ -238,6 +224,36 @@ class Event(NamedTuple):
     time_ns: float
     port: str
     value: object
+
+
+def edges(points, threshold):
+    """Logic levels of a piecewise-linear wave of (time in ns, volts) points, as (time, bit): the
+    level at the first point, then one entry where the wave crosses threshold. A voltage above
+    threshold is 1."""
+    if not points:
+        raise ValueError("a wave needs at least one point")
+    for k, (t, v) in enumerate(points):
+        if not (math.isfinite(t) and math.isfinite(v)):
+            raise ValueError(f"point {k} of the wave is not a number: ({t!r}, {v!r})")
+        if k and t < points[k - 1][0]:
+            raise ValueError(f"point {k} of the wave at {t} ns lies before the one at {points[k - 1][0]} ns")
+
+    level = int(points[0][1] > threshold)
+    found = [(points[0][0], level)]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if int(v1 > threshold) == level:
+            continue
+        # the crossing lies where the segment passes threshold, at t0 for a step
+        share = (threshold - v0) / (v1 - v0) if t1 > t0 else 0.0
+        level = 1 - level
+        found.append((t0 + share * (t1 - t0), level))
+    return found
+
+
+def pwl_events(waves, threshold):
+    """Events that drive each port of waves, a mapping of port to piecewise-linear points, with
+    the logic levels of its wave."""
+    return [Event(t, port, bit) for port, points in waves.items() for t, bit in edges(points, threshold)]
 
 
 def ps(time_ns):

@@ -198,7 +198,15 @@ defaults come from the kit's design:
 
 `frieze_tile.views.verilog.testbench(events, sample_times)` turns a list of timed port events into
 a testbench that prints RBL at each sample time, and `simulate()` compiles and runs it with
-Icarus Verilog. The tests drive every timed rule 10 ps inside and 10 ps past its limit.
+Icarus Verilog. `edges()` and `pwl_events()` turn the piecewise-linear inputs of a SPICE bench
+into port events, with a level above half the supply taken as 1. The tests drive every timed rule
+10 ps inside and 10 ps past its limit, and drive the model with the port edges of the pattern
+bench's sequence, which must read back every word it wrote.
+
+After signoff, `tests/after_signoff/test_model_against_pattern.py` drives the committed model of
+sram8t_array_16x16 with the port edges of the pattern bench's sequence and compares its RBL at
+every sample, bit by bit, with the bits that the transistor-level pattern run of the last signoff
+read at tt_27, ss_m40 and ff_125 on both kits. A missing or stale signoff output fails the test.
 
 A symbol has one pin for each port or bus of the subcircuit, in the subcircuit's order, so that
 xschem's pin list is the SPICE port list. WWL, RWL and PRE_N are inputs, RBL is an output, and
