@@ -103,9 +103,14 @@ def test_a_wrong_bit_and_an_undecided_bit_are_errors_named_by_their_read(tmp_pat
     assert found["errors"] == 1 and "undecided" in found.notes[0]
 
 
-def test_a_short_missing_or_garbled_waveform_fails(tmp_path):
-    with pytest.raises(MeasureError, match="outside the trace"):
-        run(tmp_path / "short", plant(short=True))
+def test_a_sample_past_the_end_of_the_trace_reads_fewer_bits(tmp_path):
+    found = run(tmp_path, plant(short=True))
+    assert 0 < found["bits_read"] < 144 and found["bits_read"] % 16 == 0
+    assert found["errors"] == 0
+    assert any("outside the trace" in note for note in found.notes)
+
+
+def test_a_missing_or_garbled_waveform_fails(tmp_path):
     with pytest.raises(SimulationError, match="missing"):
         run(tmp_path / "none", lambda folder, values: None)
 
@@ -113,3 +118,12 @@ def test_a_short_missing_or_garbled_waveform_fails(tmp_path):
         (folder / "pattern.txt").write_text("0 1 0\n")
     with pytest.raises(SimulationError):
         run(tmp_path / "garbled", garbled)
+
+
+def test_the_points_of_the_schedule_are_its_waves_by_port():
+    schedule = pattern.sequence(VDD, TIMING, 5.0)
+    found, texts = schedule.points(), schedule.texts()
+    assert len(found) == 4 * 16 + 1
+    for port, node in (("PRE_N", "pre_n"), ("WWL[15]", "wwl15"), ("RWL[0]", "rwl0"), ("WBLB[3]", "wblb3")):
+        assert [x for point in found[port] for x in point] == pytest.approx(
+            [x for point in points(texts[node]) for x in point], abs=1e-6)
