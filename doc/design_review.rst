@@ -63,6 +63,12 @@ says so and the part is listed in ``signoff/pending``.
      - CI would exceed its time budget on a 2-core machine.
      - high
      - Each signoff run is measured and recorded, and faults rebuild only the cells they touch.
+       The pattern bench on the extracted 16x16 array is one ngspice run with one thread and the
+       KLU solver at each of its three corners. Its sky130A runs first spent about 210 s setting
+       up the netlist before the first time step, because the kit's init file was not beside the
+       deck (run pattern-prof). With it, a whole run alone on one core took 138 to 182 s on
+       sky130A and 107 to 134 s on ihp-sg13g2 (run pattern-2), and 265 to 285 s and 183 to 190 s
+       in signoff run so-13, with both kits on two cores.
      - ``doc/ci_budget.md``.
    * - R6
      - CI would pass when one kit's signoff run died without a verdict.
@@ -193,7 +199,8 @@ says so and the part is listed in ``signoff/pending``.
        ``tests/after_signoff/test_second_methods.py::test_write_settle_against_ngspice_measures``
        at tt_27 and at the slowest corner. The access bench writes through the ports at the
        rule's timing and prints QB of the read cell when RWL rises (run so-12). The pattern
-       bench, which reads row 15 soon after its write, is not written yet.
+       bench reads row 15 of the extracted 16x16 array the write-to-read time after its write,
+       and read every bit right at tt_27, ss_m40 and ff_125 on both kits (run so-13).
    * - D2
      - The read stack was sized on 16 RDA drains alone, so the estimate left out the RBL wire,
        the dummies, the precharge drain and the slow tail of the discharge, and the extracted
