@@ -6,8 +6,9 @@ KITS := sky130A ihp-sg13g2
 CONFIGS := signoff/sram8t_sky130.toml signoff/sram8t_sg13g2.toml
 TIED := sram8t_tile sram8t_tap
 ARRAYS := sram8t_col16 sram8t_array_8x8 sram8t_array_12x8 sram8t_array_13x9 sram8t_array_16x16
+BLOCKS := sram8t_tile $(ARRAYS)
 
-.PHONY: all build build-kits test ties taps signoff second
+.PHONY: all build build-kits test ties taps ihp-rules signoff second
 
 all: build-kits
 
@@ -29,6 +30,10 @@ ties: build-kits
 taps: build-kits
 	for kit in $(KITS); do $(PYTHON) -m frieze_tile.checks.taps --kit $$kit $(ARRAYS:%=build/$$kit/gds/%.gds) || exit 1; done
 
+# LU.b and the spaces beside wide lines of ihp-sg13g2, on every block with its wells tied
+ihp-rules: build-kits
+	$(PYTHON) -m frieze_tile.checks.ihp_rules --kit ihp-sg13g2 $(BLOCKS:%=build/ihp-sg13g2/gds/%.gds)
+
 signoff: build-kits
 	tools/signoff-all $(CONFIGS)
 
@@ -40,6 +45,7 @@ test: .venv/done
 	$(PYTHON) -m pytest -q
 	$(MAKE) ties
 	$(MAKE) taps
+	$(MAKE) ihp-rules
 	$(MAKE) signoff
 	$(MAKE) second
 	@echo "signoff/pending:"
