@@ -70,6 +70,16 @@ sram8t_tap), so that `make taps` can tell the live cells from the dummies. That 
 diffusion lies farther than D from a tap of its own well or when the dummies are missing on a
 side. It exits 2 when it cannot judge a file.
 
+On ihp-sg13g2, `make ihp-rules` (`frieze_tile.checks.ihp_rules`) measures two of the kit's rules on
+the tile, the column and the listed arrays, with the layers and derivations of the kit's KLayout
+deck. LU.b asks every part of an N+ area outside NWell to lie within the latch-up distance of a
+substrate tie, which is p+ Activ on the substrate. M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and
+TM2.bR ask a larger space beside a wide line over a long parallel run, with the values of the
+table `[wide_space]` in `frieze_tile/kits/ihp-sg13g2.toml`. The check prints one line for each
+violation with the rule and its place and exits 1, and it exits 2 when it cannot judge a file or
+is given another kit. `doc/ihp_rules.md` describes the measurement and compares it with the kit's
+deck, which misses two kinds of violation that the check reports.
+
 ## Sizing
 
 `designs/<kit>.toml` is written by `python -m frieze_tile.sizing --kit <kit> --jobs N`, which
@@ -110,9 +120,9 @@ below it.
 Two commands cover normal use:
 
     make         # creates .venv when it is missing, then builds the default design
-    make test    # pytest, the build of both kits, the own checks (make ties, make taps), a whole
-                 # signoff run of each kit in parallel, the second-method checks, then prints
-                 # signoff/pending
+    make test    # pytest, the build of both kits, the own checks (make ties, make taps,
+                 # make ihp-rules), a whole signoff run of each kit in parallel, the second-method
+                 # checks, then prints signoff/pending
 
 `make build KIT=sky130A ROWS=16 COLS=16` builds one kit into `build/<kit>/` (GDS, SPICE and LEF),
 with the array of the size asked for beside the listed ones.
