@@ -40,8 +40,8 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 # lines of a sky130A library section that pick the resistor and capacitor corner
 SKY130_RESCAP = re.compile(r"parameters_(res|cap)_|rescap/")
 SKY130_RESCAP_SECTIONS = {"high": "hh", "low": "ll"}
-# ngspice start-up file of each kit; sky130A's asks for HSPICE compatibility, which its mismatch
-# models need to draw the same samples as in signoff's runs
+# ngspice start-up file of each kit. The one of sky130A selects HSPICE compatibility, without which
+# its mismatch models draw other samples than in signoff's runs.
 STARTUP = {"sky130A": "libs.tech/ngspice/spinit", "ihp-sg13g2": "libs.tech/ngspice/.spiceinit"}
 
 
