@@ -6,7 +6,8 @@ kit. These are the five process corners at -40, 27 and 125 C, all at Vmin (0.9 V
 sampled at tt_27 only. The crossings below lie inside the specification's ranges but outside its
 corners. Each block's benches were run once at every crossing, on the extracted netlists and
 outside CI, and judged against the specification's limits and the design's own rows, unchanged.
-Every figure on this page comes from run crossings-1 of commit 4ab63c6.
+Every figure on this page comes from run crossings-1 of commit 4ab63c6, apart from the operating
+points of the analysis of the misses.
 
 ## Crossings
 
@@ -36,9 +37,8 @@ corners differ between the kits.
 A crossing is named by its transistor corner and its resistor and capacitor corner. The line for
 the resistor and capacitor corners gives the worst figure of the 30 crossings and the transistor
 corner where it was found, which was the same for both resistor and capacitor corners in every
-case. The rows write_settle and precharge_time are the design's own, and their limits are the
-design's timing rules. Rows with no limit are stretch rows of the specification, printed for
-reference.
+case. The row write_settle is the design's own, and its limit is the design's write-to-read
+time. Rows with no limit are stretch rows of the specification, printed for reference.
 
 ### sram8t_tile on sky130A
 
@@ -131,14 +131,13 @@ of seed 34 show a read that completes but is slow. QB of the read row stood at 0
 crossed half the supply, RBL ended the window at 0.15 mV, both neighbour patterns were slow
 (6.780 and 6.827 ns), and the lowest RBL before RWL was 903.3 mV.
 
-The threshold shifts and currents were found after the run by an operating point of the same
-extracted column and header, with RWL of the read row high, its QB at VDD and RBL held at VDD.
-The shifts are those of the kit's mismatch term of the read-stack devices, whose standard
+The threshold shifts and currents come from operating points run by hand after crossings-1, on
+the run's extracted column with the headers of the same samples, with RWL of the read row high,
+its QB at VDD and RBL held at VDD. They are not part of the study. The shifts are those of the kit's mismatch term of the read-stack devices, whose standard
 deviation is 12.4 mV at 1.76/0.15 um, so seed 34 draws 3.5 sigma on RDG. At fs, -40 C and 0.9 V
 the read stack runs about 50 mV above its threshold (BSIM threshold 0.848 V on RDG with its gate
-at 0.9 V), and its current depends almost exponentially on the threshold. The read time follows
-the current (C dV / I), so 43.6 mV more on RDG cut the current by 43% and lengthened the read by
-63%. Note that the 16x16 array holds 256 read stacks, so its slowest cell lies further out in the
+at 0.9 V), and its current depends almost exponentially on the threshold. At seed 34, 43.6 mV
+more on RDG cut the current by 43%, and the read, which follows C dV / I, took 63% longer. Note that the 16x16 array holds 256 read stacks, so its slowest cell lies further out in the
 distribution than 40 samples reach.
 
 ### Write settle at sf_m40 with mismatch
@@ -152,9 +151,10 @@ the corner.
 
 After a write of 0, AX can raise QB only to one nfet threshold below VDD, which at 0.9 V and
 -40 C is a small part of the supply, and the pull-up of QB (a pfet of 1.05/0.15 um) raises it the
-rest of the way. At sf, -40 C on sky130A the pfet is the slow
-device and works close to its threshold. An operating point of the extracted tile with Q at 0 V
-and QB held at 0.81 V (90% of VDD) gave these pull-up currents.
+rest of the way. At sf, -40 C on sky130A the pfet is the slow device and works close to its
+threshold. Operating points run by hand after crossings-1, on the
+run's extracted tile with the headers of the same samples, Q at 0 V and QB held at 0.81 V (90% of
+VDD), gave these pull-up currents.
 
 | seed | write_settle (ns) | pull-up threshold shift (mV) | pull-up current at QB = 0.81 V (nA) |
 |---|---|---|---|
@@ -172,8 +172,8 @@ roughly as the inverse of the pull-up current.
 
 The extracted netlists hold the wiring as plain capacitors from the extraction, and the blocks
 contain no resistor or capacitor device of the kits. The kits' resistor and capacitor corners
-therefore change no element that the benches simulate. At each of the 30 crossings of each kit,
-all 250 figures that so-11 also printed at the same transistor corner agreed with so-11 to the
+therefore change no element that the benches simulate. At the 30 crossings of each kit, all 250
+figures that so-11 also printed at the same transistor corner agreed with so-11 to the
 sixth significant digit. A corner of the extraction itself (wider or thicker wiring) is not
 offered by the extraction and was not run.
 
@@ -192,9 +192,10 @@ model header in the form of signoff's own headers.
 Each header ends with the seed (1 without mismatch), the temperature and the supply. ngspice
 reads the kit's start-up file, which on sky130A is the kit's spinit (it selects HSPICE
 compatibility) and on ihp-sg13g2 the kit's .spiceinit, copied beside each deck. Every bench runs
-as signoff runs it, with the same environment variables and one folder for each run. With these
-headers the study reproduced signoff's figures before the run. The header of a typical crossing
-matched signoff's line for line apart from its title, and seed 5 at tt_27 gave hold SNM
+as signoff runs it, with the same environment variables and one folder for each run. Checks made
+before the run, with the study's own functions in a scratch folder, reproduced signoff's figures.
+The header of a typical crossing matched signoff's line for line apart from its title, and seed 5
+at tt_27 gave hold SNM
 342.975 mV on sky130A and 339.399 mV on ihp-sg13g2, the same as sample 5 of so-11.
 
 A row with a statistic (hold_snm_mismatch and write_margin_mismatch) is judged on the mean less
@@ -212,5 +213,6 @@ The option --values names the build/signoff folder that holds the output of sign
 It ran 657 benches on four workers, each bench in its own folder under build/crossings/crossings-1
 with one thread for each ngspice run, and took 3724 s while other work shared the same four
 cores. The pattern bench took 747 to 805 s for each run on sky130A and 287 to 338 s on
-ihp-sg13g2. The study writes results.csv and tables.md into the run's folder and its log to
-build/logs/crossings-1.log. It exits 1 when a row is missed, as crossings-1 did.
+ihp-sg13g2. The study writes results.csv and tables.md into the run's folder, and the output of
+crossings-1 was kept in build/logs/crossings-1.log. The study exits 1 when a row is missed, as
+crossings-1 did.
