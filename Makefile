@@ -7,7 +7,7 @@ CONFIGS := signoff/sram8t_sky130.toml signoff/sram8t_sg13g2.toml
 TIED := sram8t_tile sram8t_tap
 ARRAYS := sram8t_col16 sram8t_array_8x8 sram8t_array_12x8 sram8t_array_13x9 sram8t_array_16x16
 
-.PHONY: all build build-kits test ties taps signoff second
+.PHONY: all build build-kits test ties taps signoff second datasheet
 
 all: build-kits
 
@@ -35,6 +35,12 @@ signoff: build-kits
 # figures of the last signoff runs against a second method
 second: .venv/done
 	$(PYTHON) -m pytest -q --after-signoff tests/after_signoff
+
+# doc/datasheet_<kit>.md of both kits from the last signoff run in build/signoff, named by RUN
+# (RUN_FROM reads the run from another copy of the project)
+datasheet: .venv/done
+	@test -n "$(RUN)" || { echo "name the signoff run that made build/signoff, as in make datasheet RUN=so-12"; exit 2; }
+	for kit in $(KITS); do $(PYTHON) -m frieze_tile.views.datasheet --kit $$kit --run $(RUN) $(if $(RUN_FROM),--from $(RUN_FROM)) || exit 1; done
 
 test: .venv/done
 	$(PYTHON) -m pytest -q

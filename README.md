@@ -174,6 +174,24 @@ pmos, ntap1, ptap1), made in the build's own process with `KLAYOUT_PATH` set to 
 `libs.tech/klayout` and the layout's technology set to sg13g2, then flattened into the project's
 cells; the build needs `PDK_ROOT` for them.
 
+## Datasheets
+
+`doc/datasheet_<kit>.md` describes sram8t_array_16x16 on one kit. It gives the ports, the
+operating and timing rules, every row of the specification at every corner with its limit and
+margin, the mismatch rows, the pattern test, the faults, the Liberty figures, the sizes and the
+open items, with its pictures in `doc/datasheet_<kit>/`. Both are written by
+`make datasheet RUN=<name>` from the last signoff run in `build/signoff`, and every table names
+that run. `RUN_FROM=<folder>` reads the run from another copy of the project.
+
+The generator (`frieze_tile/views/datasheet.py`) reads the run's report.json and spec/values.csv,
+the hold and access run folders, the GDS of the run (whose checksums must equal those in the
+report), the designs file, the sizing report, `signoff/pending`, the listed misses of the tests
+and the Liberty files. `frieze_tile/views/sources.py` names the path of each in one table. The
+generator writes nothing when a source or a section of one is missing or cannot be parsed. While
+`signoff/pending` holds frieze:view:liberty, the datasheet says that no Liberty figure exists
+instead of reading the files. The plots are drawn as shapes and rendered by KLayout, so the
+project needs no plotting package.
+
 ## Required tools
 
 The project needs Python 3.11 with the packages in `pyproject.toml` (klayout, laygo2, PyYAML,
