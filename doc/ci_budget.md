@@ -5,13 +5,15 @@ kits' signoff runs in parallel. This page records the measured times. In this re
 kit's signoff run judges 13 cells in DRC, LVS and extraction (the six cells of the tile, the
 precharge and dummy cells, the column and four arrays), runs the hold, write, read and drv
 benches at their corners with 40 mismatch samples for the hold and write rows, the settle bench
-on the tile and the precharge and access benches on the column at all fifteen corners, and
-plants six faults.
+on the tile and the precharge and access benches on the column at all fifteen corners, runs the
+pattern bench on the 16x16 array at tt_27, ss_m40 and ff_125, compares the committed views
+with the ones just built, and plants six faults.
 
 ## Runs
 
 | run | what was run | where |
 |---|---|---|
+| ci-11 | `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit ddee2e9 | cores 0 and 1 only, while other work ran on cores 2 to 7 |
 | ci-10 | `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit dc5ba55 | cores 0 and 1 only, while other work ran on cores 2 to 7 |
 | ci-9 | `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit 843c50f | cores 0 and 1 only, while other work ran on cores 2 to 7 |
 | ci-7 | `taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit 8c07365, with an empty HOME | cores 0 and 1 only, standing in for the 2-core CI machine |
@@ -19,6 +21,45 @@ plants six faults.
 | ci-5 | `bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 2 to 7 |
 | ci-4 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6098b64 (both kits, six cells, no benches) | cores 0 and 1 |
 | ci-3 | `bash .ci/run` on a fresh clone of commit 6098b64 | all 8 cores |
+
+## Times of ci-11
+
+ci-11 exited 0 in 41 min 36 s, with a peak memory of 2.2 GB (a sky130A pattern run). Both
+signoff runs ended SIGNOFF OPEN with every specification row met. The other six cores were
+loaded as during ci-10.
+
+| step | ci-11 |
+|---|---|
+| pytest (368 tests) | 79 s |
+| second-method checks after signoff, with the Verilog model against the pattern bench (30 passed, 2 listed misses) | 272 s |
+| signoff run of sram8t_sky130, whole | 2084 s |
+| signoff run of sram8t_sg13g2, whole, in parallel with it | 1892 s |
+
+The pattern bench runs one ngspice run with one thread at each of its three corners. Design
+review R5 gives each run less than 5 minutes on one core. In ci-11 each run shared the two cores
+with the other benches of both kits.
+
+| pattern run | sky130A | ihp-sg13g2 |
+|---|---|---|
+| tt_27 | 273 s | 170 s |
+| ss_m40 | 279 s | 186 s |
+| ff_125 | 283 s | 192 s |
+| the bench, first to last write | 563 s | 368 s |
+
+Every run read 144 bits with no error. Alone on one core the same runs took 138 to 182 s on
+sky130A and 107 to 134 s on ihp-sg13g2 (run pattern-2).
+
+| item | sram8t_sky130 | sram8t_sg13g2 |
+|---|---|---|
+| spec, all benches | 1674 s | 1237 s |
+| of it, the pattern bench on sram8t_array_16x16, 3 corners | 563 s | 368 s |
+| of it, the access bench on sram8t_col16, 15 corners | 353 s | 332 s |
+| of it, the precharge bench on sram8t_col16, 15 corners | 520 s | 236 s |
+| of it, the hold bench | 641 s | 608 s |
+| of it, the write bench | 962 s | 851 s |
+| faults (six) | 409 s | 654 s |
+| lvs and pex of 13 cells | 93 s | 119 s |
+| drc of 13 cells | 82 s | 99 s |
 
 ## Times of ci-10
 
