@@ -49,8 +49,11 @@ signoff: views
 	tools/signoff-all $(CONFIGS)
 
 # figures of the last signoff runs against a second method
+# one pytest for each kit, in parallel, and both must pass
 second: .venv/done
-	$(PYTHON) -m pytest -q --after-signoff tests/after_signoff
+	$(PYTHON) -m pytest -q -p no:cacheprovider --after-signoff tests/after_signoff -k sky130A & sky=$$!; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider --after-signoff tests/after_signoff -k "not sky130A"; ihp=$$?; \
+	wait $$sky && exit $$ihp
 
 # doc/datasheet_<kit>.md of both kits from the last signoff run in build/signoff, named by RUN
 # (RUN_FROM reads the run from another copy of the project)
