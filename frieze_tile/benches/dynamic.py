@@ -21,6 +21,10 @@ WATCH = 5
 COLUMN = "sram8t_col16"
 COLUMN_ROWS = 16
 STEPS_PER_EDGE = 20
+# Longest time step of the precharge bench. Without it ngspice steps at the print step through the
+# whole write-to-read wait, and at 0.05 ns the precharge time at sky130A sf_m40 came within 0.2%
+# of the time found at the print step, in a seventh of the run time.
+PRECHARGE_MAX_STEP_NS = 0.05
 
 
 def pwl(*points):
@@ -173,6 +177,7 @@ def precharge(run):
                           "PRE_N": "pre_n", "VDD": "vdd", "VSS": "vss"})
     folder, _ = run.deck("precharge.sp.j2", "precharge", ports=ports,
                          tstep=f"{edge / STEPS_PER_EDGE * 1e-9:.6g}", stop=f"{stop * 1e-9:.6g}",
+                         tmax=f"{PRECHARGE_MAX_STEP_NS * 1e-9:.6g}",
                          wwl=wwl.text(), wbl=wbl.text(), wblb=wblb.text(), pre_n=pre_n.text(), hold=hold.text())
     time, trace = sim.table(folder / "precharge.txt", ["pre_n", "rbl"])
     time = time * 1e9

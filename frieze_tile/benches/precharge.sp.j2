@@ -14,7 +14,7 @@ vhold hold 0 pwl({{ hold }})
 
 .control
 set num_threads=1
-tran {{ tstep }} {{ stop }}
+tran {{ tstep }} {{ stop }} 0 {{ tmax }}
 wrdata precharge.txt v(pre_n) v(rbl)
 echo {{ done }}
 .endc
