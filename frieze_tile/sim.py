@@ -19,6 +19,10 @@ FAILURES = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too s
                       r"|failed!\s*$", re.IGNORECASE | re.MULTILINE)
 
 
+# what ngspice prints where a 'stop when' breakpoint ends a transient
+STOPPED = re.compile(r"^\s*(doAnalyses: pause requested|tran simulation interrupted)\s*$", re.MULTILINE)
+
+
 class SimulationError(RuntimeError):
     """An ngspice run that did not finish cleanly, or left output that cannot be read."""
 
@@ -40,11 +44,12 @@ def model_header(kit, process, temp):
     return f"* {kit.name} {process} {temp} C\n.lib {lib} {section}\n.temp {temp}\n"
 
 
-def run(deck, folder, kit, name):
+def run(deck, folder, kit, name, stops=False):
     """Write deck as folder/name.sp, run ngspice in batch there and return the log text.
 
     The kit's .spiceinit is copied beside the deck where the kit has one. A non-zero exit, a
-    log line that voids the run, or a log without the deck's closing echo fails."""
+    log line that voids the run, or a log without the deck's closing echo fails. With stops,
+    the lines that a 'stop when' breakpoint prints are expected and pass."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -63,7 +68,8 @@ def run(deck, folder, kit, name):
     console = folder / f"{name}.exe.log"
     console_text = console.read_text(errors="replace") if console.is_file() else ""
     text = log + console_text
-    bad = FAILURES.search(text)
+    checked = STOPPED.sub("", text) if stops else text
+    bad = FAILURES.search(checked)
     if code != 0 or bad or DONE not in text:
         reason = bad.group(0).strip() if bad else (f"exit {code}" if code else "no closing echo")
         raise SimulationError(f"{folder / name}.sp failed: {reason} (log {log_path})")

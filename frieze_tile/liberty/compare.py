@@ -1,0 +1,151 @@
+"""Comparison of a Liberty file's delay and slew tables with fresh ngspice runs, one grid point per arc.
+
+The fresh runs do not start from stored states as the characterisation does: every cell starts
+at 1, and each read first writes its 0 through WWL and the bitlines, as the array is used. A
+precharge arc starts from a RBL that such a read has discharged."""
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from frieze_tile import sim
+from frieze_tile.errors import InputError
+from frieze_tile.liberty import measure, reader
+from frieze_tile.liberty.characterise import (ARC_STEP_NS, LONGEST_NS, START_NS, constant, node, pwl, ramp,
+                                              stored, transient)
+from frieze_tile.liberty.library import SLEW_HIGH_PCT, SLEW_LOW_PCT
+from frieze_tile.measure import MeasureError
+
+# bounds of the models group's arcs check, used here as they stand in for it
+ERROR_PCT = 5.0
+ERROR_NS = 0.002
+# the read that discharges RBL before a precharge arc keeps RWL high this long
+DISCHARGE_NS = 30.0
+DISCHARGED_PCT = 2.0
+
+
+def within(table_ns, fresh_ns):
+    return abs(table_ns - fresh_ns) <= max(ERROR_PCT / 100 * abs(fresh_ns), ERROR_NS)
+
+
+def arcs_of(path, cell_name):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"Liberty file {path} is missing")
+    top = reader.parse(path.read_text(errors="replace"))
+    found = reader.arcs(top.one("cell", cell_name))
+    if not found:
+        raise InputError(f"{path}: cell {cell_name} has no delay table")
+    return found
+
+
+def column(pin):
+    return int(pin[pin.index("[") + 1:-1])
+
+
+def grid_point(k, slews, loads):
+    """The grid point compared for the k-th arc, so that the arcs go round the whole grid."""
+    return k % len(slews), (k // len(slews)) % len(loads)
+
+
+def write_zero(job, row, col, at):
+    """Waves that write 0 into (row, col) from a start where every cell stores 1; returns waves and end."""
+    supply, edge, pulse = job.supply, job.timing.edge_ns, job.timing.write_pulse_ns
+    rise = at + 2 * edge
+    fall = rise + edge + pulse
+    back = fall + 2 * edge
+    waves = {f"WWL[{row}]": pwl([(0, 0), (rise, 0), (rise + edge, supply), (fall, supply), (fall + edge, 0)]),
+             f"WBL[{col}]": pwl([(0, supply), (at, supply), (at + edge, 0), (back, 0), (back + edge, supply)]),
+             f"WBLB[{col}]": pwl([(0, 0), (at, 0), (at + edge, supply), (back, supply), (back + edge, 0)])}
+    return waves, back + edge
+
+
+def plan(job, arcs):
+    """One run for each arc: (key, grid point, changed waves, input pin, output pin, senses, start of the edge)."""
+    entries = []
+    for k, ((pin, output), tables) in enumerate(sorted(arcs.items())):
+        kind = "cell_fall" if "cell_fall" in tables else "cell_rise"
+        slews, loads, _ = tables[kind]
+        i, j = grid_point(k, slews, loads)
+        col = column(output)
+        duration = measure.ramp_time(slews[i])
+        if pin.startswith("RWL["):
+            row = int(pin[pin.index("[") + 1:-1])
+            waves, done = write_zero(job, row, col, 0.5)
+            start = done + 1.0
+            waves[pin] = ramp(start, duration, 0.0, job.supply)
+            entries.append(((pin, output), kind, (i, j), waves, True, False, start))
+        elif pin == "PRE_N":
+            waves, done = write_zero(job, 0, col, 0.5)
+            read = done + 1.0
+            release = read + DISCHARGE_NS
+            edge = job.timing.edge_ns
+            waves["RWL[0]"] = pwl([(0, 0), (read, 0), (read + edge, job.supply), (release, job.supply),
+                                   (release + edge, 0)])
+            start = release + edge + 1.0
+            waves[pin] = ramp(start, duration, job.supply, 0.0)
+            entries.append(((pin, output), kind, (i, j), waves, False, True, start))
+        else:
+            raise InputError(f"no fresh run for the arc {pin} to {output}")
+    return entries
+
+
+def compare(job, path, workers=1):
+    """Lines of (text, within bounds) for the delay and the slew of every arc of job's cell."""
+    arcs = arcs_of(path, job.cell)
+    entries = plan(job, arcs)
+    touched = sorted({port for entry in entries for port in entry[3]})
+    levels = job.levels()
+    quiet = {port: constant(levels[port]) for port in touched}
+
+    supply = job.supply
+    all_waves = {port: constant(level) for port, level in levels.items()}
+    values = {(r, c): 1 for r in range(job.rows) for c in range(job.cols)}
+    ic = stored(job, values) + " " + " ".join(f"v({node(f'RBL[{c}]')})={supply:.6g}" for c in range(job.cols))
+
+    def run_of(index):
+        (pin, output), kind, (i, j), waves, in_rising, out_rising, start = entries[index]
+        loads = arcs[(pin, output)][kind][1]
+        far = (SLEW_LOW_PCT / 200 if not out_rising else (100 + SLEW_HIGH_PCT) / 200) * supply
+        until = f"v({node(output)}) {'>' if out_rising else '<'} {far:.6g}"
+        alter = [f"alter @v{node(port)}[pwl] = [ {waves.get(port, quiet[port])} ]" for port in touched]
+        return transient(f"arc_{index}.txt", [f"v({node(pin)})", f"v({node(output)})"], 0.01, start + LONGEST_NS,
+                         ARC_STEP_NS, alter=alter + [f"alter cload_{column(output)} {loads[j] * 1e-12:.6g}"], until=until)
+
+    def judge(folder, index):
+        (pin, output), kind, (i, j), waves, in_rising, out_rising, start = entries[index]
+        slews, loads, _ = arcs[(pin, output)][kind]
+        t, trace = sim.table(folder / f"arc_{index}.txt", ["in", "out"])
+        t = t * 1e9
+        if out_rising:
+            before = float(trace["out"][t <= start][-1])
+            if before > DISCHARGED_PCT / 100 * supply:
+                raise MeasureError(f"{pin} to {output}: RBL was at {before:.3f} V, not discharged, "
+                                   f"when PRE_N began to fall")
+        fresh_delay = measure.delay(t, trace["in"], trace["out"], supply, in_rising, out_rising)
+        crossing = measure.crossing(t, trace["in"], supply / 2, in_rising)
+        fresh_slew = measure.slew(t, trace["out"], supply, out_rising, after=crossing)
+        lines = []
+        slew_kind = "fall_transition" if kind == "cell_fall" else "rise_transition"
+        for what, fresh in ((kind, fresh_delay), (slew_kind, fresh_slew)):
+            table_value = float(arcs[(pin, output)][what][2][i, j])
+            error = 100 * (table_value - fresh) / fresh
+            lines.append((f"{pin} to {output} {what} at slew {slews[i]:g} ns, load {loads[j]:g} pF: "
+                          f"table {table_value:.4f} ns, ngspice {fresh:.4f} ns ({error:+.1f}%)",
+                          within(table_value, fresh)))
+        return lines
+
+    # the runs are shared out among decks, one for each worker, since every run starts alike
+    shares = [list(range(len(entries)))[w::workers] for w in range(max(1, min(workers, len(entries))))]
+
+    def run(share):
+        first = entries[share[0]]
+        waves = dict(all_waves)
+        waves.update(first[3])
+        name = f"fresh_{share[0]}"
+        folder = job.deck(name, "fresh runs of the arcs", waves, [run_of(k) for k in share], ic,
+                          loads=[(f"load_{c}", node(f"RBL[{c}]"), "1e-15") for c in range(job.cols)], stops=True)
+        return [line for k in share for line in judge(folder, k)]
+
+    with ThreadPoolExecutor(max_workers=len(shares)) as pool:
+        results = list(pool.map(run, shares))
+    return [line for lines in results for line in lines]

@@ -1,0 +1,257 @@
+import numpy as np
+import pytest
+
+from cases.plant_edges import VDD, arc_file, edge
+from frieze_tile.errors import InputError
+from frieze_tile.liberty import characterise, compare, library, measure, reader
+from frieze_tile.measure import MeasureError
+from frieze_tile.sim import SimulationError
+from frieze_tile.timing import Timing
+
+SLEWS = (0.03, 0.12, 0.48)
+LOADS = (0.001, 0.008, 0.032)
+TIMING = Timing(edge_ns=0.2, write_pulse_ns=2, write_to_read_ns=25, precharge_min_ns=4, read_end_max_ns=50)
+
+
+def test_a_rising_input_and_a_falling_output_give_the_hand_delay_and_slew():
+    t = np.linspace(0.0, 10.0, 10001)
+    vin, vout = edge(t, 1.0, 1.2, True), edge(t, 1.5, 3.5, False)
+    # input at half the supply at 1.1 ns, output at 2.5 ns; the output passes 80% at 1.9 ns and 20% at 3.1 ns
+    assert measure.delay(t, vin, vout, VDD, True, False) == pytest.approx(1.4, abs=1e-6)
+    assert measure.slew(t, vout, VDD, False) == pytest.approx(1.2, abs=1e-6)
+
+
+def test_a_falling_input_and_a_rising_output_give_the_hand_delay_and_slew():
+    t = np.linspace(0.0, 10.0, 10001)
+    vin, vout = edge(t, 2.0, 2.4, False), edge(t, 2.1, 2.6, True)
+    assert measure.delay(t, vin, vout, VDD, False, True) == pytest.approx(0.15, abs=1e-6)
+    assert measure.slew(t, vout, VDD, True) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_an_output_in_the_wrong_sense_gives_no_delay():
+    t = np.linspace(0.0, 10.0, 1001)
+    vin, vout = edge(t, 1.0, 1.2, True), edge(t, 1.5, 3.5, True)
+    with pytest.raises(MeasureError):
+        measure.delay(t, vin, vout, VDD, True, False)
+
+
+def test_an_output_edge_before_the_input_is_not_taken():
+    t = np.linspace(0.0, 10.0, 1001)
+    vin, vout = edge(t, 3.0, 3.2, True), edge(t, 1.0, 1.5, False)
+    with pytest.raises(MeasureError):
+        measure.delay(t, vin, vout, VDD, True, False)
+
+
+def test_an_output_that_stops_short_of_the_far_threshold_has_no_slew():
+    t = np.linspace(0.0, 10.0, 1001)
+    vout = np.interp(t, [1.0, 3.0], [VDD, 0.25])
+    with pytest.raises(MeasureError):
+        measure.slew(t, vout, VDD, False)
+
+
+def test_ramp_time_is_the_slew_over_the_threshold_share():
+    assert measure.ramp_time(0.12) == pytest.approx(0.2)
+    with pytest.raises(MeasureError):
+        measure.ramp_time(0.0)
+
+
+def test_charge_of_a_constant_current():
+    t = np.linspace(0.0, 1e-8, 101)
+    assert measure.charge(t, np.full_like(t, 2e-6), 1e-9, 3e-9) == pytest.approx(4e-15)
+    with pytest.raises(MeasureError):
+        measure.charge(t, np.full_like(t, 2e-6), 1e-9, 2e-8)
+
+
+def table():
+    values = np.add.outer(np.array(SLEWS), 10 * np.array(LOADS)) + 0.5
+    return library.Table(SLEWS, LOADS, values)
+
+
+def test_table_interpolates_inside_the_grid():
+    assert table().at(0.12, 0.008) == pytest.approx(0.12 + 0.08 + 0.5)
+    assert table().at(0.075, 0.02) == pytest.approx(0.075 + 0.2 + 0.5)
+
+
+@pytest.mark.parametrize("slew, load", [(0.48 * 1.001, 0.008), (0.12, 0.032 * 1.001), (0.03 * 0.999, 0.001)])
+def test_a_point_just_past_the_grid_fails(slew, load):
+    with pytest.raises(InputError):
+        table().at(slew, load)
+
+
+def test_a_table_with_a_missing_or_negative_value_fails():
+    with pytest.raises(InputError):
+        library.Table(SLEWS, LOADS, [[1, 2, 3], [4, 5, 6]])
+    with pytest.raises(InputError):
+        library.Table(SLEWS, LOADS, [[1, 2, 3], [4, 5, 6], [7, -8, 9]])
+
+
+def test_slowest_takes_the_greater_value_in_either_order():
+    low = library.Table(SLEWS, LOADS, np.full((3, 3), 1.0))
+    high = library.Table(SLEWS, LOADS, np.full((3, 3), 1.0))
+    high.values[1, 2] = 2.0
+    for order in ((low, high), (high, low)):
+        merged = characterise.slowest(list(order))
+        assert merged.values[1, 2] == 2.0
+        assert merged.values[0, 0] == 1.0
+
+
+@pytest.mark.parametrize("passed, expected", [([False, False, True, True], (2, 3)),
+                                              ([False, True, False, True], (3, 4))])
+def test_boundary_is_the_last_failure(passed, expected):
+    assert characterise.boundary([1, 2, 3, 4], passed, "write") == expected
+
+
+@pytest.mark.parametrize("passed", [[True, True, True], [False, False, False]])
+def test_boundary_outside_the_sweep_fails(passed):
+    with pytest.raises(MeasureError):
+        characterise.boundary([1, 2, 3], passed, "write")
+
+
+class Planted:
+    """A job whose decks are not simulated: each run's wrdata file is planted instead."""
+
+    def __init__(self, folder, plant):
+        self.folder, self.plant = folder, plant
+        self.supply = VDD
+        self.rows, self.cols = 16, 1
+        self.timing = TIMING
+        self.corner = library.Corner("tt_27", "tt", VDD, 27)
+
+    def levels(self, **overrides):
+        return characterise.Job.levels(self, **overrides)
+
+    def deck(self, name, title, waves, runs, ic="", loads=(), stops=False, nodeset=""):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for run in runs:
+            file = run["output"].split()[1]
+            self.plant(folder / file, run)
+        return folder
+
+
+def planted_read(delay_per_pf):
+    """A read whose output falls 0.5 ns plus delay_per_pf times the load after the input ramp."""
+    def plant(path, run):
+        load = float(run["alter"][1].split()[-1]) * 1e12
+        wave = [float(x) for x in run["alter"][0].split("[ ")[1].split(" ]")[0].split()]
+        t0, t1 = wave[2] * 1e9, wave[4] * 1e9
+        middle = (t0 + t1) / 2 + 0.5 + delay_per_pf * load
+        arc_file(path, (t0, t1), (middle - 0.5, middle + 0.5))
+    return plant
+
+
+def test_arc_tables_read_planted_edges(tmp_path):
+    job = Planted(tmp_path, planted_read(10.0))
+    delay, slew = characterise.arc_tables(job, "read", "read", "RWL[0]", "RBL[0]", {}, "", False, True)
+    expected = 0.5 + 10.0 * np.array(LOADS)
+    for i in range(len(SLEWS)):
+        assert delay.values[i] == pytest.approx(expected, abs=1e-3)
+        assert slew.values[i] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_arc_tables_fail_on_a_missing_output(tmp_path):
+    def plant(path, run):
+        if "arc_1_1" not in str(path):
+            planted_read(10.0)(path, run)
+    with pytest.raises(SimulationError):
+        characterise.arc_tables(Planted(tmp_path, plant), "read", "read", "RWL[0]", "RBL[0]", {}, "", False, True)
+
+
+def test_arc_tables_fail_on_a_garbled_output(tmp_path):
+    def plant(path, run):
+        planted_read(10.0)(path, run)
+        if "arc_2_0" in str(path):
+            text = path.read_text().splitlines()
+            text[100] = text[100].replace("e", "x", 1)
+            path.write_text("\n".join(text) + "\n")
+    with pytest.raises(SimulationError):
+        characterise.arc_tables(Planted(tmp_path, plant), "read", "read", "RWL[0]", "RBL[0]", {}, "", False, True)
+
+
+def test_arc_tables_fail_on_an_output_that_never_falls(tmp_path):
+    def plant(path, run):
+        arc_file(path, (0.2, 0.3), (1.0, 2.0), out_rising=True)
+    with pytest.raises(MeasureError):
+        characterise.arc_tables(Planted(tmp_path, plant), "read", "read", "RWL[0]", "RBL[0]", {}, "", False, True)
+
+
+def cell(rows=2):
+    t = table()
+    return library.Cell(name="sram8t_col16", rows=rows, cols=1, area=100.0,
+                        corner=library.Corner("tt_27", "tt", VDD, 27), read={r: (t, t) for r in range(rows)},
+                        precharge=(t, t), setup={(p, e): 0.3 for p in ("WBL", "WBLB") for e in ("rise", "fall")},
+                        hold={(p, e): -0.2 for p in ("WBL", "WBLB") for e in ("rise", "fall")},
+                        pulse={"WWL": 2.0, "RWL": 5.0, "PRE_N": 4.0},
+                        capacitance={"WWL": 0.005, "RWL": 0.003, "WBL": 0.05, "WBLB": 0.05, "PRE_N": 0.01},
+                        leakage={"PRE_N": 1.8, "!PRE_N": 1.9},
+                        rules={"write_to_read_ns": 25.0, "precharge_min_ns": 4.0}, header=["planted"])
+
+
+def test_written_liberty_reads_back_its_tables():
+    text = library.liberty_text(cell())
+    top = reader.parse(text)
+    found = reader.arcs(top.one("cell", "sram8t_col16"))
+    assert sorted(found) == [("PRE_N", "RBL[0]"), ("RWL[0]", "RBL[0]"), ("RWL[1]", "RBL[0]")]
+    slews, loads, values = found[("RWL[1]", "RBL[0]")]["cell_fall"]
+    assert slews == list(SLEWS) and loads == list(LOADS)
+    assert values == pytest.approx(table().values)
+    assert top.one("cell").attributes["precharge_min_ns"] == "4"
+
+
+def test_json_round_trip_keeps_every_figure():
+    again = library.from_json(library.to_json(cell()))
+    assert library.liberty_text(again) == library.liberty_text(cell())
+
+
+@pytest.mark.parametrize("cut", [-2, -40, 200])
+def test_a_cut_or_garbled_liberty_fails(cut):
+    text = library.liberty_text(cell())
+    broken = text[:cut] if cut < 0 else text[:cut] + "{{" + text[cut:]
+    with pytest.raises(InputError):
+        reader.arcs(reader.parse(broken).one("cell", "sram8t_col16"))
+
+
+def test_a_table_with_too_few_values_fails():
+    text = library.liberty_text(cell()).replace('"0.54, 0.61, 0.85"', '"0.54, 0.61"', 1)
+    assert text != library.liberty_text(cell())
+    with pytest.raises(InputError):
+        reader.arcs(reader.parse(text).one("cell", "sram8t_col16"))
+
+
+@pytest.mark.parametrize("table_ns, fresh_ns, ok", [(1.0499, 1.0, True), (1.0506, 1.0, False), (0.9494, 1.0, False),
+                                                    (0.0119, 0.010, True), (0.0121, 0.010, False)])
+def test_compare_bound_is_five_percent_or_two_ps(table_ns, fresh_ns, ok):
+    assert compare.within(table_ns, fresh_ns) is ok
+
+
+def test_compare_goes_round_the_grid():
+    points = {compare.grid_point(k, SLEWS, LOADS) for k in range(9)}
+    assert len(points) == 9
+
+
+def test_corners_come_from_the_locked_limits_file():
+    corners = characterise.corners_of("sky130A")
+    assert len(corners) == 15
+    assert corners["ss_m40"] == library.Corner("ss_m40", "ss", 0.9, -40.0)
+    assert characterise.corners_of("ihp-sg13g2")["ff_125"].vdd == 0.8
+
+
+@pytest.mark.parametrize("text", ["", "[[corner]]\nname = 'tt'\n", "kind = "])
+def test_a_limits_file_without_whole_corners_fails(tmp_path, text):
+    (tmp_path / "sram8t_sky130.limits.toml").write_text(text)
+    with pytest.raises(InputError):
+        characterise.corners_of("sky130A", tmp_path)
+
+
+def test_a_cell_that_is_not_an_array_has_no_dimensions():
+    assert characterise.dimensions("sram8t_array_12x8") == (12, 8)
+    with pytest.raises(InputError):
+        characterise.dimensions("sram8t_tile")
+
+
+def test_legal_and_start_name_every_row_and_column():
+    from frieze_tile.liberty import config
+    text = config.legal(3, 2)
+    assert text == ("(PRE_N | !(RWL[0] | RWL[1] | RWL[2])) & (WBL[0] ^ WBLB[0]) & (WBL[1] ^ WBLB[1]) & "
+                    "!((WWL[0] & RWL[0]) | (WWL[1] & RWL[1]) | (WWL[2] & RWL[2]))")
+    assert config.start(1, 2) == '{q_r0_c1 = "0", qb_r0_c1 = "vdd", q_r0_c2 = "0", qb_r0_c2 = "vdd"}'
