@@ -201,6 +201,23 @@ says so and the part is listed in ``signoff/pending``.
        extracted column (run so-10);
        ``tests/after_signoff/test_second_methods.py::test_precharge_time_against_c_dv_over_i``
        at tt_27. R3's case with PRE_N held high comes with the access bench.
+   * - D4
+     - Signoff's models group simulates every bit of every delay table and every pin
+       capacitance again, so it takes about 45 minutes a corner for sram8t_col16 on a shared
+       machine (run models-1), and days for the four arrays at fifteen corners of two kits.
+       A read arc characterised from a RBL set to VDD by ``.ic`` was 50 ps (5.6%) faster at
+       tt_27 on sky130A than the same read after a precharge through PRE_N, because PRE_N
+       rising lifts RBL above VDD through the precharge pfet's gate overlap.
+     - high
+     - The column's Liberty is characterised at all fifteen corners of both kits, each read
+       after a precharge through PRE_N. CI judges the column at tt_27, ss_m40 and ff_125,
+       and the other corners and the arrays are listed in ``signoff/pending`` with their
+       reasons. The precharge arc and the setup and hold times, which signoff notes as not
+       simulated, are compared with fresh ngspice runs by ``make liberty-check``.
+     - The models configurations ``signoff/*_lib.toml`` in ``make signoff``;
+       ``make liberty-check``; ``tests/test_liberty.py``; run compare-1, whose fresh reads
+       without a precharge were 5.2 to 6.4% faster than the tables, and run compare-2 with
+       it.
    * - D5
      - The dummies on RBL had no labelled storage nets and no defined state at power-up.
      - medium

@@ -255,3 +255,49 @@ def test_legal_and_start_name_every_row_and_column():
     assert text == ("(PRE_N | !(RWL[0] | RWL[1] | RWL[2])) & (WBL[0] ^ WBLB[0]) & (WBL[1] ^ WBLB[1]) & "
                     "!((WWL[0] & RWL[0]) | (WWL[1] & RWL[1]) | (WWL[2] & RWL[2]))")
     assert config.start(1, 2) == '{q_r0_c1 = "0", qb_r0_c1 = "vdd", q_r0_c2 = "0", qb_r0_c2 = "vdd"}'
+
+
+@pytest.mark.parametrize("kind, value, expected", [("setup", 1, "rise"), ("setup", 0, "fall"),
+                                                   ("hold", 1, "fall"), ("hold", 0, "rise")])
+def test_a_setup_takes_the_edge_that_brings_the_value_and_a_hold_the_one_that_takes_it(kind, value, expected):
+    assert characterise.edge_of(kind, value) == expected
+
+
+def crossings(text, level):
+    points = [float(x) for x in text.split()]
+    times, values = points[0::2], points[1::2]
+    found = []
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if min(v0, v1) < level < max(v0, v1):
+            found.append((1e9 * (t0 + (t1 - t0) * (level - v0) / (v1 - v0)), v1 > v0))
+    return found
+
+
+def test_a_fresh_read_writes_its_zero_and_precharges_before_rwl_rises(tmp_path):
+    job = Planted(tmp_path, None)
+    tables = {"cell_fall": (list(SLEWS), list(LOADS), table().values)}
+    [(key, kind, point, waves, in_rising, out_rising, start)] = compare.plan(job, {("RWL[3]", "RBL[0]"): tables})
+    wwl = crossings(waves["WWL[3]"], VDD / 2)
+    pre_n = crossings(waves["PRE_N"], VDD / 2)
+    assert [rising for _, rising in wwl] == [True, False]
+    assert [rising for _, rising in pre_n] == [False, True]
+    assert wwl[1][0] < pre_n[0][0] < pre_n[1][0] < start
+    assert crossings(waves["WBL[0]"], VDD / 2)[0][0] < wwl[0][0]
+    assert (in_rising, out_rising) == (True, False)
+
+
+def test_a_fresh_precharge_starts_after_the_read_has_ended():
+    job = Planted(None, None)
+    tables = {"cell_rise": (list(SLEWS), list(LOADS), table().values)}
+    [(key, kind, point, waves, in_rising, out_rising, start)] = compare.plan(job, {("PRE_N", "RBL[0]"): tables})
+    rwl = crossings(waves["RWL[0]"], VDD / 2)
+    assert [rising for _, rising in rwl] == [True, False]
+    assert rwl[1][0] - rwl[0][0] == pytest.approx(compare.DISCHARGE_NS)
+    assert rwl[1][0] < start
+    assert (in_rising, out_rising) == (False, True)
+
+
+def test_a_fresh_run_of_an_unknown_arc_fails():
+    tables = {"cell_rise": (list(SLEWS), list(LOADS), table().values)}
+    with pytest.raises(InputError):
+        compare.plan(Planted(None, None), {("WWL[0]", "RBL[0]"): tables})

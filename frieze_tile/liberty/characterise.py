@@ -4,6 +4,7 @@ Every simulation goes through the lib_arcs bench template on the netlist that `s
 writes, which is the one that signoff's models group simulates again."""
 
 import re
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -30,6 +31,9 @@ WRITE_STEP_NS = 0.05
 CHARGE_STEP_NS = 0.02
 # longest transient of one arc, so that an edge that never comes ends the run
 LONGEST_NS = 200.0
+# a read arc starts with a precharge of this length and RWL rises this long after its release
+PRECHARGE_NS = 2.0
+READ_WAIT_NS = 1.0
 # stored value of the rows not read: a stored 1 holds the read stack's gate off, so it leaks
 # least into RBL and the read is slowest
 QUIET = 1
@@ -109,10 +113,13 @@ class Job:
         return self.corner.vdd
 
     def header(self):
+        """The model header of the corner, written once and whole before any deck can read it."""
         path = self.folder / "header.spice"
         if not path.is_file():
             self.folder.mkdir(parents=True, exist_ok=True)
-            path.write_text(sim.model_header(self.kit, self.corner.process, self.corner.temp))
+            partial = path.with_suffix(f".{threading.get_ident()}.part")
+            partial.write_text(sim.model_header(self.kit, self.corner.process, self.corner.temp))
+            partial.replace(path)
         return path
 
     def levels(self, **overrides):
@@ -179,8 +186,10 @@ def transient(file, vectors, step, stop, tmax, alter=(), until=""):
             "output": f"wrdata {file} {' '.join(vectors)}"}
 
 
-def arc_tables(job, name, title, pin, output, waves, ic, falling_in, falling_out):
-    """Delay and slew tables of output against pin over the grid, one transient for each point."""
+def arc_tables(job, name, title, pin, output, waves, ic, falling_in, falling_out, at=START_NS):
+    """Delay and slew tables of output against pin over the grid, one transient for each point.
+
+    The input ramp starts at `at` (ns)."""
     supply = job.supply
     low, high = (supply, 0.0) if falling_in else (0.0, supply)
     # each run stops once the output has passed its far slew threshold by half the way to the rail
@@ -190,14 +199,14 @@ def arc_tables(job, name, title, pin, output, waves, ic, falling_in, falling_out
     for i, slew in enumerate(SLEWS):
         for j, load in enumerate(LOADS):
             duration = measure.ramp_time(slew)
-            wave = ramp(START_NS, duration, low, high)
+            wave = ramp(at, duration, low, high)
             file = f"arc_{i}_{j}.txt"
             runs.append(transient(file, [f"v({node(pin)})", f"v({node(output)})"], min(duration / 20, 0.01),
                                   LONGEST_NS, ARC_STEP_NS, until=until,
                                   alter=[f"alter @v{node(pin)}[pwl] = [ {wave} ]", f"alter cload {load * 1e-12:.6g}"]))
             points.append((i, j, file))
     waves = dict(waves)
-    waves[pin] = ramp(START_NS, measure.ramp_time(SLEWS[0]), low, high)
+    waves[pin] = ramp(at, measure.ramp_time(SLEWS[0]), low, high)
     folder = job.deck(name, title, waves, runs, ic, loads=[("load", node(output), f"{LOADS[0] * 1e-12:.6g}")],
                       stops=True)
     delays = np.zeros((len(SLEWS), len(LOADS)))
@@ -212,13 +221,23 @@ def arc_tables(job, name, title, pin, output, waves, ic, falling_in, falling_out
 
 
 def read_arc(job, row, col):
-    """RBL[col] falling after RWL[row] rises, with a stored 0 on the row and QUIET everywhere else."""
+    """RBL[col] falling after RWL[row] rises, with a stored 0 on the row and QUIET everywhere else.
+
+    RBL is precharged through PRE_N before the read, not set by .ic: PRE_N rising lifts RBL
+    above the supply through the precharge pfet's gate overlap, which made the read about 50 ps
+    slower at tt_27 on sky130A."""
     values = {(r, c): QUIET for r in range(job.rows) for c in range(job.cols)}
     values[(row, col)] = 0
     ic = stored(job, values) + " " + " ".join(f"v({node(f'RBL[{c}]')})={job.supply:.6g}" for c in range(job.cols))
     waves = {port: constant(level) for port, level in job.levels().items()}
+    edge = job.timing.edge_ns
+    fall = START_NS
+    release = fall + edge + PRECHARGE_NS
+    waves["PRE_N"] = pwl([(0, job.supply), (fall, job.supply), (fall + edge, 0.0), (release, 0.0),
+                          (release + edge, job.supply)])
     return arc_tables(job, f"read_r{row}_c{col}", f"read of row {row}, column {col}", f"RWL[{row}]",
-                      f"RBL[{col}]", waves, ic, falling_in=False, falling_out=True)
+                      f"RBL[{col}]", waves, ic, falling_in=False, falling_out=True,
+                      at=release + edge + READ_WAIT_NS)
 
 
 def precharge_arc(job, col):
@@ -308,10 +327,14 @@ def capacitance(job):
     bitline pair moves together, as a write drives it."""
     supply, edge = job.supply, job.timing.edge_ns
     values = {(r, c): 1 for r in range(job.rows) for c in range(job.cols)}
+    # RWL is moved on a row that stores 0, whose read stack is on under it and which takes more
+    # charge (4.06 against 3.02 fF on sky130A at tt_27)
+    values[(1, 0)] = 0
     ic = stored(job, values) + " " + " ".join(f"v({node(f'RBL[{c}]')})={supply:.6g}" for c in range(job.cols))
     levels = job.levels()
     waves = {port: constant(level) for port, level in levels.items()}
-    plan = (("WWL", ["WWL[0]"]), ("RWL", ["RWL[0]"]), ("WBL", ["WBL[0]", "WBLB[0]"]), ("PRE_N", ["PRE_N"]))
+    # RWL comes last, since the read it starts discharges RBL
+    plan = (("WWL", ["WWL[0]"]), ("WBL", ["WBL[0]", "WBLB[0]"]), ("PRE_N", ["PRE_N"]), ("RWL", ["RWL[1]"]))
     windows = {}
     at = 1.0
     for label, ports in plan:
@@ -365,6 +388,12 @@ def leakage(job):
     return {label: float(np.mean(powers)) for label, powers in found.items()}
 
 
+def edge_of(kind, value):
+    """The WBL edge that a setup or hold of writing value constrains."""
+    brings = "rise" if value else "fall"
+    return brings if kind == "setup" else ("fall" if value else "rise")
+
+
 def area_um2(gds):
     import klayout.db as db
     path = Path(gds)
@@ -390,8 +419,11 @@ def ends(job):
     return sorted({(0, 0), (job.rows - 1, job.cols - 1)})
 
 
-def characterise(job, workers=1):
-    """Every figure of the Liberty of job's cell at its corner, simulated on its extracted netlist."""
+def characterise(job, workers=1, earlier=None):
+    """Every figure of the Liberty of job's cell at its corner, simulated on its extracted netlist.
+
+    With earlier (a Cell of the same job), only the read arcs and the capacitances are simulated
+    again and the rest is taken from it."""
     tasks = {}
     for row, col in ends(job):
         tasks[("read", row, col)] = (read_arc, (job, row, col))
@@ -401,19 +433,26 @@ def characterise(job, workers=1):
     tasks[("precharge",)] = (precharge_arc, (job, job.cols - 1))
     tasks[("capacitance",)] = (capacitance, (job,))
     tasks[("leakage",)] = (leakage, (job,))
+    if earlier is not None:
+        tasks = {key: task for key, task in tasks.items() if key[0] in ("read", "capacitance")}
+    job.header()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {key: pool.submit(function, *args) for key, (function, args) in tasks.items()}
         results = {key: future.result() for key, future in futures.items()}
 
     read = [results[key] for key in tasks if key[0] == "read"]
     delay, slew = slowest([d for d, _ in read]), slowest([s for _, s in read])
+    if earlier is not None:
+        earlier.read = {r: (delay, slew) for r in range(job.rows)}
+        earlier.capacitance = dict(results[("capacitance",)])
+        return earlier
     setup, hold = {}, {}
     for kind, found in (("setup", setup), ("hold", hold)):
         for value in (0, 1):
-            worst = results[(kind, value)]
-            # WBL rising and WBLB falling write 1
-            found[("WBL", "rise" if value else "fall")] = worst
-            found[("WBLB", "fall" if value else "rise")] = worst
+            # a setup is taken on the edge that brings the value, a hold on the one that takes it away
+            edge = edge_of(kind, value)
+            found[("WBL", edge)] = results[(kind, value)]
+            found[("WBLB", "fall" if edge == "rise" else "rise")] = results[(kind, value)]
     timing = job.timing
     rules = {"write_pulse_ns": timing.write_pulse_ns, "write_to_read_ns": timing.write_to_read_ns,
              "precharge_min_ns": timing.precharge_min_ns, "read_end_max_ns": timing.read_end_max_ns,

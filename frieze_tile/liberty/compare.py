@@ -10,17 +10,19 @@ from pathlib import Path
 from frieze_tile import sim
 from frieze_tile.errors import InputError
 from frieze_tile.liberty import measure, reader
-from frieze_tile.liberty.characterise import (ARC_STEP_NS, LONGEST_NS, START_NS, constant, node, pwl, ramp,
-                                              stored, transient)
-from frieze_tile.liberty.library import SLEW_HIGH_PCT, SLEW_LOW_PCT
+from frieze_tile.liberty.characterise import (ARC_STEP_NS, PRECHARGE_NS, READ_WAIT_NS, WRITTEN, constant, node, pwl, ramp, stored,
+                                              edge_of, transient, writes)
 from frieze_tile.measure import MeasureError
 
 # bounds of the models group's arcs check, used here as they stand in for it
 ERROR_PCT = 5.0
 ERROR_NS = 0.002
+# a constraint shortened by this share of its size must disturb the write
+SHORTER = 0.3
 # the read that discharges RBL before a precharge arc keeps RWL high this long
 DISCHARGE_NS = 30.0
 DISCHARGED_PCT = 2.0
+WATCH = 3
 
 
 def within(table_ns, fresh_ns):
@@ -71,7 +73,11 @@ def plan(job, arcs):
         if pin.startswith("RWL["):
             row = int(pin[pin.index("[") + 1:-1])
             waves, done = write_zero(job, row, col, 0.5)
-            start = done + 1.0
+            edge = job.timing.edge_ns
+            release = done + edge + PRECHARGE_NS
+            waves["PRE_N"] = pwl([(0, job.supply), (done, job.supply), (done + edge, 0.0), (release, 0.0),
+                                  (release + edge, job.supply)])
+            start = release + edge + READ_WAIT_NS
             waves[pin] = ramp(start, duration, 0.0, job.supply)
             entries.append(((pin, output), kind, (i, j), waves, True, False, start))
         elif pin == "PRE_N":
@@ -89,9 +95,14 @@ def plan(job, arcs):
     return entries
 
 
-def compare(job, path, workers=1):
-    """Lines of (text, within bounds) for the delay and the slew of every arc of job's cell."""
+def compare(job, path, workers=1, pins=None):
+    """Lines of (text, within bounds) for the delay and the slew of every arc of job's cell, or
+    of the arcs from the related pins named in pins."""
     arcs = arcs_of(path, job.cell)
+    if pins is not None:
+        arcs = {key: tables for key, tables in arcs.items() if key[0] in pins}
+        if not arcs:
+            raise InputError(f"{path}: no arc from {', '.join(pins)}")
     entries = plan(job, arcs)
     touched = sorted({port for entry in entries for port in entry[3]})
     levels = job.levels()
@@ -104,12 +115,15 @@ def compare(job, path, workers=1):
 
     def run_of(index):
         (pin, output), kind, (i, j), waves, in_rising, out_rising, start = entries[index]
-        loads = arcs[(pin, output)][kind][1]
-        far = (SLEW_LOW_PCT / 200 if not out_rising else (100 + SLEW_HIGH_PCT) / 200) * supply
-        until = f"v({node(output)}) {'>' if out_rising else '<'} {far:.6g}"
+        tables = arcs[(pin, output)]
+        loads = tables[kind][1]
+        slew_kind = "fall_transition" if kind == "cell_fall" else "rise_transition"
+        # the run lasts WATCH times the table's delay and slew past the input edge, because a
+        # breakpoint on the output would also stop the write and the read before the edge
+        stop = start + WATCH * (tables[kind][2][i, j] + tables[slew_kind][2][i, j] + 1.0)
         alter = [f"alter @v{node(port)}[pwl] = [ {waves.get(port, quiet[port])} ]" for port in touched]
-        return transient(f"arc_{index}.txt", [f"v({node(pin)})", f"v({node(output)})"], 0.01, start + LONGEST_NS,
-                         ARC_STEP_NS, alter=alter + [f"alter cload_{column(output)} {loads[j] * 1e-12:.6g}"], until=until)
+        return transient(f"arc_{index}.txt", [f"v({node(pin)})", f"v({node(output)})"], 0.01, stop,
+                         ARC_STEP_NS, alter=alter + [f"alter cload_{column(output)} {loads[j] * 1e-12:.6g}"])
 
     def judge(folder, index):
         (pin, output), kind, (i, j), waves, in_rising, out_rising, start = entries[index]
@@ -143,9 +157,31 @@ def compare(job, path, workers=1):
         waves.update(first[3])
         name = f"fresh_{share[0]}"
         folder = job.deck(name, "fresh runs of the arcs", waves, [run_of(k) for k in share], ic,
-                          loads=[(f"load_{c}", node(f"RBL[{c}]"), "1e-15") for c in range(job.cols)], stops=True)
+                          loads=[(f"load_{c}", node(f"RBL[{c}]"), "1e-15") for c in range(job.cols)])
         return [line for k in share for line in judge(folder, k)]
 
     with ThreadPoolExecutor(max_workers=len(shares)) as pool:
         results = list(pool.map(run, shares))
     return [line for lines in results for line in lines]
+
+
+def constraint_checks(job, path):
+    """Lines of (text, as expected) for each constraint of the written cell: the write passes at
+    the stated setup or hold and fails when it is SHORTER of its size shorter, in fresh runs."""
+    top = reader.parse(Path(path).read_text(errors="replace"))
+    found = reader.constraints(top.one("cell", job.cell))
+    row, col = WRITTEN
+    lines = []
+    for kind, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
+        for value in (0, 1):
+            key = (f"WBL[{col}]", f"WWL[{row}]", timing_type, edge_of(kind, value))
+            if key not in found:
+                raise InputError(f"{path}: no {timing_type} of {key[0]} against {key[1]} for its {key[3]} edge")
+            stated = found[key]
+            offsets = [stated, stated - SHORTER * abs(stated)]
+            results = writes(job, row, col, value, kind, offsets, f"check_{kind}{value}")
+            lines.append((f"{kind} of writing {value} into row {row}, column {col}: the write "
+                          f"{'passes' if results[0] else 'fails'} at the stated {stated:g} ns and "
+                          f"{'passes' if results[1] else 'fails'} at {offsets[1]:.4g} ns",
+                          results == [True, False]))
+    return lines

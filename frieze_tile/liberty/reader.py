@@ -139,3 +139,22 @@ def arcs(cell):
             if tables:
                 found[(related, pin.names[0])] = tables
     return found
+
+
+def constraints(cell):
+    """{(pin, related pin, timing type, 'rise' or 'fall'): ns} of the scalar constraints of a cell."""
+    found = {}
+    pins = [pin for bus in cell.find("bus") for pin in bus.find("pin")] + cell.find("pin")
+    for pin in pins:
+        for timing in pin.find("timing"):
+            kind = timing.attributes.get("timing_type", "")
+            if not kind.startswith(("setup", "hold")):
+                continue
+            for group in timing.groups:
+                if group.kind not in ("rise_constraint", "fall_constraint"):
+                    continue
+                values = numbers(group.attributes.get("values", []), f"{pin.names[0]} {kind}")
+                if len(values) != 1:
+                    raise InputError(f"{pin.names[0]} {kind}: {len(values)} values, expected one scalar")
+                found[(pin.names[0], timing.attributes.get("related_pin"), kind, group.kind.split("_")[0])] = values[0]
+    return found

@@ -8,6 +8,48 @@ benches at their corners with 40 mismatch samples for the hold and write rows, t
 on the tile and the precharge bench on the column at all fifteen corners, and plants five
 faults.
 
+## Liberty and the models group
+
+Each kit has two configurations of kind models for the Liberty of the array. The CI one
+(`signoff/<config>_lib.toml`) judges sram8t_col16 at tt_27, ss_m40 and ff_125 and runs in
+`make signoff` beside the two analog runs, under the same time-out and verdict rules. The whole
+one (`signoff/<config>_lib_all.toml`) lists every cell at every corner and is run outside CI.
+The runs below were made on cores 4 to 7 of the 8-core machine while other work shared them
+(load averages of 14 to 24), so their wall times are several times those of an idle machine;
+the CPU time is the steadier figure.
+
+| run | what was run | result |
+|---|---|---|
+| liberty-1 | `python -m frieze_tile.liberty characterise --kit KIT --cells sram8t_col16 --corners tt_27,ss_m40,ff_125 --run liberty-1 --jobs 6`, both kits | 271 to 414 s a corner |
+| liberty-2 | the same for sram8t_array_8x8 at tt_27 on sky130A | 1465 s |
+| liberty-3 | the same for the other twelve corners of the column, both kits | 55 to 629 s a corner; ihp-sg13g2 fs_27 failed on a header that a parallel run read while it was being written, since fixed |
+| liberty-4 | read arcs and capacitances again at every corner, with a precharge before each read (`--reuse liberty-1,liberty-3`), and ihp-sg13g2 fs_27 and fs_125 whole | 146 to 251 s a corner |
+| models-1 | `/usr/bin/time -v taskset -c 4-7 signoff run signoff/sram8t_sky130_lib.toml -v`, the column at tt_27 only, with the Liberty of liberty-1 | SIGNOFF FAIL in 44 min 43 s, 1347 s user and 28 s system CPU, peak memory 10.5 GB |
+| compare-1 | `python -m frieze_tile.liberty compare --kit sky130A --corners tt_27 --run compare-1 --jobs 4` | 8 of 17 read delays 5.2 to 6.4% above the fresh runs, every slew within 0.1%, the four constraints as expected; 394 s CPU |
+
+In models-1 the groups took: liberty 26 s, logic 740 s (300 steps of sampled input vectors on
+the extracted column), arcs 2682 s. The arcs check ran about 212 transients of 8 ns for the
+capacitances of every bit, about 126 of 44 ns for the read delays of every bit, and one
+operating point of many copies of the column for the leakage states, which did not finish
+within its 10 minutes. The configurations therefore set `patience = 3`. The peak of 10.5 GB
+came from one ngspice process of that run.
+
+Scaled from models-1, one corner of the column costs the models group about 1,400 s of CPU
+time, so the three CI corners of both kits need about 8,400 s, or 70 minutes of both cores of
+the CI machine on their own. That is more than the 60 minutes of a whole CI run, on top of the
+two analog signoff runs (about 15 minutes) and the pattern bench. The idle-machine figure was
+not measured, because cores 0 and 1 were kept for the lead's CI timing runs; an early logic run
+on a lightly loaded machine took 113 s against 740 s in models-1. Whether the three corners fit
+must be settled by the next CI timing run on cores 0 and 1. Until then CI runs the minimum of
+tt_27, ss_m40 and ff_125.
+
+The design review estimated 39 hours for the 16x16 array at fifteen corners. The
+characteriser took 1465 s for sram8t_array_8x8 at one corner against 414 s for the column in
+the same period, and the array's logic and arcs checks grow with its 64 cells and 16 wordlines
+in the same way, so the whole configuration with the four arrays at fifteen corners of two
+kits would take days on this machine. It was not run whole; what it has not judged is listed
+in `signoff/pending`.
+
 ## Runs
 
 | run | what was run | where |
