@@ -170,8 +170,9 @@ nets.
 
 Delays are taken at 50% of the supply and slews from 20% to 80%, over input slews of 0.03,
 0.12 and 0.48 ns and loads of 1, 8 and 32 fF; the inputs of the characteriser are straight
-ramps, as the library states. The tables are close to linear in both indices, so a point
-between the grid's points lies within a few tenths of a percent of the ngspice value.
+ramps, as the library states. The delays are close to linear in both indices. In run models-1
+the errors that signoff found between grid points differed from those at grid points of the
+same tables by about one percent of the delay.
 
 Each cell carries the design's timing rules as attributes: write_pulse_ns, write_to_read_ns,
 precharge_min_ns, read_end_max_ns, rwl_wait_max_ns (the longest wait from PRE_N release to RWL,
