@@ -22,10 +22,14 @@ the CPU time is the steadier figure.
 |---|---|---|
 | liberty-1 | `python -m frieze_tile.liberty characterise --kit KIT --cells sram8t_col16 --corners tt_27,ss_m40,ff_125 --run liberty-1 --jobs 6`, both kits | 271 to 414 s a corner |
 | liberty-2 | the same for sram8t_array_8x8 at tt_27 on sky130A | 1465 s |
-| liberty-3 | the same for the other twelve corners of the column, both kits | 55 to 629 s a corner; ihp-sg13g2 fs_27 failed on a header that a parallel run read while it was being written, since fixed |
-| liberty-4 | read arcs and capacitances again at every corner, with a precharge before each read (`--reuse liberty-1,liberty-3`), and ihp-sg13g2 fs_27 and fs_125 whole | 146 to 251 s a corner |
+| liberty-3 | the same for the other twelve corners of the column, both kits | 55 to 629 s a corner. ihp-sg13g2 fs_27 failed, because a parallel run read the model header while it was being written (now written whole before any run starts) |
+| liberty-4 | read arcs and capacitances again at every corner, with a precharge before each read (`--reuse liberty-1` or `--reuse liberty-3`), and ihp-sg13g2 fs_27 and fs_125 whole. The hold times of liberty-1 and liberty-3 had been written against the bitline edge that brings the value, and were moved to the edge that takes it away before they were reused | 146 to 365 s a corner |
+| liberty-5 | read arcs and capacitances of sram8t_array_8x8 at tt_27 on sky130A again (`--reuse liberty-2`) | 674 s |
 | models-1 | `/usr/bin/time -v taskset -c 4-7 signoff run signoff/sram8t_sky130_lib.toml -v`, the column at tt_27 only, with the Liberty of liberty-1 | SIGNOFF FAIL in 44 min 43 s, 1347 s user and 28 s system CPU, peak memory 10.5 GB |
-| compare-1 | `python -m frieze_tile.liberty compare --kit sky130A --corners tt_27 --run compare-1 --jobs 4` | 8 of 17 read delays 5.2 to 6.4% above the fresh runs, every slew within 0.1%, the four constraints as expected; 394 s CPU |
+| compare-1 | `python -m frieze_tile.liberty compare --kit sky130A --corners tt_27 --run compare-1 --jobs 4`, with reads in the fresh runs that had no precharge | 8 of 17 read delays 5.2 to 6.4% above the fresh runs and the other 9 3.1 to 4.5% above, every slew within 0.1%, the four constraints as expected, 394 s CPU |
+| compare-2 | the same after the fresh reads were given a precharge through PRE_N | every delay and slew within 0.1% but the precharge delay (3.1% below the fresh run), the four constraints as expected, 460 s CPU, 15 min 26 s |
+| models-2 | `SIGNOFF_TIMEOUT=20000 /usr/bin/time -v taskset -c 4-7 tools/signoff-all signoff/sram8t_sky130_lib.toml signoff/sram8t_sg13g2_lib.toml`, the CI configurations of both kits in parallel, with the Liberty of liberty-4 | see below |
+| check-1 | `python -m frieze_tile.liberty compare --unjudged --kit KIT --corners tt_27,ss_m40,ff_125 --run check-1 --jobs 2`, both kits in parallel, which is `make liberty-check` | see below |
 
 In models-1 the groups took: liberty 26 s, logic 740 s (300 steps of sampled input vectors on
 the extracted column), arcs 2682 s. The arcs check ran about 212 transients of 8 ns for the
@@ -33,6 +37,16 @@ capacitances of every bit, about 126 of 44 ns for the read delays of every bit, 
 operating point of many copies of the column for the leakage states, which did not finish
 within its 10 minutes. The configurations therefore set `patience = 3`. The peak of 10.5 GB
 came from one ngspice process of that run.
+
+In models-2 both CI configurations ran at once on the shared cores. Each passed lock, and its
+liberty check passed every item at tt_27, ss_m40 and ff_125 (OpenSTA, Yosys, conditions, pins,
+tables and senses) in 127 s on sky130A and 111 s on ihp-sg13g2, and failed only the items
+CORNER/present of the twelve corners that carry no lib, which `signoff/pending` lists. The
+logic check passed all three corners on ihp-sg13g2 in 946 s and two of three on sky130A in
+921 s. At ff_125 on sky130A 3 of 300 sampled steps differ, because a discharged RBL floating
+between reads rose to 0.097 V, just past the band of 10% of the supply (a listed tool row).
+The arcs check of models-2 had not finished when this page was written, 40 minutes after the
+run started; it was still in its first phase, the capacitances, at all six corners.
 
 Scaled from models-1, one corner of the column costs the models group about 1,400 s of CPU
 time, so the three CI corners of both kits need about 8,400 s, or 70 minutes of both cores of
