@@ -25,6 +25,7 @@ the CPU time is the steadier figure.
 | liberty-3 | the same for the other twelve corners of the column, both kits | 55 to 629 s a corner. ihp-sg13g2 fs_27 failed, because a parallel run read the model header while it was being written (now written whole before any run starts) |
 | liberty-4 | read arcs and capacitances again at every corner, with a precharge before each read (`--reuse liberty-1` or `--reuse liberty-3`), and ihp-sg13g2 fs_27 and fs_125 whole. The hold times of liberty-1 and liberty-3 had been written against the bitline edge that brings the value, and were moved to the edge that takes it away before they were reused | 146 to 365 s a corner |
 | liberty-5 | read arcs and capacitances of sram8t_array_8x8 at tt_27 on sky130A again (`--reuse liberty-2`) | 674 s |
+| liberty-6 | read arcs and capacitances of the column at sf_27 on sky130A again, because two processes of liberty-4 had written into its folder at once | 213 s |
 | models-1 | `/usr/bin/time -v taskset -c 4-7 signoff run signoff/sram8t_sky130_lib.toml -v`, the column at tt_27 only, with the Liberty of liberty-1 | SIGNOFF FAIL in 44 min 43 s, 1347 s user and 28 s system CPU, peak memory 10.5 GB |
 | compare-1 | `python -m frieze_tile.liberty compare --kit sky130A --corners tt_27 --run compare-1 --jobs 4`, with reads in the fresh runs that had no precharge | 8 of 17 read delays 5.2 to 6.4% above the fresh runs and the other 9 3.1 to 4.5% above, every slew within 0.1%, the four constraints as expected, 394 s CPU |
 | compare-2 | the same after the fresh reads were given a precharge through PRE_N | every delay and slew within 0.1% but the precharge delay (3.1% below the fresh run), the four constraints as expected, 460 s CPU, 15 min 26 s |
