@@ -22,6 +22,9 @@ SHORTER = 0.3
 # the read that discharges RBL before a precharge arc keeps RWL high this long
 DISCHARGE_NS = 30.0
 DISCHARGED_PCT = 2.0
+# PRE_N falls this soon after RWL is low, because leakage charges the floating RBL at the hot fast
+# corners (23 mV in 1 ns at ff_125 on sky130A, run check-1)
+PRECHARGE_GAP_NS = 0.05
 WATCH = 3
 
 
@@ -87,7 +90,7 @@ def plan(job, arcs):
             edge = job.timing.edge_ns
             waves["RWL[0]"] = pwl([(0, 0), (read, 0), (read + edge, job.supply), (release, job.supply),
                                    (release + edge, 0)])
-            start = release + edge + 1.0
+            start = release + edge + PRECHARGE_GAP_NS
             waves[pin] = ramp(start, duration, job.supply, 0.0)
             entries.append(((pin, output), kind, (i, j), waves, False, True, start))
         else:

@@ -15,8 +15,8 @@ Each kit has two configurations of kind models for the Liberty of the array. The
 `make signoff` beside the two analog runs, under the same time-out and verdict rules. The whole
 one (`signoff/<config>_lib_all.toml`) lists every cell at every corner and is run outside CI.
 The runs below were made on cores 4 to 7 of the 8-core machine while other work shared them
-(load averages of 14 to 24), so their wall times are several times those of an idle machine;
-the CPU time is the steadier figure.
+(load averages of 14 to 24), so their wall times are several times those of an idle machine.
+The CPU time is the steadier figure.
 
 | run | what was run | result |
 |---|---|---|
@@ -30,7 +30,8 @@ the CPU time is the steadier figure.
 | compare-1 | `python -m frieze_tile.liberty compare --kit sky130A --corners tt_27 --run compare-1 --jobs 4`, with reads in the fresh runs that had no precharge | 8 of 17 read delays 5.2 to 6.4% above the fresh runs and the other 9 3.1 to 4.5% above, every slew within 0.1%, the four constraints as expected, 394 s CPU |
 | compare-2 | the same after the fresh reads were given a precharge through PRE_N | every delay and slew within 0.1% but the precharge delay (3.1% below the fresh run), the four constraints as expected, 460 s CPU, 15 min 26 s |
 | models-2 | `SIGNOFF_TIMEOUT=20000 /usr/bin/time -v taskset -c 4-7 tools/signoff-all signoff/sram8t_sky130_lib.toml signoff/sram8t_sg13g2_lib.toml`, the CI configurations of both kits in parallel, with the Liberty of liberty-4 | see below |
-| check-1 | `python -m frieze_tile.liberty compare --unjudged --kit KIT --corners tt_27,ss_m40,ff_125 --run check-1 --jobs 2`, both kits in parallel, which is `make liberty-check` | see below |
+| check-1 | `python -m frieze_tile.liberty compare --unjudged --kit KIT --corners tt_27,ss_m40,ff_125 --run check-1 --jobs 2`, both kits in parallel, which is `make liberty-check` | ihp-sg13g2 passed at all three corners in 206 s CPU (13 min 33 s). sky130A passed at tt_27 and ss_m40 and stopped at ff_125, where RBL had risen to 23 mV in the 1 ns between RWL falling and PRE_N falling (367 s CPU, 24 min 21 s) |
+| check-2 | the same at ff_125 on sky130A, with PRE_N falling 50 ps after RWL is low | see its log |
 
 In models-1 the groups took: liberty 26 s, logic 740 s (300 steps of sampled input vectors on
 the extracted column), arcs 2682 s. The arcs check ran about 212 transients of 8 ns for the
@@ -54,15 +55,16 @@ time, so the three CI corners of both kits need about 8,400 s, or 70 minutes of 
 the CI machine on their own. That is more than the 60 minutes of a whole CI run, on top of the
 two analog signoff runs (about 15 minutes) and the pattern bench. The idle-machine figure was
 not measured, because cores 0 and 1 were kept for the lead's CI timing runs; an early logic run
-on a lightly loaded machine took 113 s against 740 s in models-1. Whether the three corners fit
+of the column with a draft Liberty, on a less loaded machine, took 113 s against 740 s in models-1. Whether the three corners fit
 must be settled by the next CI timing run on cores 0 and 1. Until then CI runs the minimum of
 tt_27, ss_m40 and ff_125.
 
 The design review estimated 39 hours for the 16x16 array at fifteen corners. The
 characteriser took 1465 s for sram8t_array_8x8 at one corner against 414 s for the column in
-the same period, and the array's logic and arcs checks grow with its 64 cells and 16 wordlines
-in the same way, so the whole configuration with the four arrays at fifteen corners of two
-kits would take days on this machine. It was not run whole; what it has not judged is listed
+the same period. The models group was not run on an array. Its arcs check simulates every bit,
+and the 8x8 array has 64 read arcs against the column's 16 (the 16x16 array 256), so at the
+rate of models-1 the whole configuration with the four arrays at fifteen corners of two kits
+would take days on this machine. It was not run whole, and what it has not judged is listed
 in `signoff/pending`.
 
 ## Runs
