@@ -29,9 +29,9 @@ The CPU time is the steadier figure.
 | models-1 | `/usr/bin/time -v taskset -c 4-7 signoff run signoff/sram8t_sky130_lib.toml -v`, the column at tt_27 only, with the Liberty of liberty-1 | SIGNOFF FAIL in 44 min 43 s, 1347 s user and 28 s system CPU, peak memory 10.5 GB |
 | compare-1 | `python -m frieze_tile.liberty compare --kit sky130A --corners tt_27 --run compare-1 --jobs 4`, with reads in the fresh runs that had no precharge | 8 of 17 read delays 5.2 to 6.4% above the fresh runs and the other 9 3.1 to 4.5% above, every slew within 0.1%, the four constraints as expected, 394 s CPU |
 | compare-2 | the same after the fresh reads were given a precharge through PRE_N | every delay and slew within 0.1% but the precharge delay (3.1% below the fresh run), the four constraints as expected, 460 s CPU, 15 min 26 s |
-| models-2 | `SIGNOFF_TIMEOUT=20000 /usr/bin/time -v taskset -c 4-7 tools/signoff-all signoff/sram8t_sky130_lib.toml signoff/sram8t_sg13g2_lib.toml`, the CI configurations of both kits in parallel, with the Liberty of liberty-4 | see below |
+| models-2 | `SIGNOFF_TIMEOUT=20000 /usr/bin/time -v taskset -c 4-7 tools/signoff-all signoff/sram8t_sky130_lib.toml signoff/sram8t_sg13g2_lib.toml`, the CI configurations of both kits in parallel, with the Liberty of liberty-4 | stopped by hand in the arcs check, see below |
 | check-1 | `python -m frieze_tile.liberty compare --unjudged --kit KIT --corners tt_27,ss_m40,ff_125 --run check-1 --jobs 2`, both kits in parallel, which is `make liberty-check` | ihp-sg13g2 passed at all three corners in 206 s CPU (13 min 33 s). sky130A passed at tt_27 and ss_m40 and stopped at ff_125, where RBL had risen to 23 mV in the 1 ns between RWL falling and PRE_N falling (367 s CPU, 24 min 21 s) |
-| check-2 | the same at ff_125 on sky130A, with PRE_N falling 50 ps after RWL is low | see its log |
+| check-2 | the same at ff_125 on sky130A, with PRE_N falling 50 ps after RWL is low | passed, the precharge delay 2.5% below the fresh run |
 
 In models-1 the groups took: liberty 26 s, logic 740 s (300 steps of sampled input vectors on
 the extracted column), arcs 2682 s. The arcs check ran about 212 transients of 8 ns for the
@@ -47,8 +47,12 @@ CORNER/present of the twelve corners that carry no lib, which `signoff/pending` 
 logic check passed all three corners on ihp-sg13g2 in 946 s and two of three on sky130A in
 921 s. At ff_125 on sky130A 3 of 300 sampled steps differ, because a discharged RBL floating
 between reads rose to 0.097 V, just past the band of 10% of the supply (a listed tool row).
-The arcs check of models-2 had not finished when this page was written, 40 minutes after the
-run started; it was still in its first phase, the capacitances, at all six corners.
+The arcs check of models-2 was stopped by hand after 52 min 25 s of the run (5848 s user CPU),
+with no arcs verdict. By then it had simulated the capacitances at all six corners and was in
+the leakage operating points, which hold many copies of the column in one deck. The three on
+sky130A had grown to 4.8, 6.1 and 7.0 GB and the three on ihp-sg13g2 to 1.2 GB each, and the
+machine's 23 GB were full, so the run was ended to protect the other work on it. In CI the two
+models runs would meet the same peak beside the two analog runs on a machine of 24 GB.
 
 Scaled from models-1, one corner of the column costs the models group about 1,400 s of CPU
 time, so the three CI corners of both kits need about 8,400 s, or 70 minutes of both cores of
