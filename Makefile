@@ -3,12 +3,15 @@ KIT ?= sky130A
 ROWS ?= 16
 COLS ?= 16
 KITS := sky130A ihp-sg13g2
-CONFIGS := signoff/sram8t_sky130.toml signoff/sram8t_sg13g2.toml
+# the models configurations judge the column's Liberty at the corners that CI's budget allows;
+# signoff/*_lib_all.toml judges every cell and corner outside CI
+CONFIGS := signoff/sram8t_sky130.toml signoff/sram8t_sg13g2.toml signoff/sram8t_sky130_lib.toml \
+	signoff/sram8t_sg13g2_lib.toml
 TIED := sram8t_tile sram8t_tap
 ARRAYS := sram8t_col16 sram8t_array_8x8 sram8t_array_12x8 sram8t_array_13x9 sram8t_array_16x16
 BLOCKS := sram8t_tile $(ARRAYS)
 
-.PHONY: all build build-kits views refresh-views test ties taps ihp-rules signoff second datasheet
+.PHONY: all build build-kits views refresh-views test ties taps ihp-rules signoff second datasheet liberty-check
 
 all: build-kits
 
@@ -61,6 +64,12 @@ datasheet: .venv/done
 	@test -n "$(RUN)" || { echo "name the signoff run that made build/signoff, as in make datasheet RUN=so-12"; exit 2; }
 	for kit in $(KITS); do $(PYTHON) -m frieze_tile.views.datasheet --kit $$kit --run $(RUN) $(if $(RUN_FROM),--from $(RUN_FROM)) || exit 1; done
 
+# the Liberty arcs and constraints that signoff's models group does not simulate, against fresh
+# ngspice runs at the corners that CI judges
+liberty-check: build-kits
+	for kit in $(KITS); do $(PYTHON) -m frieze_tile.liberty compare --unjudged --kit $$kit \
+		--corners tt_27,ss_m40,ff_125 --run liberty-check --jobs 2 || exit 1; done
+
 test: .venv/done
 	$(PYTHON) -m pytest -q
 	$(MAKE) views
@@ -69,5 +78,6 @@ test: .venv/done
 	$(MAKE) ihp-rules
 	$(MAKE) signoff
 	$(MAKE) second
+	$(MAKE) liberty-check
 	@echo "signoff/pending:"
 	@cat signoff/pending

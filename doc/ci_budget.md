@@ -9,6 +9,69 @@ on the tile and the precharge and access benches on the column at all fifteen co
 pattern bench on the 16x16 array at tt_27, ss_m40 and ff_125, compares the committed views
 with the ones just built, and plants six faults.
 
+## Liberty and the models group
+
+Each kit has two configurations of kind models for the Liberty of the array. The CI one
+(`signoff/<config>_lib.toml`) judges sram8t_col16 at tt_27, ss_m40 and ff_125 and runs in
+`make signoff` beside the two analog runs, under the same time-out and verdict rules. The whole
+one (`signoff/<config>_lib_all.toml`) lists every cell at every corner and is run outside CI.
+The runs below were made on cores 4 to 7 of the 8-core machine while other work shared them
+(load averages of 14 to 24), so their wall times are several times those of an idle machine.
+The CPU time is the steadier figure.
+
+| run | what was run | result |
+|---|---|---|
+| liberty-1 | `python -m frieze_tile.liberty characterise --kit KIT --cells sram8t_col16 --corners tt_27,ss_m40,ff_125 --run liberty-1 --jobs 6`, both kits | 271 to 414 s a corner |
+| liberty-2 | the same for sram8t_array_8x8 at tt_27 on sky130A | 1465 s |
+| liberty-3 | the same for the other twelve corners of the column, both kits | 55 to 629 s a corner. ihp-sg13g2 fs_27 failed, because a parallel run read the model header while it was being written (now written whole before any run starts) |
+| liberty-4 | read arcs and capacitances again at every corner, with a precharge before each read (`--reuse liberty-1` or `--reuse liberty-3`), and ihp-sg13g2 fs_27 and fs_125 whole. The hold times of liberty-1 and liberty-3 had been written against the bitline edge that brings the value, and were moved to the edge that takes it away before they were reused | 146 to 365 s a corner |
+| liberty-5 | read arcs and capacitances of sram8t_array_8x8 at tt_27 on sky130A again (`--reuse liberty-2`) | 674 s |
+| liberty-6 | read arcs and capacitances of the column at sf_27 on sky130A again, because two processes of liberty-4 had written into its folder at once | 213 s |
+| models-1 | `/usr/bin/time -v taskset -c 4-7 signoff run signoff/sram8t_sky130_lib.toml -v`, the column at tt_27 only, with the Liberty of liberty-1 | SIGNOFF FAIL in 44 min 43 s, 1347 s user and 28 s system CPU, peak memory 10.5 GB |
+| compare-1 | `python -m frieze_tile.liberty compare --kit sky130A --corners tt_27 --run compare-1 --jobs 4`, with reads in the fresh runs that had no precharge | 8 of 17 read delays 5.2 to 6.4% above the fresh runs and the other 9 3.1 to 4.5% above, every slew within 0.1%, the four constraints as expected, 394 s CPU |
+| compare-2 | the same after the fresh reads were given a precharge through PRE_N | every delay and slew within 0.1% but the precharge delay (3.1% below the fresh run), the four constraints as expected, 460 s CPU, 15 min 26 s |
+| models-2 | `SIGNOFF_TIMEOUT=20000 /usr/bin/time -v taskset -c 4-7 tools/signoff-all signoff/sram8t_sky130_lib.toml signoff/sram8t_sg13g2_lib.toml`, the CI configurations of both kits in parallel, with the Liberty of liberty-4 | stopped by hand in the arcs check, see below |
+| check-1 | `python -m frieze_tile.liberty compare --unjudged --kit KIT --corners tt_27,ss_m40,ff_125 --run check-1 --jobs 2`, both kits in parallel, which is `make liberty-check` | ihp-sg13g2 passed at all three corners in 206 s CPU (13 min 33 s). sky130A passed at tt_27 and ss_m40 and stopped at ff_125, where RBL had risen to 23 mV in the 1 ns between RWL falling and PRE_N falling (367 s CPU, 24 min 21 s) |
+| check-2 | the same at ff_125 on sky130A, with PRE_N falling 50 ps after RWL is low | passed, the precharge delay 2.5% below the fresh run |
+
+In models-1 the groups took: liberty 26 s, logic 740 s (300 steps of sampled input vectors on
+the extracted column), arcs 2682 s. The arcs check ran about 212 transients of 8 ns for the
+capacitances of every bit, about 126 of 44 ns for the read delays of every bit, and one
+operating point of many copies of the column for the leakage states, which did not finish
+within its 10 minutes. The configurations therefore set `patience = 3`. The peak of 10.5 GB
+came from one ngspice process of that run.
+
+In models-2 both CI configurations ran at once on the shared cores. Each passed lock, and its
+liberty check passed every item at tt_27, ss_m40 and ff_125 (OpenSTA, Yosys, conditions, pins,
+tables and senses) in 127 s on sky130A and 111 s on ihp-sg13g2, and failed only the items
+CORNER/present of the twelve corners that carry no lib, which `signoff/pending` lists. The
+logic check passed all three corners on ihp-sg13g2 in 946 s and two of three on sky130A in
+921 s. At ff_125 on sky130A 3 of 300 sampled steps differ, because a discharged RBL floating
+between reads rose to 0.097 V, just past the band of 10% of the supply (a listed tool row).
+The arcs check of models-2 was stopped by hand after 52 min 25 s of the run (5848 s user CPU),
+with no arcs verdict. By then it had simulated the capacitances at all six corners and was in
+the leakage operating points, which hold many copies of the column in one deck. The three on
+sky130A had grown to 4.8, 6.1 and 7.0 GB and the three on ihp-sg13g2 to 1.2 GB each, and the
+machine's 23 GB were full, so the run was ended to protect the other work on it. In CI the two
+models runs would meet the same peak beside the two analog runs on a machine of 24 GB.
+
+Scaled from models-1, one corner of the column costs the models group about 1,400 s of CPU
+time, so the three CI corners of both kits need about 8,400 s, or 70 minutes of both cores of
+the CI machine on their own. That is more than the 60 minutes of a whole CI run, on top of the
+two analog signoff runs (about 15 minutes) and the pattern bench. The idle-machine figure was
+not measured, because cores 0 and 1 were kept for the lead's CI timing runs; an early logic run
+of the column with a draft Liberty, on a less loaded machine, took 113 s against 740 s in models-1. Whether the three corners fit
+must be settled by the next CI timing run on cores 0 and 1. Until then CI runs the minimum of
+tt_27, ss_m40 and ff_125.
+
+The design review estimated 39 hours for the 16x16 array at fifteen corners. The
+characteriser took 1465 s for sram8t_array_8x8 at one corner against 414 s for the column in
+the same period. The models group was not run on an array. Its arcs check simulates every bit,
+and the 8x8 array has 64 read arcs against the column's 16 (the 16x16 array 256), so at the
+rate of models-1 the whole configuration with the four arrays at fifteen corners of two kits
+would take days on this machine. It was not run whole, and what it has not judged is listed
+in `signoff/pending`.
+
 ## Runs
 
 | run | what was run | where |
