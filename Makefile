@@ -3,15 +3,17 @@ KIT ?= sky130A
 ROWS ?= 16
 COLS ?= 16
 KITS := sky130A ihp-sg13g2
-# the models configurations judge the column's Liberty at the corners that CI's budget allows;
-# signoff/*_lib_all.toml judges every cell and corner outside CI
-CONFIGS := signoff/sram8t_sky130.toml signoff/sram8t_sg13g2.toml signoff/sram8t_sky130_lib.toml \
-	signoff/sram8t_sg13g2_lib.toml
+CONFIGS := signoff/sram8t_sky130.toml signoff/sram8t_sg13g2.toml
+# The models configurations judge the column's Liberty at tt_27, ss_m40 and ff_125, and
+# signoff/*_lib_all.toml every cell at every corner. Neither fits CI's hour on two cores
+# (doc/ci_budget.md), so they run by make models, outside make test.
+MODELS := signoff/sram8t_sky130_lib.toml signoff/sram8t_sg13g2_lib.toml
 TIED := sram8t_tile sram8t_tap
 ARRAYS := sram8t_col16 sram8t_array_8x8 sram8t_array_12x8 sram8t_array_13x9 sram8t_array_16x16
 BLOCKS := sram8t_tile $(ARRAYS)
 
-.PHONY: all build build-kits views refresh-views test ties taps ihp-rules signoff second datasheet liberty-check
+.PHONY: all build build-kits views refresh-views test ties taps ihp-rules signoff models second datasheet \
+	liberty-check
 
 all: build-kits
 
@@ -50,6 +52,9 @@ ihp-rules: build-kits
 
 signoff: views
 	tools/signoff-all $(CONFIGS)
+
+models: build-kits
+	SIGNOFF_TIMEOUT=$${SIGNOFF_TIMEOUT:-20000} tools/signoff-all $(MODELS)
 
 # figures of the last signoff runs against a second method
 # one pytest for each kit, in parallel, and both must pass

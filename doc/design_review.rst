@@ -243,14 +243,18 @@ says so and the part is listed in ``signoff/pending``.
        rising lifts RBL above VDD through the precharge pfet's gate overlap.
      - high
      - The column's Liberty is characterised at all fifteen corners of both kits, each read
-       after a precharge through PRE_N. CI judges the column at tt_27, ss_m40 and ff_125,
-       and the other corners and the arrays are listed in ``signoff/pending`` with their
-       reasons. The precharge arc and the setup and hold times, which signoff notes as not
-       simulated, are compared with fresh ngspice runs by ``make liberty-check``.
-     - The models configurations ``signoff/*_lib.toml`` in ``make signoff``;
-       ``make liberty-check``; ``tests/test_liberty.py``; run compare-1, whose fresh reads
-       without a precharge were 5.2 to 6.4% faster than the tables, and run compare-2 with
-       it.
+       after a precharge through PRE_N. On cores kept for it, the models group took about
+       16 minutes of two cores for one corner of the column on sky130A, and its leakage
+       operating point needed 11 GB (run models-measure-1), so the three corners of both
+       kits do not fit CI's hour beside the analog runs. The models configurations run by
+       ``make models`` outside CI, and CI runs ``make liberty-check``, which compares the
+       precharge arc and the setup and hold times, which signoff notes as not simulated,
+       with fresh ngspice runs at tt_27, ss_m40 and ff_125. The corners, the arrays and the
+       models group in CI are listed in ``signoff/pending`` with their reasons.
+     - ``make models`` (runs models-1, models-2 and models-measure-1, none with a whole
+       verdict); ``make liberty-check`` in ``make test``; ``tests/test_liberty.py``; run
+       compare-1, whose fresh reads without a precharge were 5.2 to 6.4% faster than the
+       tables, and run compare-2 with it.
    * - D5
      - The dummies on RBL had no labelled storage nets and no defined state at power-up.
      - medium
