@@ -9,6 +9,8 @@ import math
 import re
 import tomllib
 
+from dataclasses import dataclass
+
 import klayout.db as kdb
 
 from frieze_tile.netlist import BITCELL
@@ -16,6 +18,17 @@ from frieze_tile.views.liberty_figures import read_cell
 from frieze_tile.views.sources import SOURCES
 
 TOLERANCE = 1e-4
+COLUMN = "sram8t_col16"
+
+
+@dataclass(frozen=True)
+class Capacitance:
+    name: str
+    least: float
+
+    @property
+    def greatest(self):
+        return self.least
 
 
 def tables(text):
@@ -70,13 +83,17 @@ class Sources:
         self.designs = tomllib.loads((project / "designs" / f"{kit}.toml").read_text())
         self.items = {item["name"]: item for item in self.report["checks"]["spec"]["items"]}
         self.supply = float(included["corner"][0]["vdd"])
+        self.corners = [corner["name"] for corner in included["corner"]]
+        self.models = {}
         section = (project / "doc" / "sizing.md").read_text().split(f"## {kit}\n")[1].split("\n## ")[0]
         self.sizing_section = section
         self.sizing_run = re.search(r"^\| (sizing-\S+) \|", section, re.MULTILINE).group(1)
 
     def liberty(self, corner):
-        path = self.project / SOURCES["liberty"][1].format(kit=self.kit, cell="sram8t_array_16x16", corner=corner)
-        return read_cell(path, "sram8t_array_16x16", corner, self.supply)
+        if corner not in self.models:
+            path = self.project / SOURCES["liberty"][1].format(kit=self.kit, cell=COLUMN, corner=corner)
+            self.models[corner] = read_cell(path, COLUMN, corner, self.supply)
+        return self.models[corner]
 
     def value(self, row, where):
         found = self.values[row][where]
@@ -234,35 +251,54 @@ def check_ports(rows, sources):
     assert {"WWL", "RWL", "RBL"} <= {row["port"] for row in rows} or any("WWL[" in row["port"] for row in rows)
 
 
-def arcs(rows, sources, group):
-    """Arcs of a Liberty table against the reader's figures of the file; the reader's own tests
-    compare those with the file."""
+def covers(label, name):
+    """Whether a pin label of the datasheet, such as RWL[*] or WBL[0], WBLB[0], names a pin."""
+    for part in label.split(", "):
+        if part == name or (part.endswith("[*]") and re.fullmatch(re.escape(part[:-3]) + r"\[\d+\]", name)):
+            return True
+    return False
+
+
+def grouped(rows, sources, figures_of, picks, unit):
+    """Least and greatest of every row recomputed from the reader's figures of the row's file, and
+    every figure of every file in exactly one row."""
+    assert {row["corner"] for row in rows} == set(sources.corners), "a corner has no Liberty figures"
+    claimed = {}
     for row in rows:
-        assert row["file"].endswith(f"__{row['corner']}.lib")
-        found = getattr(sources.liberty(row["corner"]), group)
-        hits = [arc for arc in found if arc.pin == row["pin"] and arc.table == row.get("table", arc.table)
-                and arc.timing_type == row.get("type", arc.timing_type)
-                and arc.related == row.get("related pin", arc.related)]
-        assert len(hits) == 1, f"{row} matches {len(hits)} arcs"
-        same(row["least (ns)"], hits[0].least, "least")
-        same(row["greatest (ns)"], hits[0].greatest, "greatest")
+        assert row["file"] == f"{COLUMN}__{row['corner']}.lib", f"{row['file']} is not the file of {row['corner']}"
+        found = figures_of(sources.liberty(row["corner"]))
+        hits = [index for index, item in enumerate(found) if picks(row, item)]
+        assert len(hits) == int(row["count"]), f"{row} covers {len(hits)} tables"
+        same(row[f"least ({unit})"], min(found[index].least for index in hits), f"least of {row}")
+        same(row[f"greatest ({unit})"], max(found[index].greatest for index in hits), f"greatest of {row}")
+        for index in hits:
+            assert (row["corner"], index) not in claimed, f"{row} and {claimed[(row['corner'], index)]} overlap"
+            claimed[(row["corner"], index)] = row
+    for corner in sources.corners:
+        count = len(figures_of(sources.liberty(corner)))
+        assert sum(1 for key in claimed if key[0] == corner) == count, f"a table of {corner} is in no row"
 
 
 def check_delays(rows, sources):
-    arcs(rows, sources, "delays")
+    grouped(rows, sources, lambda model: model.delays,
+            lambda row, arc: covers(row["pin"], arc.pin) and covers(row["related pin"], arc.related)
+            and arc.table == row["table"], "ns")
 
 
 def check_constraints(rows, sources):
-    arcs(rows, sources, "constraints")
+    grouped(rows, sources, lambda model: model.constraints,
+            lambda row, arc: covers(row["pin"], arc.pin) and covers(row["related pin"], arc.related)
+            and arc.timing_type == row["type"], "ns")
 
 
 def check_pulse_widths(rows, sources):
-    arcs(rows, sources, "pulse_widths")
+    grouped(rows, sources, lambda model: model.pulse_widths,
+            lambda row, arc: covers(row["pin"], arc.pin) and arc.timing_type == row["type"], "ns")
 
 
 def check_capacitance(rows, sources):
-    for row in rows:
-        same(row["capacitance (fF)"], sources.liberty(row["corner"]).capacitance[row["pin"]], "capacitance")
+    grouped(rows, sources, lambda model: [Capacitance(pin, value) for pin, value in model.capacitance.items()],
+            lambda row, pin: covers(row["pin"], pin.name), "fF")
 
 
 def check_leakage(rows, sources):
@@ -286,10 +322,10 @@ CHECKS = {
     ("device", "model", "drain", "gate", "source", "W (um)", "L (um)", "fingers", "run"): check_devices,
     ("item", "reason", "source"): check_open,
     ("test", "reason"): check_misses,
-    ("corner", "pin", "related pin", "table", "least (ns)", "greatest (ns)", "file"): check_delays,
-    ("corner", "pin", "related pin", "type", "table", "least (ns)", "greatest (ns)", "file"): check_constraints,
-    ("corner", "pin", "type", "least (ns)", "greatest (ns)", "file"): check_pulse_widths,
-    ("corner", "pin", "capacitance (fF)", "file"): check_capacitance,
+    ("corner", "pin", "related pin", "table", "count", "least (ns)", "greatest (ns)", "file"): check_delays,
+    ("corner", "pin", "related pin", "type", "count", "least (ns)", "greatest (ns)", "file"): check_constraints,
+    ("corner", "pin", "type", "count", "least (ns)", "greatest (ns)", "file"): check_pulse_widths,
+    ("corner", "pin", "count", "least (fF)", "greatest (fF)", "file"): check_capacitance,
     ("corner", "leakage (nW)", "file"): check_leakage,
 }
 SIZING_TABLES = {("figure", "worst", "corner", "target", "netlist", "run"),

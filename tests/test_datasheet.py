@@ -4,6 +4,7 @@ import shutil
 import pytest
 
 from frieze_tile.views import datasheet
+from frieze_tile.views.liberty_figures import Arc, capacitance_spans, spans
 from frieze_tile.views.sources import SourceError, mismatch, read_values, spec_rows
 
 from cases import plant_datasheet as case
@@ -57,7 +58,7 @@ def test_unmet_and_listed_items_appear_with_their_reason(tmp_path):
     assert "| write_margin | " in text and "unmet: the case's planted miss of write_margin" in text
     assert "not measured: no pattern bench in the case" in text
     assert "| read_stack_double_l | not caught | not caught in the case, kept as a miss |" in text
-    assert "| frieze:view:liberty | Liberty of the case is not written | signoff/pending |" in text
+    assert "| frieze:view:liberty | the case's arrays have no Liberty | signoff/pending |" in text
     assert "tests/test_case.py::test_planted_miss" in text
     assert "test_other_kit" not in text and "test_not_listed" not in text
     assert "pending list holds the row frieze:view:liberty" in text
@@ -71,17 +72,71 @@ def test_the_slower_read_of_0_is_drawn(tmp_path, slower):
     assert f"RBL of a read of 0 ({slower}," in text_of(out)
 
 
-def test_pattern_reads_and_liberty_figures_are_stated(tmp_path):
-    project, run = case.plant(tmp_path / "case", pattern=True, liberty=True,
-                              pattern_errors={"checker_row0": 2, "inner_row1": 1})
+def test_pattern_reads_are_stated(tmp_path):
+    project, run = case.plant(tmp_path / "case", pattern=True, pattern_errors={"checker_row0": 2, "inner_row1": 1})
     out = tmp_path / "out"
     assert generate(project, run, out) == 0
     text = text_of(out)
     seen = check(text, Sources(project, run, case.CONFIG, case.KIT), case.RUN)
     assert ("corner", "read", "errors", "run") in seen
     assert "| tt_27 | checker_row0 | 2 | case-1 |" in text
+
+
+def test_liberty_figures_are_stated_while_the_row_is_pending(planted):
+    project, run, out = planted
+    assert generate(project, run, out) == 0
+    text = text_of(out)
+    seen = check(text, Sources(project, run, case.CONFIG, case.KIT), case.RUN)
     assert ("corner", "leakage (nW)", "file") in seen
-    assert "| tt_m40 | RBL | RWL | cell_fall | 1.75 | 2.31 | sram8t_array_16x16__tt_m40.lib |" in text
+    assert ("corner", "pin", "count", "least (fF)", "greatest (fF)", "file") in seen
+    assert ("The arrays have no Liberty yet, because the pending list holds the row frieze:view:liberty "
+            "(\"the case's arrays have no Liberty\").") in text
+    assert "| tt_m40 | RBL[0] | RWL[*] | cell_fall | 2 | 1.6 | 2.31 | sram8t_col16__tt_m40.lib |" in text
+    assert "| tt_m40 | RBL[0] | PRE_N | rise_transition | 1 | 0.64 | 1.11 | sram8t_col16__tt_m40.lib |" in text
+    assert "| ss_125 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 8 | -0.3 | -0.225 | sram8t_col16__ss_125.lib |" in text
+    assert "| ff_27 | WWL[*] | min_pulse_width_high | 2 | 2 | 2.5 | sram8t_col16__ff_27.lib |" in text
+    assert "| fs_m40 | RWL[*] | 2 | 3.9 | 4.1 | sram8t_col16__fs_m40.lib |" in text
+
+
+def test_liberty_figures_are_stated_once_the_row_is_closed(tmp_path):
+    project, run = case.plant(tmp_path / "case", liberty_pending=False)
+    out = tmp_path / "out"
+    assert generate(project, run, out) == 0
+    text = text_of(out)
+    check(text, Sources(project, run, case.CONFIG, case.KIT), case.RUN)
+    assert "| tt_27 | RBL[0] | RWL[*] | fall_transition | 2 | 0.93 | 1.62 | sram8t_col16__tt_27.lib |" in text
+    assert "have no Liberty yet" not in text
+
+
+def test_a_liberty_figure_that_differs_from_its_file_is_caught(planted):
+    project, run, out = planted
+    assert generate(project, run, out) == 0
+    text = text_of(out)
+    row = "| tt_m40 | RBL[0] | RWL[*] | cell_fall | 2 | 1.6 | 2.31 | sram8t_col16__tt_m40.lib |"
+    for wrong in (row.replace("| 1.6 |", "| 1.75 |"), row.replace("| 2.31 |", "| 2.05 |"),
+                  row.replace("| 2 |", "| 1 |")):
+        with pytest.raises(AssertionError):
+            check(text.replace(row, wrong), Sources(project, run, case.CONFIG, case.KIT), case.RUN)
+
+
+def arc(related, least, greatest):
+    return Arc("RBL[0]", related, "combinational_fall", "cell_fall", least, greatest)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_group_takes_its_least_and_greatest_over_unequal_tables_in_either_order(order):
+    arcs = [arc("RWL[0]", 1.75, 2.31), arc("RWL[1]", 1.60, 2.05), arc("PRE_N", 0.47, 0.79)][::order]
+    found = {span.related: span for span in spans(arcs, datasheet.arc_group, lambda item: item.table)}
+    assert set(found) == {"RWL[*]", "PRE_N"}
+    assert (found["RWL[*]"].pins, found["RWL[*]"].count) == ("RBL[0]", 2)
+    assert (found["RWL[*]"].least, found["RWL[*]"].greatest) == (1.60, 2.31)
+    assert (found["PRE_N"].least, found["PRE_N"].greatest) == (0.47, 0.79)
+
+
+@pytest.mark.parametrize("values", [{"WWL[0]": 5.3, "WWL[1]": 5.6}, {"WWL[0]": 5.6, "WWL[1]": 5.3}])
+def test_the_capacitance_of_a_bus_spans_its_bits(values):
+    (span,) = capacitance_spans(values)
+    assert (span.pins, span.count, span.least, span.greatest) == ("WWL[*]", 2, 5.3, 5.6)
 
 
 def remove_report_section(path, *keys):
@@ -140,8 +195,11 @@ BREAKS = {
     "no configuration": lambda project, run: (project / "signoff" / f"{case.CONFIG}.toml").unlink(),
     "limit differs": lambda project, run: (project / "signoff" / f"{case.CONFIG}.limits.toml").write_text(
         (project / "signoff" / f"{case.CONFIG}.limits.toml").read_text().replace("min = 100", "min = 90", 1)),
-    "no Liberty file": lambda project, run: (project / "signoff" / "pending").write_text(
-        (project / "signoff" / "pending").read_text().replace("frieze:view:liberty", "# frieze:view:liberty")),
+    "no Liberty file": lambda project, run: case.liberty_path(project, "ss_125").unlink(),
+    "Liberty file garbled": lambda project, run: garble_line(case.liberty_path(project, "fs_27"), 140,
+                                                             "            values (\"1.60, x\", \\"),
+    "Liberty file cut short": lambda project, run: case.liberty_path(project, "tt_m40").write_text(
+        case.LIBERTY_CASE.read_text()[:2000]),
 }
 
 

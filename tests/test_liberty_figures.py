@@ -109,6 +109,24 @@ def test_a_missing_or_garbled_part_fails(tmp_path, name):
         figures_of(tmp_path, BROKEN[name]())
 
 
+COLUMN_CASE = CASE.parent / "sram8t_col16__tt_27.lib"
+
+
+def test_transition_tables_and_the_bits_of_a_bus_are_read():
+    figures = read_cell(COLUMN_CASE, "sram8t_col16", "tt_27", 0.9)
+    assert arcs(figures.delays)[("RBL[0]", "RWL[1]", "combinational_fall", "fall_transition")] == (0.97, 1.58)
+    assert arcs(figures.delays)[("RBL[0]", "PRE_N", "combinational_rise", "rise_transition")] == (0.64, 1.11)
+    assert figures.capacitance == pytest.approx({"PRE_N": 13.7, "WWL[0]": 5.3, "WWL[1]": 5.6, "RWL[0]": 4.1,
+                                                 "RWL[1]": 3.9, "WBL[0]": 52.9, "WBLB[0]": 52.7})
+
+
+def test_a_bit_of_a_bus_without_capacitance_fails(tmp_path):
+    path = tmp_path / "sram8t_col16__tt_27.lib"
+    path.write_text(COLUMN_CASE.read_text().replace("        capacitance : 0.0039 ;\n", ""))
+    with pytest.raises(LibertyError, match=r"RWL\[1\] have no capacitance"):
+        read_cell(path, "sram8t_col16", "tt_27", 0.9)
+
+
 def test_no_pulse_width_fails(tmp_path):
     text = changed("      min_pulse_width_low : 4 ;\n", "")
     text = text.replace("timing_type : min_pulse_width ;", "timing_type : min_period ;")

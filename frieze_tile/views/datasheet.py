@@ -26,7 +26,7 @@ from frieze_tile.netlist import BITCELL
 from frieze_tile.sizes import load_sizes
 from frieze_tile.timing import ABOUT, NAMES, load_timing
 from frieze_tile.views import pictures
-from frieze_tile.views.liberty_figures import read_cell
+from frieze_tile.views.liberty_figures import bus_of, capacitance_spans, read_cell, spans
 from frieze_tile.views.sources import (Places, bench_figures, listed_misses, mismatch, read_pending,
                                        read_report, read_sizing, read_specification, read_values, signed_layout,
                                        spec_rows)
@@ -34,6 +34,7 @@ from frieze_tile.views.sources import (Places, bench_figures, listed_misses, mis
 CELL = "sram8t_cell"
 ARRAY = "sram8t_array_16x16"
 ARRAY_SIZE = 16
+COLUMN = "sram8t_col16"
 # the row of the specification whose figures hold each timing rule, and so give the corner that sets it
 RULE_ROWS = {"edge_ns": "read_access", "write_pulse_ns": "write_settle", "write_to_read_ns": "write_settle",
              "precharge_min_ns": "precharge_time", "read_end_max_ns": "read_rbl_before_rwl"}
@@ -45,6 +46,18 @@ LIBERTY_ROW = "frieze:view:liberty"
 
 class DatasheetError(InputError):
     """A datasheet that cannot be made from its sources."""
+
+
+def arc_group(arc):
+    return bus_of(arc.pin), bus_of(arc.related), arc.timing_type, arc.table
+
+
+def constraint_group(arc):
+    return bus_of(arc.related), arc.timing_type
+
+
+def width_group(arc):
+    return bus_of(arc.pin), arc.timing_type
 
 
 def figure(value):
@@ -373,35 +386,41 @@ class Datasheet:
         return float(np.interp(self.supply / 2, rwl[k - 1:k + 1], time[k - 1:k + 1]))
 
     # Liberty figures
-    def liberty(self, doc):
-        doc.heading(2, "Timing models")
-        if LIBERTY_ROW in self.pending:
-            doc.paragraph(
-                f"No Liberty model of {ARRAY} is available for this kit, because the pending list holds the row",
-                f"{LIBERTY_ROW} ({self.pending[LIBERTY_ROW].rstrip('.')}). This datasheet therefore states no",
-                "read arc delay, setup or hold time, pulse width, pin capacitance or leakage of a model.")
-            return
+    def liberty_models(self):
         models = []
         for corner in self.corners:
-            path = self.places.path("liberty", kit=self.kit.name, cell=ARRAY, corner=corner)
-            models.append((path.name, read_cell(path, ARRAY, corner, self.supply)))
-        doc.paragraph(f"Figures of the Liberty model of {ARRAY} at every corner. A table figure is given by the",
-                      "least and greatest entry of its table.")
-        doc.heading(3, "Read arcs")
-        doc.table(["corner", "pin", "related pin", "table", "least (ns)", "greatest (ns)", "file"],
-                  [[m.corner, a.pin, a.related, a.table, figure(a.least), figure(a.greatest), name]
-                   for name, m in models for a in m.delays])
+            path = self.places.path("liberty", kit=self.kit.name, cell=COLUMN, corner=corner)
+            models.append((path.name, read_cell(path, COLUMN, corner, self.supply)))
+        return models
+
+    def liberty(self, doc, models):
+        doc.heading(2, "Timing models")
+        doc.paragraph(
+            f"The Liberty model of the column {COLUMN} (16 bitcells on one RBL with its precharge) is given at every",
+            f"corner in views/{self.kit.name}/liberty. The tables below group its timing tables by bus and kind, and",
+            "each row gives the least and greatest entry over the tables of its group, with their count. A bus of",
+            "several bits is written as in RWL[*].")
+        if LIBERTY_ROW in self.pending:
+            doc.paragraph(f"The arrays have no Liberty yet, because the pending list holds the row {LIBERTY_ROW}",
+                          f"(\"{self.pending[LIBERTY_ROW].rstrip('.')}\").")
+
+        doc.heading(3, "Read and precharge arcs")
+        doc.table(["corner", "pin", "related pin", "table", "count", "least (ns)", "greatest (ns)", "file"],
+                  [[m.corner, s.pins, s.related, s.kind, s.count, figure(s.least), figure(s.greatest), name]
+                   for name, m in models for s in spans(m.delays, arc_group, lambda arc: arc.table)])
         doc.heading(3, "Setup and hold")
-        doc.table(["corner", "pin", "related pin", "type", "table", "least (ns)", "greatest (ns)", "file"],
-                  [[m.corner, a.pin, a.related, a.timing_type, a.table, figure(a.least), figure(a.greatest), name]
-                   for name, m in models for a in m.constraints])
+        doc.paragraph("Each row covers the rise and fall constraint tables of both write bitlines.")
+        doc.table(["corner", "pin", "related pin", "type", "count", "least (ns)", "greatest (ns)", "file"],
+                  [[m.corner, s.pins, s.related, s.kind, s.count, figure(s.least), figure(s.greatest), name]
+                   for name, m in models for s in spans(m.constraints, constraint_group, lambda arc: arc.timing_type)])
         doc.heading(3, "Pulse widths")
-        doc.table(["corner", "pin", "type", "least (ns)", "greatest (ns)", "file"],
-                  [[m.corner, a.pin, a.timing_type, figure(a.least), figure(a.greatest), name]
-                   for name, m in models for a in m.pulse_widths])
+        doc.table(["corner", "pin", "type", "count", "least (ns)", "greatest (ns)", "file"],
+                  [[m.corner, s.pins, s.kind, s.count, figure(s.least), figure(s.greatest), name]
+                   for name, m in models for s in spans(m.pulse_widths, width_group, lambda arc: arc.timing_type)])
         doc.heading(3, "Pin capacitance and leakage")
-        doc.table(["corner", "pin", "capacitance (fF)", "file"],
-                  [[m.corner, pin, figure(value), name] for name, m in models for pin, value in m.capacitance.items()])
+        doc.table(["corner", "pin", "count", "least (fF)", "greatest (fF)", "file"],
+                  [[m.corner, s.pins, s.count, figure(s.least), figure(s.greatest), name]
+                   for name, m in models for s in capacitance_spans(m.capacitance)])
         doc.table(["corner", "leakage (nW)", "file"], [[m.corner, figure(m.leakage_nw), name] for name, m in models])
 
     # sizes
@@ -487,13 +506,14 @@ class Datasheet:
         try:
             folder = scratch / folder_target.name
             folder.mkdir()
+            models = self.liberty_models()
             doc = Document()
             doc.lines += [f"<!-- Generated by frieze_tile/views/datasheet.py from signoff run {self.run}; "
                           f"edit the generator, not this file. -->", ""]
             self.design(doc)
             self.operation(doc, folder)
             self.results(doc, folder)
-            self.liberty(doc)
+            self.liberty(doc, models)
             self.sizes_section(doc, folder)
             self.open_items(doc)
             (scratch / target.name).write_text(doc.text())

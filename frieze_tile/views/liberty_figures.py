@@ -11,7 +11,8 @@ from frieze_tile.errors import InputError
 TIME_UNITS = {"ps": 1e-3, "ns": 1.0, "us": 1e3}
 CAPACITANCE_UNITS = {"ff": 1.0, "pf": 1e3}
 POWER_UNITS = {"pw": 1e-3, "nw": 1.0, "uw": 1e3, "mw": 1e6}
-DELAY_TABLES = ("cell_rise", "cell_fall")
+CELL_TABLES = ("cell_rise", "cell_fall")
+DELAY_TABLES = CELL_TABLES + ("rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.DOTALL)
 
@@ -197,6 +198,10 @@ def pins(cell):
     return found
 
 
+def bus_holders(cell):
+    return {group.args[0] for group in cell.each("bus") if group.args and group.each("pin")}
+
+
 def corner_temperature(corner):
     match = re.fullmatch(r"[a-z]+_(m?)(\d+)", corner)
     if match is None:
@@ -274,11 +279,15 @@ def read_cell(path, cell, corner, supply):
             raise LibertyError(f"{where}: cell {cell} states no leakage")
         leakage = max(states) * power_scale
 
-    inputs = [name for name, _, direction in pins(group) if direction == "input"]
+    # a bus that lists its bits carries its capacitance on each bit
+    holders = bus_holders(group)
+    inputs = [name for name, _, direction in pins(group) if direction == "input" and name not in holders]
     lacking = [name for name in inputs if name not in capacitance]
     if lacking:
         raise LibertyError(f"{where}: input pins {', '.join(lacking)} have no capacitance")
-    for what, found in (("delay arc", delays), ("pulse width", pulse_widths)):
+    # a transition table without a delay table is not an arc
+    cell_tables = [arc for arc in delays if arc.table in CELL_TABLES]
+    for what, found in (("delay arc", cell_tables), ("pulse width", pulse_widths)):
         if not found:
             raise LibertyError(f"{where}: cell {cell} has no {what}")
     for kind in ("setup", "hold"):
@@ -286,3 +295,44 @@ def read_cell(path, cell, corner, supply):
             raise LibertyError(f"{where}: cell {cell} has no {kind} constraint")
     return CellFigures(corner, temperature, voltage, tuple(delays), tuple(constraints), tuple(pulse_widths),
                        capacitance, leakage)
+
+
+@dataclass(frozen=True)
+class Span:
+    """Tables of one bus and kind: the pins and related pins they cover, and the least and
+    greatest value over all of them."""
+    pins: str
+    related: str
+    kind: str
+    count: int
+    least: float
+    greatest: float
+
+
+def bus_of(name):
+    return name.split("[", 1)[0]
+
+
+def label(names):
+    """Pin names as the datasheet prints them: a bus of several bits as WWL[*], a single bit by name."""
+    buses = {}
+    for name in names:
+        buses.setdefault(bus_of(name), set()).add(name)
+    return ", ".join(f"{bus}[*]" if len(bits) > 1 else next(iter(bits)) for bus, bits in buses.items())
+
+
+def spans(arcs, key, kind):
+    """Arcs grouped by key, in the order of their first arc, each group with its least and
+    greatest value."""
+    groups = {}
+    for arc in arcs:
+        groups.setdefault(key(arc), []).append(arc)
+    return [Span(label(arc.pin for arc in members), label(arc.related for arc in members), kind(members[0]),
+                 len(members), min(arc.least for arc in members), max(arc.greatest for arc in members))
+            for members in groups.values()]
+
+
+def capacitance_spans(capacitance):
+    """Pin capacitance grouped by bus, with the least and greatest over its bits."""
+    arcs = [Arc(name, name, "capacitance", "capacitance", value, value) for name, value in capacitance.items()]
+    return spans(arcs, lambda arc: bus_of(arc.pin), lambda arc: "capacitance")

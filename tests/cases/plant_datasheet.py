@@ -25,14 +25,14 @@ CORNERS = [f"{p}_{t}" for p in ("tt", "ss", "ff", "sf", "fs") for t in ("m40", "
 OUTLINES = {"sram8t_cell": (5.53, 4.245), "sram8t_col16": (20.21, 82.735), "sram8t_array_8x8": (59.69, 48.775),
             "sram8t_array_12x8": (59.69, 65.755), "sram8t_array_13x9": (65.99, 70.0),
             "sram8t_array_16x16": (105.47, 82.735)}
-LIBERTY_CASE = Path(__file__).resolve().parent / "liberty" / "sram8t_array_16x16__tt_27.lib"
+LIBERTY_CASE = Path(__file__).resolve().parent / "liberty" / "sram8t_col16__tt_27.lib"
 PENDING = """\
 # pending rows of the planted project
 sram8t_sky130:lvs:sram8t_tap              tool: the case's tap strip has no device
 sram8t_sky130:spec:pattern_errors         no pattern bench in the case
 sram8t_sky130:spec:pattern_bits           no pattern bench in the case
 sram8t_sky130:faults:read_stack_double_l  not caught in the case, kept as a miss
-frieze:view:liberty                       Liberty of the case is not written
+frieze:view:liberty                       the case's arrays have no Liberty
 frieze:view:datasheet                     the case's datasheet is not committed
 """
 TESTS = '''\
@@ -53,6 +53,10 @@ def test_other_kit():
 def test_not_listed():
     assert False
 '''
+
+
+def liberty_path(project, corner):
+    return project / "views" / KIT / "liberty" / f"sram8t_col16__{corner}.lib"
 
 
 def sha256(path):
@@ -146,12 +150,13 @@ def plant_read(folder, falls):
     np.savetxt(folder / "access.txt", np.column_stack(columns))
 
 
-def plant(root, unmet=None, slower="read0_most", pattern=False, liberty=False, pattern_errors=None):
+def plant(root, unmet=None, slower="read0_most", pattern=False, liberty_pending=True, pattern_errors=None):
     """Write the project and the run under root; returns (project, run).
 
     unmet names a row that fails at one corner, slower the read of 0 that is slower, pattern
-    gives the pattern rows figures and their bench's logs, and liberty writes Liberty files at
-    every corner and leaves frieze:view:liberty out of the pending list. pattern_errors maps a
+    gives the pattern rows figures and their bench's logs, and liberty_pending keeps
+    frieze:view:liberty on the pending list. The column's Liberty is written at every corner
+    either way. pattern_errors maps a
     read of the pattern test to its wrong bits at tt_27."""
     root = Path(root)
     project, run = root / "project", root / "run"
@@ -161,7 +166,7 @@ def plant(root, unmet=None, slower="read0_most", pattern=False, liberty=False, p
     pending = PENDING
     if pattern:
         pending = "\n".join(line for line in pending.splitlines() if "pattern" not in line) + "\n"
-    if liberty:
+    if not liberty_pending:
         pending = pending.replace("frieze:view:liberty", "# frieze:view:liberty")
     if unmet:
         pending += f"{CONFIG}:spec:{unmet}  the case's planted miss of {unmet}\n"
@@ -238,13 +243,12 @@ def plant(root, unmet=None, slower="read0_most", pattern=False, liberty=False, p
                 f"errors = {sum(reads.values())}\nbits_read = 128\n"
                 + "".join(f"{read}_errors = {count}\n" for read, count in reads.items()))
 
-    if liberty:
-        text = LIBERTY_CASE.read_text()
-        for corner in CORNERS:
-            temperature = corner.split("_")[1].replace("m", "-")
-            path = project / "views" / KIT / "liberty" / f"sram8t_array_16x16__{corner}.lib"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(text.replace("nom_temperature : 27 ;", f"nom_temperature : {temperature} ;"))
+    text = LIBERTY_CASE.read_text()
+    for corner in CORNERS:
+        temperature = corner.split("_")[1].replace("m", "-")
+        path = liberty_path(project, corner)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text.replace("nom_temperature : 27 ;", f"nom_temperature : {temperature} ;"))
 
     inputs = plant_layouts(run)
     faults = [{"name": "q_qb_short", "status": "pass", "text": "caught by lvs:sram8t_cell: the ports Q and QB are shorted"},

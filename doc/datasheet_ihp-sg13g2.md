@@ -322,7 +322,259 @@ Read access time at every corner against its limit of 5 ns, run ci-11.
 
 ## Timing models
 
-No Liberty model of sram8t_array_16x16 is available for this kit, because the pending list holds the row frieze:view:liberty (Liberty for every corner, with signoff's models check, not written). This datasheet therefore states no read arc delay, setup or hold time, pulse width, pin capacitance or leakage of a model.
+The Liberty model of the column sram8t_col16 (16 bitcells on one RBL with its precharge) is given at every corner in views/ihp-sg13g2/liberty. The tables below group its timing tables by bus and kind, and each row gives the least and greatest entry over the tables of its group, with their count. A bus of several bits is written as in RWL[*].
+
+The arrays have no Liberty yet, because the pending list holds the row frieze:view:liberty ("the Liberty of sram8t_col16 is written for all fifteen corners of both kits and CI's models runs judge it at tt_27, ss_m40 and ff_125; the arrays are not characterised (sram8t_array_8x8 at tt_27 on sky130A only, 1465 s in run liberty-2, against 414 s for the column), and the whole configurations signoff/sram8t_sky130_lib_all.toml and signoff/sram8t_sg13g2_lib_all.toml were not run, because the models group took 45 min for one corner of the column in run models-1 and would take days for the four arrays at fifteen corners of two kits (doc/ci_budget.md)").
+
+### Read and precharge arcs
+
+| corner | pin | related pin | table | count | least (ns) | greatest (ns) | file |
+|---|---|---|---|---|---|---|---|
+| tt_m40 | RBL[0] | RWL[*] | cell_fall | 16 | 0.64484 | 2.1707 | sram8t_col16__tt_m40.lib |
+| tt_m40 | RBL[0] | RWL[*] | fall_transition | 16 | 0.79389 | 2.4712 | sram8t_col16__tt_m40.lib |
+| tt_m40 | RBL[0] | PRE_N | cell_rise | 1 | 0.28321 | 1.086 | sram8t_col16__tt_m40.lib |
+| tt_m40 | RBL[0] | PRE_N | rise_transition | 1 | 0.34109 | 1.0651 | sram8t_col16__tt_m40.lib |
+| tt_27 | RBL[0] | RWL[*] | cell_fall | 16 | 0.5859 | 1.9749 | sram8t_col16__tt_27.lib |
+| tt_27 | RBL[0] | RWL[*] | fall_transition | 16 | 0.72513 | 2.2511 | sram8t_col16__tt_27.lib |
+| tt_27 | RBL[0] | PRE_N | cell_rise | 1 | 0.28745 | 1.0852 | sram8t_col16__tt_27.lib |
+| tt_27 | RBL[0] | PRE_N | rise_transition | 1 | 0.35065 | 1.0923 | sram8t_col16__tt_27.lib |
+| tt_125 | RBL[0] | RWL[*] | cell_fall | 16 | 0.53351 | 1.7852 | sram8t_col16__tt_125.lib |
+| tt_125 | RBL[0] | RWL[*] | fall_transition | 16 | 0.67253 | 2.0763 | sram8t_col16__tt_125.lib |
+| tt_125 | RBL[0] | PRE_N | cell_rise | 1 | 0.27833 | 1.0308 | sram8t_col16__tt_125.lib |
+| tt_125 | RBL[0] | PRE_N | rise_transition | 1 | 0.34659 | 1.0743 | sram8t_col16__tt_125.lib |
+| ss_m40 | RBL[0] | RWL[*] | cell_fall | 16 | 1.1782 | 3.7959 | sram8t_col16__ss_m40.lib |
+| ss_m40 | RBL[0] | RWL[*] | fall_transition | 16 | 1.4552 | 4.5004 | sram8t_col16__ss_m40.lib |
+| ss_m40 | RBL[0] | PRE_N | cell_rise | 1 | 0.53604 | 1.8663 | sram8t_col16__ss_m40.lib |
+| ss_m40 | RBL[0] | PRE_N | rise_transition | 1 | 0.66105 | 2.0484 | sram8t_col16__ss_m40.lib |
+| ss_27 | RBL[0] | RWL[*] | cell_fall | 16 | 1.0198 | 3.2989 | sram8t_col16__ss_27.lib |
+| ss_27 | RBL[0] | RWL[*] | fall_transition | 16 | 1.2624 | 3.8923 | sram8t_col16__ss_27.lib |
+| ss_27 | RBL[0] | PRE_N | cell_rise | 1 | 0.51745 | 1.793 | sram8t_col16__ss_27.lib |
+| ss_27 | RBL[0] | PRE_N | rise_transition | 1 | 0.63747 | 1.9713 | sram8t_col16__ss_27.lib |
+| ss_125 | RBL[0] | RWL[*] | cell_fall | 16 | 0.85647 | 2.7713 | sram8t_col16__ss_125.lib |
+| ss_125 | RBL[0] | RWL[*] | fall_transition | 16 | 1.071 | 3.2828 | sram8t_col16__ss_125.lib |
+| ss_125 | RBL[0] | PRE_N | cell_rise | 1 | 0.46025 | 1.5913 | sram8t_col16__ss_125.lib |
+| ss_125 | RBL[0] | PRE_N | rise_transition | 1 | 0.57058 | 1.7553 | sram8t_col16__ss_125.lib |
+| ff_m40 | RBL[0] | RWL[*] | cell_fall | 16 | 0.39824 | 1.4041 | sram8t_col16__ff_m40.lib |
+| ff_m40 | RBL[0] | RWL[*] | fall_transition | 16 | 0.49167 | 1.5403 | sram8t_col16__ff_m40.lib |
+| ff_m40 | RBL[0] | PRE_N | cell_rise | 1 | 0.17905 | 0.74403 | sram8t_col16__ff_m40.lib |
+| ff_m40 | RBL[0] | PRE_N | rise_transition | 1 | 0.21168 | 0.66538 | sram8t_col16__ff_m40.lib |
+| ff_27 | RBL[0] | RWL[*] | cell_fall | 16 | 0.38022 | 1.3333 | sram8t_col16__ff_27.lib |
+| ff_27 | RBL[0] | RWL[*] | fall_transition | 16 | 0.47439 | 1.4824 | sram8t_col16__ff_27.lib |
+| ff_27 | RBL[0] | PRE_N | cell_rise | 1 | 0.18104 | 0.73922 | sram8t_col16__ff_27.lib |
+| ff_27 | RBL[0] | PRE_N | rise_transition | 1 | 0.21933 | 0.68808 | sram8t_col16__ff_27.lib |
+| ff_125 | RBL[0] | RWL[*] | cell_fall | 16 | 0.36938 | 1.2722 | sram8t_col16__ff_125.lib |
+| ff_125 | RBL[0] | RWL[*] | fall_transition | 16 | 0.47487 | 1.4763 | sram8t_col16__ff_125.lib |
+| ff_125 | RBL[0] | PRE_N | cell_rise | 1 | 0.18176 | 0.71697 | sram8t_col16__ff_125.lib |
+| ff_125 | RBL[0] | PRE_N | rise_transition | 1 | 0.22796 | 0.7119 | sram8t_col16__ff_125.lib |
+| sf_m40 | RBL[0] | RWL[*] | cell_fall | 16 | 0.85683 | 2.8209 | sram8t_col16__sf_m40.lib |
+| sf_m40 | RBL[0] | RWL[*] | fall_transition | 16 | 1.0556 | 3.2765 | sram8t_col16__sf_m40.lib |
+| sf_m40 | RBL[0] | PRE_N | cell_rise | 1 | 0.22902 | 0.90326 | sram8t_col16__sf_m40.lib |
+| sf_m40 | RBL[0] | PRE_N | rise_transition | 1 | 0.27306 | 0.84612 | sram8t_col16__sf_m40.lib |
+| sf_27 | RBL[0] | RWL[*] | cell_fall | 16 | 0.76157 | 2.5149 | sram8t_col16__sf_27.lib |
+| sf_27 | RBL[0] | RWL[*] | fall_transition | 16 | 0.94153 | 2.9142 | sram8t_col16__sf_27.lib |
+| sf_27 | RBL[0] | PRE_N | cell_rise | 1 | 0.23038 | 0.89511 | sram8t_col16__sf_27.lib |
+| sf_27 | RBL[0] | PRE_N | rise_transition | 1 | 0.27996 | 0.86501 | sram8t_col16__sf_27.lib |
+| sf_125 | RBL[0] | RWL[*] | cell_fall | 16 | 0.6686 | 2.2017 | sram8t_col16__sf_125.lib |
+| sf_125 | RBL[0] | RWL[*] | fall_transition | 16 | 0.83847 | 2.5803 | sram8t_col16__sf_125.lib |
+| sf_125 | RBL[0] | PRE_N | cell_rise | 1 | 0.22686 | 0.85896 | sram8t_col16__sf_125.lib |
+| sf_125 | RBL[0] | PRE_N | rise_transition | 1 | 0.2835 | 0.87169 | sram8t_col16__sf_125.lib |
+| fs_m40 | RBL[0] | RWL[*] | cell_fall | 16 | 0.50073 | 1.7247 | sram8t_col16__fs_m40.lib |
+| fs_m40 | RBL[0] | RWL[*] | fall_transition | 16 | 0.6167 | 1.9253 | sram8t_col16__fs_m40.lib |
+| fs_m40 | RBL[0] | PRE_N | cell_rise | 1 | 0.37923 | 1.3923 | sram8t_col16__fs_m40.lib |
+| fs_m40 | RBL[0] | PRE_N | rise_transition | 1 | 0.46078 | 1.4435 | sram8t_col16__fs_m40.lib |
+| fs_27 | RBL[0] | RWL[*] | cell_fall | 16 | 0.46744 | 1.607 | sram8t_col16__fs_27.lib |
+| fs_27 | RBL[0] | RWL[*] | fall_transition | 16 | 0.57996 | 1.8061 | sram8t_col16__fs_27.lib |
+| fs_27 | RBL[0] | PRE_N | cell_rise | 1 | 0.37555 | 1.3669 | sram8t_col16__fs_27.lib |
+| fs_27 | RBL[0] | PRE_N | rise_transition | 1 | 0.45953 | 1.4362 | sram8t_col16__fs_27.lib |
+| fs_125 | RBL[0] | RWL[*] | cell_fall | 16 | 0.44137 | 1.4977 | sram8t_col16__fs_125.lib |
+| fs_125 | RBL[0] | RWL[*] | fall_transition | 16 | 0.56042 | 1.7358 | sram8t_col16__fs_125.lib |
+| fs_125 | RBL[0] | PRE_N | cell_rise | 1 | 0.34982 | 1.2612 | sram8t_col16__fs_125.lib |
+| fs_125 | RBL[0] | PRE_N | rise_transition | 1 | 0.43422 | 1.3506 | sram8t_col16__fs_125.lib |
+
+### Setup and hold
+
+Each row covers the rise and fall constraint tables of both write bitlines.
+
+| corner | pin | related pin | type | count | least (ns) | greatest (ns) | file |
+|---|---|---|---|---|---|---|---|
+| tt_m40 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.2 | 0.225 | sram8t_col16__tt_m40.lib |
+| tt_m40 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.2 | -0.175 | sram8t_col16__tt_m40.lib |
+| tt_27 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.2 | 0.2 | sram8t_col16__tt_27.lib |
+| tt_27 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.175 | -0.175 | sram8t_col16__tt_27.lib |
+| tt_125 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.175 | 0.2 | sram8t_col16__tt_125.lib |
+| tt_125 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.175 | -0.15 | sram8t_col16__tt_125.lib |
+| ss_m40 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.25 | 0.25 | sram8t_col16__ss_m40.lib |
+| ss_m40 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.225 | -0.225 | sram8t_col16__ss_m40.lib |
+| ss_27 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.225 | 0.25 | sram8t_col16__ss_27.lib |
+| ss_27 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.225 | -0.2 | sram8t_col16__ss_27.lib |
+| ss_125 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.2 | 0.225 | sram8t_col16__ss_125.lib |
+| ss_125 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.2 | -0.175 | sram8t_col16__ss_125.lib |
+| ff_m40 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.2 | 0.2 | sram8t_col16__ff_m40.lib |
+| ff_m40 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.175 | -0.175 | sram8t_col16__ff_m40.lib |
+| ff_27 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.175 | 0.175 | sram8t_col16__ff_27.lib |
+| ff_27 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.15 | -0.15 | sram8t_col16__ff_27.lib |
+| ff_125 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.15 | 0.175 | sram8t_col16__ff_125.lib |
+| ff_125 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.15 | -0.125 | sram8t_col16__ff_125.lib |
+| sf_m40 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.225 | 0.25 | sram8t_col16__sf_m40.lib |
+| sf_m40 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.225 | -0.2 | sram8t_col16__sf_m40.lib |
+| sf_27 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.225 | 0.225 | sram8t_col16__sf_27.lib |
+| sf_27 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.2 | -0.2 | sram8t_col16__sf_27.lib |
+| sf_125 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.2 | 0.2 | sram8t_col16__sf_125.lib |
+| sf_125 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.175 | -0.175 | sram8t_col16__sf_125.lib |
+| fs_m40 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.2 | 0.2 | sram8t_col16__fs_m40.lib |
+| fs_m40 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.175 | -0.175 | sram8t_col16__fs_m40.lib |
+| fs_27 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.175 | 0.2 | sram8t_col16__fs_27.lib |
+| fs_27 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.175 | -0.15 | sram8t_col16__fs_27.lib |
+| fs_125 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.175 | 0.175 | sram8t_col16__fs_125.lib |
+| fs_125 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.15 | -0.15 | sram8t_col16__fs_125.lib |
+
+### Pulse widths
+
+| corner | pin | type | count | least (ns) | greatest (ns) | file |
+|---|---|---|---|---|---|---|
+| tt_m40 | PRE_N | min_pulse_width_low | 1 | 2 | 2 | sram8t_col16__tt_m40.lib |
+| tt_m40 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__tt_m40.lib |
+| tt_m40 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__tt_m40.lib |
+| tt_27 | PRE_N | min_pulse_width_low | 1 | 2 | 2 | sram8t_col16__tt_27.lib |
+| tt_27 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__tt_27.lib |
+| tt_27 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__tt_27.lib |
+| tt_125 | PRE_N | min_pulse_width_low | 1 | 2 | 2 | sram8t_col16__tt_125.lib |
+| tt_125 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__tt_125.lib |
+| tt_125 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__tt_125.lib |
+| ss_m40 | PRE_N | min_pulse_width_low | 1 | 2 | 2 | sram8t_col16__ss_m40.lib |
+| ss_m40 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__ss_m40.lib |
+| ss_m40 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__ss_m40.lib |
+| ss_27 | PRE_N | min_pulse_width_low | 1 | 2 | 2 | sram8t_col16__ss_27.lib |
+| ss_27 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__ss_27.lib |
+| ss_27 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__ss_27.lib |
+| ss_125 | PRE_N | min_pulse_width_low | 1 | 2 | 2 | sram8t_col16__ss_125.lib |
+| ss_125 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__ss_125.lib |
+| ss_125 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__ss_125.lib |
+| ff_m40 | PRE_N | min_pulse_width_low | 1 | 2 | 2 | sram8t_col16__ff_m40.lib |
+| ff_m40 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__ff_m40.lib |
+| ff_m40 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__ff_m40.lib |
+| ff_27 | PRE_N | min_pulse_width_low | 1 | 2 | 2 | sram8t_col16__ff_27.lib |
+| ff_27 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__ff_27.lib |
+| ff_27 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__ff_27.lib |
+| ff_125 | PRE_N | min_pulse_width_low | 1 | 2 | 2 | sram8t_col16__ff_125.lib |
+| ff_125 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__ff_125.lib |
+| ff_125 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__ff_125.lib |
+| sf_m40 | PRE_N | min_pulse_width_low | 1 | 2 | 2 | sram8t_col16__sf_m40.lib |
+| sf_m40 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__sf_m40.lib |
+| sf_m40 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__sf_m40.lib |
+| sf_27 | PRE_N | min_pulse_width_low | 1 | 2 | 2 | sram8t_col16__sf_27.lib |
+| sf_27 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__sf_27.lib |
+| sf_27 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__sf_27.lib |
+| sf_125 | PRE_N | min_pulse_width_low | 1 | 2 | 2 | sram8t_col16__sf_125.lib |
+| sf_125 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__sf_125.lib |
+| sf_125 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__sf_125.lib |
+| fs_m40 | PRE_N | min_pulse_width_low | 1 | 2 | 2 | sram8t_col16__fs_m40.lib |
+| fs_m40 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__fs_m40.lib |
+| fs_m40 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__fs_m40.lib |
+| fs_27 | PRE_N | min_pulse_width_low | 1 | 2 | 2 | sram8t_col16__fs_27.lib |
+| fs_27 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__fs_27.lib |
+| fs_27 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__fs_27.lib |
+| fs_125 | PRE_N | min_pulse_width_low | 1 | 2 | 2 | sram8t_col16__fs_125.lib |
+| fs_125 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__fs_125.lib |
+| fs_125 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__fs_125.lib |
+
+### Pin capacitance and leakage
+
+| corner | pin | count | least (fF) | greatest (fF) | file |
+|---|---|---|---|---|---|
+| tt_m40 | PRE_N | 1 | 4.6336 | 4.6336 | sram8t_col16__tt_m40.lib |
+| tt_m40 | WWL[*] | 16 | 5.2525 | 5.2525 | sram8t_col16__tt_m40.lib |
+| tt_m40 | RWL[*] | 16 | 3.728 | 3.728 | sram8t_col16__tt_m40.lib |
+| tt_m40 | WBL[0] | 1 | 43.483 | 43.483 | sram8t_col16__tt_m40.lib |
+| tt_m40 | WBLB[0] | 1 | 43.386 | 43.386 | sram8t_col16__tt_m40.lib |
+| tt_27 | PRE_N | 1 | 4.6362 | 4.6362 | sram8t_col16__tt_27.lib |
+| tt_27 | WWL[*] | 16 | 5.2477 | 5.2477 | sram8t_col16__tt_27.lib |
+| tt_27 | RWL[*] | 16 | 3.7278 | 3.7278 | sram8t_col16__tt_27.lib |
+| tt_27 | WBL[0] | 1 | 43.587 | 43.587 | sram8t_col16__tt_27.lib |
+| tt_27 | WBLB[0] | 1 | 43.489 | 43.489 | sram8t_col16__tt_27.lib |
+| tt_125 | PRE_N | 1 | 4.6374 | 4.6374 | sram8t_col16__tt_125.lib |
+| tt_125 | WWL[*] | 16 | 5.2492 | 5.2492 | sram8t_col16__tt_125.lib |
+| tt_125 | RWL[*] | 16 | 3.7287 | 3.7287 | sram8t_col16__tt_125.lib |
+| tt_125 | WBL[0] | 1 | 43.859 | 43.859 | sram8t_col16__tt_125.lib |
+| tt_125 | WBLB[0] | 1 | 43.757 | 43.757 | sram8t_col16__tt_125.lib |
+| ss_m40 | PRE_N | 1 | 4.4375 | 4.4375 | sram8t_col16__ss_m40.lib |
+| ss_m40 | WWL[*] | 16 | 5.1959 | 5.1959 | sram8t_col16__ss_m40.lib |
+| ss_m40 | RWL[*] | 16 | 3.6903 | 3.6903 | sram8t_col16__ss_m40.lib |
+| ss_m40 | WBL[0] | 1 | 43.776 | 43.776 | sram8t_col16__ss_m40.lib |
+| ss_m40 | WBLB[0] | 1 | 43.679 | 43.679 | sram8t_col16__ss_m40.lib |
+| ss_27 | PRE_N | 1 | 4.5919 | 4.5919 | sram8t_col16__ss_27.lib |
+| ss_27 | WWL[*] | 16 | 5.1917 | 5.1917 | sram8t_col16__ss_27.lib |
+| ss_27 | RWL[*] | 16 | 3.7027 | 3.7027 | sram8t_col16__ss_27.lib |
+| ss_27 | WBL[0] | 1 | 43.894 | 43.894 | sram8t_col16__ss_27.lib |
+| ss_27 | WBLB[0] | 1 | 43.794 | 43.794 | sram8t_col16__ss_27.lib |
+| ss_125 | PRE_N | 1 | 4.5902 | 4.5902 | sram8t_col16__ss_125.lib |
+| ss_125 | WWL[*] | 16 | 5.1938 | 5.1938 | sram8t_col16__ss_125.lib |
+| ss_125 | RWL[*] | 16 | 3.7121 | 3.7121 | sram8t_col16__ss_125.lib |
+| ss_125 | WBL[0] | 1 | 44.156 | 44.156 | sram8t_col16__ss_125.lib |
+| ss_125 | WBLB[0] | 1 | 44.052 | 44.052 | sram8t_col16__ss_125.lib |
+| ff_m40 | PRE_N | 1 | 4.6769 | 4.6769 | sram8t_col16__ff_m40.lib |
+| ff_m40 | WWL[*] | 16 | 5.3138 | 5.3138 | sram8t_col16__ff_m40.lib |
+| ff_m40 | RWL[*] | 16 | 3.7407 | 3.7407 | sram8t_col16__ff_m40.lib |
+| ff_m40 | WBL[0] | 1 | 43.196 | 43.196 | sram8t_col16__ff_m40.lib |
+| ff_m40 | WBLB[0] | 1 | 43.1 | 43.1 | sram8t_col16__ff_m40.lib |
+| ff_27 | PRE_N | 1 | 4.6753 | 4.6753 | sram8t_col16__ff_27.lib |
+| ff_27 | WWL[*] | 16 | 5.3079 | 5.3079 | sram8t_col16__ff_27.lib |
+| ff_27 | RWL[*] | 16 | 3.7401 | 3.7401 | sram8t_col16__ff_27.lib |
+| ff_27 | WBL[0] | 1 | 43.29 | 43.29 | sram8t_col16__ff_27.lib |
+| ff_27 | WBLB[0] | 1 | 43.193 | 43.193 | sram8t_col16__ff_27.lib |
+| ff_125 | PRE_N | 1 | 4.6779 | 4.6779 | sram8t_col16__ff_125.lib |
+| ff_125 | WWL[*] | 16 | 5.3083 | 5.3083 | sram8t_col16__ff_125.lib |
+| ff_125 | RWL[*] | 16 | 3.7407 | 3.7407 | sram8t_col16__ff_125.lib |
+| ff_125 | WBL[0] | 1 | 43.661 | 43.661 | sram8t_col16__ff_125.lib |
+| ff_125 | WBLB[0] | 1 | 43.566 | 43.566 | sram8t_col16__ff_125.lib |
+| sf_m40 | PRE_N | 1 | 4.1976 | 4.1976 | sram8t_col16__sf_m40.lib |
+| sf_m40 | WWL[*] | 16 | 5.2237 | 5.2237 | sram8t_col16__sf_m40.lib |
+| sf_m40 | RWL[*] | 16 | 3.7183 | 3.7183 | sram8t_col16__sf_m40.lib |
+| sf_m40 | WBL[0] | 1 | 43.626 | 43.626 | sram8t_col16__sf_m40.lib |
+| sf_m40 | WBLB[0] | 1 | 43.532 | 43.532 | sram8t_col16__sf_m40.lib |
+| sf_27 | PRE_N | 1 | 4.1636 | 4.1636 | sram8t_col16__sf_27.lib |
+| sf_27 | WWL[*] | 16 | 5.2192 | 5.2192 | sram8t_col16__sf_27.lib |
+| sf_27 | RWL[*] | 16 | 3.7203 | 3.7203 | sram8t_col16__sf_27.lib |
+| sf_27 | WBL[0] | 1 | 43.735 | 43.735 | sram8t_col16__sf_27.lib |
+| sf_27 | WBLB[0] | 1 | 43.64 | 43.64 | sram8t_col16__sf_27.lib |
+| sf_125 | PRE_N | 1 | 4.1853 | 4.1853 | sram8t_col16__sf_125.lib |
+| sf_125 | WWL[*] | 16 | 5.221 | 5.221 | sram8t_col16__sf_125.lib |
+| sf_125 | RWL[*] | 16 | 3.7221 | 3.7221 | sram8t_col16__sf_125.lib |
+| sf_125 | WBL[0] | 1 | 43.993 | 43.993 | sram8t_col16__sf_125.lib |
+| sf_125 | WBLB[0] | 1 | 43.896 | 43.896 | sram8t_col16__sf_125.lib |
+| fs_m40 | PRE_N | 1 | 4.6198 | 4.6198 | sram8t_col16__fs_m40.lib |
+| fs_m40 | WWL[*] | 16 | 5.2826 | 5.2826 | sram8t_col16__fs_m40.lib |
+| fs_m40 | RWL[*] | 16 | 3.7345 | 3.7345 | sram8t_col16__fs_m40.lib |
+| fs_m40 | WBL[0] | 1 | 43.339 | 43.339 | sram8t_col16__fs_m40.lib |
+| fs_m40 | WBLB[0] | 1 | 43.242 | 43.242 | sram8t_col16__fs_m40.lib |
+| fs_27 | PRE_N | 1 | 4.6193 | 4.6193 | sram8t_col16__fs_27.lib |
+| fs_27 | WWL[*] | 16 | 5.2772 | 5.2772 | sram8t_col16__fs_27.lib |
+| fs_27 | RWL[*] | 16 | 3.734 | 3.734 | sram8t_col16__fs_27.lib |
+| fs_27 | WBL[0] | 1 | 43.437 | 43.437 | sram8t_col16__fs_27.lib |
+| fs_27 | WBLB[0] | 1 | 43.339 | 43.339 | sram8t_col16__fs_27.lib |
+| fs_125 | PRE_N | 1 | 4.6224 | 4.6224 | sram8t_col16__fs_125.lib |
+| fs_125 | WWL[*] | 16 | 5.2782 | 5.2782 | sram8t_col16__fs_125.lib |
+| fs_125 | RWL[*] | 16 | 3.7347 | 3.7347 | sram8t_col16__fs_125.lib |
+| fs_125 | WBL[0] | 1 | 43.739 | 43.739 | sram8t_col16__fs_125.lib |
+| fs_125 | WBLB[0] | 1 | 43.638 | 43.638 | sram8t_col16__fs_125.lib |
+
+| corner | leakage (nW) | file |
+|---|---|---|
+| tt_m40 | 0.017378 | sram8t_col16__tt_m40.lib |
+| tt_27 | 0.43763 | sram8t_col16__tt_27.lib |
+| tt_125 | 35.51 | sram8t_col16__tt_125.lib |
+| ss_m40 | 0.0033781 | sram8t_col16__ss_m40.lib |
+| ss_27 | 0.021272 | sram8t_col16__ss_27.lib |
+| ss_125 | 3.6189 | sram8t_col16__ss_125.lib |
+| ff_m40 | 0.16789 | sram8t_col16__ff_m40.lib |
+| ff_27 | 5.2493 | sram8t_col16__ff_27.lib |
+| ff_125 | 248.85 | sram8t_col16__ff_125.lib |
+| sf_m40 | 0.019314 | sram8t_col16__sf_m40.lib |
+| sf_27 | 0.44596 | sram8t_col16__sf_27.lib |
+| sf_125 | 34.652 | sram8t_col16__sf_125.lib |
+| fs_m40 | 0.035678 | sram8t_col16__fs_m40.lib |
+| fs_27 | 1.1311 | sram8t_col16__fs_27.lib |
+| fs_125 | 69.566 | sram8t_col16__fs_125.lib |
 
 ## Sizes
 
@@ -369,7 +621,7 @@ Every item of the run that failed, with the reason of its pending row, and every
 | sram8t_sg13g2:faults:access_min_width | not caught: with the generated sizes (PD 0.15 um, PU 0.15/0.13 um, AX 0.80 um) AX at the least width (0.15 um) still leaves 108.3 mV of write margin at sf_m40, its worst corner, and 139.5 mV at ss_m40, on the extracted tile in the fault's own signoff run (run so-10, design review R8). On sky130A the same fault is caught at fs_125, fs_27, fs_m40 and ss_125. The design is not weakened to catch it | ci-11 |
 | frieze:study:crossings:sky130_read_access_mismatch | read_access missed at fs_m40 with mismatch on the extracted sram8t_col16: 6.827 ns at seed 34, 5.898 ns at seed 31 and 5.051 ns at seed 5 of 40 (mean 4.228 ns, sigma 0.671 ns) against 5 ns, in run crossings-1. The read stack runs about 50 mV above threshold there, so a 43.6 mV shift of RDG (3.5 sigma) cut the read current from 11.75 to 6.67 uA. The design is to be mended | signoff/pending |
 | frieze:study:crossings:sky130_write_settle_mismatch | write_settle missed at sf_m40 with mismatch on the extracted sram8t_tile: 8 of 40 samples settle later than the 25 ns write-to-read time, the worst 36.03 ns at seed 18 (mean 20.69 ns, sigma 6.52 ns), in run crossings-1. Each is the write of a 0, where only the pull-up of QB raises it to the rail, and a 2 sigma threshold shift of that pfet cut its current from 93.2 to 55.6 nA. The design is to be mended | signoff/pending |
-| frieze:view:liberty | Liberty for every corner, with signoff's models check, not written | signoff/pending |
+| frieze:view:liberty | the Liberty of sram8t_col16 is written for all fifteen corners of both kits and CI's models runs judge it at tt_27, ss_m40 and ff_125; the arrays are not characterised (sram8t_array_8x8 at tt_27 on sky130A only, 1465 s in run liberty-2, against 414 s for the column), and the whole configurations signoff/sram8t_sky130_lib_all.toml and signoff/sram8t_sg13g2_lib_all.toml were not run, because the models group took 45 min for one corner of the column in run models-1 and would take days for the four arrays at fifteen corners of two kits (doc/ci_budget.md) | signoff/pending |
 | frieze:view:datasheet | doc/datasheet_<kit>.md of both kits are generated from signoff run so-12 (make datasheet RUN=so-12) with the write and read rules, every row at every corner, the faults, sizes, plots and layout pictures, but state no Liberty figure (read arc delay, setup and hold, pulse widths, pin capacitance, leakage) while frieze:view:liberty is open. The pattern rows appear as not measured until a run with the pattern bench | signoff/pending |
 
 Test cases that fail and are kept as listed misses.

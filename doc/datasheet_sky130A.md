@@ -322,7 +322,259 @@ Read access time at every corner against its limit of 5 ns, run ci-11.
 
 ## Timing models
 
-No Liberty model of sram8t_array_16x16 is available for this kit, because the pending list holds the row frieze:view:liberty (Liberty for every corner, with signoff's models check, not written). This datasheet therefore states no read arc delay, setup or hold time, pulse width, pin capacitance or leakage of a model.
+The Liberty model of the column sram8t_col16 (16 bitcells on one RBL with its precharge) is given at every corner in views/sky130A/liberty. The tables below group its timing tables by bus and kind, and each row gives the least and greatest entry over the tables of its group, with their count. A bus of several bits is written as in RWL[*].
+
+The arrays have no Liberty yet, because the pending list holds the row frieze:view:liberty ("the Liberty of sram8t_col16 is written for all fifteen corners of both kits and CI's models runs judge it at tt_27, ss_m40 and ff_125; the arrays are not characterised (sram8t_array_8x8 at tt_27 on sky130A only, 1465 s in run liberty-2, against 414 s for the column), and the whole configurations signoff/sram8t_sky130_lib_all.toml and signoff/sram8t_sg13g2_lib_all.toml were not run, because the models group took 45 min for one corner of the column in run models-1 and would take days for the four arrays at fifteen corners of two kits (doc/ci_budget.md)").
+
+### Read and precharge arcs
+
+| corner | pin | related pin | table | count | least (ns) | greatest (ns) | file |
+|---|---|---|---|---|---|---|---|
+| tt_m40 | RBL[0] | RWL[*] | cell_fall | 16 | 0.91146 | 1.8614 | sram8t_col16__tt_m40.lib |
+| tt_m40 | RBL[0] | RWL[*] | fall_transition | 16 | 1.1582 | 2.0368 | sram8t_col16__tt_m40.lib |
+| tt_m40 | RBL[0] | PRE_N | cell_rise | 1 | 0.55324 | 1.1512 | sram8t_col16__tt_m40.lib |
+| tt_m40 | RBL[0] | PRE_N | rise_transition | 1 | 0.72819 | 1.2706 | sram8t_col16__tt_m40.lib |
+| tt_27 | RBL[0] | RWL[*] | cell_fall | 16 | 0.76198 | 1.5645 | sram8t_col16__tt_27.lib |
+| tt_27 | RBL[0] | RWL[*] | fall_transition | 16 | 0.93206 | 1.6167 | sram8t_col16__tt_27.lib |
+| tt_27 | RBL[0] | PRE_N | cell_rise | 1 | 0.47355 | 0.97493 | sram8t_col16__tt_27.lib |
+| tt_27 | RBL[0] | PRE_N | rise_transition | 1 | 0.63779 | 1.1057 | sram8t_col16__tt_27.lib |
+| tt_125 | RBL[0] | RWL[*] | cell_fall | 16 | 0.6659 | 1.3676 | sram8t_col16__tt_125.lib |
+| tt_125 | RBL[0] | RWL[*] | fall_transition | 16 | 0.79723 | 1.3738 | sram8t_col16__tt_125.lib |
+| tt_125 | RBL[0] | PRE_N | cell_rise | 1 | 0.40062 | 0.79814 | sram8t_col16__tt_125.lib |
+| tt_125 | RBL[0] | PRE_N | rise_transition | 1 | 0.56863 | 0.97791 | sram8t_col16__tt_125.lib |
+| ss_m40 | RBL[0] | RWL[*] | cell_fall | 16 | 1.4743 | 2.8111 | sram8t_col16__ss_m40.lib |
+| ss_m40 | RBL[0] | RWL[*] | fall_transition | 16 | 1.9241 | 3.32 | sram8t_col16__ss_m40.lib |
+| ss_m40 | RBL[0] | PRE_N | cell_rise | 1 | 0.97248 | 1.8622 | sram8t_col16__ss_m40.lib |
+| ss_m40 | RBL[0] | PRE_N | rise_transition | 1 | 1.2836 | 2.1944 | sram8t_col16__ss_m40.lib |
+| ss_27 | RBL[0] | RWL[*] | cell_fall | 16 | 1.1125 | 2.1426 | sram8t_col16__ss_27.lib |
+| ss_27 | RBL[0] | RWL[*] | fall_transition | 16 | 1.3911 | 2.3614 | sram8t_col16__ss_27.lib |
+| ss_27 | RBL[0] | PRE_N | cell_rise | 1 | 0.74577 | 1.4396 | sram8t_col16__ss_27.lib |
+| ss_27 | RBL[0] | PRE_N | rise_transition | 1 | 0.98426 | 1.6727 | sram8t_col16__ss_27.lib |
+| ss_125 | RBL[0] | RWL[*] | cell_fall | 16 | 0.89089 | 1.7271 | sram8t_col16__ss_125.lib |
+| ss_125 | RBL[0] | RWL[*] | fall_transition | 16 | 1.0782 | 1.8176 | sram8t_col16__ss_125.lib |
+| ss_125 | RBL[0] | PRE_N | cell_rise | 1 | 0.57423 | 1.0978 | sram8t_col16__ss_125.lib |
+| ss_125 | RBL[0] | PRE_N | rise_transition | 1 | 0.78631 | 1.3266 | sram8t_col16__ss_125.lib |
+| ff_m40 | RBL[0] | RWL[*] | cell_fall | 16 | 0.58592 | 1.3054 | sram8t_col16__ff_m40.lib |
+| ff_m40 | RBL[0] | RWL[*] | fall_transition | 16 | 0.72249 | 1.3015 | sram8t_col16__ff_m40.lib |
+| ff_m40 | RBL[0] | PRE_N | cell_rise | 1 | 0.35701 | 0.80183 | sram8t_col16__ff_m40.lib |
+| ff_m40 | RBL[0] | PRE_N | rise_transition | 1 | 0.47775 | 0.85319 | sram8t_col16__ff_m40.lib |
+| ff_27 | RBL[0] | RWL[*] | cell_fall | 16 | 0.53289 | 1.1836 | sram8t_col16__ff_27.lib |
+| ff_27 | RBL[0] | RWL[*] | fall_transition | 16 | 0.63782 | 1.1361 | sram8t_col16__ff_27.lib |
+| ff_27 | RBL[0] | PRE_N | cell_rise | 1 | 0.32529 | 0.70928 | sram8t_col16__ff_27.lib |
+| ff_27 | RBL[0] | PRE_N | rise_transition | 1 | 0.45173 | 0.80281 | sram8t_col16__ff_27.lib |
+| ff_125 | RBL[0] | RWL[*] | cell_fall | 16 | 0.50137 | 1.1074 | sram8t_col16__ff_125.lib |
+| ff_125 | RBL[0] | RWL[*] | fall_transition | 16 | 0.60461 | 1.0705 | sram8t_col16__ff_125.lib |
+| ff_125 | RBL[0] | PRE_N | cell_rise | 1 | 0.29087 | 0.59984 | sram8t_col16__ff_125.lib |
+| ff_125 | RBL[0] | PRE_N | rise_transition | 1 | 0.43113 | 0.77685 | sram8t_col16__ff_125.lib |
+| sf_m40 | RBL[0] | RWL[*] | cell_fall | 16 | 0.48752 | 1.1408 | sram8t_col16__sf_m40.lib |
+| sf_m40 | RBL[0] | RWL[*] | fall_transition | 16 | 0.60049 | 1.097 | sram8t_col16__sf_m40.lib |
+| sf_m40 | RBL[0] | PRE_N | cell_rise | 1 | 1.0182 | 2.0673 | sram8t_col16__sf_m40.lib |
+| sf_m40 | RBL[0] | PRE_N | rise_transition | 1 | 1.3682 | 2.493 | sram8t_col16__sf_m40.lib |
+| sf_27 | RBL[0] | RWL[*] | cell_fall | 16 | 0.45144 | 1.0578 | sram8t_col16__sf_27.lib |
+| sf_27 | RBL[0] | RWL[*] | fall_transition | 16 | 0.54683 | 0.99588 | sram8t_col16__sf_27.lib |
+| sf_27 | RBL[0] | PRE_N | cell_rise | 1 | 0.71071 | 1.4755 | sram8t_col16__sf_27.lib |
+| sf_27 | RBL[0] | PRE_N | rise_transition | 1 | 0.93878 | 1.7023 | sram8t_col16__sf_27.lib |
+| sf_125 | RBL[0] | RWL[*] | cell_fall | 16 | 0.42984 | 0.98688 | sram8t_col16__sf_125.lib |
+| sf_125 | RBL[0] | RWL[*] | fall_transition | 16 | 0.50952 | 0.91688 | sram8t_col16__sf_125.lib |
+| sf_125 | RBL[0] | PRE_N | cell_rise | 1 | 0.51248 | 1.0663 | sram8t_col16__sf_125.lib |
+| sf_125 | RBL[0] | PRE_N | rise_transition | 1 | 0.69301 | 1.2473 | sram8t_col16__sf_125.lib |
+| fs_m40 | RBL[0] | RWL[*] | cell_fall | 16 | 1.9757 | 3.5658 | sram8t_col16__fs_m40.lib |
+| fs_m40 | RBL[0] | RWL[*] | fall_transition | 16 | 2.5043 | 4.2104 | sram8t_col16__fs_m40.lib |
+| fs_m40 | RBL[0] | PRE_N | cell_rise | 1 | 0.39765 | 0.81683 | sram8t_col16__fs_m40.lib |
+| fs_m40 | RBL[0] | PRE_N | rise_transition | 1 | 0.54097 | 0.90935 | sram8t_col16__fs_m40.lib |
+| fs_27 | RBL[0] | RWL[*] | cell_fall | 16 | 1.3967 | 2.5729 | sram8t_col16__fs_27.lib |
+| fs_27 | RBL[0] | RWL[*] | fall_transition | 16 | 1.7323 | 2.9009 | sram8t_col16__fs_27.lib |
+| fs_27 | RBL[0] | PRE_N | cell_rise | 1 | 0.37246 | 0.73872 | sram8t_col16__fs_27.lib |
+| fs_27 | RBL[0] | PRE_N | rise_transition | 1 | 0.52748 | 0.88224 | sram8t_col16__fs_27.lib |
+| fs_125 | RBL[0] | RWL[*] | cell_fall | 16 | 1.1179 | 2.0942 | sram8t_col16__fs_125.lib |
+| fs_125 | RBL[0] | RWL[*] | fall_transition | 16 | 1.4255 | 2.3742 | sram8t_col16__fs_125.lib |
+| fs_125 | RBL[0] | PRE_N | cell_rise | 1 | 0.34162 | 0.64002 | sram8t_col16__fs_125.lib |
+| fs_125 | RBL[0] | PRE_N | rise_transition | 1 | 0.5174 | 0.87361 | sram8t_col16__fs_125.lib |
+
+### Setup and hold
+
+Each row covers the rise and fall constraint tables of both write bitlines.
+
+| corner | pin | related pin | type | count | least (ns) | greatest (ns) | file |
+|---|---|---|---|---|---|---|---|
+| tt_m40 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.3 | 0.325 | sram8t_col16__tt_m40.lib |
+| tt_m40 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.225 | -0.225 | sram8t_col16__tt_m40.lib |
+| tt_27 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.275 | 0.3 | sram8t_col16__tt_27.lib |
+| tt_27 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.275 | -0.25 | sram8t_col16__tt_27.lib |
+| tt_125 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.275 | 0.275 | sram8t_col16__tt_125.lib |
+| tt_125 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.25 | -0.25 | sram8t_col16__tt_125.lib |
+| ss_m40 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.375 | 0.425 | sram8t_col16__ss_m40.lib |
+| ss_m40 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.225 | -0.225 | sram8t_col16__ss_m40.lib |
+| ss_27 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.325 | 0.35 | sram8t_col16__ss_27.lib |
+| ss_27 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.3 | -0.3 | sram8t_col16__ss_27.lib |
+| ss_125 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.3 | 0.3 | sram8t_col16__ss_125.lib |
+| ss_125 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.275 | -0.275 | sram8t_col16__ss_125.lib |
+| ff_m40 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.25 | 0.275 | sram8t_col16__ff_m40.lib |
+| ff_m40 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.225 | -0.225 | sram8t_col16__ff_m40.lib |
+| ff_27 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.25 | 0.25 | sram8t_col16__ff_27.lib |
+| ff_27 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.225 | -0.225 | sram8t_col16__ff_27.lib |
+| ff_125 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.25 | 0.25 | sram8t_col16__ff_125.lib |
+| ff_125 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.225 | -0.225 | sram8t_col16__ff_125.lib |
+| sf_m40 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.25 | 0.25 | sram8t_col16__sf_m40.lib |
+| sf_m40 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.175 | -0.175 | sram8t_col16__sf_m40.lib |
+| sf_27 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.225 | 0.25 | sram8t_col16__sf_27.lib |
+| sf_27 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.2 | -0.2 | sram8t_col16__sf_27.lib |
+| sf_125 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.225 | 0.225 | sram8t_col16__sf_125.lib |
+| sf_125 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.2 | -0.2 | sram8t_col16__sf_125.lib |
+| fs_m40 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.45 | 0.475 | sram8t_col16__fs_m40.lib |
+| fs_m40 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.425 | -0.425 | sram8t_col16__fs_m40.lib |
+| fs_27 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.375 | 0.4 | sram8t_col16__fs_27.lib |
+| fs_27 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.375 | -0.35 | sram8t_col16__fs_27.lib |
+| fs_125 | WBL[0], WBLB[0] | WWL[*] | setup_falling | 64 | 0.35 | 0.35 | sram8t_col16__fs_125.lib |
+| fs_125 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 64 | -0.325 | -0.325 | sram8t_col16__fs_125.lib |
+
+### Pulse widths
+
+| corner | pin | type | count | least (ns) | greatest (ns) | file |
+|---|---|---|---|---|---|---|
+| tt_m40 | PRE_N | min_pulse_width_low | 1 | 4 | 4 | sram8t_col16__tt_m40.lib |
+| tt_m40 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__tt_m40.lib |
+| tt_m40 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__tt_m40.lib |
+| tt_27 | PRE_N | min_pulse_width_low | 1 | 4 | 4 | sram8t_col16__tt_27.lib |
+| tt_27 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__tt_27.lib |
+| tt_27 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__tt_27.lib |
+| tt_125 | PRE_N | min_pulse_width_low | 1 | 4 | 4 | sram8t_col16__tt_125.lib |
+| tt_125 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__tt_125.lib |
+| tt_125 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__tt_125.lib |
+| ss_m40 | PRE_N | min_pulse_width_low | 1 | 4 | 4 | sram8t_col16__ss_m40.lib |
+| ss_m40 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__ss_m40.lib |
+| ss_m40 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__ss_m40.lib |
+| ss_27 | PRE_N | min_pulse_width_low | 1 | 4 | 4 | sram8t_col16__ss_27.lib |
+| ss_27 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__ss_27.lib |
+| ss_27 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__ss_27.lib |
+| ss_125 | PRE_N | min_pulse_width_low | 1 | 4 | 4 | sram8t_col16__ss_125.lib |
+| ss_125 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__ss_125.lib |
+| ss_125 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__ss_125.lib |
+| ff_m40 | PRE_N | min_pulse_width_low | 1 | 4 | 4 | sram8t_col16__ff_m40.lib |
+| ff_m40 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__ff_m40.lib |
+| ff_m40 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__ff_m40.lib |
+| ff_27 | PRE_N | min_pulse_width_low | 1 | 4 | 4 | sram8t_col16__ff_27.lib |
+| ff_27 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__ff_27.lib |
+| ff_27 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__ff_27.lib |
+| ff_125 | PRE_N | min_pulse_width_low | 1 | 4 | 4 | sram8t_col16__ff_125.lib |
+| ff_125 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__ff_125.lib |
+| ff_125 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__ff_125.lib |
+| sf_m40 | PRE_N | min_pulse_width_low | 1 | 4 | 4 | sram8t_col16__sf_m40.lib |
+| sf_m40 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__sf_m40.lib |
+| sf_m40 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__sf_m40.lib |
+| sf_27 | PRE_N | min_pulse_width_low | 1 | 4 | 4 | sram8t_col16__sf_27.lib |
+| sf_27 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__sf_27.lib |
+| sf_27 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__sf_27.lib |
+| sf_125 | PRE_N | min_pulse_width_low | 1 | 4 | 4 | sram8t_col16__sf_125.lib |
+| sf_125 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__sf_125.lib |
+| sf_125 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__sf_125.lib |
+| fs_m40 | PRE_N | min_pulse_width_low | 1 | 4 | 4 | sram8t_col16__fs_m40.lib |
+| fs_m40 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__fs_m40.lib |
+| fs_m40 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__fs_m40.lib |
+| fs_27 | PRE_N | min_pulse_width_low | 1 | 4 | 4 | sram8t_col16__fs_27.lib |
+| fs_27 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__fs_27.lib |
+| fs_27 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__fs_27.lib |
+| fs_125 | PRE_N | min_pulse_width_low | 1 | 4 | 4 | sram8t_col16__fs_125.lib |
+| fs_125 | WWL[*] | min_pulse_width_high | 16 | 2 | 2 | sram8t_col16__fs_125.lib |
+| fs_125 | RWL[*] | min_pulse_width_high | 16 | 5 | 5 | sram8t_col16__fs_125.lib |
+
+### Pin capacitance and leakage
+
+| corner | pin | count | least (fF) | greatest (fF) | file |
+|---|---|---|---|---|---|
+| tt_m40 | PRE_N | 1 | 12.367 | 12.367 | sram8t_col16__tt_m40.lib |
+| tt_m40 | WWL[*] | 16 | 5.2706 | 5.2706 | sram8t_col16__tt_m40.lib |
+| tt_m40 | RWL[*] | 16 | 3.9146 | 3.9146 | sram8t_col16__tt_m40.lib |
+| tt_m40 | WBL[0] | 1 | 52.462 | 52.462 | sram8t_col16__tt_m40.lib |
+| tt_m40 | WBLB[0] | 1 | 52.236 | 52.236 | sram8t_col16__tt_m40.lib |
+| tt_27 | PRE_N | 1 | 13.689 | 13.689 | sram8t_col16__tt_27.lib |
+| tt_27 | WWL[*] | 16 | 5.315 | 5.315 | sram8t_col16__tt_27.lib |
+| tt_27 | RWL[*] | 16 | 4.0429 | 4.0429 | sram8t_col16__tt_27.lib |
+| tt_27 | WBL[0] | 1 | 52.861 | 52.861 | sram8t_col16__tt_27.lib |
+| tt_27 | WBLB[0] | 1 | 52.625 | 52.625 | sram8t_col16__tt_27.lib |
+| tt_125 | PRE_N | 1 | 15.827 | 15.827 | sram8t_col16__tt_125.lib |
+| tt_125 | WWL[*] | 16 | 5.3795 | 5.3795 | sram8t_col16__tt_125.lib |
+| tt_125 | RWL[*] | 16 | 4.133 | 4.133 | sram8t_col16__tt_125.lib |
+| tt_125 | WBL[0] | 1 | 53.446 | 53.446 | sram8t_col16__tt_125.lib |
+| tt_125 | WBLB[0] | 1 | 53.151 | 53.151 | sram8t_col16__tt_125.lib |
+| ss_m40 | PRE_N | 1 | 10.736 | 10.736 | sram8t_col16__ss_m40.lib |
+| ss_m40 | WWL[*] | 16 | 5.1843 | 5.1843 | sram8t_col16__ss_m40.lib |
+| ss_m40 | RWL[*] | 16 | 3.6169 | 3.6169 | sram8t_col16__ss_m40.lib |
+| ss_m40 | WBL[0] | 1 | 54.654 | 54.654 | sram8t_col16__ss_m40.lib |
+| ss_m40 | WBLB[0] | 1 | 54.419 | 54.419 | sram8t_col16__ss_m40.lib |
+| ss_27 | PRE_N | 1 | 12.091 | 12.091 | sram8t_col16__ss_27.lib |
+| ss_27 | WWL[*] | 16 | 5.2308 | 5.2308 | sram8t_col16__ss_27.lib |
+| ss_27 | RWL[*] | 16 | 3.7629 | 3.7629 | sram8t_col16__ss_27.lib |
+| ss_27 | WBL[0] | 1 | 55.103 | 55.103 | sram8t_col16__ss_27.lib |
+| ss_27 | WBLB[0] | 1 | 54.861 | 54.861 | sram8t_col16__ss_27.lib |
+| ss_125 | PRE_N | 1 | 14.274 | 14.274 | sram8t_col16__ss_125.lib |
+| ss_125 | WWL[*] | 16 | 5.2956 | 5.2956 | sram8t_col16__ss_125.lib |
+| ss_125 | RWL[*] | 16 | 3.9874 | 3.9874 | sram8t_col16__ss_125.lib |
+| ss_125 | WBL[0] | 1 | 55.727 | 55.727 | sram8t_col16__ss_125.lib |
+| ss_125 | WBLB[0] | 1 | 55.44 | 55.44 | sram8t_col16__ss_125.lib |
+| ff_m40 | PRE_N | 1 | 13.802 | 13.802 | sram8t_col16__ff_m40.lib |
+| ff_m40 | WWL[*] | 16 | 5.3591 | 5.3591 | sram8t_col16__ff_m40.lib |
+| ff_m40 | RWL[*] | 16 | 4.0869 | 4.0869 | sram8t_col16__ff_m40.lib |
+| ff_m40 | WBL[0] | 1 | 50.033 | 50.033 | sram8t_col16__ff_m40.lib |
+| ff_m40 | WBLB[0] | 1 | 49.822 | 49.822 | sram8t_col16__ff_m40.lib |
+| ff_27 | PRE_N | 1 | 15.354 | 15.354 | sram8t_col16__ff_27.lib |
+| ff_27 | WWL[*] | 16 | 5.4032 | 5.4032 | sram8t_col16__ff_27.lib |
+| ff_27 | RWL[*] | 16 | 4.1446 | 4.1446 | sram8t_col16__ff_27.lib |
+| ff_27 | WBL[0] | 1 | 50.386 | 50.386 | sram8t_col16__ff_27.lib |
+| ff_27 | WBLB[0] | 1 | 50.155 | 50.155 | sram8t_col16__ff_27.lib |
+| ff_125 | PRE_N | 1 | 17.212 | 17.212 | sram8t_col16__ff_125.lib |
+| ff_125 | WWL[*] | 16 | 5.4671 | 5.4671 | sram8t_col16__ff_125.lib |
+| ff_125 | RWL[*] | 16 | 4.2099 | 4.2099 | sram8t_col16__ff_125.lib |
+| ff_125 | WBL[0] | 1 | 50.951 | 50.951 | sram8t_col16__ff_125.lib |
+| ff_125 | WBLB[0] | 1 | 50.636 | 50.636 | sram8t_col16__ff_125.lib |
+| sf_m40 | PRE_N | 1 | 10.031 | 10.031 | sram8t_col16__sf_m40.lib |
+| sf_m40 | WWL[*] | 16 | 5.3065 | 5.3065 | sram8t_col16__sf_m40.lib |
+| sf_m40 | RWL[*] | 16 | 4.0546 | 4.0546 | sram8t_col16__sf_m40.lib |
+| sf_m40 | WBL[0] | 1 | 48.622 | 48.622 | sram8t_col16__sf_m40.lib |
+| sf_m40 | WBLB[0] | 1 | 48.443 | 48.443 | sram8t_col16__sf_m40.lib |
+| sf_27 | PRE_N | 1 | 11.5 | 11.5 | sram8t_col16__sf_27.lib |
+| sf_27 | WWL[*] | 16 | 5.3613 | 5.3613 | sram8t_col16__sf_27.lib |
+| sf_27 | RWL[*] | 16 | 4.1132 | 4.1132 | sram8t_col16__sf_27.lib |
+| sf_27 | WBL[0] | 1 | 48.969 | 48.969 | sram8t_col16__sf_27.lib |
+| sf_27 | WBLB[0] | 1 | 48.74 | 48.74 | sram8t_col16__sf_27.lib |
+| sf_125 | PRE_N | 1 | 13.484 | 13.484 | sram8t_col16__sf_125.lib |
+| sf_125 | WWL[*] | 16 | 5.4248 | 5.4248 | sram8t_col16__sf_125.lib |
+| sf_125 | RWL[*] | 16 | 4.1956 | 4.1956 | sram8t_col16__sf_125.lib |
+| sf_125 | WBL[0] | 1 | 49.464 | 49.464 | sram8t_col16__sf_125.lib |
+| sf_125 | WBLB[0] | 1 | 49.169 | 49.169 | sram8t_col16__sf_125.lib |
+| fs_m40 | PRE_N | 1 | 14.797 | 14.797 | sram8t_col16__fs_m40.lib |
+| fs_m40 | WWL[*] | 16 | 5.2282 | 5.2282 | sram8t_col16__fs_m40.lib |
+| fs_m40 | RWL[*] | 16 | 3.5711 | 3.5711 | sram8t_col16__fs_m40.lib |
+| fs_m40 | WBL[0] | 1 | 56.026 | 56.026 | sram8t_col16__fs_m40.lib |
+| fs_m40 | WBLB[0] | 1 | 55.791 | 55.791 | sram8t_col16__fs_m40.lib |
+| fs_27 | PRE_N | 1 | 16.308 | 16.308 | sram8t_col16__fs_27.lib |
+| fs_27 | WWL[*] | 16 | 5.2723 | 5.2723 | sram8t_col16__fs_27.lib |
+| fs_27 | RWL[*] | 16 | 3.7053 | 3.7053 | sram8t_col16__fs_27.lib |
+| fs_27 | WBL[0] | 1 | 56.512 | 56.512 | sram8t_col16__fs_27.lib |
+| fs_27 | WBLB[0] | 1 | 56.264 | 56.264 | sram8t_col16__fs_27.lib |
+| fs_125 | PRE_N | 1 | 17.847 | 17.847 | sram8t_col16__fs_125.lib |
+| fs_125 | WWL[*] | 16 | 5.3371 | 5.3371 | sram8t_col16__fs_125.lib |
+| fs_125 | RWL[*] | 16 | 3.8412 | 3.8412 | sram8t_col16__fs_125.lib |
+| fs_125 | WBL[0] | 1 | 57.202 | 57.202 | sram8t_col16__fs_125.lib |
+| fs_125 | WBLB[0] | 1 | 56.892 | 56.892 | sram8t_col16__fs_125.lib |
+
+| corner | leakage (nW) | file |
+|---|---|---|
+| tt_m40 | 0.19084 | sram8t_col16__tt_m40.lib |
+| tt_27 | 1.8118 | sram8t_col16__tt_27.lib |
+| tt_125 | 389.81 | sram8t_col16__tt_125.lib |
+| ss_m40 | 0.18957 | sram8t_col16__ss_m40.lib |
+| ss_27 | 0.36673 | sram8t_col16__ss_27.lib |
+| ss_125 | 104.47 | sram8t_col16__ss_125.lib |
+| ff_m40 | 0.22928 | sram8t_col16__ff_m40.lib |
+| ff_27 | 15.414 | sram8t_col16__ff_27.lib |
+| ff_125 | 1505.7 | sram8t_col16__ff_125.lib |
+| sf_m40 | 0.18998 | sram8t_col16__sf_m40.lib |
+| sf_27 | 0.37314 | sram8t_col16__sf_27.lib |
+| sf_125 | 101.22 | sram8t_col16__sf_125.lib |
+| fs_m40 | 0.2292 | sram8t_col16__fs_m40.lib |
+| fs_27 | 14.01 | sram8t_col16__fs_27.lib |
+| fs_125 | 1307.7 | sram8t_col16__fs_125.lib |
 
 ## Sizes
 
@@ -369,7 +621,7 @@ Every item of the run that failed, with the reason of its pending row, and every
 | sram8t_sky130:faults:read_stack_double_l | not caught: with RDG and RDA at 0.30 um instead of 0.15 um the read is faster, 3.88 ns at fs_m40 against 4.18 ns without the fault, in the fault's own signoff runs (so-11 and so-12). On sky130A at 0.9 V the least-length nfet has the higher threshold, so the longer read stack carries about the same current at full swing (11.4 against 11.7 uA into RBL at fs_m40) and more in the tail of the discharge (C dV / I 3.64 against 3.98 ns on the extracted columns). The design is not weakened to catch it | ci-11 |
 | frieze:study:crossings:sky130_read_access_mismatch | read_access missed at fs_m40 with mismatch on the extracted sram8t_col16: 6.827 ns at seed 34, 5.898 ns at seed 31 and 5.051 ns at seed 5 of 40 (mean 4.228 ns, sigma 0.671 ns) against 5 ns, in run crossings-1. The read stack runs about 50 mV above threshold there, so a 43.6 mV shift of RDG (3.5 sigma) cut the read current from 11.75 to 6.67 uA. The design is to be mended | signoff/pending |
 | frieze:study:crossings:sky130_write_settle_mismatch | write_settle missed at sf_m40 with mismatch on the extracted sram8t_tile: 8 of 40 samples settle later than the 25 ns write-to-read time, the worst 36.03 ns at seed 18 (mean 20.69 ns, sigma 6.52 ns), in run crossings-1. Each is the write of a 0, where only the pull-up of QB raises it to the rail, and a 2 sigma threshold shift of that pfet cut its current from 93.2 to 55.6 nA. The design is to be mended | signoff/pending |
-| frieze:view:liberty | Liberty for every corner, with signoff's models check, not written | signoff/pending |
+| frieze:view:liberty | the Liberty of sram8t_col16 is written for all fifteen corners of both kits and CI's models runs judge it at tt_27, ss_m40 and ff_125; the arrays are not characterised (sram8t_array_8x8 at tt_27 on sky130A only, 1465 s in run liberty-2, against 414 s for the column), and the whole configurations signoff/sram8t_sky130_lib_all.toml and signoff/sram8t_sg13g2_lib_all.toml were not run, because the models group took 45 min for one corner of the column in run models-1 and would take days for the four arrays at fifteen corners of two kits (doc/ci_budget.md) | signoff/pending |
 | frieze:view:datasheet | doc/datasheet_<kit>.md of both kits are generated from signoff run so-12 (make datasheet RUN=so-12) with the write and read rules, every row at every corner, the faults, sizes, plots and layout pictures, but state no Liberty figure (read arc delay, setup and hold, pulse widths, pin capacitance, leakage) while frieze:view:liberty is open. The pattern rows appear as not measured until a run with the pattern bench | signoff/pending |
 
 Test cases that fail and are kept as listed misses.
