@@ -145,13 +145,13 @@ says so and the part is listed in ``signoff/pending``.
        puts those cells in a 6T read disturb, which no row bounds and the sizing does not limit.
      - medium
      - The README's port table states that WWL writes the whole row and needs complementary
-       bitlines in every column. The Verilog model stores X in such a cell, and the datasheet
-       carries the rule in its pending row. A schematic study (15 corners, no mismatch, in
+       bitlines in every column. The Verilog model stores X in such a cell, and the datasheets
+       state the rule in their operation section. A schematic study (15 corners, no mismatch, in
        ``doc/masked_write.md``) found a read-disturb SNM of only 47 mV on ihp-sg13g2 at ff, 125 C
        and 105 mV on sky130A at its worst corner with the earlier sizes (run masked-1), and 57 mV
        and 138 mV with the present ones (run masked-3), so the case holds.
      - ``tests/test_verilog.py::test_bitlines_that_are_not_complementary_store_x``;
-       ``frieze:view:datasheet`` in ``signoff/pending``.
+       ``doc/datasheet_<kit>.md``.
    * - S3
      - RBL has no keeper, and no longest time from precharge release to the read is given, so
        the read_rbl_before_rwl row passes with any short wait while a slow clock reads every
@@ -170,7 +170,7 @@ says so and the part is listed in ``signoff/pending``.
        ihp-sg13g2, both at ff, 125 C, against the row's 50 mV. The Verilog model returns X for
        a read whose RWL rises more than read_end_max_ns less the read_access limit after PRE_N
        rose (``tests/test_verilog.py::test_longest_wait_from_precharge_to_read``). The
-       datasheet carries the rule in its pending row.
+       datasheets state the rule with the corner that sets it.
    * - D1
      - On the extracted sky130A column a write of 0 left QB at 0.06 to 0.18 V when WWL fell, and
        the 0.42/0.30 um pull-up took tens of ns to raise it at the cold corners with a slow pfet,

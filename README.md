@@ -10,8 +10,7 @@ locked specification in `signoff/sram8t_<kit>.limits.toml`.
 ## Cells
 
 This release generates the following cells on sky130A and on ihp-sg13g2, from the same cell code.
-What is not built yet (the access and pattern benches, the Liberty files and the datasheet) is
-listed in `signoff/pending`.
+What is not built yet (the Liberty of the arrays) is listed in `signoff/pending`.
 
 | cell | content | signoff kind |
 |---|---|---|
@@ -335,9 +334,10 @@ The generator (`frieze_tile/views/datasheet.py`) reads the run's report.json and
 the hold and access run folders, the GDS of the run (whose checksums must equal those in the
 report), the designs file, the sizing report, `signoff/pending`, the listed misses of the tests
 and the Liberty files. `frieze_tile/views/sources.py` names the path of each in one table. The
-generator writes nothing when a source or a section of one is missing or cannot be parsed. While
-`signoff/pending` holds frieze:view:liberty, the datasheet says that no Liberty figure exists
-instead of reading the files. The plots are drawn as shapes and rendered by KLayout, so the
+generator writes nothing when a source or a section of one is missing or cannot be parsed. The
+Liberty figures are those of sram8t_col16, grouped per corner by bus and kind, and while
+`signoff/pending` holds frieze:view:liberty the datasheet says that the arrays have no Liberty
+yet. The plots are drawn as shapes and rendered by KLayout, so the
 project needs no plotting package.
 
 ## Required tools

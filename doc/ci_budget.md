@@ -11,13 +11,13 @@ with the ones just built, and plants six faults.
 
 ## Liberty and the models group
 
-Each kit has two configurations of kind models for the Liberty of the array. The CI one
-(`signoff/<config>_lib.toml`) judges sram8t_col16 at tt_27, ss_m40 and ff_125 and runs in
-`make signoff` beside the two analog runs, under the same time-out and verdict rules. The whole
-one (`signoff/<config>_lib_all.toml`) lists every cell at every corner and is run outside CI.
-The runs below were made on cores 4 to 7 of the 8-core machine while other work shared them
-(load averages of 14 to 24), so their wall times are several times those of an idle machine.
-The CPU time is the steadier figure.
+Each kit has two configurations of kind models for the Liberty of the array. The first
+(`signoff/<config>_lib.toml`) judges sram8t_col16 at tt_27, ss_m40 and ff_125, and the whole
+one (`signoff/<config>_lib_all.toml`) lists every cell at every corner. Both run by
+`make models`, outside CI, under the same verdict rules as the analog runs and a time-out of
+20000 s. Apart from models-measure-1, the runs below were made on cores 4 to 7 of the 8-core
+machine while other work shared them (load averages of 14 to 24), so their wall times are
+several times those of an idle machine. The CPU time is the steadier figure.
 
 | run | what was run | result |
 |---|---|---|
@@ -56,13 +56,17 @@ machine's 23 GB were full, so the run was ended to protect the other work on it.
 models runs would meet the same peak beside the two analog runs on a machine of 24 GB.
 
 Scaled from models-1, one corner of the column costs the models group about 1,400 s of CPU
-time, so the three CI corners of both kits need about 8,400 s, or 70 minutes of both cores of
-the CI machine on their own. That is more than the 60 minutes of a whole CI run, on top of the
-two analog signoff runs (about 15 minutes) and the pattern bench. The idle-machine figure was
-not measured, because cores 0 and 1 were kept for the lead's CI timing runs; an early logic run
-of the column with a draft Liberty, on a less loaded machine, took 113 s against 740 s in models-1. Whether the three corners fit
-must be settled by the next CI timing run on cores 0 and 1. Until then CI runs the minimum of
-tt_27, ss_m40 and ff_125.
+time, so the three corners of both kits need about 8,400 s, or 70 minutes of both cores of the
+CI machine on their own. Run models-measure-1 settled it on two cores kept free of other work
+(`taskset -c 0,1 signoff run` on a copy of the CI configuration of sky130A that gives a lib for
+tt_27 only). Its logic check took 136 s and its arcs check about 6.5 minutes of both cores for
+the capacitances and the read delays, and each leakage operating point then ran alone on one
+core for about 9 minutes with 11 GB of memory. One corner of the column on one kit therefore
+needs at least 16 minutes of both cores, and the six corners of the two CI configurations
+about an hour and a half, beside the analog signoff runs of about 35 minutes (ci-11) and with
+a peak of several times 11 GB. So the models configurations are not part of `make test`. They
+run by `make models`, and `make liberty-check` runs in CI in their place for the arcs and
+constraints that the models group does not simulate.
 
 The design review estimated 39 hours for the 16x16 array at fifteen corners. The
 characteriser took 1465 s for sram8t_array_8x8 at one corner against 414 s for the column in
