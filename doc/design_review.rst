@@ -243,10 +243,10 @@ says so and the part is listed in ``signoff/pending``.
        rising lifts RBL above VDD through the precharge pfet's gate overlap.
      - high
      - The column's Liberty is characterised at all fifteen corners of both kits, each read
-       after a precharge through PRE_N. On cores kept for it, the models group took about
-       16 minutes of two cores for one corner of the column on sky130A, and its leakage
-       operating point needed 11 GB (run models-measure-1), so the three corners of both
-       kits do not fit CI's hour beside the analog runs. The models configurations run by
+       after a precharge through PRE_N. On cores kept for it, the models group took 46 minutes
+       for one corner of the column on sky130A, where its leakage operating point needed
+       11 GB and did not finish within 30 minutes (run models-measure-1), so the three
+       corners of both kits do not fit CI's hour beside the analog runs. The models configurations run by
        ``make models`` outside CI, and CI runs ``make liberty-check``, which compares the
        precharge arc and the setup and hold times, which signoff notes as not simulated,
        with fresh ngspice runs at tt_27, ss_m40 and ff_125. The corners, the arrays and the

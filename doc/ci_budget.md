@@ -33,6 +33,7 @@ several times those of an idle machine. The CPU time is the steadier figure.
 | models-2 | `SIGNOFF_TIMEOUT=20000 /usr/bin/time -v taskset -c 4-7 tools/signoff-all signoff/sram8t_sky130_lib.toml signoff/sram8t_sg13g2_lib.toml`, the CI configurations of both kits in parallel, with the Liberty of liberty-4 | stopped by hand in the arcs check, see below |
 | check-1 | `python -m frieze_tile.liberty compare --unjudged --kit KIT --corners tt_27,ss_m40,ff_125 --run check-1 --jobs 2`, both kits in parallel, which is `make liberty-check` | ihp-sg13g2 passed at all three corners in 206 s CPU (13 min 33 s). sky130A passed at tt_27 and ss_m40 and stopped at ff_125, where RBL had risen to 23 mV in the 1 ns between RWL falling and PRE_N falling (367 s CPU, 24 min 21 s) |
 | check-2 | the same at ff_125 on sky130A, with PRE_N falling 50 ps after RWL is low | passed, the precharge delay 2.5% below the fresh run |
+| models-measure-1 | `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v signoff run signoff/measure_sky130_lib.toml`, a copy of `signoff/sram8t_sky130_lib.toml` with the lib of tt_27 only, on cores kept free of other work | SIGNOFF FAIL in 46 min 15 s, 2971 s CPU, peak memory 11 GB. logic passed, arcs 100 of 101 items passed, the leakage operating point timed out after 30 minutes |
 
 In models-1 the groups took: liberty 26 s, logic 740 s (300 steps of sampled input vectors on
 the extracted column), arcs 2682 s. The arcs check ran about 212 transients of 8 ns for the
@@ -58,15 +59,16 @@ models runs would meet the same peak beside the two analog runs on a machine of 
 Scaled from models-1, one corner of the column costs the models group about 1,400 s of CPU
 time, so the three corners of both kits need about 8,400 s, or 70 minutes of both cores of the
 CI machine on their own. Run models-measure-1 settled it on two cores kept free of other work
-(`taskset -c 0,1 signoff run` on a copy of the CI configuration of sky130A that gives a lib for
-tt_27 only). Its logic check took 136 s and its arcs check about 6.5 minutes of both cores for
-the capacitances and the read delays, and each leakage operating point then ran alone on one
-core for about 9 minutes with 11 GB of memory. One corner of the column on one kit therefore
-needs at least 16 minutes of both cores, and the six corners of the two CI configurations
-about an hour and a half, beside the analog signoff runs of about 35 minutes (ci-11) and with
-a peak of several times 11 GB. So the models configurations are not part of `make test`. They
-run by `make models`, and `make liberty-check` runs in CI in their place for the arcs and
-constraints that the models group does not simulate.
+(`taskset -c 0,1 signoff run` on a copy of the sky130A configuration that gives a lib for tt_27
+only). It took 46 min 15 s and 2971 s of CPU time, with a peak of 11 GB. Its logic check passed
+in 136 s, and its arcs check passed 100 of 101 items (the capacitances, the read delays and the
+slews of every bit) in about 6.5 minutes of both cores. The last item, the leakage operating
+point of many copies of the column in one deck, did not finish within its 30 minutes
+(`patience = 3`) and failed the run. One corner of the column on one kit therefore needs more
+than 40 minutes of the two cores, and the six corners of the two configurations several hours,
+beside the analog signoff runs of about 35 minutes (ci-11). So the models configurations are not
+part of `make test`. They run by `make models`, and `make liberty-check` runs in CI in their
+place for the arcs and constraints that the models group does not simulate.
 
 The design review estimated 39 hours for the 16x16 array at fifteen corners. The
 characteriser took 1465 s for sram8t_array_8x8 at one corner against 414 s for the column in
