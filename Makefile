@@ -69,9 +69,10 @@ datasheet: .venv/done
 	@test -n "$(RUN)" || { echo "name the signoff run that made build/signoff, as in make datasheet RUN=so-12"; exit 2; }
 	for kit in $(KITS); do $(PYTHON) -m frieze_tile.views.datasheet --kit $$kit --run $(RUN) $(if $(RUN_FROM),--from $(RUN_FROM)) || exit 1; done
 
-# the Liberty arcs and constraints that signoff's models group does not simulate, against fresh
-# ngspice runs at the corners that CI judges
-liberty-check: build-kits
+# The Liberty arcs and constraints that signoff's models group does not simulate, against fresh
+# ngspice runs at tt_27, ss_m40 and ff_125. It uses the build that signoff judged and does not
+# build again, because a new GDS would no longer match the checksums of the signoff report.
+liberty-check: .venv/done
 	for kit in $(KITS); do $(PYTHON) -m frieze_tile.liberty compare --unjudged --kit $$kit \
 		--corners tt_27,ss_m40,ff_125 --run liberty-check --jobs 2 || exit 1; done
 

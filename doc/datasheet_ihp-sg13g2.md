@@ -324,7 +324,7 @@ Read access time at every corner against its limit of 5 ns, run ci-11.
 
 The Liberty model of the column sram8t_col16 (16 bitcells on one RBL with its precharge) is given at every corner in views/ihp-sg13g2/liberty. The tables below group its timing tables by bus and kind, and each row gives the least and greatest entry over the tables of its group, with their count. A bus of several bits is written as in RWL[*].
 
-The arrays have no Liberty yet, because the pending list holds the row frieze:view:liberty ("the Liberty of sram8t_col16 is written for all fifteen corners of both kits, but signoff's models group does not judge it in CI: one corner of the column took about 16 minutes of two cores on sky130A and its leakage operating point 11 GB (run models-measure-1), so the three corners tt_27, ss_m40 and ff_125 of both kits do not fit CI's hour beside the analog runs, and make models runs them outside CI. No models run has a whole verdict yet (runs models-1, models-2, models-measure-1). make liberty-check stands in for the precharge arc and the setup and hold times in CI. The arrays are not characterised (sram8t_array_8x8 at tt_27 on sky130A only, 1465 s in run liberty-2), and the whole configurations signoff/sram8t_sky130_lib_all.toml and signoff/sram8t_sg13g2_lib_all.toml were not run, since they would take days for the four arrays at fifteen corners of two kits (doc/ci_budget.md)").
+The arrays have no Liberty yet, because the pending list holds the row frieze:view:liberty ("the Liberty of sram8t_col16 is written for all fifteen corners of both kits, but signoff's models group does not judge it in CI: one corner of the column took 46 minutes on two cores on sky130A, where the leakage operating point needed 11 GB and did not finish (run models-measure-1), so the three corners tt_27, ss_m40 and ff_125 of both kits do not fit CI's hour beside the analog runs, and make models runs them outside CI. No models run has a whole verdict yet (runs models-1, models-2, models-measure-1). make liberty-check stands in for the precharge arc and the setup and hold times in CI. The arrays are not characterised (sram8t_array_8x8 at tt_27 on sky130A only, 1465 s in run liberty-2), and the whole configurations signoff/sram8t_sky130_lib_all.toml and signoff/sram8t_sg13g2_lib_all.toml were not run, since they would take days for the four arrays at fifteen corners of two kits (doc/ci_budget.md)").
 
 ### Read and precharge arcs
 
@@ -621,7 +621,7 @@ Every item of the run that failed, with the reason of its pending row, and every
 | sram8t_sg13g2:faults:access_min_width | not caught: with the generated sizes (PD 0.15 um, PU 0.15/0.13 um, AX 0.80 um) AX at the least width (0.15 um) still leaves 108.3 mV of write margin at sf_m40, its worst corner, and 139.5 mV at ss_m40, on the extracted tile in the fault's own signoff run (run so-10, design review R8). On sky130A the same fault is caught at fs_125, fs_27, fs_m40 and ss_125. The design is not weakened to catch it | ci-11 |
 | frieze:study:crossings:sky130_read_access_mismatch | read_access missed at fs_m40 with mismatch on the extracted sram8t_col16: 6.827 ns at seed 34, 5.898 ns at seed 31 and 5.051 ns at seed 5 of 40 (mean 4.228 ns, sigma 0.671 ns) against 5 ns, in run crossings-1. The read stack runs about 50 mV above threshold there, so a 43.6 mV shift of RDG (3.5 sigma) cut the read current from 11.75 to 6.67 uA. The design is to be mended | signoff/pending |
 | frieze:study:crossings:sky130_write_settle_mismatch | write_settle missed at sf_m40 with mismatch on the extracted sram8t_tile: 8 of 40 samples settle later than the 25 ns write-to-read time, the worst 36.03 ns at seed 18 (mean 20.69 ns, sigma 6.52 ns), in run crossings-1. Each is the write of a 0, where only the pull-up of QB raises it to the rail, and a 2 sigma threshold shift of that pfet cut its current from 93.2 to 55.6 nA. The design is to be mended | signoff/pending |
-| frieze:view:liberty | the Liberty of sram8t_col16 is written for all fifteen corners of both kits, but signoff's models group does not judge it in CI: one corner of the column took about 16 minutes of two cores on sky130A and its leakage operating point 11 GB (run models-measure-1), so the three corners tt_27, ss_m40 and ff_125 of both kits do not fit CI's hour beside the analog runs, and make models runs them outside CI. No models run has a whole verdict yet (runs models-1, models-2, models-measure-1). make liberty-check stands in for the precharge arc and the setup and hold times in CI. The arrays are not characterised (sram8t_array_8x8 at tt_27 on sky130A only, 1465 s in run liberty-2), and the whole configurations signoff/sram8t_sky130_lib_all.toml and signoff/sram8t_sg13g2_lib_all.toml were not run, since they would take days for the four arrays at fifteen corners of two kits (doc/ci_budget.md) | signoff/pending |
+| frieze:view:liberty | the Liberty of sram8t_col16 is written for all fifteen corners of both kits, but signoff's models group does not judge it in CI: one corner of the column took 46 minutes on two cores on sky130A, where the leakage operating point needed 11 GB and did not finish (run models-measure-1), so the three corners tt_27, ss_m40 and ff_125 of both kits do not fit CI's hour beside the analog runs, and make models runs them outside CI. No models run has a whole verdict yet (runs models-1, models-2, models-measure-1). make liberty-check stands in for the precharge arc and the setup and hold times in CI. The arrays are not characterised (sram8t_array_8x8 at tt_27 on sky130A only, 1465 s in run liberty-2), and the whole configurations signoff/sram8t_sky130_lib_all.toml and signoff/sram8t_sg13g2_lib_all.toml were not run, since they would take days for the four arrays at fifteen corners of two kits (doc/ci_budget.md) | signoff/pending |
 
 Test cases that fail and are kept as listed misses.
 
