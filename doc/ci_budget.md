@@ -82,6 +82,7 @@ in `signoff/pending`.
 
 | run | what was run | where |
 |---|---|---|
+| ci-12 | `HOME=$(mktemp -d) taskset -c 2,3 /usr/bin/time -v bash .ci/run` on a fresh clone of commit f2cedbc | cores 2 and 3 only, while a models run used cores 0 and 1 |
 | ci-11 | `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit ddee2e9 | cores 0 and 1 only, while other work ran on cores 2 to 7 |
 | ci-10 | `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit dc5ba55 | cores 0 and 1 only, while other work ran on cores 2 to 7 |
 | ci-9 | `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit 843c50f | cores 0 and 1 only, while other work ran on cores 2 to 7 |
@@ -90,6 +91,35 @@ in `signoff/pending`.
 | ci-5 | `bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 2 to 7 |
 | ci-4 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6098b64 (both kits, six cells, no benches) | cores 0 and 1 |
 | ci-3 | `bash .ci/run` on a fresh clone of commit 6098b64 | all 8 cores |
+
+## Times of ci-12
+
+ci-12 exited 0 in 43 min 57 s, with 4240 s of CPU time and a peak memory of 2.2 GB. Both signoff
+runs ended SIGNOFF OPEN with every specification row met. It is the first run with the IHP rule
+check, the Liberty check, the second-method checks of the two kits in parallel and the bounded
+time step of the precharge bench. The rest of the machine was less loaded than in ci-11, apart
+from run models-measure-1 on cores 0 and 1.
+
+| step | ci-12 |
+|---|---|
+| pytest (750 tests, 7 listed misses) | 205 s |
+| signoff run of sram8t_sky130, whole | 1836 s |
+| signoff run of sram8t_sg13g2, whole, in parallel with it | 1772 s |
+| second-method checks after signoff, one pytest for each kit in parallel (32 passed, 2 listed misses) | 169 s |
+| Liberty check (`make liberty-check`), both kits at three corners | about 5.5 min |
+
+The precharge bench's ngspice runs took 219 s on sky130A and 100 s on ihp-sg13g2 in all,
+against 939 s and 428 s in ci-11, and its item shares fell accordingly.
+
+| item | sram8t_sky130 | sram8t_sg13g2 |
+|---|---|---|
+| spec, all benches | 1403 s | 1183 s |
+| of it, the pattern bench, 3 corners | 513 s | 377 s |
+| of it, the access bench, 15 corners | 420 s | 404 s |
+| of it, the precharge bench, 15 corners | 135 s | 68 s |
+| faults (six) | 432 s | 588 s |
+| lvs and pex of 13 cells | 98 s | 140 s |
+| drc of 13 cells | 56 s | 106 s |
 
 ## Times of ci-11
 
