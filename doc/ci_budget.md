@@ -82,6 +82,7 @@ in `signoff/pending`.
 
 | run | what was run | where |
 |---|---|---|
+| ci-13 | `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit acc81ef | cores 0 and 1 only, with little other work on the machine |
 | ci-12 | `HOME=$(mktemp -d) taskset -c 2,3 /usr/bin/time -v bash .ci/run` on a fresh clone of commit f2cedbc | cores 2 and 3 only, while a models run used cores 0 and 1 |
 | ci-11 | `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit ddee2e9 | cores 0 and 1 only, while other work ran on cores 2 to 7 |
 | ci-10 | `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit dc5ba55 | cores 0 and 1 only, while other work ran on cores 2 to 7 |
@@ -91,6 +92,21 @@ in `signoff/pending`.
 | ci-5 | `bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 2 to 7 |
 | ci-4 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6098b64 (both kits, six cells, no benches) | cores 0 and 1 |
 | ci-3 | `bash .ci/run` on a fresh clone of commit 6098b64 | all 8 cores |
+
+## Times of ci-13
+
+ci-13 exited 0 in 36 min 45 s, with 3549 s of CPU time and a peak memory of 2.2 GB, on the two
+cores kept for CI runs while the rest of the machine carried little other work. Both signoff
+runs ended SIGNOFF OPEN with every specification row met, and the Liberty check passed all of
+its 36 comparisons.
+
+| step | ci-13 |
+|---|---|
+| signoff run of sram8t_sky130, whole | 1535 s |
+| signoff run of sram8t_sg13g2, whole, in parallel with it | 1500 s |
+| of them, spec | 1196 s and 1040 s |
+| of them, faults (six) | 338 s and 460 s |
+| second-method checks after signoff, one pytest for each kit in parallel | 162 s |
 
 ## Times of ci-12
 
