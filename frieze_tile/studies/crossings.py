@@ -42,7 +42,6 @@ SKY130_RESCAP = re.compile(r"parameters_(res|cap)_|rescap/")
 SKY130_RESCAP_SECTIONS = {"high": "hh", "low": "ll"}
 # ngspice start-up file of each kit. The one of sky130A selects HSPICE compatibility, without which
 # its mismatch models draw other samples than in signoff's runs.
-STARTUP = {"sky130A": "libs.tech/ngspice/spinit", "ihp-sg13g2": "libs.tech/ngspice/.spiceinit"}
 
 
 @dataclass(frozen=True)
@@ -331,9 +330,9 @@ class Outcome:
     seconds: float = 0.0
 
 
-def run_job(kit_name, crossing, bench, folder, netlist, init, root=None):
-    """Run one bench at one crossing as signoff runs it, in a folder of its own; init is the
-    folder of the .spiceinit that ngspice reads where the deck's folder has none."""
+def run_job(kit_name, crossing, bench, folder, netlist, root=None):
+    """Run one bench at one crossing as signoff runs it, in a folder of its own. The kit's
+    ngspice start-up file lies beside every deck, as the benches put it there."""
     folder = Path(folder).resolve()
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -347,8 +346,7 @@ def run_job(kit_name, crossing, bench, folder, netlist, init, root=None):
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
                SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_CORNER=crossing.name,
                SIGNOFF_PROCESS=crossing.process, SIGNOFF_VDD=f"{crossing.supply:g}",
-               SIGNOFF_TEMP=str(crossing.temp), SIGNOFF_SEED=str(crossing.seed or 1), OMP_NUM_THREADS="1",
-               SPICE_USERINIT_DIR=str(Path(init).resolve()))
+               SIGNOFF_TEMP=str(crossing.temp), SIGNOFF_SEED=str(crossing.seed or 1), OMP_NUM_THREADS="1")
     start = time.monotonic()
     done = subprocess.run([sys.executable, "-m", "frieze_tile.benches", bench, "--kit", kit_name], cwd=ROOT,
                           env=env, capture_output=True, text=True)
@@ -477,18 +475,6 @@ def extract(kit_name, folder):
     return paths
 
 
-def startup(kit_name, folder):
-    """A folder holding the kit's ngspice start-up file as .spiceinit, with one thread a run."""
-    path = load_kit(kit_name).root("ngspice start-up file") / STARTUP[kit_name]
-    try:
-        text = path.read_text()
-    except OSError as err:
-        raise InputError(f"ngspice start-up file {path} cannot be read: {err}") from None
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"{text.rstrip()}\nset num_threads=1\n")
-    return folder
-
-
 def write_results(path, outcomes):
     with path.open("w", newline="") as handle:
         out = csv.writer(handle)
@@ -539,8 +525,7 @@ def main(argv=None):
             print(f"{name}: worst corners of the last signoff run: "
                   f"{', '.join(f'{row} {corner}' for row, corner in corners.items())}", flush=True)
             netlists = extract(name, out / name / "netlists")
-            init = startup(name, out / name / "startup")
-            jobs += [(name, crossing, bench, netlists[BLOCKS[bench]], init)
+            jobs += [(name, crossing, bench, netlists[BLOCKS[bench]])
                      for crossing, bench in plan(name, kit.vmin, corners)]
     except InputError as err:
         print(f"crossings: {err}", file=sys.stderr)
@@ -552,8 +537,8 @@ def main(argv=None):
     jobs.sort(key=lambda job: order.get(job[2], 3))
 
     def one(job):
-        name, crossing, bench, netlist, init = job
-        outcome = run_job(name, crossing, bench, out / name / crossing.name / bench, netlist, init)
+        name, crossing, bench, netlist = job
+        outcome = run_job(name, crossing, bench, out / name / crossing.name / bench, netlist)
         state = f"failed: {outcome.error}" if outcome.figures is None else "done"
         print(f"{name} {crossing.name} {bench}: {state} in {outcome.seconds:.0f} s", flush=True)
         return outcome

@@ -191,7 +191,9 @@ model header in the form of signoff's own headers.
 
 Each header ends with the seed (1 without mismatch), the temperature and the supply. ngspice
 reads the kit's start-up file, which on sky130A is the kit's spinit (it selects HSPICE
-compatibility) and on ihp-sg13g2 the kit's .spiceinit, copied beside each deck. Every bench runs
+compatibility) and on ihp-sg13g2 the kit's .spiceinit, which the benches copy beside each deck
+(in run crossings-1 the study still handed ngspice a copy of it as the user's start-up file, with
+the same content). Every bench runs
 as signoff runs it, with the same environment variables and one folder for each run. Checks made
 before the run, with the study's own functions in a scratch folder, reproduced signoff's figures.
 The header of a typical crossing matched signoff's line for line apart from its title, and seed 5
