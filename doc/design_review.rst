@@ -46,7 +46,8 @@ says so and the part is listed in ``signoff/pending``.
        1 uA into RBL and charge it through the 45 ns wait, so the reads pass there (1.10 ns and
        2.51 ns, RBL at 130 mV and 187 mV before RWL). That is a listed miss, kept as
        ``tests/after_signoff/test_second_methods.py::test_a_read_with_pre_n_held_high_fails_both_rows``
-       at tt_27 on both kits and at ff_125 (expected to fail on sky130A).
+       at tt_27, ff_125 and fs_125 on both kits (expected to fail on sky130A at the two hot
+       corners).
    * - R4
      - In the plan's schematic probe, sky130A write margin at fs, -40 C was 53 mV with
        minimum-length pull-ups, below the 80 mV row.

@@ -23,7 +23,7 @@ COLUMN_ROWS = 16
 STEPS_PER_EDGE = 20
 # Longest time step of the precharge bench. Without it ngspice steps at the print step through the
 # whole write-to-read wait, and at 0.05 ns the precharge time at sky130A sf_m40 came within 0.2%
-# of the time found at the print step, in a seventh of the run time.
+# of the time found at the print step, in a sixth of the run time.
 PRECHARGE_MAX_STEP_NS = 0.05
 
 

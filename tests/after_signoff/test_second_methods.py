@@ -189,12 +189,12 @@ def test_read_access_against_c_dv_over_i(kit, tmp_path):
 
 # design review R3 and D3: RBL starts at 0 V and is never precharged. On sky130A at 125 C with the
 # fast pfet the low-threshold precharge pfet leaks about 1 uA while off and charges RBL through
-# the wait (run held-off-2), so both rows pass there; that corner is a listed miss.
-@pytest.mark.parametrize("corner", [CORNER, "ff_125"])
+# the wait (run held-off-2), so both rows pass at ff_125 and fs_125; those corners are listed misses.
+@pytest.mark.parametrize("corner", [CORNER, "ff_125", "fs_125"])
 def test_a_read_with_pre_n_held_high_fails_both_rows(kit, corner, tmp_path, request):
-    if kit.name == "sky130A" and corner == "ff_125":
+    if kit.name == "sky130A" and corner in ("ff_125", "fs_125"):
         request.applymarker(pytest.mark.xfail(reason="listed miss: the off precharge pfet charges RBL at "
-                                                     "sky130A ff_125", strict=True))
+                                                     f"sky130A {corner}", strict=True))
     figures = access.access(bench_run(kit, "access", corner, tmp_path), precharge=False)
     assert "time_ns" not in figures
     assert figures["rbl_before_rwl_mv"] < row_min(kit.name, "read_rbl_before_rwl")
