@@ -82,6 +82,7 @@ in `signoff/pending`.
 
 | run | what was run | where |
 |---|---|---|
+| ci-14 | `clone=$(mktemp -d) && git clone -q . $clone && cd $clone && HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on commit 8d4be87 | cores 0 and 1 only, with little other work on the machine |
 | ci-13 | `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit acc81ef | cores 0 and 1 only, with little other work on the machine |
 | ci-12 | `HOME=$(mktemp -d) taskset -c 2,3 /usr/bin/time -v bash .ci/run` on a fresh clone of commit f2cedbc | cores 2 and 3 only, while a models run used cores 0 and 1 |
 | ci-11 | `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit ddee2e9 | cores 0 and 1 only, while other work ran on cores 2 to 7 |
@@ -92,6 +93,22 @@ in `signoff/pending`.
 | ci-5 | `bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 2 to 7 |
 | ci-4 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6098b64 (both kits, six cells, no benches) | cores 0 and 1 |
 | ci-3 | `bash .ci/run` on a fresh clone of commit 6098b64 | all 8 cores |
+
+## Times of ci-14
+
+ci-14 exited 0 in 37 min 10 s, with 3567 s of CPU time and a peak memory of 2.2 GB. Both signoff
+runs ended SIGNOFF OPEN with every specification row met. The clone lay outside the project's
+folder, so signoff found no locked files to compare and its lock check was not applicable. The
+Liberty check passed all of its 36 comparisons.
+
+| step | ci-14 |
+|---|---|
+| pytest (750 tests, 7 listed misses) | 174 s |
+| signoff run of sram8t_sky130, whole | 1510 s |
+| signoff run of sram8t_sg13g2, whole, in parallel with it | 1482 s |
+| of them, spec | 1145 s and 1002 s |
+| of them, faults (six) | 365 s and 478 s |
+| second-method checks after signoff, one pytest for each kit in parallel | 180 s |
 
 ## Times of ci-13
 
