@@ -11,6 +11,7 @@ IHP_WORST = {"hold_snm": "ff_125", "write_margin": "sf_m40", "read_access": "ss_
 SNM = Row("hold_snm", "hold", "snm_mv", 100, None, "mV")
 ACCESS = Row("read_access", "access", "time_ns", None, 5, "ns")
 SNM_SAMPLES = Row("hold_snm_mismatch", "hold", "snm_mv", 60, None, "mV", samples=40, statistic="3sigma")
+ACCESS_SAMPLES = Row("read_access_mismatch", "access", "time_ns", None, 5, "ns", samples=40)
 
 
 def by_bench(jobs, bench):
@@ -128,6 +129,15 @@ def test_the_worst_sample_is_taken_in_either_order(values):
     [verdict] = crossings.sample_verdicts(samples, [ACCESS])
     assert verdict.figure == 6.0 and verdict.status == "missed"
     assert f"seed {values.index(6.0) + 1}" in verdict.detail
+
+
+def test_a_row_that_every_sample_must_hold_is_judged_beside_the_plain_rows_on_the_worst_sample():
+    # 5.01 ns is just past the 5 ns limit, 4.99 ns just inside it
+    for values, status in (((4.0, 5.01, 3.0), "missed"), ((4.99, 3.0, 4.0), "met")):
+        samples = [outcome("access", {"time_ns": v}, seed=k + 1) for k, v in enumerate(values)]
+        verdicts = crossings.sample_verdicts(samples, [ACCESS, ACCESS_SAMPLES])
+        assert [v.row for v in verdicts] == [ACCESS, ACCESS_SAMPLES]
+        assert {v.figure for v in verdicts} == {max(values)} and {v.status for v in verdicts} == {status}
 
 
 def test_a_statistic_row_takes_three_sigma_below_the_mean():
