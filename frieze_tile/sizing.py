@@ -5,6 +5,7 @@ import math
 import multiprocessing
 import shlex
 import shutil
+import statistics
 import sys
 import time
 import tomllib
@@ -14,6 +15,8 @@ from pathlib import Path
 from frieze_tile import benches, netlist, sim
 from frieze_tile.benches import Run, dynamic
 from frieze_tile.build import bitcell_outline, drawable
+from frieze_tile.corners import RESCAP, Crossing
+from frieze_tile.corners import header as corner_header
 from frieze_tile.errors import InputError
 from frieze_tile.extracted import extract, sizes_text, um
 from frieze_tile.kits import KITS, load_kit
@@ -45,14 +48,18 @@ TIMING = {
 
 # Candidate sizes in nm. The pull-ups are short and may be widened, because on sky130A at the
 # cold corner with the slow pfet a long or narrow pull-up leaves a written high node far below
-# the supply for tens of ns. PD and AX widths stay within about twice the starting widths,
-# because the cell pitch follows them. The read stack width is walked on READ_STEP_NM between
-# the two ends of read_w, and the precharge tries every finger count with each finger width.
+# the supply for tens of ns, and under mismatch a pull-up of 1.05 um settled 8 of 40 writes
+# late (run crossings-1). A wider pull-up needs a wider AX to keep the write margin. The read
+# stack width is walked on READ_STEP_NM between the two ends of read_w at each length of
+# read_l, and the precharge tries every finger count with each finger width. On sky130A the
+# read stack may be longer than the least length, because the least-length nfet carries three
+# times the mismatch of a 0.30 um one of the same width (run crossings-1).
 SEARCH = {
-    "sky130A": {"pu_w": (630, 840, 1050), "pu_l": (150, 200), "pd_w": (420, 840, 1260), "ax_w": (1200, 1500, 1730),
-                "read_w": (1000, 2500), "pre_w": (420, 520, 600), "pre_fingers": (1, 2, 3, 4, 5, 6)},
+    "sky130A": {"pu_w": (1050, 2100, 2600, 3000), "pu_l": (150,), "pd_w": (420, 630, 840),
+                "ax_w": (2300, 2600, 3000), "read_w": (1000, 2500), "read_l": (150, 250, 300),
+                "pre_w": (420, 520, 600), "pre_fingers": (1, 2, 3, 4, 5, 6)},
     "ihp-sg13g2": {"pu_w": (150,), "pu_l": (130, 200, 260, 330, 390), "pd_w": (150, 300, 450),
-                   "ax_w": (300, 400, 600, 800), "read_w": (150, 800), "pre_w": (150, 300, 450),
+                   "ax_w": (300, 400, 600, 800), "read_w": (150, 800), "read_l": (130,), "pre_w": (150, 300, 450),
                    "pre_fingers": (1, 2, 3, 4, 5, 6)},
 }
 READ_STEP_NM = 10
@@ -68,6 +75,15 @@ SETTLE_SHARE = 0.8
 PRECHARGE_SHARE = 0.8
 # the read stack aims at this C dV / I time on the extracted column at its slowest corner
 READ_TARGET_NS = 4.0
+# Mismatch draws with the fixed seeds of the crossings study, at the slowest corner of the read
+# and of the write settle. The read stack keeps its C dV / I at the mean plus SIGMAS standard
+# deviations within READ_MISMATCH_NS, which leaves the access testbench's RWL edge and other
+# neighbour pattern below the 5 ns limit, and the write settles at the mean plus SIGMAS standard
+# deviations within the write-to-read time.
+SEEDS = tuple(range(1, 41))
+SIGMAS = 3
+READ_MISMATCH_NS = 4.5
+DRAW_STEP_NM = 50
 # column stages until the precharge and the read stack stop moving
 ROUNDS = 4
 CAP_FREQUENCY = 1e6
@@ -80,6 +96,25 @@ class Corner:
     process: str
     temp: float
     vdd: float
+
+
+@dataclass(frozen=True)
+class Draw:
+    """A figure at one corner without mismatch and over the fixed seeds of a draw."""
+    corner: str
+    nominal: float
+    mean: float
+    sigma: float
+    high: float
+    seed: int
+    worst: float
+    samples: int
+
+    def within(self, bound):
+        """Both the high end and the slowest sample lie within bound. Times go as the inverse of a
+        current that falls steeply with a threshold, so the slowest of the samples can lie past
+        the mean plus three standard deviations, as in run crossings-1."""
+        return self.high <= bound and self.worst <= bound
 
 
 @dataclass(frozen=True)
@@ -218,6 +253,35 @@ def slowest(values):
     return name, values[name]
 
 
+def spread(corner, nominal, values, sigmas=SIGMAS):
+    """A Draw of per-seed times {seed: ns}: their mean, sample standard deviation, the mean
+    plus sigmas times it, and the slowest seed. A time that was not reached is inf, and it
+    makes the draw's high end inf."""
+    if len(values) < 2:
+        raise MeasureError(f"a draw at {corner} needs two samples or more, not {len(values)}")
+    slowest({"without mismatch": nominal})
+    seed, worst_value = slowest(values)
+    times = list(values.values())
+    if math.isinf(worst_value):
+        mean = sigma = high = math.inf
+    else:
+        mean, sigma = statistics.mean(times), statistics.stdev(times)
+        high = mean + sigmas * sigma
+    return Draw(corner, nominal, mean, sigma, high, seed, worst_value, len(times))
+
+
+def least_gate_area(picks):
+    """(length, width) of the least W * L among {length: width}, the shorter length on a tie."""
+    if not picks:
+        raise MeasureError("no read stack to choose from")
+    for length, width in picks.items():
+        for value in (length, width):
+            if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+                raise MeasureError(f"read stack {width} x {length} nm: sizes must be positive whole nm")
+    length = min(picks, key=lambda l: (picks[l] * l, l))
+    return length, picks[length]
+
+
 def core_area(sizes):
     """Sum of W*L over the six devices of the 6T core, in um2."""
     return 2 * sum(sizes[role].w * sizes[role].l for role in ("pu", "pd", "ax")) / 1e6
@@ -239,8 +303,8 @@ def with_roles(sizes, **roles):
     return Sizes(sizes.path, {**sizes.devices, **roles})
 
 
-def read_size(kit, width):
-    return Size(width, kit.mos["nfet"].min_l_nm)
+def read_size(kit, width, length=None):
+    return Size(width, kit.mos["nfet"].min_l_nm if length is None else length)
 
 
 def pre_size(kit, option):
@@ -264,6 +328,7 @@ def check_search(kit, search):
     bounds = {"pu_w": kit.mos["pfet"].min_w_nm, "pu_l": kit.mos["pfet"].min_l_nm,
               "pd_w": kit.mos["nfet"].min_w_nm, "ax_w": kit.mos["nfet"].min_w_nm,
               "read_w": kit.mos["nfet"].min_w_nm, "pre_w": kit.mos["pre"].min_w_nm}
+    bounds["read_l"] = kit.mos["nfet"].min_l_nm
     for key, least in bounds.items():
         for value in search[key]:
             if value % grid or value < least:
@@ -290,18 +355,23 @@ def device_sizes(kit, width_nm):
 
 # jobs, one run folder each
 
-def header(kit, corner, folder):
+def header(kit, corner, folder, seed=0):
+    """The corner's models, or with a seed its mismatch models in the form of signoff's header."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "header.spice"
-    path.write_text(sim.model_header(kit, corner.process, corner.temp))
+    if seed:
+        crossing = Crossing("mismatch", corner.process, corner.temp, corner.vdd, RESCAP[kit.name][0], seed)
+        path.write_text(corner_header(kit.name, crossing))
+    else:
+        path.write_text(sim.model_header(kit, corner.process, corner.temp))
     return str(path)
 
 
-def netlist_run(kit, path, corner, timing, folder):
+def netlist_run(kit, path, corner, timing, folder, seed=0):
     folder = Path(folder).resolve()
-    return Run(kit=kit, header=header(kit, corner, folder), netlist=str(path), folder=folder, corner=corner.name,
-               supply=corner.vdd, timing=timing)
+    return Run(kit=kit, header=header(kit, corner, folder, seed), netlist=str(path), folder=folder,
+               corner=corner.name, supply=corner.vdd, timing=timing)
 
 
 def device_job(task):
@@ -358,17 +428,18 @@ def extract_job(task):
 
 def settle_job(task):
     """Write settle on an extracted tile; a write that does not settle in the bench's window is inf."""
-    kit, path, corner, timing, folder = task
+    kit, path, corner, timing, folder, *seed = task
     try:
-        return {"settle_ns": dynamic.write_settle(netlist_run(kit, path, corner, timing, folder))["time_ns"]}
+        run = netlist_run(kit, path, corner, timing, folder, *seed)
+        return {"settle_ns": dynamic.write_settle(run)["time_ns"]}
     except MeasureError:
         return {"settle_ns": math.inf}
 
 
 def column_job(task):
     """Precharge and read figures of an extracted column; a precharge that does not end is inf."""
-    kit, path, corner, timing, folder, wanted = task
-    run = netlist_run(kit, path, corner, timing, folder)
+    kit, path, corner, timing, folder, wanted, *seed = task
+    run = netlist_run(kit, path, corner, timing, folder, *seed)
     figures = {}
     if "precharge" in wanted:
         try:
@@ -409,16 +480,20 @@ class Result:
     final: dict
     ladders: dict = field(default_factory=dict)
     rounds: list = field(default_factory=list)
+    draws: dict = field(default_factory=dict)
+    final_draws: dict = field(default_factory=dict)
     seconds: float = 0.0
     decks: int = 0
 
 
 class ColumnSearch:
-    """Precharge and read-stack searches on extracted columns, with one extraction per size."""
+    """Precharge and read-stack searches on extracted columns, with one extraction per size and
+    one simulation per size, corner and seed."""
 
     def __init__(self, kit, spec, timing, folder, jobs, log):
         self.kit, self.spec, self.timing, self.folder, self.jobs, self.log = kit, spec, timing, folder, jobs, log
         self.paths = {}
+        self.found = {}
         self.count = 0
         self.stage = ""
 
@@ -440,10 +515,30 @@ class ColumnSearch:
 
     def measure(self, pairs, wanted):
         """Figures of (sizes, corner) pairs, each sizes extracted once; wanted is precharge or read."""
-        paths = self.netlists([sizes for sizes, _ in pairs])
-        tasks = [(self.kit, path, corner, self.timing, path.parent.parent.parent / wanted / corner.name, (wanted,))
-                 for path, (_, corner) in zip(paths, pairs)]
-        return parallel(column_job, tasks, self.jobs)
+        keys = [(self.key(sizes), corner.name, wanted, 0) for sizes, corner in pairs]
+        missing = list(dict((key, pair) for key, pair in zip(keys, pairs) if key not in self.found).items())
+        self.run_missing([(key, sizes, corner, 0) for key, (sizes, corner) in missing], wanted)
+        return [self.found[key] for key in keys]
+
+    def run_missing(self, entries, wanted):
+        """Simulate (key, sizes, corner, seed) entries in parallel, each in a folder of its own."""
+        paths = self.netlists([sizes for _, sizes, _, _ in entries])
+        tasks = []
+        for path, (_, _, corner, seed) in zip(paths, entries):
+            folder = path.parent.parent.parent / wanted / (corner.name + (f"_seed{seed}" if seed else ""))
+            tasks.append((self.kit, path, corner, self.timing, folder, (wanted,), seed))
+        for (key, *_), figures in zip(entries, parallel(column_job, tasks, self.jobs)):
+            self.found[key] = figures
+
+    def draw(self, sizes, wanted, figure):
+        """The figure over the fixed seeds at the corner where it is slowest without mismatch."""
+        corners = self.spec.corners
+        found = self.measure([(sizes, c) for c in corners], wanted)
+        name, nominal = slowest({c.name: f[figure] for c, f in zip(corners, found)})
+        corner = next(c for c in corners if c.name == name)
+        keys = {seed: (self.key(sizes), name, wanted, seed) for seed in SEEDS}
+        self.run_missing([(key, sizes, corner, seed) for seed, key in keys.items() if key not in self.found], wanted)
+        return spread(name, nominal, {seed: self.found[key][figure] for seed, key in keys.items()})
 
     def smallest(self, options, sizes_of, wanted, figure, target, label, ladder):
         """Smallest option that keeps figure at target or below at every corner."""
@@ -475,13 +570,57 @@ class ColumnSearch:
             floor = options.index(pick) + 1
         raise MeasureError(f"{label}: the search moved between corners without settling")
 
+    def read_stack(self, sized, widths, ladders):
+        """RDG and RDA of the least gate area, which loads QB, among the read lengths whose
+        narrowest width that meets READ_TARGET_NS at every corner, widened where needed, keeps
+        the draw within READ_MISMATCH_NS."""
+        kit = self.kit
+        picks = {}
+        for length, options in widths.items():
+            label = f"read stack of {um(length)} um"
+
+            def sizes_of(option, length=length):
+                return with_roles(sized, rdg=read_size(kit, option[1], length), rda=read_size(kit, option[1], length))
+
+            choices = [(length, w) for w in options]
+            try:
+                pick = self.smallest(choices, sizes_of, "read", "read_ns", READ_TARGET_NS, label,
+                                     ladders.setdefault("read", {}))
+            except MeasureError as err:
+                self.log(f"{kit.name}: {err}")
+                continue
+            # every DRAW_STEP_NM from the pick, since each test is a whole draw
+            step = max(1, DRAW_STEP_NM // max(READ_STEP_NM, kit.size_grid_nm))
+            rest = choices[choices.index(pick)::step]
+            rest += [choices[-1]] if rest[-1] != choices[-1] else []
+            draws = ladders.setdefault("read_draw", {})
+
+            def test(batch):
+                found = [self.draw(sizes_of(option), "read", "read_ns") for option in batch]
+                draws.update(((self.stage,) + option, d) for option, d in zip(batch, found))
+                return [d.within(READ_MISMATCH_NS) for d in found]
+
+            self.log(f"{kit.name}: {label} drawn over {len(SEEDS)} seeds")
+            if not test([rest[-1]])[0]:
+                self.log(f"{kit.name}: {label}: the widest keeps no draw within {READ_MISMATCH_NS:g} ns")
+                continue
+            picks[length] = smallest_passing(rest, test, 1)[1]
+        if not picks:
+            raise MeasureError(f"{kit.name}: no read stack length of the search meets {READ_TARGET_NS:g} ns "
+                               f"and keeps its draw within {READ_MISMATCH_NS:g} ns")
+        length, width = least_gate_area(picks)
+        return read_size(kit, width, length)
+
     def size(self, sizes, search, ladders):
         """Precharge and read stack for the core of sizes, searched in turn until neither moves."""
         kit, timing = self.kit, self.timing
         options = [option for option in precharge_options(search)
                    if drawable(kit, with_roles(sizes, pre=pre_size(kit, option))) is None]
-        widths = [w for w in read_widths(kit, search)
-                  if drawable(kit, with_roles(sizes, rdg=read_size(kit, w), rda=read_size(kit, w))) is None]
+        widths = {length: [w for w in read_widths(kit, search)
+                           if drawable(kit, with_roles(sizes, rdg=read_size(kit, w, length),
+                                                       rda=read_size(kit, w, length))) is None]
+                  for length in search["read_l"]}
+        widths = {length: found for length, found in widths.items() if found}
         if not options or not widths:
             raise MeasureError(f"{kit.name}: no precharge or read stack of the search can be drawn")
         for _ in range(ROUNDS):
@@ -489,9 +628,8 @@ class ColumnSearch:
                                 "precharge_ns", PRECHARGE_SHARE * timing.precharge_min_ns, "precharge",
                                 ladders.setdefault("precharge", {}))
             sized = with_roles(sizes, pre=pre_size(kit, pre))
-            width = self.smallest(widths, lambda w: with_roles(sized, rdg=read_size(kit, w), rda=read_size(kit, w)),
-                                  "read", "read_ns", READ_TARGET_NS, "read stack", ladders.setdefault("read", {}))
-            found = with_roles(sized, rdg=read_size(kit, width), rda=read_size(kit, width))
+            read = self.read_stack(sized, widths, ladders)
+            found = with_roles(sized, rdg=read, rda=read)
             if found.devices == sizes.devices:
                 return found
             sizes = found
@@ -499,44 +637,66 @@ class ColumnSearch:
 
 
 def settle_tiles(kit, timing, group, grid, corners, folder, jobs):
-    """Worst write settle of each candidate of group on its own extracted tile, by corner."""
+    """Write settle of each candidate of group on its own extracted tile, by corner, and the
+    paths of the tiles."""
     tasks = [(kit, grid[name], timing, folder / name / "cell", [TILE]) for name in group]
-    paths = [found[TILE] for found in parallel(extract_job, tasks, jobs)]
-    tasks = [(kit, path, corner, timing, folder / name / corner.name)
-             for name, path in zip(group, paths) for corner in corners]
+    paths = dict(zip(group, (found[TILE] for found in parallel(extract_job, tasks, jobs))))
+    tasks = [(kit, paths[name], corner, timing, folder / name / corner.name) for name in group for corner in corners]
     found = iter(parallel(settle_job, tasks, jobs))
-    return {name: {corner.name: next(found)["settle_ns"] for corner in corners} for name in group}
+    return {name: {corner.name: next(found)["settle_ns"] for corner in corners} for name in group}, paths
 
 
-def core_stage(kit, spec, timing, base, folder, jobs, log):
-    """The 6T core: the least bitcell area among candidates that keep CORE_FLOOR on the DC rows
-    at every corner and settle within SETTLE_SHARE of the write-to-read time."""
-    search = SEARCH[kit.name]
-    grid = candidates(kit, search, base)
-    log(f"{kit.name}: {len(grid)} core candidates at {len(spec.corners)} corners")
+def settle_draws(kit, timing, settled, paths, corners, folder, jobs):
+    """Write settle of each tile of paths over the fixed seeds, at its slowest corner in settled."""
+    by_name = {c.name: c for c in corners}
+    slowest_of = {name: slowest(settled[name]) for name in paths}
+    tasks = [(kit, path, by_name[slowest_of[name][0]], timing, folder / name / f"{slowest_of[name][0]}_seed{seed}",
+              seed) for name, path in paths.items() for seed in SEEDS]
+    found = iter(parallel(settle_job, tasks, jobs))
+    return {name: spread(*slowest_of[name], {seed: next(found)["settle_ns"] for seed in SEEDS}) for name in paths}
+
+
+def core_tables(kit, spec, grid, folder, jobs):
+    """Hold SNM and write margin of every candidate of grid at every corner, and where the
+    corner is one of the DRV row's, the smaller lobe at DRV_SHARE of its limit."""
     limit, drv_corners = spec.drv
     check = DRV_SHARE * limit
     tasks = [(kit, sizes, c, folder / "core" / name / c.name, check if c.name in drv_corners else None)
              for name, sizes in grid.items() for c in spec.corners]
     figures = iter(parallel(core_job, tasks, jobs))
-    tables = {name: {c.name: next(figures) for c in spec.corners} for name in grid}
+    return {name: {c.name: next(figures) for c in spec.corners} for name in grid}
+
+
+def core_stage(kit, spec, timing, grid, tables, folder, jobs, log):
+    """The 6T core: the least bitcell area among candidates that keep CORE_FLOOR on the DC rows
+    at every corner, settle within SETTLE_SHARE of the write-to-read time at every corner, and
+    within the write-to-read time at the mean plus SIGMAS standard deviations of a draw at the
+    slowest corner. The candidates of grid carry the read stack whose gate loads QB."""
+    limit, drv_corners = spec.drv
     outlines = {name: bitcell_outline(kit, sizes) for name, sizes in grid.items()}
     areas = {name: w * h / 1e6 for name, (w, h) in outlines.items()}
-    settled = {}
+    settled, draws = {}, {}
     target = SETTLE_SHARE * timing.write_to_read_ns
     holding = {name: table for name, table in tables.items() if retains(table, drv_corners)}
     if not holding:
-        raise MeasureError(f"no core candidate holds both values at {check:g} V at every corner of the DRV row")
+        raise MeasureError(f"no core candidate holds both values at {DRV_SHARE * limit:g} V at every corner of "
+                           f"the DRV row")
     for group in area_groups(holding, spec.limits, areas, CORE_FLOOR):
         log(f"{kit.name}: write settle of {', '.join(group)}")
-        settled.update(settle_tiles(kit, timing, group, grid, spec.corners, folder / "settle", jobs))
-        meeting = [name for name in group if slowest(settled[name])[1] <= target]
+        found, paths = settle_tiles(kit, timing, group, grid, spec.corners, folder, jobs)
+        settled.update(found)
+        timely = {name: paths[name] for name in group if slowest(found[name])[1] <= target}
+        if timely:
+            log(f"{kit.name}: write settle of {', '.join(timely)} drawn over {len(SEEDS)} seeds")
+        draws.update(settle_draws(kit, timing, found, timely, spec.corners, folder, jobs))
+        meeting = [name for name in timely if draws[name].within(timing.write_to_read_ns)]
         if meeting:
-            return meeting[0], grid, tables, areas, outlines, settled
-    raise MeasureError(f"no core candidate settles within {target:g} ns at every corner")
+            return meeting[0], areas, outlines, settled, draws
+    raise MeasureError(f"no core candidate settles within {target:g} ns at every corner and within "
+                       f"{timing.write_to_read_ns:g} ns at {SIGMAS} sigma of its draw")
 
 
-def size_kit(kit, out, jobs, command, log):
+def size_kit(kit, out, jobs, command, log, label=None):
     spec = load_spec(kit)
     timing = TIMING[kit.name]
     search = SEARCH[kit.name]
@@ -545,23 +705,39 @@ def size_kit(kit, out, jobs, command, log):
     shutil.rmtree(folder, ignore_errors=True)
     started = time.monotonic()
     date = datetime.date.today().isoformat()
+    run = f"sizing-{kit.name}-{label or date}"
 
     # single devices
     log(f"{kit.name}: single devices at {len(spec.corners)} corners")
     tasks = [(kit, c, 1000, folder / "devices" / c.name) for c in spec.corners]
     devices = dict(zip((c.name for c in spec.corners), parallel(device_job, tasks, jobs)))
 
-    # precharge and read stack for the present core, then the core, then both again for it
+    # Precharge and read stack for the present core, then the core, then both again for it.
+    # The read stack's gate loads QB, so the core is chosen again with a read stack that moved,
+    # until neither moves.
     start = load_sizes(default_sizes_file(kit.name), kit)
     columns = ColumnSearch(kit, spec, timing, folder / "column", jobs, log)
     ladders = {}
     columns.stage = "present core"
-    first = columns.size(start, search, ladders)
-    chosen, grid, tables, areas, outlines, settled = core_stage(kit, spec, timing, first, folder, jobs, log)
-    log(f"{kit.name}: chose core {chosen}")
-    columns.stage = "chosen core"
-    sizes = columns.size(grid[chosen], search, ladders)
-    rounds = [("present core", first), (f"core {chosen}", sizes)]
+    sizes = columns.size(start, search, ladders)
+    rounds = [("present core", sizes)]
+    grid = candidates(kit, search, sizes)
+    log(f"{kit.name}: {len(grid)} core candidates at {len(spec.corners)} corners")
+    tables = core_tables(kit, spec, grid, folder, jobs)
+    for round_number in range(1, ROUNDS + 1):
+        grid = candidates(kit, search, sizes)
+        chosen, areas, outlines, settled, draws = core_stage(kit, spec, timing, grid, tables,
+                                                             folder / f"settle{round_number}", jobs, log)
+        log(f"{kit.name}: chose core {chosen}")
+        columns.stage = f"core {chosen}, round {round_number}"
+        found = columns.size(grid[chosen], search, ladders)
+        rounds.append((columns.stage, found))
+        if all(found[role] == sizes[role] for role in ("rdg", "rda", "pre")):
+            sizes = found
+            break
+        sizes = found
+    else:
+        raise MeasureError(f"{kit.name}: the core and the read stack still moved after {ROUNDS} rounds")
 
     # every figure of the final sizes on their own extracted tile and column
     log(f"{kit.name}: final sizes at every corner")
@@ -579,19 +755,32 @@ def size_kit(kit, out, jobs, command, log):
     drv = dict(zip((c.name for c in drv_corners), parallel(drv_job, tasks, jobs)))
     final = {c.name: {**tables[chosen][c.name], **column[c.name], **tile[c.name], **ratio[c.name],
                       **drv.get(c.name, {})} for c in spec.corners}
-    check_final(kit, spec, timing, final)
+
+    # the read and the write settle of the final sizes over the fixed seeds at their slowest corners
+    log(f"{kit.name}: final sizes drawn over {len(SEEDS)} seeds")
+    by_name = {c.name: c for c in spec.corners}
+    read_corner, read_nominal = slowest({name: f["read_ns"] for name, f in final.items()})
+    tasks = [(kit, paths[COLUMN], by_name[read_corner], timing, folder / "final" / "column" / f"{read_corner}_seed{seed}",
+              ("read",), seed) for seed in SEEDS]
+    found = parallel(column_job, tasks, jobs)
+    final_draws = {"read": spread(read_corner, read_nominal, {s: f["read_ns"] for s, f in zip(SEEDS, found)})}
+    final_draws["settle"] = settle_draws(kit, timing, {TILE: {name: f["settle_ns"] for name, f in final.items()}},
+                                         {TILE: paths[TILE]}, spec.corners, folder / "final" / "draw", jobs)[TILE]
+    check_final(kit, spec, timing, final, final_draws)
 
     sizes = Sizes(str(default_sizes_file(kit.name)), sizes.devices)
-    result = Result(kit=kit, spec=spec, timing=timing, run=f"sizing-{kit.name}-{date}", command=command, date=date,
+    result = Result(kit=kit, spec=spec, timing=timing, run=run, command=command, date=date,
                     jobs=jobs, devices=devices, tables=tables, areas=areas, outlines=outlines, settled=settled,
-                    chosen=chosen, sizes=sizes, final=final, ladders=ladders, rounds=rounds)
+                    chosen=chosen, sizes=sizes, final=final, ladders=ladders, rounds=rounds, draws=draws,
+                    final_draws=final_draws)
     result.seconds = time.monotonic() - started
     result.decks = sum(1 for _ in folder.rglob("*.sp"))
     return result
 
 
-def check_final(kit, spec, timing, final):
-    """The final sizes meet the timing rules and the read target at every corner."""
+def check_final(kit, spec, timing, final, draws):
+    """The final sizes meet the timing rules and the read target at every corner, and the read
+    and write settle targets at the mean plus SIGMAS standard deviations of their draws."""
     bounds = (("settle_ns", timing.write_to_read_ns, "write settle"),
               ("precharge_ns", timing.precharge_min_ns, "precharge"),
               ("read_ns", READ_TARGET_NS, "read C dV / I"))
@@ -608,6 +797,12 @@ def check_final(kit, spec, timing, final):
     corner, value = worst({name: final[name]["drv_v"] for name in corners}, "max")
     if value > limit:
         raise MeasureError(f"{kit.name}: the final sizes give a DRV of {value:.3f} V at {corner}, above {limit:g} V")
+    for name, bound in (("read", READ_MISMATCH_NS), ("settle", timing.write_to_read_ns)):
+        draw = draws[name]
+        if not draw.within(bound):
+            raise MeasureError(f"{kit.name}: the final sizes give a {name} of {draw.high:.2f} ns at {SIGMAS} sigma "
+                               f"of the draw at {draw.corner} and {draw.worst:.2f} ns at seed {draw.seed}, "
+                               f"against {bound:g} ns")
 
 
 # outputs
@@ -666,7 +861,7 @@ def kit_section(result):
     width, height = result.outlines[result.chosen]
     parts.append(table(("device", "W (um)", "L (um)", "note"), rows))
     parts.append(f"The bitcell of the chosen core measures {width / 1000:g} um by {height / 1000:g} um "
-                 f"({result.areas[result.chosen]:.2f} um2) with the read stack of the first column stage. "
+                 f"({result.areas[result.chosen]:.2f} um2) with the final read stack. "
                  f"A PRE finger width is that of one finger of the precharge pfet.")
 
     summary = [
@@ -685,8 +880,25 @@ def kit_section(result):
                                         ("read_ns", "read, C dV / I", READ_TARGET_NS, "extracted column")):
         corner, value = slowest({name: f[figure] for name, f in result.final.items()})
         summary.append((label, f"{ns(value)} ns", corner_text(corners[corner]), f"{bound:g} ns or less", where))
+    for name, label, bound, where in (("read", "read, C dV / I", READ_MISMATCH_NS, "extracted column"),
+                                      ("settle", "write settle", timing.write_to_read_ns, "extracted tile")):
+        draw = result.final_draws[name]
+        summary.append((f"{label}, mean + {SIGMAS} sigma of {draw.samples} seeds", f"{ns(draw.high)} ns",
+                        corner_text(corners[draw.corner]), f"{bound:g} ns or less", where))
+        summary.append((f"{label}, slowest of {draw.samples} seeds", f"{ns(draw.worst)} ns (seed {draw.seed})",
+                        corner_text(corners[draw.corner]), f"{bound:g} ns or less", where))
     parts.append("The worst corner of each figure of the final sizes:")
     parts.append(table(("figure", "worst", "corner", "target", "netlist"), summary))
+
+    rows = [(label, corner_text(corners[d.corner]), ns(d.nominal), ns(d.mean), ns(d.sigma), ns(d.high),
+             f"{ns(d.worst)} (seed {d.seed})")
+            for label, d in (("read, C dV / I", result.final_draws["read"]),
+                             ("write settle", result.final_draws["settle"]))]
+    parts.append(f"The read and the write settle of the final sizes under mismatch, at the corner where each is "
+                 f"slowest without it, over the seeds {SEEDS[0]} to {SEEDS[-1]} of the kit's mismatch models on the "
+                 f"same extracted netlists. The seeds are those of the crossings study.")
+    parts.append(table(("figure", "corner", "without mismatch (ns)", "mean (ns)", "sigma (ns)",
+                        f"mean + {SIGMAS} sigma (ns)", "slowest seed (ns)"), rows))
 
     rows = []
     for name, corner in corners.items():
@@ -728,32 +940,46 @@ def kit_section(result):
         m = relative_margins(result.tables[name], spec.limits)
         core = name.replace("pu", "").replace("_pd", " ").replace("_ax", " ").replace("x", " ").split()
         settle = "" if name not in result.settled else ns(slowest(result.settled[name])[1])
+        drawn = "" if name not in result.draws else f"{ns(result.draws[name].high)}, {ns(result.draws[name].worst)}"
         holds = "yes" if retains(result.tables[name], spec.drv[1]) else "no"
         rows.append((um(int(core[0])), um(int(core[1])), um(int(core[2])), um(int(core[3])),
                      f"{result.areas[name]:.2f}", f"{m['hold_snm'][1]:.1f} ({corner_text(corners[m['hold_snm'][0]])})",
                      f"{m['write_margin'][1]:.1f} ({corner_text(corners[m['write_margin'][0]])})",
-                     f"{scores[name]:.3f}", holds, settle, "chosen" if name == result.chosen else ""))
+                     f"{scores[name]:.3f}", holds, settle, drawn, "chosen" if name == result.chosen else ""))
     parts.append(f"Core candidates of the {len(result.tables)} in the grid: those whose write settle was "
                  f"simulated first, then the others by area. Area is the bitcell outline with the read stack "
-                 f"and precharge of the first column stage. Settle is the worst corner on the candidate's own "
-                 f"extracted tile, against {SETTLE_SHARE * timing.write_to_read_ns:g} ns.")
+                 f"and precharge of the final sizes. Settle is the worst corner on the candidate's own "
+                 f"extracted tile, against {SETTLE_SHARE * timing.write_to_read_ns:g} ns. Where it meets that, the "
+                 f"settle at its worst corner is drawn over {len(SEEDS)} seeds, and the mean plus {SIGMAS} standard "
+                 f"deviations and the slowest seed are given against {timing.write_to_read_ns:g} ns.")
     parts.append(table(("PU W (um)", "PU L (um)", "PD W (um)", "AX W (um)", "bitcell (um2)", "hold SNM (mV)",
-                        "write margin (mV)", "score", f"holds at {DRV_SHARE * spec.drv[0]:g} V", "settle (ns)", ""),
-                       rows))
+                        "write margin (mV)", "score", f"holds at {DRV_SHARE * spec.drv[0]:g} V", "settle (ns)",
+                        f"settle, mean + {SIGMAS} sigma and slowest seed (ns)", ""), rows))
 
     pre_target = PRECHARGE_SHARE * timing.precharge_min_ns
-    order = {"present core": 0, "chosen core": 1}
+    order = {stage: k for k, (stage, _) in enumerate(result.rounds)}
     entries = sorted(result.ladders.get("precharge", {}).items(), key=lambda e: (order[e[0][0]], e[0][1], e[0][2]))
     rows = [(stage, f"{fingers} x {um(width)}", um(fingers * width), corner_text(corners[name]), ns(t),
              "yes" if t <= pre_target else "no") for (stage, (fingers, width), name), t in entries]
     parts.append(f"Precharge pfets tried on their own extracted column, against {pre_target:g} ns, for the "
-                 f"present core and for the chosen one (the last round of each):")
+                 f"present core and for the core chosen in each round:")
     parts.append(table(("core", "fingers x W (um)", "total W (um)", "corner", "precharge (ns)", "meets"), rows))
     entries = sorted(result.ladders.get("read", {}).items(), key=lambda e: (order[e[0][0]], e[0][1], e[0][2]))
-    rows = [(stage, um(w), corner_text(corners[name]), ns(t), "yes" if t <= READ_TARGET_NS else "no")
-            for (stage, w, name), t in entries]
-    parts.append(f"Widths of RDG and RDA tried on their own extracted column, against {READ_TARGET_NS:g} ns:")
-    parts.append(table(("core", "W (um)", "corner", "read C dV / I (ns)", "meets"), rows))
+    rows = [(stage, um(length), um(w), corner_text(corners[name]), ns(t), "yes" if t <= READ_TARGET_NS else "no")
+            for (stage, (length, w), name), t in entries]
+    parts.append(f"Sizes of RDG and RDA tried on their own extracted column, against {READ_TARGET_NS:g} ns:")
+    parts.append(table(("core", "L (um)", "W (um)", "corner", "read C dV / I (ns)", "meets"), rows))
+    entries = sorted(result.ladders.get("read_draw", {}).items(), key=lambda e: (order[e[0][0]], e[0][1], e[0][2]))
+    rows = [(stage, um(length), um(w), corner_text(corners[d.corner]), ns(d.nominal), ns(d.mean), ns(d.sigma),
+             ns(d.high), f"{ns(d.worst)} ({d.seed})", "yes" if d.within(READ_MISMATCH_NS) else "no")
+            for (stage, length, w), d in entries]
+    parts.append(f"Read stacks that meet {READ_TARGET_NS:g} ns at every corner, drawn over {len(SEEDS)} seeds at their "
+                 f"slowest corner, against {READ_MISMATCH_NS:g} ns at the mean plus {SIGMAS} standard deviations and "
+                 f"at the slowest seed. Of "
+                 f"the lengths that meet both, the one whose narrowest passing width gives RDG the least gate "
+                 f"area is chosen, because RDG's gate loads QB and slows the write settle.")
+    parts.append(table(("core", "L (um)", "W (um)", "corner", "without mismatch (ns)", "mean (ns)", "sigma (ns)",
+                        f"mean + {SIGMAS} sigma (ns)", "slowest seed (ns)", "meets"), rows))
     return "\n\n".join(parts) + "\n"
 
 
@@ -763,6 +989,7 @@ def report_head():
         rows.append((name, ", ".join(um(v) for v in search["pu_w"]), ", ".join(um(v) for v in search["pu_l"]),
                      ", ".join(um(v) for v in search["pd_w"]), ", ".join(um(v) for v in search["ax_w"]),
                      f"{um(search['read_w'][0])} to {um(search['read_w'][1])}",
+                     ", ".join(um(v) for v in search["read_l"]),
                      f"{', '.join(str(n) for n in search['pre_fingers'])} of {', '.join(um(v) for v in search['pre_w'])}"))
     return f"""# Bitcell sizing
 
@@ -796,6 +1023,15 @@ drains on RBL and the precharge drain are in it. The read stack aims at {READ_TA
 slowest corner, below the 5 ns read access limit, because the access testbench adds the RWL
 edge and the other neighbour pattern.
 
+Mismatch is part of the choice. A read stack that meets {READ_TARGET_NS:g} ns at every corner is also
+simulated at its slowest corner with the kit's mismatch models at the fixed seeds {SEEDS[0]} to {SEEDS[-1]},
+the seeds of the crossings study, and the mean plus {SIGMAS} standard deviations of its read time
+must stay within {READ_MISMATCH_NS:g} ns, and so must its slowest seed, because a time that goes as the
+inverse of a current falling steeply with a threshold has a long tail. Where it does not, the width is searched upwards in steps of
+{DRAW_STEP_NM} nm with the draw as the test. This is done at every length of the search, and the length whose passing width
+gives RDG the least gate area is chosen, because the gate of RDG loads QB and slows the write
+settle.
+
 Each option is first simulated at its largest size at every corner, then the slowest corner
 is searched in batches, and the size found is checked at every corner again. The precharge is
 sized with the present read stack and the read stack with the precharge found, in turn until
@@ -812,11 +1048,16 @@ margin of a row is its worst-corner value less the limit, over the limit. A cand
 hold both values at {DRV_SHARE:.0%} of the DRV limit, both lobes of its butterfly open, at the corners of
 the DRV row. Candidates that do and keep a relative margin of {CORE_FLOOR:g} on both rows are taken in
 order of bitcell area, the outline of the bitcell drawn with their sizes. Their write settle is simulated on their own extracted
-tile, and the first candidate that settles in time at every corner is chosen. Candidates
-within {TIE:.0%} of the same area are ties, and the one with the larger margin is tried first.
-The precharge and read stack are then sized again for the chosen core.
+tile. A candidate that settles in time at every corner is then drawn over the same seeds at its
+slowest corner, and the first whose mean plus {SIGMAS} standard deviations and slowest seed stay
+within the write-to-read time is chosen. Candidates within {TIE:.0%} of the same area are ties, and the one
+with the larger margin is tried first.
+The precharge and read stack are then sized again for the chosen core. Where the read stack
+moves, the core is chosen again with it, because the gate of RDG loads QB, until neither
+moves.
 
-{table(("kit", "PU W (um)", "PU L (um)", "PD W (um)", "AX W (um)", "RDG and RDA W (um)", "PRE fingers of W (um)"), rows)}
+{table(("kit", "PU W (um)", "PU L (um)", "PD W (um)", "AX W (um)", "RDG and RDA W (um)", "RDG and RDA L (um)",
+        "PRE fingers of W (um)"), rows)}
 
 Every size lies on the kit's sizing grid, and every length not listed is the minimum of its
 device. The read stack widths are walked in steps of {READ_STEP_NM} nm.
@@ -857,6 +1098,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/sizing")
     parser.add_argument("--designs", default=None, help="folder of the sizes files (default designs/)")
     parser.add_argument("--report", default=str(REPORT))
+    parser.add_argument("--run", default=None, help="label of the run, named sizing-KIT-LABEL (default the date)")
     args = parser.parse_args(argv)
     command = shlex.join(["python", "-m", "frieze_tile.sizing", *argv])
 
@@ -869,7 +1111,7 @@ def main(argv=None):
         kits = [load_kit(name) for name in (KITS if args.kit == "both" else (args.kit,))]
         results = {}
         for kit in kits:
-            results[kit.name] = size_kit(kit, args.out, args.jobs, command, log)
+            results[kit.name] = size_kit(kit, args.out, args.jobs, command, log, args.run)
     except InputError as err:
         print(f"error: {err}", file=sys.stderr)
         return 2

@@ -152,3 +152,81 @@ def test_a_failed_simulation_stops_the_run_and_writes_nothing(capsys, monkeypatc
     err = capsys.readouterr().err
     assert code == 1 and err.count("\n") == 1 and "timestep too small" in err
     assert not (tmp_path / "sky130A.toml").exists() and not report.exists()
+
+
+def test_a_draw_gives_the_mean_sigma_three_sigma_end_and_the_slowest_seed_in_either_order():
+    # times 1, 2, 3 ns: mean 2, sample sigma 1, so the high end is 5 ns
+    for order in ((1, 2, 3), (3, 2, 1)):
+        values = {seed: float(seed) for seed in order}
+        draw = sizing.spread("fs_m40", 1.9, values)
+        assert (draw.mean, draw.sigma, draw.high) == (2.0, 1.0, 5.0)
+        assert (draw.corner, draw.nominal, draw.seed, draw.worst, draw.samples) == ("fs_m40", 1.9, 3, 3.0, 3)
+
+
+def test_a_draw_with_a_time_never_reached_is_inf():
+    draw = sizing.spread("sf_m40", 18.0, {1: 20.0, 2: math.inf, 3: 22.0})
+    assert draw.high == math.inf and draw.seed == 2
+
+
+@pytest.mark.parametrize("values, nominal", [
+    ({1: 2.0}, 2.0),
+    ({}, 2.0),
+    ({1: 2.0, 2: math.nan}, 2.0),
+    ({1: 2.0, 2: "3"}, 2.0),
+    ({1: 2.0, 2: None}, 2.0),
+    ({1: 2.0, 2: 3.0}, math.nan),
+], ids=["one sample", "none", "nan", "text", "missing", "garbled nominal"])
+def test_a_short_or_garbled_draw_fails(values, nominal):
+    with pytest.raises(MeasureError):
+        sizing.spread("fs_m40", nominal, values)
+
+
+def test_the_read_stack_of_least_gate_area_wins_in_either_order():
+    # 1.76 x 0.25 = 0.440 um2 against 1.50 x 0.30 = 0.450 um2
+    for picks in ({250: 1760, 300: 1500}, {300: 1500, 250: 1760}):
+        assert sizing.least_gate_area(picks) == (250, 1760)
+    # 1.80 x 0.25 = 0.450 um2 ties with 1.50 x 0.30, and the shorter length wins
+    assert sizing.least_gate_area({300: 1500, 250: 1800}) == (250, 1800)
+    for garbled in ({}, {250: 0}, {250: 1760.5}, {250: None}):
+        with pytest.raises(MeasureError):
+            sizing.least_gate_area(garbled)
+
+
+def draws(read_high, settle_high, read_worst=4.4, settle_worst=20.0):
+    return {"read": sizing.Draw("fs_m40", 3.6, 3.9, 0.2, read_high, 34, read_worst, 40),
+            "settle": sizing.Draw("sf_m40", 12.0, 13.0, 3.0, settle_high, 18, settle_worst, 40)}
+
+
+def final_figures():
+    figures = {"settle_ns": 12.0, "precharge_ns": 3.0, "read_ns": 3.6, "hold_snm": 250.0, "write_margin": 150.0,
+               "drv_v": 0.3}
+    return {"tt_27": dict(figures), "fs_m40": dict(figures)}
+
+
+def test_final_draws_just_inside_pass_and_just_past_fail():
+    kit = load_kit("sky130A")
+    spec = sizing.Spec("limits", (), {"hold_snm": (100.0, ("tt_27", "fs_m40")), "write_margin": (80.0, ("tt_27",))},
+                       5.0, 100.0, (0.4, ("tt_27",)))
+    timing = sizing.TIMING["sky130A"]
+    sizing.check_final(kit, spec, timing, final_figures(), draws(4.5, 25.0))
+    with pytest.raises(MeasureError, match="read of 4.51 ns"):
+        sizing.check_final(kit, spec, timing, final_figures(), draws(4.51, 25.0))
+    with pytest.raises(MeasureError, match="settle of 25.01 ns"):
+        sizing.check_final(kit, spec, timing, final_figures(), draws(4.5, 25.01))
+    with pytest.raises(MeasureError, match="settle of inf ns"):
+        sizing.check_final(kit, spec, timing, final_figures(), draws(4.5, math.inf))
+    # the slowest seed past the bound fails though the mean plus 3 sigma lies inside it
+    sizing.check_final(kit, spec, timing, final_figures(), draws(4.4, 24.0, read_worst=4.5, settle_worst=25.0))
+    with pytest.raises(MeasureError, match="4.51 ns at seed 34"):
+        sizing.check_final(kit, spec, timing, final_figures(), draws(4.4, 24.0, read_worst=4.51))
+    with pytest.raises(MeasureError, match="25.01 ns at seed 18"):
+        sizing.check_final(kit, spec, timing, final_figures(), draws(4.4, 24.0, settle_worst=25.01))
+
+
+def test_a_sample_header_holds_the_mismatch_models_and_its_seed(tmp_path):
+    kit = load_kit("sky130A")
+    corner = sizing.Corner("fs_m40", "fs", -40, 0.9)
+    text = open(sizing.header(kit, corner, tmp_path / "s7", seed=7)).read()
+    assert "MC_MM_SWITCH=1" in text and ".option seed=7" in text and ".temp -40" in text
+    nominal = open(sizing.header(kit, corner, tmp_path / "s0")).read()
+    assert "_mm" not in nominal and "seed" not in nominal

@@ -192,12 +192,15 @@ def precharge(run):
     return {"time_ns": reached - start}
 
 
-def charge_curves(run, name, circuit, node, low, high, nodeset="", points=41, frequency=1e6):
+def charge_curves(run, name, circuit, node, low, high, nodeset="", points=21, frequency=1e6):
     """DC current into the source on node and the node's capacitance, each against the node voltage.
 
     Returns ((v, i), (v, c)), with i positive where the circuit drives current into the
     source, that is where it would charge the node."""
-    step = (high - low) / 400
+    # 100 steps and 21 capacitance points gave the read time of the sky130A column at fs_m40
+    # within 0.02% of 400 steps and 41 points at three seeds (run charge-steps-1), in a fifth
+    # of the run time
+    step = (high - low) / 100
     biases = np.linspace(low, high, points)
     folder, log = run.deck("charge.sp.j2", name, title=name, circuit=circuit, node=node, nodeset=nodeset,
                            low=f"{low:.6g}", high=f"{high:.6g}", step=f"{step:.6g}",
