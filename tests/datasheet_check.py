@@ -166,7 +166,7 @@ def check_corners(rows, sources):
 
 
 def check_mismatch(rows, sources):
-    names = [name for name, spec in sources.spec.items() if "samples" in spec]
+    names = [name for name, spec in sources.spec.items() if spec.get("statistic") == "3sigma"]
     assert [row["row"] for row in rows] == names
     for row in rows:
         spec = sources.spec[row["row"]]
@@ -178,6 +178,30 @@ def check_mismatch(rows, sources):
         same(row["sigma"], (high - low) / 6, "sigma")
         same(row["mean less 3 sigma"], low, "mean less 3 sigma")
         same(row["margin"], low - spec["min"], "margin")
+        assert row["limit"] == limit_text(spec)
+
+
+def check_samples(rows, sources):
+    names = [name for name, spec in sources.spec.items() if "samples" in spec and "statistic" not in spec]
+    assert [row["row"] for row in rows] == names
+    for row in rows:
+        spec = sources.spec[row["row"]]
+        found = sources.values[row["row"]]
+        by_seed = {}
+        for where, (value,) in found.items():
+            corner, word, seed = where.split()
+            assert (corner, word) == (row["corner"], "sample")
+            by_seed[int(seed)] = value
+        assert sorted(by_seed) == list(range(1, spec["samples"] + 1)) == list(range(1, int(row["samples"]) + 1))
+        values = list(by_seed.values())
+        mean = sum(values) / len(values)
+        same(row["mean"], mean, "mean")
+        same(row["sigma"], math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1)), "sigma")
+        bound, limit = limit_of(spec)
+        worst = min(values) if bound == "at least" else max(values)
+        same(row["worst sample"], worst, "worst sample")
+        assert by_seed[int(row["seed"])] == worst
+        same(row["margin"], worst - limit if bound == "at least" else limit - worst, "margin")
         assert row["limit"] == limit_text(spec)
 
 
@@ -315,6 +339,8 @@ CHECKS = {
     ("row", "corner", "value", "unit", "limit", "margin", "run"): check_corners,
     ("row", "corner", "samples", "mean", "sigma", "mean less 3 sigma", "unit", "limit", "margin", "status",
      "run"): check_mismatch,
+    ("row", "corner", "samples", "mean", "sigma", "worst sample", "seed", "unit", "limit", "margin", "status",
+     "run"): check_samples,
     ("corner", "read", "errors", "run"): check_pattern,
     ("fault", "status", "what caught it, or the reason", "run"): check_faults,
     ("check", "status", "items passed", "items", "run"): check_checks,

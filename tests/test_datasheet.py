@@ -1,11 +1,12 @@
 import json
+import re
 import shutil
 
 import pytest
 
 from frieze_tile.views import datasheet
 from frieze_tile.views.liberty_figures import Arc, capacitance_spans, spans
-from frieze_tile.views.sources import SourceError, mismatch, read_values, spec_rows
+from frieze_tile.views.sources import SourceError, every_sample, mismatch, read_values, spec_rows
 
 from cases import plant_datasheet as case
 from datasheet_check import Sources, check, tables
@@ -188,7 +189,7 @@ BREAKS = {
     "no array layout": lambda project, run: (run / "build" / case.KIT / "gds" / "sram8t_array_16x16.gds").unlink(),
     "no sizing section": lambda project, run: (project / "doc" / "sizing.md").write_text("# Bitcell sizing\n"),
     "sizing disagrees": lambda project, run: (project / "doc" / "sizing.md").write_text(
-        (project / "doc" / "sizing.md").read_text().replace("| AX | 1.73 | 0.15 |  |", "| AX | 1.50 | 0.15 |  |")),
+        re.sub(r"\| AX \| \d+\.\d+ \|", "| AX | 0.42 |", (project / "doc" / "sizing.md").read_text())),
     "no designs": lambda project, run: (project / "designs" / f"{case.KIT}.toml").unlink(),
     "no pending list": lambda project, run: (project / "signoff" / "pending").unlink(),
     "garbled pending": lambda project, run: (project / "signoff" / "pending").write_text("frieze:view:lef\n"),
@@ -270,6 +271,46 @@ def test_a_sample_count_that_differs_from_the_configuration_fails():
     where = "tt_27, 3sigma of 40 samples"
     with pytest.raises(SourceError, match="samples"):
         mismatch(mismatch_row([(where, 320.0), (where, 380.0)], samples=30))
+
+
+def sample_row(values, bound="max", samples=3):
+    """A row that every sample must hold, from (where, value) pairs."""
+    limit = {"max": 5, "min": 60}[bound]
+    worst = (max if bound == "max" else min)(value for _, value in values)
+    where = next(where for where, value in values if value == worst)
+    words = {"max": "at most", "min": "at least"}[bound]
+    report = {"checks": {"spec": {"items": [{"name": "read_access_mismatch", "status": "pass",
+                                              "text": f"{worst} ns ({words} {limit}) at {where}; {len(values)} values "
+                                                      f"from 1 to 2"}], "notes": []}}}
+    spec = [{"name": "read_access_mismatch", "figure": "access.time_ns", bound: limit, "unit": "ns",
+             "samples": samples, "corners": ["fs_m40"]}]
+    return spec_rows(spec, report, {"read_access_mismatch": [(where, value, "ns") for where, value in values]})[0]
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 1, 2)])
+def test_the_worst_sample_follows_the_bound_in_either_order(order):
+    # times 4.0, 4.5 and 3.5 ns: mean 4.0, sample sigma 0.5
+    times = {1: 4.0, 2: 4.5, 3: 3.5}
+    values = [(f"fs_m40 sample {seed}", times[seed]) for seed in order]
+    assert every_sample(sample_row(values)) == ("fs_m40", 3, 4.0, 0.5, 4.5, 2)
+    assert every_sample(sample_row(values, bound="min")) == ("fs_m40", 3, 4.0, 0.5, 3.5, 3)
+
+
+@pytest.mark.parametrize("values, words", [
+    ([("fs_m40 sample 1", 4.0), ("fs_m40 sample 2", 4.5)], "2 samples in the run, 3"),
+    ([("fs_m40 sample 1", 4.0), ("fs_m40 sample 2", 4.5), ("fs_m40 sample 4", 3.5)], "3 samples in the run, 3"),
+    ([("fs_m40 sample 1", 4.0), ("fs_m40 sample 2", 4.5), ("ss_m40 sample 3", 3.5)], "2 corners"),
+    ([("fs_m40 sample 1", 4.0), ("fs_m40 sample 2", 4.5), ("fs_m40, 3sigma of 3 samples", 3.5)], "does not name"),
+], ids=["a sample missing", "a seed out of range", "two corners", "a statistic among samples"])
+def test_a_short_or_garbled_sample_row_fails(values, words):
+    with pytest.raises(SourceError, match=words):
+        every_sample(sample_row(values))
+
+
+def test_a_row_of_samples_is_not_read_as_a_statistic():
+    values = [(f"fs_m40 sample {seed}", 4.0 + seed / 10) for seed in (1, 2, 3)]
+    with pytest.raises(SourceError, match="no 3sigma statistic"):
+        mismatch(sample_row(values))
 
 
 def test_a_row_text_that_cannot_be_parsed_fails():

@@ -27,7 +27,7 @@ from frieze_tile.sizes import load_sizes
 from frieze_tile.timing import ABOUT, NAMES, load_timing
 from frieze_tile.views import pictures
 from frieze_tile.views.liberty_figures import bus_of, capacitance_spans, read_cell, spans
-from frieze_tile.views.sources import (Places, bench_figures, listed_misses, mismatch, read_pending,
+from frieze_tile.views.sources import (Places, bench_figures, every_sample, listed_misses, mismatch, read_pending,
                                        read_report, read_sizing, read_specification, read_values, signed_layout,
                                        spec_rows)
 
@@ -264,17 +264,31 @@ class Datasheet:
 
         doc.heading(3, "Mismatch")
         doc.paragraph(
-            "Each mismatch row simulates fixed-seed samples at its corner, and signoff prints the mean less and",
-            "plus three times the sample standard deviation. The mean and sigma are taken from those two figures.")
+            "Each mismatch row simulates fixed-seed samples at its corner. For a row judged on a statistic,",
+            "signoff prints the mean less and plus three times the sample standard deviation, and the mean and",
+            "sigma are taken from those two figures.")
         rows = []
         for row in self.rows.values():
-            if row.samples is None:
+            if row.statistic != "3sigma":
                 continue
             corner, samples, mean, sigma, low = mismatch(row)
             rows.append([row.name, corner, samples, figure(mean), figure(sigma), figure(low), row.unit,
                          limit_text(row), figure(row.margin(low)), self.status(row), self.run])
         doc.table(["row", "corner", "samples", "mean", "sigma", "mean less 3 sigma", "unit", "limit", "margin",
                    "status", "run"], rows)
+        rows = []
+        for row in self.rows.values():
+            if row.samples is None or row.statistic is not None:
+                continue
+            corner, samples, mean, sigma, worst, seed = every_sample(row)
+            rows.append([row.name, corner, samples, figure(mean), figure(sigma), figure(worst), seed, row.unit,
+                         limit_text(row), figure(row.margin(worst)), self.status(row), self.run])
+        if rows:
+            doc.paragraph(
+                "Every sample of the rows below must hold. Signoff prints each sample, and the table gives the",
+                "worst with its seed, the mean and the sample standard deviation.")
+            doc.table(["row", "corner", "samples", "mean", "sigma", "worst sample", "seed", "unit", "limit",
+                       "margin", "status", "run"], rows)
 
         self.pattern(doc)
         self.faults(doc)

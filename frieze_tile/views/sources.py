@@ -7,6 +7,7 @@ import hashlib
 import json
 import math
 import re
+import statistics
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -36,6 +37,7 @@ ROW_TEXT = re.compile(rf"^(?P<worst>{NUMBER})(?: (?P<unit>\S+))? \((?:(?P<bound>
                       rf"|no limit)\) at (?P<where>.+?)(?:; (?P<count>\d+) values? from .*)?$")
 STRETCH_NOTE = re.compile(r"^stretch row (?P<name>\w+), (?P<status>[a-z ]+): (?P<text>.*)$")
 MISMATCH_WHERE = re.compile(r"^(?P<corner>\w+), 3sigma of (?P<samples>\d+) samples$")
+SAMPLE_WHERE = re.compile(r"^(?P<corner>\w+) sample (?P<seed>\d+)$")
 
 
 class SourceError(InputError):
@@ -69,6 +71,7 @@ class Row:
     worst: float | None
     where: str | None
     values: tuple
+    statistic: str | None = None
 
     def margin(self, value):
         if self.bound is None:
@@ -225,20 +228,23 @@ def spec_rows(specification, report, values, corners=None):
                 and expected is not None and sorted(wheres) != sorted(expected):
             raise SourceError(f"row {name}: figures at {', '.join(wheres)}, expected one at each of "
                               f"{', '.join(expected)}")
-        samples = None
+        samples = statistic = None
         if "samples" in spec:
-            if spec.get("statistic") != "3sigma":
-                raise SourceError(f"row {name}: mismatch statistic {spec.get('statistic')!r} is not 3sigma")
+            statistic = spec.get("statistic")
+            if statistic not in (None, "3sigma"):
+                raise SourceError(f"row {name}: mismatch statistic {statistic!r} is neither 3sigma nor every sample")
             samples = int(spec["samples"])
         rows.append(Row(name=name, about=spec.get("about", ""), unit=unit, bound=bound, limit=limit,
                         stretch=stretch, samples=samples, status=status, text=text, reason=reason, worst=worst,
-                        where=where, values=found))
+                        where=where, values=found, statistic=statistic))
     return rows
 
 
 def mismatch(row):
     """Corner, samples, mean and sigma of a 3sigma mismatch row, whose two values signoff prints
     as the mean less and plus 3 sigma."""
+    if row.statistic != "3sigma":
+        raise SourceError(f"mismatch row {row.name}: no 3sigma statistic")
     if len(row.values) != 2:
         raise SourceError(f"mismatch row {row.name}: {len(row.values)} values, expected the mean less and plus "
                           f"3 sigma")
@@ -252,6 +258,30 @@ def mismatch(row):
     if samples != row.samples:
         raise SourceError(f"mismatch row {row.name}: {samples} samples in the run, {row.samples} in the configuration")
     return match.group("corner"), samples, (low + high) / 2, (high - low) / 6, low
+
+
+def every_sample(row):
+    """Corner, samples, mean, sample sigma, worst value and its seed of a mismatch row that every
+    sample must hold, whose values signoff prints one for each sample. The worst is the least
+    value of a row with a lower limit and the greatest of one with an upper limit."""
+    if row.bound is None:
+        raise SourceError(f"mismatch row {row.name}: a row that every sample must hold needs a limit")
+    corners, seeds = set(), {}
+    for where, value, _ in row.values:
+        match = SAMPLE_WHERE.match(where)
+        if match is None:
+            raise SourceError(f"mismatch row {row.name}: {where!r} does not name a corner and a sample")
+        corners.add(match.group("corner"))
+        seeds[int(match.group("seed"))] = value
+    if len(corners) != 1:
+        raise SourceError(f"mismatch row {row.name}: samples at {len(corners)} corners, expected one")
+    if sorted(seeds) != list(range(1, row.samples + 1)) or len(row.values) != row.samples:
+        raise SourceError(f"mismatch row {row.name}: {len(row.values)} samples in the run, {row.samples} in the "
+                          f"configuration")
+    pick = min if row.bound == "at least" else max
+    seed = pick(seeds, key=seeds.get)
+    values = list(seeds.values())
+    return corners.pop(), row.samples, statistics.mean(values), statistics.stdev(values), seeds[seed], seed
 
 
 def read_pending(path):

@@ -75,10 +75,14 @@ def values_of(spec, index):
     if spec["name"] == "cell_area":
         width, height = OUTLINES["sram8t_cell"]
         return [("the bounding box of sram8t_cell", width * height)]
-    if "samples" in spec:
+    if "samples" in spec and "statistic" in spec:
         where = f"{spec['corners'][0]}, 3sigma of {spec['samples']} samples"
         low = 2.5 * spec["min"] + index
         return [(where, low), (where, low + 61.234)]
+    if "samples" in spec:
+        base = 2.0 * spec["min"] + 1.5 if "min" in spec else 0.5 * spec["max"]
+        return [(f"{spec['corners'][0]} sample {k}", round(base * (1 + 0.01 * ((7 * k) % 13)), 6))
+                for k in range(1, spec["samples"] + 1)]
     corners = spec.get("corners", CORNERS)
     if "min" in spec:
         base = 2.0 * spec["min"] + 1.5
