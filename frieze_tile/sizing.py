@@ -76,12 +76,14 @@ PRECHARGE_SHARE = 0.8
 # the read stack aims at this C dV / I time on the extracted column at its slowest corner
 READ_TARGET_NS = 4.0
 # Mismatch draws with the fixed seeds of the crossings study, at the slowest corner of the read
-# and of the write settle. The read stack keeps its C dV / I at the mean plus SIGMAS standard
-# deviations within READ_MISMATCH_NS, which leaves the access testbench's RWL edge and other
-# neighbour pattern below the 5 ns limit, and the write settles at the mean plus SIGMAS standard
-# deviations within the write-to-read time.
+# and of the write settle. The read stack keeps its C dV / I at the mean plus READ_SIGMAS
+# standard deviations within READ_MISMATCH_NS, which leaves the access testbench's RWL edge and
+# other neighbour pattern below the 5 ns limit. READ_SIGMAS is 4, since a 32x32 macro holds 1024
+# read stacks and 3 sigma covers about one in 740, while a longer read stack costs little area.
+# The write settles at the mean plus SIGMAS standard deviations within the write-to-read time.
 SEEDS = tuple(range(1, 41))
 SIGMAS = 3
+READ_SIGMAS = 4
 READ_MISMATCH_NS = 4.5
 DRAW_STEP_NM = 50
 # column stages until the precharge and the read stack stop moving
@@ -109,6 +111,12 @@ class Draw:
     seed: int
     worst: float
     samples: int
+    sigmas: float = SIGMAS
+
+    @property
+    def three(self):
+        """The mean plus three standard deviations, which the sizing report gives for every draw."""
+        return self.mean + 3 * self.sigma
 
     def within(self, bound):
         """Both the high end and the slowest sample lie within bound. Times go as the inverse of a
@@ -267,7 +275,7 @@ def spread(corner, nominal, values, sigmas=SIGMAS):
     else:
         mean, sigma = statistics.mean(times), statistics.stdev(times)
         high = mean + sigmas * sigma
-    return Draw(corner, nominal, mean, sigma, high, seed, worst_value, len(times))
+    return Draw(corner, nominal, mean, sigma, high, seed, worst_value, len(times), sigmas)
 
 
 def least_gate_area(picks):
@@ -538,7 +546,7 @@ class ColumnSearch:
         corner = next(c for c in corners if c.name == name)
         keys = {seed: (self.key(sizes), name, wanted, seed) for seed in SEEDS}
         self.run_missing([(key, sizes, corner, seed) for seed, key in keys.items() if key not in self.found], wanted)
-        return spread(name, nominal, {seed: self.found[key][figure] for seed, key in keys.items()})
+        return spread(name, nominal, {seed: self.found[key][figure] for seed, key in keys.items()}, READ_SIGMAS)
 
     def smallest(self, options, sizes_of, wanted, figure, target, label, ladder):
         """Smallest option that keeps figure at target or below at every corner."""
@@ -763,7 +771,8 @@ def size_kit(kit, out, jobs, command, log, label=None):
     tasks = [(kit, paths[COLUMN], by_name[read_corner], timing, folder / "final" / "column" / f"{read_corner}_seed{seed}",
               ("read",), seed) for seed in SEEDS]
     found = parallel(column_job, tasks, jobs)
-    final_draws = {"read": spread(read_corner, read_nominal, {s: f["read_ns"] for s, f in zip(SEEDS, found)})}
+    final_draws = {"read": spread(read_corner, read_nominal, {s: f["read_ns"] for s, f in zip(SEEDS, found)},
+                                  READ_SIGMAS)}
     final_draws["settle"] = settle_draws(kit, timing, {TILE: {name: f["settle_ns"] for name, f in final.items()}},
                                          {TILE: paths[TILE]}, spec.corners, folder / "final" / "draw", jobs)[TILE]
     check_final(kit, spec, timing, final, final_draws)
@@ -780,7 +789,7 @@ def size_kit(kit, out, jobs, command, log, label=None):
 
 def check_final(kit, spec, timing, final, draws):
     """The final sizes meet the timing rules and the read target at every corner, and the read
-    and write settle targets at the mean plus SIGMAS standard deviations of their draws."""
+    and write settle targets at the high end and the slowest seed of their draws."""
     bounds = (("settle_ns", timing.write_to_read_ns, "write settle"),
               ("precharge_ns", timing.precharge_min_ns, "precharge"),
               ("read_ns", READ_TARGET_NS, "read C dV / I"))
@@ -800,7 +809,7 @@ def check_final(kit, spec, timing, final, draws):
     for name, bound in (("read", READ_MISMATCH_NS), ("settle", timing.write_to_read_ns)):
         draw = draws[name]
         if not draw.within(bound):
-            raise MeasureError(f"{kit.name}: the final sizes give a {name} of {draw.high:.2f} ns at {SIGMAS} sigma "
+            raise MeasureError(f"{kit.name}: the final sizes give a {name} of {draw.high:.2f} ns at {draw.sigmas:g} sigma "
                                f"of the draw at {draw.corner} and {draw.worst:.2f} ns at seed {draw.seed}, "
                                f"against {bound:g} ns")
 
@@ -883,22 +892,25 @@ def kit_section(result):
     for name, label, bound, where in (("read", "read, C dV / I", READ_MISMATCH_NS, "extracted column"),
                                       ("settle", "write settle", timing.write_to_read_ns, "extracted tile")):
         draw = result.final_draws[name]
-        summary.append((f"{label}, mean + {SIGMAS} sigma of {draw.samples} seeds", f"{ns(draw.high)} ns",
+        if draw.sigmas != 3:
+            summary.append((f"{label}, mean + 3 sigma of {draw.samples} seeds", f"{ns(draw.three)} ns",
+                            corner_text(corners[draw.corner]), "", where))
+        summary.append((f"{label}, mean + {draw.sigmas:g} sigma of {draw.samples} seeds", f"{ns(draw.high)} ns",
                         corner_text(corners[draw.corner]), f"{bound:g} ns or less", where))
         summary.append((f"{label}, slowest of {draw.samples} seeds", f"{ns(draw.worst)} ns (seed {draw.seed})",
                         corner_text(corners[draw.corner]), f"{bound:g} ns or less", where))
     parts.append("The worst corner of each figure of the final sizes:")
     parts.append(table(("figure", "worst", "corner", "target", "netlist"), summary))
 
-    rows = [(label, corner_text(corners[d.corner]), ns(d.nominal), ns(d.mean), ns(d.sigma), ns(d.high),
-             f"{ns(d.worst)} (seed {d.seed})")
+    rows = [(label, corner_text(corners[d.corner]), ns(d.nominal), ns(d.mean), ns(d.sigma), ns(d.three),
+             f"{ns(d.high)} ({d.sigmas:g} sigma)", f"{ns(d.worst)} (seed {d.seed})")
             for label, d in (("read, C dV / I", result.final_draws["read"]),
                              ("write settle", result.final_draws["settle"]))]
     parts.append(f"The read and the write settle of the final sizes under mismatch, at the corner where each is "
                  f"slowest without it, over the seeds {SEEDS[0]} to {SEEDS[-1]} of the kit's mismatch models on the "
                  f"same extracted netlists. The seeds are those of the crossings study.")
     parts.append(table(("figure", "corner", "without mismatch (ns)", "mean (ns)", "sigma (ns)",
-                        f"mean + {SIGMAS} sigma (ns)", "slowest seed (ns)"), rows))
+                        "mean + 3 sigma (ns)", "criterion (ns)", "slowest seed (ns)"), rows))
 
     rows = []
     for name, corner in corners.items():
@@ -971,15 +983,15 @@ def kit_section(result):
     parts.append(table(("core", "L (um)", "W (um)", "corner", "read C dV / I (ns)", "meets"), rows))
     entries = sorted(result.ladders.get("read_draw", {}).items(), key=lambda e: (order[e[0][0]], e[0][1], e[0][2]))
     rows = [(stage, um(length), um(w), corner_text(corners[d.corner]), ns(d.nominal), ns(d.mean), ns(d.sigma),
-             ns(d.high), f"{ns(d.worst)} ({d.seed})", "yes" if d.within(READ_MISMATCH_NS) else "no")
+             ns(d.three), ns(d.high), f"{ns(d.worst)} ({d.seed})", "yes" if d.within(READ_MISMATCH_NS) else "no")
             for (stage, length, w), d in entries]
     parts.append(f"Read stacks that meet {READ_TARGET_NS:g} ns at every corner, drawn over {len(SEEDS)} seeds at their "
-                 f"slowest corner, against {READ_MISMATCH_NS:g} ns at the mean plus {SIGMAS} standard deviations and "
+                 f"slowest corner, against {READ_MISMATCH_NS:g} ns at the mean plus {READ_SIGMAS} standard deviations and "
                  f"at the slowest seed. Of "
                  f"the lengths that meet both, the one whose narrowest passing width gives RDG the least gate "
                  f"area is chosen, because RDG's gate loads QB and slows the write settle.")
     parts.append(table(("core", "L (um)", "W (um)", "corner", "without mismatch (ns)", "mean (ns)", "sigma (ns)",
-                        f"mean + {SIGMAS} sigma (ns)", "slowest seed (ns)", "meets"), rows))
+                        "mean + 3 sigma (ns)", f"mean + {READ_SIGMAS} sigma (ns)", "slowest seed (ns)", "meets"), rows))
     return "\n\n".join(parts) + "\n"
 
 
@@ -1025,12 +1037,15 @@ edge and the other neighbour pattern.
 
 Mismatch is part of the choice. A read stack that meets {READ_TARGET_NS:g} ns at every corner is also
 simulated at its slowest corner with the kit's mismatch models at the fixed seeds {SEEDS[0]} to {SEEDS[-1]},
-the seeds of the crossings study, and the mean plus {SIGMAS} standard deviations of its read time
-must stay within {READ_MISMATCH_NS:g} ns, and so must its slowest seed, because a time that goes as the
-inverse of a current falling steeply with a threshold has a long tail. Where it does not, the width is searched upwards in steps of
-{DRAW_STEP_NM} nm with the draw as the test. This is done at every length of the search, and the length whose passing width
-gives RDG the least gate area is chosen, because the gate of RDG loads QB and slows the write
-settle.
+the seeds of the crossings study. The mean plus {READ_SIGMAS} standard deviations of its read time
+must stay within {READ_MISMATCH_NS:g} ns, and so must its slowest seed, because a time that goes as
+the inverse of a current falling steeply with a threshold has a long tail. Four standard
+deviations are asked of the read, because a 32x32 macro holds 1024 read stacks and three cover
+only about one in 740. Where the draw misses, the width is searched upwards in steps of
+{DRAW_STEP_NM} nm with the draw as the test. This is done at every length of the search, and the
+length whose passing width gives RDG the least gate area is chosen, because the gate of RDG
+loads QB and slows the write settle. The report gives the mean plus three standard deviations
+of every draw as well.
 
 Each option is first simulated at its largest size at every corner, then the slowest corner
 is searched in batches, and the size found is checked at every corner again. The precharge is

@@ -230,3 +230,10 @@ def test_a_sample_header_holds_the_mismatch_models_and_its_seed(tmp_path):
     assert "MC_MM_SWITCH=1" in text and ".option seed=7" in text and ".temp -40" in text
     nominal = open(sizing.header(kit, corner, tmp_path / "s0")).read()
     assert "_mm" not in nominal and "seed" not in nominal
+
+
+def test_a_read_draw_is_judged_at_four_sigma_and_reports_three():
+    # times 1, 2, 3 ns: mean 2, sample sigma 1
+    draw = sizing.spread("fs_m40", 1.9, {1: 1.0, 2: 2.0, 3: 3.0}, sizing.READ_SIGMAS)
+    assert (draw.high, draw.three, draw.sigmas) == (6.0, 5.0, 4)
+    assert draw.within(6.0) and not draw.within(5.99)
