@@ -18,7 +18,7 @@ from frieze_tile.build import bitcell_outline, drawable
 from frieze_tile.corners import RESCAP, Crossing
 from frieze_tile.corners import header as corner_header
 from frieze_tile.errors import InputError
-from frieze_tile.extracted import extract, sizes_text, um
+from frieze_tile.extracted import CONFIGS, extract, sizes_text, um
 from frieze_tile.kits import KITS, load_kit
 from frieze_tile.layout import write_atomic
 from frieze_tile.measure import MeasureError, worst
@@ -136,16 +136,19 @@ class Spec:
 
 
 def load_spec(kit, folder=SIGNOFF):
-    """Corners and the sizing rows of the locked limits file whose kit is the kit's signoff kit."""
-    for path in sorted(Path(folder).glob("*.limits.toml")):
-        try:
-            data = tomllib.loads(path.read_text())
-        except (UnicodeDecodeError, tomllib.TOMLDecodeError) as err:
-            raise InputError(f"limits file {path} is not valid TOML: {err}") from None
-        if data.get("kit") == kit.signoff_kit:
-            break
-    else:
-        raise InputError(f"no limits file in {folder} is for signoff kit {kit.signoff_kit}")
+    """Corners and the sizing rows of the kit's locked limits file of the 8T cell and its arrays.
+
+    The file is named by the kit's configuration, since the limits files of the second release
+    (sram8t_vcg_* and sram8t_macro_*) name the same signoff kit."""
+    path = Path(folder) / f"{CONFIGS[kit.name]}.limits.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise InputError(f"no limits file {path} for {kit.name}") from None
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as err:
+        raise InputError(f"limits file {path} is not valid TOML: {err}") from None
+    if data.get("kit") != kit.signoff_kit:
+        raise InputError(f"limits file {path} is for signoff kit {data.get('kit')}, not {kit.signoff_kit}")
 
     corners = tuple(Corner(c["name"], c["process"], c["temp"], c["vdd"]) for c in data.get("corner", ()))
     if not corners:

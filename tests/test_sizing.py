@@ -136,6 +136,24 @@ def test_the_rows_and_corners_come_from_the_locked_limits(name):
     assert spec.drv == (0.40, ("tt_27", "ss_27", "ff_27", "sf_27", "fs_27"))
 
 
+def test_the_limits_of_the_first_release_are_read_beside_those_of_the_second(tmp_path):
+    # the macro's limits name the same signoff kit and sort first; the kit's own file is read
+    signoff = sizing.SIGNOFF
+    for name in ("sram8t_macro_sky130.limits.toml", "sram8t_sky130.limits.toml"):
+        (tmp_path / name).write_text((signoff / name).read_text())
+    spec = sizing.load_spec(load_kit("sky130A"), tmp_path)
+    assert spec.path.name == "sram8t_sky130.limits.toml" and spec.access_ns == 5
+
+
+@pytest.mark.parametrize("text", [None, "kind = [", 'kind = "analog"\nkit = "ihp-sg13g2"\n'])
+def test_a_missing_garbled_or_foreign_limits_file_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "sram8t_sky130.limits.toml").write_text(text)
+    (tmp_path / "sram8t_macro_sky130.limits.toml").write_text((sizing.SIGNOFF / "sram8t_macro_sky130.limits.toml").read_text())
+    with pytest.raises(sizing.InputError):
+        sizing.load_spec(load_kit("sky130A"), tmp_path)
+
+
 def test_an_unknown_kit_stops_with_one_line(capsys, tmp_path):
     assert sizing.main(["--kit", "nokit", "--out", str(tmp_path)]) == 2
     err = capsys.readouterr().err
