@@ -3,7 +3,8 @@ Design review
 
 Each finding of the design review of the plan is listed with its failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. Cases S1 to S3 come from a
-second reading of the plan and the specification. Where the covering test does not exist yet, the entry
+second reading of the plan and the specification, and M1 and M2 from the mismatch crossings of
+the corner crossings study (``doc/crossings.md``). Where the covering test does not exist yet, the entry
 says so and the part is listed in ``signoff/pending``.
 
 .. list-table::
@@ -55,9 +56,10 @@ says so and the part is listed in ``signoff/pending``.
      - ``frieze_tile/sizing.py`` sweeps the schematic at all fifteen corners of each kit. The
        pull-ups were first lengthened (run sizing-sky130A-2026-12-24). The write-to-read rule of
        D1 brought them back to the least length, and the write margin now rests on wider access
-       devices (AX 1.73 um against PU 1.05/0.15 um): the schematic's worst write margin is
-       150.0 mV at fs, 125 C in run sizing-sky130A-2026-12-25, with hold SNM and DRV measured
-       again at every corner of their rows.
+       devices. With the sizes that M2 led to (AX 2.30 um against PU 2.60/0.15 um and PD
+       0.63 um) the schematic's worst write margin is 139.2 mV at fs, 125 C in run
+       sizing-sky130A-mismatch-2 (150.0 mV with the earlier AX 1.73 um and PU 1.05/0.15 um), with
+       hold SNM and DRV measured again at every corner of their rows.
      - The bitcell sizing report (``doc/sizing.md``); signoff's write_margin row at all fifteen
        corners on the extracted tile, on both kits.
    * - R5
@@ -97,12 +99,13 @@ says so and the part is listed in ``signoff/pending``.
      - medium
      - The fault access_min_width is in both signoff configurations, and a project test reads
        the failing corners of its own run and requires an ss corner among them. With the sizes
-       of run sizing-sky130A-2026-12-25 the write rests on a wide access device (AX 1.73 um
-       against PU 1.05/0.15 um), and in the fault's own run (so-10) AX at the least width fails
-       write margin at fs_125, fs_27, fs_m40 and ss_125 (26.0 mV) on sky130A, so the fault is
-       caught there with an ss corner. On ihp-sg13g2 it still leaves 108.3 mV at sf_m40 and
-       139.5 mV at ss_m40 (so-10), so it is a listed miss there, and the design is not weakened
-       to catch it.
+       of run sizing-sky130A-mismatch-2 the write rests on a wide access device (AX 2.30 um
+       against PU 2.60/0.15 um), and in the fault's own run (so-15) AX at the least width fails
+       write margin at seven corners on sky130A, from -112.9 mV at fs_125 to 53.6 mV at ss_27,
+       with -31.0 mV at ss_125, so the fault is caught there with an ss corner (with the sizes of
+       release 1 it failed at four corners in run so-10). On ihp-sg13g2 it still leaves
+       108.3 mV at sf_m40 and 139.5 mV at ss_m40 (so-10 and so-14), so it is a listed miss
+       there, and the design is not weakened to catch it.
      - ``tests/after_signoff/test_second_methods.py::test_access_min_width_fails_at_an_ss_corner``
        (passes on sky130A, expected to fail on ihp-sg13g2, listed);
        ``sram8t_sg13g2:faults:access_min_width`` in ``signoff/pending``.
@@ -149,8 +152,9 @@ says so and the part is listed in ``signoff/pending``.
        bitlines in every column. The Verilog model stores X in such a cell, and the datasheets
        state the rule in their operation section. A schematic study (15 corners, no mismatch, in
        ``doc/masked_write.md``) found a read-disturb SNM of only 47 mV on ihp-sg13g2 at ff, 125 C
-       and 105 mV on sky130A at its worst corner with the earlier sizes (run masked-1), and 57 mV
-       and 138 mV with the present ones (run masked-3), so the case holds.
+       and 105 mV on sky130A at its worst corner with the earlier sizes (run masked-1), 57 mV
+       and 138 mV with those of release 1 (run masked-3), and 57 mV and 137 mV with the
+       present ones (run masked-4), so the case holds.
      - ``tests/test_verilog.py::test_bitlines_that_are_not_complementary_store_x``;
        ``doc/datasheet_<kit>.md``.
    * - S3
@@ -191,9 +195,11 @@ says so and the part is listed in ``signoff/pending``.
        pull-ups of two mirrored rows brought their gate ends within 0.10 um, so the floorplan
        now keeps half the poly spacing beyond each pfet gate. Run sizing-sky130A-2026-12-25,
        with the DRV screen, chose PU 1.05/0.15 um, PD 0.84 um and AX 1.73 um, which settle in
-       18.95 ns at sf, -40 C (with PD 0.84 um the 0.84/0.15 um pull-up took 20.8 ns). On
-       ihp-sg13g2 run sizing-ihp-sg13g2-2026-12-25 chose PU 0.15/0.13 um, which settles in
-       0.16 ns.
+       18.95 ns at sf, -40 C (with PD 0.84 um the 0.84/0.15 um pull-up took 20.8 ns). Under
+       mismatch that pull-up settled 8 of 40 writes late (M2), and run sizing-sky130A-mismatch-2
+       chose PU 2.60/0.15 um, PD 0.63 um and AX 2.30 um, which settle in 14.16 ns at sf, -40 C.
+       On ihp-sg13g2 runs sizing-ihp-sg13g2-2026-12-25 and sizing-ihp-sg13g2-mismatch chose PU
+       0.15/0.13 um, which settles in 0.16 ns.
      - The row write_settle of both signoff configurations, at all fifteen corners on the
        extracted tile (run so-10); ``tests/test_dynamic_benches.py`` and
        ``tests/test_dynamic_measure.py`` for the measurement;
@@ -210,11 +216,13 @@ says so and the part is listed in ``signoff/pending``.
      - The read stack is sized on the candidate's own extracted sram8t_col16 by the integral of
        C dV / I from VDD to 50 mV, with I(V) from a DC sweep of RBL and C(V) from small-signal
        analyses of RBL, so that the wire, all 18 read-stack drains and the precharge drain are
-       counted, aiming at 4 ns at the slowest corner. RDG and RDA are 1.76 um on sky130A
-       (3.98 ns at fs, -40 C) and stay 0.15 um on ihp-sg13g2 (2.23 ns at ss, -40 C).
-     - The row read_access on the access bench at all fifteen corners (run so-12): 4.18 ns at
-       fs, -40 C on sky130A and 2.36 ns at ss, -40 C on ihp-sg13g2, with QB of the read cell
-       printed at RWL.
+       counted, aiming at 4 ns at the slowest corner. Since M1 the read stack is also drawn
+       under mismatch. RDG and RDA are 1.93/0.30 um on sky130A (3.69 ns at fs, -40 C in run
+       sizing-sky130A-mismatch-2; 1.76/0.15 um and 3.98 ns before) and stay 0.15/0.13 um on
+       ihp-sg13g2 (2.23 ns at ss, -40 C in run sizing-ihp-sg13g2-mismatch).
+     - The row read_access on the access bench at all fifteen corners: 3.95 ns at fs, -40 C on
+       sky130A (run so-15) and 2.36 ns at ss, -40 C on ihp-sg13g2 (run so-14), with QB of the
+       read cell printed at RWL.
        ``tests/after_signoff/test_second_methods.py::test_read_access_against_c_dv_over_i``
        compares the read with the least leaky neighbours at tt_27 with C dV / I on the same
        netlist, within 25%.
@@ -227,7 +235,8 @@ says so and the part is listed in ``signoff/pending``.
        (sky130_fd_pr__pfet_01v8_lvt at 0.35 um), because in a probe on the extracted column of
        commit d66e10c at sf, -40 C even 80 um of standard pfet beside the precharge took
        6.8 ns, while 2 um of the low-threshold pfet took 2.2 ns. Sizing chose three fingers of
-       0.60 um (3.14 ns at sf, -40 C) on sky130A and two fingers of 0.15 um of sg13_lv_pmos
+       0.60 um (3.14 ns at sf, -40 C) on sky130A, four fingers of 0.60 um (2.71 ns) since run
+       sizing-sky130A-mismatch-2, and two fingers of 0.15 um of sg13_lv_pmos
        (1.35 ns at ss, -40 C) on ihp-sg13g2.
      - The row precharge_time of both signoff configurations at all fifteen corners on the
        extracted column (run so-10);
@@ -263,3 +272,49 @@ says so and the part is listed in ``signoff/pending``.
        its schematic, so that it stores a 1 and its read stack is off.
      - signoff lvs of sram8t_dummy, the column and the arrays on both kits (run so-10);
        ``tests/test_dummy.py``.
+   * - M1
+     - With mismatch at fs, -40 C the extracted sky130A column read in 6.827, 5.898 and
+       5.051 ns at 3 of 40 fixed seeds (mean 4.228 ns, sigma 0.671 ns) against the 5 ns
+       read_access limit (run crossings-1). The 1.76/0.15 um read stack ran about 50 mV above
+       threshold there, and the nfet of the least length carries about three times the
+       threshold mismatch of one of 0.30 um.
+     - high
+     - The sizing draws each read stack that meets 4 ns at every corner over the 40 seeds at
+       its slowest corner, at every length of its search, and asks the mean plus four standard
+       deviations of C dV / I and the slowest seed to stay within 4.5 ns. Run
+       sizing-sky130A-mismatch, stopped in its final stage by the end of its session and
+       without a report, found in its log no 0.15 um read stack up to 2.5 um that met the
+       draw. Run sizing-sky130A-mismatch-2 searched 0.30 um only and chose RDG and RDA of
+       1.93/0.30 um: 3.69 ns without mismatch, mean 3.72 ns, sigma 0.16 ns, mean plus four
+       sigma 4.36 ns and slowest seed 4.05 ns (seed 17). Draws of 40 seeds are noisy: in the
+       same run 1.87 um met the draw and 1.88 um did not (mean plus four sigma 4.36 against
+       4.64 ns).
+     - The row read_access_mismatch of ``signoff/sram8t_sky130.toml``, the access bench at
+       fs_m40 on the extracted column with each of the 40 samples held to 5 ns: slowest
+       4.320 ns (sample 17), mean 3.970 ns, sigma 0.169 ns (run so-15). The crossings study
+       (run crossings-2).
+       ``tests/after_signoff/test_second_methods.py::test_the_sizing_read_draw_against_the_slowest_access_sample``
+       compares the slowest sample with the sizing's C dV / I under the same seed.
+   * - M2
+     - With mismatch at sf, -40 C 8 of 40 writes on the extracted sky130A tile settled later
+       than the 25 ns write-to-read time, the worst in 36.03 ns (seed 18; mean 20.69 ns,
+       sigma 6.52 ns; run crossings-1). After a write of 0 only the pull-up raises QB, and the
+       standard pfet carries about 0.7 uA per um there.
+     - high
+     - Each core candidate whose write settles within 20 ns at every corner is drawn over the 40
+       seeds at its slowest corner, and the one of least area whose mean plus three standard
+       deviations and slowest seed stay within 25 ns is chosen. In run
+       sizing-sky130A-mismatch-2 PU 1.05/0.15 um settled in 22.6 to 23.7 ns without mismatch,
+       PU 2.10/0.15 um gave 27.62 and 28.68 ns at mean plus three sigma, and PU 2.60/0.15 um
+       with PD 0.63 um and AX 2.30 um was chosen: 14.16 ns without mismatch, mean 14.65 ns,
+       sigma 3.03 ns, mean plus three sigma 23.73 ns, slowest 23.11 ns (seed 4). The bitcell
+       keeps the kit's standard devices. Against the sizes of release 1 the schematic's worst
+       hold SNM fell from 254.1 to 231.1 mV and write margin from 150.0 to 139.2 mV (both at
+       fs, 125 C), DRV rose from 0.333 to 0.350 V (fs, 27 C), and the bitcell grew from
+       23.31 to 36.93 um2. The write pulse and a shorter settle criterion were not needed.
+     - The row write_settle_mismatch of both signoff configurations, each of 40 samples held to
+       the write-to-read time at the kit's slowest corner: on sky130A at sf_m40 slowest
+       23.11 ns (sample 4), mean 14.65 ns, sigma 3.03 ns (run so-15). The crossings study
+       (run crossings-2).
+       ``tests/after_signoff/test_second_methods.py::test_the_sizing_draw_repeats_the_slowest_settle_sample``
+       runs the slowest sample again under the sizing's header for its seed.

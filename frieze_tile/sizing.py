@@ -54,9 +54,15 @@ TIMING = {
 # read_l, and the precharge tries every finger count with each finger width. On sky130A the
 # read stack may be longer than the least length, because the least-length nfet carries three
 # times the mismatch of a 0.30 um one of the same width (run crossings-1).
+# The sky130A grid was narrowed after run sizing-sky130A-mismatch, which searched pu_w 1050 to
+# 3000, ax_w 2300 to 3000, read_w from 1000 and read_l 150, 250 and 300, and was stopped by the
+# end of its session during its final stage, so it wrote no report. Its log and folders showed
+# that no 0.15 um read stack up to 2.5 um kept its draw within READ_MISMATCH_NS, that the core
+# with AX 2.3 um met every row, and that the read stack settled at 0.30 um. A wider AX only
+# adds area, and the 0.15 and 0.25 um ladders cost about 20 minutes of serial steps each round.
 SEARCH = {
-    "sky130A": {"pu_w": (1050, 2100, 2600, 3000), "pu_l": (150,), "pd_w": (420, 630, 840),
-                "ax_w": (2300, 2600, 3000), "read_w": (1000, 2500), "read_l": (150, 250, 300),
+    "sky130A": {"pu_w": (1050, 2100, 2600), "pu_l": (150,), "pd_w": (420, 630, 840),
+                "ax_w": (2300,), "read_w": (1500, 2500), "read_l": (300,),
                 "pre_w": (420, 520, 600), "pre_fingers": (1, 2, 3, 4, 5, 6)},
     "ihp-sg13g2": {"pu_w": (150,), "pu_l": (130, 200, 260, 330, 390), "pd_w": (150, 300, 450),
                    "ax_w": (300, 400, 600, 800), "read_w": (150, 800), "read_l": (130,), "pre_w": (150, 300, 450),

@@ -301,3 +301,16 @@ def test_a_fresh_run_of_an_unknown_arc_fails():
     tables = {"cell_rise": (list(SLEWS), list(LOADS), table().values)}
     with pytest.raises(InputError):
         compare.plan(Planted(None, None), {("WWL[0]", "RBL[0]"): tables})
+
+
+@pytest.mark.parametrize("start, delay, slew, stop", [
+    # 35 + 3 * (0.6 + 0.005 + 1) = 39.815 ns, the stop at which ngspice failed, ends at 39.9 ns
+    (35.0, 0.6, 0.005, 39.9),
+    # a stop on the grid stays, and one just past it goes to the next step
+    (35.0, 0.7, 0.0, 40.1),
+    (35.0, 0.7, 0.001, 40.2),
+])
+def test_a_fresh_run_stops_on_the_grid_after_the_watch(start, delay, slew, stop):
+    found = compare.stop_time(start, delay, slew)
+    assert found == pytest.approx(stop, abs=1e-9)
+    assert found >= start + compare.WATCH * (delay + slew + 1.0) - 1e-9

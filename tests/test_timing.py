@@ -74,7 +74,18 @@ def test_the_own_rows_of_signoff_hold_the_design_to_its_rules(name):
     rows = {row["name"]: row for row in data["spec"]}
     timing = load_timing(default_sizes_file(name))
     assert rows["write_settle"]["max"] == timing.write_to_read_ns
+    assert rows["write_settle_mismatch"]["max"] == timing.write_to_read_ns
     assert rows["precharge_time"]["max"] == timing.precharge_min_ns
     assert timing.precharge_min_ns <= 5
     cells = {bench["name"]: bench["cell"] for bench in data["bench"]}
     assert cells["settle"] == "sram8t_tile" and cells["precharge"] == "sram8t_col16"
+
+
+def test_the_read_under_mismatch_keeps_the_locked_read_access_limit():
+    config = tomllib.loads((ROOT / "signoff" / "sram8t_sky130.toml").read_text())
+    limits = tomllib.loads((ROOT / "signoff" / "sram8t_sky130.limits.toml").read_text())
+    own = {row["name"]: row for row in config["spec"]}
+    locked = {row["name"]: row for row in limits["spec"]}
+    assert own["read_access_mismatch"]["max"] == locked["read_access"]["max"]
+    assert own["read_access_mismatch"]["figure"] == locked["read_access"]["figure"]
+    assert own["read_access_mismatch"]["samples"] == 40 and own["write_settle_mismatch"]["samples"] == 40

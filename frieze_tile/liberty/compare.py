@@ -4,6 +4,7 @@ The fresh runs do not start from stored states as the characterisation does: eve
 at 1, and each read first writes its 0 through WWL and the bitlines, as the array is used. A
 precharge arc starts from a RBL that such a read has discharged."""
 
+import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -26,6 +27,20 @@ DISCHARGED_PCT = 2.0
 # corners (23 mV in 1 ns at ff_125 on sky130A, run check-1)
 PRECHARGE_GAP_NS = 0.05
 WATCH = 3
+
+
+# A fresh run ends on a whole number of STOP_GRID_NS. At a stop time of 39.815 ns ngspice failed
+# the precharge arc at ff_125 on sky130A with "timestep too small" (1.25e-23 s) at the stop time
+# itself, where the time steps left a remainder of rounding, while the same deck ran to 39.9 ns
+# (liberty-check of issue 19).
+STOP_GRID_NS = 0.1
+
+
+def stop_time(start, delay, slew):
+    """End of a fresh run in ns: WATCH times the table's delay and slew (and 1 ns) past the input
+    edge, rounded up to a whole number of STOP_GRID_NS."""
+    stop = start + WATCH * (delay + slew + 1.0)
+    return math.ceil(round(stop / STOP_GRID_NS, 6)) * STOP_GRID_NS
 
 
 def within(table_ns, fresh_ns):
@@ -123,7 +138,7 @@ def compare(job, path, workers=1, pins=None):
         slew_kind = "fall_transition" if kind == "cell_fall" else "rise_transition"
         # the run lasts WATCH times the table's delay and slew past the input edge, because a
         # breakpoint on the output would also stop the write and the read before the edge
-        stop = start + WATCH * (tables[kind][2][i, j] + tables[slew_kind][2][i, j] + 1.0)
+        stop = stop_time(start, tables[kind][2][i, j], tables[slew_kind][2][i, j])
         alter = [f"alter @v{node(port)}[pwl] = [ {waves.get(port, quiet[port])} ]" for port in touched]
         return transient(f"arc_{index}.txt", [f"v({node(pin)})", f"v({node(output)})"], 0.01, stop,
                          ARC_STEP_NS, alter=alter + [f"alter cload_{column(output)} {loads[j] * 1e-12:.6g}"])

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from frieze_tile import benches, sim
+from frieze_tile import benches, sim, sizing
 from frieze_tile.benches import access, dynamic
 from frieze_tile.kits import load_kit
 from frieze_tile.sizes import default_sizes_file, load_sizes
@@ -198,3 +198,47 @@ def test_a_read_with_pre_n_held_high_fails_both_rows(kit, corner, tmp_path, requ
     figures = access.access(bench_run(kit, "access", corner, tmp_path), precharge=False)
     assert "time_ns" not in figures
     assert figures["rbl_before_rwl_mv"] < row_min(kit.name, "read_rbl_before_rwl")
+
+
+def slowest_sample(kit_name, bench, figure, row):
+    """Seed, corner and printed figures of the slowest sample of a mismatch row's signoff run."""
+    config = tomllib.loads((ROOT / "signoff" / f"{CONFIGS[kit_name]}.toml").read_text())
+    rows = [spec for spec in config.get("spec", []) if spec.get("name") == row]
+    if len(rows) != 1 or len(rows[0].get("corners", [])) != 1:
+        pytest.fail(f"{row}: expected one row at one corner in signoff/{CONFIGS[kit_name]}.toml")
+    corner, samples = rows[0]["corners"][0], rows[0]["samples"]
+    found = {}
+    for seed in range(1, samples + 1):
+        found[seed] = printed(kit_name, bench, [figure, "time_ns"], f"{corner}_sample_{seed}")
+    seed = max(found, key=lambda s: found[s][figure])
+    return seed, corner, found[seed]
+
+
+def sample_run(kit, bench, corner, seed, folder):
+    """The netlist that signoff gave a sample, under the header that sizing writes for its seed."""
+    source = spec_folder(kit.name) / bench / f"{corner}_sample_{seed}" / "cells.spice"
+    if not source.is_file():
+        pytest.fail(f"{source} is missing")
+    spec = sizing.load_spec(kit)
+    where = next(c for c in spec.corners if c.name == corner)
+    return sizing.netlist_run(kit, source, where, load_timing(default_sizes_file(kit.name)), folder, seed)
+
+
+# The sizing draws its mismatch samples with a header of its own. The slowest sample of signoff's
+# row, run again under that header, must give the same write settle, so that the draw of the
+# sizing report and the samples of signoff are the same transistors.
+def test_the_sizing_draw_repeats_the_slowest_settle_sample(kit, tmp_path):
+    seed, corner, found = slowest_sample(kit.name, "settle", "time_ns", "write_settle_mismatch")
+    again = dynamic.write_settle(sample_run(kit, "settle", corner, seed, tmp_path))
+    assert again["time_ns"] == pytest.approx(found["time_ns"], rel=0.005)
+
+
+# The read of the sizing draw is C dV / I. At the slowest sample of signoff's read under mismatch
+# it must lie within 25% of the access time of the same sample, which tells a factor of 2 in
+# either sense.
+def test_the_sizing_read_draw_against_the_slowest_access_sample(tmp_path):
+    kit = load_kit("sky130A")
+    seed, corner, found = slowest_sample(kit.name, "access", "read0_least_time_ns", "read_access_mismatch")
+    run = sample_run(kit, "access", corner, seed, tmp_path)
+    second = dynamic.read_charge_time(run, row=access.ROW, neighbours=access.LEAST)["time_ns"]
+    assert found["read0_least_time_ns"] == pytest.approx(second, rel=0.25)

@@ -7,14 +7,14 @@ MACRO sram8t_array_13x9
   CLASS BLOCK ;
   FOREIGN sram8t_array_13x9 0 0 ;
   ORIGIN 1.04 1.04 ;
-  SIZE 65.99 BY 70 ;
+  SIZE 69.29 BY 103.44 ;
   SYMMETRY X Y ;
   PIN WWL[12]
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 56.305 11.97 56.535 ;
+        RECT 6.6 85.025 12.57 85.255 ;
     END
   END WWL[12]
   PIN WWL[11]
@@ -22,7 +22,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 53.835 11.97 54.065 ;
+        RECT 6.6 79.455 12.57 79.685 ;
     END
   END WWL[11]
   PIN WWL[10]
@@ -30,7 +30,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 47.815 11.97 48.045 ;
+        RECT 6.6 72.355 12.57 72.585 ;
     END
   END WWL[10]
   PIN WWL[9]
@@ -38,7 +38,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 45.345 11.97 45.575 ;
+        RECT 6.6 66.785 12.57 67.015 ;
     END
   END WWL[9]
   PIN WWL[8]
@@ -46,7 +46,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 39.325 11.97 39.555 ;
+        RECT 6.6 59.685 12.57 59.915 ;
     END
   END WWL[8]
   PIN WWL[7]
@@ -54,7 +54,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 36.855 11.97 37.085 ;
+        RECT 6.6 54.115 12.57 54.345 ;
     END
   END WWL[7]
   PIN WWL[6]
@@ -62,7 +62,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 30.835 11.97 31.065 ;
+        RECT 6.6 47.015 12.57 47.245 ;
     END
   END WWL[6]
   PIN WWL[5]
@@ -70,7 +70,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 28.365 11.97 28.595 ;
+        RECT 6.6 41.445 12.57 41.675 ;
     END
   END WWL[5]
   PIN WWL[4]
@@ -78,7 +78,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 22.345 11.97 22.575 ;
+        RECT 6.6 34.345 12.57 34.575 ;
     END
   END WWL[4]
   PIN WWL[3]
@@ -86,7 +86,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 19.875 11.97 20.105 ;
+        RECT 6.6 28.775 12.57 29.005 ;
     END
   END WWL[3]
   PIN WWL[2]
@@ -94,7 +94,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 13.855 11.97 14.085 ;
+        RECT 6.6 21.675 12.57 21.905 ;
     END
   END WWL[2]
   PIN WWL[1]
@@ -102,7 +102,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 11.385 11.97 11.615 ;
+        RECT 6.6 16.105 12.57 16.335 ;
     END
   END WWL[1]
   PIN WWL[0]
@@ -110,7 +110,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 5.365 11.97 5.595 ;
+        RECT 6.6 9.005 12.57 9.235 ;
     END
   END WWL[0]
   PIN RWL[12]
@@ -118,7 +118,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 55.935 11.97 56.165 ;
+        RECT 6.6 84.655 12.57 84.885 ;
     END
   END RWL[12]
   PIN RWL[11]
@@ -126,7 +126,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 54.205 11.97 54.435 ;
+        RECT 6.6 79.825 12.57 80.055 ;
     END
   END RWL[11]
   PIN RWL[10]
@@ -134,7 +134,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 47.445 11.97 47.675 ;
+        RECT 6.6 71.985 12.57 72.215 ;
     END
   END RWL[10]
   PIN RWL[9]
@@ -142,7 +142,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 45.715 11.97 45.945 ;
+        RECT 6.6 67.155 12.57 67.385 ;
     END
   END RWL[9]
   PIN RWL[8]
@@ -150,7 +150,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 38.955 11.97 39.185 ;
+        RECT 6.6 59.315 12.57 59.545 ;
     END
   END RWL[8]
   PIN RWL[7]
@@ -158,7 +158,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 37.225 11.97 37.455 ;
+        RECT 6.6 54.485 12.57 54.715 ;
     END
   END RWL[7]
   PIN RWL[6]
@@ -166,7 +166,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 30.465 11.97 30.695 ;
+        RECT 6.6 46.645 12.57 46.875 ;
     END
   END RWL[6]
   PIN RWL[5]
@@ -174,7 +174,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 28.735 11.97 28.965 ;
+        RECT 6.6 41.815 12.57 42.045 ;
     END
   END RWL[5]
   PIN RWL[4]
@@ -182,7 +182,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 21.975 11.97 22.205 ;
+        RECT 6.6 33.975 12.57 34.205 ;
     END
   END RWL[4]
   PIN RWL[3]
@@ -190,7 +190,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 20.245 11.97 20.475 ;
+        RECT 6.6 29.145 12.57 29.375 ;
     END
   END RWL[3]
   PIN RWL[2]
@@ -198,7 +198,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 13.485 11.97 13.715 ;
+        RECT 6.6 21.305 12.57 21.535 ;
     END
   END RWL[2]
   PIN RWL[1]
@@ -206,7 +206,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 11.755 11.97 11.985 ;
+        RECT 6.6 16.475 12.57 16.705 ;
     END
   END RWL[1]
   PIN RWL[0]
@@ -214,7 +214,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 4.995 11.97 5.225 ;
+        RECT 6.6 8.635 12.57 8.865 ;
     END
   END RWL[0]
   PIN WBL[8]
@@ -222,7 +222,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 53.74 4.105 54 8.63 ;
+        RECT 56.44 6.195 56.7 12.81 ;
     END
   END WBL[8]
   PIN WBL[7]
@@ -230,7 +230,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 48.21 4.105 48.47 8.63 ;
+        RECT 50.61 6.195 50.87 12.81 ;
     END
   END WBL[7]
   PIN WBL[6]
@@ -238,7 +238,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 41.91 4.105 42.17 8.63 ;
+        RECT 44.01 6.195 44.27 12.81 ;
     END
   END WBL[6]
   PIN WBL[5]
@@ -246,7 +246,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 36.38 4.105 36.64 8.63 ;
+        RECT 38.18 6.195 38.44 12.81 ;
     END
   END WBL[5]
   PIN WBL[4]
@@ -254,7 +254,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 30.85 4.105 31.11 8.63 ;
+        RECT 32.35 6.195 32.61 12.81 ;
     END
   END WBL[4]
   PIN WBL[3]
@@ -262,7 +262,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 25.32 4.105 25.58 8.63 ;
+        RECT 26.52 6.195 26.78 12.81 ;
     END
   END WBL[3]
   PIN WBL[2]
@@ -270,7 +270,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 19.02 4.105 19.28 8.63 ;
+        RECT 19.92 6.195 20.18 12.81 ;
     END
   END WBL[2]
   PIN WBL[1]
@@ -278,7 +278,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 13.49 4.105 13.75 8.63 ;
+        RECT 14.09 6.195 14.35 12.81 ;
     END
   END WBL[1]
   PIN WBL[0]
@@ -286,7 +286,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 7.96 4.105 8.22 8.63 ;
+        RECT 8.26 6.195 8.52 12.81 ;
     END
   END WBL[0]
   PIN WBLB[8]
@@ -294,7 +294,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 54.3 4.105 54.56 8.63 ;
+        RECT 57 6.195 57.26 12.81 ;
     END
   END WBLB[8]
   PIN WBLB[7]
@@ -302,7 +302,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 48.77 4.105 49.03 8.63 ;
+        RECT 51.17 6.195 51.43 12.81 ;
     END
   END WBLB[7]
   PIN WBLB[6]
@@ -310,7 +310,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 42.47 4.105 42.73 8.63 ;
+        RECT 44.57 6.195 44.83 12.81 ;
     END
   END WBLB[6]
   PIN WBLB[5]
@@ -318,7 +318,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 36.94 4.105 37.2 8.63 ;
+        RECT 38.74 6.195 39 12.81 ;
     END
   END WBLB[5]
   PIN WBLB[4]
@@ -326,7 +326,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 31.41 4.105 31.67 8.63 ;
+        RECT 32.91 6.195 33.17 12.81 ;
     END
   END WBLB[4]
   PIN WBLB[3]
@@ -334,7 +334,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 25.88 4.105 26.14 8.63 ;
+        RECT 27.08 6.195 27.34 12.81 ;
     END
   END WBLB[3]
   PIN WBLB[2]
@@ -342,7 +342,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 19.58 4.105 19.84 8.63 ;
+        RECT 20.48 6.195 20.74 12.81 ;
     END
   END WBLB[2]
   PIN WBLB[1]
@@ -350,7 +350,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 14.05 4.105 14.31 8.63 ;
+        RECT 14.65 6.195 14.91 12.81 ;
     END
   END WBLB[1]
   PIN WBLB[0]
@@ -358,7 +358,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 8.52 4.105 8.78 8.63 ;
+        RECT 8.82 6.195 9.08 12.81 ;
     END
   END WBLB[0]
   PIN RBL[8]
@@ -366,7 +366,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 57.2 4.105 57.46 8.63 ;
+        RECT 60.2 6.195 60.46 12.81 ;
     END
   END RBL[8]
   PIN RBL[7]
@@ -374,7 +374,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 51.67 4.105 51.93 8.63 ;
+        RECT 54.37 6.195 54.63 12.81 ;
     END
   END RBL[7]
   PIN RBL[6]
@@ -382,7 +382,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 45.37 4.105 45.63 8.63 ;
+        RECT 47.77 6.195 48.03 12.81 ;
     END
   END RBL[6]
   PIN RBL[5]
@@ -390,7 +390,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 39.84 4.105 40.1 8.63 ;
+        RECT 41.94 6.195 42.2 12.81 ;
     END
   END RBL[5]
   PIN RBL[4]
@@ -398,7 +398,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 34.31 4.105 34.57 8.63 ;
+        RECT 36.11 6.195 36.37 12.81 ;
     END
   END RBL[4]
   PIN RBL[3]
@@ -406,7 +406,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 28.78 4.105 29.04 8.63 ;
+        RECT 30.28 6.195 30.54 12.81 ;
     END
   END RBL[3]
   PIN RBL[2]
@@ -414,7 +414,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 22.48 4.105 22.74 8.63 ;
+        RECT 23.68 6.195 23.94 12.81 ;
     END
   END RBL[2]
   PIN RBL[1]
@@ -422,7 +422,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 16.95 4.105 17.21 8.63 ;
+        RECT 17.85 6.195 18.11 12.81 ;
     END
   END RBL[1]
   PIN RBL[0]
@@ -430,7 +430,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 11.42 4.105 11.68 8.63 ;
+        RECT 12.02 6.195 12.28 12.81 ;
     END
   END RBL[0]
   PIN PRE_N
@@ -438,7 +438,7 @@ MACRO sram8t_array_13x9
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.16 65.35 11.97 65.58 ;
+        RECT 6.46 98.25 12.57 98.48 ;
     END
   END PRE_N
   PIN VDD
@@ -446,7 +446,7 @@ MACRO sram8t_array_13x9
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 46.035 4.085 46.295 63.835 ;
+        RECT 48.435 6.175 48.695 95.185 ;
     END
   END VDD
   PIN VSS
@@ -454,200 +454,200 @@ MACRO sram8t_array_13x9
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT -0.14 0 64.05 0.295 ;
+        RECT -0.14 0 67.35 0.295 ;
         RECT 4.78 0.295 5.01 0.435 ;
-        RECT 10.31 0.295 10.54 0.435 ;
-        RECT 15.84 0.295 16.07 0.435 ;
-        RECT 21.37 0.295 21.6 0.435 ;
-        RECT 27.67 0.295 27.9 0.435 ;
-        RECT 33.2 0.295 33.43 0.435 ;
-        RECT 38.73 0.295 38.96 0.435 ;
-        RECT 44.26 0.295 44.49 0.435 ;
-        RECT 50.56 0.295 50.79 0.435 ;
-        RECT 56.09 0.295 56.32 0.435 ;
-        RECT 61.62 0.295 61.85 0.435 ;
+        RECT 10.61 0.295 10.84 0.435 ;
+        RECT 16.44 0.295 16.67 0.435 ;
+        RECT 22.27 0.295 22.5 0.435 ;
+        RECT 28.87 0.295 29.1 0.435 ;
+        RECT 34.7 0.295 34.93 0.435 ;
+        RECT 40.53 0.295 40.76 0.435 ;
+        RECT 46.36 0.295 46.59 0.435 ;
+        RECT 52.96 0.295 53.19 0.435 ;
+        RECT 58.79 0.295 59.02 0.435 ;
+        RECT 64.62 0.295 64.85 0.435 ;
     END
   END VSS
   OBS
       LAYER li1 ;
-        RECT -1.04 -1.04 64.95 68.96 ;
+        RECT -1.04 -1.04 68.25 102.4 ;
       LAYER met1 ;
-        RECT -1.04 -1.04 -0.14 65.72 ;
-        RECT -0.14 -1.04 64.05 -0.14 ;
-        RECT 64.05 -1.04 64.95 65.72 ;
-        RECT -0.14 0.435 6.16 65.72 ;
-        RECT 6.16 0.435 11.97 4.855 ;
-        RECT 11.97 0.435 64.05 65.72 ;
-        RECT 6.16 5.735 11.97 11.245 ;
-        RECT 6.16 12.125 11.97 13.345 ;
-        RECT 6.16 14.225 11.97 19.735 ;
-        RECT 6.16 20.615 11.97 21.835 ;
-        RECT 6.16 22.715 11.97 28.225 ;
-        RECT 6.16 29.105 11.97 30.325 ;
-        RECT 6.16 31.205 11.97 36.715 ;
-        RECT 6.16 37.595 11.97 38.815 ;
-        RECT 6.16 39.695 11.97 45.205 ;
-        RECT 6.16 46.085 11.97 47.305 ;
-        RECT 6.16 48.185 11.97 53.695 ;
-        RECT 6.16 54.575 11.97 55.795 ;
-        RECT 6.16 56.675 11.97 65.21 ;
-        RECT -1.04 65.72 64.95 68.96 ;
+        RECT -1.04 -1.04 -0.14 98.62 ;
+        RECT -0.14 -1.04 67.35 -0.14 ;
+        RECT 67.35 -1.04 68.25 98.62 ;
+        RECT -0.14 0.435 6.46 98.62 ;
+        RECT 6.46 0.435 12.57 8.495 ;
+        RECT 12.57 0.435 67.35 98.62 ;
+        RECT 6.46 9.375 12.57 15.965 ;
+        RECT 6.46 16.845 12.57 21.165 ;
+        RECT 6.46 22.045 12.57 28.635 ;
+        RECT 6.46 29.515 12.57 33.835 ;
+        RECT 6.46 34.715 12.57 41.305 ;
+        RECT 6.46 42.185 12.57 46.505 ;
+        RECT 6.46 47.385 12.57 53.975 ;
+        RECT 6.46 54.855 12.57 59.175 ;
+        RECT 6.46 60.055 12.57 66.645 ;
+        RECT 6.46 67.525 12.57 71.845 ;
+        RECT 6.46 72.725 12.57 79.315 ;
+        RECT 6.46 80.195 12.57 84.515 ;
+        RECT 6.46 85.395 12.57 98.11 ;
+        RECT -1.04 98.62 68.25 102.4 ;
       LAYER met2 ;
-        RECT -1.04 -1.04 64.19 -0.14 ;
-        RECT 64.19 -1.04 64.95 0.435 ;
+        RECT -1.04 -1.04 67.49 -0.14 ;
+        RECT 67.49 -1.04 68.25 0.435 ;
         RECT -1.04 -0.14 -0.28 0.575 ;
         RECT -0.28 0.435 4.64 0.575 ;
-        RECT 5.15 0.435 10.17 0.575 ;
-        RECT 10.68 0.435 15.7 0.575 ;
-        RECT 16.21 0.435 21.23 0.575 ;
-        RECT 21.74 0.435 27.53 0.575 ;
-        RECT 28.04 0.435 33.06 0.575 ;
-        RECT 33.57 0.435 38.59 0.575 ;
-        RECT 39.1 0.435 44.12 0.575 ;
-        RECT 44.63 0.435 50.42 0.575 ;
-        RECT 50.93 0.435 55.95 0.575 ;
-        RECT 56.46 0.435 61.48 0.575 ;
-        RECT 61.99 0.435 64.95 3.945 ;
-        RECT -1.04 0.575 61.99 3.945 ;
-        RECT -1.04 3.945 45.77 4.105 ;
-        RECT 45.77 3.945 45.895 8.63 ;
-        RECT 46.435 3.945 64.95 4.105 ;
-        RECT -1.04 4.105 7.82 4.855 ;
-        RECT 8.36 4.105 8.38 4.855 ;
-        RECT 8.92 4.105 11.28 4.855 ;
-        RECT 11.82 4.105 13.35 4.855 ;
-        RECT 13.89 4.105 13.91 8.63 ;
-        RECT 14.45 4.105 16.81 8.63 ;
-        RECT 17.35 4.105 18.88 8.63 ;
-        RECT 19.42 4.105 19.44 8.63 ;
-        RECT 19.98 4.105 22.34 8.63 ;
-        RECT 22.88 4.105 25.18 8.63 ;
-        RECT 25.72 4.105 25.74 8.63 ;
-        RECT 26.28 4.105 28.64 8.63 ;
-        RECT 29.18 4.105 30.71 8.63 ;
-        RECT 31.25 4.105 31.27 8.63 ;
-        RECT 31.81 4.105 34.17 8.63 ;
-        RECT 34.71 4.105 36.24 8.63 ;
-        RECT 36.78 4.105 36.8 8.63 ;
-        RECT 37.34 4.105 39.7 8.63 ;
-        RECT 40.24 4.105 41.77 8.63 ;
-        RECT 42.31 4.105 42.33 8.63 ;
-        RECT 42.87 4.105 45.23 8.63 ;
-        RECT 46.435 4.105 48.07 8.63 ;
-        RECT 48.61 4.105 48.63 8.63 ;
-        RECT 49.17 4.105 51.53 8.63 ;
-        RECT 52.07 4.105 53.6 8.63 ;
-        RECT 54.14 4.105 54.16 8.63 ;
-        RECT 54.7 4.105 57.06 8.63 ;
-        RECT 57.6 4.105 64.95 63.975 ;
-        RECT -1.04 4.855 6.16 5.735 ;
-        RECT 12.11 4.855 13.35 5.735 ;
-        RECT -1.04 5.735 7.82 8.63 ;
-        RECT 8.36 5.735 8.38 8.63 ;
-        RECT 8.92 5.735 11.28 8.63 ;
-        RECT 11.82 5.735 13.35 8.63 ;
-        RECT -1.04 8.63 45.895 11.245 ;
-        RECT 46.435 8.63 57.6 63.975 ;
-        RECT -1.04 11.245 6.16 12.125 ;
-        RECT 12.11 11.245 45.895 56.675 ;
-        RECT -1.04 12.125 12.11 13.345 ;
-        RECT -1.04 13.345 6.16 14.225 ;
-        RECT -1.04 14.225 12.11 19.735 ;
-        RECT -1.04 19.735 6.16 20.615 ;
-        RECT -1.04 20.615 12.11 21.835 ;
-        RECT -1.04 21.835 6.16 22.715 ;
-        RECT -1.04 22.715 12.11 28.225 ;
-        RECT -1.04 28.225 6.16 29.105 ;
-        RECT -1.04 29.105 12.11 30.325 ;
-        RECT -1.04 30.325 6.16 31.205 ;
-        RECT -1.04 31.205 12.11 36.715 ;
-        RECT -1.04 36.715 6.16 37.595 ;
-        RECT -1.04 37.595 12.11 38.815 ;
-        RECT -1.04 38.815 6.16 39.695 ;
-        RECT -1.04 39.695 12.11 45.205 ;
-        RECT -1.04 45.205 6.16 46.085 ;
-        RECT -1.04 46.085 12.11 47.305 ;
-        RECT -1.04 47.305 6.16 48.185 ;
-        RECT -1.04 48.185 12.11 53.695 ;
-        RECT -1.04 53.695 6.16 54.575 ;
-        RECT -1.04 54.575 12.11 55.795 ;
-        RECT -1.04 55.795 6.16 56.675 ;
-        RECT -1.04 56.675 45.895 63.975 ;
-        RECT -1.04 63.975 64.95 65.21 ;
-        RECT -1.04 65.21 6.02 65.72 ;
-        RECT 12.11 65.21 64.95 65.72 ;
-        RECT -1.04 65.72 64.95 68.96 ;
+        RECT 5.15 0.435 10.47 0.575 ;
+        RECT 10.98 0.435 16.3 0.575 ;
+        RECT 16.81 0.435 22.13 0.575 ;
+        RECT 22.64 0.435 28.73 0.575 ;
+        RECT 29.24 0.435 34.56 0.575 ;
+        RECT 35.07 0.435 40.39 0.575 ;
+        RECT 40.9 0.435 46.22 0.575 ;
+        RECT 46.73 0.435 52.82 0.575 ;
+        RECT 53.33 0.435 58.65 0.575 ;
+        RECT 59.16 0.435 64.48 0.575 ;
+        RECT 64.99 0.435 68.25 6.035 ;
+        RECT -1.04 0.575 64.99 6.035 ;
+        RECT -1.04 6.035 48.17 6.195 ;
+        RECT 48.17 6.035 48.295 12.81 ;
+        RECT 48.835 6.035 68.25 6.195 ;
+        RECT -1.04 6.195 8.12 8.495 ;
+        RECT 8.66 6.195 8.68 8.495 ;
+        RECT 9.22 6.195 11.88 8.495 ;
+        RECT 12.42 6.195 13.95 8.495 ;
+        RECT 14.49 6.195 14.51 12.81 ;
+        RECT 15.05 6.195 17.71 12.81 ;
+        RECT 18.25 6.195 19.78 12.81 ;
+        RECT 20.32 6.195 20.34 12.81 ;
+        RECT 20.88 6.195 23.54 12.81 ;
+        RECT 24.08 6.195 26.38 12.81 ;
+        RECT 26.92 6.195 26.94 12.81 ;
+        RECT 27.48 6.195 30.14 12.81 ;
+        RECT 30.68 6.195 32.21 12.81 ;
+        RECT 32.75 6.195 32.77 12.81 ;
+        RECT 33.31 6.195 35.97 12.81 ;
+        RECT 36.51 6.195 38.04 12.81 ;
+        RECT 38.58 6.195 38.6 12.81 ;
+        RECT 39.14 6.195 41.8 12.81 ;
+        RECT 42.34 6.195 43.87 12.81 ;
+        RECT 44.41 6.195 44.43 12.81 ;
+        RECT 44.97 6.195 47.63 12.81 ;
+        RECT 48.835 6.195 50.47 12.81 ;
+        RECT 51.01 6.195 51.03 12.81 ;
+        RECT 51.57 6.195 54.23 12.81 ;
+        RECT 54.77 6.195 56.3 12.81 ;
+        RECT 56.84 6.195 56.86 12.81 ;
+        RECT 57.4 6.195 60.06 12.81 ;
+        RECT 60.6 6.195 68.25 95.325 ;
+        RECT -1.04 8.495 6.46 9.375 ;
+        RECT 12.71 8.495 13.95 9.375 ;
+        RECT -1.04 9.375 8.12 12.81 ;
+        RECT 8.66 9.375 8.68 12.81 ;
+        RECT 9.22 9.375 11.88 12.81 ;
+        RECT 12.42 9.375 13.95 12.81 ;
+        RECT -1.04 12.81 48.295 15.965 ;
+        RECT 48.835 12.81 60.6 95.325 ;
+        RECT -1.04 15.965 6.46 16.845 ;
+        RECT 12.71 15.965 48.295 85.395 ;
+        RECT -1.04 16.845 12.71 21.165 ;
+        RECT -1.04 21.165 6.46 22.045 ;
+        RECT -1.04 22.045 12.71 28.635 ;
+        RECT -1.04 28.635 6.46 29.515 ;
+        RECT -1.04 29.515 12.71 33.835 ;
+        RECT -1.04 33.835 6.46 34.715 ;
+        RECT -1.04 34.715 12.71 41.305 ;
+        RECT -1.04 41.305 6.46 42.185 ;
+        RECT -1.04 42.185 12.71 46.505 ;
+        RECT -1.04 46.505 6.46 47.385 ;
+        RECT -1.04 47.385 12.71 53.975 ;
+        RECT -1.04 53.975 6.46 54.855 ;
+        RECT -1.04 54.855 12.71 59.175 ;
+        RECT -1.04 59.175 6.46 60.055 ;
+        RECT -1.04 60.055 12.71 66.645 ;
+        RECT -1.04 66.645 6.46 67.525 ;
+        RECT -1.04 67.525 12.71 71.845 ;
+        RECT -1.04 71.845 6.46 72.725 ;
+        RECT -1.04 72.725 12.71 79.315 ;
+        RECT -1.04 79.315 6.46 80.195 ;
+        RECT -1.04 80.195 12.71 84.515 ;
+        RECT -1.04 84.515 6.46 85.395 ;
+        RECT -1.04 85.395 48.295 95.325 ;
+        RECT -1.04 95.325 12.71 98.11 ;
+        RECT 12.71 95.325 68.25 98.62 ;
+        RECT -1.04 98.11 6.32 98.62 ;
+        RECT -1.04 98.62 68.25 102.4 ;
         RECT 2.43 0 2.69 0.435 ;
         RECT 2.99 0 3.25 0.435 ;
-        RECT 5.89 0 6.15 0.435 ;
-        RECT 7.96 0 8.22 0.435 ;
-        RECT 8.52 0 8.78 0.435 ;
-        RECT 11.42 0 11.68 0.435 ;
-        RECT 13.49 0 13.75 0.435 ;
-        RECT 14.05 0 14.31 0.435 ;
-        RECT 16.95 0 17.21 0.435 ;
-        RECT 19.02 0 19.28 0.435 ;
-        RECT 19.58 0 19.84 0.435 ;
-        RECT 22.48 0 22.74 0.435 ;
-        RECT 25.32 0 25.58 0.435 ;
-        RECT 25.88 0 26.14 0.435 ;
-        RECT 28.78 0 29.04 0.435 ;
-        RECT 30.85 0 31.11 0.435 ;
-        RECT 31.41 0 31.67 0.435 ;
-        RECT 34.31 0 34.57 0.435 ;
-        RECT 36.38 0 36.64 0.435 ;
-        RECT 36.94 0 37.2 0.435 ;
-        RECT 39.84 0 40.1 0.435 ;
-        RECT 41.91 0 42.17 0.435 ;
-        RECT 42.47 0 42.73 0.435 ;
-        RECT 45.37 0 45.63 0.435 ;
-        RECT 48.21 0 48.47 0.435 ;
-        RECT 48.77 0 49.03 0.435 ;
-        RECT 51.67 0 51.93 0.435 ;
-        RECT 53.74 0 54 0.435 ;
-        RECT 54.3 0 54.56 0.435 ;
-        RECT 57.2 0 57.46 0.435 ;
-        RECT 59.27 0 59.53 0.435 ;
-        RECT 59.83 0 60.09 0.435 ;
-        RECT 62.73 0 62.99 0.435 ;
-        RECT 7.96 11.245 8.22 12.125 ;
-        RECT 8.52 11.245 8.78 12.125 ;
-        RECT 11.42 11.245 11.68 12.125 ;
-        RECT 7.96 13.345 8.22 14.225 ;
-        RECT 8.52 13.345 8.78 14.225 ;
-        RECT 11.42 13.345 11.68 14.225 ;
-        RECT 7.96 19.735 8.22 20.615 ;
-        RECT 8.52 19.735 8.78 20.615 ;
-        RECT 11.42 19.735 11.68 20.615 ;
-        RECT 7.96 21.835 8.22 22.715 ;
-        RECT 8.52 21.835 8.78 22.715 ;
-        RECT 11.42 21.835 11.68 22.715 ;
-        RECT 7.96 28.225 8.22 29.105 ;
-        RECT 8.52 28.225 8.78 29.105 ;
-        RECT 11.42 28.225 11.68 29.105 ;
-        RECT 7.96 30.325 8.22 31.205 ;
-        RECT 8.52 30.325 8.78 31.205 ;
-        RECT 11.42 30.325 11.68 31.205 ;
-        RECT 7.96 36.715 8.22 37.595 ;
-        RECT 8.52 36.715 8.78 37.595 ;
-        RECT 11.42 36.715 11.68 37.595 ;
-        RECT 7.96 38.815 8.22 39.695 ;
-        RECT 8.52 38.815 8.78 39.695 ;
-        RECT 11.42 38.815 11.68 39.695 ;
-        RECT 7.96 45.205 8.22 46.085 ;
-        RECT 8.52 45.205 8.78 46.085 ;
-        RECT 11.42 45.205 11.68 46.085 ;
-        RECT 7.96 47.305 8.22 48.185 ;
-        RECT 8.52 47.305 8.78 48.185 ;
-        RECT 11.42 47.305 11.68 48.185 ;
-        RECT 7.96 53.695 8.22 54.575 ;
-        RECT 8.52 53.695 8.78 54.575 ;
-        RECT 11.42 53.695 11.68 54.575 ;
-        RECT 7.96 55.795 8.22 56.675 ;
-        RECT 8.52 55.795 8.78 56.675 ;
-        RECT 11.42 55.795 11.68 56.675 ;
-        RECT 6.02 65.21 6.15 65.72 ;
-        RECT 11.42 65.21 11.68 65.72 ;
+        RECT 6.19 0 6.45 0.435 ;
+        RECT 8.26 0 8.52 0.435 ;
+        RECT 8.82 0 9.08 0.435 ;
+        RECT 12.02 0 12.28 0.435 ;
+        RECT 14.09 0 14.35 0.435 ;
+        RECT 14.65 0 14.91 0.435 ;
+        RECT 17.85 0 18.11 0.435 ;
+        RECT 19.92 0 20.18 0.435 ;
+        RECT 20.48 0 20.74 0.435 ;
+        RECT 23.68 0 23.94 0.435 ;
+        RECT 26.52 0 26.78 0.435 ;
+        RECT 27.08 0 27.34 0.435 ;
+        RECT 30.28 0 30.54 0.435 ;
+        RECT 32.35 0 32.61 0.435 ;
+        RECT 32.91 0 33.17 0.435 ;
+        RECT 36.11 0 36.37 0.435 ;
+        RECT 38.18 0 38.44 0.435 ;
+        RECT 38.74 0 39 0.435 ;
+        RECT 41.94 0 42.2 0.435 ;
+        RECT 44.01 0 44.27 0.435 ;
+        RECT 44.57 0 44.83 0.435 ;
+        RECT 47.77 0 48.03 0.435 ;
+        RECT 50.61 0 50.87 0.435 ;
+        RECT 51.17 0 51.43 0.435 ;
+        RECT 54.37 0 54.63 0.435 ;
+        RECT 56.44 0 56.7 0.435 ;
+        RECT 57 0 57.26 0.435 ;
+        RECT 60.2 0 60.46 0.435 ;
+        RECT 62.27 0 62.53 0.435 ;
+        RECT 62.83 0 63.09 0.435 ;
+        RECT 66.03 0 66.29 0.435 ;
+        RECT 8.26 15.965 8.52 16.845 ;
+        RECT 8.82 15.965 9.08 16.845 ;
+        RECT 12.02 15.965 12.28 16.845 ;
+        RECT 8.26 21.165 8.52 22.045 ;
+        RECT 8.82 21.165 9.08 22.045 ;
+        RECT 12.02 21.165 12.28 22.045 ;
+        RECT 8.26 28.635 8.52 29.515 ;
+        RECT 8.82 28.635 9.08 29.515 ;
+        RECT 12.02 28.635 12.28 29.515 ;
+        RECT 8.26 33.835 8.52 34.715 ;
+        RECT 8.82 33.835 9.08 34.715 ;
+        RECT 12.02 33.835 12.28 34.715 ;
+        RECT 8.26 41.305 8.52 42.185 ;
+        RECT 8.82 41.305 9.08 42.185 ;
+        RECT 12.02 41.305 12.28 42.185 ;
+        RECT 8.26 46.505 8.52 47.385 ;
+        RECT 8.82 46.505 9.08 47.385 ;
+        RECT 12.02 46.505 12.28 47.385 ;
+        RECT 8.26 53.975 8.52 54.855 ;
+        RECT 8.82 53.975 9.08 54.855 ;
+        RECT 12.02 53.975 12.28 54.855 ;
+        RECT 8.26 59.175 8.52 60.055 ;
+        RECT 8.82 59.175 9.08 60.055 ;
+        RECT 12.02 59.175 12.28 60.055 ;
+        RECT 8.26 66.645 8.52 67.525 ;
+        RECT 8.82 66.645 9.08 67.525 ;
+        RECT 12.02 66.645 12.28 67.525 ;
+        RECT 8.26 71.845 8.52 72.725 ;
+        RECT 8.82 71.845 9.08 72.725 ;
+        RECT 12.02 71.845 12.28 72.725 ;
+        RECT 8.26 79.315 8.52 80.195 ;
+        RECT 8.82 79.315 9.08 80.195 ;
+        RECT 12.02 79.315 12.28 80.195 ;
+        RECT 8.26 84.515 8.52 85.395 ;
+        RECT 8.82 84.515 9.08 85.395 ;
+        RECT 12.02 84.515 12.28 85.395 ;
+        RECT 6.32 98.11 6.45 98.62 ;
+        RECT 12.02 98.11 12.28 98.62 ;
   END
 END sram8t_array_13x9
 

@@ -7,14 +7,14 @@ MACRO sram8t_col16
   CLASS BLOCK ;
   FOREIGN sram8t_col16 0 0 ;
   ORIGIN 1.04 1.04 ;
-  SIZE 20.21 BY 82.735 ;
+  SIZE 21.11 BY 122.445 ;
   SYMMETRY X Y ;
   PIN WWL[15]
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 70.815 11.83 71.045 ;
+        RECT 6.6 104.795 12.43 105.025 ;
     END
   END WWL[15]
   PIN WWL[14]
@@ -22,7 +22,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 64.795 11.83 65.025 ;
+        RECT 6.6 97.695 12.43 97.925 ;
     END
   END WWL[14]
   PIN WWL[13]
@@ -30,7 +30,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 62.325 11.83 62.555 ;
+        RECT 6.6 92.125 12.43 92.355 ;
     END
   END WWL[13]
   PIN WWL[12]
@@ -38,7 +38,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 56.305 11.83 56.535 ;
+        RECT 6.6 85.025 12.43 85.255 ;
     END
   END WWL[12]
   PIN WWL[11]
@@ -46,7 +46,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 53.835 11.83 54.065 ;
+        RECT 6.6 79.455 12.43 79.685 ;
     END
   END WWL[11]
   PIN WWL[10]
@@ -54,7 +54,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 47.815 11.83 48.045 ;
+        RECT 6.6 72.355 12.43 72.585 ;
     END
   END WWL[10]
   PIN WWL[9]
@@ -62,7 +62,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 45.345 11.83 45.575 ;
+        RECT 6.6 66.785 12.43 67.015 ;
     END
   END WWL[9]
   PIN WWL[8]
@@ -70,7 +70,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 39.325 11.83 39.555 ;
+        RECT 6.6 59.685 12.43 59.915 ;
     END
   END WWL[8]
   PIN WWL[7]
@@ -78,7 +78,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 36.855 11.83 37.085 ;
+        RECT 6.6 54.115 12.43 54.345 ;
     END
   END WWL[7]
   PIN WWL[6]
@@ -86,7 +86,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 30.835 11.83 31.065 ;
+        RECT 6.6 47.015 12.43 47.245 ;
     END
   END WWL[6]
   PIN WWL[5]
@@ -94,7 +94,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 28.365 11.83 28.595 ;
+        RECT 6.6 41.445 12.43 41.675 ;
     END
   END WWL[5]
   PIN WWL[4]
@@ -102,7 +102,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 22.345 11.83 22.575 ;
+        RECT 6.6 34.345 12.43 34.575 ;
     END
   END WWL[4]
   PIN WWL[3]
@@ -110,7 +110,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 19.875 11.83 20.105 ;
+        RECT 6.6 28.775 12.43 29.005 ;
     END
   END WWL[3]
   PIN WWL[2]
@@ -118,7 +118,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 13.855 11.83 14.085 ;
+        RECT 6.6 21.675 12.43 21.905 ;
     END
   END WWL[2]
   PIN WWL[1]
@@ -126,7 +126,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 11.385 11.83 11.615 ;
+        RECT 6.6 16.105 12.43 16.335 ;
     END
   END WWL[1]
   PIN WWL[0]
@@ -134,7 +134,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 5.365 11.83 5.595 ;
+        RECT 6.6 9.005 12.43 9.235 ;
     END
   END WWL[0]
   PIN RWL[15]
@@ -142,7 +142,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 71.185 11.83 71.415 ;
+        RECT 6.6 105.165 12.43 105.395 ;
     END
   END RWL[15]
   PIN RWL[14]
@@ -150,7 +150,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 64.425 11.83 64.655 ;
+        RECT 6.6 97.325 12.43 97.555 ;
     END
   END RWL[14]
   PIN RWL[13]
@@ -158,7 +158,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 62.695 11.83 62.925 ;
+        RECT 6.6 92.495 12.43 92.725 ;
     END
   END RWL[13]
   PIN RWL[12]
@@ -166,7 +166,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 55.935 11.83 56.165 ;
+        RECT 6.6 84.655 12.43 84.885 ;
     END
   END RWL[12]
   PIN RWL[11]
@@ -174,7 +174,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 54.205 11.83 54.435 ;
+        RECT 6.6 79.825 12.43 80.055 ;
     END
   END RWL[11]
   PIN RWL[10]
@@ -182,7 +182,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 47.445 11.83 47.675 ;
+        RECT 6.6 71.985 12.43 72.215 ;
     END
   END RWL[10]
   PIN RWL[9]
@@ -190,7 +190,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 45.715 11.83 45.945 ;
+        RECT 6.6 67.155 12.43 67.385 ;
     END
   END RWL[9]
   PIN RWL[8]
@@ -198,7 +198,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 38.955 11.83 39.185 ;
+        RECT 6.6 59.315 12.43 59.545 ;
     END
   END RWL[8]
   PIN RWL[7]
@@ -206,7 +206,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 37.225 11.83 37.455 ;
+        RECT 6.6 54.485 12.43 54.715 ;
     END
   END RWL[7]
   PIN RWL[6]
@@ -214,7 +214,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 30.465 11.83 30.695 ;
+        RECT 6.6 46.645 12.43 46.875 ;
     END
   END RWL[6]
   PIN RWL[5]
@@ -222,7 +222,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 28.735 11.83 28.965 ;
+        RECT 6.6 41.815 12.43 42.045 ;
     END
   END RWL[5]
   PIN RWL[4]
@@ -230,7 +230,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 21.975 11.83 22.205 ;
+        RECT 6.6 33.975 12.43 34.205 ;
     END
   END RWL[4]
   PIN RWL[3]
@@ -238,7 +238,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 20.245 11.83 20.475 ;
+        RECT 6.6 29.145 12.43 29.375 ;
     END
   END RWL[3]
   PIN RWL[2]
@@ -246,7 +246,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 13.485 11.83 13.715 ;
+        RECT 6.6 21.305 12.43 21.535 ;
     END
   END RWL[2]
   PIN RWL[1]
@@ -254,7 +254,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 11.755 11.83 11.985 ;
+        RECT 6.6 16.475 12.43 16.705 ;
     END
   END RWL[1]
   PIN RWL[0]
@@ -262,7 +262,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.3 4.995 11.83 5.225 ;
+        RECT 6.6 8.635 12.43 8.865 ;
     END
   END RWL[0]
   PIN WBL[0]
@@ -270,7 +270,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 7.96 4.105 8.22 8.63 ;
+        RECT 8.26 6.195 8.52 12.81 ;
     END
   END WBL[0]
   PIN WBLB[0]
@@ -278,7 +278,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 8.52 4.105 8.78 8.63 ;
+        RECT 8.82 6.195 9.08 12.81 ;
     END
   END WBLB[0]
   PIN RBL[0]
@@ -286,7 +286,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 11.42 4.105 11.68 8.63 ;
+        RECT 12.02 6.195 12.28 12.81 ;
     END
   END RBL[0]
   PIN PRE_N
@@ -294,7 +294,7 @@ MACRO sram8t_col16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.16 78.75 11.97 78.98 ;
+        RECT 6.46 116.91 12.57 117.14 ;
     END
   END PRE_N
   PIN VDD
@@ -302,7 +302,7 @@ MACRO sram8t_col16
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 17.615 4.085 17.875 80.665 ;
+        RECT 18.515 6.175 18.775 120.375 ;
     END
   END VDD
   PIN VSS
@@ -310,138 +310,138 @@ MACRO sram8t_col16
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT -0.14 0 18.27 0.295 ;
+        RECT -0.14 0 19.17 0.295 ;
         RECT 4.78 0.295 5.01 0.435 ;
-        RECT 10.31 0.295 10.54 0.435 ;
-        RECT 15.84 0.295 16.07 0.435 ;
+        RECT 10.61 0.295 10.84 0.435 ;
+        RECT 16.44 0.295 16.67 0.435 ;
     END
   END VSS
   OBS
       LAYER li1 ;
-        RECT -1.04 -1.04 19.17 81.695 ;
+        RECT -1.04 -1.04 20.07 121.405 ;
       LAYER met1 ;
-        RECT -1.04 -1.04 -0.14 79.12 ;
-        RECT -0.14 -1.04 18.27 -0.14 ;
-        RECT 18.27 -1.04 19.17 81.695 ;
-        RECT -0.14 0.435 6.16 79.12 ;
-        RECT 6.16 0.435 11.97 4.855 ;
-        RECT 11.97 0.435 18.27 81.695 ;
-        RECT 6.16 5.735 11.97 11.245 ;
-        RECT 6.16 12.125 11.97 13.345 ;
-        RECT 6.16 14.225 11.97 19.735 ;
-        RECT 6.16 20.615 11.97 21.835 ;
-        RECT 6.16 22.715 11.97 28.225 ;
-        RECT 6.16 29.105 11.97 30.325 ;
-        RECT 6.16 31.205 11.97 36.715 ;
-        RECT 6.16 37.595 11.97 38.815 ;
-        RECT 6.16 39.695 11.97 45.205 ;
-        RECT 6.16 46.085 11.97 47.305 ;
-        RECT 6.16 48.185 11.97 53.695 ;
-        RECT 6.16 54.575 11.97 55.795 ;
-        RECT 6.16 56.675 11.97 62.185 ;
-        RECT 6.16 63.065 11.97 64.285 ;
-        RECT 6.16 65.165 11.97 70.675 ;
-        RECT 6.16 71.555 11.97 78.61 ;
-        RECT -1.04 79.12 11.97 81.695 ;
+        RECT -1.04 -1.04 -0.14 117.28 ;
+        RECT -0.14 -1.04 19.17 -0.14 ;
+        RECT 19.17 -1.04 20.07 121.405 ;
+        RECT -0.14 0.435 6.46 117.28 ;
+        RECT 6.46 0.435 12.57 8.495 ;
+        RECT 12.57 0.435 19.17 121.405 ;
+        RECT 6.46 9.375 12.57 15.965 ;
+        RECT 6.46 16.845 12.57 21.165 ;
+        RECT 6.46 22.045 12.57 28.635 ;
+        RECT 6.46 29.515 12.57 33.835 ;
+        RECT 6.46 34.715 12.57 41.305 ;
+        RECT 6.46 42.185 12.57 46.505 ;
+        RECT 6.46 47.385 12.57 53.975 ;
+        RECT 6.46 54.855 12.57 59.175 ;
+        RECT 6.46 60.055 12.57 66.645 ;
+        RECT 6.46 67.525 12.57 71.845 ;
+        RECT 6.46 72.725 12.57 79.315 ;
+        RECT 6.46 80.195 12.57 84.515 ;
+        RECT 6.46 85.395 12.57 91.985 ;
+        RECT 6.46 92.865 12.57 97.185 ;
+        RECT 6.46 98.065 12.57 104.655 ;
+        RECT 6.46 105.535 12.57 116.77 ;
+        RECT -1.04 117.28 12.57 121.405 ;
       LAYER met2 ;
-        RECT -1.04 -1.04 -0.28 81.695 ;
-        RECT -0.28 -1.04 18.41 -0.14 ;
-        RECT 18.41 -1.04 19.17 80.805 ;
-        RECT -0.28 0.435 4.64 81.695 ;
-        RECT 5.15 0.435 6.02 79.12 ;
-        RECT 6.02 0.435 6.16 78.61 ;
-        RECT 6.16 0.435 7.82 4.855 ;
-        RECT 7.82 0.435 10.17 4.105 ;
-        RECT 10.68 0.435 11.82 4.105 ;
-        RECT 11.82 0.435 11.97 4.855 ;
-        RECT 11.97 0.435 12.11 78.61 ;
-        RECT 12.11 0.435 15.7 81.695 ;
-        RECT 16.21 0.435 17.475 80.805 ;
-        RECT 17.475 0.435 18.015 3.945 ;
-        RECT 18.015 0.435 18.41 80.805 ;
-        RECT 4.64 0.575 5.15 81.695 ;
-        RECT 10.17 0.575 10.68 4.105 ;
-        RECT 15.7 0.575 16.21 80.805 ;
-        RECT 8.36 4.105 8.38 4.855 ;
-        RECT 8.92 4.105 11.28 4.855 ;
-        RECT 6.16 5.735 7.82 11.245 ;
-        RECT 8.36 5.735 8.38 8.63 ;
-        RECT 8.92 5.735 11.28 8.63 ;
-        RECT 11.82 5.735 11.97 11.245 ;
-        RECT 7.82 8.63 11.82 11.245 ;
-        RECT 6.16 12.125 11.97 13.345 ;
-        RECT 6.16 14.225 11.97 19.735 ;
-        RECT 6.16 20.615 11.97 21.835 ;
-        RECT 6.16 22.715 11.97 28.225 ;
-        RECT 6.16 29.105 11.97 30.325 ;
-        RECT 6.16 31.205 11.97 36.715 ;
-        RECT 6.16 37.595 11.97 38.815 ;
-        RECT 6.16 39.695 11.97 45.205 ;
-        RECT 6.16 46.085 11.97 47.305 ;
-        RECT 6.16 48.185 11.97 53.695 ;
-        RECT 6.16 54.575 11.97 55.795 ;
-        RECT 6.16 56.675 11.97 62.185 ;
-        RECT 6.16 63.065 11.97 64.285 ;
-        RECT 6.16 65.165 11.97 70.675 ;
-        RECT 6.16 71.555 11.97 78.61 ;
-        RECT 5.15 79.12 12.11 81.695 ;
-        RECT 15.7 80.805 19.17 81.695 ;
+        RECT -1.04 -1.04 -0.28 117.28 ;
+        RECT -0.28 -1.04 19.31 -0.14 ;
+        RECT 19.31 -1.04 20.07 120.515 ;
+        RECT -0.28 0.435 4.64 117.28 ;
+        RECT 5.15 0.435 6.32 117.28 ;
+        RECT 6.32 0.435 6.46 116.77 ;
+        RECT 6.46 0.435 8.12 8.495 ;
+        RECT 8.12 0.435 10.47 6.195 ;
+        RECT 10.98 0.435 12.42 6.195 ;
+        RECT 12.42 0.435 12.57 8.495 ;
+        RECT 12.57 0.435 12.71 116.77 ;
+        RECT 12.71 0.435 16.3 121.405 ;
+        RECT 16.81 0.435 18.375 120.515 ;
+        RECT 18.375 0.435 18.915 6.035 ;
+        RECT 18.915 0.435 19.31 120.515 ;
+        RECT 4.64 0.575 5.15 117.28 ;
+        RECT 10.47 0.575 10.98 6.195 ;
+        RECT 16.3 0.575 16.81 120.515 ;
+        RECT 8.66 6.195 8.68 8.495 ;
+        RECT 9.22 6.195 11.88 8.495 ;
+        RECT 6.46 9.375 8.12 15.965 ;
+        RECT 8.66 9.375 8.68 12.81 ;
+        RECT 9.22 9.375 11.88 12.81 ;
+        RECT 12.42 9.375 12.57 15.965 ;
+        RECT 8.12 12.81 12.42 15.965 ;
+        RECT 6.46 16.845 12.57 21.165 ;
+        RECT 6.46 22.045 12.57 28.635 ;
+        RECT 6.46 29.515 12.57 33.835 ;
+        RECT 6.46 34.715 12.57 41.305 ;
+        RECT 6.46 42.185 12.57 46.505 ;
+        RECT 6.46 47.385 12.57 53.975 ;
+        RECT 6.46 54.855 12.57 59.175 ;
+        RECT 6.46 60.055 12.57 66.645 ;
+        RECT 6.46 67.525 12.57 71.845 ;
+        RECT 6.46 72.725 12.57 79.315 ;
+        RECT 6.46 80.195 12.57 84.515 ;
+        RECT 6.46 85.395 12.57 91.985 ;
+        RECT 6.46 92.865 12.57 97.185 ;
+        RECT 6.46 98.065 12.57 104.655 ;
+        RECT 6.46 105.535 12.57 116.77 ;
+        RECT -1.04 117.28 12.71 121.405 ;
+        RECT 16.3 120.515 20.07 121.405 ;
         RECT 2.43 0 2.69 0.435 ;
         RECT 2.99 0 3.25 0.435 ;
-        RECT 5.89 0 6.15 0.435 ;
-        RECT 7.96 0 8.22 0.435 ;
-        RECT 8.52 0 8.78 0.435 ;
-        RECT 11.42 0 11.68 0.435 ;
-        RECT 13.49 0 13.75 0.435 ;
-        RECT 14.05 0 14.31 0.435 ;
-        RECT 16.95 0 17.21 0.435 ;
-        RECT 7.96 11.245 8.22 12.125 ;
-        RECT 8.52 11.245 8.78 12.125 ;
-        RECT 11.42 11.245 11.68 12.125 ;
-        RECT 7.96 13.345 8.22 14.225 ;
-        RECT 8.52 13.345 8.78 14.225 ;
-        RECT 11.42 13.345 11.68 14.225 ;
-        RECT 7.96 19.735 8.22 20.615 ;
-        RECT 8.52 19.735 8.78 20.615 ;
-        RECT 11.42 19.735 11.68 20.615 ;
-        RECT 7.96 21.835 8.22 22.715 ;
-        RECT 8.52 21.835 8.78 22.715 ;
-        RECT 11.42 21.835 11.68 22.715 ;
-        RECT 7.96 28.225 8.22 29.105 ;
-        RECT 8.52 28.225 8.78 29.105 ;
-        RECT 11.42 28.225 11.68 29.105 ;
-        RECT 7.96 30.325 8.22 31.205 ;
-        RECT 8.52 30.325 8.78 31.205 ;
-        RECT 11.42 30.325 11.68 31.205 ;
-        RECT 7.96 36.715 8.22 37.595 ;
-        RECT 8.52 36.715 8.78 37.595 ;
-        RECT 11.42 36.715 11.68 37.595 ;
-        RECT 7.96 38.815 8.22 39.695 ;
-        RECT 8.52 38.815 8.78 39.695 ;
-        RECT 11.42 38.815 11.68 39.695 ;
-        RECT 7.96 45.205 8.22 46.085 ;
-        RECT 8.52 45.205 8.78 46.085 ;
-        RECT 11.42 45.205 11.68 46.085 ;
-        RECT 7.96 47.305 8.22 48.185 ;
-        RECT 8.52 47.305 8.78 48.185 ;
-        RECT 11.42 47.305 11.68 48.185 ;
-        RECT 7.96 53.695 8.22 54.575 ;
-        RECT 8.52 53.695 8.78 54.575 ;
-        RECT 11.42 53.695 11.68 54.575 ;
-        RECT 7.96 55.795 8.22 56.675 ;
-        RECT 8.52 55.795 8.78 56.675 ;
-        RECT 11.42 55.795 11.68 56.675 ;
-        RECT 7.96 62.185 8.22 63.065 ;
-        RECT 8.52 62.185 8.78 63.065 ;
-        RECT 11.42 62.185 11.68 63.065 ;
-        RECT 7.96 64.285 8.22 65.165 ;
-        RECT 8.52 64.285 8.78 65.165 ;
-        RECT 11.42 64.285 11.68 65.165 ;
-        RECT 7.96 70.675 8.22 71.555 ;
-        RECT 8.52 70.675 8.78 71.555 ;
-        RECT 11.42 70.675 11.68 71.555 ;
-        RECT 6.02 78.61 6.15 79.12 ;
-        RECT 11.42 78.61 11.68 79.12 ;
+        RECT 6.19 0 6.45 0.435 ;
+        RECT 8.26 0 8.52 0.435 ;
+        RECT 8.82 0 9.08 0.435 ;
+        RECT 12.02 0 12.28 0.435 ;
+        RECT 14.09 0 14.35 0.435 ;
+        RECT 14.65 0 14.91 0.435 ;
+        RECT 17.85 0 18.11 0.435 ;
+        RECT 8.26 15.965 8.52 16.845 ;
+        RECT 8.82 15.965 9.08 16.845 ;
+        RECT 12.02 15.965 12.28 16.845 ;
+        RECT 8.26 21.165 8.52 22.045 ;
+        RECT 8.82 21.165 9.08 22.045 ;
+        RECT 12.02 21.165 12.28 22.045 ;
+        RECT 8.26 28.635 8.52 29.515 ;
+        RECT 8.82 28.635 9.08 29.515 ;
+        RECT 12.02 28.635 12.28 29.515 ;
+        RECT 8.26 33.835 8.52 34.715 ;
+        RECT 8.82 33.835 9.08 34.715 ;
+        RECT 12.02 33.835 12.28 34.715 ;
+        RECT 8.26 41.305 8.52 42.185 ;
+        RECT 8.82 41.305 9.08 42.185 ;
+        RECT 12.02 41.305 12.28 42.185 ;
+        RECT 8.26 46.505 8.52 47.385 ;
+        RECT 8.82 46.505 9.08 47.385 ;
+        RECT 12.02 46.505 12.28 47.385 ;
+        RECT 8.26 53.975 8.52 54.855 ;
+        RECT 8.82 53.975 9.08 54.855 ;
+        RECT 12.02 53.975 12.28 54.855 ;
+        RECT 8.26 59.175 8.52 60.055 ;
+        RECT 8.82 59.175 9.08 60.055 ;
+        RECT 12.02 59.175 12.28 60.055 ;
+        RECT 8.26 66.645 8.52 67.525 ;
+        RECT 8.82 66.645 9.08 67.525 ;
+        RECT 12.02 66.645 12.28 67.525 ;
+        RECT 8.26 71.845 8.52 72.725 ;
+        RECT 8.82 71.845 9.08 72.725 ;
+        RECT 12.02 71.845 12.28 72.725 ;
+        RECT 8.26 79.315 8.52 80.195 ;
+        RECT 8.82 79.315 9.08 80.195 ;
+        RECT 12.02 79.315 12.28 80.195 ;
+        RECT 8.26 84.515 8.52 85.395 ;
+        RECT 8.82 84.515 9.08 85.395 ;
+        RECT 12.02 84.515 12.28 85.395 ;
+        RECT 8.26 91.985 8.52 92.865 ;
+        RECT 8.82 91.985 9.08 92.865 ;
+        RECT 12.02 91.985 12.28 92.865 ;
+        RECT 8.26 97.185 8.52 98.065 ;
+        RECT 8.82 97.185 9.08 98.065 ;
+        RECT 12.02 97.185 12.28 98.065 ;
+        RECT 8.26 104.655 8.52 105.535 ;
+        RECT 8.82 104.655 9.08 105.535 ;
+        RECT 12.02 104.655 12.28 105.535 ;
+        RECT 6.32 116.77 6.45 117.28 ;
+        RECT 12.02 116.77 12.28 117.28 ;
   END
 END sram8t_col16
 

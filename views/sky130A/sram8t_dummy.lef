@@ -7,7 +7,7 @@ MACRO sram8t_dummy
   CLASS CORE ;
   FOREIGN sram8t_dummy 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 5.53 BY 4.245 ;
+  SIZE 5.83 BY 6.335 ;
   SYMMETRY X Y ;
   SITE sram8t_site ;
   PIN WBL
@@ -15,7 +15,7 @@ MACRO sram8t_dummy
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.66 0 1.92 4.245 ;
+        RECT 1.66 0 1.92 6.335 ;
     END
   END WBL
   PIN WBLB
@@ -23,7 +23,7 @@ MACRO sram8t_dummy
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 2.22 0 2.48 4.245 ;
+        RECT 2.22 0 2.48 6.335 ;
     END
   END WBLB
   PIN RBL
@@ -31,7 +31,7 @@ MACRO sram8t_dummy
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 5.12 0 5.38 4.245 ;
+        RECT 5.42 0 5.68 6.335 ;
     END
   END RBL
   PIN VDD
@@ -40,7 +40,7 @@ MACRO sram8t_dummy
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0 3.95 5.53 4.245 ;
+        RECT 0 6.04 5.83 6.335 ;
     END
   END VDD
   PIN VSS
@@ -49,41 +49,42 @@ MACRO sram8t_dummy
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0 0 5.53 0.295 ;
+        RECT 0 0 5.83 0.295 ;
     END
   END VSS
   OBS
       LAYER li1 ;
-        RECT 0.24 0.085 0.41 0.99 ;
-        RECT 3.73 0.085 3.9 0.99 ;
-        RECT 4.335 0.085 4.505 1.96 ;
-        RECT 0.67 0.255 1.445 0.425 ;
-        RECT 1.705 0.255 1.875 1.945 ;
-        RECT 2.265 0.255 2.435 1.945 ;
-        RECT 2.695 0.255 3.47 0.425 ;
-        RECT 5.165 0.27 5.335 1.96 ;
-        RECT 0.67 0.425 0.84 3.99 ;
-        RECT 1.275 0.425 1.445 1.945 ;
-        RECT 2.695 0.425 2.865 1.945 ;
-        RECT 3.3 0.425 3.47 3.99 ;
-        RECT 0.33 2.185 0.5 2.725 ;
-        RECT 3.64 2.185 3.81 2.725 ;
-        RECT 4.53 2.475 4.7 2.805 ;
-        RECT 1.905 2.925 2.235 3.095 ;
-        RECT 0.24 2.98 0.41 4.16 ;
-        RECT 3.73 2.98 3.9 4.16 ;
-        RECT 4.87 3.295 5.2 3.465 ;
+        RECT 0.24 0.085 0.41 0.885 ;
+        RECT 3.73 0.085 3.9 0.885 ;
+        RECT 4.335 0.085 4.505 2.045 ;
+        RECT 0.67 0.215 0.84 0.54 ;
+        RECT 3.3 0.215 3.47 5.985 ;
+        RECT 5.465 0.355 5.635 2.045 ;
+        RECT 0.84 0.37 1.445 0.54 ;
+        RECT 1.705 0.37 1.875 2.4 ;
+        RECT 2.265 0.37 2.435 2.4 ;
+        RECT 2.695 0.37 3.3 0.54 ;
+        RECT 0.67 0.54 0.84 5.985 ;
+        RECT 1.275 0.54 1.445 2.4 ;
+        RECT 2.695 0.54 2.865 2.4 ;
+        RECT 0.33 2.725 0.5 3.265 ;
+        RECT 3.64 2.725 3.81 3.265 ;
+        RECT 4.625 3.015 4.795 3.345 ;
+        RECT 1.905 3.465 2.235 3.635 ;
+        RECT 0.24 3.615 0.41 6.25 ;
+        RECT 3.73 3.615 3.9 6.25 ;
+        RECT 5.095 3.835 5.425 4.005 ;
       LAYER met1 ;
-        RECT 4.01 0.295 4.24 3.265 ;
+        RECT 4.01 0.295 4.24 3.805 ;
         RECT 1.63 0.435 1.95 0.725 ;
         RECT 2.19 0.435 2.51 0.725 ;
-        RECT 5.09 0.435 5.41 0.725 ;
-        RECT 0.61 2.155 3.87 2.385 ;
-        RECT 0.27 2.525 4.01 2.755 ;
-        RECT 4.24 2.525 4.76 2.755 ;
-        RECT 0.14 2.895 4.01 3.125 ;
-        RECT 4.24 2.895 5.39 3.125 ;
-        RECT 0.14 3.265 5.39 3.495 ;
+        RECT 5.39 0.435 5.71 0.725 ;
+        RECT 0.61 2.695 3.87 2.925 ;
+        RECT 0.27 3.065 4.01 3.295 ;
+        RECT 4.24 3.065 4.855 3.295 ;
+        RECT 0.14 3.435 4.01 3.665 ;
+        RECT 4.24 3.435 5.69 3.665 ;
+        RECT 0.14 3.805 5.69 4.035 ;
   END
 END sram8t_dummy
 

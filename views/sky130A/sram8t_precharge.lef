@@ -7,7 +7,7 @@ MACRO sram8t_precharge
   CLASS CORE ;
   FOREIGN sram8t_precharge 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 5.53 BY 4.245 ;
+  SIZE 5.83 BY 6.335 ;
   SYMMETRY X Y ;
   SITE sram8t_site ;
   PIN PRE_N
@@ -15,7 +15,7 @@ MACRO sram8t_precharge
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0 2.34 5.53 2.57 ;
+        RECT 0 2.88 5.83 3.11 ;
     END
   END PRE_N
   PIN RBL
@@ -23,7 +23,7 @@ MACRO sram8t_precharge
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 5.12 0 5.38 4.245 ;
+        RECT 5.42 0 5.68 6.335 ;
     END
   END RBL
   PIN VDD
@@ -32,7 +32,7 @@ MACRO sram8t_precharge
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0 3.95 5.53 4.245 ;
+        RECT 0 6.04 5.83 6.335 ;
     END
   END VDD
   PIN VSS
@@ -41,19 +41,20 @@ MACRO sram8t_precharge
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0 0 5.53 0.295 ;
+        RECT 0 0 5.83 0.295 ;
     END
   END VSS
   OBS
       LAYER li1 ;
-        RECT 1.28 0.495 5.335 0.665 ;
-        RECT 1.28 0.665 1.45 3.425 ;
-        RECT 2.54 0.665 2.71 3.425 ;
-        RECT 0.105 2.37 0.435 2.54 ;
-        RECT 0.65 3.095 0.82 4.16 ;
-        RECT 1.91 3.095 2.08 4.16 ;
+        RECT 1.28 0.495 5.635 0.665 ;
+        RECT 1.28 0.665 1.45 3.965 ;
+        RECT 2.54 0.665 2.71 3.965 ;
+        RECT 0.105 2.91 0.435 3.08 ;
+        RECT 0.65 3.635 0.82 6.25 ;
+        RECT 1.91 3.635 2.08 6.25 ;
+        RECT 3.17 3.635 3.34 6.25 ;
       LAYER met1 ;
-        RECT 5.09 0.435 5.41 0.725 ;
+        RECT 5.39 0.435 5.71 0.725 ;
   END
 END sram8t_precharge
 

@@ -7,7 +7,7 @@ MACRO sram8t_rstack
   CLASS CORE ;
   FOREIGN sram8t_rstack 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 1.39 BY 4.245 ;
+  SIZE 1.69 BY 6.335 ;
   SYMMETRY X Y ;
   SITE sram8t_site ;
   PIN RWL
@@ -15,7 +15,7 @@ MACRO sram8t_rstack
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0 3.265 1.39 3.495 ;
+        RECT 0 3.805 1.69 4.035 ;
     END
   END RWL
   PIN RBL
@@ -23,7 +23,7 @@ MACRO sram8t_rstack
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.98 0 1.24 4.245 ;
+        RECT 1.28 0 1.54 6.335 ;
     END
   END RBL
   PIN G
@@ -31,7 +31,7 @@ MACRO sram8t_rstack
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.39 2.475 0.56 2.805 ;
+        RECT 0.485 3.015 0.655 3.345 ;
     END
   END G
   PIN VDD
@@ -40,7 +40,7 @@ MACRO sram8t_rstack
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0 3.95 1.39 4.245 ;
+        RECT 0 6.04 1.69 6.335 ;
     END
   END VDD
   PIN VSS
@@ -49,16 +49,16 @@ MACRO sram8t_rstack
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0 0 1.39 0.295 ;
+        RECT 0 0 1.69 0.295 ;
     END
   END VSS
   OBS
       LAYER li1 ;
-        RECT 0.195 0.085 0.365 1.96 ;
-        RECT 1.025 0.27 1.195 1.96 ;
-        RECT 0.73 3.295 1.06 3.465 ;
+        RECT 0.195 0.085 0.365 2.045 ;
+        RECT 1.325 0.355 1.495 2.045 ;
+        RECT 0.955 3.835 1.285 4.005 ;
       LAYER met1 ;
-        RECT 0.95 0.435 1.27 0.725 ;
+        RECT 1.25 0.435 1.57 0.725 ;
   END
 END sram8t_rstack
 

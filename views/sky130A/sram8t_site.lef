@@ -5,7 +5,7 @@ DIVIDERCHAR "/" ;
 SITE sram8t_site
   CLASS CORE ;
   SYMMETRY Y ;
-  SIZE 0.005 BY 4.245 ;
+  SIZE 0.005 BY 6.335 ;
 END sram8t_site
 
 END LIBRARY

@@ -7,7 +7,7 @@ MACRO sram8t_tap
   CLASS CORE ;
   FOREIGN sram8t_tap 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 0.77 BY 4.245 ;
+  SIZE 0.77 BY 6.335 ;
   SYMMETRY X Y ;
   SITE sram8t_site ;
   PIN VDD
@@ -16,7 +16,7 @@ MACRO sram8t_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0 3.95 0.77 4.245 ;
+        RECT 0 6.04 0.77 6.335 ;
     END
   END VDD
   PIN VSS
@@ -30,8 +30,8 @@ MACRO sram8t_tap
   END VSS
   OBS
       LAYER li1 ;
-        RECT 0.3 0.085 0.47 1.96 ;
-        RECT 0.3 3.005 0.47 4.16 ;
+        RECT 0.3 0.085 0.47 2.4 ;
+        RECT 0.3 3.64 0.47 6.25 ;
   END
 END sram8t_tap
 

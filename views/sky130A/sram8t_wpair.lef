@@ -7,7 +7,7 @@ MACRO sram8t_wpair
   CLASS CORE ;
   FOREIGN sram8t_wpair 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 1.98 BY 4.245 ;
+  SIZE 1.98 BY 6.335 ;
   SYMMETRY X Y ;
   SITE sram8t_site ;
   PIN WWL
@@ -15,7 +15,7 @@ MACRO sram8t_wpair
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0 2.895 1.98 3.125 ;
+        RECT 0 3.435 1.98 3.665 ;
     END
   END WWL
   PIN WBL
@@ -23,7 +23,7 @@ MACRO sram8t_wpair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.58 0 0.84 4.245 ;
+        RECT 0.58 0 0.84 6.335 ;
     END
   END WBL
   PIN WBLB
@@ -31,7 +31,7 @@ MACRO sram8t_wpair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.14 0 1.4 4.245 ;
+        RECT 1.14 0 1.4 6.335 ;
     END
   END WBLB
   PIN Q
@@ -39,7 +39,7 @@ MACRO sram8t_wpair
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.195 0.255 0.365 1.945 ;
+        RECT 0.195 0.37 0.365 2.4 ;
     END
   END Q
   PIN QB
@@ -47,7 +47,7 @@ MACRO sram8t_wpair
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.615 0.255 1.785 1.945 ;
+        RECT 1.615 0.37 1.785 2.4 ;
     END
   END QB
   PIN VDD
@@ -56,7 +56,7 @@ MACRO sram8t_wpair
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0 3.95 1.98 4.245 ;
+        RECT 0 6.04 1.98 6.335 ;
     END
   END VDD
   PIN VSS
@@ -70,9 +70,9 @@ MACRO sram8t_wpair
   END VSS
   OBS
       LAYER li1 ;
-        RECT 0.625 0.255 0.795 1.945 ;
-        RECT 1.185 0.255 1.355 1.945 ;
-        RECT 0.825 2.925 1.155 3.095 ;
+        RECT 0.625 0.37 0.795 2.4 ;
+        RECT 1.185 0.37 1.355 2.4 ;
+        RECT 0.825 3.465 1.155 3.635 ;
       LAYER met1 ;
         RECT 0.55 0.435 0.87 0.725 ;
         RECT 1.11 0.435 1.43 0.725 ;

@@ -7,7 +7,7 @@ MACRO sram8t_xhalf
   CLASS CORE ;
   FOREIGN sram8t_xhalf 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 1.08 BY 4.245 ;
+  SIZE 1.08 BY 6.335 ;
   SYMMETRY X Y ;
   SITE sram8t_site ;
   PIN G
@@ -15,7 +15,7 @@ MACRO sram8t_xhalf
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.33 2.185 0.5 2.725 ;
+        RECT 0.33 2.725 0.5 3.265 ;
     END
   END G
   PIN D
@@ -23,7 +23,7 @@ MACRO sram8t_xhalf
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.67 0.32 0.84 3.99 ;
+        RECT 0.67 0.215 0.84 5.985 ;
     END
   END D
   PIN VDD
@@ -32,7 +32,7 @@ MACRO sram8t_xhalf
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0 3.95 1.08 4.245 ;
+        RECT 0 6.04 1.08 6.335 ;
     END
   END VDD
   PIN VSS
@@ -46,8 +46,8 @@ MACRO sram8t_xhalf
   END VSS
   OBS
       LAYER li1 ;
-        RECT 0.24 0.085 0.41 0.99 ;
-        RECT 0.24 2.98 0.41 4.16 ;
+        RECT 0.24 0.085 0.41 0.885 ;
+        RECT 0.24 3.615 0.41 6.25 ;
   END
 END sram8t_xhalf
 

@@ -109,6 +109,15 @@ the integral of C dV / I on RBL, then chooses among the core candidates that kee
 limit in margin on hold SNM and write margin the one of least bitcell area whose write settles
 within the write-to-read time and which holds both values at 90% of the DRV limit, and sizes
 the precharge and read stack again for it.
+
+Mismatch is part of the choice. The read and the write settle are also simulated at the corner
+where each is slowest, with the kit's mismatch models at the fixed seeds 1 to 40 of the
+crossings study. The mean plus four standard deviations of the read's C dV / I must stay within
+4.5 ns, since a 32x32 macro holds 1024 read stacks, and the mean plus three standard deviations
+of the settle within the write-to-read time; the slowest seed must hold as well. The read stack is searched at
+several lengths, because the sky130A nfet of the least length carries about three times the
+threshold mismatch of one of 0.30 um, and the length whose passing width gives RDG the least
+gate area wins, since that gate loads QB and slows the write settle.
 `doc/sizing.md` gives the chosen sizes, the rules and every figure at every corner, naming its
 runs.
 
@@ -154,6 +163,17 @@ precharge_time, written in both signoff configurations beside the locked include
 are the write-to-read time and the least PRE_N low time. A test checks that the limits equal
 the rules of the designs file.
 
+Two own rows of the same configurations run the benches under mismatch, at 40 fixed seeds and
+at the one corner where the figure is slowest on the kit, and every sample must hold.
+
+| row | bench | sky130A | ihp-sg13g2 | limit |
+|---|---|---|---|---|
+| read_access_mismatch | access | fs_m40 | not in CI | the read_access limit |
+| write_settle_mismatch | settle | sf_m40 | ss_125 | the write-to-read time |
+
+The read under mismatch on ihp-sg13g2 is a case of the corner crossings study only, because
+40 more access runs do not fit CI's budget (`doc/ci_budget.md`).
+
 After the signoff runs, `make test` compares figures with a second method on the schematic, on the
 bench's own netlist or with the printed currents (`tests/after_signoff/`): hold SNM against two
 series noise sources stepped until the cell flips, write margin against a DC sweep of WWL, leakage
@@ -161,7 +181,10 @@ and the read ratio against their printed currents, DRV against operating points 
 below it, the access time against C dV / I of RBL at tt_27, the access bench with PRE_N held high
 (both read rows must fail), the precharge time against C dV / I of RBL at tt_27, and the write
 settle against the same writes measured by ngspice's own meas statements at tt_27 and at the
-slowest corner.
+slowest corner. The slowest sample of each mismatch row is run again under the model header
+that the sizing writes for its seed: the write settle must repeat within 0.5%, and the read's
+C dV / I must lie within 25% of the access time of the same sample, so that the sizing report's
+draws and signoff's samples are the same transistors.
 
 ## Views
 
@@ -350,10 +373,11 @@ under `$PDK_ROOT`, and the `signoff`
 command, which runs the kit's KLayout and Magic DRC, Magic and netgen LVS, and extraction. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`. The test command runs `signoff run` on
-`signoff/sram8t_sky130.toml`, `signoff/sram8t_sg13g2.toml` and the two models configurations
-`signoff/sram8t_sky130_lib.toml` and `signoff/sram8t_sg13g2_lib.toml` in parallel, each under a
+`signoff/sram8t_sky130.toml` and `signoff/sram8t_sg13g2.toml` in parallel, each under a
 time-out of 50 minutes, accepts only exit 0 with a last line of `SIGNOFF PASS` or `SIGNOFF OPEN`
-from every one, and fails on anything else.
+from both, and fails on anything else. `make models` runs the two models configurations
+`signoff/sram8t_sky130_lib.toml` and `signoff/sram8t_sg13g2_lib.toml` in the same way, outside
+the test command.
 
 ## Sign-off state
 

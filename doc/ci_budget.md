@@ -1,13 +1,46 @@
 # CI budget
 
-The plan allows 60 minutes for a whole CI run on a 2-core machine, with 45 minutes for both
-kits' signoff runs in parallel. This page records the measured times. In this release each
-kit's signoff run judges 13 cells in DRC, LVS and extraction (the six cells of the tile, the
-precharge and dummy cells, the column and four arrays), runs the hold, write, read and drv
-benches at their corners with 40 mismatch samples for the hold and write rows, the settle bench
-on the tile and the precharge and access benches on the column at all fifteen corners, runs the
-pattern bench on the 16x16 array at tt_27, ss_m40 and ff_125, compares the committed views
-with the ones just built, and plants six faults.
+The plan allows 60 minutes for a whole CI run on the machine that runs it (eight cores today),
+and the same run on two cores must stay under 110 minutes (architecture, "Budget of the second
+release"). Each kit's signoff run has a time-out of 50 minutes in `tools/signoff-all`. This page
+records the measured times. In this release each kit's signoff run judges 13 cells in DRC, LVS
+and extraction (the six cells of the tile, the precharge and dummy cells, the column and four
+arrays), runs the hold, write, read and drv benches at their corners with 40 mismatch samples
+for the hold and write rows, the settle bench on the tile and the precharge and access benches
+on the column at all fifteen corners, the settle bench under mismatch (40 samples) at the
+kit's slowest settle corner and, on sky130A, the access bench under mismatch (40 samples) at
+fs_m40, runs the pattern bench on the 16x16 array at tt_27, ss_m40 and ff_125, compares the
+committed views with the ones just built, and plants six faults.
+
+## Mismatch rows of the timing benches
+
+Issue 19 mended the sky130A read at fs_m40 and write settle at sf_m40 under mismatch, and both
+cases are now rows of the project's own configurations (README, "Specification"): every one of
+40 fixed-seed samples must hold. Their cost was measured in run so-15 on the 8-core machine
+(sky130A alone, with run crossings-2 on four of the cores): the access bench took 15 to 33 s a
+run, 1219 s for its 55 runs (15 corners and 40 samples), and the settle bench 2 to 5 s a run,
+166 s for 55. On ihp-sg13g2 the settle bench took 2 to 5 s a run (179 s for 55, run so-14).
+
+The read under mismatch on ihp-sg13g2 is not a row. It is not a case that the issue mended: it
+met 5 ns at every crossing (slowest sample 3.294 ns at ss_m40, run crossings-1), and the
+sizing's draw gives 3.55 ns at the mean plus four standard deviations of C dV / I (run
+sizing-ihp-sg13g2-mismatch). The ihp-sg13g2 access bench took 36 to 84 s a run in run so-14,
+on a machine loaded about twice over, so 40 samples would add roughly half an hour of one core
+to every CI run. That time is kept for the two configurations a kit that the second release
+adds, and the case stays in the corner crossings study.
+
+## Runs on a project folder over 3 GB
+
+Signoff's faults group copies the project for each fault. When the project folder is over 3 GB
+it leaves built files of over 1 MB out of the copies and runs each group that a fault must fail
+(drc, lvs, spec) again on a clean copy, one process at a time, instead of reusing the run's own
+results. Run so-14 (both kits, `make signoff` in the working folder, 2026-12-25) met this: the
+working folder held 8 GB of sizing and study output, so the faults group of sram8t_sg13g2 took
+1934 s, 1373 s of it the clean spec run, and sram8t_sky130 was stopped by the 50-minute time-out
+of `tools/signoff-all` (exit 124) while its clean spec run was still in the access samples; its
+own spec group had passed every row. With the output moved out of the folder (1.4 GB), run so-15
+judged sram8t_sky130 whole in 9 min 13 s with a faults group of 231 s. A CI clone holds only
+what CI builds, far below 3 GB.
 
 ## Liberty and the models group
 

@@ -6,8 +6,11 @@ kit. These are the five process corners at -40, 27 and 125 C, all at Vmin (0.9 V
 sampled at tt_27 only. The crossings below lie inside the specification's ranges but outside its
 corners. Each block's benches were run once at every crossing, on the extracted netlists and
 outside CI, and judged against the specification's limits and the design's own rows, unchanged.
-Every figure on this page comes from run crossings-1 of commit 4ab63c6, apart from the operating
-points of the analysis of the misses.
+The figures of sky130A come from run crossings-2, made with the sizes of run
+sizing-sky130A-mismatch-2 (design review M1 and M2), and those of ihp-sg13g2, whose sizes did not
+change, from run crossings-1 of commit 4ab63c6. The section "Misses of crossings-1" keeps the two
+sky130A misses that crossings-1 found with the earlier sizes, with operating points run by hand
+for their analysis.
 
 ## Crossings
 
@@ -21,8 +24,9 @@ points of the analysis of the misses.
 | mismatch | the worst corner of the row | Vmin | typical | 40 samples with the seeds 1 to 40 |
 
 DRV is run at 27 C only, because the specification sets it there. The worst corners were taken
-from the values of signoff run so-11, where each row's worst value was found by simulation at all
-fifteen corners. Note that the kits name their skewed corners in opposite senses, so the worst
+from the values of a signoff run, where each row's worst value was found by simulation at all
+fifteen corners: run so-11 for crossings-1, and for crossings-2 the values of the sky130A spec
+group of run so-14 (the same build that run so-15 judged whole, with the same values). Note that the kits name their skewed corners in opposite senses, so the worst
 corners differ between the kits.
 
 | row | bench | sky130A | ihp-sg13g2 |
@@ -45,16 +49,16 @@ time. Rows with no limit are stretch rows of the specification, printed for refe
 | crossing | hold_snm (mV) | write_margin (mV) | read_current_ratio | drv (V) | write_settle (ns) | hold_leakage_power (nW) | run |
 |---|---|---|---|---|---|---|---|
 | limit | at least 100 | at least 80 | at least 100 | at most 0.40 | at most 25 | none | |
-| ss_m40, high | 390.4 | 247.7 | 1.057e6 | | 6.289 | 0.004861 | crossings-1 |
-| ff_125, low | 295.2 | 216.9 | 13883 | | 0 | 27.71 | crossings-1 |
-| resistor and capacitor corners, worst | 254.1 (fs_125) | 149.5 (fs_125) | 13883 (ff_125) | 0.3328 (fs_27) | 18.95 (sf_m40) | 27.71 (ff_125) | crossings-1 |
-| ff_125, typical, 1.8 V | 632.7 | 857.4 | 82934 | | 0 | 280.8 | crossings-1 |
+| ss_m40, high | 384.8 | 252.7 | 1.107e6 | | 5.699 | 0.004861 | crossings-2 |
+| ff_125, low | 275.3 | 195.7 | 30130 | | 0 | 54.8 | crossings-2 |
+| resistor and capacitor corners, worst | 231.1 (fs_125) | 138.9 (fs_125) | 25410 (sf_125) | 0.35 (fs_27) | 14.16 (sf_m40) | 54.8 (ff_125) | crossings-2 |
+| ff_125, typical, 1.8 V | 580.9 | 783.7 | 2.7e5 | | 0 | 606.7 | crossings-2 |
 
 | row | corner, 40 seeds | judged on | figure | limit | run |
 |---|---|---|---|---|---|
-| hold_snm_mismatch | fs_125, typical | mean less 3 sigma | 208.4 mV | at least 60 mV | crossings-1 |
-| write_margin_mismatch (stretch) | fs_125, typical | mean less 3 sigma | 113.3 mV | at least 80 mV | crossings-1 |
-| write_settle | sf_m40, typical | worst sample (seed 18) | 36.03 ns, missed | at most 25 ns | crossings-1 |
+| hold_snm_mismatch | fs_125, typical | mean less 3 sigma | 177.8 mV | at least 60 mV | crossings-2 |
+| write_margin_mismatch (stretch) | fs_125, typical | mean less 3 sigma | 104.7 mV | at least 80 mV | crossings-2 |
+| write_settle and write_settle_mismatch | sf_m40, typical | worst sample (seed 4) | 23.11 ns; mean 14.65 ns, sigma 3.03 ns, none of 40 late | at most 25 ns | crossings-2 |
 
 ### sram8t_tile on ihp-sg13g2
 
@@ -77,11 +81,14 @@ time. Rows with no limit are stretch rows of the specification, printed for refe
 | crossing | read_access (ns) | read_rbl_before_rwl (mV) | read_bitline_swing (mV) | run |
 |---|---|---|---|---|
 | limit | at most 5 | at least 50 | none | |
-| ss_m40, high | 3.202 | 885.5 | 878.8 | crossings-1 |
-| ff_125, low | 1.112 | 862.4 | 888.3 | crossings-1 |
-| resistor and capacitor corners, worst | 4.185 (fs_m40) | 862.4 (ff_125) | 871.2 (sf_m40, least) | crossings-1 |
-| ff_125, typical, 1.8 V | 0.2513 | 1675 | 1786 | crossings-1 |
-| fs_m40, typical, 40 seeds, worst sample | 6.827 (seed 34), missed | 902.8 | 660.6 (seed 34, least) | crossings-1 |
+| ss_m40, high | 3.231 | 883.7 | 874.9 | crossings-2 |
+| ff_125, low | 1.893 | 857.9 | 883.6 | crossings-2 |
+| resistor and capacitor corners, worst | 3.945 (fs_m40) | 857.9 (ff_125) | 867.4 (sf_m40, least) | crossings-2 |
+| ff_125, typical, 1.8 V | 0.4853 | 1707 | 1784 | crossings-2 |
+| fs_m40, typical, 40 seeds, worst sample | 4.320 (seed 17); mean 3.970 ns, sigma 0.170 ns, none of 40 late | 901.8 | 883.0 (seed 17, least) | crossings-2 |
+
+The row read_access_mismatch of the project's own configuration judges the same 40 samples
+with the same limit, so crossings-2 prints it beside read_access with the same figure.
 
 ### sram8t_col16 on ihp-sg13g2
 
@@ -99,20 +106,26 @@ time. Rows with no limit are stretch rows of the specification, printed for refe
 | kit | crossing | pattern_errors | pattern_bits | run |
 |---|---|---|---|---|
 | | limit | at most 0 | at least 128 | |
-| sky130A | ss_m40, high | 0 | 144 | crossings-1 |
-| sky130A | fs_m40, high (slowest read) | 0 | 144 | crossings-1 |
-| sky130A | ff_125, low | 0 | 144 | crossings-1 |
-| sky130A | ff_125, typical, 1.8 V | 0 | 144 | crossings-1 |
+| sky130A | ss_m40, high | 0 | 144 | crossings-2 |
+| sky130A | fs_m40, high (slowest read) | 0 | 144 | crossings-2 |
+| sky130A | ff_125, low | 0 | 144 | crossings-2 |
+| sky130A | ff_125, typical, 1.8 V | 0 | 144 | crossings-2 |
 | ihp-sg13g2 | ss_m40, wcs (also the slowest read) | 0 | 144 | crossings-1 |
 | ihp-sg13g2 | ff_125, bcs | 0 | 144 | crossings-1 |
 | ihp-sg13g2 | ff_125, typical, 1.2 V | 0 | 144 | crossings-1 |
 
-The pattern bench runs without mismatch, so it does not see the two misses below.
+The pattern bench runs without mismatch. Run crossings-2 missed no row on sky130A.
 
-## Misses
+With the new sizes the read of sky130A at ff, 125 C is slower than before (1.893 against
+1.112 ns, and 0.4853 against 0.2513 ns at 1.8 V); the read stack is now 0.30 um long. Its slowest
+corner is still fs, -40 C.
 
-Both misses are on sky130A under mismatch, at the slowest corner of a timing row. Each is listed
-in the pending list with its figure. The design was not changed by this study.
+## Misses of crossings-1
+
+Both misses were on sky130A under mismatch, at the slowest corner of a timing row, with the sizes
+of release 1 (PU 1.05/0.15 um, PD 0.84 um, AX 1.73 um, RDG and RDA 1.76/0.15 um). They were
+mended by sizing under mismatch (design review M1 and M2), and crossings-2 met both with the new
+sizes. The figures of this section are from crossings-1 and the operating points named in it.
 
 ### Read access at fs_m40 with mismatch
 
@@ -168,13 +181,22 @@ The standard deviation of the kit's mismatch term for this pfet is 14.8 mV, so a
 sigma on the pull-up alone takes the write of 0 past the write-to-read time. The settle time goes
 roughly as the inverse of the pull-up current.
 
+The mended sizes widen the pull-up to 2.60/0.15 um, with AX 2.30 um to keep the write margin and
+PD 0.63 um, and make the read stack 1.93/0.30 um, 2.2 times the gate area of
+1.76/0.15 um. In crossings-2 the slowest read at fs_m40 is 4.320 ns (seed 17) and the slowest
+settle at sf_m40 23.11 ns (seed 4).
+
 ## Resistor and capacitor corners
 
 The extracted netlists hold the wiring as plain capacitors from the extraction, and the blocks
 contain no resistor or capacitor device of the kits. The kits' resistor and capacitor corners
 therefore change no element that the benches simulate. At the 30 crossings of each kit, all 250
 figures that so-11 also printed at the same transistor corner agreed with so-11 to the
-sixth significant digit. A corner of the extraction itself (wider or thicker wiring) is not
+sixth significant digit in crossings-1. That comparison was not repeated whole for crossings-2;
+there the high and low crossings of each transistor corner gave the same figures in every row of
+the tables above, and the worst figures of four rows were read against so-14's values at the same
+corners: read_access 3.945 ns (fs_m40), write_margin 138.9 mV and hold_snm 231.1 mV (fs_125) and
+write_settle 14.16 ns (sf_m40), each equal to four significant digits. A corner of the extraction itself (wider or thicker wiring) is not
 offered by the extraction and was not run.
 
 ## Method
@@ -218,3 +240,12 @@ cores. The pattern bench took 747 to 805 s for each run on sky130A and 287 to 33
 ihp-sg13g2. The study writes results.csv and tables.md into the run's folder, and the output of
 crossings-1 was kept in build/logs/crossings-1.log. The study exits 1 when a row is missed, as
 crossings-1 did.
+
+Run crossings-2 was started the same way on sky130A only, with the build that signoff runs so-14
+and so-15 judged and the values of so-14's sky130A spec group copied to build/values-so-14:
+
+    taskset -c 4-7 .venv/bin/python -m frieze_tile.studies.crossings --run crossings-2 --kits sky130A --values build/values-so-14 --workers 4
+
+It ran 329 benches in 649 s of wall time (10 min 49 s with the extraction), sharing the four
+cores with a signoff run for its first 9 minutes, and exited 0 with no row missed. Its output was
+kept in build/logs/crossings-2.log.
