@@ -115,6 +115,8 @@ in `signoff/pending`.
 
 | run | what was run | where |
 |---|---|---|
+| ci-15 | `git clone -q . ../ci-15 && cd ../ci-15 && HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on commit 4aefe57. The clone lay beside the project's folder, where signoff finds the locked files, so lock was compared | cores 0 and 1 only, while ci-16 ran on cores 2 to 7 |
+| ci-16 | the same in ../ci-16 with `taskset -c 2-7`, started 55 s after ci-15 because the two apt-get steps cannot hold the package lock at once | cores 2 to 7, beside ci-15 |
 | ci-14 | `clone=$(mktemp -d) && git clone -q . $clone && cd $clone && HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on commit 8d4be87 | cores 0 and 1 only, with little other work on the machine |
 | ci-13 | `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a fresh clone of commit acc81ef | cores 0 and 1 only, with little other work on the machine |
 | ci-12 | `HOME=$(mktemp -d) taskset -c 2,3 /usr/bin/time -v bash .ci/run` on a fresh clone of commit f2cedbc | cores 2 and 3 only, while a models run used cores 0 and 1 |
@@ -126,6 +128,34 @@ in `signoff/pending`.
 | ci-5 | `bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 2 to 7 |
 | ci-4 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6098b64 (both kits, six cells, no benches) | cores 0 and 1 |
 | ci-3 | `bash .ci/run` on a fresh clone of commit 6098b64 | all 8 cores |
+
+## Times of ci-15 and ci-16
+
+ci-15 exited 0 in 48 min 4 s on two cores, with 4951 s of CPU time and a peak memory of
+2.2 GB. ci-16, the same commit on six cores at the same time, exited 0 in 27 min 60 s. In
+both, both signoff runs ended SIGNOFF OPEN with every specification row met, the mismatch rows
+read_access_mismatch and write_settle_mismatch among them, and lock passed against the locked
+files of both releases. The Liberty check passed all of its 36 comparisons. The eight-core CI
+machine itself was not measured here; the six-core run bounds it from above, and the run of
+record before this one (refused for its lock) took 902 s there.
+
+| step | ci-15 (2 cores) | ci-16 (6 cores) |
+|---|---|---|
+| pytest (778 tests, 7 listed misses) | 148 s | 157 s |
+| signoff run of sram8t_sky130, whole | 2259 s | 965 s |
+| signoff run of sram8t_sg13g2, whole, in parallel with it | 1803 s | 792 s |
+| of them, spec | 1903 s and 1141 s | 590 s and 376 s |
+| of them, faults (six) | 357 s and 662 s | 375 s and 417 s |
+| second-method checks after signoff, one pytest for each kit in parallel | 102 s | 137 s |
+| Liberty check, both kits at three corners | 306 s | 347 s |
+
+Against ci-14 the sky130A signoff run took 749 s longer on two cores, and its spec group 758 s
+longer (1903 against 1145 s). The new rows add 40 access runs and 40 settle runs, and the access
+bench took 15 to 33 s a run in so-15; how the rest divides between the new rows and the larger
+sky130A cells was not measured. Its 2259 s leave 741 s, a quarter of the 50-minute time-out of
+`tools/signoff-all`. The second release adds two
+configurations a kit, so that time-out and the two-core budget will need the bench forms the
+architecture names (`.ic` starts, one cycle per read).
 
 ## Times of ci-14
 
