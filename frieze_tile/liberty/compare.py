@@ -32,7 +32,9 @@ WATCH = 3
 # A fresh run ends on a whole number of STOP_GRID_NS. At a stop time of 39.815 ns ngspice failed
 # the precharge arc at ff_125 on sky130A with "timestep too small" (1.25e-23 s) at the stop time
 # itself, where the time steps left a remainder of rounding, while the same deck ran to 39.9 ns
-# (liberty-check of issue 19).
+# (liberty-check of issue 19). The rounding is made here and not in characterise.transient,
+# which the characterisation shares: its writes are judged at the last sample of their run, so
+# moving their stop would move what the committed Liberty files were characterised on.
 STOP_GRID_NS = 0.1
 
 

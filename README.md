@@ -171,8 +171,10 @@ at the one corner where the figure is slowest on the kit, and every sample must 
 | read_access_mismatch | access | fs_m40 | not in CI | the read_access limit |
 | write_settle_mismatch | settle | sf_m40 | ss_125 | the write-to-read time |
 
-The read under mismatch on ihp-sg13g2 is a case of the corner crossings study only, because
-40 more access runs do not fit CI's budget (`doc/ci_budget.md`).
+The read under mismatch on ihp-sg13g2 is a case of the corner crossings study only: it met
+the limit at every crossing, and its 40 access runs would add about half an hour of one core to
+every CI run, time that is kept for the configurations of the second release
+(`doc/ci_budget.md`).
 
 After the signoff runs, `make test` compares figures with a second method on the schematic, on the
 bench's own netlist or with the printed currents (`tests/after_signoff/`): hold SNM against two
