@@ -18,6 +18,9 @@ BLOCKS = ("sram8t_tile",)
 # arrays of every build, as (name, rows, columns); the column is an array one live column wide
 ARRAYS = (("sram8t_col16", 16, 1), ("sram8t_array_8x8", 8, 8), ("sram8t_array_12x8", 12, 8),
           ("sram8t_array_13x9", 13, 9), ("sram8t_array_16x16", 16, 16))
+# columns of the arrays' row counts that sram8t_col16 does not cover, drawn by the same code; the
+# arrays' Liberty is characterised on them, and they have no views of their own
+COLUMNS = (("sram8t_col8", 8, 1), ("sram8t_col12", 12, 1), ("sram8t_col13", 13, 1))
 SIZE_RANGE = (8, 16)
 
 
@@ -38,7 +41,7 @@ def array_name(rows, cols):
 
 
 def cell_list(text, arrays):
-    cells = ROW_CELLS + BLOCKS + tuple(name for name, _, _ in arrays)
+    cells = ROW_CELLS + BLOCKS + tuple(name for name, _, _ in arrays + COLUMNS)
     if text is None:
         return cells
     names = tuple(n for n in text.split(",") if n)
@@ -103,12 +106,13 @@ def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
     write_lef(root / "lef" / f"{kit.site['name']}.lef", site_lef(kit, fp.height))
 
     built = {name: cells[name] for name in wanted if name in cells}
-    for name, array_rows, array_cols in arrays:
+    for name, array_rows, array_cols in arrays + COLUMNS:
         if name not in wanted:
             continue
         plan, pins = array(lib, fp, cells, array_rows, array_cols, name)
         lib.write_hierarchy(name, root / "gds" / f"{name}.gds", pins)
-        write_lef(root / "lef" / f"{name}.lef", block_lef(lib, name, pins, array_ports(array_rows, array_cols)))
+        if (name, array_rows, array_cols) not in COLUMNS:
+            write_lef(root / "lef" / f"{name}.lef", block_lef(lib, name, pins, array_ports(array_rows, array_cols)))
         write_array_schematic(kit, sizes, name, array_rows, array_cols, root / "spice" / f"{name}.spice")
         built[name] = plan
     return built
