@@ -90,6 +90,20 @@ def test_written_rows_read_back_and_rbl_is_high_while_precharged(model, tmp_path
     assert found[1::2] == [bits(WORD), bits(OTHER), ALL_X]
 
 
+def test_rbl_floats_from_the_end_of_a_read_until_the_next_precharge(model, tmp_path):
+    t = model.timing
+    events, read = model.sequence()
+    again = read + 3
+    events += [(again, "PRE_N", 0), (again + t.precharge_min_ns, "PRE_N", 1)]
+    found = model.run(tmp_path, events, [read + 0.5, read + 1.5, again - 0.5, again + 0.5, again + t.precharge_min_ns + 0.5])
+    assert found == [bits(WORD), "z" * COLS, "z" * COLS, "1" * COLS, "1" * COLS]
+
+
+def test_a_read_that_breaks_a_rule_stays_x_after_its_end(model, tmp_path):
+    events, read = model.sequence(wait=model.wait_max + STEP)
+    assert model.run(tmp_path, events, [read + 0.5, read + 1.5]) == [ALL_X, ALL_X]
+
+
 @pytest.mark.parametrize("step, expect_x", [(STEP, False), (-STEP, True)], ids=["inside", "past"])
 def test_write_pulse(model, tmp_path, step, expect_x):
     found = read_back(model, tmp_path, pulse=model.timing.write_pulse_ns + step)

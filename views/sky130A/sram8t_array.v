@@ -11,7 +11,9 @@
 //   RBL is precharged to 1 while PRE_N is low and every RWL is low.
 //   RBL is X while PRE_N is low and any RWL is high.
 //   While RWL[r] is high and PRE_N is high, a cell of row r that stores 0 discharges its RBL
-//   to 0, and a cell that stores 1 leaves RBL as it is. RBL holds its level after RWL falls.
+//   to 0, and a cell that stores 1 leaves RBL as it is.
+//   Only the precharge and the read stacks drive RBL, so it is Z from the fall of a read's RWL
+//   until the next precharge.
 //   RBL is X after a precharge shorter than PRECHARGE_MIN_NS. The precharge is the time for
 //   which PRE_N was low with every RWL low before PRE_N rose.
 //   RBL is X for a read whose RWL rises more than RWL_WAIT_MAX_NS after PRE_N rose.
@@ -45,6 +47,7 @@ module sram8t_array #(
     reg [COLS-1:0] data [0:ROWS-1];
     reg [COLS-1:0] held;
     reg spoiled;
+    reg floating;
     reg charging;
     real charge_from;
     real release_at;
@@ -78,6 +81,7 @@ module sram8t_array #(
         end
         held = {COLS{1'bx}};
         spoiled = 1'b1;
+        floating = 1'b0;
         charging = 1'b0;
         charge_from = NEVER;
         release_at = NEVER;
@@ -116,6 +120,8 @@ module sram8t_array #(
         end
         if (PRE_N !== 1'b0 && PRE_N !== 1'b1)
             spoiled = 1'b1;
+        if (PRE_N !== 1'b1)
+            floating = 1'b0;
         if (PRE_N === 1'b0 && RWL === {ROWS{1'b0}}) begin
             if (!charging)
                 charge_from = now;
@@ -134,6 +140,8 @@ module sram8t_array #(
                     held = held & data[r];
                 else if (RWL[r] !== 1'b0)
                     held = held & (data[r] | {COLS{1'bx}});
+                if (rwl_was[r] === 1'b1 && RWL[r] === 1'b0)
+                    floating = 1'b1;
             end
 
         wwl_was = WWL;
@@ -142,5 +150,6 @@ module sram8t_array #(
     end
 
     assign RBL = PRE_N === 1'b0 ? (RWL === {ROWS{1'b0}} ? {COLS{1'b1}} : {COLS{1'bx}})
-                 : PRE_N === 1'b1 && !spoiled ? held : {COLS{1'bx}};
+                 : PRE_N !== 1'b1 || spoiled ? {COLS{1'bx}}
+                 : floating && RWL === {ROWS{1'b0}} ? {COLS{1'bz}} : held;
 endmodule
