@@ -113,7 +113,7 @@ class Planted:
     def __init__(self, folder, plant):
         self.folder, self.plant = folder, plant
         self.supply = VDD
-        self.rows, self.cols = 16, 1
+        self.cell, self.rows, self.cols = "sram8t_col16", 16, 1
         self.timing = TIMING
         self.corner = library.Corner("tt_27", "tt", VDD, 27)
 
@@ -314,3 +314,55 @@ def test_a_fresh_run_stops_on_the_grid_after_the_watch(start, delay, slew, stop)
     found = compare.stop_time(start, delay, slew)
     assert found == pytest.approx(stop, abs=1e-9)
     assert found >= start + compare.WATCH * (delay + slew + 1.0) - 1e-9
+
+
+def test_a_sampled_comparison_takes_the_read_and_the_precharge_of_the_middle_column():
+    job = Planted(None, None)
+    job.rows, job.cols = 12, 8
+    tables = {"cell_fall": (list(SLEWS), list(LOADS), table().values)}
+    arcs = {(f"RWL[{r}]", f"RBL[{c}]"): tables for r in range(12) for c in range(8)}
+    arcs.update({("PRE_N", f"RBL[{c}]"): tables for c in range(8)})
+    assert sorted(compare.sample(job, arcs)) == [("PRE_N", "RBL[4]"), ("RWL[0]", "RBL[4]")]
+    entries = compare.plan(job, compare.sample(job, arcs), compare.MIDDLE)
+    assert [entry[2] for entry in entries] == [compare.MIDDLE] * 2
+
+
+def test_a_sampled_comparison_of_a_liberty_without_the_arc_fails():
+    job = Planted(None, None)
+    job.rows, job.cols = 12, 8
+    tables = {"cell_fall": (list(SLEWS), list(LOADS), table().values)}
+    with pytest.raises(InputError, match="PRE_N to RBL"):
+        compare.sample(job, {("RWL[0]", "RBL[4]"): tables})
+
+
+@pytest.mark.parametrize("cell_name, column", [("sram8t_array_16x16", "sram8t_col16"),
+                                               ("sram8t_array_13x9", "sram8t_col13"),
+                                               ("sram8t_array_12x8", "sram8t_col12"),
+                                               ("sram8t_array_8x8", "sram8t_col8"),
+                                               ("sram8t_col16", "sram8t_col16")])
+def test_every_array_is_characterised_on_the_column_of_its_row_count(cell_name, column):
+    assert characterise.column_of(cell_name) == column
+
+
+@pytest.mark.parametrize("stop, expected", [(39.815, 39.9), (40.0, 40.0), (40.0001, 40.1)])
+def test_every_transient_stops_on_the_grid(stop, expected):
+    run = characterise.transient("out.txt", ["v(a)"], 0.01, stop, 0.05)
+    assert run["analysis"].split()[2] == f"{expected * 1e-9:.6g}"
+
+
+def test_a_cell_is_assembled_from_its_column_and_its_own_pins(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "area_um2", lambda gds: 123.0)
+    job = Planted(tmp_path, None)
+    job.cell, job.rows, job.cols, job.access_ns = "sram8t_array_12x8", 12, 8, 5.0
+    slow, fast = table(), table()
+    fast.values = fast.values / 2
+    column = {"read_r0_c0": (fast, fast), "read_r11_c0": (slow, slow), "precharge": (fast, slow),
+              "setup0": 0.1, "setup1": 0.2, "hold0": -0.1, "hold1": -0.2}
+    monkeypatch.setattr(characterise, "ROOT", tmp_path)
+    job.kit = type("Kit", (), {"name": "nokit"})()
+    result = characterise.assemble(job, column, {"capacitance": {"WWL": 0.01}, "leakage": {"PRE_N": 3.0}})
+    assert result.rows == 12 and result.cols == 8 and set(result.read) == set(range(12))
+    assert result.read[5][0].values == pytest.approx(slow.values)
+    assert result.setup[("WBL", "rise")] == 0.2 and result.setup[("WBL", "fall")] == 0.1
+    assert result.hold[("WBL", "fall")] == -0.2 and result.hold[("WBLB", "rise")] == -0.2
+    assert result.capacitance == {"WWL": 0.01} and result.area == 123.0

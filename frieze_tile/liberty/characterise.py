@@ -3,17 +3,18 @@
 Every simulation goes through the lib_arcs bench template on the netlist that `signoff extract`
 writes, which is the one that signoff's models group simulates again."""
 
+import math
 import re
 import threading
+import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from frieze_tile import sim
-from frieze_tile.build import ARRAYS
+from frieze_tile.build import ARRAYS, COLUMNS
 from frieze_tile.errors import InputError
 from frieze_tile.extracted import CONFIGS, ROOT
 from frieze_tile.liberty import measure
@@ -51,13 +52,27 @@ JUDGE_AFTER_NS = 2.0
 WRITTEN = (0, 0)
 LEAKAGE_PATTERNS = ("zeros", "ones", "checker")
 CAPACITANCE_PINS = ("WWL", "RWL", "WBL", "WBLB", "PRE_N")
+# Every transient ends on a whole number of STOP_GRID_NS. At a stop time of 39.815 ns ngspice
+# failed a precharge arc at ff_125 on sky130A with "timestep too small" at the stop time itself,
+# where the time steps left a remainder of rounding, while the same deck ran to 39.9 ns.
+STOP_GRID_NS = 0.1
 
 
 def dimensions(cell):
-    for name, rows, cols in ARRAYS:
+    for name, rows, cols in ARRAYS + COLUMNS:
         if name == cell:
             return rows, cols
     raise InputError(f"cell {cell!r} is not one of {', '.join(name for name, _, _ in ARRAYS)}")
+
+
+def column_of(cell):
+    """The column of the cell's row count, whose read, precharge and write paths every column of the
+    cell repeats: its own RBL, bitlines, cells and dummies."""
+    rows, _ = dimensions(cell)
+    for name, column_rows, cols in ARRAYS + COLUMNS:
+        if cols == 1 and column_rows == rows:
+            return name
+    raise InputError(f"no column of {rows} rows is built for {cell}")
 
 
 def corners_of(kit_name, folder=None):
@@ -122,6 +137,9 @@ class Job:
             partial.replace(path)
         return path
 
+    def ports(self):
+        return array_ports(self.rows, self.cols)
+
     def levels(self, **overrides):
         """Constant level of every input port, in volts: the quiet state of the array."""
         supply = self.supply
@@ -179,8 +197,15 @@ def pattern(job, name):
     raise InputError(f"no stored pattern {name!r}")
 
 
+def on_grid(stop):
+    """A stop time in ns rounded up to a whole number of STOP_GRID_NS."""
+    return math.ceil(round(stop / STOP_GRID_NS, 6)) * STOP_GRID_NS
+
+
 def transient(file, vectors, step, stop, tmax, alter=(), until=""):
-    """One run of a deck: its alter lines, a transient and the wrdata of vectors into file (times in ns)."""
+    """One run of a deck: its alter lines, a transient to stop rounded up onto the grid and the
+    wrdata of vectors into file (times in ns)."""
+    stop = on_grid(stop)
     return {"alter": list(alter), "until": until,
             "analysis": f"tran {step * 1e-9:.6g} {stop * 1e-9:.6g} 0 {tmax * 1e-9:.6g}",
             "output": f"wrdata {file} {' '.join(vectors)}"}
@@ -419,48 +444,67 @@ def ends(job):
     return sorted({(0, 0), (job.rows - 1, job.cols - 1)})
 
 
-def characterise(job, workers=1, earlier=None):
-    """Every figure of the Liberty of job's cell at its corner, simulated on its extracted netlist.
-
-    With earlier (a Cell of the same job), only the read arcs and the capacitances are simulated
-    again and the rest is taken from it."""
+def column_tasks(job):
+    """The figures that a column's netlist gives for every cell of its row count: the read arcs of
+    both ends of the column, the precharge arc and the four write constraints."""
     tasks = {}
     for row, col in ends(job):
-        tasks[("read", row, col)] = (read_arc, (job, row, col))
+        tasks[f"read_r{row}_c{col}"] = (read_arc, (job, row, col))
     for kind in ("setup", "hold"):
         for value in (0, 1):
-            tasks[(kind, value)] = (constraint, (job, *WRITTEN, value, kind))
-    tasks[("precharge",)] = (precharge_arc, (job, job.cols - 1))
-    tasks[("capacitance",)] = (capacitance, (job,))
-    tasks[("leakage",)] = (leakage, (job,))
-    if earlier is not None:
-        tasks = {key: task for key, task in tasks.items() if key[0] in ("read", "capacitance")}
-    job.header()
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {key: pool.submit(function, *args) for key, (function, args) in tasks.items()}
-        results = {key: future.result() for key, future in futures.items()}
+            tasks[f"{kind}{value}"] = (constraint, (job, *WRITTEN, value, kind))
+    tasks["precharge"] = (precharge_arc, (job, job.cols - 1))
+    return tasks
 
-    read = [results[key] for key in tasks if key[0] == "read"]
+
+def pin_tasks(job):
+    """The figures that only the whole cell gives: pin capacitances and leakage."""
+    return {"capacitance": (capacitance, (job,)), "leakage": (leakage, (job,))}
+
+
+def encode(value):
+    """A task's result as plain data: a pair of tables, a number or a mapping of numbers."""
+    if isinstance(value, tuple):
+        return {"tables": [{"slews": list(t.slews), "loads": list(t.loads), "values": t.values.tolist()}
+                           for t in value]}
+    return value
+
+
+def decode(data):
+    if isinstance(data, dict) and "tables" in data:
+        return tuple(Table(tuple(t["slews"]), tuple(t["loads"]), t["values"]) for t in data["tables"])
+    return data
+
+
+def timed(function, args):
+    """Run one task and return its result with the seconds it took."""
+    began = time.time()
+    value = function(*args)
+    return value, time.time() - began
+
+
+def assemble(job, column, pins):
+    """The Cell of job's cell from the results of its column's tasks and of its own pin tasks.
+
+    Both map a task's name to its result, as column_tasks and pin_tasks name them."""
+    read = [value for key, value in column.items() if key.startswith("read_")]
+    if not read:
+        raise InputError(f"{job.cell}: no read arc among the column's results")
     delay, slew = slowest([d for d, _ in read]), slowest([s for _, s in read])
-    if earlier is not None:
-        earlier.read = {r: (delay, slew) for r in range(job.rows)}
-        earlier.capacitance = dict(results[("capacitance",)])
-        return earlier
     setup, hold = {}, {}
     for kind, found in (("setup", setup), ("hold", hold)):
         for value in (0, 1):
             # a setup is taken on the edge that brings the value, a hold on the one that takes it away
             edge = edge_of(kind, value)
-            found[("WBL", edge)] = results[(kind, value)]
-            found[("WBLB", "fall" if edge == "rise" else "rise")] = results[(kind, value)]
+            found[("WBL", edge)] = column[f"{kind}{value}"]
+            found[("WBLB", "fall" if edge == "rise" else "rise")] = column[f"{kind}{value}"]
     timing = job.timing
     rules = {"write_pulse_ns": timing.write_pulse_ns, "write_to_read_ns": timing.write_to_read_ns,
              "precharge_min_ns": timing.precharge_min_ns, "read_end_max_ns": timing.read_end_max_ns,
              "rwl_wait_max_ns": timing.rwl_wait_max_ns(job.access_ns), "read_sample_ns": job.access_ns}
     gds = ROOT / "build" / job.kit.name / "gds" / f"{job.cell}.gds"
     return Cell(name=job.cell, rows=job.rows, cols=job.cols, area=area_um2(gds), corner=job.corner,
-                read={r: (delay, slew) for r in range(job.rows)}, precharge=results[("precharge",)],
+                read={r: (delay, slew) for r in range(job.rows)}, precharge=column["precharge"],
                 setup=setup, hold=hold,
                 pulse={"WWL": timing.write_pulse_ns, "RWL": job.access_ns, "PRE_N": timing.precharge_min_ns},
-                capacitance={k: v for k, v in results[("capacitance",)].items()},
-                leakage=results[("leakage",)], rules=rules)
+                capacitance=dict(pins["capacitance"]), leakage=dict(pins["leakage"]), rules=rules)

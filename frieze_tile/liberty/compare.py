@@ -4,15 +4,14 @@ The fresh runs do not start from stored states as the characterisation does: eve
 at 1, and each read first writes its 0 through WWL and the bitlines, as the array is used. A
 precharge arc starts from a RBL that such a read has discharged."""
 
-import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from frieze_tile import sim
 from frieze_tile.errors import InputError
 from frieze_tile.liberty import measure, reader
-from frieze_tile.liberty.characterise import (ARC_STEP_NS, PRECHARGE_NS, READ_WAIT_NS, WRITTEN, constant, node, pwl, ramp, stored,
-                                              edge_of, transient, writes)
+from frieze_tile.liberty.characterise import (ARC_STEP_NS, PRECHARGE_NS, READ_WAIT_NS, WRITTEN, constant, edge_of,
+                                              node, on_grid, pwl, ramp, stored, transient, writes)
 from frieze_tile.measure import MeasureError
 
 # bounds of the models group's arcs check, used here as they stand in for it
@@ -29,20 +28,14 @@ PRECHARGE_GAP_NS = 0.05
 WATCH = 3
 
 
-# A fresh run ends on a whole number of STOP_GRID_NS. At a stop time of 39.815 ns ngspice failed
-# the precharge arc at ff_125 on sky130A with "timestep too small" (1.25e-23 s) at the stop time
-# itself, where the time steps left a remainder of rounding, while the same deck ran to 39.9 ns
-# (liberty-check of issue 19). The rounding is made here and not in characterise.transient,
-# which the characterisation shares: its writes are judged at the last sample of their run, so
-# moving their stop would move what the committed Liberty files were characterised on.
-STOP_GRID_NS = 0.1
+# the sampled comparison on a whole array takes the middle point of every table
+MIDDLE = (1, 1)
 
 
 def stop_time(start, delay, slew):
     """End of a fresh run in ns: WATCH times the table's delay and slew (and 1 ns) past the input
-    edge, rounded up to a whole number of STOP_GRID_NS."""
-    stop = start + WATCH * (delay + slew + 1.0)
-    return math.ceil(round(stop / STOP_GRID_NS, 6)) * STOP_GRID_NS
+    edge, rounded up onto the grid of every transient's stop."""
+    return on_grid(start + WATCH * (delay + slew + 1.0))
 
 
 def within(table_ns, fresh_ns):
@@ -81,13 +74,26 @@ def write_zero(job, row, col, at):
     return waves, back + edge
 
 
-def plan(job, arcs):
-    """One run for each arc: (key, grid point, changed waves, input pin, output pin, senses, start of the edge)."""
+def sample(job, arcs):
+    """One arc of each kind of arcs: the read of row 0 and the precharge, both on the middle column,
+    where the bitline beside RBL is the next column's and not a dummy's."""
+    col = job.cols // 2
+    wanted = [("RWL[0]", f"RBL[{col}]"), ("PRE_N", f"RBL[{col}]")]
+    missing = [f"{pin} to {output}" for pin, output in wanted if (pin, output) not in arcs]
+    if missing:
+        raise InputError(f"no arc {', '.join(missing)} in the Liberty of {job.cell}")
+    return {key: arcs[key] for key in wanted}
+
+
+def plan(job, arcs, point=None):
+    """One run for each arc: (key, grid point, changed waves, input pin, output pin, senses, start of the edge).
+
+    Every arc is compared at point where it is given, else the arcs go round the grid."""
     entries = []
     for k, ((pin, output), tables) in enumerate(sorted(arcs.items())):
         kind = "cell_fall" if "cell_fall" in tables else "cell_rise"
         slews, loads, _ = tables[kind]
-        i, j = grid_point(k, slews, loads)
+        i, j = point or grid_point(k, slews, loads)
         col = column(output)
         duration = measure.ramp_time(slews[i])
         if pin.startswith("RWL["):
@@ -115,15 +121,17 @@ def plan(job, arcs):
     return entries
 
 
-def compare(job, path, workers=1, pins=None):
-    """Lines of (text, within bounds) for the delay and the slew of every arc of job's cell, or
-    of the arcs from the related pins named in pins."""
+def compare(job, path, workers=1, pins=None, sampled=False):
+    """Lines of (text, within bounds) for the delay and the slew of every arc of job's cell, of
+    the arcs from the related pins named in pins, or of one arc of each kind (sampled)."""
     arcs = arcs_of(path, job.cell)
     if pins is not None:
         arcs = {key: tables for key, tables in arcs.items() if key[0] in pins}
         if not arcs:
             raise InputError(f"{path}: no arc from {', '.join(pins)}")
-    entries = plan(job, arcs)
+    if sampled:
+        arcs = sample(job, arcs)
+    entries = plan(job, arcs, MIDDLE if sampled else None)
     touched = sorted({port for entry in entries for port in entry[3]})
     levels = job.levels()
     quiet = {port: constant(levels[port]) for port in touched}
@@ -185,12 +193,12 @@ def compare(job, path, workers=1, pins=None):
     return [line for lines in results for line in lines]
 
 
-def constraint_checks(job, path):
-    """Lines of (text, as expected) for each constraint of the written cell: the write passes at
-    the stated setup or hold and fails when it is SHORTER of its size shorter, in fresh runs."""
+def constraint_checks(job, path, written=WRITTEN):
+    """Lines of (text, as expected) for each constraint of the written cell (row, column): the write
+    passes at the stated setup or hold and fails when it is SHORTER of its size shorter, in fresh runs."""
     top = reader.parse(Path(path).read_text(errors="replace"))
     found = reader.constraints(top.one("cell", job.cell))
-    row, col = WRITTEN
+    row, col = written
     lines = []
     for kind, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
         for value in (0, 1):
