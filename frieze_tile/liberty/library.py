@@ -105,6 +105,20 @@ def discharge(cell, col):
     return " | ".join(f"(RWL[{r}] & !{state_names(r, col)[0]})" for r in range(cell.rows))
 
 
+def reading(cell):
+    """Any read wordline is high."""
+    return " | ".join(f"RWL[{r}]" for r in range(cell.rows))
+
+
+# set by a precharge and cleared by the rise of any read wordline
+READY = ("READY", "READY_N")
+
+
+def floating(cell):
+    """RBL floats from the end of a read until the next precharge, and from power-up until the first."""
+    return f"!{READY[0]} & !({reading(cell)})"
+
+
 def liberty_text(cell):
     corner = cell.corner
     slews = cell.precharge[0].slews
@@ -178,11 +192,14 @@ def liberty_text(cell):
             q, qn = state_names(r, c)
             lines += [f"    latch ({q}, {qn}) {{", f"      enable : \"WWL[{r}]\";", f"      data_in : \"WBL[{c}]\";",
                       "    }"]
-    # RBL is dynamic: set while PRE_N is low, cleared by a read of a stored 0, held otherwise
+    # RBL is dynamic: set while PRE_N is low and cleared by a read of a stored 0. It is driven by the
+    # precharge and by the read stacks only, so it floats once the read is over
     for c in range(cell.cols):
         rb, rbn = bitline_names(c)
         lines += [f"    latch ({rb}, {rbn}) {{", f"      preset : \"!PRE_N\";", f"      clear : \"{discharge(cell, c)}\";",
                   "      clear_preset_var1 : X;", "      clear_preset_var2 : X;", "    }"]
+    lines += [f"    latch ({READY[0]}, {READY[1]}) {{", "      preset : \"!PRE_N\";", f"      clear : \"{reading(cell)}\";",
+              "      clear_preset_var1 : X;", "      clear_preset_var2 : X;", "    }"]
     lines += pin_lines(cell)
     lines += ["  }", "}"]
     return "\n".join(lines) + "\n"
@@ -238,6 +255,7 @@ def constraint_lines(cell, data):
 def output_lines(cell, col):
     lines = ["max_capacitance : " + number(cell.precharge[0].loads[-1]) + ";",
              f"function : \"{bitline_names(col)[0]}\";",
+             f"three_state : \"{floating(cell)}\";",
              "related_power_pin : VDD;", "related_ground_pin : VSS;"]
     for r in range(cell.rows):
         delay, slew = cell.read[r]
@@ -246,8 +264,9 @@ def output_lines(cell, col):
         lines += table_text("cell_fall", delay, 2) + table_text("fall_transition", slew, 2)
         lines.append("}")
     delay, slew = cell.precharge
+    # the precharge drives a floating RBL high
     lines += ["timing () {", "  related_pin : \"PRE_N\";", "  timing_sense : negative_unate;",
-              "  timing_type : combinational_rise;"]
+              "  timing_type : three_state_enable;"]
     lines += table_text("cell_rise", delay, 2) + table_text("rise_transition", slew, 2)
     lines.append("}")
     return lines
