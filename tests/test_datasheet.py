@@ -213,6 +213,39 @@ def test_a_missing_or_garbled_source_fails_and_writes_nothing(planted, name, cap
     assert not out.exists() or list(out.iterdir()) == []
 
 
+def set_verdict(run, verdict):
+    path = report_path(run)
+    report = json.loads(path.read_text())
+    report["verdict"] = verdict
+    path.write_text(json.dumps(report))
+
+
+@pytest.mark.parametrize("verdict", ["FAIL", "ERROR", "PARTIAL"])
+def test_a_run_that_did_not_end_pass_or_open_is_refused(planted, verdict, capsys):
+    project, run, out = planted
+    set_verdict(run, verdict)
+    assert generate(project, run, out) == 1
+    message = capsys.readouterr().err
+    assert message.count("\n") == 1 and f"has the verdict {verdict}" in message
+    assert not out.exists() or list(out.iterdir()) == []
+
+
+def test_a_missing_report_is_refused(planted, capsys):
+    project, run, out = planted
+    report_path(run).unlink()
+    assert generate(project, run, out) == 1
+    assert capsys.readouterr().err.count("\n") == 1
+    assert not out.exists() or list(out.iterdir()) == []
+
+
+@pytest.mark.parametrize("verdict", ["OPEN", "PASS"])
+def test_a_run_that_ended_open_or_pass_is_accepted(planted, verdict):
+    project, run, out = planted
+    set_verdict(run, verdict)
+    assert generate(project, run, out) == 0
+    assert f"ended with the verdict {verdict}" in text_of(out)
+
+
 def test_a_failure_leaves_the_last_datasheet_in_place(planted):
     project, run, out = planted
     assert generate(project, run, out) == 0

@@ -99,6 +99,10 @@ def finite(text, what):
     return value
 
 
+# a run whose every failure is a pending row (OPEN) states its open items in the datasheet
+VERDICTS = ("PASS", "OPEN")
+
+
 def read_report(path, config):
     """report.json of a signoff run of the configuration, with the checks the datasheet states."""
     try:
@@ -112,6 +116,9 @@ def read_report(path, config):
             raise SourceError(f"signoff report {path} has no section {key}")
     if report["name"] != config:
         raise SourceError(f"signoff report {path} is of {report['name']!r}, not {config}")
+    if report["verdict"] not in VERDICTS:
+        raise SourceError(f"signoff report {path} has the verdict {report['verdict']}, and a datasheet is made only "
+                          f"from a whole run that ended {' or '.join(VERDICTS)}")
     checks = report["checks"]
     for name in ("spec", "faults", "drc", "lvs", "pex"):
         check = checks.get(name) if isinstance(checks, dict) else None

@@ -356,6 +356,12 @@ open items, with its pictures in `doc/datasheet_<kit>/`. Both are written by
 `make datasheet RUN=<name>` from the last signoff run in `build/signoff`, and every table names
 that run. `RUN_FROM=<folder>` reads the run from another copy of the project.
 
+A datasheet is made only from a whole signoff run of the committed configuration whose verdict is
+SIGNOFF PASS or SIGNOFF OPEN. An OPEN run is accepted because everything that failed in it stands
+in `signoff/pending`, and the datasheet lists those items with their pending reasons. A report
+that is missing, or whose verdict is FAIL, ERROR or PARTIAL, is refused with one line and a
+non-zero exit, and nothing is written.
+
 The generator (`frieze_tile/views/datasheet.py`) reads the run's report.json and spec/values.csv,
 the hold and access run folders, the GDS of the run (whose checksums must equal those in the
 report), the designs file, the sizing report, `signoff/pending`, the listed misses of the tests
