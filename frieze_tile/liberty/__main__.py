@@ -198,16 +198,31 @@ def write_command(args):
 
 
 def compare_command(args):
+    """The arcs of each job in one task and each of its constraints in one more, all in one pool."""
     jobs = jobs_for(args)
-    failed = 0
+    pins = UNJUDGED if args.unjudged else None
+    tasks = []
     for job in jobs:
         path = lib_path(job.kit.name, job.cell, job.corner.name)
-        pins = UNJUDGED if args.unjudged else None
         written = (0, job.cols // 2) if args.sample else ch.WRITTEN
-        lines = compare.compare(job, path, args.jobs, pins, sampled=args.sample)
-        for line, ok in lines + compare.constraint_checks(job, path, written):
-            failed += not ok
-            print(f"{'pass' if ok else 'FAIL'} {job.kit.name} {job.cell} {job.corner.name} {line}", flush=True)
+        tasks.append((job, compare.compare, (job, path, 1, pins, args.sample)))
+        for case in compare.constraint_cases(job, path, written):
+            tasks.append((job, lambda job=job, case=case, written=written: [
+                compare.constraint_check(job, *case, written)], ()))
+
+    def run(task):
+        job, function, task_args = task
+        try:
+            return function(*task_args)
+        except (InputError, MeasureError, SimulationError, ValueError) as err:
+            return [(f"cannot be judged: {err}", False)]
+
+    failed = 0
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for (job, _, _), lines in zip(tasks, pool.map(run, tasks)):
+            for line, ok in lines:
+                failed += not ok
+                print(f"{'pass' if ok else 'FAIL'} {job.kit.name} {job.cell} {job.corner.name} {line}", flush=True)
     return 1 if failed else 0
 
 

@@ -193,23 +193,32 @@ def compare(job, path, workers=1, pins=None, sampled=False):
     return [line for lines in results for line in lines]
 
 
-def constraint_checks(job, path, written=WRITTEN):
-    """Lines of (text, as expected) for each constraint of the written cell (row, column): the write
-    passes at the stated setup or hold and fails when it is SHORTER of its size shorter, in fresh runs."""
+def constraint_cases(job, path, written=WRITTEN):
+    """(kind, value, stated ns) of each setup and hold of writing into the cell written (row, column)."""
     top = reader.parse(Path(path).read_text(errors="replace"))
     found = reader.constraints(top.one("cell", job.cell))
     row, col = written
-    lines = []
+    cases = []
     for kind, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
         for value in (0, 1):
             key = (f"WBL[{col}]", f"WWL[{row}]", timing_type, edge_of(kind, value))
             if key not in found:
                 raise InputError(f"{path}: no {timing_type} of {key[0]} against {key[1]} for its {key[3]} edge")
-            stated = found[key]
-            offsets = [stated, stated - SHORTER * abs(stated)]
-            results = writes(job, row, col, value, kind, offsets, f"check_{kind}{value}")
-            lines.append((f"{kind} of writing {value} into row {row}, column {col}: the write "
-                          f"{'passes' if results[0] else 'fails'} at the stated {stated:g} ns and "
-                          f"{'passes' if results[1] else 'fails'} at {offsets[1]:.4g} ns",
-                          results == [True, False]))
-    return lines
+            cases.append((kind, value, found[key]))
+    return cases
+
+
+def constraint_check(job, kind, value, stated, written=WRITTEN):
+    """(text, as expected): the write passes at the stated setup or hold and fails when it is
+    SHORTER of its size shorter, in fresh runs."""
+    row, col = written
+    offsets = [stated, stated - SHORTER * abs(stated)]
+    results = writes(job, row, col, value, kind, offsets, f"check_{kind}{value}")
+    return (f"{kind} of writing {value} into row {row}, column {col}: the write "
+            f"{'passes' if results[0] else 'fails'} at the stated {stated:g} ns and "
+            f"{'passes' if results[1] else 'fails'} at {offsets[1]:.4g} ns", results == [True, False])
+
+
+def constraint_checks(job, path, written=WRITTEN):
+    """Lines of (text, as expected) for each constraint of the written cell."""
+    return [constraint_check(job, *case, written) for case in constraint_cases(job, path, written)]
