@@ -218,6 +218,32 @@ def test_a_table_with_too_few_values_fails():
         reader.arcs(reader.parse(text).one("cell", "sram8t_col16"))
 
 
+def test_comments_strings_and_continued_lines_are_read():
+    top = reader.parse('/* a */ library (x) {\n  a : "1, 2" ;\n  b (1, \\\n 2) ;\n  g (y) { c : 3 ; }\n}\n')
+    assert top.attributes == {"a": "1, 2", "b": ["1", "2"]}
+    assert top.groups[0].kind == "g" and top.groups[0].attributes == {"c": "3"}
+
+
+# Liberty comments are /* */ only, and a complex attribute ends with a semicolon
+GARBLED = {
+    "line comment": ("library (x) {\n  a : 1 ;\n  // b\n}\n", "line 3"),
+    "complex attribute without semicolon": ("library (x) {\n  b (1, 2)\n}\n", "line 3"),
+    "brace in an argument list": ("library (x) {\n  b (1 { 2) ;\n}\n", "line 2"),
+    "attribute without a value": ("library (x) {\n  a : ;\n}\n", "line 2"),
+    "not a library": ("cell (x) {\n}\n", "line 1"),
+    "text after the library": ("library (x) {\n}\n}\n", "line 3"),
+    "cut short": ("library (x) {\n  a : 1 ;\n", "ends"),
+    "empty": ("/* nothing */\n", "empty"),
+}
+
+
+@pytest.mark.parametrize("name", list(GARBLED))
+def test_garbled_liberty_text_fails_at_its_line(name):
+    text, where = GARBLED[name]
+    with pytest.raises(InputError, match=where):
+        reader.parse(text)
+
+
 @pytest.mark.parametrize("table_ns, fresh_ns, ok", [(1.0499, 1.0, True), (1.0506, 1.0, False), (0.9494, 1.0, False),
                                                     (0.0119, 0.010, True), (0.0121, 0.010, False)])
 def test_compare_bound_is_five_percent_or_two_ps(table_ns, fresh_ns, ok):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from frieze_tile.views.liberty_figures import LibertyError, parse, read_cell
+from frieze_tile.views.liberty_figures import LibertyError, read_cell
 
 CASE = Path(__file__).resolve().parent / "cases" / "liberty" / "sram8t_array_16x16__tt_27.lib"
 CELL = "sram8t_array_16x16"
@@ -142,9 +142,3 @@ def test_a_missing_file_fails(tmp_path):
 def test_a_corner_without_its_temperature_fails():
     with pytest.raises(LibertyError, match="temperature"):
         read_cell(CASE, CELL, "typical", 0.9)
-
-
-def test_comments_strings_and_continued_lines_are_read():
-    library = parse('/* a */ library (x) { // b\n  a : "1, 2" ;\n  b (1, \\\n 2) ;\n  g (y) { c : 3 ; }\n}\n', "test")
-    assert library.attributes == {"a": "1, 2", "b": ["1", "2"]}
-    assert library.groups[0].kind == "g" and library.groups[0].attributes == {"c": "3"}

@@ -53,7 +53,7 @@ def arcs_of(path, cell_name):
     path = Path(path)
     if not path.is_file():
         raise InputError(f"Liberty file {path} is missing")
-    top = reader.parse(path.read_text(errors="replace"))
+    top = reader.parse(path.read_text(errors="replace"), str(path))
     found = reader.arcs(top.one("cell", cell_name))
     if not found:
         raise InputError(f"{path}: cell {cell_name} has no delay table")
@@ -188,7 +188,7 @@ def compare(job, path, workers=1, pins=None):
 def constraint_checks(job, path):
     """Lines of (text, as expected) for each constraint of the written cell: the write passes at
     the stated setup or hold and fails when it is SHORTER of its size shorter, in fresh runs."""
-    top = reader.parse(Path(path).read_text(errors="replace"))
+    top = reader.parse(Path(path).read_text(errors="replace"), str(path))
     found = reader.constraints(top.one("cell", job.cell))
     row, col = WRITTEN
     lines = []

@@ -8,6 +8,7 @@ import numpy as np
 from frieze_tile.errors import InputError
 
 TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\n|"(?:[^"\\]|\\.)*"|[(){};:,]|[^\s(){};:,"]+', re.DOTALL)
+PUNCTUATION = set("(){};:,")
 
 
 @dataclass
@@ -28,82 +29,96 @@ class Group:
         return found[0]
 
 
-def tokens(text):
+def located(text, where="Liberty text"):
+    """Each token of a Liberty text with its line, without spaces, comments and continued line ends."""
     at = 0
+    line = 1
     out = []
     while at < len(text):
         match = TOKEN.match(text, at)
         if match is None:
-            raise InputError(f"Liberty text cannot be read at character {at}: {text[at:at + 20]!r}")
+            raise InputError(f"{where}: line {line} cannot be read at {text[at:at + 20]!r}")
         token = match.group(0)
+        if not (token.isspace() or token.startswith("/*") or token == "\\\n"):
+            out.append((token, line))
+        line += token.count("\n")
         at = match.end()
-        if token.isspace() or token.startswith("/*") or token == "\\\n":
-            continue
-        out.append(token)
     return out
+
+
+def tokens(text):
+    return [token for token, _ in located(text)]
 
 
 def unquote(token):
     return token[1:-1] if token.startswith('"') else token
 
 
-def parse(text):
-    """The top group of a Liberty text; a text that is cut short or garbled fails."""
-    items = tokens(text)
+def parse(text, where="Liberty text"):
+    """The library group of a Liberty text. A text that is cut short or garbled fails, naming the
+    line of the first token that does not fit."""
+    items = located(text, where)
     at = 0
+    if not items:
+        raise InputError(f"{where} is empty")
 
-    def expect(value):
+    def take(expected=None):
         nonlocal at
-        if at >= len(items) or items[at] != value:
-            got = items[at] if at < len(items) else "the end"
-            raise InputError(f"Liberty text: expected {value!r}, found {got!r}")
+        if at >= len(items):
+            raise InputError(f"{where}: the text ends inside a statement")
+        token, line = items[at]
+        if expected is not None and token != expected:
+            raise InputError(f"{where}: line {line}: expected {expected!r}, found {token!r}")
         at += 1
+        return token, line
+
+    def peek():
+        return items[at][0] if at < len(items) else None
+
+    def value():
+        token, line = take()
+        if token in PUNCTUATION:
+            raise InputError(f"{where}: line {line}: {token!r} where a value belongs")
+        return unquote(token)
 
     def arguments():
-        nonlocal at
-        expect("(")
+        take("(")
         values = []
-        while at < len(items) and items[at] != ")":
-            if items[at] != ",":
-                values.append(unquote(items[at]))
-            at += 1
-        expect(")")
+        while peek() != ")":
+            if peek() == ",":
+                take()
+            else:
+                values.append(value())
+        take(")")
         return values
 
     def group(kind, names):
-        nonlocal at
         found = Group(kind, names)
-        expect("{")
-        while at < len(items) and items[at] != "}":
-            name = items[at]
-            at += 1
-            if at < len(items) and items[at] == ":":
-                at += 1
-                if at >= len(items):
-                    break
-                found.attributes[name] = unquote(items[at])
-                at += 1
-                expect(";")
-            elif at < len(items) and items[at] == "(":
-                values = arguments()
-                if at < len(items) and items[at] == "{":
-                    found.groups.append(group(name, values))
-                else:
-                    found.attributes.setdefault(name, values)
-                    if at < len(items) and items[at] == ";":
-                        at += 1
+        take("{")
+        while peek() != "}":
+            name, line = take()
+            if name in PUNCTUATION or peek() not in (":", "("):
+                raise InputError(f"{where}: line {line}: {name!r} begins neither an attribute nor a group")
+            if peek() == ":":
+                take()
+                found.attributes[name] = value()
+                take(";")
+                continue
+            values = arguments()
+            if peek() == "{":
+                found.groups.append(group(name, values))
             else:
-                raise InputError(f"Liberty text: {name!r} is neither an attribute nor a group")
-        expect("}")
+                take(";")
+                found.attributes.setdefault(name, values)
+        take("}")
         return found
 
-    if not items:
-        raise InputError("Liberty text is empty")
-    kind = items[at]
-    at += 1
+    kind, line = take()
+    if kind != "library":
+        raise InputError(f"{where}: line {line}: the text must begin with a library group, found {kind!r}")
     top = group(kind, arguments())
     if at != len(items):
-        raise InputError(f"Liberty text: {len(items) - at} tokens after the library's end")
+        raise InputError(f"{where}: line {items[at][1]}: text after the library group")
     return top
 
 

@@ -3,10 +3,11 @@ pin capacitance and leakage, in ns, fF and nW."""
 
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from frieze_tile.errors import InputError
+from frieze_tile.liberty import reader
 
 TIME_UNITS = {"ps": 1e-3, "ns": 1.0, "us": 1e3}
 CAPACITANCE_UNITS = {"ff": 1.0, "pf": 1e3}
@@ -14,22 +15,10 @@ POWER_UNITS = {"pw": 1e-3, "nw": 1.0, "uw": 1e3, "mw": 1e6}
 CELL_TABLES = ("cell_rise", "cell_fall")
 DELAY_TABLES = CELL_TABLES + ("rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
-TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.DOTALL)
 
 
 class LibertyError(InputError):
     """A Liberty file that cannot be read, or lacks a figure that the datasheet states."""
-
-
-@dataclass
-class Group:
-    kind: str
-    args: list
-    attributes: dict = field(default_factory=dict)
-    groups: list = field(default_factory=list)
-
-    def each(self, kind):
-        return [group for group in self.groups if group.kind == kind]
 
 
 @dataclass(frozen=True)
@@ -53,95 +42,6 @@ class CellFigures:
     pulse_widths: tuple
     capacitance: dict
     leakage_nw: float
-
-
-def tokens(text, where):
-    found = []
-    position = 0
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if match is None:
-            line = text.count("\n", 0, position) + 1
-            raise LibertyError(f"{where}: line {line} cannot be read")
-        token = match.group(0)
-        position = match.end()
-        if token.isspace() or token.startswith(("/*", "//", "\\")):
-            continue
-        found.append((token, text.count("\n", 0, match.start()) + 1))
-    return found
-
-
-def unquote(token):
-    return token[1:-1] if token.startswith('"') else token
-
-
-def parse(text, where):
-    """The groups of a Liberty file; the file must hold exactly one library group."""
-    stream = tokens(text, where)
-    position = 0
-
-    def take(expected=None):
-        nonlocal position
-        if position >= len(stream):
-            raise LibertyError(f"{where}: the file ends inside a statement")
-        token, line = stream[position]
-        if expected is not None and token != expected:
-            raise LibertyError(f"{where}: line {line}: expected {expected!r}, found {token!r}")
-        position += 1
-        return token, line
-
-    def arguments():
-        values, current = [], []
-        while True:
-            token, line = take()
-            if token == ")":
-                break
-            if token in "(){};:":
-                raise LibertyError(f"{where}: line {line}: {token!r} inside an argument list")
-            if token == ",":
-                values.append(" ".join(current))
-                current = []
-            else:
-                current.append(unquote(token))
-        if current or values:
-            values.append(" ".join(current))
-        return values
-
-    def body(group):
-        while True:
-            token, line = take()
-            if token == "}":
-                return
-            name = token
-            mark, line = take()
-            if mark == ":":
-                value, _ = take()
-                take(";")
-                group.attributes[name] = unquote(value)
-            elif mark == "(":
-                values = arguments()
-                following, _ = take()
-                if following == "{":
-                    child = Group(name, values)
-                    body(child)
-                    group.groups.append(child)
-                elif following == ";":
-                    group.attributes[name] = values
-                else:
-                    raise LibertyError(f"{where}: line {line}: {name} (...) is followed by {following!r}")
-            else:
-                raise LibertyError(f"{where}: line {line}: {name} is followed by {mark!r}")
-
-    name, line = take()
-    if name != "library":
-        raise LibertyError(f"{where}: line {line}: the file must start with a library group, found {name!r}")
-    take("(")
-    library = Group("library", arguments())
-    take("{")
-    body(library)
-    if position != len(stream):
-        raise LibertyError(f"{where}: line {stream[position][1]}: text after the library group")
-    return library
 
 
 def number(value, what, where):
@@ -189,17 +89,18 @@ def pins(cell):
     """Pin groups of a cell, with the pins of each bus, as (name, group, direction)."""
     found = []
     for kind in ("pin", "bus"):
-        for group in cell.each(kind):
-            name = group.args[0] if group.args else ""
+        for group in cell.find(kind):
+            name = group.names[0] if group.names else ""
             direction = group.attributes.get("direction")
             found.append((name, group, direction))
-            for inner in group.each("pin"):
-                found.append((inner.args[0] if inner.args else "", inner, inner.attributes.get("direction", direction)))
+            for inner in group.find("pin"):
+                found.append((inner.names[0] if inner.names else "", inner,
+                              inner.attributes.get("direction", direction)))
     return found
 
 
 def bus_holders(cell):
-    return {group.args[0] for group in cell.each("bus") if group.args and group.each("pin")}
+    return {group.names[0] for group in cell.find("bus") if group.names and group.find("pin")}
 
 
 def corner_temperature(corner):
@@ -220,7 +121,10 @@ def read_cell(path, cell, corner, supply):
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as err:
         raise LibertyError(f"{where} cannot be read: {err}") from None
-    library = parse(text, where)
+    try:
+        library = reader.parse(text, where)
+    except InputError as err:
+        raise LibertyError(str(err)) from None
     attributes = library.attributes
     for name in ("time_unit", "capacitive_load_unit", "leakage_power_unit", "nom_temperature", "nom_voltage"):
         if name not in attributes:
@@ -236,7 +140,7 @@ def read_cell(path, cell, corner, supply):
     if abs(voltage - supply) > 1e-6:
         raise LibertyError(f"{where}: nom_voltage is {voltage:g} V, but the specification's supply is {supply:g} V")
 
-    cells = [group for group in library.each("cell") if group.args and group.args[0] == cell]
+    cells = library.find("cell", cell)
     if len(cells) != 1:
         raise LibertyError(f"{where}: {len(cells)} cell groups named {cell}, expected one")
     group = cells[0]
@@ -251,7 +155,7 @@ def read_cell(path, cell, corner, supply):
             if key in pin.attributes:
                 width = number(pin.attributes[key], f"{key} of {name}", where) * time_scale
                 pulse_widths.append(Arc(name, name, key, key, width, width))
-        for timing in pin.each("timing"):
+        for timing in pin.find("timing"):
             related = timing.attributes.get("related_pin")
             if related is None:
                 raise LibertyError(f"{where}: a timing group of pin {name} has no related_pin")
@@ -274,7 +178,7 @@ def read_cell(path, cell, corner, supply):
         leakage = number(group.attributes["cell_leakage_power"], "cell_leakage_power", where) * power_scale
     else:
         states = [number(power.attributes.get("value"), "a leakage_power value", where)
-                  for power in group.each("leakage_power")]
+                  for power in group.find("leakage_power")]
         if not states:
             raise LibertyError(f"{where}: cell {cell} states no leakage")
         leakage = max(states) * power_scale
