@@ -14,6 +14,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from frieze_tile.checks import CheckError
+from frieze_tile.checks.files import judge_files
 from frieze_tile.checks.taps import box_um, farthest, reach
 from frieze_tile.checks.ties import read_layout
 from frieze_tile.errors import InputError
@@ -183,26 +184,8 @@ def main(argv=None):
         print(f"ihp_rules: cannot check: {err}", file=sys.stderr)
         return 2
 
-    problems, failures = [], []
-    for path in args.gds:
-        try:
-            problems.extend(judge(path, kit))
-        except CheckError as err:
-            failures.append(str(err))
-        except Exception as err:
-            # an uncaught exception exits with 1, which would read as a violation
-            failures.append(f"{path}: {type(err).__name__}: {err}")
-    for p in problems:
-        print(f"ihp_rules: {p}")
-    for f in failures:
-        print(f"ihp_rules: cannot check: {f}", file=sys.stderr)
-    if failures:
-        return 2
-    if problems:
-        return 1
-    count = f"{len(args.gds)} layouts keep" if len(args.gds) > 1 else "1 layout keeps"
-    print(f"ihp_rules: {count} {TIE_RULE} and {', '.join(rules)}")
-    return 0
+    kept = f"{TIE_RULE} and {', '.join(rules)}"
+    return judge_files("ihp_rules", args.gds, lambda path: judge(path, kit), kept)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ import klayout.db as kdb
 import numpy as np
 
 from frieze_tile.checks import CheckError
+from frieze_tile.checks.files import judge_files
 from frieze_tile.checks.ties import read_layout
 from frieze_tile.errors import InputError
 from frieze_tile.kits import load_kit
@@ -252,27 +253,9 @@ def main(argv=None):
         print(f"taps: cannot check: {err}", file=sys.stderr)
         return 2
 
-    problems, failures = [], []
-    for path in args.gds:
-        try:
-            problems.extend(judge(path, kit))
-        except CheckError as err:
-            failures.append(str(err))
-        except Exception as err:
-            # an uncaught exception exits with 1, which would read as a violation
-            failures.append(f"{path}: {type(err).__name__}: {err}")
-    for p in problems:
-        print(f"taps: {p}")
-    for f in failures:
-        print(f"taps: cannot check: {f}", file=sys.stderr)
-    if failures:
-        return 2
-    if problems:
-        return 1
-    count = f"{len(args.gds)} layouts keep" if len(args.gds) > 1 else "1 layout keeps"
-    print(f"taps: {count} every diffusion within {kit.latchup_um:.2f} um of a tap of its well, "
-          "with dummies on all four sides")
-    return 0
+    kept = (f"every diffusion within {kit.latchup_um:.2f} um of a tap of its well, "
+            "with dummies on all four sides")
+    return judge_files("taps", args.gds, lambda path: judge(path, kit), kept)
 
 
 if __name__ == "__main__":

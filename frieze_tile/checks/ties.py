@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from frieze_tile.checks import CheckError
+from frieze_tile.checks.files import judge_files
 from frieze_tile.errors import InputError
 from frieze_tile.kits import load_kit
 
@@ -101,16 +102,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         kit = load_kit(args.kit)
-        problems = [p for path in args.gds for p in judge(path, kit)]
-    except (CheckError, InputError) as err:
+    except InputError as err:
         print(f"ties: cannot check: {err}", file=sys.stderr)
         return 2
-    for p in problems:
-        print(f"ties: {p}")
-    if problems:
-        return 1
-    print(f"ties: {len(args.gds)} layouts tie both wells to their supplies")
-    return 0
+    return judge_files("ties", args.gds, lambda path: judge(path, kit), "both wells tied to their supplies")
 
 
 if __name__ == "__main__":
