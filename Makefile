@@ -9,8 +9,13 @@ CONFIGS := signoff/sram8t_sky130.toml signoff/sram8t_sg13g2.toml
 # (doc/ci_budget.md), so they run by make models, outside make test.
 MODELS := signoff/sram8t_sky130_lib.toml signoff/sram8t_sg13g2_lib.toml
 TIED := sram8t_tile sram8t_tap
-ARRAYS := sram8t_col16 sram8t_array_8x8 sram8t_array_12x8 sram8t_array_13x9 sram8t_array_16x16
+ARRAYS := sram8t_col8 sram8t_col12 sram8t_col13 sram8t_col16 sram8t_array_8x8 sram8t_array_12x8 \
+	sram8t_array_13x9 sram8t_array_16x16
 BLOCKS := sram8t_tile $(ARRAYS)
+# The build of both kits is stamped, so that the checks of one make test share it. It is made
+# again when a source or a designs file changes, and for another array size.
+BUILT := build/kits-$(ROWS)x$(COLS).stamp
+SOURCES := $(shell find frieze_tile -type f -not -path '*/__pycache__/*') $(wildcard designs/*.toml)
 
 .PHONY: all build build-kits views refresh-views test ties taps ihp-rules signoff models second datasheet \
 	liberty-check
@@ -25,8 +30,11 @@ all: build-kits
 build: .venv/done
 	$(PYTHON) -m frieze_tile build --kit $(KIT) --rows $(ROWS) --cols $(COLS)
 
-build-kits: .venv/done
+build-kits: $(BUILT)
+
+$(BUILT): .venv/done $(SOURCES)
 	for kit in $(KITS); do $(PYTHON) -m frieze_tile build --kit $$kit --rows $(ROWS) --cols $(COLS) || exit 1; done
+	touch $@
 
 # the Verilog model and the symbols, beside the LEF that the build writes
 views: build-kits
@@ -35,7 +43,7 @@ views: build-kits
 # The committed copies in views/<kit>/ come from a fresh build of both kits, so that no file of
 # an older build or of another array size is copied.
 refresh-views: .venv/done
-	rm -rf $(KITS:%=build/%)
+	rm -rf $(KITS:%=build/%) build/kits-*.stamp
 	$(MAKE) views ROWS=16 COLS=16
 	for kit in $(KITS); do $(PYTHON) -m frieze_tile.views copy --kit $$kit || exit 1; done
 
