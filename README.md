@@ -65,19 +65,20 @@ from power-up, and its read stack stays off.
 
 The array GDS keeps one level of hierarchy (sram8t_cell, sram8t_dummy, sram8t_precharge and
 sram8t_tap), so that `make taps` can tell the live cells from the dummies. That check
-(`frieze_tile.checks.taps`) reads the list of built arrays and the column, and fails when a
-diffusion lies farther than D from a tap of its own well or when the dummies are missing on a
-side. It exits 2 when it cannot judge a file.
+(`frieze_tile.checks.taps`) reads the listed arrays and the columns sram8t_col8, sram8t_col12,
+sram8t_col13 and sram8t_col16 of both kits, and fails when a diffusion lies farther than D from a
+tap of its own well or when the dummies are missing on a side. It exits 2 when it cannot judge a
+file.
 
 On ihp-sg13g2, `make ihp-rules` (`frieze_tile.checks.ihp_rules`) measures two of the kit's rules on
-the tile, the column and the listed arrays, with the layers and derivations of the kit's KLayout
-deck. LU.b asks every part of an N+ area outside NWell to lie within the latch-up distance of a
-substrate tie, which is p+ Activ on the substrate. M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and
-TM2.bR ask a larger space beside a wide line over a long parallel run, with the values of the
-table `[wide_space]` in `frieze_tile/kits/ihp-sg13g2.toml`. The check prints one line for each
-violation with the rule and its place and exits 1, and it exits 2 when it cannot judge a file or
-is given another kit. `doc/ihp_rules.md` describes the measurement and compares it with the kit's
-deck, which misses two kinds of violation that the check reports.
+the tile, the four columns and the listed arrays, with the layers and derivations of the kit's
+KLayout deck. LU.b asks every part of an N+ area outside NWell to lie within the latch-up distance
+of a substrate tie, which is p+ Activ on the substrate. M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and
+TM2.bR ask a larger space beside a wide line over a long parallel run, with the values of the table
+`[wide_space]` in `frieze_tile/kits/ihp-sg13g2.toml`. The check prints one line for each violation
+with the rule and its place and exits 1, and it exits 2 when it cannot judge a file or is given
+another kit. `doc/ihp_rules.md` describes the measurement and compares it with the kit's deck, which
+misses two kinds of violation that the check reports.
 
 ## Timing rules
 
@@ -324,11 +325,29 @@ grid points going round the table from one arc to the next.
 
 Two commands cover normal use:
 
-    make         # creates .venv when it is missing, then builds the default design
-    make test    # pytest, the build of both kits and their views, the own checks (make ties,
-                 # make taps, make ihp-rules), a whole signoff run of each kit in parallel,
-                 # the second-method checks, the Liberty check (make liberty-check), then
-                 # prints signoff/pending
+    make         # creates .venv when it is missing, then builds both kits into build/<kit>/
+    make test    # runs the steps of the table below, in order
+
+`make test` creates `.venv` when it is missing and runs these steps, each of which must pass
+before the next one starts:
+
+| step | runs |
+|---|---|
+| `pytest -q` | every test under `tests/` except the second-method checks, on builds of both kits in temporary folders of their own |
+| `make views` | the build of both kits into `build/<kit>/`, then their Verilog and symbols |
+| `make ties` | `frieze_tile.checks.ties` on sram8t_tile and sram8t_tap of both kits |
+| `make taps` | `frieze_tile.checks.taps` on the columns and the listed arrays of both kits |
+| `make ihp-rules` | `frieze_tile.checks.ihp_rules` on the tile, the columns and the listed arrays of ihp-sg13g2 |
+| `make signoff` | `signoff/sram8t_sky130.toml` and `signoff/sram8t_sg13g2.toml`, whole and in parallel |
+| `make second` | the second-method checks in `tests/after_signoff`, on the figures of that signoff run |
+| `make liberty-check` | the Liberty arcs and constraints that signoff does not simulate, against fresh ngspice runs at tt_27, ss_m40 and ff_125 |
+| `cat signoff/pending` | prints the pending list |
+
+The build of both kits is made once in `make test`. Its stamp `build/kits-16x16.stamp` depends on
+every file under `frieze_tile/` and on `designs/*.toml`, so the build is made again only when one
+of them changes, and `make refresh-views` removes it with the build. `make test` does not run the
+models configurations. `make models` runs `signoff/sram8t_sky130_lib.toml` and
+`signoff/sram8t_sg13g2_lib.toml` outside `make test`.
 
 `make build KIT=sky130A ROWS=16 COLS=16` builds one kit into `build/<kit>/` (GDS, SPICE and LEF),
 with the array of the size asked for beside the listed ones.
@@ -372,14 +391,14 @@ The project needs Python 3.11 with the packages in `pyproject.toml` (klayout, la
 Jinja2, spicelib, numpy and pytest), ngspice for the benches and the sizing, Icarus Verilog
 (iverilog and vvp) and xschem for the tests of the views, the process kits
 under `$PDK_ROOT`, and the `signoff`
-command, which runs the kit's KLayout and Magic DRC, Magic and netgen LVS, and extraction. Only a
-run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`. The test command runs `signoff run` on
-`signoff/sram8t_sky130.toml` and `signoff/sram8t_sg13g2.toml` in parallel, each under a
-time-out of 50 minutes, accepts only exit 0 with a last line of `SIGNOFF PASS` or `SIGNOFF OPEN`
-from both, and fails on anything else. `make models` runs the two models configurations
-`signoff/sram8t_sky130_lib.toml` and `signoff/sram8t_sg13g2_lib.toml` in the same way, outside
-the test command.
+command, which runs the kit's KLayout and Magic DRC, Magic and netgen LVS, and extraction.
+`make test` needs all of them. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. `make test` runs
+`signoff run` on `signoff/sram8t_sky130.toml` and `signoff/sram8t_sg13g2.toml` in parallel, each
+under a time-out of 50 minutes, accepts only exit 0 with a last line of `SIGNOFF PASS` or
+`SIGNOFF OPEN` from both, and fails on anything else. It does not run the models configurations.
+`make models` runs `signoff/sram8t_sky130_lib.toml` and `signoff/sram8t_sg13g2_lib.toml` in the
+same way, outside `make test`.
 
 ## Sign-off state
 
