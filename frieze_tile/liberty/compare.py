@@ -46,7 +46,7 @@ def arcs_of(path, cell_name):
     path = Path(path)
     if not path.is_file():
         raise InputError(f"Liberty file {path} is missing")
-    top = reader.parse(path.read_text(errors="replace"))
+    top = reader.parse(path.read_text(errors="replace"), str(path))
     found = reader.arcs(top.one("cell", cell_name))
     if not found:
         raise InputError(f"{path}: cell {cell_name} has no delay table")
@@ -195,7 +195,7 @@ def compare(job, path, workers=1, pins=None, sampled=False):
 
 def constraint_cases(job, path, written=WRITTEN):
     """(kind, value, stated ns) of each setup and hold of writing into the cell written (row, column)."""
-    top = reader.parse(Path(path).read_text(errors="replace"))
+    top = reader.parse(Path(path).read_text(errors="replace"), str(path))
     found = reader.constraints(top.one("cell", job.cell))
     row, col = written
     cases = []
