@@ -9,6 +9,9 @@ CONFIGS := signoff/sram8t_sky130.toml signoff/sram8t_sg13g2.toml
 # (doc/ci_budget.md), so they run by make models, outside make test.
 MODELS := signoff/sram8t_sky130_lib.toml signoff/sram8t_sg13g2_lib.toml
 TIED := sram8t_tile sram8t_tap
+LIBERTY_CORNERS := tt_27,ss_m40,ff_125
+LIBERTY_ARRAYS := sram8t_array_8x8,sram8t_array_12x8,sram8t_array_13x9,sram8t_array_16x16
+JOBS ?= $(shell nproc)
 ARRAYS := sram8t_col8 sram8t_col12 sram8t_col13 sram8t_col16 sram8t_array_8x8 sram8t_array_12x8 \
 	sram8t_array_13x9 sram8t_array_16x16
 BLOCKS := sram8t_tile $(ARRAYS)
@@ -18,7 +21,7 @@ BUILT := build/kits-$(ROWS)x$(COLS).stamp
 SOURCES := $(shell find frieze_tile -type f -not -path '*/__pycache__/*') $(wildcard designs/*.toml)
 
 .PHONY: all build build-kits views refresh-views test ties taps ihp-rules signoff models second datasheet \
-	liberty-check
+	liberty-check liberty-arrays
 
 all: build-kits
 
@@ -77,12 +80,23 @@ datasheet: .venv/done
 	@test -n "$(RUN)" || { echo "name the signoff run that made build/signoff, as in make datasheet RUN=so-12"; exit 2; }
 	for kit in $(KITS); do $(PYTHON) -m frieze_tile.views.datasheet --kit $$kit --run $(RUN) $(if $(RUN_FROM),--from $(RUN_FROM)) || exit 1; done
 
-# The Liberty arcs and constraints that signoff's models group does not simulate, against fresh
-# ngspice runs at tt_27, ss_m40 and ff_125. It uses the build that signoff judged and does not
-# build again, because a new GDS would no longer match the checksums of the signoff report.
+# The column's Liberty arcs and constraints that signoff's models group does not simulate, and its
+# leakage, whose signoff item does not finish, against fresh ngspice runs at tt_27, ss_m40 and
+# ff_125. It uses the build that signoff judged and does not build again, because a new GDS would
+# no longer match the checksums of the signoff report.
 liberty-check: .venv/done
-	for kit in $(KITS); do $(PYTHON) -m frieze_tile.liberty compare --unjudged --kit $$kit \
-		--corners tt_27,ss_m40,ff_125 --run liberty-check --jobs 2 || exit 1; done
+	for kit in $(KITS); do \
+		$(PYTHON) -m frieze_tile.liberty compare --unjudged --kit $$kit --corners $(LIBERTY_CORNERS) \
+			--run liberty-check --jobs $(JOBS) || exit 1; \
+		$(PYTHON) -m frieze_tile.liberty leakage --kit $$kit --corners $(LIBERTY_CORNERS) \
+			--run liberty-check --jobs $(JOBS) || exit 1; \
+	done
+
+# one arc of each kind and the constraints of the arrays' Liberty, characterised on columns,
+# against fresh ngspice runs on each whole array
+liberty-arrays: .venv/done
+	for kit in $(KITS); do $(PYTHON) -m frieze_tile.liberty compare --sample --kit $$kit \
+		--cells $(LIBERTY_ARRAYS) --corners $(LIBERTY_CORNERS) --run liberty-arrays --jobs $(JOBS) || exit 1; done
 
 test: .venv/done
 	$(PYTHON) -m pytest -q

@@ -18,7 +18,7 @@ from frieze_tile.views.liberty_figures import read_cell
 from frieze_tile.views.sources import SOURCES
 
 TOLERANCE = 1e-4
-COLUMN = "sram8t_col16"
+LIBERTY_CELL = "sram8t_array_16x16"
 
 
 @dataclass(frozen=True)
@@ -91,8 +91,8 @@ class Sources:
 
     def liberty(self, corner):
         if corner not in self.models:
-            path = self.project / SOURCES["liberty"][1].format(kit=self.kit, cell=COLUMN, corner=corner)
-            self.models[corner] = read_cell(path, COLUMN, corner, self.supply)
+            path = self.project / SOURCES["liberty"][1].format(kit=self.kit, cell=LIBERTY_CELL, corner=corner)
+            self.models[corner] = read_cell(path, LIBERTY_CELL, corner, self.supply)
         return self.models[corner]
 
     def value(self, row, where):
@@ -289,7 +289,7 @@ def grouped(rows, sources, figures_of, picks, unit):
     assert {row["corner"] for row in rows} == set(sources.corners), "a corner has no Liberty figures"
     claimed = {}
     for row in rows:
-        assert row["file"] == f"{COLUMN}__{row['corner']}.lib", f"{row['file']} is not the file of {row['corner']}"
+        assert row["file"] == f"{LIBERTY_CELL}__{row['corner']}.lib", f"{row['file']} is not the file of {row['corner']}"
         found = figures_of(sources.liberty(row["corner"]))
         hits = [index for index, item in enumerate(found) if picks(row, item)]
         assert len(hits) == int(row["count"]), f"{row} covers {len(hits)} tables"

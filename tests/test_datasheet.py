@@ -59,10 +59,9 @@ def test_unmet_and_listed_items_appear_with_their_reason(tmp_path):
     assert "| write_margin | " in text and "unmet: the case's planted miss of write_margin" in text
     assert "not measured: no pattern bench in the case" in text
     assert "| read_stack_double_l | not caught | not caught in the case, kept as a miss |" in text
-    assert "| frieze:view:liberty | the case's arrays have no Liberty | signoff/pending |" in text
+    assert "| frieze:view:datasheet | the case's datasheet is not committed | signoff/pending |" in text
     assert "tests/test_case.py::test_planted_miss" in text
     assert "test_other_kit" not in text and "test_not_listed" not in text
-    assert "pending list holds the row frieze:view:liberty" in text
 
 
 @pytest.mark.parametrize("slower", ["read0_least", "read0_most"])
@@ -83,37 +82,28 @@ def test_pattern_reads_are_stated(tmp_path):
     assert "| tt_27 | checker_row0 | 2 | case-1 |" in text
 
 
-def test_liberty_figures_are_stated_while_the_row_is_pending(planted):
+def test_liberty_figures_of_the_array_are_stated(planted):
     project, run, out = planted
     assert generate(project, run, out) == 0
     text = text_of(out)
     seen = check(text, Sources(project, run, case.CONFIG, case.KIT), case.RUN)
     assert ("corner", "leakage (nW)", "file") in seen
     assert ("corner", "pin", "count", "least (fF)", "greatest (fF)", "file") in seen
-    assert ("The arrays have no Liberty yet, because the pending list holds the row frieze:view:liberty "
-            "(\"the case's arrays have no Liberty\").") in text
-    assert "| tt_m40 | RBL[0] | RWL[*] | cell_fall | 2 | 1.6 | 2.31 | sram8t_col16__tt_m40.lib |" in text
-    assert "| tt_m40 | RBL[0] | PRE_N | rise_transition | 1 | 0.64 | 1.11 | sram8t_col16__tt_m40.lib |" in text
-    assert "| ss_125 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 8 | -0.3 | -0.225 | sram8t_col16__ss_125.lib |" in text
-    assert "| ff_27 | WWL[*] | min_pulse_width_high | 2 | 2 | 2.5 | sram8t_col16__ff_27.lib |" in text
-    assert "| fs_m40 | RWL[*] | 2 | 3.9 | 4.1 | sram8t_col16__fs_m40.lib |" in text
-
-
-def test_liberty_figures_are_stated_once_the_row_is_closed(tmp_path):
-    project, run = case.plant(tmp_path / "case", liberty_pending=False)
-    out = tmp_path / "out"
-    assert generate(project, run, out) == 0
-    text = text_of(out)
-    check(text, Sources(project, run, case.CONFIG, case.KIT), case.RUN)
-    assert "| tt_27 | RBL[0] | RWL[*] | fall_transition | 2 | 0.93 | 1.62 | sram8t_col16__tt_27.lib |" in text
-    assert "have no Liberty yet" not in text
+    assert "characterised on the column sram8t_col16" in text
+    assert "| tt_m40 | RBL[0] | RWL[*] | cell_fall | 2 | 1.6 | 2.31 | sram8t_array_16x16__tt_m40.lib |" in text
+    assert "| tt_m40 | RBL[0] | PRE_N | rise_transition | 1 | 0.64 | 1.11 | sram8t_array_16x16__tt_m40.lib |" in text
+    assert ("| ss_125 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 8 | -0.3 | -0.225 | sram8t_array_16x16__ss_125.lib |"
+            in text)
+    assert "| ff_27 | WWL[*] | min_pulse_width_high | 2 | 2 | 2.5 | sram8t_array_16x16__ff_27.lib |" in text
+    assert "| fs_m40 | RWL[*] | 2 | 3.9 | 4.1 | sram8t_array_16x16__fs_m40.lib |" in text
+    assert "| tt_27 | RBL[0] | RWL[*] | fall_transition | 2 | 0.93 | 1.62 | sram8t_array_16x16__tt_27.lib |" in text
 
 
 def test_a_liberty_figure_that_differs_from_its_file_is_caught(planted):
     project, run, out = planted
     assert generate(project, run, out) == 0
     text = text_of(out)
-    row = "| tt_m40 | RBL[0] | RWL[*] | cell_fall | 2 | 1.6 | 2.31 | sram8t_col16__tt_m40.lib |"
+    row = "| tt_m40 | RBL[0] | RWL[*] | cell_fall | 2 | 1.6 | 2.31 | sram8t_array_16x16__tt_m40.lib |"
     for wrong in (row.replace("| 1.6 |", "| 1.75 |"), row.replace("| 2.31 |", "| 2.05 |"),
                   row.replace("| 2 |", "| 1 |")):
         with pytest.raises(AssertionError):

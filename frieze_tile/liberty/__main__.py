@@ -227,11 +227,21 @@ def compare_command(args):
 
 
 def leakage_command(args):
+    """Each job's leakage check in one pool; a job that cannot be judged fails."""
+    jobs = jobs_for(args)
+
+    def run(job):
+        try:
+            return leakage.check(job, lib_path(job.kit.name, job.cell, job.corner.name))
+        except (InputError, MeasureError, SimulationError, ValueError) as err:
+            return [(f"cannot be judged: {err}", False)]
+
     failed = 0
-    for job in jobs_for(args):
-        for line, ok in leakage.check(job, lib_path(job.kit.name, job.cell, job.corner.name)):
-            failed += not ok
-            print(f"{'pass' if ok else 'FAIL'} {job.kit.name} {job.cell} {job.corner.name} {line}", flush=True)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for job, lines in zip(jobs, pool.map(run, jobs)):
+            for line, ok in lines:
+                failed += not ok
+                print(f"{'pass' if ok else 'FAIL'} {job.kit.name} {job.cell} {job.corner.name} {line}", flush=True)
     return 1 if failed else 0
 
 

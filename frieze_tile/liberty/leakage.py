@@ -26,7 +26,7 @@ def stated(path, cell_name):
     path = Path(path)
     if not path.is_file():
         raise InputError(f"Liberty file {path} is missing")
-    top = reader.parse(path.read_text(errors="replace"))
+    top = reader.parse(path.read_text(errors="replace"), str(path))
     unit = top.attributes.get("leakage_power_unit")
     if unit != "1nW":
         raise InputError(f"{path}: leakage_power_unit is {unit!r}, expected \"1nW\"")

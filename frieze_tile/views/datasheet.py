@@ -19,6 +19,7 @@ from frieze_tile import sim
 from frieze_tile.benches.access import WINDOW_NS
 from frieze_tile.benches.dynamic import READ_LEVEL
 from frieze_tile.build import ARRAYS
+from frieze_tile.liberty.characterise import column_of
 from frieze_tile.errors import InputError
 from frieze_tile.extracted import CONFIGS, ROOT
 from frieze_tile.kits import KITS, load_kit
@@ -41,7 +42,6 @@ RULE_ROWS = {"edge_ns": "read_access", "write_pulse_ns": "write_settle", "write_
 SIZING_NAMES = {"pu": "PU", "pd": "PD", "ax": "AX", "rdg": "RDG", "rda": "RDA", "pre": "PRE"}
 PICTURES = {"timing": "timing.png", "butterfly": "butterfly.png", "reads": "reads.png", "access": "access.png",
             "bitcell": "bitcell.png", "array": "array.png"}
-LIBERTY_ROW = "frieze:view:liberty"
 
 
 class DatasheetError(InputError):
@@ -403,20 +403,19 @@ class Datasheet:
     def liberty_models(self):
         models = []
         for corner in self.corners:
-            path = self.places.path("liberty", kit=self.kit.name, cell=COLUMN, corner=corner)
-            models.append((path.name, read_cell(path, COLUMN, corner, self.supply)))
+            path = self.places.path("liberty", kit=self.kit.name, cell=ARRAY, corner=corner)
+            models.append((path.name, read_cell(path, ARRAY, corner, self.supply)))
         return models
 
     def liberty(self, doc, models):
         doc.heading(2, "Timing models")
         doc.paragraph(
-            f"The Liberty model of the column {COLUMN} (16 bitcells on one RBL with its precharge) is given at every",
-            f"corner in views/{self.kit.name}/liberty. The tables below group its timing tables by bus and kind, and",
-            "each row gives the least and greatest entry over the tables of its group, with their count. A bus of",
-            "several bits is written as in RWL[*].")
-        if LIBERTY_ROW in self.pending:
-            doc.paragraph(f"The arrays have no Liberty yet, because the pending list holds the row {LIBERTY_ROW}",
-                          f"(\"{self.pending[LIBERTY_ROW].rstrip('.')}\").")
+            f"The Liberty model of {ARRAY} is given at every corner in views/{self.kit.name}/liberty. Its read arcs,",
+            f"precharge arc, setup and hold times were characterised on the column {column_of(ARRAY)}, whose cells,",
+            "dummies, precharge and bitlines every column of the array repeats, and its pin capacitances and leakage",
+            "on the whole array. The tables below group its timing tables by bus and kind, and each row gives the",
+            "least and greatest entry over the tables of its group, with their count. A bus of several bits is",
+            "written as in RWL[*].")
 
         doc.heading(3, "Read and precharge arcs")
         doc.table(["corner", "pin", "related pin", "table", "count", "least (ns)", "greatest (ns)", "file"],

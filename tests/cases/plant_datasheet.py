@@ -32,7 +32,6 @@ sram8t_sky130:lvs:sram8t_tap              tool: the case's tap strip has no devi
 sram8t_sky130:spec:pattern_errors         no pattern bench in the case
 sram8t_sky130:spec:pattern_bits           no pattern bench in the case
 sram8t_sky130:faults:read_stack_double_l  not caught in the case, kept as a miss
-frieze:view:liberty                       the case's arrays have no Liberty
 frieze:view:datasheet                     the case's datasheet is not committed
 """
 TESTS = '''\
@@ -56,7 +55,7 @@ def test_not_listed():
 
 
 def liberty_path(project, corner):
-    return project / "views" / KIT / "liberty" / f"sram8t_col16__{corner}.lib"
+    return project / "views" / KIT / "liberty" / f"sram8t_array_16x16__{corner}.lib"
 
 
 def sha256(path):
@@ -154,14 +153,13 @@ def plant_read(folder, falls):
     np.savetxt(folder / "access.txt", np.column_stack(columns))
 
 
-def plant(root, unmet=None, slower="read0_most", pattern=False, liberty_pending=True, pattern_errors=None):
+def plant(root, unmet=None, slower="read0_most", pattern=False, pattern_errors=None):
     """Write the project and the run under root; returns (project, run).
 
     unmet names a row that fails at one corner, slower the read of 0 that is slower, pattern
-    gives the pattern rows figures and their bench's logs, and liberty_pending keeps
-    frieze:view:liberty on the pending list. The column's Liberty is written at every corner
-    either way. pattern_errors maps a
-    read of the pattern test to its wrong bits at tt_27."""
+    gives the pattern rows figures and their bench's logs, and pattern_errors maps a read of the
+    pattern test to its wrong bits at tt_27. The case's column Liberty is written at every corner
+    as that of sram8t_array_16x16."""
     root = Path(root)
     project, run = root / "project", root / "run"
     for name in (f"signoff/{CONFIG}.toml", f"signoff/{CONFIG}.limits.toml", f"designs/{KIT}.toml", "doc/sizing.md"):
@@ -170,8 +168,6 @@ def plant(root, unmet=None, slower="read0_most", pattern=False, liberty_pending=
     pending = PENDING
     if pattern:
         pending = "\n".join(line for line in pending.splitlines() if "pattern" not in line) + "\n"
-    if not liberty_pending:
-        pending = pending.replace("frieze:view:liberty", "# frieze:view:liberty")
     if unmet:
         pending += f"{CONFIG}:spec:{unmet}  the case's planted miss of {unmet}\n"
     (project / "signoff" / "pending").write_text(pending)
@@ -252,7 +248,8 @@ def plant(root, unmet=None, slower="read0_most", pattern=False, liberty_pending=
         temperature = corner.split("_")[1].replace("m", "-")
         path = liberty_path(project, corner)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text.replace("nom_temperature : 27 ;", f"nom_temperature : {temperature} ;"))
+        path.write_text(text.replace("nom_temperature : 27 ;", f"nom_temperature : {temperature} ;")
+                        .replace("cell (sram8t_col16)", "cell (sram8t_array_16x16)"))
 
     inputs = plant_layouts(run)
     faults = [{"name": "q_qb_short", "status": "pass", "text": "caught by lvs:sram8t_cell: the ports Q and QB are shorted"},
