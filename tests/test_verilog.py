@@ -99,6 +99,14 @@ def test_rbl_floats_from_the_end_of_a_read_until_the_next_precharge(model, tmp_p
     assert found == [bits(WORD), "z" * COLS, "z" * COLS, "1" * COLS, "1" * COLS]
 
 
+def test_a_second_read_without_a_precharge_drives_only_its_zeros(model, tmp_path):
+    events, read = model.sequence()
+    again = read + 3
+    events += [(again, "RWL[2]", 1), (again + 1, "RWL[2]", 0)]
+    expected = "".join("0" if bit == "0" else "z" for bit in bits(WORD))
+    assert model.run(tmp_path, events, [again + 0.5, again + 1.5]) == [expected, "z" * COLS]
+
+
 def test_a_read_that_breaks_a_rule_stays_x_after_its_end(model, tmp_path):
     events, read = model.sequence(wait=model.wait_max + STEP)
     assert model.run(tmp_path, events, [read + 0.5, read + 1.5]) == [ALL_X, ALL_X]

@@ -110,13 +110,16 @@ def reading(cell):
     return " | ".join(f"RWL[{r}]" for r in range(cell.rows))
 
 
-# set by a precharge and cleared by the rise of any read wordline
-READY = ("READY", "READY_N")
+# READ is set by a read wordline and cleared by a precharge. HELD is set by a precharge and
+# cleared once a read is over, because RBL then floats and nothing restores its level.
+READ = ("READ", "READ_N")
+HELD = ("HELD", "HELD_N")
 
 
-def floating(cell):
-    """RBL floats from the end of a read until the next precharge, and from power-up until the first."""
-    return f"!{READY[0]} & !({reading(cell)})"
+def floating(cell, col):
+    """RBL floats from the end of a read until the next precharge, and from power-up until the
+    first, except while a read stack of a stored 0 pulls it low."""
+    return f"!{HELD[0]} & !({discharge(cell, col)})"
 
 
 def liberty_text(cell):
@@ -198,7 +201,10 @@ def liberty_text(cell):
         rb, rbn = bitline_names(c)
         lines += [f"    latch ({rb}, {rbn}) {{", f"      preset : \"!PRE_N\";", f"      clear : \"{discharge(cell, c)}\";",
                   "      clear_preset_var1 : X;", "      clear_preset_var2 : X;", "    }"]
-    lines += [f"    latch ({READY[0]}, {READY[1]}) {{", "      preset : \"!PRE_N\";", f"      clear : \"{reading(cell)}\";",
+    lines += [f"    latch ({READ[0]}, {READ[1]}) {{", f"      preset : \"{reading(cell)}\";", "      clear : \"!PRE_N\";",
+              "      clear_preset_var1 : X;", "      clear_preset_var2 : X;", "    }",
+              f"    latch ({HELD[0]}, {HELD[1]}) {{", "      preset : \"!PRE_N\";",
+              f"      clear : \"{READ[0]} & !({reading(cell)})\";",
               "      clear_preset_var1 : X;", "      clear_preset_var2 : X;", "    }"]
     lines += pin_lines(cell)
     lines += ["  }", "}"]
@@ -255,7 +261,7 @@ def constraint_lines(cell, data):
 def output_lines(cell, col):
     lines = ["max_capacitance : " + number(cell.precharge[0].loads[-1]) + ";",
              f"function : \"{bitline_names(col)[0]}\";",
-             f"three_state : \"{floating(cell)}\";",
+             f"three_state : \"{floating(cell, col)}\";",
              "related_power_pin : VDD;", "related_ground_pin : VSS;"]
     for r in range(cell.rows):
         delay, slew = cell.read[r]

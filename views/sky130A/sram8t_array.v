@@ -13,7 +13,7 @@
 //   While RWL[r] is high and PRE_N is high, a cell of row r that stores 0 discharges its RBL
 //   to 0, and a cell that stores 1 leaves RBL as it is.
 //   Only the precharge and the read stacks drive RBL, so it is Z from the fall of a read's RWL
-//   until the next precharge.
+//   until the next precharge, but where a read of a stored 0 pulls it to 0.
 //   RBL is X after a precharge shorter than PRECHARGE_MIN_NS. The precharge is the time for
 //   which PRE_N was low with every RWL low before PRE_N rose.
 //   RBL is X for a read whose RWL rises more than RWL_WAIT_MAX_NS after PRE_N rose.
@@ -46,6 +46,7 @@ module sram8t_array #(
 
     reg [COLS-1:0] data [0:ROWS-1];
     reg [COLS-1:0] held;
+    reg [COLS-1:0] pulled;
     reg spoiled;
     reg floating;
     reg charging;
@@ -65,6 +66,12 @@ module sram8t_array #(
 
     function later(input real span, input real limit);
         later = span > limit + HALF_PS;
+    endfunction
+
+    function [COLS-1:0] floated(input [COLS-1:0] low);
+        integer c;
+        for (c = 0; c < COLS; c = c + 1)
+            floated[c] = low[c] === 1'b1 ? 1'b0 : low[c] === 1'b0 ? 1'bz : 1'bx;
     endfunction
 
     function [COLS-1:0] written(input [COLS-1:0] wbl, input [COLS-1:0] wblb);
@@ -130,8 +137,13 @@ module sram8t_array #(
             charging = 1'b0;
 
         // reads
+        pulled = {COLS{1'b0}};
         if (PRE_N === 1'b1)
             for (r = 0; r < ROWS; r = r + 1) begin
+                if (RWL[r] === 1'b1)
+                    pulled = pulled | ~data[r];
+                else if (RWL[r] !== 1'b0)
+                    pulled = pulled | (~data[r] & {COLS{1'bx}});
                 if (RWL[r] === 1'b1 && rwl_was[r] !== 1'b1)
                     if (later(now - release_at, RWL_WAIT_MAX_NS) || WWL[r] !== 1'b0
                         || shorter(now - fall[r], WRITE_TO_READ_NS))
@@ -151,5 +163,5 @@ module sram8t_array #(
 
     assign RBL = PRE_N === 1'b0 ? (RWL === {ROWS{1'b0}} ? {COLS{1'b1}} : {COLS{1'bx}})
                  : PRE_N !== 1'b1 || spoiled ? {COLS{1'bx}}
-                 : floating && RWL === {ROWS{1'b0}} ? {COLS{1'bz}} : held;
+                 : floating ? floated(pulled) : held;
 endmodule
