@@ -1,7 +1,6 @@
 import argparse
 import contextlib
 import json
-import shutil
 import subprocess
 import sys
 import threading
@@ -44,16 +43,16 @@ def lib_path(kit_name, cell, corner):
 
 
 def extract(kit_name, cell, folder):
-    """The netlist that signoff simulates, copied out of the build folder that both kits share."""
+    """The netlist that signoff simulates, extracted into the run's own folder, so that runs of
+    both kits at once never read each other's netlist."""
     folder.mkdir(parents=True, exist_ok=True)
-    done = subprocess.run(["signoff", "extract", f"signoff/{CONFIGS[kit_name]}.toml", cell], cwd=ROOT,
-                          capture_output=True, text=True)
-    source = ROOT / "build" / "extracted" / f"{cell}.spice"
-    if done.returncode != 0 or not source.is_file():
+    target = folder / f"{cell}.spice"
+    target.unlink(missing_ok=True)
+    done = subprocess.run(["signoff", "extract", f"signoff/{CONFIGS[kit_name]}.toml", cell, "--to", str(folder),
+                           "--out", str(folder / f"extract_{cell}")], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not target.is_file():
         raise SimulationError(f"signoff extract of {cell} on {kit_name} failed (exit {done.returncode}): "
                               f"{(done.stdout + done.stderr).strip()[-400:]}")
-    target = folder / f"{cell}.spice"
-    shutil.copyfile(source, target)
     return target
 
 

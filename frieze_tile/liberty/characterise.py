@@ -32,9 +32,14 @@ WRITE_STEP_NS = 0.05
 CHARGE_STEP_NS = 0.02
 # longest transient of one arc, so that an edge that never comes ends the run
 LONGEST_NS = 200.0
-# a read arc starts with a precharge of this length and RWL rises this long after its release
+# A read arc starts with a precharge of this length, and RWL rises READ_WAIT_NS after its
+# release. PRE_N rising lifts RBL above the supply through the precharge pfet's gate overlap, and
+# leakage then brings it back, so the arc shortens with the wait. At ff_125 on sky130A, where this
+# is fastest, the delay at slew 0.12 ns and 1 fF falls from 0.922 ns 0.1 ns after the release to
+# 0.846 ns after 45 ns, the longest wait of the design (run wait-probe). A wait of 3 ns gives
+# 0.880 ns, within 4.5% of both ends.
 PRECHARGE_NS = 2.0
-READ_WAIT_NS = 1.0
+READ_WAIT_NS = 3.0
 # stored value of the rows not read: a stored 1 holds the read stack's gate off, so it leaks
 # least into RBL and the read is slowest
 QUIET = 1
