@@ -250,7 +250,7 @@ def arc_tables(job, name, title, pin, output, waves, ic, falling_in, falling_out
     return Table(SLEWS, LOADS, delays), Table(SLEWS, LOADS, slews)
 
 
-def read_arc(job, row, col):
+def read_arc(job, row, col, wait=READ_WAIT_NS):
     """RBL[col] falling after RWL[row] rises, with a stored 0 on the row and QUIET everywhere else.
 
     RBL is precharged through PRE_N before the read, not set by .ic: PRE_N rising lifts RBL
@@ -265,9 +265,9 @@ def read_arc(job, row, col):
     release = fall + edge + PRECHARGE_NS
     waves["PRE_N"] = pwl([(0, job.supply), (fall, job.supply), (fall + edge, 0.0), (release, 0.0),
                           (release + edge, job.supply)])
-    return arc_tables(job, f"read_r{row}_c{col}", f"read of row {row}, column {col}", f"RWL[{row}]",
-                      f"RBL[{col}]", waves, ic, falling_in=False, falling_out=True,
-                      at=release + edge + READ_WAIT_NS)
+    name = f"read_r{row}_c{col}" + ("" if wait == READ_WAIT_NS else f"_w{wait:g}")
+    return arc_tables(job, name, f"read of row {row}, column {col}", f"RWL[{row}]",
+                      f"RBL[{col}]", waves, ic, falling_in=False, falling_out=True, at=release + edge + wait)
 
 
 def precharge_arc(job, col):
