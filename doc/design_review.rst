@@ -250,21 +250,26 @@ says so and the part is listed in ``signoff/pending``.
        machine (run models-1), and days for the four arrays at fifteen corners of two kits.
        A read arc characterised from a RBL set to VDD by ``.ic`` was 50 ps (5.6%) faster at
        tt_27 on sky130A than the same read after a precharge through PRE_N, because PRE_N
-       rising lifts RBL above VDD through the precharge pfet's gate overlap.
+       rising lifts RBL above VDD through the precharge pfet's gate overlap. A Liberty that
+       held a discharged RBL at 0 until the next precharge was wrong at ff_125 on sky130A,
+       where leakage lifts the floating RBL by 0.097 V within 4.6 ns (run models-2).
      - high
-     - The column's Liberty is characterised at all fifteen corners of both kits, each read
-       after a precharge through PRE_N. On cores kept for it, the models group took 46 minutes
-       for one corner of the column on sky130A, where its leakage operating point needed
-       11 GB and did not finish within 30 minutes (run models-measure-1), so the three
-       corners of both kits do not fit CI's hour beside the analog runs. The models configurations run by
-       ``make models`` outside CI, and CI runs ``make liberty-check``, which compares the
-       precharge arc and the setup and hold times, which signoff notes as not simulated,
-       with fresh ngspice runs at tt_27, ss_m40 and ff_125. The corners, the arrays and the
-       models group in CI are listed in ``signoff/pending`` with their reasons.
-     - ``make models`` (runs models-1, models-2 and models-measure-1, none with a whole
-       verdict); ``make liberty-check`` in ``make test``; ``tests/test_liberty.py``; run
-       compare-1, whose fresh reads without a precharge were 5.2 to 6.4% faster than the
-       tables, and run compare-2 with it.
+     - Every read is characterised after a precharge through PRE_N, with RWL rising 3 ns
+       after the release, where the arc lies within 4.5% of reads 0.1 ns and 45 ns after it at
+       ff_125 on sky130A (run read-wait-1). The arrays are characterised on the column of their
+       row count, which every column of an array repeats, and their pin capacitances and
+       leakage on the whole array (run liberty-9, all fifteen corners of both kits). RBL is a three-state output that holds its precharge until a
+       read is over and then floats, in the Liberty and the Verilog model alike. The models
+       configurations of the column run by ``make models`` outside CI. Signoff's leakage item
+       does not finish on sky130A, so ``make liberty-check`` compares the column's leakage, its
+       precharge arc and its setup and hold times with fresh ngspice runs at tt_27, ss_m40 and
+       ff_125 in CI, and ``make liberty-arrays`` compares each array's Liberty with fresh runs
+       on the whole array. What signoff cannot judge is listed in ``signoff/pending``.
+     - ``make models`` (run models-4: SIGNOFF OPEN on both kits, every arcs item passed on
+       ihp-sg13g2, and on sky130A every item but the leakage runs, which is a 'tool:' row; the
+       logic at ff_125 on sky130A met with the three-state RBL); ``make liberty-check`` in
+       ``make test``; ``make liberty-arrays`` (run liberty-arrays-2); ``tests/test_liberty.py``,
+       ``tests/test_leakage.py`` and ``tests/test_verilog.py``; runs compare-1 and compare-2.
    * - D5
      - The dummies on RBL had no labelled storage nets and no defined state at power-up.
      - medium

@@ -26,11 +26,10 @@ CI_CORNERS = ("tt_27", "ss_m40", "ff_125")
 UNJUDGED = ("PRE_N",)
 # Signoff's leakage item puts many copies of the column in one operating point. On sky130A it
 # had not finished after 30 minutes and 11 GB (run models-measure-1), so the default time-out
-# ends it sooner and with less memory. On ihp-sg13g2 it held 1.2 GB (run models-2) and is given
-# three times the time.
+# ends it sooner. On ihp-sg13g2 it holds 1.2 GB and passes (runs models-3 and models-4).
 PATIENCE = {"sky130A": 1, "ihp-sg13g2": 3}
 CI_REASON = ("left out: the models configuration that make models runs judges only tt_27, ss_m40 and ff_125, "
-             "because one corner of the column takes the models group most of an hour (doc/ci_budget.md). "
+             "which take the models group half an hour of two cores on sky130A (run models-4, doc/ci_budget.md). "
              "The _lib_all configuration lists it")
 # the arrays are listed in the whole configurations, but their Liberty is left out of them
 ARRAYS_LEFT_OUT = ("the arrays' Liberty is left out: the models group simulates every read arc bit by bit and puts "

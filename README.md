@@ -10,7 +10,7 @@ locked specification in `signoff/sram8t_<kit>.limits.toml`.
 ## Cells
 
 This release generates the following cells on sky130A and on ihp-sg13g2, from the same cell code.
-What is not built yet (the Liberty of the arrays) is listed in `signoff/pending`.
+The cells of the second release that are not built yet are listed in `signoff/pending`.
 
 | cell | content | signoff kind |
 |---|---|---|
@@ -24,6 +24,7 @@ What is not built yet (the Liberty of the arrays) is listed in `signoff/pending`
 | sram8t_tile | one bitcell beside one tap strip, wells tied inside | block |
 | sram8t_col16 | one column of 16 cells with its dummies, precharge, taps and guard ring | block |
 | sram8t_array_8x8, _12x8, _13x9, _16x16 | arrays of R rows and C columns | block |
+| sram8t_col8, _col12, _col13 | columns of 8, 12 and 13 cells, drawn as sram8t_col16, on which the arrays' Liberty is characterised. They have no views of their own | block |
 
 The bitcell's ports:
 
@@ -289,6 +290,20 @@ writes the Liberty files again from the kept figures.
 | min_pulse_width | WWL (high), RWL (high), PRE_N (low) | the design's write pulse, the read access limit (the latest sample of RBL) and the least PRE_N low time |
 | capacitance | every input | charge over swing of bit 0 of each bus and of PRE_N, the bitline pair moving together |
 | leakage_power | PRE_N high and low | power from VDD and the inputs held high, the mean over all-0, all-1 and checkerboard data |
+
+Every read arc is taken with RWL rising 3 ns after PRE_N is released. PRE_N rising lifts RBL
+above the supply through the precharge pfet's gate overlap, and leakage brings it back, so a read
+soon after the release is slower than a later one. The design allows any wait up to
+rwl_wait_max_ns (45 ns on both kits). `python -m frieze_tile.studies.read_wait` measures the
+read arc of the column against the wait, and run read-wait-1 gives the spread at ff_125, where
+the leakage is largest (delay of row 2 at slew 0.12 ns and 1 fF). On sky130A the overshoot
+decays through the low-threshold precharge pfet within a few ns, and on ihp-sg13g2 the leakage
+of the read stacks lowers RBL over the longest waits.
+
+| kit | 0.1 ns | 3 ns (the Liberty) | 45 ns |
+|---|---|---|---|
+| sky130A | 0.922 ns | 0.880 ns | 0.846 ns |
+| ihp-sg13g2 | 0.404 ns | 0.401 ns | 0.372 ns |
 
 Delays are taken at 50% of the supply and slews from 20% to 80%, over input slews of 0.03,
 0.12 and 0.48 ns and loads of 1, 8 and 32 fF. The inputs of the characteriser are straight

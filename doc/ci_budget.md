@@ -44,13 +44,57 @@ what CI builds, far below 3 GB.
 
 ## Liberty and the models group
 
-Each kit has two configurations of kind models for the Liberty of the array. The first
-(`signoff/<config>_lib.toml`) judges sram8t_col16 at tt_27, ss_m40 and ff_125, and the whole
-one (`signoff/<config>_lib_all.toml`) lists every cell at every corner. Both run by
-`make models`, outside CI, under the same verdict rules as the analog runs and a time-out of
-20000 s. Apart from models-measure-1, the runs below were made on cores 4 to 7 of the 8-core
-machine while other work shared them (load averages of 14 to 24), so their wall times are
-several times those of an idle machine. The CPU time is the steadier figure.
+Each kit has two configurations of kind models. The first (`signoff/<config>_lib.toml`) judges
+sram8t_col16 at tt_27, ss_m40 and ff_125 and runs by `make models`, outside CI, under the same
+verdict rules as the analog runs and a time-out of 20000 s. The whole one
+(`signoff/<config>_lib_all.toml`) lists every cell at every corner and is not run. The runs of
+this issue were made on the 8-core machine with the cores that each command names, while the
+other cores carried other runs of this list.
+
+| run | what was run | result |
+|---|---|---|
+| liberty-8 | `python -m frieze_tile.liberty characterise --kit KIT --cells sram8t_col16,sram8t_array_8x8,sram8t_array_12x8,sram8t_array_13x9,sram8t_array_16x16 --corners all --run liberty-8 --jobs 4`, both kits at once. sky130A was stopped after 43 minutes and resumed with `--jobs 6` from its kept results | ihp-sg13g2 in 40 minutes and 10201 s of ngspice, sky130A in 77 minutes and about 17300 s |
+| read-wait-1 | `python -m frieze_tile.studies.read_wait --kit KIT --corner ff_125 --waits 0.1,1,2,3,5,8.5,20,45 --run read-wait-1`, one core | README, "Liberty views" |
+| liberty-9 | the same as liberty-8 with the read arcs simulated again, RWL rising 3 ns after the precharge's release instead of 1 ns; every other result was copied from liberty-8 | 240 read arcs of both kits in 14 minutes on 8 cores |
+| models-3 | `HOME=$(mktemp -d) SIGNOFF_TIMEOUT=20000 taskset -c 5-7 /usr/bin/time -v tools/signoff-all signoff/sram8t_sg13g2_lib.toml` with the Liberty of liberty-8, and the same for sram8t_sky130_lib on all eight cores | ihp-sg13g2: SIGNOFF OPEN in 16 min 41 s, 1992 s user CPU, peak 1.2 GB, every arcs item passed. sky130A: SIGNOFF FAIL in 16 min 19 s, peak 11.1 GB. Its read delays at ff_125 were 5.0 to 6.1% above ngspice, and five of its leakage processes were ended by the kernel for memory. A first start of it had been stopped by hand after its logic check, because the pending row of the ff_125 logic item had nothing left to cover |
+| models-4 | `HOME=$(mktemp -d) SIGNOFF_TIMEOUT=20000 taskset -c 0,1 /usr/bin/time -v tools/signoff-all signoff/sram8t_sky130_lib.toml`, and the same on cores 2 to 4 for sram8t_sg13g2_lib, with the Liberty of liberty-9 | sky130A: SIGNOFF OPEN in 29 min 46 s, 2648 s user CPU, peak 11.1 GB. ihp-sg13g2: SIGNOFF OPEN in 13 min 23 s, 2045 s user CPU, peak 1.2 GB |
+| liberty-arrays-1 | `python -m frieze_tile.liberty compare --sample` on the four arrays of both kits with the Liberty of liberty-8 | stopped when the read wait was changed; every comparison it had made passed |
+| liberty-arrays-2 | `make liberty-arrays`, one kit at a time on its own cores: `taskset -c 5-7 ... --kit ihp-sg13g2 --jobs 3` and `taskset -c 0-4 ... --kit sky130A --jobs 5`, with the Liberty of liberty-9 | ARRAYS2 |
+
+Every figure of the column in liberty-8 equals that of the earlier runs (liberty-4 on
+ihp-sg13g2, liberty-7 on sky130A) to the printed digit. The characteriser now simulates each
+array's read arcs, precharge arc, setup and hold on the column of its row count and only the
+pin capacitances and the leakage on the whole array. On sky130A the whole sram8t_array_16x16
+took 5485 s of ngspice for its fifteen corners, 30 runs of which the leakage operating points
+(about 2.1 GB each) were the largest, against 1465 s for one corner of the 8x8 array when it was
+characterised whole (run liberty-2).
+
+In models-3 the sky130A read delays at ff_125 were 5.0 to 6.1% above signoff's ngspice at 19
+grid points. Signoff's sequence raises RWL about 8.5 ns after PRE_N is released, the
+characteriser did so 1 ns after, and at ff_125 on sky130A the overshoot that PRE_N's rise leaves
+on RBL decays within a few ns (run read-wait-1, README). With the read arcs taken 3 ns after the
+release (liberty-9), every read delay and slew passed in models-4.
+
+The models group runs logic and arcs at the three corners. In models-4 the logic check took
+327 s on sky130A and 227 s on ihp-sg13g2, and the arcs check 1785 s and 802 s. On ihp-sg13g2
+the arcs check passed all 303 items, the leakage among them. On sky130A it passed 300 of 303,
+and the three that failed are the leakage item's runs, one operating point of many copies of
+the column for each corner. Each holds about 11 GB. At ff_125 it was ended by its 10-minute
+time-out, and at tt_27 and ss_m40 the kernel ended it for memory while two of them ran at once
+on the two cores. `signoff/pending` lists that item as a 'tool:' row, and
+`python -m frieze_tile.liberty leakage` stands in for it in `make liberty-check`. The signoff
+configuration of sky130A no longer sets `patience = 3`, since the item did not finish within
+30 minutes either (models-measure-1). In models-3, on all eight cores, five such runs were
+ended for memory, so a run of sram8t_sky130_lib needs two cores or fewer, or more than 24 GB.
+
+`make test` does not run the models configurations. The three corners of both kits take about
+78 minutes of CPU (models-4), and the leakage runs of sky130A need 11 GB each.
+
+### Earlier runs
+
+The runs below were made in the first Liberty issue on cores 4 to 7 of the 8-core machine while
+other work shared them (load averages of 14 to 24), so their wall times are several times those
+of an idle machine. The CPU time is the steadier figure.
 
 | run | what was run | result |
 |---|---|---|
