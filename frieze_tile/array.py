@@ -59,19 +59,24 @@ def farthest_from_taps(lib, cell, tap, cells):
     return worst
 
 
-def plan(lib, fp, cell, tap, rows, cols, name):
+def plan(lib, fp, cell, tap, rows, cols, name, per_segment=None):
     """Columns split into segments between tap strips, as few strips as keep every diffusion
-    within the kit's latch-up distance D of a tap, so the strip pitch lies above D."""
+    within the kit's latch-up distance D of a tap, so the strip pitch lies above D.
+
+    per_segment sets fewer cells between strips than D allows, for a slice of an array."""
     limit = round(lib.kit.latchup_um * 1000)
     total = cols + 2
-    per_segment = 0
-    while per_segment < total and farthest_from_taps(lib, cell, tap, per_segment + 1) <= limit:
-        per_segment += 1
-    if per_segment == 0:
+    most = 0
+    while most < total and farthest_from_taps(lib, cell, tap, most + 1) <= limit:
+        most += 1
+    if most == 0:
         raise ValueError(f"{name}: one bitcell between two tap strips is already farther than {limit} nm from them")
-    pitch = per_segment * cell.width + tap.width
-    if per_segment < total and pitch <= limit:
+    pitch = most * cell.width + tap.width
+    if most < total and pitch <= limit:
         raise ValueError(f"{name}: tap pitch {pitch} nm does not exceed the latch-up distance {limit} nm")
+    if per_segment is not None and not 0 < per_segment <= most:
+        raise ValueError(f"{name}: {per_segment} cells between tap strips, where 1 to {most} fit")
+    per_segment = per_segment or most
 
     segments = math.ceil(total / per_segment)
     base, extra = divmod(total, segments)
@@ -249,9 +254,9 @@ def guard_ring(a, fp, p, rail_centre):
     return (x0, y0, x1, y1)
 
 
-def array(lib, fp, cells, rows, cols, name):
+def array(lib, fp, cells, rows, cols, name, per_segment=None):
     """Build array cell name in the library; returns its plan and its pins for the labels."""
-    p = plan(lib, fp, cells["sram8t_cell"], cells["sram8t_tap"], rows, cols, name)
+    p = plan(lib, fp, cells["sram8t_cell"], cells["sram8t_tap"], rows, cols, name, per_segment)
     a, straps, ring = assemble(lib, fp, p, cells)
     cell = cells["sram8t_cell"]
     pins = {}

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from frieze_tile.array import array
+from frieze_tile.array import array, plan
 from frieze_tile.cell import bitcell, primitives, tile
 from frieze_tile.errors import InputError
 from frieze_tile.floorplan import floorplan
@@ -18,9 +18,12 @@ BLOCKS = ("sram8t_tile",)
 # arrays of every build, as (name, rows, columns); the column is an array one live column wide
 ARRAYS = (("sram8t_col16", 16, 1), ("sram8t_array_8x8", 8, 8), ("sram8t_array_12x8", 12, 8),
           ("sram8t_array_13x9", 13, 9), ("sram8t_array_16x16", 16, 16))
-# columns of the arrays' row counts that sram8t_col16 does not cover, drawn by the same code; the
-# arrays' Liberty is characterised on them, and they have no views of their own
-COLUMNS = (("sram8t_col8", 8, 1), ("sram8t_col12", 12, 1), ("sram8t_col13", 13, 1))
+# Slices of the arrays' row counts, two live columns with a tap strip between them, so that the
+# first live column has the strip's VDD strap beside its RBL, as the slowest columns of every
+# array have. The arrays' Liberty is characterised on them, and they have no views of their own.
+SLICES = (("sram8t_slice_8", 8, 2), ("sram8t_slice_12", 12, 2), ("sram8t_slice_13", 13, 2),
+          ("sram8t_slice_16", 16, 2))
+SLICE_SEGMENT = 2
 SIZE_RANGE = (8, 16)
 
 
@@ -41,7 +44,7 @@ def array_name(rows, cols):
 
 
 def cell_list(text, arrays):
-    cells = ROW_CELLS + BLOCKS + tuple(name for name, _, _ in arrays + COLUMNS)
+    cells = ROW_CELLS + BLOCKS + tuple(name for name, _, _ in arrays + SLICES)
     if text is None:
         return cells
     names = tuple(n for n in text.split(",") if n)
@@ -106,13 +109,25 @@ def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
     write_lef(root / "lef" / f"{kit.site['name']}.lef", site_lef(kit, fp.height))
 
     built = {name: cells[name] for name in wanted if name in cells}
-    for name, array_rows, array_cols in arrays + COLUMNS:
+    for name, array_rows, array_cols in arrays + SLICES:
         if name not in wanted:
             continue
-        plan, pins = array(lib, fp, cells, array_rows, array_cols, name)
+        sliced = (name, array_rows, array_cols) in SLICES
+        plan, pins = array(lib, fp, cells, array_rows, array_cols, name, SLICE_SEGMENT if sliced else None)
         lib.write_hierarchy(name, root / "gds" / f"{name}.gds", pins)
-        if (name, array_rows, array_cols) not in COLUMNS:
+        if not sliced:
             write_lef(root / "lef" / f"{name}.lef", block_lef(lib, name, pins, array_ports(array_rows, array_cols)))
         write_array_schematic(kit, sizes, name, array_rows, array_cols, root / "spice" / f"{name}.spice")
         built[name] = plan
     return built
+
+
+def array_plan(kit_name, rows, cols, per_segment=None):
+    """The plan of an array of the kit's designed sizes, without writing any file."""
+    kit = load_kit(kit_name)
+    sizes = load_sizes(default_sizes_file(kit.name), kit)
+    fp = floorplan(kit, sizes)
+    lib = Library(kit)
+    grids = technology(lib, fp)
+    prims = primitives(lib, fp, grids, sizes)
+    return plan(lib, fp, bitcell(lib, fp, grids, prims), prims["tap"], rows, cols, "plan", per_segment)

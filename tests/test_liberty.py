@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from cases.plant_edges import VDD, arc_file, edge
+from frieze_tile.build import SLICE_SEGMENT, array_plan
 from frieze_tile.errors import InputError
 from frieze_tile.liberty import characterise, compare, library, measure, reader
 from frieze_tile.measure import MeasureError
@@ -309,6 +310,8 @@ def test_a_fresh_read_writes_its_zero_and_precharges_before_rwl_rises(tmp_path):
     assert [rising for _, rising in pre_n] == [False, True]
     assert wwl[1][0] < pre_n[0][0] < pre_n[1][0] < start
     assert crossings(waves["WBL[0]"], VDD / 2)[0][0] < wwl[0][0]
+    assert start - wwl[1][0] >= TIMING.write_to_read_ns
+    assert start - pre_n[1][0] == pytest.approx(characterise.READ_WAIT_NS + TIMING.edge_ns / 2)
     assert (in_rising, out_rising) == (True, False)
 
 
@@ -342,32 +345,43 @@ def test_a_fresh_run_stops_on_the_grid_after_the_watch(start, delay, slew, stop)
     assert found >= start + compare.WATCH * (delay + slew + 1.0) - 1e-9
 
 
-def test_a_sampled_comparison_takes_the_read_and_the_precharge_of_the_middle_column():
-    job = Planted(None, None)
-    job.rows, job.cols = 12, 8
+def test_a_sampled_comparison_takes_the_read_and_the_precharge_of_one_column():
     tables = {"cell_fall": (list(SLEWS), list(LOADS), table().values)}
     arcs = {(f"RWL[{r}]", f"RBL[{c}]"): tables for r in range(12) for c in range(8)}
     arcs.update({("PRE_N", f"RBL[{c}]"): tables for c in range(8)})
-    assert sorted(compare.sample(job, arcs)) == [("PRE_N", "RBL[4]"), ("RWL[0]", "RBL[4]")]
-    entries = compare.plan(job, compare.sample(job, arcs), compare.MIDDLE)
+    assert sorted(compare.sample(arcs, 3)) == [("PRE_N", "RBL[3]"), ("RWL[0]", "RBL[3]")]
+    entries = compare.plan(Planted(None, None), compare.sample(arcs, 3), compare.MIDDLE)
     assert [entry[2] for entry in entries] == [compare.MIDDLE] * 2
 
 
 def test_a_sampled_comparison_of_a_liberty_without_the_arc_fails():
-    job = Planted(None, None)
-    job.rows, job.cols = 12, 8
     tables = {"cell_fall": (list(SLEWS), list(LOADS), table().values)}
     with pytest.raises(InputError, match="PRE_N to RBL"):
-        compare.sample(job, {("RWL[0]", "RBL[4]"): tables})
+        compare.sample({("RWL[0]", "RBL[4]"): tables}, 4)
 
 
-@pytest.mark.parametrize("cell_name, column", [("sram8t_array_16x16", "sram8t_col16"),
-                                               ("sram8t_array_13x9", "sram8t_col13"),
-                                               ("sram8t_array_12x8", "sram8t_col12"),
-                                               ("sram8t_array_8x8", "sram8t_col8"),
+@pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
+@pytest.mark.parametrize("rows, cols, column", [(8, 8, 3), (12, 8, 3), (13, 9, 2), (16, 16, 8)])
+def test_the_sampled_column_has_a_tap_strip_beside_its_rbl(kit, rows, cols, column):
+    assert compare.beside_tap(kit, rows, cols) == column
+    columns = array_plan(kit, rows, cols).columns
+    place = next(k for k, (kind, _, index) in enumerate(columns) if index == column)
+    assert columns[place + 1][0] == "tap"
+
+
+@pytest.mark.parametrize("cell_name, column", [("sram8t_array_16x16", "sram8t_slice_16"),
+                                               ("sram8t_array_13x9", "sram8t_slice_13"),
+                                               ("sram8t_array_12x8", "sram8t_slice_12"),
+                                               ("sram8t_array_8x8", "sram8t_slice_8"),
                                                ("sram8t_col16", "sram8t_col16")])
-def test_every_array_is_characterised_on_the_column_of_its_row_count(cell_name, column):
+def test_every_array_is_characterised_on_the_slice_of_its_row_count(cell_name, column):
     assert characterise.column_of(cell_name) == column
+
+
+@pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
+def test_the_first_live_column_of_a_slice_has_a_tap_strip_beside_its_rbl(kit):
+    kinds = [kind for kind, _, _ in array_plan(kit, 16, 2, SLICE_SEGMENT).columns]
+    assert kinds == ["tap", "dummy", "live", "tap", "live", "dummy", "tap"]
 
 
 @pytest.mark.parametrize("stop, expected", [(39.815, 39.9), (40.0, 40.0), (40.0001, 40.1)])

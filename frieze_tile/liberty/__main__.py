@@ -87,9 +87,10 @@ def header(job, run, column, seconds):
     if column == job.cell:
         lines.append(f"every figure simulated on the netlist of signoff extract of {job.cell}")
     else:
-        lines += [f"read arcs, precharge arc, setup and hold simulated on the netlist of signoff extract of {column}, "
-                  f"the column of {job.rows} rows that every column of {job.cell} repeats",
-                  f"capacitances and leakage simulated on the netlist of signoff extract of {job.cell}"]
+        lines += [f"read arcs, precharge arc, setup and hold simulated on the first live column of the netlist of signoff "
+                  f"extract of {column},",
+                  f"which has a tap strip beside its RBL as the slowest columns of {job.cell} have; capacitances and "
+                  f"leakage simulated on the netlist of signoff extract of {job.cell}"]
     lines.append(f"{seconds:.0f} s of ngspice on one core")
     return lines
 
@@ -202,8 +203,9 @@ def compare_command(args):
     tasks = []
     for job in jobs:
         path = lib_path(job.kit.name, job.cell, job.corner.name)
-        written = (0, job.cols // 2) if args.sample else ch.WRITTEN
-        tasks.append((job, compare.compare, (job, path, 1, pins, args.sample)))
+        column = compare.beside_tap(job.kit.name, job.rows, job.cols) if args.sample else None
+        written = ch.WRITTEN if column is None else (0, column)
+        tasks.append((job, compare.compare, (job, path, 1, pins, column)))
         for case in compare.constraint_cases(job, path, written):
             tasks.append((job, lambda job=job, case=case, written=written: [
                 compare.constraint_check(job, *case, written)], ()))
@@ -282,7 +284,8 @@ def main(argv=None):
     parser.add_argument("--unjudged", action="store_true",
                         help="compare: only the arcs and constraints that signoff does not simulate")
     parser.add_argument("--sample", action="store_true",
-                        help="compare: one arc of each kind and the constraints, on the middle column")
+                        help="compare: one arc of each kind and the constraints, on the column beside a tap "
+                             "strip nearest the middle")
     parser.add_argument("--large-jobs", type=int, default=2,
                         help="characterise: the most runs at once on the netlist of an array, which takes "
                              "about 2 GB on sky130A")

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from frieze_tile import sim
-from frieze_tile.build import ARRAYS, COLUMNS
+from frieze_tile.build import ARRAYS, SLICES
 from frieze_tile.errors import InputError
 from frieze_tile.extracted import CONFIGS, ROOT
 from frieze_tile.liberty import measure
@@ -64,20 +64,24 @@ STOP_GRID_NS = 0.1
 
 
 def dimensions(cell):
-    for name, rows, cols in ARRAYS + COLUMNS:
+    for name, rows, cols in ARRAYS + SLICES:
         if name == cell:
             return rows, cols
     raise InputError(f"cell {cell!r} is not one of {', '.join(name for name, _, _ in ARRAYS)}")
 
 
 def column_of(cell):
-    """The column of the cell's row count, whose read, precharge and write paths every column of the
-    cell repeats: its own RBL, bitlines, cells and dummies."""
-    rows, _ = dimensions(cell)
-    for name, column_rows, cols in ARRAYS + COLUMNS:
-        if cols == 1 and column_rows == rows:
+    """The netlist whose first live column gives the cell's read, precharge and write figures.
+
+    A column is its own. An array's is the slice of its row count, whose first live column has
+    a tap strip beside its RBL, as the slowest columns of the array have."""
+    rows, cols = dimensions(cell)
+    if cols == 1:
+        return cell
+    for name, slice_rows, _ in SLICES:
+        if slice_rows == rows:
             return name
-    raise InputError(f"no column of {rows} rows is built for {cell}")
+    raise InputError(f"no slice of {rows} rows is built for {cell}")
 
 
 def corners_of(kit_name, folder=None):
@@ -445,8 +449,8 @@ def slowest(tables):
 
 
 def ends(job):
-    """Cells at the two ends of the array's diagonal, where the read and write paths differ most."""
-    return sorted({(0, 0), (job.rows - 1, job.cols - 1)})
+    """Cells of the first live column in its first and last row, where the read paths differ most."""
+    return sorted({(0, 0), (job.rows - 1, 0)})
 
 
 def column_tasks(job):
@@ -458,7 +462,7 @@ def column_tasks(job):
     for kind in ("setup", "hold"):
         for value in (0, 1):
             tasks[f"{kind}{value}"] = (constraint, (job, *WRITTEN, value, kind))
-    tasks["precharge"] = (precharge_arc, (job, job.cols - 1))
+    tasks["precharge"] = (precharge_arc, (job, 0))
     return tasks
 
 

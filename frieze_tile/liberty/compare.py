@@ -8,6 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from frieze_tile import sim
+from frieze_tile.array import LIVE, TAP
+from frieze_tile.build import array_plan
 from frieze_tile.errors import InputError
 from frieze_tile.liberty import measure, reader
 from frieze_tile.liberty.characterise import (ARC_STEP_NS, PRECHARGE_NS, READ_WAIT_NS, WRITTEN, constant, edge_of,
@@ -63,7 +65,9 @@ def grid_point(k, slews, loads):
 
 
 def write_zero(job, row, col, at):
-    """Waves that write 0 into (row, col) from a start where every cell stores 1; returns waves and end."""
+    """Waves that write 0 into (row, col) from a start where every cell stores 1.
+
+    Returns the waves, their end and the time WWL falls through half the supply."""
     supply, edge, pulse = job.supply, job.timing.edge_ns, job.timing.write_pulse_ns
     rise = at + 2 * edge
     fall = rise + edge + pulse
@@ -71,17 +75,25 @@ def write_zero(job, row, col, at):
     waves = {f"WWL[{row}]": pwl([(0, 0), (rise, 0), (rise + edge, supply), (fall, supply), (fall + edge, 0)]),
              f"WBL[{col}]": pwl([(0, supply), (at, supply), (at + edge, 0), (back, 0), (back + edge, supply)]),
              f"WBLB[{col}]": pwl([(0, 0), (at, 0), (at + edge, supply), (back, supply), (back + edge, 0)])}
-    return waves, back + edge
+    return waves, back + edge, fall + edge / 2
 
 
-def sample(job, arcs):
-    """One arc of each kind of arcs: the read of row 0 and the precharge, both on the middle column,
-    where the bitline beside RBL is the next column's and not a dummy's."""
-    col = job.cols // 2
+def beside_tap(kit_name, rows, cols):
+    """The live column nearest the middle of an array whose RBL has a tap strip beside it, as the
+    slice that characterises the array has."""
+    columns = array_plan(kit_name, rows, cols).columns
+    found = [index for (kind, _, index), (after, _, _) in zip(columns, columns[1:]) if kind == LIVE and after == TAP]
+    if not found:
+        raise InputError(f"no live column of a {rows} by {cols} array has a tap strip beside its RBL")
+    return min(found, key=lambda col: (abs(col - (cols - 1) / 2), col))
+
+
+def sample(arcs, col):
+    """One arc of each kind of arcs: the read of row 0 and the precharge, both on column col."""
     wanted = [("RWL[0]", f"RBL[{col}]"), ("PRE_N", f"RBL[{col}]")]
     missing = [f"{pin} to {output}" for pin, output in wanted if (pin, output) not in arcs]
     if missing:
-        raise InputError(f"no arc {', '.join(missing)} in the Liberty of {job.cell}")
+        raise InputError(f"no arc {', '.join(missing)} in the Liberty")
     return {key: arcs[key] for key in wanted}
 
 
@@ -98,16 +110,18 @@ def plan(job, arcs, point=None):
         duration = measure.ramp_time(slews[i])
         if pin.startswith("RWL["):
             row = int(pin[pin.index("[") + 1:-1])
-            waves, done = write_zero(job, row, col, 0.5)
+            waves, done, written = write_zero(job, row, col, 0.5)
             edge = job.timing.edge_ns
-            release = done + edge + PRECHARGE_NS
+            # the read comes no sooner than the write-to-read time after WWL falls, since the cell
+            # is still settling before it (a read 34% slow at ss_m40 on sky130A, run liberty-arrays-2)
+            start = max(done + 2 * edge + PRECHARGE_NS + READ_WAIT_NS, written + job.timing.write_to_read_ns)
+            release = start - edge - READ_WAIT_NS
             waves["PRE_N"] = pwl([(0, job.supply), (done, job.supply), (done + edge, 0.0), (release, 0.0),
                                   (release + edge, job.supply)])
-            start = release + edge + READ_WAIT_NS
             waves[pin] = ramp(start, duration, 0.0, job.supply)
             entries.append(((pin, output), kind, (i, j), waves, True, False, start))
         elif pin == "PRE_N":
-            waves, done = write_zero(job, 0, col, 0.5)
+            waves, done, _ = write_zero(job, 0, col, 0.5)
             read = done + 1.0
             release = read + DISCHARGE_NS
             edge = job.timing.edge_ns
@@ -121,17 +135,17 @@ def plan(job, arcs, point=None):
     return entries
 
 
-def compare(job, path, workers=1, pins=None, sampled=False):
+def compare(job, path, workers=1, pins=None, column=None):
     """Lines of (text, within bounds) for the delay and the slew of every arc of job's cell, of
-    the arcs from the related pins named in pins, or of one arc of each kind (sampled)."""
+    the arcs from the related pins named in pins, or of one arc of each kind on column."""
     arcs = arcs_of(path, job.cell)
     if pins is not None:
         arcs = {key: tables for key, tables in arcs.items() if key[0] in pins}
         if not arcs:
             raise InputError(f"{path}: no arc from {', '.join(pins)}")
-    if sampled:
-        arcs = sample(job, arcs)
-    entries = plan(job, arcs, MIDDLE if sampled else None)
+    if column is not None:
+        arcs = sample(arcs, column)
+    entries = plan(job, arcs, MIDDLE if column is not None else None)
     touched = sorted({port for entry in entries for port in entry[3]})
     levels = job.levels()
     quiet = {port: constant(levels[port]) for port in touched}

@@ -24,7 +24,7 @@ The cells of the second release that are not built yet are listed in `signoff/pe
 | sram8t_tile | one bitcell beside one tap strip, wells tied inside | block |
 | sram8t_col16 | one column of 16 cells with its dummies, precharge, taps and guard ring | block |
 | sram8t_array_8x8, _12x8, _13x9, _16x16 | arrays of R rows and C columns | block |
-| sram8t_col8, _col12, _col13 | columns of 8, 12 and 13 cells, drawn as sram8t_col16, on which the arrays' Liberty is characterised. They have no views of their own | block |
+| sram8t_slice_8, _12, _13, _16 | two live columns of 8, 12, 13 or 16 cells with a tap strip between them, dummies, precharge, taps and guard ring, on which the arrays' Liberty is characterised. They have no views of their own | block |
 
 The bitcell's ports:
 
@@ -66,13 +66,13 @@ from power-up, and its read stack stays off.
 
 The array GDS keeps one level of hierarchy (sram8t_cell, sram8t_dummy, sram8t_precharge and
 sram8t_tap), so that `make taps` can tell the live cells from the dummies. That check
-(`frieze_tile.checks.taps`) reads the listed arrays and the columns sram8t_col8, sram8t_col12,
-sram8t_col13 and sram8t_col16 of both kits, and fails when a diffusion lies farther than D from a
+(`frieze_tile.checks.taps`) reads the listed arrays, the column sram8t_col16 and the slices
+sram8t_slice_8, _12, _13 and _16 of both kits, and fails when a diffusion lies farther than D from a
 tap of its own well or when the dummies are missing on a side. It exits 2 when it cannot judge a
 file.
 
 On ihp-sg13g2, `make ihp-rules` (`frieze_tile.checks.ihp_rules`) measures two of the kit's rules on
-the tile, the four columns and the listed arrays, with the layers and derivations of the kit's
+the tile, the column, the slices and the listed arrays, with the layers and derivations of the kit's
 KLayout deck. LU.b asks every part of an N+ area outside NWell to lie within the latch-up distance
 of a substrate tie, which is p+ Activ on the substrate. M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and
 TM2.bR ask a larger space beside a wide line over a long parallel run, with the values of the table
@@ -313,24 +313,28 @@ same tables by about one percent of the delay.
 
 ### Arrays
 
-An array's read arcs, precharge arc, setup and hold times are simulated on the column of its
-row count, sram8t_col8, sram8t_col12, sram8t_col13 or sram8t_col16. Each column is drawn by the
-array code with one live column and stands in both signoff configurations, where it passes DRC,
-LVS and extraction like the arrays. Every column of an array repeats that column: the same
-cells on RBL and on the bitlines, the dummy rows, the precharge cell and the dummy and tap
-strip beside it. The netlists carry capacitance only, so a wordline driven at its pin reaches
-every column at once, and the row's length enters the Liberty through the pin capacitance of
-WWL and RWL. The pin capacitances and the leakage are therefore simulated on the whole array.
-The column equals the array's last live column by construction. Every other column differs in
-one coupling. The bitline beside its RBL is the next column's WBL, which a write driver holds,
-where in the column it is the WBL of a dummy column, which floats (2.82 fF on sky130A).
+The columns of an array are not all alike. RBL runs along the right edge of its cell, so its
+neighbour is the next column's WBL, which a write driver holds, the WBL of a dummy column, which
+floats, or the VDD strap of a tap strip. The strap adds the most (10.6 fF against 2.8 fF of the
+WBL beside RBL on sky130A, 22.7 fF of RBL wiring in all on 16 rows), so the columns beside a tap
+strip are the slowest to read and to precharge, and every array has some. An array's read arcs,
+precharge arc, setup and hold times are therefore simulated on the first live column of the
+slice of its row count, sram8t_slice_8, _12, _13 or _16. A slice is drawn by the array code with
+two live columns and a tap strip between them, so its first live column has the strap beside its
+RBL and the same cells, dummy rows and precharge as the array's slowest columns (22.75 against
+22.74 fF of RBL wiring on sky130A). The slices stand in both signoff configurations, where they
+pass DRC, LVS and extraction like the arrays, and in `make taps` and `make ihp-rules`. The
+netlists carry capacitance only, so a wordline driven at its pin reaches every column at once,
+and the row's length enters the Liberty through the pin capacitance of WWL and RWL. The pin
+capacitances and the leakage are simulated on the whole array. sram8t_col16 keeps a Liberty of
+its own, simulated on itself, whose RBL has a dummy column beside it.
 
 `make liberty-arrays` checks this with `python -m frieze_tile.liberty compare --sample` on each
-whole extracted array at tt_27, ss_m40 and ff_125. It compares the read arc of row 0 and the
-precharge arc of the middle column, the column whose neighbour differs most from the
-characterised one, at the middle point of their tables with a fresh ngspice run within 5% or
-2 ps, and writes the middle column of row 0 at every stated setup and hold, which must pass, and
-at 30% of its size shorter, which must fail.
+whole extracted array at tt_27, ss_m40 and ff_125. On the live column beside a tap strip nearest
+the middle of the array, it compares the read arc of row 0 and the precharge arc at the middle
+point of their tables with a fresh ngspice run within 5% or 2 ps, and writes row 0 at every
+stated setup and hold, which must pass, and at 30% of its size shorter, which must fail. The
+fresh read writes its 0 through WWL and waits the design's write-to-read time before RWL rises.
 
 ### RBL and the stored bits
 
@@ -389,8 +393,8 @@ before the next one starts:
 | `pytest -q` | every test under `tests/` except the second-method checks, on builds of both kits in temporary folders of their own |
 | `make views` | the build of both kits into `build/<kit>/`, then their Verilog and symbols |
 | `make ties` | `frieze_tile.checks.ties` on sram8t_tile and sram8t_tap of both kits |
-| `make taps` | `frieze_tile.checks.taps` on the columns and the listed arrays of both kits |
-| `make ihp-rules` | `frieze_tile.checks.ihp_rules` on the tile, the columns and the listed arrays of ihp-sg13g2 |
+| `make taps` | `frieze_tile.checks.taps` on the column, the slices and the listed arrays of both kits |
+| `make ihp-rules` | `frieze_tile.checks.ihp_rules` on the tile, the column, the slices and the listed arrays of ihp-sg13g2 |
 | `make signoff` | `signoff/sram8t_sky130.toml` and `signoff/sram8t_sg13g2.toml`, whole and in parallel |
 | `make second` | the second-method checks in `tests/after_signoff`, on the figures of that signoff run |
 | `make liberty-check` | the column's precharge arc, setup, hold and leakage, which signoff's models group does not judge in CI, against fresh ngspice runs at tt_27, ss_m40 and ff_125 |

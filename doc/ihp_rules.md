@@ -1,8 +1,8 @@
 # IHP rule check
 
 `frieze_tile.checks.ihp_rules` measures two rules of ihp-sg13g2 on every block whose wells are
-tied. `make ihp-rules` runs it on sram8t_tile, the columns sram8t_col8, sram8t_col12, sram8t_col13
-and sram8t_col16, and the four listed arrays of the default build, and a missing file stops it
+tied. `make ihp-rules` runs it on sram8t_tile, the column sram8t_col16, the slices sram8t_slice_8,
+_12, _13 and _16, and the four listed arrays of the default build, and a missing file stops it
 with exit 2. The layers and derivations are those of the kit's KLayout deck in
 `libs.tech/klayout/tech/drc`. The limits are read from
 `frieze_tile/kits/ihp-sg13g2.toml`, the latch-up distance from `latchup_um` and the spacing rules
