@@ -82,13 +82,16 @@ datasheet: .venv/done
 
 # The column's Liberty arcs and constraints that signoff's models group does not simulate, and its
 # leakage, whose signoff item does not finish, against fresh ngspice runs at tt_27, ss_m40 and
-# ff_125. It uses the build that signoff judged and does not build again, because a new GDS would
-# no longer match the checksums of the signoff report.
+# ff_125, and the smallest array's against the whole array at tt_27. It uses the build that
+# signoff judged and does not build again, because a new GDS would no longer match the checksums
+# of the signoff report.
 liberty-check: .venv/done
 	for kit in $(KITS); do \
 		$(PYTHON) -m frieze_tile.liberty compare --unjudged --kit $$kit --corners $(LIBERTY_CORNERS) \
 			--run liberty-check --jobs $(JOBS) || exit 1; \
 		$(PYTHON) -m frieze_tile.liberty leakage --kit $$kit --corners $(LIBERTY_CORNERS) \
+			--run liberty-check --jobs $(JOBS) || exit 1; \
+		$(PYTHON) -m frieze_tile.liberty compare --sample --kit $$kit --cells sram8t_array_8x8 --corners tt_27 \
 			--run liberty-check --jobs $(JOBS) || exit 1; \
 	done
 

@@ -3,8 +3,9 @@ Design review
 
 Each finding of the design review of the plan is listed with its failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. Cases S1 to S3 come from a
-second reading of the plan and the specification, and M1 and M2 from the mismatch crossings of
-the corner crossings study (``doc/crossings.md``). Where the covering test does not exist yet, the entry
+second reading of the plan and the specification, M1 and M2 from the mismatch crossings of
+the corner crossings study (``doc/crossings.md``), and L1 from the comparison of the arrays'
+Liberty with whole arrays. Where the covering test does not exist yet, the entry
 says so and the part is listed in ``signoff/pending``.
 
 .. list-table::
@@ -323,3 +324,26 @@ says so and the part is listed in ``signoff/pending``.
        (run crossings-2).
        ``tests/after_signoff/test_second_methods.py::test_the_sizing_draw_repeats_the_slowest_settle_sample``
        runs the slowest sample again under the sizing's header for its seed.
+   * - L1
+     - The arrays' Liberty was first characterised on a column of their row count between two
+       dummy columns. In every array the columns beside a tap strip have the strip's VDD strap
+       beside their RBL, 10.6 fF against 2.8 fF of the next column's WBL on sky130A (22.7
+       against 19.0 fF of RBL wiring on 16 rows), so on sram8t_array_16x16 at tt_27 their read
+       was 5.8% (sky130A) and 7.7% (ihp-sg13g2) and their precharge 9.1% and 8.1% slower than
+       the tables (run liberty-arrays-2). sram8t_col16, on which the access and precharge rows
+       of the specification are measured, has the lighter RBL of a column beside a dummy.
+     - medium
+     - The arrays are characterised on slices (sram8t_slice_8 to _16), two live columns with a
+       tap strip between them, whose first live column has the strap beside its RBL (22.75
+       against 22.74 fF of RBL wiring on sky130A), and ``make liberty-arrays`` compares the
+       column beside a tap strip nearest the middle of each array (run liberty-arrays-3). The
+       access and precharge rows stay on sram8t_col16 in this release, so they are measured on
+       a lighter RBL than the arrays' slowest columns. By the Liberty tables at the smallest
+       load on sky130A, those columns read 7.0% slower than the column at fs_m40 and precharge
+       8.6% slower at sf_m40 (runs liberty-9 and liberty-10). Scaled so, the slowest read under
+       mismatch (4.32 ns, so-15) would take about 4.6 ns against 5 ns, and the precharge
+       (2.71 ns, so-15) about 2.9 ns against 4 ns. This is an estimate, and no bench was run
+       on a slice.
+     - ``make liberty-arrays`` (run liberty-arrays-3); signoff drc, lvs and pex of the slices;
+       ``make taps`` and ``make ihp-rules`` on them;
+       ``tests/test_liberty.py::test_the_sampled_column_has_a_tap_strip_beside_its_rbl``.

@@ -406,3 +406,37 @@ def test_a_cell_is_assembled_from_its_column_and_its_own_pins(tmp_path, monkeypa
     assert result.setup[("WBL", "rise")] == 0.2 and result.setup[("WBL", "fall")] == 0.1
     assert result.hold[("WBL", "fall")] == -0.2 and result.hold[("WBLB", "rise")] == -0.2
     assert result.capacitance == {"WWL": 0.01} and result.area == 123.0
+
+
+def planted_fresh(delay, slew):
+    """Fresh runs whose output crosses half the supply delay ns after the input does, with slew ns
+    between 20% and 80%, read off the input's own ramp in the run."""
+    def plant(path, run):
+        pin = run["output"].split()[2][2:-1]
+        wave = next(line for line in run["alter"] if line.startswith(f"alter @v{pin}[pwl]"))
+        points = [float(x) * 1e9 for x in wave.split("[ ")[1].split(" ]")[0].split()]
+        times, levels = points[0::2], points[1::2]
+        k = next(k for k in range(len(levels) - 1, 0, -1) if levels[k] != levels[k - 1])
+        t0, t1 = times[k - 1], times[k]
+        middle = (t0 + t1) / 2 + delay
+        span = slew / 0.6
+        arc_file(path, (t0, t1), (middle - span / 2, middle + span / 2), in_rising=levels[k] > levels[k - 1],
+                 out_rising=levels[k] < levels[k - 1], stop=float(run["analysis"].split()[2]) * 1e9)
+    return plant
+
+
+@pytest.mark.parametrize("delay, ok", [(0.70, True), (0.70 * 1.06, False), (0.70 / 1.06, False)],
+                         ids=["equal", "slower", "faster"])
+def test_a_sampled_comparison_judges_both_arcs_of_its_column(tmp_path, monkeypatch, delay, ok):
+    job = Planted(tmp_path, planted_fresh(delay, 0.70))
+    job.rows, job.cols = 8, 8
+    values = np.full((3, 3), 0.70)
+    fall = {kind: (list(SLEWS), list(LOADS), values) for kind in ("cell_fall", "fall_transition")}
+    rise = {kind: (list(SLEWS), list(LOADS), values) for kind in ("cell_rise", "rise_transition")}
+    arcs = {("RWL[0]", "RBL[3]"): fall, ("PRE_N", "RBL[3]"): rise, ("RWL[0]", "RBL[0]"): fall}
+    monkeypatch.setattr(compare, "arcs_of", lambda *args: arcs)
+    lines = compare.compare(job, tmp_path / "case.lib", sampled=3)
+    assert [text.split(" at ")[0] for text, _ in lines] == [
+        "PRE_N to RBL[3] cell_rise", "PRE_N to RBL[3] rise_transition",
+        "RWL[0] to RBL[3] cell_fall", "RWL[0] to RBL[3] fall_transition"]
+    assert [good for _, good in lines] == [ok, True, ok, True]

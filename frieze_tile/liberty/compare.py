@@ -135,17 +135,18 @@ def plan(job, arcs, point=None):
     return entries
 
 
-def compare(job, path, workers=1, pins=None, column=None):
+def compare(job, path, workers=1, pins=None, sampled=None):
     """Lines of (text, within bounds) for the delay and the slew of every arc of job's cell, of
-    the arcs from the related pins named in pins, or of one arc of each kind on column."""
+    the arcs from the related pins named in pins, or of one arc of each kind on the column
+    sampled."""
     arcs = arcs_of(path, job.cell)
     if pins is not None:
         arcs = {key: tables for key, tables in arcs.items() if key[0] in pins}
         if not arcs:
             raise InputError(f"{path}: no arc from {', '.join(pins)}")
-    if column is not None:
-        arcs = sample(arcs, column)
-    entries = plan(job, arcs, MIDDLE if column is not None else None)
+    if sampled is not None:
+        arcs = sample(arcs, sampled)
+    entries = plan(job, arcs, MIDDLE if sampled is not None else None)
     touched = sorted({port for entry in entries for port in entry[3]})
     levels = job.levels()
     quiet = {port: constant(levels[port]) for port in touched}

@@ -330,7 +330,8 @@ capacitances and the leakage are simulated on the whole array. sram8t_col16 keep
 its own, simulated on itself, whose RBL has a dummy column beside it.
 
 `make liberty-arrays` checks this with `python -m frieze_tile.liberty compare --sample` on each
-whole extracted array at tt_27, ss_m40 and ff_125. On the live column beside a tap strip nearest
+whole extracted array at tt_27, ss_m40 and ff_125, outside `make test`, and `make liberty-check`
+does so on sram8t_array_8x8 at tt_27 in every CI run. On the live column beside a tap strip nearest
 the middle of the array, it compares the read arc of row 0 and the precharge arc at the middle
 point of their tables with a fresh ngspice run within 5% or 2 ps, and writes row 0 at every
 stated setup and hold, which must pass, and at 30% of its size shorter, which must fail. The
@@ -397,7 +398,7 @@ before the next one starts:
 | `make ihp-rules` | `frieze_tile.checks.ihp_rules` on the tile, the column, the slices and the listed arrays of ihp-sg13g2 |
 | `make signoff` | `signoff/sram8t_sky130.toml` and `signoff/sram8t_sg13g2.toml`, whole and in parallel |
 | `make second` | the second-method checks in `tests/after_signoff`, on the figures of that signoff run |
-| `make liberty-check` | the column's precharge arc, setup, hold and leakage, which signoff's models group does not judge in CI, against fresh ngspice runs at tt_27, ss_m40 and ff_125 |
+| `make liberty-check` | the column's precharge arc, setup, hold and leakage, which signoff's models group does not judge in CI, against fresh ngspice runs at tt_27, ss_m40 and ff_125, and the Liberty of sram8t_array_8x8 against the whole array at tt_27 (`compare --sample`) |
 | `cat signoff/pending` | prints the pending list |
 
 The build of both kits is made once in `make test`. Its stamp `build/kits-16x16.stamp` depends on
