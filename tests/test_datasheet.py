@@ -89,7 +89,7 @@ def test_liberty_figures_of_the_array_are_stated(planted):
     seen = check(text, Sources(project, run, case.CONFIG, case.KIT), case.RUN)
     assert ("corner", "leakage (nW)", "file") in seen
     assert ("corner", "pin", "count", "least (fF)", "greatest (fF)", "file") in seen
-    assert "characterised on the column sram8t_col16" in text
+    assert "characterised on the first live column of sram8t_slice_16" in text
     assert "| tt_m40 | RBL[0] | RWL[*] | cell_fall | 2 | 1.6 | 2.31 | sram8t_array_16x16__tt_m40.lib |" in text
     assert "| tt_m40 | RBL[0] | PRE_N | rise_transition | 1 | 0.64 | 1.11 | sram8t_array_16x16__tt_m40.lib |" in text
     assert ("| ss_125 | WBL[0], WBLB[0] | WWL[*] | hold_falling | 8 | -0.3 | -0.225 | sram8t_array_16x16__ss_125.lib |"

@@ -411,8 +411,9 @@ class Datasheet:
         doc.heading(2, "Timing models")
         doc.paragraph(
             f"The Liberty model of {ARRAY} is given at every corner in views/{self.kit.name}/liberty. Its read arcs,",
-            f"precharge arc, setup and hold times were characterised on the column {column_of(ARRAY)}, whose cells,",
-            "dummies, precharge and bitlines every column of the array repeats, and its pin capacitances and leakage",
+            f"precharge arc, setup and hold times were characterised on the first live column of {column_of(ARRAY)},",
+            "which has a tap strip beside its RBL as the slowest columns of the array have, so the other columns",
+            "read and precharge faster than the tables state. Its pin capacitances and leakage were characterised",
             "on the whole array. The tables below group its timing tables by bus and kind, and each row gives the",
             "least and greatest entry over the tables of its group, with their count. A bus of several bits is",
             "written as in RWL[*].")
