@@ -40,6 +40,9 @@ LONGEST_NS = 200.0
 # 0.880 ns, within 4.5% of both ends.
 PRECHARGE_NS = 2.0
 READ_WAIT_NS = 3.0
+# PRE_N starts to fall this soon after RWL is low, because leakage charges the floating RBL at
+# the hot fast corners (23 mV in 1 ns at ff_125 on sky130A, run check-1)
+PRECHARGE_GAP_NS = 0.05
 # stored value of the rows not read: a stored 1 holds the read stack's gate off, so it leaks
 # least into RBL and the read is slowest
 QUIET = 1
@@ -275,13 +278,19 @@ def read_arc(job, row, col, wait=READ_WAIT_NS):
 
 
 def precharge_arc(job, col):
-    """RBL[col] rising from 0 V after PRE_N falls, with every cell storing LEAKY."""
+    """RBL[col] rising from 0 V after PRE_N falls, with every cell storing LEAKY.
+
+    The precharge follows a read of row 0, whose RWL falls PRECHARGE_GAP_NS before PRE_N starts
+    to fall, as the array is used. RWL falling kicks RBL below 0 V through RDA's gate overlap,
+    which made the precharge 3 to 5% slower than one from RBL set to 0 V by .ic on sky130A (runs
+    check-2 and liberty-arrays-3)."""
     values = {(r, c): LEAKY for r in range(job.rows) for c in range(job.cols)}
-    ic = stored(job, values) + " " + " ".join(
-        f"v({node(f'RBL[{c}]')})={(0.0 if c == col else job.supply):.6g}" for c in range(job.cols))
+    ic = stored(job, values) + " " + " ".join(f"v({node(f'RBL[{c}]')})=0" for c in range(job.cols))
     waves = {port: constant(level) for port, level in job.levels().items()}
+    edge = job.timing.edge_ns
+    waves["RWL[0]"] = pwl([(0, job.supply), (START_NS, job.supply), (START_NS + edge, 0.0)])
     return arc_tables(job, f"precharge_c{col}", f"precharge of column {col}", "PRE_N", f"RBL[{col}]", waves, ic,
-                      falling_in=True, falling_out=False)
+                      falling_in=True, falling_out=False, at=START_NS + edge + PRECHARGE_GAP_NS)
 
 
 def write_waves(job, row, col, value, kind, offset):

@@ -12,7 +12,8 @@ from frieze_tile.array import LIVE, TAP
 from frieze_tile.build import array_plan
 from frieze_tile.errors import InputError
 from frieze_tile.liberty import measure, reader
-from frieze_tile.liberty.characterise import (ARC_STEP_NS, PRECHARGE_NS, READ_WAIT_NS, WRITTEN, constant, edge_of,
+from frieze_tile.liberty.characterise import (ARC_STEP_NS, PRECHARGE_GAP_NS, PRECHARGE_NS, READ_WAIT_NS, WRITTEN,
+                                              constant, edge_of,
                                               node, on_grid, pwl, ramp, stored, transient, writes)
 from frieze_tile.measure import MeasureError
 
@@ -24,9 +25,6 @@ SHORTER = 0.3
 # the read that discharges RBL before a precharge arc keeps RWL high this long
 DISCHARGE_NS = 30.0
 DISCHARGED_PCT = 2.0
-# PRE_N falls this soon after RWL is low, because leakage charges the floating RBL at the hot fast
-# corners (23 mV in 1 ns at ff_125 on sky130A, run check-1)
-PRECHARGE_GAP_NS = 0.05
 WATCH = 3
 
 
