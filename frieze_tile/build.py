@@ -1,13 +1,14 @@
 from pathlib import Path
 
 from frieze_tile.array import array, plan
-from frieze_tile.cell import bitcell, primitives, tile
+from frieze_tile.cell import bitcell, primitives, tile, vcg_tile
 from frieze_tile.errors import InputError
 from frieze_tile.floorplan import floorplan
 from frieze_tile.grids import technology
 from frieze_tile.kits import load_kit
 from frieze_tile.layout import Library
 from frieze_tile.netlist import array_ports, write_array_schematic, write_schematic
+from frieze_tile.primitives.foot import foot
 from frieze_tile.primitives.precharge import precharge
 from frieze_tile.sizes import default_sizes_file, load_sizes
 from frieze_tile.views.lef import block_lef, macro_lef, site_lef, write_lef
@@ -15,6 +16,10 @@ from frieze_tile.views.lef import block_lef, macro_lef, site_lef, write_lef
 ROW_CELLS = ("sram8t_xhalf", "sram8t_wpair", "sram8t_rstack", "sram8t_tap", "sram8t_cell",
              "sram8t_precharge", "sram8t_dummy")
 BLOCKS = ("sram8t_tile",)
+# the cells of the read port with a virtual cell ground, drawn on a floorplan with an RGND track
+VCG_ROW_CELLS = ("sram8t_vcg_cell", "sram8t_vcg_dummy", "sram8t_vcg_tap", "sram8t_foot")
+VCG_BLOCKS = ("sram8t_vcg_tile",)
+VCG_SITE = "sram8t_vcg_site"
 # arrays of every build, as (name, rows, columns); the column is an array one live column wide
 ARRAYS = (("sram8t_col16", 16, 1), ("sram8t_array_8x8", 8, 8), ("sram8t_array_12x8", 12, 8),
           ("sram8t_array_13x9", 13, 9), ("sram8t_array_16x16", 16, 16))
@@ -44,7 +49,7 @@ def array_name(rows, cols):
 
 
 def cell_list(text, arrays):
-    cells = ROW_CELLS + BLOCKS + tuple(name for name, _, _ in arrays + SLICES)
+    cells = ROW_CELLS + BLOCKS + tuple(name for name, _, _ in arrays + SLICES) + VCG_ROW_CELLS + VCG_BLOCKS
     if text is None:
         return cells
     names = tuple(n for n in text.split(",") if n)
@@ -78,6 +83,24 @@ def drawable(kit, sizes):
     return None
 
 
+def vcg_family(kit, sizes):
+    """The VCG cells in a library of their own, on the floorplan with the RGND track."""
+    if "fn" not in sizes.devices:
+        raise InputError(f"sizes file {sizes.path} has no [foot] section, which the VCG cells need")
+    fp = floorplan(kit, sizes, rgnd=True)
+    lib = Library(kit)
+    grids = technology(lib, fp)
+    prims = primitives(lib, fp, grids, sizes, prefix="sram8t_vcg")
+    cells = {
+        "sram8t_vcg_cell": bitcell(lib, fp, grids, prims, name="sram8t_vcg_cell"),
+        "sram8t_vcg_dummy": bitcell(lib, fp, grids, prims, name="sram8t_vcg_dummy", dummy=True),
+        "sram8t_vcg_tap": prims["tap"],
+        "sram8t_foot": foot(lib, fp, grids, sizes),
+    }
+    cells["sram8t_vcg_tile"] = vcg_tile(lib, fp, grids, cells["sram8t_vcg_cell"], prims["tap"], cells["sram8t_foot"])
+    return lib, fp, cells
+
+
 def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
     """Generate every cell of one kit, or only the cells named, after all inputs are checked."""
     kit = load_kit(kit_name)
@@ -97,6 +120,7 @@ def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
     cells["sram8t_precharge"] = precharge(lib, fp, grids, sizes, cells["sram8t_cell"])
     cells["sram8t_dummy"] = bitcell(lib, fp, grids, prims, name="sram8t_dummy", dummy=True)
     del cells["sram8t_rstack_short"]
+    vcg = vcg_family(kit, sizes) if set(wanted) & set(VCG_ROW_CELLS + VCG_BLOCKS) else None
 
     root = Path(out) / kit.name
     for name, cell in cells.items():
@@ -109,6 +133,17 @@ def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
     write_lef(root / "lef" / f"{kit.site['name']}.lef", site_lef(kit, fp.height))
 
     built = {name: cells[name] for name in wanted if name in cells}
+    if vcg is not None:
+        vcg_lib, vcg_fp, vcg_cells = vcg
+        for name, cell in vcg_cells.items():
+            if name not in wanted:
+                continue
+            vcg_lib.write(name, root / "gds" / f"{name}.gds", cell.pins)
+            write_schematic(kit, sizes, name, root / "spice" / f"{name}.spice")
+            if name in VCG_ROW_CELLS:
+                write_lef(root / "lef" / f"{name}.lef", macro_lef(vcg_lib, cell, site=VCG_SITE))
+            built[name] = cell
+        write_lef(root / "lef" / f"{VCG_SITE}.lef", site_lef(kit, vcg_fp.height, VCG_SITE))
     for name, array_rows, array_cols in arrays + SLICES:
         if name not in wanted:
             continue

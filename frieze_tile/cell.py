@@ -2,18 +2,20 @@ from frieze_tile.primitives import rstack, tap, wpair, xhalf
 from frieze_tile.primitives.common import Builder, shift
 
 CELL_PORTS = ("WWL", "RWL", "WBL", "WBLB", "RBL", "VDD", "VSS", "Q", "QB")
+VCG_CELL_PORTS = ("WWL", "RWL", "RGND", "WBL", "WBLB", "RBL", "VDD", "VSS", "Q", "QB")
 
 
 DUMMY_PORTS = ("WBL", "WBLB", "RBL", "VDD", "VSS")
 
 
-def primitives(lib, fp, grids, sizes):
+def primitives(lib, fp, grids, sizes, prefix="sram8t"):
+    """The row cells that the bitcell and the tap strip are made of, named after prefix."""
     return {
-        "xhalf": xhalf(lib, fp, grids, sizes),
-        "wpair": wpair(lib, fp, grids, sizes),
-        "rstack": rstack(lib, fp, grids, sizes),
-        "rstack_short": rstack(lib, fp, grids, sizes, name="sram8t_rstack_short", reach=False),
-        "tap": tap(lib, fp, grids, sizes),
+        "xhalf": xhalf(lib, fp, grids, sizes, name=f"{prefix}_xhalf"),
+        "wpair": wpair(lib, fp, grids, sizes, name=f"{prefix}_wpair"),
+        "rstack": rstack(lib, fp, grids, sizes, name=f"{prefix}_rstack"),
+        "rstack_short": rstack(lib, fp, grids, sizes, name=f"{prefix}_rstack_short", reach=False),
+        "tap": tap(lib, fp, grids, sizes, name=f"{prefix}_tap"),
     }
 
 
@@ -27,7 +29,10 @@ def bitcell(lib, fp, grids, prims, name="sram8t_cell", dummy=False):
     The dummy is the same cell with WWL, RWL and QB tied to VSS by one strap near RDG, so that
     it stores a 1 and its read stack is off.
     Its wordlines keep a track spacing from both sides, so that it can stand beside a live
-    cell in a row without joining the live wordlines."""
+    cell in a row without joining the live wordlines.
+
+    Where the floorplan has an RGND track, RGND is a port that spans the cell. In the dummy it
+    is cut short like the wordlines and tied to VSS by the same strap."""
     b = Builder(lib, fp, grids, name)
     r = b.rules
     xh, wp = prims["xhalf"], prims["wpair"]
@@ -62,6 +67,8 @@ def bitcell(lib, fp, grids, prims, name="sram8t_cell", dummy=False):
     vdd = b.rect("h", 0, fp.height - fp.rail, width, fp.height)
     if dummy:
         tie_off(b, width)
+        if fp.rgnd is not None:
+            b.rect("h", r["h_space"], fp.rgnd[0], width - r["h_space"], fp.rgnd[1])
         tie_storage(b, q, qb, shift_pin(rs.pins["RBL"], x_right))
         b.pins.update({
             "WBL": shift_pin(wp.pins["WBL"], x_wpair), "WBLB": shift_pin(wp.pins["WBLB"], x_wpair),
@@ -79,8 +86,12 @@ def bitcell(lib, fp, grids, prims, name="sram8t_cell", dummy=False):
         "RBL": shift_pin(rs.pins["RBL"], x_right),
         "VDD": vdd, "VSS": vss, "Q": q, "QB": qb,
     })
+    cell_ports = CELL_PORTS
+    if fp.rgnd is not None:
+        b.pins["RGND"] = b.rgnd_track(0, width)
+        cell_ports = VCG_CELL_PORTS
     cell = b.finish()
-    cell.ports = CELL_PORTS
+    cell.ports = cell_ports
     return cell
 
 
@@ -128,4 +139,28 @@ def tile(lib, fp, grids, cell, tap_cell, name="sram8t_tile"):
     b.pins["VSS"] = b.rect("h", 0, 0, b.width, fp.rail)
     out = b.finish()
     out.ports = CELL_PORTS
+    return out
+
+
+def vcg_tile(lib, fp, grids, cell, tap_cell, foot_cell, name="sram8t_vcg_tile"):
+    """One VCG cell, a tap strip and the foot driver, left to right, wells tied inside.
+
+    The tap strip stands between the cell and the foot, so that both lie within the latch-up
+    distance of its taps, and RWL and RGND are carried over it."""
+    b = Builder(lib, fp, grids, name)
+    x_foot = cell.width + tap_cell.width
+    b.place(cell.name, 0, 0)
+    b.place(tap_cell.name, cell.width, 0)
+    b.place(foot_cell.name, x_foot, 0)
+    b.width = x_foot + foot_cell.width
+    half = fp.track_width // 2
+    rwl = fp.tracks["RWL"]
+    b.rect("h", cell.width, rwl - half, x_foot, rwl + half)
+    b.rgnd_track(cell.width, x_foot)
+    for net, (role, box) in cell.pins.items():
+        b.pins[net] = (role, box)
+    b.pins["VDD"] = b.rect("h", 0, fp.height - fp.rail, b.width, fp.height)
+    b.pins["VSS"] = b.rect("h", 0, 0, b.width, fp.rail)
+    out = b.finish()
+    out.ports = VCG_CELL_PORTS
     return out

@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 from frieze_tile.sim import SimulationError
+from frieze_tile.sizes import FOOT
 from frieze_tile.timing import timing_text
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +27,11 @@ def sizes_text(kit_name, sizes, timing, comments=()):
     lines = [f"# {line}" if line else "#" for line in comments]
     lines.append(f'kit = "{kit_name}"')
     for role in ROLES:
+        if role == "pre" and "fn" in sizes.devices:
+            lines += ["", "[foot]"]
+            for key, (name, _) in FOOT.items():
+                size = sizes[name]
+                lines.append(f"{key} = {{ w_um = {um(size.w)}, l_um = {um(size.l)}, fingers = {size.fingers} }}")
         size = sizes[role]
         lines += ["", f"[{role}]", f"w_um = {um(size.w)}", f"l_um = {um(size.l)}"]
         if role == "pre":

@@ -10,7 +10,10 @@ class Floorplan:
     The VSS rail lies along the bottom edge and the VDD rail along the top edge, both
     inside the cell, so that rows mirrored in y share them. nfets stand on n_bottom, pfets
     on p_bottom, and the well starts at well_y, and well ties stand on well_tie_bottom. The horizontal tracks carry Q, QB, WWL and
-    RWL across the cell; bitline pads sit in the nfet band at bitline_pad_y."""
+    RWL across the cell; bitline pads sit in the nfet band at bitline_pad_y.
+
+    rgnd is the bottom and top of the row's virtual ground RGND in the VCG family, or None. It
+    lies in the track layer between the bitline pads and the Q track."""
 
     height: int
     rail: int
@@ -27,6 +30,7 @@ class Floorplan:
     tracks: dict
     bitline_pad_y: int
     bitline_pad: tuple
+    rgnd: tuple | None = None
 
     @property
     def placement_rows(self):
@@ -34,7 +38,7 @@ class Floorplan:
         return sorted({0, self.n_bottom, self.p_bottom, self.well_tie_bottom})
 
 
-def floorplan(kit, sizes):
+def floorplan(kit, sizes, rgnd=False):
     r, snap = kit.rules, kit.snap
     half_local = r["local_space"] // 2
     # rows mirrored in y face their rail cuts across the shared rail
@@ -59,6 +63,13 @@ def floorplan(kit, sizes):
     pad_y = snap(rail + r["h_space"] + pad_h / 2)
 
     q = max(n_top + gap_n, snap(pad_y + pad_h / 2 + r["h_space"] + track_width / 2))
+    rgnd_span = None
+    if rgnd:
+        # RGND carries the read current of a whole row, so it takes all the room that the
+        # pads and the Q track leave, and at least a track's width
+        low = snap(pad_y + pad_h / 2 + r["h_space"])
+        q = max(q, low + track_width + r["h_space"] + track_width // 2)
+        rgnd_span = (low, q - track_width // 2 - r["h_space"])
     qb = q + pitch
     # the p implant encloses the pfet gates as well as their diffusion, and keeps the
     # implant spacing plus the nfet's own enclosure clear of the nfet diffusion
@@ -86,4 +97,4 @@ def floorplan(kit, sizes):
                      well_y=well_y, well_tie_bottom=well_y + r["well_tap_enclosure"], p_bottom=p_bottom, p_top=p_top, implant_n_top=implant_n_top,
                      implant_p_bottom=implant_p_bottom, track_width=track_width,
                      tracks={"Q": q, "QB": qb, "WWL": wwl, "RWL": rwl}, bitline_pad_y=pad_y,
-                     bitline_pad=(pad_w, pad_h))
+                     bitline_pad=(pad_w, pad_h), rgnd=rgnd_span)

@@ -2,8 +2,9 @@
 
 from pathlib import Path
 
-from frieze_tile.cell import CELL_PORTS, DUMMY_PORTS
+from frieze_tile.cell import CELL_PORTS, DUMMY_PORTS, VCG_CELL_PORTS
 from frieze_tile.layout import write_atomic
+from frieze_tile.primitives.foot import PORTS as FOOT_PORTS
 from frieze_tile.primitives.precharge import PORTS as PRECHARGE_PORTS
 
 # device: kind, size role, drain, gate, source
@@ -18,13 +19,28 @@ BITCELL = (
     ("RDA", "nfet", "rda", "RBL", "RWL", "RDN"),
 )
 
-# the dummy's wordlines and QB are tied to VSS inside it, so that it stores a 1
-DUMMY_TIES = {"WWL": "VSS", "RWL": "VSS", "QB": "VSS"}
+# the VCG bitcell: the read stack's source on the row's virtual ground
+VCG_BITCELL = tuple(entry if entry[0] != "RDG" else ("RDG", "nfet", "rdg", "RDN", "QB", "RGND") for entry in BITCELL)
+
+# the dummy's wordlines and QB are tied to VSS inside it, so that it stores a 1; the VCG
+# dummy ties its RGND there too
+DUMMY_TIES = {"WWL": "VSS", "RWL": "VSS", "QB": "VSS", "RGND": "VSS"}
+
+
+def tied(devices):
+    return tuple((dev, kind, role, *(DUMMY_TIES.get(net, net) for net in (d, g, s)))
+                 for dev, kind, role, d, g, s in devices)
 
 
 def precharge_devices(sizes):
     """One precharge pfet for each finger of the pre size."""
     return tuple((f"PRE{i}", "pre", "pre", "RBL", "PRE_N", "VDD") for i in range(sizes["pre"].fingers))
+
+
+def foot_devices(sizes):
+    """FN and FP of the foot driver, one device for each finger."""
+    return (tuple((f"FN{i}", "nfet", "fn", "RGND", "RWL", "VSS") for i in range(sizes["fn"].fingers))
+            + tuple((f"FP{i}", "pfet", "fp", "RGND", "RWL", "VDD") for i in range(sizes["fp"].fingers)))
 
 
 # cell: ports, and its devices or a function of the sizes that gives them
@@ -44,9 +60,13 @@ TOPOLOGY = {
     "sram8t_tap": (("VDD", "VSS"), ()),
     "sram8t_cell": (CELL_PORTS, BITCELL),
     "sram8t_tile": (CELL_PORTS, BITCELL),
-    "sram8t_dummy": (DUMMY_PORTS, tuple((dev, kind, role, *(DUMMY_TIES.get(net, net) for net in (d, g, s)))
-                                        for dev, kind, role, d, g, s in BITCELL)),
+    "sram8t_dummy": (DUMMY_PORTS, tied(BITCELL)),
     "sram8t_precharge": (PRECHARGE_PORTS, precharge_devices),
+    "sram8t_vcg_cell": (VCG_CELL_PORTS, VCG_BITCELL),
+    "sram8t_vcg_dummy": (DUMMY_PORTS, tied(VCG_BITCELL)),
+    "sram8t_vcg_tap": (("VDD", "VSS"), ()),
+    "sram8t_foot": (FOOT_PORTS, foot_devices),
+    "sram8t_vcg_tile": (VCG_CELL_PORTS, lambda sizes: VCG_BITCELL + foot_devices(sizes)),
 }
 
 BODY = {"nfet": "VSS", "pfet": "VDD", "pre": "VDD"}

@@ -9,6 +9,9 @@ from frieze_tile.timing import timing_from
 ROLES = {"pu": "pfet", "pd": "nfet", "ax": "nfet", "rdg": "nfet", "rda": "nfet", "pre": "pre"}
 # keys of each section beyond the width and length
 EXTRA_KEYS = {"pre": ("fingers",)}
+# the foot driver's devices in [foot], by their key there: (role, kind)
+FOOT = {"nfet": ("fn", "nfet"), "pfet": ("fp", "pfet")}
+FOOT_KEYS = ("w_um", "l_um", "fingers")
 
 
 @dataclass(frozen=True)
@@ -47,6 +50,42 @@ def _fingers(path, role, value):
     return value
 
 
+def _size(path, role, kind, entry, kit):
+    """One device's size from its table, checked against the grid and the kit's least size."""
+    w = _length_nm(path, role, "w_um", entry["w_um"], kit)
+    l = _length_nm(path, role, "l_um", entry["l_um"], kit)
+    mos = kit.mos[kind]
+    if w < mos.min_w_nm:
+        raise InputError(f"sizes file {path}: {role}.w_um = {w / 1000:g} um is below the {kit.name} "
+                         f"minimum of {mos.min_w_nm / 1000:g} um for {mos.model}")
+    if l < mos.min_l_nm:
+        raise InputError(f"sizes file {path}: {role}.l_um = {l / 1000:g} um is below the {kit.name} "
+                         f"minimum of {mos.min_l_nm / 1000:g} um for {mos.model}")
+    fingers = _fingers(path, role, entry["fingers"]) if "fingers" in entry else 1
+    return Size(w, l, fingers)
+
+
+def _foot(path, entry, kit):
+    """FN and FP of the foot driver from the [foot] table.
+
+    FP stands over FN's first columns, so both have one length and FP no more fingers than FN."""
+    if not isinstance(entry, dict) or set(entry) != set(FOOT):
+        raise InputError(f"sizes file {path}: section [foot] must hold exactly the tables nfet and pfet")
+    found = {}
+    for key, (role, kind) in FOOT.items():
+        table = entry[key]
+        if not isinstance(table, dict) or set(table) != set(FOOT_KEYS):
+            raise InputError(f"sizes file {path}: foot.{key} must hold exactly w_um, l_um and fingers")
+        found[role] = _size(path, f"foot.{key}", kind, table, kit)
+    if found["fn"].l != found["fp"].l:
+        raise InputError(f"sizes file {path}: foot.nfet.l_um and foot.pfet.l_um must be equal, because FP's "
+                         f"gates continue FN's")
+    if found["fp"].fingers > found["fn"].fingers:
+        raise InputError(f"sizes file {path}: foot.pfet.fingers must not exceed foot.nfet.fingers, because FP "
+                         f"stands over FN's columns")
+    return found
+
+
 def load_sizes(path, kit):
     path = Path(path)
     if not path.is_file():
@@ -64,23 +103,15 @@ def load_sizes(path, kit):
         if not isinstance(entry, dict) or set(entry) != set(keys):
             raise InputError(f"sizes file {path}: section [{role}] must hold exactly "
                              f"{', '.join(keys[:-1])} and {keys[-1]}")
-        w = _length_nm(path, role, "w_um", entry["w_um"], kit)
-        l = _length_nm(path, role, "l_um", entry["l_um"], kit)
-        mos = kit.mos[kind]
-        if w < mos.min_w_nm:
-            raise InputError(f"sizes file {path}: {role}.w_um = {w / 1000:g} um is below the {kit.name} "
-                             f"minimum of {mos.min_w_nm / 1000:g} um for {mos.model}")
-        if l < mos.min_l_nm:
-            raise InputError(f"sizes file {path}: {role}.l_um = {l / 1000:g} um is below the {kit.name} "
-                             f"minimum of {mos.min_l_nm / 1000:g} um for {mos.model}")
-        fingers = _fingers(path, role, entry["fingers"]) if "fingers" in keys else 1
-        devices[role] = Size(w, l, fingers)
+        devices[role] = _size(path, role, kind, entry, kit)
     if devices["rdg"].w != devices["rda"].w:
         raise InputError(f"sizes file {path}: rdg.w_um and rda.w_um must be equal, because the read "
                          f"stack is one diffusion")
+    if "foot" in data:
+        devices.update(_foot(path, data["foot"], kit))
     if "timing" in data:
         timing_from(data["timing"], f"sizes file {path}")
-    unknown = set(data) - set(ROLES) - {"kit", "timing"}
+    unknown = set(data) - set(ROLES) - {"kit", "foot", "timing"}
     if unknown:
         raise InputError(f"sizes file {path} has unknown sections {', '.join(sorted(unknown))}")
     return Sizes(str(path), devices)

@@ -92,6 +92,35 @@ class Builder:
             self.rect("local", sx0, y0, sx1, self.fp.height - edge)
         self.local_via(cx, cy)
 
+    def rgnd_track(self, x0, x1):
+        """The RGND track from x0 to x1."""
+        low, high = self.fp.rgnd
+        return self.rect("h", x0, low, x1, high)
+
+    def rgnd_drop(self, column):
+        """Join a contact column to the RGND track with as many local cuts as the overlap holds.
+
+        A column that does not reach the track is carried up to one cut at the track's centre."""
+        x0, y0, x1, y1 = column
+        cx = (x0 + x1) // 2
+        r = self.rules
+        half = r["local_cut"] // 2
+        low, high = self.fp.rgnd
+        first = max(low + r["h_local_cut_enclosure"], y0 + r["local_via_enclosure_end"]) + half
+        last = min(high - r["h_local_cut_enclosure"], y1 - r["local_via_enclosure_end"]) - half
+        grid = self.kit.grid_nm
+        first = -(-first // grid) * grid
+        if first > last:
+            cy = self.kit.snap((low + high) / 2)
+            self.rect("local", x0, min(y0, cy), x1, max(y1, cy))
+            ys = [cy]
+        else:
+            pitch = r["local_cut"] + r["local_cut_space"]
+            ys = [first + i * pitch for i in range((last - first) // pitch + 1)]
+        for cy in ys:
+            self.local_via(cx, cy)
+        return ys
+
     def min_area(self, box, axis="y"):
         """A local box grown about its centre along axis until it meets the layer's least area."""
         x0, y0, x1, y1 = box
@@ -175,13 +204,15 @@ def margins(rules):
 
 
 class Cell:
-    """A finished cell: its outline, its pins as (role, box), its port order and the x
-    positions that the cells above it join to."""
+    """A finished cell: its outline, its pins as (role, box), its port order, the x
+    positions that the cells above it join to, and the directions of ports that differ from
+    the usual direction of their name."""
 
     def __init__(self, name, width, height, pins):
         self.name, self.width, self.height, self.pins = name, width, height, pins
         self.ports = ()
         self.anchors = {}
+        self.directions = {}
 
 
 def shift(box, dx):

@@ -3,13 +3,15 @@ from frieze_tile.primitives.common import Builder
 
 NAME = "sram8t_rstack"
 PORTS = ("RWL", "RBL", "G", "VDD", "VSS")
+VCG_PORTS = ("RWL", "RGND", "RBL", "G", "VDD", "VSS")
 
 
 def rstack(lib, fp, grids, sizes, name=NAME, reach=True):
     """RDG and RDA in series on one diffusion, the shared node RDN left uncontacted.
 
     Without reach, the RWL track stops a track spacing short of the right side, so that a
-    neighbour's wordline can abut that side without joining it."""
+    neighbour's wordline can abut that side without joining it. Where the floorplan has an RGND
+    track, RDG's source goes to it instead of the VSS rail, and the track reaches as far as RWL."""
     b = Builder(lib, fp, grids, name)
     r = b.rules
     rdg, rda = sizes["rdg"], sizes["rda"]
@@ -24,7 +26,11 @@ def rstack(lib, fp, grids, sizes, name=NAME, reach=True):
         x0, y0, x1, y1 = dev.columns[i]
         return (x + x0, fp.n_bottom + y0, x + x1, fp.n_bottom + y1)
 
-    b.rail_drop(col(0), "VSS")
+    if fp.rgnd is None:
+        b.rail_drop(col(0), "VSS")
+    else:
+        b.pins["RGND"] = b.rgnd_track(0, width if reach else width - r["h_space"])
+        b.rgnd_drop(col(0))
     b.pins["RBL"] = b.bitline_drop(col(2))
     if dev.columns[1] is not None:
         b.min_area(col(1))
@@ -53,6 +59,6 @@ def rstack(lib, fp, grids, sizes, name=NAME, reach=True):
         b.pins["RWL"] = b.track("RWL", ext, width - r["h_space"] - ext)
     b.design.via(grid=grids["tracks"], mn=[b.mn(ca), list(fp.tracks).index("RWL")])
     cell = b.finish()
-    cell.ports = PORTS
+    cell.ports = PORTS if fp.rgnd is None else VCG_PORTS
     cell.anchors = {"gate": cx}
     return cell

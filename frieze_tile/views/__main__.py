@@ -3,7 +3,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from frieze_tile.build import ARRAYS, ROW_CELLS
+from frieze_tile.build import ARRAYS, ROW_CELLS, VCG_ROW_CELLS, VCG_SITE
 from frieze_tile.errors import InputError
 from frieze_tile.kits import load_kit
 from frieze_tile.views.symbol import write_symbols
@@ -15,7 +15,7 @@ SYMBOLS = ("sram8t_cell",) + tuple(name for name, _, _ in ARRAYS)
 def committed(kit):
     """The built files that views/<kit>/ holds copies of, by the folder of build/<kit>/ they are in."""
     arrays = tuple(name for name, _, _ in ARRAYS)
-    return {"lef": [f"{name}.lef" for name in ROW_CELLS + arrays + (kit.site["name"],)],
+    return {"lef": [f"{name}.lef" for name in ROW_CELLS + arrays + (kit.site["name"],) + VCG_ROW_CELLS + (VCG_SITE,)],
             "verilog": [f"{name}.v" for name in (MODEL,) + arrays],
             "symbol": [f"{name}.sym" for name in SYMBOLS]}
 

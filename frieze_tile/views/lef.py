@@ -21,15 +21,16 @@ def banner(name, kit):
     return f"# {name}, {kit.name}, written by frieze_tile.views.lef\n"
 
 
-def site_lef(kit, height):
-    site = kit.site
-    return (banner(site["name"], kit) + HEADER + f"SITE {site['name']}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
-            f"  SIZE {um(site['width_nm'])} BY {um(height)} ;\nEND {site['name']}\n\nEND LIBRARY\n")
+def site_lef(kit, height, name=None):
+    name = name or kit.site["name"]
+    return (banner(name, kit) + HEADER + f"SITE {name}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
+            f"  SIZE {um(kit.site['width_nm'])} BY {um(height)} ;\nEND {name}\n\nEND LIBRARY\n")
 
 
-def pin_lines(kit, net, role, boxes, abutment):
+def pin_lines(kit, net, role, boxes, abutment, direction=None):
     base = net.split("[")[0]
-    lines = [f"  PIN {net}", f"    DIRECTION {DIRECTIONS.get(base, 'INOUT')} ;", f"    USE {USES.get(base, 'SIGNAL')} ;"]
+    direction = direction or DIRECTIONS.get(base, "INOUT")
+    lines = [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {USES.get(base, 'SIGNAL')} ;"]
     if abutment and base in USES:
         lines.append("    SHAPE ABUTMENT ;")
     return lines + ["    PORT", f"      LAYER {kit.lef_layers[role]} ;"] + [rect(box) for box in boxes] + ["    END", f"  END {net}"]
@@ -96,17 +97,17 @@ def block_shapes(lib, name, pins):
     return shapes, obstructions
 
 
-def macro_lef(lib, cell):
+def macro_lef(lib, cell, site=None):
     """LEF abstract of a row cell: its outline on the site, its pins, and every other wire as obstruction."""
     kit = lib.kit
     lines = [banner(cell.name, kit) + HEADER, f"MACRO {cell.name}", "  CLASS CORE ;", f"  FOREIGN {cell.name} 0 0 ;",
              "  ORIGIN 0 0 ;", f"  SIZE {um(cell.width)} BY {um(cell.height)} ;", "  SYMMETRY X Y ;",
-             f"  SITE {kit.site['name']} ;"]
+             f"  SITE {site or kit.site['name']} ;"]
     pin_boxes = {}
     for net in cell.ports:
         role, box = cell.pins[net]
         pin_boxes.setdefault(role, []).append(box)
-        lines += pin_lines(kit, net, role, [box], abutment=True)
+        lines += pin_lines(kit, net, role, [box], abutment=True, direction=cell.directions.get(net))
     lines += obstruction_lines(lib, cell.name, pin_boxes)
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)

@@ -1,0 +1,11 @@
+# sram8t_vcg_site, sky130A, written by frieze_tile.views.lef
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+SITE sram8t_vcg_site
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.005 BY 6.335 ;
+END sram8t_vcg_site
+
+END LIBRARY

@@ -25,6 +25,11 @@ The cells of the second release that are not built yet are listed in `signoff/pe
 | sram8t_col16 | one column of 16 cells with its dummies, precharge, taps and guard ring | block |
 | sram8t_array_8x8, _12x8, _13x9, _16x16 | arrays of R rows and C columns | block |
 | sram8t_slice_8, _12, _13, _16 | two live columns of 8, 12, 13 or 16 cells with a tap strip between them, dummies, precharge, taps and guard ring, on which the arrays' Liberty is characterised. They have no views of their own | block |
+| sram8t_vcg_cell | the bitcell with the source of RDG on the row's virtual ground RGND | row cell, checked between tap strips |
+| sram8t_vcg_dummy | the VCG bitcell with WWL, RWL, RGND and QB tied to VSS | row cell, checked between tap strips |
+| sram8t_vcg_tap | the tap strip one VCG row high | row cell |
+| sram8t_foot | the foot driver of one row, an inverter from RWL to RGND | row cell, checked between tap strips |
+| sram8t_vcg_tile | one VCG cell, one tap strip and one foot driver, wells tied inside | block |
 
 The bitcell's ports:
 
@@ -80,6 +85,55 @@ TM2.bR ask a larger space beside a wide line over a long parallel run, with the 
 with the rule and its place and exits 1, and it exits 2 when it cannot judge a file or is given
 another kit. `doc/ihp_rules.md` describes the measurement and compares it with the kit's deck, which
 misses two kinds of violation that the check reports.
+
+## Read port with a virtual cell ground
+
+The cells of the second release's read port are drawn by the same code as the bitcell, on a
+floorplan with one more row track, RGND, in the track layer (met1 on sky130A, Metal2 on
+ihp-sg13g2). RGND lies between the bitline pads and the Q track and takes all the room that
+they leave, but at least a track's width, because it carries the read current of a whole row.
+On sky130A it is 1.69 um wide and the VCG row keeps the height of release 1. On ihp-sg13g2
+there is no such room, so RGND is one track wide and the VCG row is 0.39 um higher, with every
+track and band moved up by that step. The release-1 floorplan and cells are left exactly as
+they were.
+
+| cell | width x height (sky130A) | width x height (ihp-sg13g2) |
+|---|---|---|
+| sram8t_vcg_cell, sram8t_vcg_dummy | 5.83 x 6.335 um | 6.67 x 3.67 um |
+| sram8t_vcg_tap | 0.77 x 6.335 um | 1.22 x 3.67 um |
+| sram8t_foot | 9.615 x 6.335 um | 18.225 x 3.67 um |
+| sram8t_vcg_tile | 16.215 x 6.335 um | 26.115 x 3.67 um |
+
+sram8t_vcg_cell has the ports of sram8t_cell and RGND after RWL. RDG's source column meets the
+RGND track by local cuts where the two overlap (sky130A), or through a local strap up to the
+track (ihp-sg13g2). RGND spans the cell, so that the cells of a row share it by abutment as they
+share WWL and RWL. In sram8t_vcg_dummy it stops a track spacing short of both sides and is tied
+to VSS by the strap that ties QB and the wordlines.
+
+sram8t_foot is the foot driver of one row: FN from RGND to VSS and FP from RGND to VDD, both
+gates on RWL. RWL and RGND lie on the cell's row tracks and reach both sides, so the foot abuts
+the end of a row. FN stands on the nfet band as one diffusion in the fingers of its size, and
+FP on the pfet band over FN's first columns, so that each FP drain is strapped straight down to
+the FN drain below it. Every finger is a device of its own in the schematic, and no device
+carries a multiplier. The tile places the tap strip between the cell and the foot, with RWL and
+RGND carried over it, so that the farthest diffusion of the foot lies within the latch-up
+distance of the strip's taps (18.4 um of 20 um on ihp-sg13g2).
+
+The foot's sizes are the table `[foot]` of `designs/<kit>.toml`. It holds `nfet` and `pfet`,
+each with the width of one finger (`w_um`), the length (`l_um`) and the number of fingers
+(`fingers`). Both must have the same length, and FP no more fingers than FN, because FP's gates
+continue FN's. A finger must fit its band of the row, and the build names the widest that fits
+when it does not. The sizes in the designs files are starting sizes (FN 40 um on sky130A and
+30.6 um on ihp-sg13g2), not yet sized over the corners. A sizes file without `[foot]` builds the
+cells of release 1 only.
+
+The configurations `signoff/sram8t_vcg_sky130.toml` and `signoff/sram8t_vcg_sg13g2.toml` list
+the VCG cells beside the locked VCG limits. The VCG cells have no bench yet, so those
+configurations are run with `--only drc,lvs` (or `--only drawn`) and are not part of
+`make signoff`. `make ties` reads the VCG tap strip and tile, and `make ihp-rules` the VCG tile.
+`make taps` judges arrays and columns only, so it does not read the tile. The LEF abstract of
+each VCG row cell is written on the site `sram8t_vcg_site`, one VCG row high, and committed in
+`views/<kit>/` with the others.
 
 ## Timing rules
 
@@ -197,7 +251,7 @@ one folder for each kit in `views/<kit>/`.
 
 | view | cells | written by | checked by |
 |---|---|---|---|
-| LEF abstract (`.lef`) | every row cell and the site, sram8t_col16 and the four arrays | `frieze_tile.views.lef`, in every build | signoff's lef check |
+| LEF abstract (`.lef`) | every row cell and its site, sram8t_col16 and the four arrays | `frieze_tile.views.lef`, in every build | signoff's lef check |
 | behavioural Verilog (`.v`) | sram8t_array, and a wrapper for sram8t_col16 and each array | `frieze_tile.views.verilog` | `tests/test_verilog.py` under Icarus Verilog |
 | xschem symbol (`.sym`) | sram8t_cell, sram8t_col16 and the four arrays | `frieze_tile.views.symbol` | `tests/test_symbol.py`, against the built SPICE and in xschem |
 
