@@ -20,7 +20,8 @@ BITCELL = (
 )
 
 # the VCG bitcell: the read stack's source on the row's virtual ground
-VCG_BITCELL = tuple(entry if entry[0] != "RDG" else ("RDG", "nfet", "rdg", "RDN", "QB", "RGND") for entry in BITCELL)
+VCG_BITCELL = tuple(("RDG", "nfet", "rdg", "RDN", "QB", "RGND") if entry[0] == "RDG" else entry
+                    for entry in BITCELL)
 
 # the dummy's wordlines and QB are tied to VSS inside it, so that it stores a 1; the VCG
 # dummy ties its RGND there too

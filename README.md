@@ -128,9 +128,9 @@ when it does not. The sizes in the designs files are starting sizes (FN 40 um on
 cells of release 1 only.
 
 The configurations `signoff/sram8t_vcg_sky130.toml` and `signoff/sram8t_vcg_sg13g2.toml` list
-the VCG cells beside the locked VCG limits. The VCG cells have no bench yet, so those
-configurations are run with `--only drc,lvs` (or `--only drawn`) and are not part of
-`make signoff`. `make ties` reads the VCG tap strip and tile, and `make ihp-rules` the VCG tile.
+the VCG cells beside the locked VCG limits. The VCG cells have no bench yet, so a whole run
+ends SIGNOFF OPEN with every row of those limits listed in `signoff/pending`, and the
+configurations are not part of `make signoff` yet. `make ties` reads the VCG tap strip and tile, and `make ihp-rules` the VCG tile.
 `make taps` judges arrays and columns only, so it does not read the tile. The LEF abstract of
 each VCG row cell is written on the site `sram8t_vcg_site`, one VCG row high, and committed in
 `views/<kit>/` with the others.
