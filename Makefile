@@ -13,7 +13,7 @@ LIBERTY_CORNERS := tt_27,ss_m40,ff_125
 LIBERTY_ARRAYS := sram8t_array_8x8,sram8t_array_12x8,sram8t_array_13x9,sram8t_array_16x16
 JOBS ?= $(shell nproc)
 ARRAYS := sram8t_col16 sram8t_array_8x8 sram8t_array_12x8 sram8t_array_13x9 sram8t_array_16x16 \
-	sram8t_slice_8 sram8t_slice_12 sram8t_slice_13 sram8t_slice_16
+	sram8t_slice_8 sram8t_slice_12 sram8t_slice_13 sram8t_slice_16 sram8t_vcg_array_16x16
 BLOCKS := sram8t_tile sram8t_vcg_tile $(ARRAYS)
 # The build of both kits is stamped, so that the checks of one make test share it. It is made
 # again when a source or a designs file changes, and for another array size.

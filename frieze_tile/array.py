@@ -5,15 +5,34 @@ import klayout.db as kdb
 
 from frieze_tile.primitives.common import landing_width, via_landing
 
-DUMMY, LIVE, TAP = "dummy", "live", "tap"
+DUMMY, LIVE, TAP, FOOT = "dummy", "live", "tap", "foot"
+
+
+@dataclass(frozen=True)
+class Family:
+    """Names of the row cells that an array is assembled from.
+
+    through is a dummy that lets RWL and RGND pass to a foot driver at the row's end, and foot
+    that driver; an array without feet has neither."""
+
+    live: str = "sram8t_cell"
+    dummy: str = "sram8t_dummy"
+    tap: str = "sram8t_tap"
+    precharge: str = "sram8t_precharge"
+    through: str | None = None
+    foot: str | None = None
+
+
+RELEASE_ONE = Family()
 
 
 @dataclass(frozen=True)
 class ArrayPlan:
     """Where the columns and rows of an array stand.
 
-    columns lists (kind, x, index) left to right, where kind is tap, dummy or live and
-    index counts live columns. rows lists (kind, index) bottom to top: the bottom dummy row,
+    columns lists (kind, x, index) left to right, where kind is tap, dummy, live or foot and
+    index counts live columns. A foot column stands right of the last tap strip and holds the
+    foot driver of every live row. rows lists (kind, index) bottom to top: the bottom dummy row,
     the live rows, the top dummy row and the precharge row. Row k is mirrored in y when k
     is odd, so that neighbouring rows share their rails and wells."""
 
@@ -41,6 +60,13 @@ class ArrayPlan:
         """A height inside row k, measured in the unmirrored cell."""
         return self.row_y(k) + (self.row_height - y if self.mirrored(k) else y)
 
+    def span_y(self, k, low, high):
+        """Bottom and top in row k of a band from low to high in the unmirrored cell."""
+        return tuple(sorted((self.track_y(k, low), self.track_y(k, high))))
+
+    def foot_x(self):
+        return next((x for kind, x, _ in self.columns if kind == FOOT), None)
+
 
 def farthest_from_taps(lib, cell, tap, cells):
     """Largest horizontal distance from a diffusion of `cells` bitcells to the nearer tap strip
@@ -59,11 +85,12 @@ def farthest_from_taps(lib, cell, tap, cells):
     return worst
 
 
-def plan(lib, fp, cell, tap, rows, cols, name, per_segment=None):
+def plan(lib, fp, cell, tap, rows, cols, name, per_segment=None, foot=None):
     """Columns split into segments between tap strips, as few strips as keep every diffusion
     within the kit's latch-up distance D of a tap, so the strip pitch lies above D.
 
-    per_segment sets fewer cells between strips than D allows, for a slice of an array."""
+    per_segment sets fewer cells between strips than D allows, for a slice of an array. foot is
+    the foot driver's cell, placed right of the last tap strip."""
     limit = round(lib.kit.latchup_um * 1000)
     total = cols + 2
     most = 0
@@ -93,6 +120,9 @@ def plan(lib, fp, cell, tap, rows, cols, name, per_segment=None):
             position += 1
     columns.append((TAP, x, None))
     x += tap.width
+    if foot is not None:
+        columns.append((FOOT, x, None))
+        x += foot.width
 
     row_kinds = ((DUMMY, None),) + tuple((LIVE, r) for r in range(rows)) + ((DUMMY, None), ("precharge", None))
     return ArrayPlan(name=name, rows=rows, cols=cols, columns=tuple(columns), row_kinds=row_kinds, width=x,
@@ -139,38 +169,60 @@ class ArrayBuilder:
         self.box("local", *via_landing(r, cx, cy))
 
 
-def assemble(lib, fp, p, cells):
-    """Instances, wordline feeds over the inner tap strips, VDD straps and the guard ring."""
+def cell_name(family, p, row_kind, i):
+    """The row cell that stands in column i of a row of row_kind, or None where none does."""
+    kind = p.columns[i][0]
+    if kind == TAP:
+        return family.tap
+    if kind == FOOT:
+        return family.foot if row_kind == LIVE else None
+    if row_kind == "precharge":
+        return family.precharge
+    if row_kind == LIVE and kind == DUMMY and family.through and i > 0 and p.columns[i - 1][0] == LIVE:
+        return family.through
+    if row_kind == DUMMY or kind == DUMMY:
+        return family.dummy
+    return family.live
+
+
+def feeds(p, i, row_kind):
+    """The row nets that the tap strip of column i carries: the wordlines and RGND of a live row
+    and PRE_N between live columns, and RWL and RGND from the last dummy to the foot drivers."""
+    if p.columns[i][0] != TAP or not 0 < i < len(p.columns) - 1:
+        return ()
+    left, right = p.columns[i - 1][0], p.columns[i + 1][0]
+    if left == right == LIVE:
+        return {LIVE: ("WWL", "RWL", "RGND"), "precharge": ("PRE_N",)}.get(row_kind, ())
+    if left == DUMMY and right == FOOT and row_kind == LIVE:
+        return ("RWL", "RGND")
+    return ()
+
+
+def assemble(lib, fp, p, cells, family=RELEASE_ONE):
+    """Instances, row feeds over the tap strips, VDD straps and the guard ring."""
     a = ArrayBuilder(lib, fp, p)
     r = lib.kit.rules
-    names = {TAP: "sram8t_tap", DUMMY: "sram8t_dummy", LIVE: "sram8t_cell"}
 
     # instances
     for k, (row_kind, _) in enumerate(p.row_kinds):
-        for kind, x, _ in p.columns:
-            if kind == TAP:
-                name = names[TAP]
-            elif row_kind == "precharge":
-                name = "sram8t_precharge"
-            elif row_kind == DUMMY or kind == DUMMY:
-                name = names[DUMMY]
-            else:
-                name = names[LIVE]
-            a.place(name, x, k)
+        for i, (_, x, _) in enumerate(p.columns):
+            name = cell_name(family, p, row_kind, i)
+            if name is not None:
+                a.place(name, x, k)
 
-    # wordlines and PRE_N carried over the tap strips that stand between live or precharge cells
+    # wordlines, RGND and PRE_N carried over the tap strips that stand between live or precharge
+    # cells, or between the last dummy and the foot drivers
     half = fp.track_width // 2
-    inner = [x for i, (kind, x, _) in enumerate(p.columns)
-             if kind == TAP and 0 < i < len(p.columns) - 1
-             and p.columns[i - 1][0] == LIVE and p.columns[i + 1][0] == LIVE]
     pre_y = lib.kit.snap((fp.tracks["Q"] + fp.tracks["QB"]) / 2)
     for k, (row_kind, row) in enumerate(p.row_kinds):
-        tracks = {LIVE: (("WWL", fp.tracks["WWL"]), ("RWL", fp.tracks["RWL"])),
-                  "precharge": (("PRE_N", pre_y),)}.get(row_kind, ())
-        for net, y in tracks:
-            cy = p.track_y(k, y)
-            for x in inner:
-                a.box("h", x, cy - half, x + p.tap_width, cy + half)
+        for i, (_, x, _) in enumerate(p.columns):
+            for net in feeds(p, i, row_kind):
+                if net != "RGND":
+                    cy = p.track_y(k, pre_y if net == "PRE_N" else fp.tracks[net])
+                    a.box("h", x, cy - half, x + p.tap_width, cy + half)
+                elif fp.rgnd is not None:
+                    y0, y1 = p.span_y(k, *fp.rgnd)
+                    a.box("h", x, y0, x + p.tap_width, y1)
 
     # a VDD strap down the middle of every tap strip, cut to each VDD rail
     rows = len(p.row_kinds)
@@ -239,8 +291,10 @@ def guard_ring(a, fp, p, rail_centre):
                 cx = (bx0 + bx1) // 2
                 a.box("diff_cut", cx - cut // 2, lo, cx + cut // 2, lo + cut)
 
-    # VSS rails carried out to the ring on both sides
+    # VSS rails carried out to the ring on both sides; on the right they run over the foot
+    # column, which is empty in the dummy and precharge rows
     rows = len(p.row_kinds)
+    right_start = p.foot_x() if p.foot_x() is not None else p.width
     for b in range(0, rows + 1, 2):
         cy = rail_centre[b]
         ry0, ry1 = (0, fp.rail) if b == 0 else (rows * fp.height - fp.rail, rows * fp.height) if b == rows \
@@ -248,27 +302,31 @@ def guard_ring(a, fp, p, rail_centre):
         left_x, right_x = x0 + width // 2, x1 - width // 2
         half = r["local_cut"] // 2 + r["h_local_cut_enclosure_end"]
         a.box("h", left_x - half, ry0, 0, ry1)
-        a.box("h", p.width, ry0, right_x + half, ry1)
+        a.box("h", right_start, ry0, right_x + half, ry1)
         for cx in (left_x, right_x):
             a.local_via(cx, cy)
     return (x0, y0, x1, y1)
 
 
-def array(lib, fp, cells, rows, cols, name, per_segment=None):
+def array(lib, fp, cells, rows, cols, name, per_segment=None, family=RELEASE_ONE):
     """Build array cell name in the library; returns its plan and its pins for the labels."""
-    p = plan(lib, fp, cells["sram8t_cell"], cells["sram8t_tap"], rows, cols, name, per_segment)
-    a, straps, ring = assemble(lib, fp, p, cells)
-    cell = cells["sram8t_cell"]
+    foot = cells[family.foot] if family.foot else None
+    p = plan(lib, fp, cells[family.live], cells[family.tap], rows, cols, name, per_segment, foot)
+    a, straps, ring = assemble(lib, fp, p, cells, family)
+    cell = cells[family.live]
     pins = {}
     first_live = next(x for kind, x, _ in p.columns if kind == LIVE)
 
-    # wordlines on the first live cell of their row
+    # wordlines and RGND on the first live cell of their row
     half = fp.track_width // 2
     for k, (row_kind, row) in enumerate(p.row_kinds):
         if row_kind == LIVE:
             for net in ("WWL", "RWL"):
                 cy = p.track_y(k, fp.tracks[net])
                 pins[f"{net}[{row}]"] = ("h", (first_live, cy - half, first_live + cell.width, cy + half))
+            if foot is not None:
+                y0, y1 = p.span_y(k, *fp.rgnd)
+                pins[f"RGND[{row}]"] = ("h", (first_live, y0, first_live + cell.width, y1))
         if row_kind == "precharge":
             cy = p.track_y(k, lib.kit.snap((fp.tracks["Q"] + fp.tracks["QB"]) / 2))
             pins["PRE_N"] = ("h", (first_live, cy - half, first_live + cell.width, cy + half))

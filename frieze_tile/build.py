@@ -1,6 +1,7 @@
+import dataclasses
 from pathlib import Path
 
-from frieze_tile.array import array, plan
+from frieze_tile.array import Family, array, plan
 from frieze_tile.cell import bitcell, primitives, tile, vcg_tile
 from frieze_tile.errors import InputError
 from frieze_tile.floorplan import floorplan
@@ -17,8 +18,11 @@ ROW_CELLS = ("sram8t_xhalf", "sram8t_wpair", "sram8t_rstack", "sram8t_tap", "sra
              "sram8t_precharge", "sram8t_dummy")
 BLOCKS = ("sram8t_tile",)
 # the cells of the read port with a virtual cell ground, drawn on a floorplan with an RGND track
-VCG_ROW_CELLS = ("sram8t_vcg_cell", "sram8t_vcg_dummy", "sram8t_vcg_tap", "sram8t_foot")
+VCG_ROW_CELLS = ("sram8t_vcg_cell", "sram8t_vcg_dummy", "sram8t_vcg_dummy_through", "sram8t_vcg_tap", "sram8t_foot")
+# the VCG precharge cell is a row cell of its own where the VCG row is higher than release 1's
+VCG_PRECHARGE = "sram8t_vcg_precharge"
 VCG_BLOCKS = ("sram8t_vcg_tile",)
+VCG_ARRAYS = (("sram8t_vcg_array_16x16", 16, 16),)
 VCG_SITE = "sram8t_vcg_site"
 # arrays of every build, as (name, rows, columns); the column is an array one live column wide
 ARRAYS = (("sram8t_col16", 16, 1), ("sram8t_array_8x8", 8, 8), ("sram8t_array_12x8", 12, 8),
@@ -49,7 +53,8 @@ def array_name(rows, cols):
 
 
 def cell_list(text, arrays):
-    cells = ROW_CELLS + BLOCKS + tuple(name for name, _, _ in arrays + SLICES) + VCG_ROW_CELLS + VCG_BLOCKS
+    cells = (ROW_CELLS + BLOCKS + tuple(name for name, _, _ in arrays + SLICES) + VCG_ROW_CELLS
+             + (VCG_PRECHARGE,) + VCG_BLOCKS + tuple(name for name, _, _ in VCG_ARRAYS))
     if text is None:
         return cells
     names = tuple(n for n in text.split(",") if n)
@@ -83,8 +88,16 @@ def drawable(kit, sizes):
     return None
 
 
+def vcg_precharge_name(kit, sizes):
+    """The precharge cell of the VCG arrays: release 1's where the VCG row differs from its
+    floorplan only by the RGND track, which leaves the precharge cell as it was, else a VCG one."""
+    same = dataclasses.replace(floorplan(kit, sizes, rgnd=True), rgnd=None) == floorplan(kit, sizes)
+    return "sram8t_precharge" if same else VCG_PRECHARGE
+
+
 def vcg_family(kit, sizes):
-    """The VCG cells in a library of their own, on the floorplan with the RGND track."""
+    """The VCG cells in a library of their own, on the floorplan with the RGND track, and the
+    names that its arrays are assembled from."""
     if "fn" not in sizes.devices:
         raise InputError(f"sizes file {sizes.path} has no [foot] section, which the VCG cells need")
     fp = floorplan(kit, sizes, rgnd=True)
@@ -94,11 +107,17 @@ def vcg_family(kit, sizes):
     cells = {
         "sram8t_vcg_cell": bitcell(lib, fp, grids, prims, name="sram8t_vcg_cell"),
         "sram8t_vcg_dummy": bitcell(lib, fp, grids, prims, name="sram8t_vcg_dummy", dummy=True),
+        "sram8t_vcg_dummy_through": bitcell(lib, fp, grids, prims, name="sram8t_vcg_dummy_through", dummy=True,
+                                            through=True),
         "sram8t_vcg_tap": prims["tap"],
         "sram8t_foot": foot(lib, fp, grids, sizes),
     }
+    pre = vcg_precharge_name(kit, sizes)
+    cells[pre] = precharge(lib, fp, grids, sizes, cells["sram8t_vcg_cell"], name=pre)
     cells["sram8t_vcg_tile"] = vcg_tile(lib, fp, grids, cells["sram8t_vcg_cell"], prims["tap"], cells["sram8t_foot"])
-    return lib, fp, cells
+    family = Family(live="sram8t_vcg_cell", dummy="sram8t_vcg_dummy", tap="sram8t_vcg_tap", precharge=pre,
+                    through="sram8t_vcg_dummy_through", foot="sram8t_foot")
+    return lib, fp, cells, family
 
 
 def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
@@ -120,7 +139,11 @@ def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
     cells["sram8t_precharge"] = precharge(lib, fp, grids, sizes, cells["sram8t_cell"])
     cells["sram8t_dummy"] = bitcell(lib, fp, grids, prims, name="sram8t_dummy", dummy=True)
     del cells["sram8t_rstack_short"]
-    vcg = vcg_family(kit, sizes) if set(wanted) & set(VCG_ROW_CELLS + VCG_BLOCKS) else None
+    vcg_names = VCG_ROW_CELLS + (VCG_PRECHARGE,) + VCG_BLOCKS + tuple(name for name, _, _ in VCG_ARRAYS)
+    vcg = vcg_family(kit, sizes) if set(wanted) & set(vcg_names) else None
+    if only is not None and VCG_PRECHARGE in wanted and vcg[3].precharge != VCG_PRECHARGE:
+        raise InputError(f"{kit.name} draws no {VCG_PRECHARGE}: its VCG row has the height of release 1, "
+                         f"so the VCG array uses {vcg[3].precharge}")
 
     root = Path(out) / kit.name
     for name, cell in cells.items():
@@ -134,16 +157,26 @@ def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
 
     built = {name: cells[name] for name in wanted if name in cells}
     if vcg is not None:
-        vcg_lib, vcg_fp, vcg_cells = vcg
+        vcg_lib, vcg_fp, vcg_cells, family = vcg
         for name, cell in vcg_cells.items():
-            if name not in wanted:
+            # release 1's precharge cell is written by its own family
+            if name not in wanted or name not in vcg_names:
                 continue
             vcg_lib.write(name, root / "gds" / f"{name}.gds", cell.pins)
             write_schematic(kit, sizes, name, root / "spice" / f"{name}.spice")
-            if name in VCG_ROW_CELLS:
+            if name in VCG_ROW_CELLS + (VCG_PRECHARGE,):
                 write_lef(root / "lef" / f"{name}.lef", macro_lef(vcg_lib, cell, site=VCG_SITE))
             built[name] = cell
         write_lef(root / "lef" / f"{VCG_SITE}.lef", site_lef(kit, vcg_fp.height, VCG_SITE))
+        for name, array_rows, array_cols in VCG_ARRAYS:
+            if name not in wanted:
+                continue
+            plan, pins = array(vcg_lib, vcg_fp, vcg_cells, array_rows, array_cols, name, family=family)
+            vcg_lib.write_hierarchy(name, root / "gds" / f"{name}.gds", pins)
+            ports = array_ports(array_rows, array_cols, rgnd=True)
+            write_lef(root / "lef" / f"{name}.lef", block_lef(vcg_lib, name, pins, ports, {"RGND": "OUTPUT"}))
+            write_array_schematic(kit, sizes, name, array_rows, array_cols, root / "spice" / f"{name}.spice", family)
+            built[name] = plan
     for name, array_rows, array_cols in arrays + SLICES:
         if name not in wanted:
             continue

@@ -6,6 +6,7 @@ VCG_CELL_PORTS = ("WWL", "RWL", "RGND", "WBL", "WBLB", "RBL", "VDD", "VSS", "Q",
 
 
 DUMMY_PORTS = ("WBL", "WBLB", "RBL", "VDD", "VSS")
+THROUGH_PORTS = ("RWL", "RGND", "WBL", "WBLB", "RBL", "VDD", "VSS")
 
 
 def primitives(lib, fp, grids, sizes, prefix="sram8t"):
@@ -19,7 +20,7 @@ def primitives(lib, fp, grids, sizes, prefix="sram8t"):
     }
 
 
-def bitcell(lib, fp, grids, prims, name="sram8t_cell", dummy=False):
+def bitcell(lib, fp, grids, prims, name="sram8t_cell", dummy=False, through=False):
     """The 8T cell: xhalf, wpair, xhalf mirrored, then the read stack, left to right.
 
     Q joins the left half's drain to AXL in the first routing layer and reaches the right
@@ -32,11 +33,14 @@ def bitcell(lib, fp, grids, prims, name="sram8t_cell", dummy=False):
     cell in a row without joining the live wordlines.
 
     Where the floorplan has an RGND track, RGND is a port that spans the cell. In the dummy it
-    is cut short like the wordlines and tied to VSS by the same strap."""
+    is cut short like the wordlines and tied to VSS by the same strap.
+
+    A dummy drawn with through lets RWL and RGND pass across it to a foot driver beyond, and
+    ties only WWL and QB to VSS, so that its read stack stays off with RDG's gate low."""
     b = Builder(lib, fp, grids, name)
     r = b.rules
     xh, wp = prims["xhalf"], prims["wpair"]
-    rs = prims["rstack_short" if dummy else "rstack"]
+    rs = prims["rstack_short" if dummy and not through else "rstack"]
     x_wpair = xh.width
     x_right = x_wpair + wp.width + xh.width
     width = x_right + rs.width
@@ -65,6 +69,17 @@ def bitcell(lib, fp, grids, prims, name="sram8t_cell", dummy=False):
     qb = b.track("QB", left_gate_x, rdg_x, cuts=(left_gate_x, right_drain_x, rdg_x))
     vss = b.rect("h", 0, 0, width, fp.rail)
     vdd = b.rect("h", 0, fp.height - fp.rail, width, fp.height)
+    if through:
+        tie_off(b, width, names=("WWL",))
+        tie_through(b, q, shift_pin(rs.pins["RBL"], x_right))
+        b.pins.update({
+            "RWL": b.full_track("RWL", width), "RGND": b.rgnd_track(0, width),
+            "WBL": shift_pin(wp.pins["WBL"], x_wpair), "WBLB": shift_pin(wp.pins["WBLB"], x_wpair),
+            "RBL": shift_pin(rs.pins["RBL"], x_right), "VDD": vdd, "VSS": vss,
+        })
+        cell = b.finish()
+        cell.ports = THROUGH_PORTS
+        return cell
     if dummy:
         tie_off(b, width)
         if fp.rgnd is not None:
@@ -95,12 +110,12 @@ def bitcell(lib, fp, grids, prims, name="sram8t_cell", dummy=False):
     return cell
 
 
-def tie_off(b, width):
+def tie_off(b, width, names=("WWL", "RWL")):
     """Wordline tracks of a dummy, a track spacing short of both sides of the cell.
 
     tie_storage() joins them to QB and the VSS rail."""
     fp, space = b.fp, b.rules["h_space"]
-    for name in ("WWL", "RWL"):
+    for name in names:
         y, half = fp.tracks[name], fp.track_width // 2
         b.rect("h", space, y - half, width - space, y + half)
 
@@ -120,6 +135,36 @@ def tie_storage(b, q, qb, rbl):
     if x1 - x0 < r["h_width"]:
         raise ValueError(f"{b.name}: no room for the QB tie right of the Q track ({x1 - x0} nm)")
     b.rect("h", x0, 0, x1, fp.tracks["RWL"] + fp.track_width // 2)
+
+
+def tie_through(b, q, rbl):
+    """QB and WWL of a dummy that RWL and RGND pass across, joined to the VSS rail.
+
+    An h strap right of the Q track's end joins QB to WWL and holds a via at its middle. The
+    RGND track lies between QB and the rail, so a v strap carries the tie down over it to a via
+    on the rail. The v strap ends on the cell's bottom edge, where it meets the strap of the row
+    mirrored below, which is the same net."""
+    fp, r = b.fp, b.rules
+    space = r["h_space"]
+    half = r["h_cut"] // 2
+    rbl_x = (rbl[1][0] + rbl[1][2]) // 2
+    x0 = q[1][2] + space
+    x1 = x0 + max(fp.track_width, r["h_cut"] + 2 * r["h_cut_enclosure_end"])
+    if x1 > rbl_x - fp.bitline_pad[0] // 2 - space:
+        raise ValueError(f"{b.name}: no room for the QB tie right of the Q track")
+    qb, wwl = fp.tracks["QB"], fp.tracks["WWL"]
+    b.rect("h", x0, qb - fp.track_width // 2, x1, wwl + fp.track_width // 2)
+
+    cx = (x0 + x1) // 2
+    top = b.lib.kit.snap((qb + wwl) / 2)
+    # the rail via faces its mirror image across the shared rail
+    bottom = b.lib.kit.snap(max(r["v_cut_enclosure_end"], -(-r["h_cut_space"] // 2)) + half)
+    if bottom + half + r["h_cut_enclosure"] > fp.rail:
+        raise ValueError(f"{b.name}: the VSS rail is too narrow for the via of the QB tie")
+    side = half + r["v_cut_enclosure"]
+    b.rect("v", cx - side, 0, cx + side, top + half + r["v_cut_enclosure_end"])
+    for cy in (bottom, top):
+        b.rect("h_cut", cx - half, cy - half, cx + half, cy + half)
 
 
 def shift_pin(pin, dx):

@@ -2,7 +2,8 @@
 
 from pathlib import Path
 
-from frieze_tile.cell import CELL_PORTS, DUMMY_PORTS, VCG_CELL_PORTS
+from frieze_tile.array import RELEASE_ONE
+from frieze_tile.cell import CELL_PORTS, DUMMY_PORTS, THROUGH_PORTS, VCG_CELL_PORTS
 from frieze_tile.layout import write_atomic
 from frieze_tile.primitives.foot import PORTS as FOOT_PORTS
 from frieze_tile.primitives.precharge import PORTS as PRECHARGE_PORTS
@@ -28,8 +29,12 @@ VCG_BITCELL = tuple(("RDG", "nfet", "rdg", "RDN", "QB", "RGND") if entry[0] == "
 DUMMY_TIES = {"WWL": "VSS", "RWL": "VSS", "QB": "VSS", "RGND": "VSS"}
 
 
-def tied(devices):
-    return tuple((dev, kind, role, *(DUMMY_TIES.get(net, net) for net in (d, g, s)))
+# the dummy at the end of a VCG row passes RWL and RGND to the foot and ties only WWL and QB
+THROUGH_TIES = {"WWL": "VSS", "QB": "VSS"}
+
+
+def tied(devices, ties=DUMMY_TIES):
+    return tuple((dev, kind, role, *(ties.get(net, net) for net in (d, g, s)))
                  for dev, kind, role, d, g, s in devices)
 
 
@@ -65,6 +70,8 @@ TOPOLOGY = {
     "sram8t_precharge": (PRECHARGE_PORTS, precharge_devices),
     "sram8t_vcg_cell": (VCG_CELL_PORTS, VCG_BITCELL),
     "sram8t_vcg_dummy": (DUMMY_PORTS, tied(VCG_BITCELL)),
+    "sram8t_vcg_dummy_through": (THROUGH_PORTS, tied(VCG_BITCELL, THROUGH_TIES)),
+    "sram8t_vcg_precharge": (PRECHARGE_PORTS, precharge_devices),
     "sram8t_vcg_tap": (("VDD", "VSS"), ()),
     "sram8t_foot": (FOOT_PORTS, foot_devices),
     "sram8t_vcg_tile": (VCG_CELL_PORTS, lambda sizes: VCG_BITCELL + foot_devices(sizes)),
@@ -97,18 +104,24 @@ def bus(name, width):
     return [f"{name}[{i}]" for i in reversed(range(width))]
 
 
-def array_ports(rows, cols):
-    return (bus("WWL", rows) + bus("RWL", rows) + bus("WBL", cols) + bus("WBLB", cols) + bus("RBL", cols)
-            + ["PRE_N", "VDD", "VSS"])
+def array_ports(rows, cols, rgnd=False):
+    """The ports of an array, with the virtual ground of every row after RWL where rgnd is set."""
+    return (bus("WWL", rows) + bus("RWL", rows) + (bus("RGND", rows) if rgnd else []) + bus("WBL", cols)
+            + bus("WBLB", cols) + bus("RBL", cols) + ["PRE_N", "VDD", "VSS"])
 
 
-def array_subckt(kit, sizes, name, rows, cols):
+def array_subckt(kit, sizes, name, rows, cols, family=RELEASE_ONE):
     """An array of live cells inside a ring of dummies, with one precharge cell on every column.
 
     The dummy rows share the column bitlines; the dummy columns have bitlines of their own,
-    precharged like the live ones. Storage nodes are internal nets."""
-    lines = [subckt(kit, sizes, cell) for cell in ("sram8t_cell", "sram8t_dummy", "sram8t_precharge")]
-    lines.append(f".subckt {name} {' '.join(array_ports(rows, cols))}")
+    precharged like the live ones. Storage nodes are internal nets.
+
+    A family with foot drivers ends every live row with its foot, reached across the through
+    dummy of the right dummy column, and makes each row's RGND a port."""
+    feet = family.foot is not None
+    cells = (family.live, family.dummy, family.precharge) + ((family.through, family.foot) if feet else ())
+    lines = [subckt(kit, sizes, cell) for cell in cells]
+    lines.append(f".subckt {name} {' '.join(array_ports(rows, cols, rgnd=feet))}")
 
     def column_nets(c):
         if c in (-1, cols):
@@ -119,22 +132,28 @@ def array_subckt(kit, sizes, name, rows, cols):
     for c in range(-1, cols + 1):
         wbl, wblb, rbl = column_nets(c)
         tag = f"C{c + 1}"
-        lines.append(f"XPRE_{tag} PRE_N {rbl} VDD VSS sram8t_precharge")
+        lines.append(f"XPRE_{tag} PRE_N {rbl} VDD VSS {family.precharge}")
         for row in ("B", "T"):
-            lines.append(f"XD{row}_{tag} {wbl} {wblb} {rbl} VDD VSS sram8t_dummy")
+            lines.append(f"XD{row}_{tag} {wbl} {wblb} {rbl} VDD VSS {family.dummy}")
         for r in range(rows):
-            if c in (-1, cols):
-                lines.append(f"XD_R{r}_{tag} {wbl} {wblb} {rbl} VDD VSS sram8t_dummy")
+            rgnd = f" RGND[{r}]" if feet else ""
+            if feet and c == cols:
+                lines.append(f"XD_R{r}_{tag} RWL[{r}] RGND[{r}] {wbl} {wblb} {rbl} VDD VSS {family.through}")
+            elif c in (-1, cols):
+                lines.append(f"XD_R{r}_{tag} {wbl} {wblb} {rbl} VDD VSS {family.dummy}")
             else:
-                lines.append(f"XCELL_R{r}_{tag} WWL[{r}] RWL[{r}] {wbl} {wblb} {rbl} VDD VSS "
-                             f"Q_R{r}_{tag} QB_R{r}_{tag} sram8t_cell")
+                lines.append(f"XCELL_R{r}_{tag} WWL[{r}] RWL[{r}]{rgnd} {wbl} {wblb} {rbl} VDD VSS "
+                             f"Q_R{r}_{tag} QB_R{r}_{tag} {family.live}")
+    if feet:
+        for r in range(rows):
+            lines.append(f"XFOOT_R{r} RWL[{r}] RGND[{r}] VDD VSS {family.foot}")
     lines.append(f".ends {name}\n")
     return "\n".join(lines)
 
 
-def write_array_schematic(kit, sizes, name, rows, cols, path):
+def write_array_schematic(kit, sizes, name, rows, cols, path, family=RELEASE_ONE):
     text = (f"* {name}, {kit.name}, written by frieze_tile.netlist from {Path(sizes.path).name}\n"
-            + array_subckt(kit, sizes, name, rows, cols))
+            + array_subckt(kit, sizes, name, rows, cols, family))
     write_atomic(path, lambda tmp: open(tmp, "w").write(text))
 
 

@@ -73,6 +73,18 @@ def test_missing_dummies_are_reported_by_side(capsys, cases, side, place):
     assert lines == [f"taps: {cases / name}: dummy edge missing on the {side} side at {place}"]
 
 
+def test_vcg_cells_count_as_live_cells_and_dummies(capsys, cases):
+    code, lines, _ = check(capsys, cases, "sky130A", "sky130A_vcg_array.gds")
+    assert code == 0, lines
+
+    # the through dummies alone stand right of the live rows
+    name = "sky130A_vcg_no_right_dummies.gds"
+    code, lines, _ = check(capsys, cases, "sky130A", name)
+    assert code == 1
+    assert lines == [f"taps: {cases / name}: dummy edge missing on the right side at x = 12.000 um, "
+                     "y from 3.000 to 9.000 um"]
+
+
 def test_inputs_it_cannot_judge_stop_the_check(capsys, cases):
     # a layout without live cells is no array, and a clean file beside a bad one never passes
     for names in (["sky130A_no_live_cell.gds"], ["garbled.gds"], ["sky130A_array.gds", "missing.gds"]):

@@ -14,8 +14,9 @@ from frieze_tile.checks.ties import read_layout
 from frieze_tile.errors import InputError
 from frieze_tile.kits import load_kit
 
-LIVE = "sram8t_cell"
-DUMMY = "sram8t_dummy"
+# the live cells and the dummies of release 1 and of the read port with a virtual cell ground
+LIVE = ("sram8t_cell", "sram8t_vcg_cell")
+DUMMY = ("sram8t_dummy", "sram8t_vcg_dummy", "sram8t_vcg_dummy_through")
 CIRCLE_POINTS = 256
 
 
@@ -166,18 +167,20 @@ def latchup(path, layout, top, kit):
     return problems
 
 
-def placed_boxes(layout, top, kit, name):
-    """Boxes of every instance of cell name in top, from its boundary shape where it has one."""
-    cell = layout.cell(name)
-    if cell is None:
-        return []
-    boundary = cell.bbox_per_layer(layout.layer(*kit.layers["boundary"]))
-    frame = cell.bbox() if boundary.empty() else boundary
+def placed_boxes(layout, top, kit, names):
+    """Boxes of every instance in top of a cell named in names, from its boundary shape where it
+    has one."""
     boxes = []
-    for instance in top.each_inst():
-        if instance.cell_index != cell.cell_index():
+    for name in names:
+        cell = layout.cell(name)
+        if cell is None:
             continue
-        boxes.extend(frame.transformed(trans) for trans in instance.cell_inst.each_cplx_trans())
+        boundary = cell.bbox_per_layer(layout.layer(*kit.layers["boundary"]))
+        frame = cell.bbox() if boundary.empty() else boundary
+        for instance in top.each_inst():
+            if instance.cell_index != cell.cell_index():
+                continue
+            boxes.extend(frame.transformed(trans) for trans in instance.cell_inst.each_cplx_trans())
     return boxes
 
 
@@ -195,7 +198,8 @@ def spans(intervals):
 def dummy_edge(path, layout, top, kit):
     live = placed_boxes(layout, top, kit, LIVE)
     if not live:
-        raise CheckError(f"{path}: no live cell ({LIVE}) placed in {top.name}, so it is not an array or column")
+        raise CheckError(f"{path}: no live cell ({' or '.join(LIVE)}) placed in {top.name}, so it is not an array "
+                         f"or column")
     dummies = kdb.Region()
     for box in placed_boxes(layout, top, kit, DUMMY):
         dummies.insert(box)

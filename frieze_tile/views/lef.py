@@ -113,21 +113,24 @@ def macro_lef(lib, cell, site=None):
     return "\n".join(lines)
 
 
-def block_lef(lib, name, pins, ports):
+def block_lef(lib, name, pins, ports, directions=None):
     """LEF abstract of a block: the bounding box of every layer, the labelled pins in the order of
     ports, and one obstruction on each routing layer (see block_shapes).
 
     The shapes keep the layout's coordinates, and ORIGIN moves the lower left corner of the
     bounding box, which the guard ring of an array puts below and left of (0, 0), onto the
-    placement point."""
+    placement point. directions gives the direction of a bus by its name where it differs from
+    the usual one."""
     kit = lib.kit
+    directions = directions or {}
     box = lib.layout.cell(name).bbox()
     lines = [banner(name, kit) + HEADER, f"MACRO {name}", "  CLASS BLOCK ;", f"  FOREIGN {name} 0 0 ;",
              f"  ORIGIN {um(-box.left)} {um(-box.bottom)} ;", f"  SIZE {um(box.width())} BY {um(box.height())} ;",
              "  SYMMETRY X Y ;"]
     shapes, obstructions = block_shapes(lib, name, {net: pins[net] for net in ports})
     for net in ports:
-        lines += pin_lines(kit, net, pins[net][0], shapes[net], abutment=False)
+        lines += pin_lines(kit, net, pins[net][0], shapes[net], abutment=False,
+                           direction=directions.get(net.split("[")[0]))
     lines.append("  OBS")
     for role, boxes in obstructions.items():
         lines.append(f"      LAYER {kit.lef_layers[role]} ;")

@@ -18,6 +18,11 @@ LIVE_ROWS = 2
 # column kinds from left to right, with a tap strip between the live columns
 COLUMNS = ("tap", "edge", "live", "live", "tap", "live", "live", "edge", "tap")
 MARGIN = 50
+# cell names of the release-1 arrays and of the VCG array, whose right dummies pass RWL and RGND
+NAMES = {"tap": "sram8t_tap", "live": "sram8t_cell", "dummy": "sram8t_dummy", "through": "sram8t_dummy",
+         "precharge": "sram8t_precharge"}
+VCG_NAMES = {"tap": "sram8t_vcg_tap", "live": "sram8t_vcg_cell", "dummy": "sram8t_vcg_dummy",
+             "through": "sram8t_vcg_dummy_through", "precharge": "sram8t_precharge"}
 
 
 class Sheet:
@@ -44,10 +49,11 @@ class Sheet:
         if name in self.cells:
             return self.cells[name]
         cell = self.layout.create_cell(name)
-        width = TAP_WIDTH if name == "sram8t_tap" else WIDTH
+        tap = name.endswith("_tap")
+        width = TAP_WIDTH if tap else WIDTH
         self.box(cell, "boundary", 0, 0, width, HEIGHT)
         self.box(cell, "well", 0, 1700, width, HEIGHT)
-        if name == "sram8t_tap":
+        if tap:
             self.box(cell, "tap", 300, 300, 700, 900)
             self.box(cell, "pimp", 0, 0, width, 1400)
             self.box(cell, "tap", 300, 2000, 700, 2700)
@@ -68,24 +74,27 @@ class Sheet:
         self.layout.write(str(path))
 
 
-def array(kit, omit=()):
+def array(kit, omit=(), names=NAMES):
     """Tap strips, dummies on all four sides, the live cells and a precharge row on top.
 
     omit holds (row, column) places of the grid left empty, counted from the bottom left.
     """
     sheet = Sheet(kit)
     rows = ["dummy"] + ["live"] * LIVE_ROWS + ["dummy", "precharge"]
+    right_edge = len(COLUMNS) - 2
     for row, kind in enumerate(rows):
         x = 0
         for column, part in enumerate(COLUMNS):
             if part == "tap":
-                name = "sram8t_tap"
+                name = names["tap"]
             elif kind == "precharge":
-                name = "sram8t_precharge"
+                name = names["precharge"]
             elif kind == "live" and part == "live":
-                name = "sram8t_cell"
+                name = names["live"]
+            elif kind == "live" and column == right_edge:
+                name = names["through"]
             else:
-                name = "sram8t_dummy"
+                name = names["dummy"]
             if (row, column) not in omit:
                 sheet.place(name, x, row * HEIGHT)
             x += TAP_WIDTH if part == "tap" else WIDTH
@@ -159,6 +168,8 @@ def plant(folder):
     }
     for side, omit in sides.items():
         array(kit, omit).write(folder / f"sky130A_no_{side}_dummies.gds")
+    array(kit, names=VCG_NAMES).write(folder / "sky130A_vcg_array.gds")
+    array(kit, sides["right"], VCG_NAMES).write(folder / "sky130A_vcg_no_right_dummies.gds")
     no_live = [(row, column) for row in live_rows for column in live_columns]
     array(kit, no_live).write(folder / "sky130A_no_live_cell.gds")
     (folder / "garbled.gds").write_text("a text file, not a GDS stream\n")
