@@ -27,9 +27,12 @@ The cells of the second release that are not built yet are listed in `signoff/pe
 | sram8t_slice_8, _12, _13, _16 | two live columns of 8, 12, 13 or 16 cells with a tap strip between them, dummies, precharge, taps and guard ring, on which the arrays' Liberty is characterised. They have no views of their own | block |
 | sram8t_vcg_cell | the bitcell with the source of RDG on the row's virtual ground RGND | row cell, checked between tap strips |
 | sram8t_vcg_dummy | the VCG bitcell with WWL, RWL, RGND and QB tied to VSS | row cell, checked between tap strips |
+| sram8t_vcg_dummy_through | the VCG dummy at the end of a live row, with WWL and QB tied to VSS and RWL and RGND passing across it | row cell, checked between tap strips |
+| sram8t_vcg_precharge | the precharge cell one VCG row high (ihp-sg13g2 only, since sky130A's VCG row has release 1's height and uses sram8t_precharge) | row cell, checked between tap strips |
 | sram8t_vcg_tap | the tap strip one VCG row high | row cell |
 | sram8t_foot | the foot driver of one row, an inverter from RWL to RGND | row cell, checked between tap strips |
 | sram8t_vcg_tile | one VCG cell, one tap strip and one foot driver, wells tied inside | block |
+| sram8t_vcg_array_16x16 | 16 rows and 16 columns of VCG cells with a foot driver at the end of every row, dummies, precharge, taps and guard ring | block |
 
 The bitcell's ports:
 
@@ -72,7 +75,7 @@ from power-up, and its read stack stays off.
 The array GDS keeps one level of hierarchy (sram8t_cell, sram8t_dummy, sram8t_precharge and
 sram8t_tap), so that `make taps` can tell the live cells from the dummies. That check
 (`frieze_tile.checks.taps`) reads the listed arrays, the column sram8t_col16 and the slices
-sram8t_slice_8, _12, _13 and _16 of both kits, and fails when a diffusion lies farther than D from a
+sram8t_slice_8, _12, _13 and _16 and the VCG array of both kits, and fails when a diffusion lies farther than D from a
 tap of its own well or when the dummies are missing on a side. It exits 2 when it cannot judge a
 file.
 
@@ -99,10 +102,12 @@ they were.
 
 | cell | width x height (sky130A) | width x height (ihp-sg13g2) |
 |---|---|---|
-| sram8t_vcg_cell, sram8t_vcg_dummy | 5.83 x 6.335 um | 6.67 x 3.67 um |
+| sram8t_vcg_cell, sram8t_vcg_dummy, sram8t_vcg_dummy_through | 5.83 x 6.335 um | 6.67 x 3.67 um |
+| sram8t_vcg_precharge | not drawn (sram8t_precharge serves) | 6.67 x 3.67 um |
 | sram8t_vcg_tap | 0.77 x 6.335 um | 1.22 x 3.67 um |
 | sram8t_foot | 9.615 x 6.335 um | 18.225 x 3.67 um |
 | sram8t_vcg_tile | 16.215 x 6.335 um | 26.115 x 3.67 um |
+| sram8t_vcg_array_16x16, guard ring included | 120.485 x 122.445 um | 146.325 x 71.67 um |
 
 sram8t_vcg_cell has the ports of sram8t_cell and RGND after RWL. RDG's source column meets the
 RGND track by local cuts where the two overlap (sky130A), or through a local strap up to the
@@ -127,13 +132,57 @@ when it does not. The sizes in the designs files are starting sizes (FN 40 um on
 30.6 um on ihp-sg13g2), not yet sized over the corners. A sizes file without `[foot]` builds the
 cells of release 1 only.
 
+### The VCG array
+
+sram8t_vcg_array_16x16 is drawn by the array code of release 1 from the VCG cells, with the same
+plan of tap strips, dummy ring, precharge row and guard ring. Each live row ends at a foot
+driver, which stands right of the last tap strip, beyond the right dummy column. The dummies
+of that column in the live rows are sram8t_vcg_dummy_through, which carries RWL and RGND across
+to the foot. Its WWL is cut short of both sides and tied to VSS with QB, so the dummy stores a 1
+and RDG's gate is held low, and its read stack stays off while RWL passes. An h strap joins QB to
+WWL, and because RGND lies between QB and the rail, a v strap carries the tie over RGND down to
+the VSS rail. The foot column is empty in the dummy rows and the precharge row, and the VSS rails
+run over it to the guard ring. Every tap strip between two live columns carries WWL, RWL and RGND
+of each live row, and the last tap strip carries RWL and RGND to the foot.
+
+The foot stands outside the dummy ring so that the live cells keep dummies on all four sides,
+exactly as in release 1, and no live cell has the foot's wide diffusion beside it. A foot inside
+the ring would stand between the last live column and the right dummies and break the dummy edge
+on that side. The foot's diffusions have the last tap strip on their left, as in the VCG tile,
+and the guard ring's p-tap on their right, so FN lies nearer a p-tap than in the tile, and
+`make taps` measures every diffusion of the array against D.
+
+The array's ports are those of the release-1 arrays with the virtual ground of every row after
+RWL, so that benches can probe it. RGND is driven inside the array by the foot, so its LEF pins
+are outputs. Each RGND pin lies on the first live cell of its row, like the wordlines.
+
+| port | width | function |
+|---|---|---|
+| WWL[15:0], RWL[15:0] | 16 | write and read wordlines |
+| RGND[15:0] | 16 | virtual ground of each row, driven by its foot |
+| WBL[15:0], WBLB[15:0] | 16 | write bitlines |
+| RBL[15:0] | 16 | read bitlines |
+| PRE_N | 1 | precharge, active low |
+| VDD, VSS | supply | |
+
+The GDS keeps one level of hierarchy (sram8t_vcg_cell, sram8t_vcg_dummy,
+sram8t_vcg_dummy_through, sram8t_vcg_tap, sram8t_foot and the precharge cell), and
+`frieze_tile.checks.taps` counts the VCG cells as live cells and both VCG dummies as dummies. On
+sky130A the precharge row holds release 1's sram8t_precharge, drawn on the same floorplan. On
+ihp-sg13g2 the VCG row is higher, so the row holds sram8t_vcg_precharge, the same cell drawn one
+VCG row high.
+
+### Signoff of the VCG cells
+
 The configurations `signoff/sram8t_vcg_sky130.toml` and `signoff/sram8t_vcg_sg13g2.toml` list
-the VCG cells beside the locked VCG limits. The VCG cells have no bench yet, so a whole run
-ends SIGNOFF OPEN with every row of those limits listed in `signoff/pending`, and the
-configurations are not part of `make signoff` yet. `make ties` reads the VCG tap strip and tile, and `make ihp-rules` the VCG tile.
-`make taps` judges arrays and columns only, so it does not read the tile. The LEF abstract of
-each VCG row cell is written on the site `sram8t_vcg_site`, one VCG row high, and committed in
-`views/<kit>/` with the others.
+the VCG cells and the VCG array beside the locked VCG limits. The array is extracted with
+resistance (`parasitics = "rc"`), because RGND runs the length of a row to the foot. The VCG
+cells have no bench yet, so a whole run ends SIGNOFF OPEN with every row of those limits listed
+in `signoff/pending`, and the configurations are not part of `make signoff` yet. `make ties`
+reads the VCG tap strip and tile, `make taps` the VCG array, and `make ihp-rules` the VCG tile
+and array. The LEF abstract of each VCG row cell is written on the site `sram8t_vcg_site`, one
+VCG row high, and the row cells' and the array's LEF are committed in `views/<kit>/` with the
+others.
 
 ## Timing rules
 
@@ -447,9 +496,9 @@ before the next one starts:
 |---|---|
 | `pytest -q` | every test under `tests/` except the second-method checks, on builds of both kits in temporary folders of their own |
 | `make views` | the build of both kits into `build/<kit>/`, then their Verilog and symbols |
-| `make ties` | `frieze_tile.checks.ties` on sram8t_tile and sram8t_tap of both kits |
-| `make taps` | `frieze_tile.checks.taps` on the column, the slices and the listed arrays of both kits |
-| `make ihp-rules` | `frieze_tile.checks.ihp_rules` on the tile, the column, the slices and the listed arrays of ihp-sg13g2 |
+| `make ties` | `frieze_tile.checks.ties` on sram8t_tile, sram8t_tap, sram8t_vcg_tile and sram8t_vcg_tap of both kits |
+| `make taps` | `frieze_tile.checks.taps` on the column, the slices, the listed arrays and sram8t_vcg_array_16x16 of both kits |
+| `make ihp-rules` | `frieze_tile.checks.ihp_rules` on both tiles, the column, the slices, the listed arrays and sram8t_vcg_array_16x16 of ihp-sg13g2 |
 | `make signoff` | `signoff/sram8t_sky130.toml` and `signoff/sram8t_sg13g2.toml`, whole and in parallel |
 | `make second` | the second-method checks in `tests/after_signoff`, on the figures of that signoff run |
 | `make liberty-check` | the column's precharge arc, setup, hold and leakage, which signoff's models group does not judge in CI, against fresh ngspice runs at tt_27, ss_m40 and ff_125, and the Liberty of sram8t_array_8x8 against the whole array at tt_27 (`compare --sample`) |
