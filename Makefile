@@ -4,6 +4,9 @@ ROWS ?= 16
 COLS ?= 16
 KITS := sky130A ihp-sg13g2
 CONFIGS := signoff/sram8t_sky130.toml signoff/sram8t_sg13g2.toml
+# the read port with a virtual cell ground, run after the release-1 configurations so that each
+# run keeps the cores that its time-out was set for
+VCG_CONFIGS := signoff/sram8t_vcg_sky130.toml signoff/sram8t_vcg_sg13g2.toml
 # The models configurations judge the column's Liberty at tt_27, ss_m40 and ff_125, and
 # signoff/*_lib_all.toml every cell at every corner. Neither fits CI's hour on two cores
 # (doc/ci_budget.md), so they run by make models, outside make test.
@@ -63,6 +66,7 @@ ihp-rules: build-kits
 
 signoff: views
 	tools/signoff-all $(CONFIGS)
+	tools/signoff-all $(VCG_CONFIGS)
 
 models: build-kits
 	SIGNOFF_TIMEOUT=$${SIGNOFF_TIMEOUT:-20000} tools/signoff-all $(MODELS)

@@ -1,4 +1,4 @@
-"""Cell benches on the extracted sram8t_tile (hold, write, read, drv and settle), sram8t_col16
+"""Cell benches on the extracted sram8t_tile or sram8t_vcg_tile (hold, write, read, drv and settle), sram8t_col16
 (precharge and access) and sram8t_array_16x16 (pattern).
 
 Each bench renders its Jinja2 decks into the run folder that signoff gives, runs them in
@@ -8,7 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from frieze_tile import netlist, sim
-from frieze_tile.benches import access, dynamic, pattern
+from frieze_tile.cell import CELL_PORTS, VCG_CELL_PORTS
+from frieze_tile.benches import access, dynamic, pattern, vcg_access
 from frieze_tile.measure import MeasureError, bisect, first_crossing, snm_lobes, value_at, worst
 
 # a storage node is forced through a shorted resistor and left free through an open one
@@ -31,6 +32,10 @@ DRV_STEPS = 8
 NEIGHBOURS = 15
 # a node holds its value when it lies within this fraction of the supply of its rail
 HELD = 0.1
+# the VCG tile's foot drives RGND, which the bench leaves to it
+TILE_PORTS = {"sram8t_tile": CELL_PORTS, "sram8t_vcg_tile": VCG_CELL_PORTS}
+# unaccessed cells on one RBL of the VCG array and of the 32-row macro
+NEIGHBOURS_32 = 31
 
 
 @dataclass(frozen=True)
@@ -42,11 +47,13 @@ class Run:
     corner: str
     supply: float
     timing: object = None
+    cell: str = "sram8t_tile"
 
     def deck(self, template, name, supply=None, **values):
         supply = self.supply if supply is None else supply
         text = sim.render(template, header=self.header, netlist=self.netlist, corner=self.corner,
-                          supply=f"{supply:.6g}", **values)
+                          supply=f"{supply:.6g}", cell=self.cell,
+                          dut=" ".join(port.lower() for port in TILE_PORTS.get(self.cell, ())), **values)
         folder = self.folder / name
         log = sim.run(text, folder, self.kit, name)
         return folder, log
@@ -176,14 +183,48 @@ def read(run):
     return {"current_ratio": on / (NEIGHBOURS * off), "ion_ua": on * 1e6, "ioff_pa": off * 1e12}
 
 
+def vcg_read(run):
+    """Read current ratios of the VCG tile over 15 and 31 unaccessed cells.
+
+    An unaccessed cell has RGND at VDD, held there by the tile's foot, so its read stack leaks
+    into RBL or out of it depending on RBL's level. Its leakage is the largest magnitude over a
+    sweep of RBL from 0 to VDD, taken at both stored values."""
+    name = "read_rwl1_q0"
+    _, log = run.deck("read.sp.j2", name, rwl=1, q=0, vrwl=f"{run.supply:.6g}", **start_nodes(0, run.supply))
+    found = sim.values(log, ["irbl", "vq", "vqb"])
+    check_held(name, 0, found["vq"], found["vqb"], run.supply)
+    on = found["irbl"]
+    if not on > 0:
+        raise MeasureError(f"read current {on:g} A: the read stack does not discharge RBL")
+
+    leakage, details = {}, {}
+    for q in (0, 1):
+        name = f"read_leak_q{q}"
+        folder, _ = run.deck("read_leak.sp.j2", name, q=q, step=f"{run.supply / SWEEP_STEPS:.6g}",
+                             **start_nodes(q, run.supply))
+        rbl, trace = sim.table(folder / "read_leak.txt", ["irbl", "q", "qb"])
+        for at in (0, -1):
+            check_held(f"{name} at RBL = {rbl[at]:.3f} V", q, trace["q"][at], trace["qb"][at], run.supply)
+        largest = max(range(len(rbl)), key=lambda i: abs(trace["irbl"][i]))
+        leakage[f"q{q}"] = float(abs(trace["irbl"][largest]))
+        details[f"q{q}"] = (float(rbl[largest]), float(trace["irbl"][largest]))
+    state, off = worst(leakage, "max")
+    at, signed = details[state]
+    if not off > 0:
+        raise MeasureError("the unaccessed cell leaks nothing at any RBL level, which no transistor does")
+    return {"current_ratio": on / (NEIGHBOURS * off), "current_ratio_32": on / (NEIGHBOURS_32 * off),
+            "ion_ua": on * 1e6, "ioff_pa": off * 1e12, "ioff_signed_pa": signed * 1e12,
+            "ioff_rbl_v": at, "ioff_q": int(state[1])}
+
+
 def drv(run):
     def holds(supply):
         return min(butterfly(run, supply)) > 0
     return {"drv_v": bisect(holds, DRV_LOW, run.supply, DRV_RESOLUTION, DRV_STEPS)}
 
 
-BENCHES = {"hold": hold, "write": write, "read": read, "drv": drv, "settle": dynamic.write_settle,
-           "precharge": dynamic.precharge, "access": access.access,
+BENCHES = {"hold": hold, "write": write, "read": read, "vcg_read": vcg_read, "drv": drv, "settle": dynamic.write_settle,
+           "precharge": dynamic.precharge, "access": access.access, "vcg_access": vcg_access.vcg_access,
            "pattern": pattern.pattern}
 
 

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from frieze_tile.benches import BENCHES, Run
+from frieze_tile.benches import BENCHES, TILE_PORTS, Run
 from frieze_tile.errors import InputError
 from frieze_tile.kits import load_kit
 from frieze_tile.measure import MeasureError
@@ -18,6 +18,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m frieze_tile.benches")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--kit", required=True)
+    parser.add_argument("--cell", choices=sorted(TILE_PORTS), default="sram8t_tile",
+                        help="the tile that the tile benches instantiate")
     args = parser.parse_args(argv)
     try:
         kit = load_kit(args.kit)
@@ -26,7 +28,8 @@ def main(argv=None):
             raise InputError(f"{', '.join(missing)} not set: the bench runs under signoff")
         run = Run(kit=kit, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                   folder=Path(os.environ["SIGNOFF_DIR"]), corner=os.environ["SIGNOFF_CORNER"],
-                  supply=float(os.environ["SIGNOFF_VDD"]), timing=load_timing(default_sizes_file(kit.name)))
+                  supply=float(os.environ["SIGNOFF_VDD"]), timing=load_timing(default_sizes_file(kit.name)),
+                  cell=args.cell)
         figures = BENCHES[args.bench](run)
     except (InputError, MeasureError, SimulationError, ValueError) as err:
         print(f"{args.bench}: {err}", file=sys.stderr)

@@ -26,9 +26,9 @@ LEAST, MOST = 1, 0
 PATTERNS = (("read0_least", 0, LEAST), ("read0_most", 0, MOST), ("read1_most", 1, MOST))
 
 
-def access_limit_ns(kit_name, folder=None):
-    """The read_access limit of the locked limits file of the kit, in ns."""
-    path = Path(folder or ROOT / "signoff") / f"{CONFIGS[kit_name]}.limits.toml"
+def access_limit_ns(kit_name, folder=None, config=None):
+    """The read_access limit of the locked limits file of the kit's configuration, in ns."""
+    path = Path(folder or ROOT / "signoff") / f"{config or CONFIGS[kit_name]}.limits.toml"
     try:
         rows = tomllib.loads(path.read_text()).get("spec", [])
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as err:

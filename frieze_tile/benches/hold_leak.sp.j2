@@ -1,4 +1,4 @@
-* sram8t_tile hold leakage with Q = {{ q }}, {{ corner }}
+* {{ cell }} hold leakage with Q = {{ q }}, {{ corner }}
 {% include "tile.sp.j2" %}
 vwwl wwl 0 0
 vrwl rwl 0 0

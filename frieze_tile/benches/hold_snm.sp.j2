@@ -1,4 +1,4 @@
-* sram8t_tile butterfly with WWL at {{ wwl }} V, {{ corner }}
+* {{ cell }} butterfly with WWL at {{ wwl }} V, {{ corner }}
 {% include "tile.sp.j2" %}
 vwwl wwl 0 {{ wwl }}
 vrwl rwl 0 0

@@ -1,4 +1,4 @@
-* sram8t_tile read current with RWL = {{ rwl }} and Q = {{ q }}, {{ corner }}
+* {{ cell }} read current with RWL = {{ rwl }} and Q = {{ q }}, {{ corner }}
 {% include "tile.sp.j2" %}
 vwwl wwl 0 0
 vrwl rwl 0 {{ vrwl }}

@@ -1,4 +1,4 @@
-* sram8t_tile write settle, 1 written and then 0 through the ports, {{ corner }}
+* {{ cell }} write settle, 1 written and then 0 through the ports, {{ corner }}
 {% include "tile.sp.j2" %}
 vrwl rwl 0 0
 vrbl rbl 0 {supply}

@@ -1,4 +1,4 @@
-* sram8t_tile write settle measured by ngspice, 1 written and then 0, {{ corner }}
+* {{ cell }} write settle measured by ngspice, 1 written and then 0, {{ corner }}
 {% include "tile.sp.j2" %}
 vrwl rwl 0 0
 vrbl rbl 0 {supply}

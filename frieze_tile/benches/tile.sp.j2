@@ -2,6 +2,6 @@
 .include {{ netlist }}
 .param supply={{ supply }}
 
-xdut wwl rwl wbl wblb rbl vdd vss q qb sram8t_tile
+xdut {{ dut }} {{ cell }}
 vdd vdd 0 {supply}
 vss vss 0 0

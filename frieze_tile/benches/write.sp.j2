@@ -1,4 +1,4 @@
-* sram8t_tile write by a slow WWL ramp, 0 written first and then 1, {{ corner }}
+* {{ cell }} write by a slow WWL ramp, 0 written first and then 1, {{ corner }}
 {% include "tile.sp.j2" %}
 vrwl rwl 0 0
 vrbl rbl 0 {supply}

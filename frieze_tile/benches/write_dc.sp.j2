@@ -1,4 +1,4 @@
-* sram8t_tile write by a DC sweep of WWL, writing {{ value }}, {{ corner }}
+* {{ cell }} write by a DC sweep of WWL, writing {{ value }}, {{ corner }}
 {% include "tile.sp.j2" %}
 vrwl rwl 0 0
 vrbl rbl 0 {supply}

@@ -1,0 +1,20 @@
+* {{ array }} read of row {{ row }} through the ports, {{ corner }}
+.include {{ header }}
+.include {{ netlist }}
+.param supply={{ supply }}
+.options klu
+
+xdut {{ ports }} {{ array }}
+vdd vdd 0 {supply}
+vss vss 0 0
+vrwl rwl 0 pwl({{ rwl }})
+vpre pre_n 0 pwl({{ pre_n }})
+{{ states }}
+
+.control
+set num_threads=1
+tran {{ tstep }} {{ stop }} 0 {{ tmax }}
+wrdata vcg_access.txt v(rwl) v(pre_n) {{ probes }} v(rgnd{{ row }})
+echo {{ done }}
+.endc
+.end
