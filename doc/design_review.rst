@@ -257,19 +257,21 @@ says so and the part is listed in ``signoff/pending``.
      - high
      - Every read is characterised after a precharge through PRE_N, with RWL rising 3 ns
        after the release, where the arc lies within 4.5% of reads 0.1 ns and 45 ns after it at
-       ff_125 on sky130A (run read-wait-1). The arrays are characterised on the column of their
-       row count, which every column of an array repeats, and their pin capacitances and
-       leakage on the whole array (run liberty-9, all fifteen corners of both kits). RBL is a three-state output that holds its precharge until a
-       read is over and then floats, in the Liberty and the Verilog model alike. The models
+       ff_125 on sky130A (run read-wait-1), and every precharge after a read's RWL has fallen.
+       The arrays are characterised on slices of their row count (L1), and their pin
+       capacitances and leakage on the whole array (run liberty-11, all fifteen corners of both
+       kits). RBL is a three-state output that holds its precharge until a read is over and
+       then floats, in the Liberty and the Verilog model alike. The models
        configurations of the column run by ``make models`` outside CI. Signoff's leakage item
        does not finish on sky130A, so ``make liberty-check`` compares the column's leakage, its
        precharge arc and its setup and hold times with fresh ngspice runs at tt_27, ss_m40 and
        ff_125 in CI, and ``make liberty-arrays`` compares each array's Liberty with fresh runs
        on the whole array. What signoff cannot judge is listed in ``signoff/pending``.
-     - ``make models`` (run models-4: SIGNOFF OPEN on both kits, every arcs item passed on
-       ihp-sg13g2, and on sky130A every item but the leakage runs, which is a 'tool:' row; the
-       logic at ff_125 on sky130A met with the three-state RBL); ``make liberty-check`` in
-       ``make test``; ``make liberty-arrays`` (run liberty-arrays-2); ``tests/test_liberty.py``,
+     - ``make models`` (runs models-4 and models-5: SIGNOFF OPEN on both kits, every arcs
+       item passed on ihp-sg13g2, and on sky130A every item but the leakage runs, which is a
+       'tool:' row; the logic at ff_125 on sky130A met with the three-state RBL);
+       ``make liberty-check`` in ``make test``; ``make liberty-arrays`` (run liberty-arrays-4);
+       ``tests/test_liberty.py``,
        ``tests/test_leakage.py`` and ``tests/test_verilog.py``; runs compare-1 and compare-2.
    * - D5
      - The dummies on RBL had no labelled storage nets and no defined state at power-up.
@@ -328,22 +330,24 @@ says so and the part is listed in ``signoff/pending``.
      - The arrays' Liberty was first characterised on a column of their row count between two
        dummy columns. In every array the columns beside a tap strip have the strip's VDD strap
        beside their RBL, 10.6 fF against 2.8 fF of the next column's WBL on sky130A (22.7
-       against 19.0 fF of RBL wiring on 16 rows), so on sram8t_array_16x16 at tt_27 their read
-       was 5.8% (sky130A) and 7.7% (ihp-sg13g2) and their precharge 9.1% and 8.1% slower than
-       the tables (run liberty-arrays-2). sram8t_col16, on which the access and precharge rows
+       against 19.0 fF of RBL wiring on 16 rows, in the extracted netlists of run liberty-9),
+       so on sram8t_array_16x16 at tt_27 the tables
+       of their read lay 5.8% (sky130A) and 7.7% (ihp-sg13g2) and those of their precharge 9.1%
+       and 8.1% below fresh runs on the whole array (run liberty-arrays-2). sram8t_col16, on which the access and precharge rows
        of the specification are measured, has the lighter RBL of a column beside a dummy.
      - medium
      - The arrays are characterised on slices (sram8t_slice_8 to _16), two live columns with a
        tap strip between them, whose first live column has the strap beside its RBL (22.75
-       against 22.74 fF of RBL wiring on sky130A), and ``make liberty-arrays`` compares the
-       column beside a tap strip nearest the middle of each array (run liberty-arrays-3). The
+       against 22.74 fF of RBL wiring on sky130A, run liberty-10), and ``make liberty-arrays``
+       compares the
+       column beside a tap strip nearest the middle of each array (run liberty-arrays-4). The
        access and precharge rows stay on sram8t_col16 in this release, so they are measured on
        a lighter RBL than the arrays' slowest columns. By the Liberty tables at the smallest
        load on sky130A, those columns read 7.0% slower than the column at fs_m40 and precharge
-       8.6% slower at sf_m40 (runs liberty-9 and liberty-10). Scaled so, the slowest read under
+       8.1% slower at sf_m40 (run liberty-11). Scaled so, the slowest read under
        mismatch (4.32 ns, so-15) would take about 4.6 ns against 5 ns, and the precharge
        (2.71 ns, so-15) about 2.9 ns against 4 ns. This is an estimate, and no bench was run
        on a slice.
-     - ``make liberty-arrays`` (run liberty-arrays-3); signoff drc, lvs and pex of the slices;
+     - ``make liberty-arrays`` (run liberty-arrays-4); signoff drc, lvs and pex of the slices;
        ``make taps`` and ``make ihp-rules`` on them;
        ``tests/test_liberty.py::test_the_sampled_column_has_a_tap_strip_beside_its_rbl``.

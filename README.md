@@ -316,13 +316,14 @@ same tables by about one percent of the delay.
 The columns of an array are not all alike. RBL runs along the right edge of its cell, so its
 neighbour is the next column's WBL, which a write driver holds, the WBL of a dummy column, which
 floats, or the VDD strap of a tap strip. The strap adds the most (10.6 fF against 2.8 fF of the
-WBL beside RBL on sky130A, 22.7 fF of RBL wiring in all on 16 rows), so the columns beside a tap
+WBL beside RBL on sky130A, 22.7 fF of RBL wiring in all on 16 rows, in the extracted netlists of
+run liberty-10), so the columns beside a tap
 strip are the slowest to read and to precharge, and every array has some. An array's read arcs,
 precharge arc, setup and hold times are therefore simulated on the first live column of the
 slice of its row count, sram8t_slice_8, _12, _13 or _16. A slice is drawn by the array code with
 two live columns and a tap strip between them, so its first live column has the strap beside its
 RBL and the same cells, dummy rows and precharge as the array's slowest columns (22.75 against
-22.74 fF of RBL wiring on sky130A). The slices stand in both signoff configurations, where they
+22.74 fF of RBL wiring on sky130A, run liberty-10). The slices stand in both signoff configurations, where they
 pass DRC, LVS and extraction like the arrays, and in `make taps` and `make ihp-rules`. The
 netlists carry capacitance only, so a wordline driven at its pin reaches every column at once,
 and the row's length enters the Liberty through the pin capacitance of WWL and RWL. The pin
@@ -335,7 +336,9 @@ does so on sram8t_array_8x8 at tt_27 in every CI run. On the live column beside 
 the middle of the array, it compares the read arc of row 0 and the precharge arc at the middle
 point of their tables with a fresh ngspice run within 5% or 2 ps, and writes row 0 at every
 stated setup and hold, which must pass, and at 30% of its size shorter, which must fail. The
-fresh read writes its 0 through WWL and waits the design's write-to-read time before RWL rises.
+fresh read writes its 0 through WWL and waits the design's write-to-read time before RWL rises. In run
+liberty-arrays-4, with the Liberty of run liberty-11, all 96 comparisons of each kit passed,
+and every delay lay within 1% of its fresh run.
 
 ### RBL and the stored bits
 

@@ -58,16 +58,36 @@ other cores carried other runs of this list.
 | liberty-9 | the same as liberty-8 with the read arcs simulated again, RWL rising 3 ns after the precharge's release instead of 1 ns; every other result was copied from liberty-8 | 240 read arcs of both kits in 14 minutes on 8 cores |
 | models-3 | `HOME=$(mktemp -d) SIGNOFF_TIMEOUT=20000 taskset -c 5-7 /usr/bin/time -v tools/signoff-all signoff/sram8t_sg13g2_lib.toml` with the Liberty of liberty-8, and the same for sram8t_sky130_lib on all eight cores | ihp-sg13g2: SIGNOFF OPEN in 16 min 41 s, 1992 s user CPU, peak 1.2 GB, every arcs item passed. sky130A: SIGNOFF FAIL in 16 min 19 s, peak 11.1 GB. Its read delays at ff_125 were 5.0 to 6.1% above ngspice, and five of its leakage processes were ended by the kernel for memory. A first start of it had been stopped by hand after its logic check, because the pending row of the ff_125 logic item had nothing left to cover |
 | models-4 | `HOME=$(mktemp -d) SIGNOFF_TIMEOUT=20000 taskset -c 0,1 /usr/bin/time -v tools/signoff-all signoff/sram8t_sky130_lib.toml`, and the same on cores 2 to 4 for sram8t_sg13g2_lib, with the Liberty of liberty-9 | sky130A: SIGNOFF OPEN in 29 min 46 s, 2648 s user CPU, peak 11.1 GB. ihp-sg13g2: SIGNOFF OPEN in 13 min 23 s, 2045 s user CPU, peak 1.2 GB |
-| liberty-arrays-1 | `python -m frieze_tile.liberty compare --sample` on the four arrays of both kits with the Liberty of liberty-8 | stopped when the read wait was changed; every comparison it had made passed |
-| liberty-arrays-2 | `make liberty-arrays`, one kit at a time on its own cores: `taskset -c 5-7 ... --kit ihp-sg13g2 --jobs 3` and `taskset -c 0-4 ... --kit sky130A --jobs 5`, with the Liberty of liberty-9 | ARRAYS2 |
+| liberty-arrays-1 | `python -m frieze_tile.liberty compare --sample` on the four arrays of both kits, on their middle column, with the Liberty of liberty-8 | stopped when the read wait was changed |
+| liberty-arrays-2 | `make liberty-arrays`, one kit at a time on its own cores: `taskset -c 0-4 ... --kit sky130A --jobs 5` and `taskset -c 5-7 ... --kit ihp-sg13g2 --jobs 3`, on the middle column, with the Liberty of liberty-9 | sky130A in 16 min 40 s, 4034 s user CPU. ihp-sg13g2 was stopped in the fresh runs of sram8t_array_16x16 at ss_m40. See below |
+| liberty-10 | the same as liberty-9 with the read arcs, precharge arc, setup and hold of the arrays simulated on the slices sram8t_slice_8 to _16 (`--jobs 5` on sky130A, `--jobs 3` on ihp-sg13g2); the column's results and the arrays' pin capacitances and leakage were copied from liberty-9 | 420 runs a kit, 11502 s of ngspice on sky130A and 9983 s on ihp-sg13g2, in 48 and 65 minutes |
+| liberty-arrays-3 | the same as liberty-arrays-2 on the column beside a tap strip nearest the middle, with the Liberty of liberty-10 and fresh reads that wait the write-to-read time | stopped after sky130A's first three arrays: every read within 0.4%, the precharge delays 3.1 to 5.4% below the fresh runs |
+| liberty-11 | the same as liberty-10 with the precharge arcs of the column and the slices simulated again after a read's RWL has fallen | 75 runs a kit, 1270 s of ngspice on sky130A and 1021 s on ihp-sg13g2, in 8 minutes on 8 cores |
+| liberty-arrays-4 | the same as liberty-arrays-3 with the Liberty of liberty-11 | sky130A: all 96 comparisons passed in 20 min 42 s, 5009 s user CPU, peak 2.8 GB. ihp-sg13g2, run again from the start after the machine restarted in its first run, on cores 2 to 7 with `--jobs 6`: all 96 comparisons passed, every delay within 0.3% of the fresh runs, in 54 min 24 s, 6575 s user CPU, peak 0.73 GB |
+| models-5 | the same as models-4 with the Liberty of liberty-11 | ihp-sg13g2: SIGNOFF OPEN, its logic check in 205 s and every arcs item passed (303 of 303, 827 s). The sky130A run was lost in its arcs group when the machine restarted |
+| models-6 | the same as models-5, sky130A on cores 0 and 1 while liberty-arrays-4 ran on the other six with `--jobs 6`, then ihp-sg13g2 on cores 0 and 1. The sky130A run's processes had an OOM score adjustment of 1000, so that the kernel would end them before the runs beside them | sky130A: SIGNOFF OPEN in 30 min 16 s, 2751 s user CPU, peak 11.1 GB, arcs 300 of 303 items passed. Its leakage runs ended by the time-out at tt_27 and ff_125 and by the kernel for memory at ss_m40, the 'tool:' row. ihp-sg13g2: SIGNOFF OPEN in 20 min 30 s, 2164 s user CPU, peak 1.2 GB, logic 3 of 3 and arcs 303 of 303 passed. On both kits the liberty check is open only by the rows of the twelve corners that the configuration leaves out |
 
 Every figure of the column in liberty-8 equals that of the earlier runs (liberty-4 on
-ihp-sg13g2, liberty-7 on sky130A) to the printed digit. The characteriser now simulates each
-array's read arcs, precharge arc, setup and hold on the column of its row count and only the
-pin capacitances and the leakage on the whole array. On sky130A the whole sram8t_array_16x16
-took 5485 s of ngspice for its fifteen corners, 30 runs of which the leakage operating points
-(about 2.1 GB each) were the largest, against 1465 s for one corner of the 8x8 array when it was
+ihp-sg13g2, liberty-7 on sky130A) to the printed digit. The characteriser simulates each array's
+read arcs, precharge arc, setup and hold on the slice of its row count and only the pin
+capacitances and the leakage on the whole array. On sky130A the whole sram8t_array_16x16 took
+5485 s of ngspice for its fifteen corners, 30 runs of which the leakage operating points (about
+2.1 GB each) were the largest, against 1465 s for one corner of the 8x8 array when it was
 characterised whole (run liberty-2).
+
+Run liberty-arrays-2 found two faults of the first method. Its fresh reads came right after the
+write of their 0, within the write-to-read time, so at ss_m40 on sky130A the tables lay 34 to
+36% below them, the cell not having settled. And the middle column of sram8t_array_16x16 has a
+tap strip beside its RBL, which the column that the arrays were characterised on did not, so at
+tt_27 the tables of its read lay 5.8% (sky130A) and 7.7% (ihp-sg13g2) and those of its
+precharge 9.1% and 8.1% below the fresh runs (design review L1). The precharge table of the 8x8
+array's middle column, beside the next column's WBL, lay 5.8% below on sky130A. The slices and
+the wait of the fresh reads mended both, and liberty-arrays-3 left a difference of 3 to 5% in
+the precharge delay alone, which the earlier checks of the column had shown too (check-2:
+2.5%). The fresh precharge follows a read whose RWL falls 50 ps before, and RWL falling kicks RBL
+below 0 V, while the characteriser had started from RBL at 0 V. With the characteriser's
+precharge following the fall of a read wordline as well (liberty-11), the precharge delays of
+liberty-arrays-4 lie within 1% of the fresh runs.
 
 In models-3 the sky130A read delays at ff_125 were 5.0 to 6.1% above signoff's ngspice at 19
 grid points. Signoff's sequence raises RWL about 8.5 ns after PRE_N is released, the
@@ -86,9 +106,13 @@ on the two cores. `signoff/pending` lists that item as a 'tool:' row, and
 configuration of sky130A no longer sets `patience = 3`, since the item did not finish within
 30 minutes either (models-measure-1). In models-3, on all eight cores, five such runs were
 ended for memory, so a run of sram8t_sky130_lib needs two cores or fewer, or more than 24 GB.
+Signoff's models group does not simulate the precharge arc, so the change of liberty-11 was
+judged there only by the liberty and logic checks of models-5.
 
 `make test` does not run the models configurations. The three corners of both kits take about
-78 minutes of CPU (models-4), and the leakage runs of sky130A need 11 GB each.
+78 minutes of CPU (models-4), and the leakage runs of sky130A need 11 GB each. `make liberty-arrays`
+took 5009 s of CPU on sky130A and 6575 s on ihp-sg13g2 (liberty-arrays-4), so it runs outside
+`make test` too, and `make liberty-check` compares sram8t_array_8x8 at tt_27 in its place.
 
 ### Earlier runs
 
