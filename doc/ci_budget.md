@@ -183,6 +183,8 @@ in `signoff/pending`.
 
 | run | what was run | where |
 |---|---|---|
+| ci-17 | `git clone -q . ../ci-17 && cd ../ci-17 && HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on commit eeb1d18, the clone beside the project's folder | cores 0 and 1 only, while ci-18 ran on five other cores and one-core work on core 6 |
+| ci-18 | the same in ../ci-18 with `taskset -c 2-5,7`, started 55 s after ci-17 | cores 2 to 5 and 7, beside ci-17, while a sizing run held core 6 |
 | ci-15 | `git clone -q . ../ci-15 && cd ../ci-15 && HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on commit 4aefe57. The clone lay beside the project's folder, where signoff finds the locked files, so lock was compared | cores 0 and 1 only, while ci-16 ran on cores 2 to 7 |
 | ci-16 | the same in ../ci-16 with `taskset -c 2-7`, started 55 s after ci-15 because the two apt-get steps cannot hold the package lock at once | cores 2 to 7, beside ci-15 |
 | ci-14 | `clone=$(mktemp -d) && git clone -q . $clone && cd $clone && HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on commit 8d4be87 | cores 0 and 1 only, with little other work on the machine |
@@ -196,6 +198,27 @@ in `signoff/pending`.
 | ci-5 | `bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 2 to 7 |
 | ci-4 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6098b64 (both kits, six cells, no benches) | cores 0 and 1 |
 | ci-3 | `bash .ci/run` on a fresh clone of commit 6098b64 | all 8 cores |
+
+## Times of ci-17 and ci-18
+
+ci-17 exited 0 in 37 min 53 s on two cores, with 3894 s of user CPU time and a peak memory of
+2.3 GB. ci-18, the same commit on five cores at the same time, exited 0 in 21 min 12 s with
+3946 s. In both, both signoff runs ended SIGNOFF OPEN with every specification row met, open
+only by the 'tool:' rows of the tap strip's LVS and, on ihp-sg13g2, the listed miss
+access_min_width, and lock passed. The Liberty check passed all of its 70 comparisons. The
+datasheets in doc/ were generated from ci-18. Each signoff time below runs from the start to
+the end of its log in build/ci, and the Liberty check's from the first to the last file it
+wrote.
+
+| step | ci-17 (2 cores) | ci-18 (5 cores) |
+|---|---|---|
+| pytest (851 tests, 7 listed misses) | 112 s | 110 s |
+| signoff run of sram8t_sky130, whole | 1671 s | 762 s |
+| signoff run of sram8t_sg13g2, whole, in parallel with it | 1395 s | 670 s |
+| of them, spec | 1428 s and 899 s | 553 s and 360 s |
+| of them, faults (six) | 242 s and 496 s | 209 s and 310 s |
+| second-method checks after signoff, one pytest for each kit in parallel | 86 s | 90 s |
+| Liberty check, both kits at three corners and sram8t_array_8x8 at tt_27 | 359 s | 264 s |
 
 ## Times of ci-15 and ci-16
 
