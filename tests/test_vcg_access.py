@@ -73,10 +73,18 @@ def test_rbl_just_below_50_mv_before_rwl_fails(tmp_path):
     assert "time_ns" not in low and any("before RWL rose" in note for note in low.notes)
 
 
-@pytest.mark.parametrize("whole, alternating", [(0.03, 0.05), (0.05, 0.03)])
-def test_the_highest_rgnd_is_printed(tmp_path, whole, alternating):
-    found = bench(tmp_path, row0_most=row({}, rgnd_peak=whole), alternate_least=alternate(rgnd_peak=alternating))
-    assert found["rgnd_peak_mv"] == pytest.approx(50.0, abs=0.1)
+def test_rgnd_is_taken_where_the_slowest_0_of_each_read_passes_50_mv(tmp_path):
+    found = bench(tmp_path, row0_most=row({6: 3.0}, rgnd_peak=0.03), alternate_least=alternate(rgnd_peak=0.05))
+    # the planted RGND peaks 1 ns after RWL and falls to half the peak at the end of the run,
+    # a window and an edge after RWL
+    after_peak = vcg_access.WINDOW_NS + TIMING.edge_ns - 1.0
+    assert found["row0_most_rgnd_mv"] == pytest.approx(30.0 - 15.0 * 2.0 / after_peak, abs=0.05)
+    assert found["alternate_least_rgnd_mv"] == pytest.approx(50.0, abs=0.5)
+
+
+def test_no_rgnd_figure_for_a_read_that_failed(tmp_path):
+    found = bench(tmp_path, row0_most=row({2: None}))
+    assert "row0_most_rgnd_mv" not in found and "alternate_least_rgnd_mv" in found
 
 
 def test_a_missing_trace_fails(tmp_path):

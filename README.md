@@ -175,14 +175,46 @@ VCG row high.
 ### Signoff of the VCG cells
 
 The configurations `signoff/sram8t_vcg_sky130.toml` and `signoff/sram8t_vcg_sg13g2.toml` list
-the VCG cells and the VCG array beside the locked VCG limits. The array is extracted with
-resistance (`parasitics = "rc"`), because RGND runs the length of a row to the foot. The VCG
-cells have no bench yet, so a whole run ends SIGNOFF OPEN with every row of those limits listed
-in `signoff/pending`, and the configurations are not part of `make signoff` yet. `make ties`
-reads the VCG tap strip and tile, `make taps` the VCG array, and `make ihp-rules` the VCG tile
-and array. The LEF abstract of each VCG row cell is written on the site `sram8t_vcg_site`, one
-VCG row high, and the row cells' and the array's LEF are committed in `views/<kit>/` with the
-others.
+the VCG cells and the VCG array beside the locked VCG limits, and `make signoff` runs them after
+the release-1 configurations. The array is extracted with resistance (`parasitics = "rc"`),
+because RGND runs the length of a row to the foot. `make ties` reads the VCG tap strip and tile,
+`make taps` the VCG array, and `make ihp-rules` the VCG tile and array. The LEF abstract of each
+VCG row cell is written on the site `sram8t_vcg_site`, one VCG row high, and the row cells' and
+the array's LEF are committed in `views/<kit>/` with the others.
+
+The hold, write, drv and settle benches of release 1 run on the extracted sram8t_vcg_tile
+(`--cell sram8t_vcg_tile`). RWL is held low, so the tile's foot holds RGND at VDD. The tile's
+leakage power includes the foot's, which a whole row shares. The read bench of the port
+(`vcg_read`) takes the read current with RWL high and the stored 0 on the tile's own foot, and
+the leakage of an unaccessed cell from DC sweeps of RBL from 0 V to VDD with RWL low at both
+stored values. The largest magnitude over both sweeps divides the read current 15 times for
+current_ratio and 31 times for current_ratio_32. Both directions count, because with RGND at
+VDD a cell that stores 0 drives current into a falling RBL.
+
+| row | sky130A, worst | ihp-sg13g2, worst |
+|---|---|---|
+| hold_snm (100 mV or more) | 231.1 mV at fs_125 | 302.9 mV at ff_125 |
+| write_margin (80 mV or more) | 139.0 mV at fs_125 | 194.1 mV at sf_m40 |
+| read_current_ratio (100 or more) | 38206 at sf_125 | 733 at ff_125 |
+| read_current_ratio_32 (100 or more) | 18487 at sf_125 | 355 at ff_125 |
+| drv (0.4 V or less) | 0.350 V at fs_27 | 0.142 V at fs_27 |
+| hold_snm_mismatch (60 mV or more, mean less 3 sigma of 40) | 287.9 mV at tt_27 | 312.8 mV at tt_27 |
+| write_settle (the write-to-read time) | 12.04 ns at sf_m40 | 0.162 ns at ss_125 |
+
+The figures come from run vcg-so-1 (`tools/signoff-all` on both VCG configurations of commit
+3436f58, on three cores), which ended SIGNOFF OPEN on both kits with every row above met.
+
+The access bench of the array (`vcg_access`) reads row 0 of the extracted sram8t_vcg_array_16x16
+twice, each time in every column at once. Every cell starts in its value by `.ic` and every RBL
+at 0 V, then PRE_N is low for the least PRE_N low time and RWL rises after the longest wait, as
+in release 1. In the first read row 0 stores 0 in every column, so the whole row's current flows
+through RGND and the foot, and every other cell of the column stores 0, which charges a falling
+RBL through its off RDA. In the second, row 0 stores 0 and 1 in alternate columns and the other
+cells store 1. The access time is the slowest column of either read, by the 50 mV criterion of
+release 1, and RGND is printed at the far end of the row when the slowest 0 of each read passes
+50 mV. The bench is not in the configurations yet, because a read of the rc-extracted array is
+slow (`signoff/pending`), and the deck puts a shunt of 1e15 ohm at every node, without which the
+sky130A operating point fell back to gmin stepping and took 12 minutes.
 
 ## Timing rules
 
