@@ -622,7 +622,8 @@ def size_kit(study):
             else:
                 choice.foot, choice.table = foot, study.final(foot, columns)
                 choice.attempts.append((f"{foot.option}, FP up to {choice.fp_top.fp} fingers", None, choice.fp_top))
-                if study.kit.mos["pre"].threshold == "lvt":
+                # the low-threshold FP is tried on the shorter row only, to keep the run within a session
+                if study.kit.mos["pre"].threshold == "lvt" and columns == COLUMNS[0]:
                     lvt = Foot(foot.option + FP_LVT, foot.fn, foot.fp)
                     found, top = study.size_fp(lvt, columns)
                     choice.fp_lvt = (found, top)
@@ -660,9 +661,6 @@ def main(argv=None):
     return 0 if all(c.restores for _, choices in results.values() for c in choices) else 1
 
 
-if __name__ == "__main__":
-    sys.exit(main())
-
 
 
 # the sizing report
@@ -693,6 +691,10 @@ def foot_text(study, foot):
             f"({study.kit.mos['pfet'].model})")
 
 
+def counted(corners):
+    return f"{corners} corner{'' if corners == 1 else 's'}"
+
+
 def stored(study, foot, columns, deck, name):
     """A figure of foot at every corner where the study holds it."""
     found = {}
@@ -716,13 +718,13 @@ def attempt_rows(study, choice):
             outcome = (f"meets {SHARE:g} at every corner with FN {found.fn} fingers" if found is not None else
                        f"misses {SHARE:g} with the largest foot")
             rows.append((OPTIONS[option], choice.columns, f"{feet} x FN {top.fn} fingers",
-                         f"{ratio:.3f} ({corner_text(by_name[corner])}, {len(ratios)} corners)", outcome))
+                         f"{ratio:.3f} ({corner_text(by_name[corner])}, {counted(len(ratios))})", outcome))
         else:
             restores = stored(study, top, choice.columns, "restore", "restore_ns")
             corner, slowest = max(restores.items(), key=lambda item: item[1])
             unit = "" if math.isinf(slowest) else " ns"
             rows.append((f"FP of {study.kit.mos['pfet'].model} on the chosen FN", choice.columns, f"FP {top.fp} fingers",
-                         f"restore {ns(slowest)}{unit} ({corner_text(by_name[corner])}, {len(restores)} corners)",
+                         f"restore {ns(slowest)}{unit} ({corner_text(by_name[corner])}, {counted(len(restores))})",
                          f"misses the {study.timing.precharge_min_ns:g} ns restore"))
     return rows
 
@@ -758,7 +760,9 @@ def kit_section(study, choices):
         rise_corner, rise = worst({n: v["rise_mv"] for n, v in f.items()}, "max")
         restore_corner, restore = max(((n, v["restore_ns"]) for n, v in f.items()), key=lambda item: item[1])
         width = study.foot_width(choice.foot)
-        rows.append((choice.columns, OPTIONS[choice.foot.option], foot_text(study, choice.foot), um(width),
+        feet = len(study.row(choice.foot, choice.columns).feet)
+        devices = foot_text(study, choice.foot) if feet == 1 else f"{feet} feet, each {foot_text(study, choice.foot)}"
+        rows.append((choice.columns, OPTIONS[choice.foot.option], devices, um(width),
                      f"{ratio:.3f} ({corner_text(by_name[ratio_corner])})",
                      f"{rise:.1f} ({corner_text(by_name[rise_corner])})",
                      f"{ns(restore)} ({corner_text(by_name[restore_corner])})",
@@ -778,14 +782,16 @@ def kit_section(study, choices):
             rows.append((corner_text(corner), f"{f['rise_mv']:.1f}", f"{f['worst_ua']:.2f}", f"{f['lone_ua']:.2f}",
                          f"{f['current_ratio']:.3f}", ns(f["worst_ns"]), ns(f["ideal_ns"]), f"{f['read_ratio']:.3f}",
                          ns(f["lone_ns"]), f"{f['qb_ideal_mv']:.0f}", f"{f['row_ua']:.0f}", ns(f["restore_ns"])))
-        parts.append(f"A row of {choice.columns} zeros on {foot_text(study, foot)}, at every corner at "
+        feet = len(study.row(foot, choice.columns).feet)
+        on = foot_text(study, foot) if feet == 1 else f"{feet} feet, each {foot_text(study, foot)}"
+        parts.append(f"A row of {choice.columns} zeros on {on}, at every corner at "
                      f"{study.corners[0].vdd:g} V. The rise and the currents are DC figures with every RBL at the "
-                     f"supply, and the worst cell is the far one. The read times run from RWL at half the supply "
+                     f"supply, and the worst cell is the one with the least current. The read times run from RWL at half the supply "
                      f"to RBL below {1000 * READ_LEVEL:g} mV on {RBL_FF[kit.name]:g} fF. The read ratio is that of "
                      f"the lone cell on an ideal foot to the worst cell, and QB is the lowest that the ideal-foot "
                      f"cell's QB reaches during the read. A restore not reached took longer than the window of "
                      f"{RESTORE_WINDOWS * study.timing.precharge_min_ns:g} ns after RWL fell.")
-        parts.append(table(("corner", "RGND rise (mV)", "far cell (uA)", "lone cell (uA)", "current ratio",
+        parts.append(table(("corner", "RGND rise (mV)", "worst cell (uA)", "lone cell (uA)", "current ratio",
                             "worst cell read (ns)", "ideal-foot cell read (ns)", "read ratio",
                             "lone cell on VSS read (ns)", "QB (mV)", "row current (uA)", "restore (ns)"), rows))
 
@@ -839,13 +845,14 @@ The foot driver sram8t_foot of a VCG row is an inverter of RWL that drives the r
 ground RGND: FN pulls it to VSS while the row is read, and FP returns it to VDD after RWL falls.
 frieze_tile/studies/foot.py sizes both at every corner of the VCG specification, at the
 specification's supply, on the read of a whole row of zeros, which draws the most current
-through RGND. The RGND wire's resistance is counted.
+through RGND, and writes this report from the figures that its run keeps. The RGND wire's
+resistance is counted.
 
 ## Testbench
 
 The row is built from netlists that `signoff extract` made of sram8t_vcg_cell and sram8t_foot
-drawn with each candidate size. The foot stands at one end of the row, and one VCG cell stands
-at the centre of every live column. Each cell's RGND port is its own node, joined to the next by
+drawn with each candidate size. The foot stands at one end of the row, or a foot stands at every
+tap strip, and one VCG cell stands at the centre of every live column. Each cell's RGND port is its own node, joined to the next by
 the resistance of the RGND track between them. Column positions and tap strips are those of
 the release-1 array plan for the VCG cell and tap strip. The resistance is the track's length
 over its drawn width, read from the RGND pin of the built cell, times the sheet resistance of
@@ -863,7 +870,8 @@ the reference. The decks are these:
 The RBL capacitor is the largest RBL capacitance over the corners on the extracted
 sram8t_col16 of release 1 (the bitcell sizing report, runs sizing-sky130A-mismatch-2 and
 sizing-ihp-sg13g2-mismatch). The extracted cell's own RBL load is counted a second time on top
-of it, which is less than 4% of it. The wordline's resistance is not modelled.
+of it, one of the 18 read-stack drains that the column's figure holds. The wordline's
+resistance is not modelled.
 
 ## Criteria
 
@@ -888,8 +896,9 @@ drain-source voltage.
 
 FN is searched in steps of two fingers of the widest finger that the nfet band holds, up to the
 largest foot cell that is no wider than {WIDEST_CELLS} VCG cells, with FP at its designed count or
-FN's, whichever is less. The largest foot is simulated first at every corner, then the worst
-corner is searched by bisection and the size found is checked at every corner again. The kit's
+FN's, whichever is less. The largest foot is simulated first, corner by corner until one misses,
+then the worst corner is searched by bisection and the size found is checked at every corner
+again. The kit's
 low-threshold nfet as FN (sky130A only, because ihp-sg13g2 has no low-threshold device among
 its low-voltage MOS models) and a foot of the standard nfet at every tap strip are searched on
 every row as well, and the first of the three options that meets the criterion is chosen.
@@ -907,3 +916,7 @@ def write_report(path, results, run, command):
         parts.append(kit_section(study, choices))
     text = "\n".join(parts)
     write_atomic(path, lambda tmp: Path(tmp).write_text(text))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

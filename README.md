@@ -123,9 +123,10 @@ The foot's sizes are the table `[foot]` of `designs/<kit>.toml`. It holds `nfet`
 each with the width of one finger (`w_um`), the length (`l_um`) and the number of fingers
 (`fingers`). Both must have the same length, and FP no more fingers than FN, because FP's gates
 continue FN's. A finger must fit its band of the row, and the build names the widest that fits
-when it does not. The sizes in the designs files are starting sizes (FN 40 um on sky130A and
-30.6 um on ihp-sg13g2), not yet sized over the corners. A sizes file without `[foot]` builds the
-cells of release 1 only.
+when it does not. The sizes in the designs files are still the starting sizes (FN 40 um on
+sky130A and 30.6 um on ihp-sg13g2). Neither holds the read of a row of zeros, and the sizes that
+do cannot be drawn in the present foot cell, so they were not written there (see Foot sizing).
+A sizes file without `[foot]` builds the cells of release 1 only.
 
 The configurations `signoff/sram8t_vcg_sky130.toml` and `signoff/sram8t_vcg_sg13g2.toml` list
 the VCG cells beside the locked VCG limits. The VCG cells have no bench yet, so a whole run
@@ -134,6 +135,56 @@ configurations are not part of `make signoff` yet. `make ties` reads the VCG tap
 `make taps` judges arrays and columns only, so it does not read the tile. The LEF abstract of
 each VCG row cell is written on the site `sram8t_vcg_site`, one VCG row high, and committed in
 `views/<kit>/` with the others.
+
+### Foot sizing
+
+`python -m frieze_tile.studies.foot --kit KIT --run NAME` sizes the foot on the read of a whole
+row of zeros at every corner of the VCG specification, for rows of 16 and of 32 columns, and
+writes `doc/foot_sizing.md`. The row is built from netlists that `signoff extract` made of
+sram8t_vcg_cell and sram8t_foot drawn with each candidate size. Neighbouring cells are joined
+by the resistance of the RGND track between them, from its drawn width, the column positions of
+the array plan and the sheet resistance of the kit's Magic extraction (0.43 ohm per cell pitch
+on sky130A, 2.93 ohm on ihp-sg13g2). Every deck's figures are kept in
+`build/studies/foot/NAME/KIT/results.csv` as it ends, so that the same command resumes a run
+that was cut short. The worst cell of the row must read within 1/0.9 of the read time of a lone
+VCG cell on an ideal foot, and FP must return RGND to within 5 mV of VDD within the least PRE_N
+low time after RWL falls, both at every corner. The study tries one foot of the standard nfet
+at the row's end, the same with FN of the low-threshold nfet (sky130A only, since ihp-sg13g2 has
+none among its low-voltage devices), and a foot at every tap strip of the row.
+
+Run foot-sizing-2 found these sizes, with fingers of the widest width that each band holds
+(2.6 um on sky130A, 0.9 um for FN and 0.88 um for FP on ihp-sg13g2). A size is the least that
+meets the read criterion at every corner, and a miss gives the least read ratio of the largest
+foot of no more than four cells' width. The hand calculation of the RGND rise (the foot's
+on-resistance times the row's current, plus the wire's share) agrees with the simulation within
+1% to 4% at every corner on both kits.
+
+| kit | row | one standard foot at the end | one low-threshold foot at the end | a foot at every tap strip | FP |
+|---|---|---|---|---|---|
+| sky130A | 16 | misses, 0.873 with FN 50 at fs, -40 C | FN 40 | 5 feet of FN 14 | standard pfet misses 4 ns at sf, -40 C with 40 fingers; 3 fingers of the low-threshold pfet (L = 0.35 um) meet it |
+| sky130A | 32 | misses, 0.775 with FN 50 at fs, -40 C | misses, 0.843 with FN 50 at ss, 125 C | 8 feet of FN 16 | standard pfet misses 4 ns, 7.00 ns at ss, -40 C with 16 fingers on every foot; the low-threshold pfet was tried on the row of 16 only |
+| ihp-sg13g2 | 16 | FN 42 | | 5 feet of FN 6 | FP 3 restores in 1.40 ns at ss, -40 C |
+| ihp-sg13g2 | 32 | misses, 0.812 with FN 50 at tt, -40 C | | 8 feet of FN 8 | FP 1 on each foot restores in 0.97 ns at ss, -40 C |
+
+Two limits of the present foot cell keep these sizes out of the designs files. The tile ties the
+foot's substrate by the one tap strip beside it, and a foot of more than 32 fingers on sky130A
+(14.82 um of the 15 um latch-up distance) or 37 fingers on ihp-sg13g2 (LU.b of the kit's rules)
+puts its far diffusion out of reach, while a row of 16 needs FN 40 of the low-threshold nfet on
+sky130A and FN 42 on ihp-sg13g2 at the row's end. FP's gates continue
+FN's at one length, so FP cannot be the low-threshold pfet, whose least length is 0.35 um. The
+foot recommended on both kits is therefore a small foot of the standard nfet at every tap strip
+of the row, which keeps every foot within reach of its strip's taps and leaves the wire between
+a cell and its foot at most half a segment long. On sky130A its pull-up must still be a
+low-threshold pfet of a length of its own, or a pull-up beside the foot, because the standard
+pfet cannot restore RGND within 4 ns at the cold corners. The sizes go into `[foot]` once the
+VCG array places a foot at every tap strip.
+
+The fall of RGND from VDD when RWL rises couples QB down through the gate of RDG, and the pull-up
+restores it slowly at the cold corners. On sky130A a lone VCG cell on an ideal foot reads in
+4.61 ns at ss, -40 C and 3.45 ns at sf, -40 C, against 3.38 and 1.95 ns for the same cell with
+RGND on VSS, on the 49.7 fF of a 16-row RBL. No foot recovers this, and with the low-threshold
+foot of the row of 16 the worst cell reads in 4.91 ns at ss, -40 C, close to the 5 ns limit of
+read_access. On ihp-sg13g2, whose RDG is of the least size, the same loss is 1% to 4%.
 
 ## Timing rules
 
