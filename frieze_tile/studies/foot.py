@@ -366,7 +366,6 @@ class Study:
         self.store = Results(self.folder / "results.csv")
         self.parts_cache = {}
         self.rows_cache = {}
-        self.decks = 0
         probe = self.parts(Foot("end", self.base["fn"].fingers, self.base["fp"].fingers))
         self.width_nm, self.cell_nm = rgnd_width_nm(kit, probe["gds"])
         self.ohms_per_pitch = self.sheet * self.cell_nm / self.width_nm
@@ -415,7 +414,6 @@ class Study:
             started = time.monotonic()
             found = self.simulate(foot, columns, corner, deck)
             self.store.put(key, found)
-            self.decks += 1
             self.log(f"{self.kit.name}: {foot.label}, {columns} columns, {corner.name}, {deck} in "
                      f"{time.monotonic() - started:.0f} s")
         return found
