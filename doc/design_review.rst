@@ -4,8 +4,10 @@ Design review
 Each finding of the design review of the plan is listed with its failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. Cases S1 to S3 come from a
 second reading of the plan and the specification, M1 and M2 from the mismatch crossings of
-the corner crossings study (``doc/crossings.md``), and L1 from the comparison of the arrays'
-Liberty with whole arrays. Where the covering test does not exist yet, the entry
+the corner crossings study (``doc/crossings.md``), L1 from the comparison of the arrays'
+Liberty with whole arrays, V1 from the review of the second release (design review of the
+architecture, "Review of the second release") and G1 from the foot sizing study
+(``doc/foot_sizing.md``). Where the covering test does not exist yet, the entry
 says so and the part is listed in ``signoff/pending``.
 
 .. list-table::
@@ -351,3 +353,35 @@ says so and the part is listed in ``signoff/pending``.
      - ``make liberty-arrays`` (run liberty-arrays-4); signoff drc, lvs and pex of the slices;
        ``make taps`` and ``make ihp-rules`` on them;
        ``tests/test_liberty.py::test_the_sampled_column_has_a_tap_strip_beside_its_rbl``.
+   * - V1
+     - A foot sized at ff 125 C for a 10% drop holds RGND at 37 mV when a row of 32 zeros is read
+       at sky130A fs -40 C, where a 45 mV rise alone halves the read stack's current. A column
+       with one cell a row cannot show this, and a capacitance-only extraction leaves out the
+       drop along RGND.
+     - high
+     - The foot is sized at every corner on the read of a whole row of zeros with the RGND
+       wire's resistance counted, against the read time and not the drop (run foot-sizing-2).
+       sram8t_vcg_array_16x16 is extracted with resistance, and its access bench reads a whole
+       row of zeros in every column at once and prints RGND at the far end of the row. The
+       feet that meet the criterion do not fit the present foot cell (G1), so the designs
+       files keep the starting sizes, and the access bench is not in the configurations yet,
+       because one read of the rc-extracted array takes minutes. With the starting sizes the
+       row of zeros read in 5.187 ns at tt_27 on sky130A, above the 5 ns limit, and in 1.881 ns
+       on ihp-sg13g2, against 2.333 and 1.240 ns of release 1's column (runs vcg-access-1 and
+       ci-18).
+     - ``doc/foot_sizing.md`` and ``tests/test_foot.py``; ``frieze_tile.benches.vcg_access``
+       with ``tests/test_vcg_access.py``; the rows read_access and read_rbl_before_rwl and the
+       row frieze:sizing:sram8t_foot are listed in ``signoff/pending``.
+   * - G1
+     - RGND stands at VDD until RWL rises, and its fall couples QB down by about 100 to 120 mV
+       through the gate of RDG, which is on while the cell stores 0. QB returns through the
+       pull-up, which is weak at the cold corners of sky130A, so a lone VCG cell on an ideal
+       foot reads in 4.61 ns at ss_m40 against 3.38 ns for the same cell on VSS (run
+       foot-sizing-2). No size of the foot recovers this, and on sky130A no standard pfet FP
+       restores RGND within the least PRE_N low time at sf_m40.
+     - high
+     - The foot sizing takes the lone cell on an ideal foot as its reference and prints the
+       cell on VSS beside it. It recommends a small foot at every tap strip, with a pull-up of
+       its own length on sky130A (a low-threshold pfet met 4 ns with three fingers in the bench
+       only). Neither is drawn yet.
+     - ``doc/foot_sizing.md``; the row frieze:sizing:sram8t_foot in ``signoff/pending``.

@@ -207,7 +207,7 @@ def test_row_wire_spans_the_row(option):
     kit = load_kit("sky130A")
     sizes = load_sizes(default_sizes_file(kit.name), kit)
     row = foot.row_of(kit, sizes, 16, option, 0.125, 1690)
-    lib, fp, cells = vcg_family(kit, sizes)
+    lib, fp, cells, _ = vcg_family(kit, sizes)
     layout = plan(lib, fp, cells["sram8t_vcg_cell"], cells["sram8t_vcg_tap"], 1, 16, "row")
     centres = [x + row.cell_nm / 2 for kind, x, _ in layout.columns if kind == LIVE]
     ends = [-row.foot_nm / 2, centres[-1]] if option == "end" else [layout.columns[0][1], layout.columns[-1][1]]

@@ -67,10 +67,12 @@ def test_precharge_cell_matches_the_row_height(vcg_array):
     assert len(heights) == 1
 
 
-def test_sky130_precharge_cell_is_release_one_s(vcg_array):
+def test_the_precharge_cell_is_release_one_s_where_the_row_height_is(vcg_array):
     kit, _, out = vcg_array
     if kit.name != "sky130A":
-        pytest.skip("ihp-sg13g2 draws a VCG precharge cell")
+        # the VCG row of ihp-sg13g2 is higher, so its own precharge cell is drawn
+        assert vcg_precharge_name(kit, load_sizes(default_sizes_file(kit.name), kit)) == VCG_PRECHARGE
+        return
     layout, top = read_top(out / "gds" / f"{NAME}.gds")
     own, own_top = read_top(out / "gds" / "sram8t_precharge.gds")
     inside = layout.cell("sram8t_precharge")

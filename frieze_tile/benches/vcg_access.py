@@ -23,6 +23,10 @@ STEPS_PER_EDGE = 4
 # other cells store 1, which leaves RDN floating between two off devices, so a read of 1 is held
 # against the leakage of the accessed cell alone and a read of 0 sees the least leakage.
 PATTERNS = (("row0_most", lambda c: 0, 0), ("alternate_least", lambda c: c % 2, 1))
+# A shunt at every node lets the sky130A operating point converge without gmin stepping. On
+# ihp-sg13g2 it left a singular matrix at a noise node of the PSP model at ff_125, and that
+# kit's operating point needs none.
+SHUNT = {"sky130A": "1e15"}
 # RBL floats through the longest wait, where only leakage moves it
 MAX_STEP_NS = 0.5
 
@@ -75,6 +79,7 @@ def read_row(run, name, row_values, neighbours, access_ns):
     probes = " ".join([f"v(rbl{c})" for c in range(COLS)] + [f"v(xdut.qb_r{ROW}_c{c + 1})" for c in range(COLS)])
     folder, _ = run.deck("vcg_access.sp.j2", name, array=ARRAY, ports=ports(), row=ROW,
                          states=initial_states(row_values, neighbours, run.supply), probes=probes,
+                         shunt=SHUNT.get(run.kit.name, ""),
                          tstep=f"{timing.edge_ns / STEPS_PER_EDGE * 1e-9:.6g}", stop=f"{stop * 1e-9:.6g}",
                          tmax=f"{MAX_STEP_NS * 1e-9:.6g}", **waves)
     columns = [f"rbl{c}" for c in range(COLS)] + [f"qb{c}" for c in range(COLS)] + ["rgnd"]

@@ -3,10 +3,10 @@
 .include {{ netlist }}
 .param supply={{ supply }}
 .options klu
-* Without a shunt of 1e15 ohm at every node, the operating point of the rc-extracted sky130A
-* array fell back to gmin stepping and took 12 minutes; each shunt carries below 1 fA.
-.options rshunt=1e15
-
+{% if shunt %}* Without a shunt of {{ shunt }} ohm at every node, the operating point of the rc-extracted
+* sky130A array fell back to gmin stepping and took 12 minutes; each shunt carries below 1 fA.
+.options rshunt={{ shunt }}
+{% endif %}
 xdut {{ ports }} {{ array }}
 vdd vdd 0 {supply}
 vss vss 0 0

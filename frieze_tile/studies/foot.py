@@ -190,7 +190,7 @@ def row_of(kit, sizes, columns, option, sheet, width_nm):
     The end foot abuts the outer side of the first tap strip and is joined at its own centre,
     which is farther than the mean of its drains. A foot at a tap strip is joined at the
     strip's centre, and its own width is not added to the row."""
-    lib, fp, cells = vcg_family(kit, sizes)
+    lib, fp, cells, _ = vcg_family(kit, sizes)
     cell, tap, foot = cells["sram8t_vcg_cell"], cells["sram8t_vcg_tap"], cells["sram8t_foot"]
     layout = plan(lib, fp, cell, tap, 1, columns, f"row_{columns}")
     points = [(x + cell.width / 2, f"rgnd{index}") for kind, x, index in layout.columns if kind == LIVE]
@@ -377,7 +377,7 @@ class Study:
 
     def foot_width(self, foot):
         try:
-            _, _, cells = vcg_family(self.kit, self.sizes(foot))
+            _, _, cells, _ = vcg_family(self.kit, self.sizes(foot))
         except (InputError, ValueError):
             return None
         return cells["sram8t_foot"].width

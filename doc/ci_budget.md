@@ -179,6 +179,28 @@ rate of models-1 the whole configuration with the four arrays at fifteen corners
 would take days on this machine. It was not run whole, and what it has not judged is listed
 in `signoff/pending`.
 
+## The VCG configurations
+
+`make signoff` runs signoff/sram8t_vcg_sky130.toml and sram8t_vcg_sg13g2.toml after the
+release-1 configurations, in a second call of `tools/signoff-all`, so that each run keeps the
+cores and the 50-minute time-out that it was measured with. They judge the VCG cells and
+sram8t_vcg_array_16x16 in DRC, LVS and extraction, the array with resistance, and run the hold,
+write, read, drv and settle benches on the VCG tile at every corner, with 40 mismatch samples
+for hold_snm_mismatch and write_margin_mismatch. Run vcg-so-1 (both configurations of commit
+3436f58 at once, `taskset -c 4,5,7`, beside other one-core work) took 6 min 10 s and 1065 s of
+user CPU, with a peak of 0.45 GB. Its largest items were the spec groups (369 s on sky130A and
+339 s on ihp-sg13g2) and the extraction (96 and 81 s).
+
+The access bench of the VCG array is not in the configurations. One read of the rc-extracted
+array took 261 and 268 s on ihp-sg13g2 and 436 and 557 s on sky130A at tt_27 on one core (run vcg-access-1,
+`python -m frieze_tile.benches vcg_access` through a script of its own on the built and
+extracted array), of which the operating point took about 70 s and 3 minutes. The five corners
+of the locked rows need two reads each, about 45 minutes of one core on ihp-sg13g2 and
+83 minutes on sky130A, which the two-core budget of 110 minutes cannot hold beside release 1
+(ci-17 took 38 minutes). Without a shunt at every node the sky130A operating point took 12
+minutes, and writing the cells through the ports instead of `.ic` made each read longer than
+12 minutes on both kits; both trials were stopped.
+
 ## Runs
 
 | run | what was run | where |
