@@ -37,3 +37,21 @@ def test_an_unknown_corner_fails_before_anything_runs(capsys):
 
 def test_an_unknown_kit_fails(capsys):
     assert vcg_access.main(["--kit", "nokit", "--corners", "tt_27", "--run", "test"]) == 1
+
+
+def test_a_corner_that_fails_is_printed_and_fails_the_command_while_the_others_are_kept(tmp_path, monkeypatch, capsys):
+    from frieze_tile.sim import SimulationError
+
+    def bench(run):
+        if run.corner == "ff_125":
+            raise SimulationError("singular matrix")
+        return vcg_access.vcg_access.Figures({"time_ns": 2.0})
+
+    monkeypatch.setattr(vcg_access, "ROOT", tmp_path)
+    monkeypatch.setattr(vcg_access, "extract", lambda kit_name, folder: folder / "array.spice")
+    monkeypatch.setattr(vcg_access.vcg_access, "vcg_access", bench)
+    assert vcg_access.main(["--kit", "ihp-sg13g2", "--corners", "tt_27,ff_125", "--run", "test"]) == 1
+    out = capsys.readouterr().out
+    assert "| ff_125 | not measured: singular matrix |" in out and "| tt_27 | 2 |" in out
+    kept = vcg_access.kept(tmp_path / "build" / "studies" / "vcg_access" / "test" / "ihp-sg13g2" / "results.csv")
+    assert kept == {"tt_27": {"time_ns": 2.0}}

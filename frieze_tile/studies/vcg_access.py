@@ -2,13 +2,14 @@
 `signoff extract` makes with resistance.
 
 Each corner's figures are kept in results.csv as its bench ends, so that the same command
-resumes a run that was cut short."""
+resumes a run that was cut short. A corner whose simulation fails is printed with its reason
+and fails the command, and the next run tries it again."""
 
 import argparse
 import csv
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from frieze_tile import sim
@@ -97,8 +98,15 @@ def main(argv=None):
             figures = vcg_access.vcg_access(run)
             return name, figures
 
+        failed = {}
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            for name, figures in pool.map(bench, todo):
+            futures = {pool.submit(bench, name): name for name in todo}
+            for future in as_completed(futures):
+                try:
+                    name, figures = future.result()
+                except (MeasureError, SimulationError) as err:
+                    failed[futures[future]] = str(err)
+                    continue
                 for note in figures.notes:
                     print(f"vcg_access: {name}: {note}", file=sys.stderr)
                 keep(results, name, figures)
@@ -111,11 +119,14 @@ def main(argv=None):
     print("| corner | time (ns) | row of zeros (ns) | alternate (ns) | RBL before RWL (mV) | swing (mV) | RGND, row of zeros (mV) |")
     print("|---|---|---|---|---|---|---|")
     for name in wanted:
+        if name in failed:
+            print(f"| {name} | not measured: {failed[name]} |" + " |" * 5)
+            continue
         f = done[name]
         cells = [f.get(key) for key in ("time_ns", "row0_most_time_ns", "alternate_least_time_ns", "rbl_before_rwl_mv",
                                         "swing_mv", "row0_most_rgnd_mv")]
         print(f"| {name} | " + " | ".join("not met" if v is None else f"{v:.4g}" for v in cells) + " |")
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
