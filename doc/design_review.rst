@@ -367,8 +367,8 @@ says so and the part is listed in ``signoff/pending``.
        files keep the starting sizes, and the access bench is not in the configurations yet,
        because one read of the rc-extracted array takes minutes. With the starting sizes the
        row of zeros read in 5.187 ns at tt_27 on sky130A, above the 5 ns limit, and in 1.881 ns
-       on ihp-sg13g2, against 2.333 and 1.240 ns of release 1's column (runs vcg-access-1 and
-       ci-18).
+       on ihp-sg13g2, against 2.333 and 1.240 ns of release 1's column, and at ss_m40 in 8.390
+       and 3.372 ns (runs vcg-access-2 and ci-18).
      - ``doc/foot_sizing.md`` and ``tests/test_foot.py``; ``frieze_tile.benches.vcg_access``
        with ``tests/test_vcg_access.py``; the rows read_access and read_rbl_before_rwl and the
        row frieze:sizing:sram8t_foot are listed in ``signoff/pending``.

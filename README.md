@@ -213,9 +213,29 @@ through RGND and the foot, and every other cell of the column stores 0, which ch
 RBL through its off RDA. In the second, row 0 stores 0 and 1 in alternate columns and the other
 cells store 1. The access time is the slowest column of either read, by the 50 mV criterion of
 release 1, and RGND is printed at the far end of the row when the slowest 0 of each read passes
-50 mV. The bench is not in the configurations yet, because a read of the rc-extracted array is
-slow (`signoff/pending`), and the deck puts a shunt of 1e15 ohm at every node, without which the
-sky130A operating point fell back to gmin stepping and took 12 minutes.
+50 mV. On sky130A the deck puts a shunt of 1e15 ohm at every node, without which the operating
+point fell back to gmin stepping and took 12 minutes. The bench is not in the configurations
+yet, because a read of the rc-extracted array takes minutes (`signoff/pending`).
+`python -m frieze_tile.studies.vcg_access --kit KIT --corners LIST --run NAME --jobs N` runs it
+outside signoff on the array that `signoff extract` makes with the kit's VCG configuration, and
+keeps each corner's figures in `build/studies/vcg_access/NAME/KIT/results.csv`. Run vcg-access-2
+gave these figures at the five corners of the locked rows, with the foot's starting sizes.
+
+| corner | sky130A access (ns) | sky130A RGND (mV) | ihp-sg13g2 access (ns) | ihp-sg13g2 RGND (mV) |
+|---|---|---|---|---|
+| tt_27 | 5.187 | 16.7 | 1.881 | 2.7 |
+| ss_m40 | 8.390 | 16.6 | 3.372 | 6.0 |
+| ff_125 | 4.624 | 22.3 | not measured | not measured |
+| sf_m40 | 5.426 | 18.1 | 2.587 | 1.8 |
+| fs_m40 | 8.980 | 15.0 | 1.581 | -2.1 |
+
+The access time is the slowest column, always in the read of the row of zeros, and RGND is
+taken at the far end of that row when its slowest column passes 50 mV. On sky130A the read
+misses the 5 ns limit at four of the five corners, against 2.333 ns at tt_27 for release 1's
+column (run ci-18), so the foot of the starting sizes cannot serve there (design review V1 and
+G1). On ihp-sg13g2 the operating point at ff_125 printed a singular matrix at a noise node of
+the PSP model, which the project's simulation runner refuses, so that corner has no figure.
+RBL before RWL stayed at 897 mV or more on sky130A and 804 mV or more on ihp-sg13g2.
 
 ### Foot sizing
 
@@ -585,7 +605,7 @@ before the next one starts:
 | `make ties` | `frieze_tile.checks.ties` on sram8t_tile, sram8t_tap, sram8t_vcg_tile and sram8t_vcg_tap of both kits |
 | `make taps` | `frieze_tile.checks.taps` on the column, the slices, the listed arrays and sram8t_vcg_array_16x16 of both kits |
 | `make ihp-rules` | `frieze_tile.checks.ihp_rules` on both tiles, the column, the slices, the listed arrays and sram8t_vcg_array_16x16 of ihp-sg13g2 |
-| `make signoff` | `signoff/sram8t_sky130.toml` and `signoff/sram8t_sg13g2.toml`, whole and in parallel |
+| `make signoff` | `signoff/sram8t_sky130.toml` and `signoff/sram8t_sg13g2.toml`, whole and in parallel, then `signoff/sram8t_vcg_sky130.toml` and `signoff/sram8t_vcg_sg13g2.toml` the same way |
 | `make second` | the second-method checks in `tests/after_signoff`, on the figures of that signoff run |
 | `make liberty-check` | the column's precharge arc, setup, hold and leakage, which signoff's models group does not judge in CI, against fresh ngspice runs at tt_27, ss_m40 and ff_125, and the Liberty of sram8t_array_8x8 against the whole array at tt_27 (`compare --sample`) |
 | `cat signoff/pending` | prints the pending list |

@@ -192,14 +192,13 @@ user CPU, with a peak of 0.45 GB. Its largest items were the spec groups (369 s 
 339 s on ihp-sg13g2) and the extraction (96 and 81 s).
 
 The access bench of the VCG array is not in the configurations. One read of the rc-extracted
-array took 261 and 268 s on ihp-sg13g2 and 436 and 557 s on sky130A at tt_27 on one core (run vcg-access-1,
-`python -m frieze_tile.benches vcg_access` through a script of its own on the built and
-extracted array), of which the operating point took about 70 s and 3 minutes. The five corners
-of the locked rows need two reads each, about 45 minutes of one core on ihp-sg13g2 and
-83 minutes on sky130A, which the two-core budget of 110 minutes cannot hold beside release 1
-(ci-17 took 38 minutes). Without a shunt at every node the sky130A operating point took 12
-minutes, and writing the cells through the ports instead of `.ic` made each read longer than
-12 minutes on both kits; both trials were stopped.
+array took 224 to 321 s on ihp-sg13g2 and 436 to 852 s on sky130A on one core, three reads at
+a time on three cores a kit (run vcg-access-2, `python -m frieze_tile.studies.vcg_access` at the
+five corners of the locked rows). The five corners need two reads each, about 43 minutes of one
+core on ihp-sg13g2 and 103 minutes on sky130A, which the two-core budget of 110 minutes cannot
+hold beside release 1 (ci-17 took 38 minutes). Without a shunt at every node the sky130A
+operating point took 12 minutes, and writing the cells through the ports instead of `.ic` made
+each read longer than 12 minutes on both kits, so both trials were stopped.
 
 ## Runs
 
