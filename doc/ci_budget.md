@@ -204,6 +204,9 @@ each read longer than 12 minutes on both kits, so both trials were stopped.
 
 | run | what was run | where |
 |---|---|---|
+| ci-21 | `git clone -q . ../ci-21 && cd ../ci-21 && HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on commit 3de3f0e, with the VCG configurations in `make signoff` | cores 0 and 1 only, while ci-22 ran on the six other cores |
+| ci-22 | the same in ../ci-22 with `taskset -c 2-7`, started 55 s after ci-21 | cores 2 to 7, beside ci-21 |
+| ci-19, ci-20 | the same as ci-21 and ci-22 on commit 5d70008 | both failed in 29 and 13 minutes: the patches of the faults rbl_contact_open and tap_strip_deleted no longer applied to the read stack and array code of the VCG cells, so both release-1 configurations ended SIGNOFF FAIL in their faults group. ci-19 shared its machine with two runs of the VCG access study on cores 2 to 7 |
 | ci-17 | `git clone -q . ../ci-17 && cd ../ci-17 && HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on commit eeb1d18, the clone beside the project's folder | cores 0 and 1 only, while ci-18 ran on five other cores and one-core work on core 6 |
 | ci-18 | the same in ../ci-18 with `taskset -c 2-5,7`, started 55 s after ci-17 | cores 2 to 5 and 7, beside ci-17, while a sizing run held core 6 |
 | ci-15 | `git clone -q . ../ci-15 && cd ../ci-15 && HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on commit 4aefe57. The clone lay beside the project's folder, where signoff finds the locked files, so lock was compared | cores 0 and 1 only, while ci-16 ran on cores 2 to 7 |
@@ -219,6 +222,28 @@ each read longer than 12 minutes on both kits, so both trials were stopped.
 | ci-5 | `bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 2 to 7 |
 | ci-4 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6098b64 (both kits, six cells, no benches) | cores 0 and 1 |
 | ci-3 | `bash .ci/run` on a fresh clone of commit 6098b64 | all 8 cores |
+
+## Times of ci-21 and ci-22
+
+ci-21 exited 0 in 46 min 29 s on two cores, with 4887 s of user CPU time and a peak memory of
+2.3 GB. ci-22, the same commit on six cores at the same time, exited 0 in 22 min 46 s with
+4983 s. In both, the release-1 signoff runs ended SIGNOFF OPEN with every specification row met,
+and the VCG runs SIGNOFF OPEN, open by the VCG tap strip's 'tool:' rows and the two pending
+rows of the VCG array's access bench. The second release's configurations add 522 s to
+the two-core run, so ci-21 stays 63 minutes under its budget of 110 minutes, and ci-22
+37 minutes under the hour.
+
+| step | ci-21 (2 cores) | ci-22 (6 cores) |
+|---|---|---|
+| pytest (974 tests, 7 listed misses) | 134 s | 129 s |
+| signoff run of sram8t_sky130, whole | 1683 s | 666 s |
+| signoff run of sram8t_sg13g2, whole, in parallel with it | 1363 s | 603 s |
+| signoff run of sram8t_vcg_sky130, whole, after them | 522 s | 180 s |
+| signoff run of sram8t_vcg_sg13g2, whole, in parallel with it | 478 s | 165 s |
+| of the VCG runs, spec | 522 s and 478 s | 179 s and 164 s |
+| of the VCG runs, pex with the array's resistance | 101 s and 83 s | 75 s and 57 s |
+| second-method checks after signoff, one pytest for each kit in parallel | 80 s | 85 s |
+| Liberty check, both kits at three corners and sram8t_array_8x8 at tt_27 | 323 s | 255 s |
 
 ## Times of ci-17 and ci-18
 
