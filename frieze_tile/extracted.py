@@ -40,12 +40,13 @@ def sizes_text(kit_name, sizes, timing, comments=()):
     return "\n".join(lines) + "\n"
 
 
-def extract(kit, sizes, timing, folder, cells):
-    """Build cells with sizes in folder and extract them; returns {cell: path of its netlist}."""
+def extract(kit, sizes, timing, folder, cells, config=None):
+    """Build cells with sizes in folder and extract them by the kit's release-1 configuration or
+    the one named; returns {cell: path of its netlist}."""
     folder = Path(folder).resolve()
     shutil.rmtree(folder, ignore_errors=True)
     (folder / "signoff").mkdir(parents=True)
-    config = CONFIGS[kit.name]
+    config = config or CONFIGS[kit.name]
     for path in (ROOT / "signoff").glob(f"{config}*.toml"):
         shutil.copy(path, folder / "signoff" / path.name)
     sizes_file = folder / "sizes.toml"

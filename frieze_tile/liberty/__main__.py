@@ -41,13 +41,14 @@ def lib_path(kit_name, cell, corner):
     return VIEWS / kit_name / "liberty" / f"{cell}__{corner}.lib"
 
 
-def extract(kit_name, cell, folder):
+def extract(kit_name, cell, folder, config=None):
     """The netlist that signoff simulates, extracted into the run's own folder, so that runs of
-    both kits at once never read each other's netlist."""
+    both kits at once never read each other's netlist. config names another configuration of the
+    kit than the release-1 one."""
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / f"{cell}.spice"
     target.unlink(missing_ok=True)
-    done = subprocess.run(["signoff", "extract", f"signoff/{CONFIGS[kit_name]}.toml", cell, "--to", str(folder),
+    done = subprocess.run(["signoff", "extract", f"signoff/{config or CONFIGS[kit_name]}.toml", cell, "--to", str(folder),
                            "--out", str(folder / f"extract_{cell}")], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0 or not target.is_file():
         raise SimulationError(f"signoff extract of {cell} on {kit_name} failed (exit {done.returncode}): "

@@ -7,8 +7,6 @@ import json
 import math
 import re
 import shlex
-import shutil
-import subprocess
 import sys
 import time
 import tomllib
@@ -23,7 +21,7 @@ from frieze_tile.array import LIVE, TAP, plan
 from frieze_tile.benches.dynamic import READ_LEVEL
 from frieze_tile.build import vcg_family
 from frieze_tile.errors import InputError
-from frieze_tile.extracted import ROOT, sizes_text
+from frieze_tile.extracted import ROOT, extract, sizes_text
 from frieze_tile.kits import KITS, load_kit
 from frieze_tile.layout import write_atomic
 from frieze_tile.measure import MeasureError, entry_time, first_crossing, worst
@@ -557,28 +555,9 @@ def extract_parts(kit, sizes, timing, folder):
              "gds": folder / "build" / kit.name / "gds" / "sram8t_vcg_cell.gds"}
     if all(path.is_file() for path in paths.values()):
         return paths
-    shutil.rmtree(folder, ignore_errors=True)
-    (folder / "signoff").mkdir(parents=True)
-    config = CONFIGS[kit.name]
-    for path in (ROOT / "signoff").glob(f"{config}*.toml"):
-        shutil.copy(path, folder / "signoff" / path.name)
-    sizes_file = folder / "sizes.toml"
-    sizes_file.write_text(sizes_text(kit.name, sizes, timing))
-    cells = ("sram8t_vcg_cell", "sram8t_foot")
-    done = subprocess.run([sys.executable, "-m", "frieze_tile", "build", "--kit", kit.name, "--sizes", str(sizes_file),
-                           "--out", str(folder / "build"), "--cells", ",".join(cells)], cwd=ROOT,
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise sim.SimulationError(f"build in {folder} failed: {done.stderr.strip()}")
-    signoff = shutil.which("signoff")
-    if signoff is None:
-        raise sim.SimulationError("signoff is not on PATH, so the foot cannot be extracted")
-    done = subprocess.run([signoff, "extract", f"signoff/{config}.toml", *cells], cwd=folder,
-                          capture_output=True, text=True)
-    (folder / "extract.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not all(path.is_file() for path in paths.values()):
-        raise sim.SimulationError(f"signoff extract in {folder} failed (exit {done.returncode}): see "
-                                  f"{folder / 'extract.log'}")
+    extract(kit, sizes, timing, folder, ("sram8t_vcg_cell", "sram8t_foot"), config=CONFIGS[kit.name])
+    if not paths["gds"].is_file():
+        raise sim.SimulationError(f"the build in {folder} wrote no {paths['gds'].name}")
     return paths
 
 

@@ -7,7 +7,6 @@ and fails the command, and the next run tries it again."""
 
 import argparse
 import csv
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
@@ -18,6 +17,7 @@ from frieze_tile.errors import InputError
 from frieze_tile.extracted import ROOT
 from frieze_tile.kits import load_kit
 from frieze_tile.liberty import characterise as ch
+from frieze_tile.liberty.__main__ import extract as extract_cell
 from frieze_tile.measure import MeasureError
 from frieze_tile.sim import SimulationError
 from frieze_tile.sizes import default_sizes_file
@@ -29,16 +29,7 @@ FIELDS = ("corner", "figure", "value")
 
 def extract(kit_name, folder):
     """The rc-extracted array, as the VCG configuration of the kit extracts it."""
-    folder.mkdir(parents=True, exist_ok=True)
-    target = folder / f"{CELL}.spice"
-    target.unlink(missing_ok=True)
-    config = f"signoff/{vcg_access.LIMITS[kit_name]}.toml"
-    done = subprocess.run(["signoff", "extract", config, CELL, "--to", str(folder), "--out", str(folder / "extract")],
-                          cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0 or not target.is_file():
-        raise SimulationError(f"signoff extract of {CELL} on {kit_name} failed (exit {done.returncode}): "
-                              f"{(done.stdout + done.stderr).strip()[-400:]}")
-    return target
+    return extract_cell(kit_name, CELL, folder, config=vcg_access.LIMITS[kit_name])
 
 
 def kept(path):
