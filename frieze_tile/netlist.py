@@ -45,8 +45,8 @@ def precharge_devices(sizes):
 
 def foot_devices(sizes):
     """FN and FP of the foot driver, one device for each finger."""
-    return (tuple((f"FN{i}", "nfet", "fn", "RGND", "RWL", "VSS") for i in range(sizes["fn"].fingers))
-            + tuple((f"FP{i}", "pfet", "fp", "RGND", "RWL", "VDD") for i in range(sizes["fp"].fingers)))
+    return (tuple((f"FN{i}", "foot_n", "fn", "RGND", "RWL", "VSS") for i in range(sizes["fn"].fingers))
+            + tuple((f"FP{i}", "foot_p", "fp", "RGND", "RWL", "VDD") for i in range(sizes["fp"].fingers)))
 
 
 # cell: ports, and its devices or a function of the sizes that gives them
@@ -77,7 +77,7 @@ TOPOLOGY = {
     "sram8t_vcg_tile": (VCG_CELL_PORTS, lambda sizes: VCG_BITCELL + foot_devices(sizes)),
 }
 
-BODY = {"nfet": "VSS", "pfet": "VDD", "pre": "VDD"}
+BODY = {"nfet": "VSS", "pfet": "VDD", "pre": "VDD", "foot_n": "VSS", "foot_p": "VDD"}
 
 
 def um(nm):

@@ -10,7 +10,7 @@ ROLES = {"pu": "pfet", "pd": "nfet", "ax": "nfet", "rdg": "nfet", "rda": "nfet",
 # keys of each section beyond the width and length
 EXTRA_KEYS = {"pre": ("fingers",)}
 # the foot driver's devices in [foot], by their key there: (role, kind)
-FOOT = {"nfet": ("fn", "nfet"), "pfet": ("fp", "pfet")}
+FOOT = {"nfet": ("fn", "foot_n"), "pfet": ("fp", "foot_p")}
 FOOT_KEYS = ("w_um", "l_um", "fingers")
 
 
@@ -66,9 +66,7 @@ def _size(path, role, kind, entry, kit):
 
 
 def _foot(path, entry, kit):
-    """FN and FP of the foot driver from the [foot] table.
-
-    FP stands over FN's first columns, so both have one length and FP no more fingers than FN."""
+    """FN and FP of the foot driver from the [foot] table, each of the kit's foot device."""
     if not isinstance(entry, dict) or set(entry) != set(FOOT):
         raise InputError(f"sizes file {path}: section [foot] must hold exactly the tables nfet and pfet")
     found = {}
@@ -77,12 +75,6 @@ def _foot(path, entry, kit):
         if not isinstance(table, dict) or set(table) != set(FOOT_KEYS):
             raise InputError(f"sizes file {path}: foot.{key} must hold exactly w_um, l_um and fingers")
         found[role] = _size(path, f"foot.{key}", kind, table, kit)
-    if found["fn"].l != found["fp"].l:
-        raise InputError(f"sizes file {path}: foot.nfet.l_um and foot.pfet.l_um must be equal, because FP's "
-                         f"gates continue FN's")
-    if found["fp"].fingers > found["fn"].fingers:
-        raise InputError(f"sizes file {path}: foot.pfet.fingers must not exceed foot.nfet.fingers, because FP "
-                         f"stands over FN's columns")
     return found
 
 

@@ -20,7 +20,7 @@ from test_precharge import gates
 FOOT_TABLE = "nfet = {{ w_um = {nw}, l_um = {nl}, fingers = {nf} }}\npfet = {{ w_um = {pw}, l_um = {pl}, fingers = {pf} }}"
 
 
-def foot_table(nw="2.0", nl="0.15", nf="20", pw="1.5", pl="0.15", pf="2"):
+def foot_table(nw="2.0", nl="0.15", nf="20", pw="1.5", pl="0.35", pf="2"):
     return FOOT_TABLE.format(nw=nw, nl=nl, nf=nf, pw=pw, pl=pl, pf=pf)
 
 
@@ -129,7 +129,7 @@ def test_foot_schematic_repeats_each_finger(built):
     assert {d[1:] for d in nfets} == {("RGND", "RWL", "VSS", f"{fn.w / 1000:g}{unit}", f"{fn.l / 1000:g}{unit}")}
     assert {d[1:] for d in pfets} == {("RGND", "RWL", "VDD", f"{fp.w / 1000:g}{unit}", f"{fp.l / 1000:g}{unit}")}
     models = {line.split()[0][:3]: line.split()[5] for line in text.splitlines() if line.startswith("X")}
-    assert models == {"XFN": kit.mos["nfet"].model, "XFP": kit.mos["pfet"].model}
+    assert models == {"XFN": kit.mos["foot_n"].model, "XFP": kit.mos["foot_p"].model}
 
 
 def test_foot_draws_one_gate_for_each_finger(built):
@@ -144,7 +144,7 @@ def test_foot_draws_one_gate_for_each_finger(built):
     assert (found & well).count() == sizes["fp"].fingers
     # FN's fingers share one diffusion
     diff = kdb.Region(top.begin_shapes_rec(layout.layer(*kit.layers["diff"]))).merged()
-    assert diff.not_interacting(well).count() == 1
+    assert diff.interacting(found.not_interacting(well)).count() == 1
 
 
 def test_foot_abuts_the_cell_on_its_row_tracks(built):
@@ -176,7 +176,6 @@ def test_designs_file_holds_the_foot(kit_name):
     kit = load_kit(kit_name)
     sizes = load_sizes(default_sizes_file(kit_name), kit)
     assert sizes["fn"].fingers > 1 and sizes["fp"].fingers >= 1
-    assert sizes["fn"].l == sizes["fp"].l
 
 
 def test_sizes_without_foot_build_release_one_only(tmp_path):
@@ -195,13 +194,11 @@ def test_sizes_without_foot_build_release_one_only(tmp_path):
     (foot_table(pf='"2"'), "foot.pfet.fingers must be an integer of 1 or more"),
     (foot_table(nw='"wide"'), "foot.nfet.w_um must be a number"),
     (foot_table(nw="0.41"), "foot.nfet.w_um = 0.41 um is below the sky130A minimum"),
-    (foot_table(pl="0.145"), "foot.pfet.l_um = 0.145 um is below the sky130A minimum"),
+    (foot_table(pl="0.345"), "foot.pfet.l_um = 0.345 um is below the sky130A minimum"),
     (foot_table(nw="2.002"), "off the 5 nm sizing grid"),
-    (foot_table(pl="0.18"), "foot.nfet.l_um and foot.pfet.l_um must be equal"),
-    (foot_table(nf="2", pf="3"), "foot.pfet.fingers must not exceed foot.nfet.fingers"),
-    ("nfet = { w_um = 2.0, l_um = 0.15 }\npfet = { w_um = 1.5, l_um = 0.15, fingers = 2 }",
+    ("nfet = { w_um = 2.0, l_um = 0.15 }\npfet = { w_um = 1.5, l_um = 0.35, fingers = 2 }",
      "foot.nfet must hold exactly w_um, l_um and fingers"),
-    ("nfet = { w_um = 2.0, l_um = 0.15, fingers = 20, m = 2 }\npfet = { w_um = 1.5, l_um = 0.15, fingers = 2 }",
+    ("nfet = { w_um = 2.0, l_um = 0.15, fingers = 20, m = 2 }\npfet = { w_um = 1.5, l_um = 0.35, fingers = 2 }",
      "foot.nfet must hold exactly w_um, l_um and fingers"),
     ("nfet = { w_um = 2.0, l_um = 0.15, fingers = 20 }", r"section \[foot\] must hold exactly the tables nfet and pfet"),
     ("nfet = 2.0\npfet = 1.5", "foot.nfet must hold exactly"),

@@ -7,8 +7,9 @@ from frieze_tile.errors import InputError
 
 KITS = ("sky130A", "ihp-sg13g2")
 ROLES = ("well", "diff", "tap", "poly", "local", "local_cut", "h", "h_cut", "v", "boundary")
-# device kinds of [mos] and the polarity each is drawn with; pre is the precharge pfet
-MOS_KINDS = {"nfet": "nfet", "pfet": "pfet", "pre": "pfet"}
+# device kinds of [mos] and the polarity each is drawn with; pre is the precharge pfet, and
+# foot_n and foot_p are FN and FP of the foot driver
+MOS_KINDS = {"nfet": "nfet", "pfet": "pfet", "pre": "pfet", "foot_n": "nfet", "foot_p": "pfet"}
 # rules that a threshold layer named in [mos] needs, after its role name
 THRESHOLD_RULES = ("width", "space", "gate_enclosure", "gate_space", "pdiff_space", "min_area", "fet_space",
                    "fet_sd_space")

@@ -1,4 +1,4 @@
-from frieze_tile.devices import mos
+from frieze_tile.devices import mos, tie
 from frieze_tile.errors import InputError
 from frieze_tile.primitives.common import Builder, landing_width, margins
 
@@ -9,73 +9,86 @@ PORTS = ("RWL", "RGND", "VDD", "VSS")
 def foot(lib, fp, grids, sizes, name=NAME):
     """The foot driver of one row, an inverter from RWL to RGND, one row high.
 
-    FN stands on the nfet band in the fingers of the foot's nfet size, and FP on the pfet band
-    over FN's first columns, so that every FP drain lies over an FN drain and joins it by a
-    local strap across the gap between the bands. Each gate runs straight up from FN to FP, and
-    a poly bridge in the gap joins them to one contact left of the devices, carried up to the
-    RWL track. FN's drains meet the RGND track by local cuts, FN's sources drop to VSS and FP's
-    sources rise to VDD."""
+    FP stands on the pfet band at the left side, whose neighbouring tap strip ties its well, and
+    FN on the nfet band right of FP, with a substrate tie at the right side, so that every FN
+    finger lies within the latch-up distance of a tie. Each device keeps its own gate length.
+    Their gates meet a poly bridge midway between the bands, which joins them to one contact left
+    of FP, carried up to the RWL track. Every drain meets the RGND track by local cuts, FP's
+    carried down past the bridge."""
     b = Builder(lib, fp, grids, name)
     r = b.rules
     kit = lib.kit
     fn, fpp = sizes["fn"], sizes["fp"]
-    nfet = mos(lib, "nfet", fn.w, [fn.l] * fn.fingers, [True] * (fn.fingers + 1))
-    pfet = mos(lib, "pfet", fpp.w, [fpp.l] * fpp.fingers, [True] * (fpp.fingers + 1))
+    nfet = mos(lib, "foot_n", fn.w, [fn.l] * fn.fingers, [True] * (fn.fingers + 1))
+    pfet = mos(lib, "foot_p", fpp.w, [fpp.l] * fpp.fingers, [True] * (fpp.fingers + 1))
     check_fit(kit, fp, sizes, nfet, pfet)
 
-    # the gate contact sits half a spacing from the left side, and both devices keep the
-    # contact rules from it and from the local strap that carries it up to RWL
+    # the gate contact sits half a spacing from the left side, and FP keeps the contact rules
+    # from it and from the local strap that carries it up to RWL
     half_cut = r["cut"] // 2
     land = landing_width(r) // 2
     cx = kit.snap(max(r["poly_space"] / 2 + half_cut + r["cut_poly_enclosure_end"],
                       r["local_space"] / 2 + land,
                       r["local_space"] / 2 + half_cut + r["local_cut_enclosure_end"]))
-    offset = centre(nfet.columns[0]) - centre(pfet.columns[0])
     n_margin, p_margin = margins(r)
-    # the first source strap is as wide as a via landing where the column is narrower
-    n_strap = min(nfet.columns[0][0], centre(nfet.columns[0]) - land)
     p_strap = min(pfet.columns[0][0], centre(pfet.columns[0]) - land)
-    xn = kit.snap(max(cx + half_cut + r["poly_cut_diff_space"],
-                      cx + half_cut + r["poly_cut_pdiff_space"] - offset,
-                      cx + land + r["local_space"] - n_strap,
-                      cx + land + r["local_space"] - p_strap - offset,
-                      n_margin, p_margin - offset))
-    xp = xn + offset
-    for i, column in enumerate(pfet.columns):
-        if xp + centre(column) != xn + centre(nfet.columns[i]):
-            raise ValueError(f"{name}: FP column {i} lies off FN's, so the drains cannot be strapped "
-                             f"straight across the gap")
-    width = kit.snap(max(xn + nfet.width + n_margin, xp + pfet.width + p_margin))
-    b.frame(width, nfets=True, pfets=True)
-    b.place(nfet.name, xn, fp.n_bottom)
+    xp = kit.snap(max(cx + half_cut + r["poly_cut_pdiff_space"], cx + land + r["local_space"] - p_strap, p_margin))
+
+    # FN's first source strap clears the drain strap that FP's last column carries down
+    last = pfet.columns[-1]
+    n_strap = min(nfet.columns[0][0], centre(nfet.columns[0]) - land)
+    xn = kit.snap(max(xp + max(last[2], centre(last) + land) + r["local_space"] - n_strap,
+                      xp + pfet.width + r["diff_space"]))
+
+    # the substrate tie clears FN's implant, and its threshold implant where the kit draws one
+    enc = r["implant_diff_enclosure"]
+    implant = 2 * enc if "nimp" in kit.layers else enc + r["implant_space"]
+    role = kit.mos["foot_n"].threshold
+    clear = [r["diff_space"], implant]
+    if role is not None:
+        clear.append(r[f"{role}_gate_enclosure"] + r[f"{role}_pdiff_space"])
+    xt = kit.snap(xn + nfet.width + max(clear))
+    ptap = tie(lib, "ptap", r["tap_width"], fp.n_top - fp.n_bottom)
+    width = kit.snap(xt + r["tap_width"] + n_margin)
+
+    b.frame(width, nfets=False, pfets=True)
+    if "nimp" in kit.layers:
+        split = kit.snap(xt - enc)
+        b.rect("nimp", 0, 0, split, fp.implant_n_top)
+        b.rect("pimp", split, 0, width, fp.implant_n_top)
     b.place(pfet.name, xp, fp.p_bottom)
+    b.place(nfet.name, xn, fp.n_bottom)
+    b.place(ptap.name, xt, fp.n_bottom)
+    if role is not None:
+        threshold(b, role, (xp, fp.p_bottom, pfet), (xn, fp.n_bottom, nfet))
 
     def col(dev, x, y, i):
         x0, y0, x1, y1 = dev.columns[i]
         return (x + x0, y + y0, x + x1, y + y1)
 
-    # sources to the rails, drains to RGND
+    # sources to the rails, drains to RGND, the tie to VSS
     b.pins["RGND"] = b.rgnd_track(0, width)
     for i in range(0, fn.fingers + 1, 2):
         b.rail_drop(col(nfet, xn, fp.n_bottom, i), "VSS")
     for i in range(0, fpp.fingers + 1, 2):
         b.rail_drop(col(pfet, xp, fp.p_bottom, i), "VDD")
     for i in range(1, fn.fingers + 1, 2):
-        x0, y0, x1, y1 = col(nfet, xn, fp.n_bottom, i)
-        if i <= fpp.fingers:
-            y1 = col(pfet, xp, fp.p_bottom, i)[3]
-            b.rect("local", x0, y0, x1, y1)
-        b.rgnd_drop((x0, y0, x1, y1))
+        b.rgnd_drop(col(nfet, xn, fp.n_bottom, i))
+    for i in range(1, fpp.fingers + 1, 2):
+        b.rgnd_drop(col(pfet, xp, fp.p_bottom, i))
+    x0, y0, x1, y1 = ptap.column
+    b.rail_drop((xt + x0, fp.n_bottom + y0, xt + x1, fp.n_bottom + y1), "VSS")
 
     # gates bridged in poly midway between the bands
     cy = kit.snap((fp.n_bottom + nfet.height + fp.p_bottom) / 2)
     half_poly = half_cut + r["cut_poly_enclosure"]
     pad = b.poly_contact(cx, cy, "x", "y")
-    gates = [(xn + g0, xn + g1) for g0, g1 in nfet.gates]
-    b.rect("poly", cx, cy - half_poly, gates[-1][1], cy + half_poly)
-    for i, (g0, g1) in enumerate(gates):
-        top = fp.p_bottom + pfet.poly_bottom if i < fpp.fingers else cy
-        b.rect("poly", g0, fp.n_bottom + nfet.poly_top, g1, top)
+    n_gates = [(xn + g0, xn + g1) for g0, g1 in nfet.gates]
+    b.rect("poly", cx, cy - half_poly, n_gates[-1][1], cy + half_poly)
+    for g0, g1 in n_gates:
+        b.rect("poly", g0, fp.n_bottom + nfet.poly_top, g1, cy)
+    for g0, g1 in pfet.gates:
+        b.rect("poly", xp + g0, cy, xp + g1, fp.p_bottom + pfet.poly_bottom)
 
     rwl = fp.tracks["RWL"]
     b.rect("local", pad[0], pad[1], pad[2], rwl)
@@ -85,6 +98,20 @@ def foot(lib, fp, grids, sizes, name=NAME):
     cell.ports = PORTS
     cell.directions = {"RGND": "OUTPUT"}
     return cell
+
+
+def threshold(b, role, *placed):
+    """One threshold implant box over both devices, so that the two boxes leave no gap between
+    the bands narrower than the layer's spacing. The box runs on to a cell edge that it nears
+    closer than half that spacing, to merge with the box of a row mirrored across the edge."""
+    boxes = [(x + t[0], y + t[1], x + t[2], y + t[3]) for x, y, dev in placed for t in (dev.threshold,)]
+    y0, y1 = min(box[1] for box in boxes), max(box[3] for box in boxes)
+    half = b.rules[f"{role}_space"] / 2
+    if y0 < half:
+        y0 = 0
+    if b.fp.height - y1 < half:
+        y1 = b.fp.height
+    b.rect(role, min(box[0] for box in boxes), y0, max(box[2] for box in boxes), y1)
 
 
 def centre(column):

@@ -55,7 +55,7 @@ OPTIONS = {
     "taps": "a foot at every tap strip of the row",
 }
 # FP of the kit's low-threshold pfet at its least length, tried where the standard FP cannot
-# restore RGND in time; the layout cannot draw it yet, because FP's gates continue FN's
+# restore RGND in time
 FP_LVT = "+fp_lvt"
 OPTIONS.update({f"{name}{FP_LVT}": f"{text}, FP of the kit's low-threshold pfet" for name, text in list(OPTIONS.items())})
 # RGND forced to this voltage for the foot's on-resistance
@@ -386,15 +386,21 @@ class Study:
             folder = self.folder / "parts" / f"fn{foot.fn}_fp{foot.fp}"
             self.parts_cache[key] = extract_parts(self.kit, self.sizes(foot), self.timing, folder)
         paths = dict(self.parts_cache[key])
-        if foot.layout == "end_lvt":
-            standard, lvt = LVT_NFET[self.kit.name]
-            paths["foot"] = swapped(paths["foot"], "sram8t_foot_lvt.spice", rf" {standard} ", f" {lvt} ")
+        # the foot is drawn with the designed devices and each option's devices are swapped into
+        # its extracted netlist; FP of the standard pfet takes FN's length, as the row's first
+        # foot cell drew it
+        unit = self.kit.spice.get("unit", "")
+        drawn_n, drawn_p = self.kit.mos["foot_n"].model, self.kit.mos["foot_p"].model
+        wanted_n = LVT_NFET[self.kit.name][1] if foot.layout == "end_lvt" else self.kit.mos["nfet"].model
         if foot.option.endswith(FP_LVT):
-            pre = self.kit.mos["pre"]
-            standard = self.kit.mos["pfet"].model
-            unit = self.kit.spice.get("unit", "")
-            paths["foot"] = swapped(paths["foot"], f"{paths['foot'].stem}_fp.spice",
-                                    rf" {standard} (.*) l=[0-9.]+{unit}", rf" {pre.model} \1 l={pre.min_l_nm / 1000:g}{unit}")
+            wanted_p, length = self.kit.mos["pre"].model, self.kit.mos["pre"].min_l_nm
+        else:
+            wanted_p, length = self.kit.mos["pfet"].model, self.base["fn"].l
+        if wanted_n != drawn_n:
+            paths["foot"] = swapped(paths["foot"], f"{paths['foot'].stem}_n.spice", rf" {drawn_n} ", f" {wanted_n} ")
+        if (wanted_p, length) != (drawn_p, self.base["fp"].l):
+            paths["foot"] = swapped(paths["foot"], f"{paths['foot'].stem}_p.spice", rf" {drawn_p} (.*) l=[0-9.]+{unit}",
+                                    rf" {wanted_p} \1 l={length / 1000:g}{unit}")
         return paths
 
     def row(self, foot, columns):
@@ -802,8 +808,7 @@ def kit_section(study, choices):
                    if found else f"misses {study.timing.precharge_min_ns:g} ns even with {top.fp} fingers")
         parts.append(f"No FP of the standard pfet restores RGND in time on the row of {choice.columns}, so FP of "
                      f"{pre.model} at its least length of {um(pre.min_l_nm)} um was tried in the testbench, with "
-                     f"the device swapped in the extracted foot: it {outcome}. The foot cell cannot draw this FP yet, "
-                     f"because FP's gates continue FN's at one length. Restore times of FP with {shown.fp} fingers:")
+                     f"the device swapped in the extracted foot: it {outcome}. Restore times of FP with {shown.fp} fingers:")
         parts.append(table(("corner", "restore (ns)"), rows))
 
     rows = [row for choice in choices for row in attempt_rows(study, choice)]

@@ -7,7 +7,7 @@ MACRO sram8t_foot
   CLASS CORE ;
   FOREIGN sram8t_foot 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 18.225 BY 3.67 ;
+  SIZE 25.435 BY 3.67 ;
   SYMMETRY X Y ;
   SITE sram8t_vcg_site ;
   PIN RWL
@@ -15,7 +15,7 @@ MACRO sram8t_foot
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 2.895 18.225 3.095 ;
+        RECT 0 2.895 25.435 3.095 ;
     END
   END RWL
   PIN RGND
@@ -23,7 +23,7 @@ MACRO sram8t_foot
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 1.255 18.225 1.455 ;
+        RECT 0 1.255 25.435 1.455 ;
     END
   END RGND
   PIN VDD
@@ -32,7 +32,7 @@ MACRO sram8t_foot
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0 3.335 18.225 3.67 ;
+        RECT 0 3.335 25.435 3.67 ;
     END
   END VDD
   PIN VSS
@@ -41,13 +41,11 @@ MACRO sram8t_foot
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0 0 18.225 0.335 ;
+        RECT 0 0 25.435 0.335 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.525 0.09 0.735 1.17 ;
-        RECT 1.545 0.09 1.755 1.17 ;
         RECT 2.565 0.09 2.775 1.17 ;
         RECT 3.585 0.09 3.795 1.17 ;
         RECT 4.605 0.09 4.815 1.17 ;
@@ -64,8 +62,13 @@ MACRO sram8t_foot
         RECT 15.825 0.09 16.035 1.17 ;
         RECT 16.845 0.09 17.055 1.17 ;
         RECT 17.865 0.09 18.075 1.17 ;
-        RECT 1.06 0.27 1.22 1.21 ;
-        RECT 2.08 0.27 2.24 1.21 ;
+        RECT 18.885 0.09 19.095 1.17 ;
+        RECT 19.905 0.09 20.115 1.17 ;
+        RECT 20.925 0.09 21.135 1.17 ;
+        RECT 21.945 0.09 22.155 1.17 ;
+        RECT 22.965 0.09 23.175 1.17 ;
+        RECT 23.985 0.09 24.195 1.17 ;
+        RECT 24.925 0.09 25.135 0.97 ;
         RECT 3.1 0.27 3.26 1.21 ;
         RECT 4.12 0.27 4.28 1.21 ;
         RECT 5.14 0.27 5.3 1.21 ;
@@ -81,6 +84,12 @@ MACRO sram8t_foot
         RECT 15.34 0.27 15.5 1.21 ;
         RECT 16.36 0.27 16.52 1.21 ;
         RECT 17.38 0.27 17.54 1.21 ;
+        RECT 18.4 0.27 18.56 1.21 ;
+        RECT 19.42 0.27 19.58 1.21 ;
+        RECT 20.44 0.27 20.6 1.21 ;
+        RECT 21.46 0.27 21.62 1.21 ;
+        RECT 22.48 0.27 22.64 1.21 ;
+        RECT 23.5 0.27 23.66 1.21 ;
         RECT 1.035 1.21 1.245 1.5 ;
         RECT 2.055 1.21 2.265 1.5 ;
         RECT 3.075 1.21 3.285 1.5 ;
@@ -98,12 +107,17 @@ MACRO sram8t_foot
         RECT 15.315 1.21 15.525 1.5 ;
         RECT 16.335 1.21 16.545 1.5 ;
         RECT 17.355 1.21 17.565 1.5 ;
-        RECT 1.06 1.5 1.22 3.28 ;
-        RECT 2.08 1.5 2.24 3.28 ;
+        RECT 18.375 1.21 18.585 1.5 ;
+        RECT 19.395 1.21 19.605 1.5 ;
+        RECT 20.415 1.21 20.625 1.5 ;
+        RECT 21.435 1.21 21.645 1.5 ;
+        RECT 22.455 1.21 22.665 1.5 ;
+        RECT 23.475 1.21 23.685 1.5 ;
+        RECT 1.06 1.5 1.22 3.36 ;
+        RECT 2.08 1.5 2.24 3.36 ;
         RECT 0.16 1.695 0.32 2.85 ;
         RECT 0.525 2.48 0.735 3.58 ;
         RECT 1.545 2.48 1.755 3.58 ;
-        RECT 2.565 2.48 2.775 3.58 ;
         RECT 0.135 2.85 0.345 3.14 ;
   END
 END sram8t_foot

@@ -7,7 +7,7 @@ MACRO sram8t_vcg_array_16x16
   CLASS BLOCK ;
   FOREIGN sram8t_vcg_array_16x16 0 0 ;
   ORIGIN 0.97 0.97 ;
-  SIZE 146.325 BY 71.67 ;
+  SIZE 153.535 BY 71.67 ;
   SYMMETRY X Y ;
   PIN WWL[15]
     DIRECTION INPUT ;
@@ -798,7 +798,7 @@ MACRO sram8t_vcg_array_16x16
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT -0.21 0 144.595 0.335 ;
+        RECT -0.21 0 151.805 0.335 ;
         RECT 5.93 0.335 6.13 0.545 ;
         RECT 12.6 0.335 12.8 0.545 ;
         RECT 19.27 0.335 19.47 0.545 ;
@@ -821,14 +821,14 @@ MACRO sram8t_vcg_array_16x16
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT -0.97 -0.97 145.355 70.7 ;
+        RECT -0.97 -0.97 152.565 70.7 ;
       LAYER Metal2 ;
         RECT -0.97 -0.97 -0.21 68.34 ;
-        RECT -0.21 -0.97 144.595 -0.21 ;
-        RECT 144.595 -0.97 145.355 68.34 ;
+        RECT -0.21 -0.97 151.805 -0.21 ;
+        RECT 151.805 -0.97 152.565 68.34 ;
         RECT -0.21 0.545 7.68 68.34 ;
         RECT 7.68 0.545 14.77 4.035 ;
-        RECT 14.77 0.545 144.595 68.34 ;
+        RECT 14.77 0.545 151.805 68.34 ;
         RECT 7.68 5.065 14.77 5.675 ;
         RECT 7.68 6.295 14.77 8.385 ;
         RECT 7.68 9.005 14.77 9.615 ;
@@ -861,10 +861,10 @@ MACRO sram8t_vcg_array_16x16
         RECT 7.68 57.675 14.77 59.765 ;
         RECT 7.68 60.385 14.77 60.995 ;
         RECT 7.68 62.025 14.77 67.72 ;
-        RECT -0.97 68.34 145.355 70.7 ;
+        RECT -0.97 68.34 152.565 70.7 ;
       LAYER Metal3 ;
-        RECT -0.97 -0.97 144.805 -0.21 ;
-        RECT 144.805 -0.97 145.355 0.545 ;
+        RECT -0.97 -0.97 152.015 -0.21 ;
+        RECT 152.015 -0.97 152.565 0.545 ;
         RECT -0.97 -0.21 -0.42 0.755 ;
         RECT -0.42 0.545 5.72 0.755 ;
         RECT 6.34 0.545 12.39 0.755 ;
@@ -884,11 +884,11 @@ MACRO sram8t_vcg_array_16x16
         RECT 103.38 0.545 109.43 0.755 ;
         RECT 110.05 0.545 116.1 0.755 ;
         RECT 116.72 0.545 122.77 0.755 ;
-        RECT 123.39 0.545 145.355 3.315 ;
+        RECT 123.39 0.545 152.565 3.315 ;
         RECT -0.97 0.755 123.39 3.315 ;
         RECT -0.97 3.315 69.195 3.46 ;
         RECT 69.195 3.315 69.44 8.385 ;
-        RECT 70.06 3.315 145.355 3.46 ;
+        RECT 70.06 3.315 152.565 3.46 ;
         RECT -0.97 3.46 9.835 4.035 ;
         RECT 10.965 3.46 13.995 4.035 ;
         RECT 14.615 3.46 16.505 4.035 ;
@@ -921,7 +921,7 @@ MACRO sram8t_vcg_array_16x16
         RECT 108.005 3.46 111.035 7.55 ;
         RECT 111.655 3.46 113.545 7.55 ;
         RECT 114.675 3.46 117.705 7.55 ;
-        RECT 118.325 3.46 145.355 69.915 ;
+        RECT 118.325 3.46 152.565 69.915 ;
         RECT -0.97 4.035 7.68 6.295 ;
         RECT 14.98 4.035 16.505 6.295 ;
         RECT 7.68 5.065 9.835 5.675 ;
@@ -995,7 +995,7 @@ MACRO sram8t_vcg_array_16x16
         RECT -0.97 62.025 14.98 67.72 ;
         RECT -0.97 67.72 7.47 68.34 ;
         RECT -0.97 68.34 69.44 69.915 ;
-        RECT -0.97 69.915 145.355 70.7 ;
+        RECT -0.97 69.915 152.565 70.7 ;
         RECT 3.375 0 3.575 0.545 ;
         RECT 3.885 0 4.085 0.545 ;
         RECT 7.535 0 7.735 0.545 ;

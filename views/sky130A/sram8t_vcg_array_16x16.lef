@@ -7,7 +7,7 @@ MACRO sram8t_vcg_array_16x16
   CLASS BLOCK ;
   FOREIGN sram8t_vcg_array_16x16 0 0 ;
   ORIGIN 1.04 1.04 ;
-  SIZE 120.485 BY 122.445 ;
+  SIZE 132.36 BY 122.445 ;
   SYMMETRY X Y ;
   PIN WWL[15]
     DIRECTION INPUT ;
@@ -798,7 +798,7 @@ MACRO sram8t_vcg_array_16x16
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT -0.14 0 118.545 0.295 ;
+        RECT -0.14 0 130.42 0.295 ;
         RECT 4.78 0.295 5.01 0.435 ;
         RECT 10.61 0.295 10.84 0.435 ;
         RECT 16.44 0.295 16.67 0.435 ;
@@ -821,14 +821,14 @@ MACRO sram8t_vcg_array_16x16
   END VSS
   OBS
       LAYER li1 ;
-        RECT -1.04 -1.04 119.445 121.405 ;
+        RECT -1.04 -1.04 131.32 121.405 ;
       LAYER met1 ;
         RECT -1.04 -1.04 -0.14 117.28 ;
-        RECT -0.14 -1.04 118.545 -0.14 ;
-        RECT 118.545 -1.04 119.445 117.28 ;
+        RECT -0.14 -1.04 130.42 -0.14 ;
+        RECT 130.42 -1.04 131.32 117.28 ;
         RECT -0.14 0.435 6.46 117.28 ;
         RECT 6.46 0.435 12.57 8.495 ;
-        RECT 12.57 0.435 118.545 117.28 ;
+        RECT 12.57 0.435 130.42 117.28 ;
         RECT 6.46 9.375 12.57 9.975 ;
         RECT 6.46 11.945 12.57 13.395 ;
         RECT 6.46 15.365 12.57 15.965 ;
@@ -861,10 +861,10 @@ MACRO sram8t_vcg_array_16x16
         RECT 6.46 100.635 12.57 102.085 ;
         RECT 6.46 104.055 12.57 104.655 ;
         RECT 6.46 105.535 12.57 116.77 ;
-        RECT -1.04 117.28 119.445 121.405 ;
+        RECT -1.04 117.28 131.32 121.405 ;
       LAYER met2 ;
-        RECT -1.04 -1.04 118.685 -0.14 ;
-        RECT 118.685 -1.04 119.445 0.435 ;
+        RECT -1.04 -1.04 130.56 -0.14 ;
+        RECT 130.56 -1.04 131.32 6.035 ;
         RECT -1.04 -0.14 -0.28 0.575 ;
         RECT -0.28 0.435 4.64 0.575 ;
         RECT 5.15 0.435 10.47 0.575 ;
@@ -884,11 +884,11 @@ MACRO sram8t_vcg_array_16x16
         RECT 89.08 0.435 94.4 0.575 ;
         RECT 94.91 0.435 100.23 0.575 ;
         RECT 100.74 0.435 106.06 0.575 ;
-        RECT 106.57 0.435 119.445 6.035 ;
+        RECT 106.57 0.435 130.56 6.035 ;
         RECT -1.04 0.575 106.57 6.035 ;
         RECT -1.04 6.035 59.83 6.195 ;
         RECT 59.83 6.035 59.955 12.81 ;
-        RECT 60.495 6.035 119.445 6.195 ;
+        RECT 60.495 6.035 131.32 6.195 ;
         RECT -1.04 6.195 8.12 8.495 ;
         RECT 8.66 6.195 8.68 8.495 ;
         RECT 9.22 6.195 11.88 8.495 ;
@@ -937,7 +937,7 @@ MACRO sram8t_vcg_array_16x16
         RECT 96.35 6.195 97.88 12.81 ;
         RECT 98.42 6.195 98.44 12.81 ;
         RECT 98.98 6.195 101.64 12.81 ;
-        RECT 102.18 6.195 119.445 120.515 ;
+        RECT 102.18 6.195 131.32 120.515 ;
         RECT -1.04 8.495 6.46 11.945 ;
         RECT 12.71 8.495 13.95 11.945 ;
         RECT 6.46 9.375 8.12 9.975 ;
@@ -1013,7 +1013,7 @@ MACRO sram8t_vcg_array_16x16
         RECT -1.04 105.535 12.71 116.77 ;
         RECT -1.04 116.77 6.32 117.28 ;
         RECT -1.04 117.28 59.955 120.515 ;
-        RECT -1.04 120.515 119.445 121.405 ;
+        RECT -1.04 120.515 131.32 121.405 ;
         RECT 2.43 0 2.69 0.435 ;
         RECT 2.99 0 3.25 0.435 ;
         RECT 6.19 0 6.45 0.435 ;

@@ -105,9 +105,9 @@ they were.
 | sram8t_vcg_cell, sram8t_vcg_dummy, sram8t_vcg_dummy_through | 5.83 x 6.335 um | 6.67 x 3.67 um |
 | sram8t_vcg_precharge | not drawn (sram8t_precharge serves) | 6.67 x 3.67 um |
 | sram8t_vcg_tap | 0.77 x 6.335 um | 1.22 x 3.67 um |
-| sram8t_foot | 9.615 x 6.335 um | 18.225 x 3.67 um |
-| sram8t_vcg_tile | 16.215 x 6.335 um | 26.115 x 3.67 um |
-| sram8t_vcg_array_16x16, guard ring included | 120.485 x 122.445 um | 146.325 x 71.67 um |
+| sram8t_foot | 21.49 x 6.335 um | 25.435 x 3.67 um |
+| sram8t_vcg_tile | 28.09 x 6.335 um | 33.325 x 3.67 um |
+| sram8t_vcg_array_16x16, guard ring included | 132.36 x 122.445 um | 153.535 x 71.67 um |
 
 sram8t_vcg_cell has the ports of sram8t_cell and RGND after RWL. RDG's source column meets the
 RGND track by local cuts where the two overlap (sky130A), or through a local strap up to the
@@ -117,20 +117,34 @@ to VSS by the strap that ties QB and the wordlines.
 
 sram8t_foot is the foot driver of one row: FN from RGND to VSS and FP from RGND to VDD, both
 gates on RWL. RWL and RGND lie on the cell's row tracks and reach both sides, so the foot abuts
-the end of a row. FN stands on the nfet band as one diffusion in the fingers of its size, and
-FP on the pfet band over FN's first columns, so that each FP drain is strapped straight down to
-the FN drain below it. Every finger is a device of its own in the schematic, and no device
-carries a multiplier. The tile places the tap strip between the cell and the foot, with RWL and
-RGND carried over it, so that the farthest diffusion of the foot lies within the latch-up
-distance of the strip's taps (18.4 um of 20 um on ihp-sg13g2).
+the end of a row. FP stands on the pfet band at the cell's left side, and FN on the nfet band
+right of it as one diffusion in the fingers of its size. Each keeps its own gate length, and
+their gates meet a poly bridge between the bands, which a contact left of FP joins to the RWL
+track. FP's drains are strapped down past the bridge to the RGND track, and FN's meet it where
+they overlap. A substrate tie to VSS stands at the foot's right side. The tile and the array
+place the tap strip left of the foot, with RWL and RGND carried over it, so FP's well is tied by
+the strip and every FN finger lies within the latch-up distance of the strip's p-tap or the
+foot's own. Every finger is a device of its own in the schematic, and no device carries a
+multiplier.
+
+FN and FP are the kit's foot devices, `[mos.foot_n]` and `[mos.foot_p]` of its technology file.
+On sky130A both are the low-threshold devices (sky130_fd_pr__nfet_01v8_lvt and
+sky130_fd_pr__pfet_01v8_lvt, whose least length is 0.35 um), under one lvtn box that covers
+both and runs on to a cell edge where a mirrored row's box faces it. The bitcell, the tap strips
+and the dummies keep the kit's standard devices. On ihp-sg13g2 they are sg13_lv_nmos and
+sg13_lv_pmos, because the kit has no low-threshold device among its low-voltage models.
 
 The foot's sizes are the table `[foot]` of `designs/<kit>.toml`. It holds `nfet` and `pfet`,
 each with the width of one finger (`w_um`), the length (`l_um`) and the number of fingers
-(`fingers`). Both must have the same length, and FP no more fingers than FN, because FP's gates
-continue FN's. A finger must fit its band of the row, and the build names the widest that fits
-when it does not. The sizes in the designs files are still the starting sizes (FN 40 um on
-sky130A and 30.6 um on ihp-sg13g2). Neither holds the read of a row of zeros, and the sizes that
-do cannot be drawn in the present foot cell, so they were not written there (see Foot sizing).
+(`fingers`). A finger must fit its band of the row, and the build names the widest that fits
+when it does not. The designs files hold the sizes that run foot-sizing-2 chose for a row of 16
+at its end (see Foot sizing).
+
+| kit | FN | FP |
+|---|---|---|
+| sky130A | 40 x 2.6/0.15 um, sky130_fd_pr__nfet_01v8_lvt | 3 x 2.6/0.35 um, sky130_fd_pr__pfet_01v8_lvt |
+| ihp-sg13g2 | 42 x 0.9/0.13 um, sg13_lv_nmos | 3 x 0.88/0.13 um, sg13_lv_pmos |
+
 A sizes file without `[foot]` builds the cells of release 1 only.
 
 ### The VCG array
@@ -267,18 +281,14 @@ on-resistance times the row's current, plus the wire's share) agrees with the si
 | ihp-sg13g2 | 16 | FN 42 | | 5 feet of FN 6 | FP 3 restores in 1.40 ns at ss, -40 C |
 | ihp-sg13g2 | 32 | misses, 0.812 with FN 50 at tt, -40 C | | 8 feet of FN 8 | FP 1 on each foot restores in 0.97 ns at ss, -40 C |
 
-Two limits of the present foot cell keep these sizes out of the designs files. The tile ties the
-foot's substrate by the one tap strip beside it, and a foot of more than 32 fingers on sky130A
-(14.82 um of the 15 um latch-up distance) or 37 fingers on ihp-sg13g2 (LU.b of the kit's rules)
-puts its far diffusion out of reach, while a row of 16 needs FN 40 of the low-threshold nfet on
-sky130A and FN 42 on ihp-sg13g2 at the row's end. FP's gates continue
-FN's at one length, so FP cannot be the low-threshold pfet, whose least length is 0.35 um. The
-foot recommended on both kits is therefore a small foot of the standard nfet at every tap strip
-of the row, which keeps every foot within reach of its strip's taps and leaves the wire between
-a cell and its foot at most half a segment long. On sky130A its pull-up must still be a
-low-threshold pfet of a length of its own, or a pull-up beside the foot, because the standard
-pfet cannot restore RGND within 4 ns at the cold corners. The sizes go into `[foot]` once the
-VCG array places a foot at every tap strip.
+The foot cell of run foot-sizing-2 could not draw these sizes. Its one tap strip tied the
+foot's substrate, so a foot of more than 32 fingers on sky130A (14.82 um of the 15 um latch-up
+distance) or 37 fingers on ihp-sg13g2 (LU.b of the kit's rules) put its far diffusion out of
+reach, and FP's gates continued FN's at one length, so FP could not be the low-threshold pfet.
+The present foot cell has a substrate tie of its own at its right side and draws FP at its own
+length, so the designs files now hold the end foot of the row of 16 on both kits, with FP of 3
+low-threshold fingers on sky130A. The rows of 32 of the macro need a foot at every tap strip,
+which the macro's row decoder and array will place.
 
 The fall of RGND from VDD when RWL rises couples QB down through the gate of RDG, and the pull-up
 restores it slowly at the cold corners. On sky130A a lone VCG cell on an ideal foot reads in
