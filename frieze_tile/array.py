@@ -243,8 +243,24 @@ def assemble(lib, fp, p, cells, family=RELEASE_ONE):
         for b in vdd_boundaries:
             a.h_via(cx, rail_centre[b])
 
+    # Every read current of a row leaves through its foot, and the VSS rails reach VSS only
+    # through the guard ring's local layer, so straps down the foot column join every VSS rail.
+    foot_x = p.foot_x()
+    vss_straps = []
+    if foot_x is not None:
+        vss_boundaries = [b for b in range(rows + 1) if b % 2 == 0]
+        pitch = 2 * (strap + r["v_space"])
+        first = foot_x + r["v_space"] // 2 + strap // 2
+        count = (p.width - r["v_space"] // 2 - strap // 2 - first) // pitch + 1
+        for i in range(count):
+            cx = lib.kit.snap(first + i * pitch)
+            vss_straps.append(a.box("v", cx - strap // 2, rail_centre[vss_boundaries[0]] - end, cx + strap // 2,
+                                    rail_centre[vss_boundaries[-1]] + end))
+            for b in vss_boundaries:
+                a.h_via(cx, rail_centre[b])
+
     ring = guard_ring(a, fp, p, rail_centre)
-    return a, straps, ring
+    return a, straps, vss_straps, ring
 
 
 def guard_ring(a, fp, p, rail_centre):
@@ -312,7 +328,7 @@ def array(lib, fp, cells, rows, cols, name, per_segment=None, family=RELEASE_ONE
     """Build array cell name in the library; returns its plan and its pins for the labels."""
     foot = cells[family.foot] if family.foot else None
     p = plan(lib, fp, cells[family.live], cells[family.tap], rows, cols, name, per_segment, foot)
-    a, straps, ring = assemble(lib, fp, p, cells, family)
+    a, straps, vss_straps, ring = assemble(lib, fp, p, cells, family)
     cell = cells[family.live]
     pins = {}
     first_live = next(x for kind, x, _ in p.columns if kind == LIVE)
@@ -341,5 +357,6 @@ def array(lib, fp, cells, rows, cols, name, per_segment=None, family=RELEASE_ONE
             pins[f"{net}[{index}]"] = ("v", (x + bx0, y0, x + bx1, y1))
 
     pins["VDD"] = straps[len(straps) // 2]
-    pins["VSS"] = ("h", (0, 0, p.width, fp.rail))
+    # VSS sits on a foot column strap where the array has one, beside the feet that sink the reads
+    pins["VSS"] = vss_straps[len(vss_straps) // 2] if vss_straps else ("h", (0, 0, p.width, fp.rail))
     return p, pins

@@ -134,7 +134,37 @@ def test_rgnd_of_each_row_reaches_its_foot_and_no_other_row(vcg_array):
         assert at_foot != probe((p.foot_x() + 100, p.track_y(k, fp.height - fp.rail // 2))), row
         nets[row] = at_foot
     assert len(set(nets.values())) == ROWS
-    assert probe(labels["VSS"]) not in nets.values()
+    assert probe((p.columns[1][1] + 100, fp.rail // 2)) not in nets.values()
+
+
+def test_vss_straps_at_the_feet_join_every_vss_rail(vcg_array):
+    kit, p, out = vcg_array
+    path = out / "gds" / f"{NAME}.gds"
+    layout, top = read_top(path)
+    labels = {s.text.string: (s.text.x, s.text.y) for s in top.shapes(layout.layer(*kit.labels["v"])).each()
+              if s.is_text()}
+    x, _ = labels["VSS"]
+    assert p.foot_x() < x < p.width
+
+    # traced through the metals only, so that the guard ring's local layer joins nothing
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    layers = {role: l2n.make_layer(layout.layer(*kit.layers[role]), role) for role in ("h", "h_cut", "v")}
+    for role in layers:
+        l2n.connect(layers[role])
+    l2n.connect(layers["h"], layers["h_cut"])
+    l2n.connect(layers["h_cut"], layers["v"])
+    l2n.extract_netlist()
+    fp = floorplan(kit, load_sizes(default_sizes_file(kit.name), kit), rgnd=True)
+
+    def net(point):
+        found = l2n.probe_net(layers["h"], kdb.DPoint(point[0] * layout.dbu, point[1] * layout.dbu))
+        assert found is not None, point
+        return found.cluster_id
+
+    bottom = net((x, fp.rail // 2))
+    for b in range(2, len(p.row_kinds), 2):
+        assert net((x, b * fp.height)) == bottom, b
+    assert net((x, fp.height)) != bottom
 
 
 def test_lef_names_the_rgnd_pins_as_outputs(vcg_array):

@@ -797,38 +797,17 @@ MACRO sram8t_vcg_array_16x16
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER Metal2 ;
-        RECT -0.21 0 151.805 0.335 ;
-        RECT 5.93 0.335 6.13 0.545 ;
-        RECT 12.6 0.335 12.8 0.545 ;
-        RECT 19.27 0.335 19.47 0.545 ;
-        RECT 25.94 0.335 26.14 0.545 ;
-        RECT 32.61 0.335 32.81 0.545 ;
-        RECT 40.5 0.335 40.7 0.545 ;
-        RECT 47.17 0.335 47.37 0.545 ;
-        RECT 53.84 0.335 54.04 0.545 ;
-        RECT 60.51 0.335 60.71 0.545 ;
-        RECT 67.18 0.335 67.38 0.545 ;
-        RECT 75.07 0.335 75.27 0.545 ;
-        RECT 81.74 0.335 81.94 0.545 ;
-        RECT 88.41 0.335 88.61 0.545 ;
-        RECT 95.08 0.335 95.28 0.545 ;
-        RECT 102.97 0.335 103.17 0.545 ;
-        RECT 109.64 0.335 109.84 0.545 ;
-        RECT 116.31 0.335 116.51 0.545 ;
-        RECT 122.98 0.335 123.18 0.545 ;
+      LAYER Metal3 ;
+        RECT 138.565 0.025 138.765 66.205 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
         RECT -0.97 -0.97 152.565 70.7 ;
       LAYER Metal2 ;
-        RECT -0.97 -0.97 -0.21 68.34 ;
-        RECT -0.21 -0.97 151.805 -0.21 ;
-        RECT 151.805 -0.97 152.565 68.34 ;
-        RECT -0.21 0.545 7.68 68.34 ;
-        RECT 7.68 0.545 14.77 4.035 ;
-        RECT 14.77 0.545 151.805 68.34 ;
+        RECT -0.97 -0.97 7.68 68.34 ;
+        RECT 7.68 -0.97 14.77 4.035 ;
+        RECT 14.77 -0.97 152.565 70.7 ;
         RECT 7.68 5.065 14.77 5.675 ;
         RECT 7.68 6.295 14.77 8.385 ;
         RECT 7.68 9.005 14.77 9.615 ;
@@ -861,195 +840,121 @@ MACRO sram8t_vcg_array_16x16
         RECT 7.68 57.675 14.77 59.765 ;
         RECT 7.68 60.385 14.77 60.995 ;
         RECT 7.68 62.025 14.77 67.72 ;
-        RECT -0.97 68.34 152.565 70.7 ;
+        RECT -0.97 68.34 14.77 70.7 ;
       LAYER Metal3 ;
-        RECT -0.97 -0.97 152.015 -0.21 ;
-        RECT 152.015 -0.97 152.565 0.545 ;
-        RECT -0.97 -0.21 -0.42 0.755 ;
-        RECT -0.42 0.545 5.72 0.755 ;
-        RECT 6.34 0.545 12.39 0.755 ;
-        RECT 13.01 0.545 19.06 0.755 ;
-        RECT 19.68 0.545 25.73 0.755 ;
-        RECT 26.35 0.545 32.4 0.755 ;
-        RECT 33.02 0.545 40.29 0.755 ;
-        RECT 40.91 0.545 46.96 0.755 ;
-        RECT 47.58 0.545 53.63 0.755 ;
-        RECT 54.25 0.545 60.3 0.755 ;
-        RECT 60.92 0.545 66.97 0.755 ;
-        RECT 67.59 0.545 74.86 0.755 ;
-        RECT 75.48 0.545 81.53 0.755 ;
-        RECT 82.15 0.545 88.2 0.755 ;
-        RECT 88.82 0.545 94.87 0.755 ;
-        RECT 95.49 0.545 102.76 0.755 ;
-        RECT 103.38 0.545 109.43 0.755 ;
-        RECT 110.05 0.545 116.1 0.755 ;
-        RECT 116.72 0.545 122.77 0.755 ;
-        RECT 123.39 0.545 152.565 3.315 ;
-        RECT -0.97 0.755 123.39 3.315 ;
-        RECT -0.97 3.315 69.195 3.46 ;
-        RECT 69.195 3.315 69.44 8.385 ;
-        RECT 70.06 3.315 152.565 3.46 ;
-        RECT -0.97 3.46 9.835 4.035 ;
+        RECT -0.97 -0.97 7.47 68.34 ;
+        RECT 7.47 -0.97 7.68 67.72 ;
+        RECT 7.68 -0.97 9.835 4.035 ;
+        RECT 9.835 -0.97 14.615 3.46 ;
+        RECT 14.615 -0.97 14.98 4.035 ;
+        RECT 14.98 -0.97 16.505 68.34 ;
+        RECT 16.505 -0.97 17.635 3.46 ;
+        RECT 17.635 -0.97 20.665 7.55 ;
+        RECT 20.665 -0.97 21.285 3.46 ;
+        RECT 21.285 -0.97 23.175 7.55 ;
+        RECT 23.175 -0.97 24.305 3.46 ;
+        RECT 24.305 -0.97 27.335 7.55 ;
+        RECT 27.335 -0.97 27.955 3.46 ;
+        RECT 27.955 -0.97 29.845 7.55 ;
+        RECT 29.845 -0.97 30.975 3.46 ;
+        RECT 30.975 -0.97 34.005 7.55 ;
+        RECT 34.005 -0.97 34.625 3.46 ;
+        RECT 34.625 -0.97 37.735 7.55 ;
+        RECT 37.735 -0.97 38.865 3.46 ;
+        RECT 38.865 -0.97 41.895 7.55 ;
+        RECT 41.895 -0.97 42.515 3.46 ;
+        RECT 42.515 -0.97 44.405 7.55 ;
+        RECT 44.405 -0.97 45.535 3.46 ;
+        RECT 45.535 -0.97 48.565 7.55 ;
+        RECT 48.565 -0.97 49.185 3.46 ;
+        RECT 49.185 -0.97 51.075 7.55 ;
+        RECT 51.075 -0.97 52.205 3.46 ;
+        RECT 52.205 -0.97 55.235 7.55 ;
+        RECT 55.235 -0.97 55.855 3.46 ;
+        RECT 55.855 -0.97 57.745 7.55 ;
+        RECT 57.745 -0.97 58.875 3.46 ;
+        RECT 58.875 -0.97 61.905 7.55 ;
+        RECT 61.905 -0.97 62.525 3.46 ;
+        RECT 62.525 -0.97 64.415 7.55 ;
+        RECT 64.415 -0.97 65.545 3.46 ;
+        RECT 65.545 -0.97 68.575 7.55 ;
+        RECT 68.575 -0.97 69.195 3.46 ;
+        RECT 69.195 -0.97 69.44 69.915 ;
+        RECT 69.44 -0.97 70.06 3.315 ;
+        RECT 70.06 -0.97 72.305 69.915 ;
+        RECT 72.305 -0.97 73.435 3.46 ;
+        RECT 73.435 -0.97 76.465 7.55 ;
+        RECT 76.465 -0.97 77.085 3.46 ;
+        RECT 77.085 -0.97 78.975 7.55 ;
+        RECT 78.975 -0.97 80.105 3.46 ;
+        RECT 80.105 -0.97 83.135 7.55 ;
+        RECT 83.135 -0.97 83.755 3.46 ;
+        RECT 83.755 -0.97 85.645 7.55 ;
+        RECT 85.645 -0.97 86.775 3.46 ;
+        RECT 86.775 -0.97 89.805 7.55 ;
+        RECT 89.805 -0.97 90.425 3.46 ;
+        RECT 90.425 -0.97 92.315 7.55 ;
+        RECT 92.315 -0.97 93.445 3.46 ;
+        RECT 93.445 -0.97 96.475 7.55 ;
+        RECT 96.475 -0.97 97.095 3.46 ;
+        RECT 97.095 -0.97 100.205 7.55 ;
+        RECT 100.205 -0.97 101.335 3.46 ;
+        RECT 101.335 -0.97 104.365 7.55 ;
+        RECT 104.365 -0.97 104.985 3.46 ;
+        RECT 104.985 -0.97 106.875 7.55 ;
+        RECT 106.875 -0.97 108.005 3.46 ;
+        RECT 108.005 -0.97 111.035 7.55 ;
+        RECT 111.035 -0.97 111.655 3.46 ;
+        RECT 111.655 -0.97 113.545 7.55 ;
+        RECT 113.545 -0.97 114.675 3.46 ;
+        RECT 114.675 -0.97 117.705 7.55 ;
+        RECT 117.705 -0.97 118.325 3.46 ;
+        RECT 118.325 -0.97 138.355 66.415 ;
+        RECT 138.355 -0.97 138.975 -0.185 ;
+        RECT 138.975 -0.97 152.565 66.415 ;
         RECT 10.965 3.46 13.995 4.035 ;
-        RECT 14.615 3.46 16.505 4.035 ;
-        RECT 17.635 3.46 20.665 7.55 ;
-        RECT 21.285 3.46 23.175 7.55 ;
-        RECT 24.305 3.46 27.335 7.55 ;
-        RECT 27.955 3.46 29.845 7.55 ;
-        RECT 30.975 3.46 34.005 7.55 ;
-        RECT 34.625 3.46 37.735 7.55 ;
-        RECT 38.865 3.46 41.895 7.55 ;
-        RECT 42.515 3.46 44.405 7.55 ;
-        RECT 45.535 3.46 48.565 7.55 ;
-        RECT 49.185 3.46 51.075 7.55 ;
-        RECT 52.205 3.46 55.235 7.55 ;
-        RECT 55.855 3.46 57.745 7.55 ;
-        RECT 58.875 3.46 61.905 7.55 ;
-        RECT 62.525 3.46 64.415 7.55 ;
-        RECT 65.545 3.46 68.575 7.55 ;
-        RECT 70.06 3.46 72.305 7.55 ;
-        RECT 73.435 3.46 76.465 7.55 ;
-        RECT 77.085 3.46 78.975 7.55 ;
-        RECT 80.105 3.46 83.135 7.55 ;
-        RECT 83.755 3.46 85.645 7.55 ;
-        RECT 86.775 3.46 89.805 7.55 ;
-        RECT 90.425 3.46 92.315 7.55 ;
-        RECT 93.445 3.46 96.475 7.55 ;
-        RECT 97.095 3.46 100.205 7.55 ;
-        RECT 101.335 3.46 104.365 7.55 ;
-        RECT 104.985 3.46 106.875 7.55 ;
-        RECT 108.005 3.46 111.035 7.55 ;
-        RECT 111.655 3.46 113.545 7.55 ;
-        RECT 114.675 3.46 117.705 7.55 ;
-        RECT 118.325 3.46 152.565 69.915 ;
-        RECT -0.97 4.035 7.68 6.295 ;
-        RECT 14.98 4.035 16.505 6.295 ;
         RECT 7.68 5.065 9.835 5.675 ;
         RECT 10.965 5.065 13.995 5.675 ;
         RECT 14.615 5.065 14.98 5.675 ;
-        RECT -0.97 6.295 9.835 7.55 ;
+        RECT 7.68 6.295 9.835 8.385 ;
         RECT 10.965 6.295 13.995 7.55 ;
-        RECT 14.615 6.295 16.505 7.55 ;
-        RECT -0.97 7.55 69.195 8.385 ;
-        RECT 70.06 7.55 118.325 69.915 ;
-        RECT -0.97 8.385 7.68 9.005 ;
-        RECT 14.98 8.385 69.44 68.34 ;
-        RECT -0.97 9.005 14.98 9.615 ;
-        RECT -0.97 9.615 7.68 10.645 ;
-        RECT -0.97 10.645 14.98 11.375 ;
-        RECT -0.97 11.375 7.68 12.405 ;
-        RECT -0.97 12.405 14.98 13.015 ;
-        RECT -0.97 13.015 7.68 13.635 ;
-        RECT -0.97 13.635 14.98 15.725 ;
-        RECT -0.97 15.725 7.68 16.345 ;
-        RECT -0.97 16.345 14.98 16.955 ;
-        RECT -0.97 16.955 7.68 17.985 ;
-        RECT -0.97 17.985 14.98 18.715 ;
-        RECT -0.97 18.715 7.68 19.745 ;
-        RECT -0.97 19.745 14.98 20.355 ;
-        RECT -0.97 20.355 7.68 20.975 ;
-        RECT -0.97 20.975 14.98 23.065 ;
-        RECT -0.97 23.065 7.68 23.685 ;
-        RECT -0.97 23.685 14.98 24.295 ;
-        RECT -0.97 24.295 7.68 25.325 ;
-        RECT -0.97 25.325 14.98 26.055 ;
-        RECT -0.97 26.055 7.68 27.085 ;
-        RECT -0.97 27.085 14.98 27.695 ;
-        RECT -0.97 27.695 7.68 28.315 ;
-        RECT -0.97 28.315 14.98 30.405 ;
-        RECT -0.97 30.405 7.68 31.025 ;
-        RECT -0.97 31.025 14.98 31.635 ;
-        RECT -0.97 31.635 7.68 32.665 ;
-        RECT -0.97 32.665 14.98 33.395 ;
-        RECT -0.97 33.395 7.68 34.425 ;
-        RECT -0.97 34.425 14.98 35.035 ;
-        RECT -0.97 35.035 7.68 35.655 ;
-        RECT -0.97 35.655 14.98 37.745 ;
-        RECT -0.97 37.745 7.68 38.365 ;
-        RECT -0.97 38.365 14.98 38.975 ;
-        RECT -0.97 38.975 7.68 40.005 ;
-        RECT -0.97 40.005 14.98 40.735 ;
-        RECT -0.97 40.735 7.68 41.765 ;
-        RECT -0.97 41.765 14.98 42.375 ;
-        RECT -0.97 42.375 7.68 42.995 ;
-        RECT -0.97 42.995 14.98 45.085 ;
-        RECT -0.97 45.085 7.68 45.705 ;
-        RECT -0.97 45.705 14.98 46.315 ;
-        RECT -0.97 46.315 7.68 47.345 ;
-        RECT -0.97 47.345 14.98 48.075 ;
-        RECT -0.97 48.075 7.68 49.105 ;
-        RECT -0.97 49.105 14.98 49.715 ;
-        RECT -0.97 49.715 7.68 50.335 ;
-        RECT -0.97 50.335 14.98 52.425 ;
-        RECT -0.97 52.425 7.68 53.045 ;
-        RECT -0.97 53.045 14.98 53.655 ;
-        RECT -0.97 53.655 7.68 54.685 ;
-        RECT -0.97 54.685 14.98 55.415 ;
-        RECT -0.97 55.415 7.68 56.445 ;
-        RECT -0.97 56.445 14.98 57.055 ;
-        RECT -0.97 57.055 7.68 57.675 ;
-        RECT -0.97 57.675 14.98 59.765 ;
-        RECT -0.97 59.765 7.68 60.385 ;
-        RECT -0.97 60.385 14.98 60.995 ;
-        RECT -0.97 60.995 7.68 62.025 ;
-        RECT -0.97 62.025 14.98 67.72 ;
-        RECT -0.97 67.72 7.47 68.34 ;
-        RECT -0.97 68.34 69.44 69.915 ;
-        RECT -0.97 69.915 152.565 70.7 ;
-        RECT 3.375 0 3.575 0.545 ;
-        RECT 3.885 0 4.085 0.545 ;
-        RECT 7.535 0 7.735 0.545 ;
-        RECT 10.045 0 10.245 0.545 ;
-        RECT 10.555 0 10.755 0.545 ;
-        RECT 14.205 0 14.405 0.545 ;
-        RECT 16.715 0 16.915 0.545 ;
-        RECT 17.225 0 17.425 0.545 ;
-        RECT 20.875 0 21.075 0.545 ;
-        RECT 23.385 0 23.585 0.545 ;
-        RECT 23.895 0 24.095 0.545 ;
-        RECT 27.545 0 27.745 0.545 ;
-        RECT 30.055 0 30.255 0.545 ;
-        RECT 30.565 0 30.765 0.545 ;
-        RECT 34.215 0 34.415 0.545 ;
-        RECT 37.945 0 38.145 0.545 ;
-        RECT 38.455 0 38.655 0.545 ;
-        RECT 42.105 0 42.305 0.545 ;
-        RECT 44.615 0 44.815 0.545 ;
-        RECT 45.125 0 45.325 0.545 ;
-        RECT 48.775 0 48.975 0.545 ;
-        RECT 51.285 0 51.485 0.545 ;
-        RECT 51.795 0 51.995 0.545 ;
-        RECT 55.445 0 55.645 0.545 ;
-        RECT 57.955 0 58.155 0.545 ;
-        RECT 58.465 0 58.665 0.545 ;
-        RECT 62.115 0 62.315 0.545 ;
-        RECT 64.625 0 64.825 0.545 ;
-        RECT 65.135 0 65.335 0.545 ;
-        RECT 68.785 0 68.985 0.545 ;
-        RECT 72.515 0 72.715 0.545 ;
-        RECT 73.025 0 73.225 0.545 ;
-        RECT 76.675 0 76.875 0.545 ;
-        RECT 79.185 0 79.385 0.545 ;
-        RECT 79.695 0 79.895 0.545 ;
-        RECT 83.345 0 83.545 0.545 ;
-        RECT 85.855 0 86.055 0.545 ;
-        RECT 86.365 0 86.565 0.545 ;
-        RECT 90.015 0 90.215 0.545 ;
-        RECT 92.525 0 92.725 0.545 ;
-        RECT 93.035 0 93.235 0.545 ;
-        RECT 96.685 0 96.885 0.545 ;
-        RECT 100.415 0 100.615 0.545 ;
-        RECT 100.925 0 101.125 0.545 ;
-        RECT 104.575 0 104.775 0.545 ;
-        RECT 107.085 0 107.285 0.545 ;
-        RECT 107.595 0 107.795 0.545 ;
-        RECT 111.245 0 111.445 0.545 ;
-        RECT 113.755 0 113.955 0.545 ;
-        RECT 114.265 0 114.465 0.545 ;
-        RECT 117.915 0 118.115 0.545 ;
-        RECT 120.425 0 120.625 0.545 ;
-        RECT 120.935 0 121.135 0.545 ;
-        RECT 124.585 0 124.785 0.545 ;
+        RECT 14.615 6.295 14.98 8.385 ;
+        RECT 9.835 7.55 14.615 8.385 ;
+        RECT 16.505 7.55 69.195 70.7 ;
+        RECT 72.305 7.55 118.325 70.7 ;
+        RECT 7.68 9.005 14.98 9.615 ;
+        RECT 7.68 10.645 14.98 11.375 ;
+        RECT 7.68 12.405 14.98 13.015 ;
+        RECT 7.68 13.635 14.98 15.725 ;
+        RECT 7.68 16.345 14.98 16.955 ;
+        RECT 7.68 17.985 14.98 18.715 ;
+        RECT 7.68 19.745 14.98 20.355 ;
+        RECT 7.68 20.975 14.98 23.065 ;
+        RECT 7.68 23.685 14.98 24.295 ;
+        RECT 7.68 25.325 14.98 26.055 ;
+        RECT 7.68 27.085 14.98 27.695 ;
+        RECT 7.68 28.315 14.98 30.405 ;
+        RECT 7.68 31.025 14.98 31.635 ;
+        RECT 7.68 32.665 14.98 33.395 ;
+        RECT 7.68 34.425 14.98 35.035 ;
+        RECT 7.68 35.655 14.98 37.745 ;
+        RECT 7.68 38.365 14.98 38.975 ;
+        RECT 7.68 40.005 14.98 40.735 ;
+        RECT 7.68 41.765 14.98 42.375 ;
+        RECT 7.68 42.995 14.98 45.085 ;
+        RECT 7.68 45.705 14.98 46.315 ;
+        RECT 7.68 47.345 14.98 48.075 ;
+        RECT 7.68 49.105 14.98 49.715 ;
+        RECT 7.68 50.335 14.98 52.425 ;
+        RECT 7.68 53.045 14.98 53.655 ;
+        RECT 7.68 54.685 14.98 55.415 ;
+        RECT 7.68 56.445 14.98 57.055 ;
+        RECT 7.68 57.675 14.98 59.765 ;
+        RECT 7.68 60.385 14.98 60.995 ;
+        RECT 7.68 62.025 14.98 67.72 ;
+        RECT 118.325 66.415 152.565 70.7 ;
+        RECT -0.97 68.34 16.505 70.7 ;
+        RECT 69.195 69.915 72.305 70.7 ;
         RECT 7.68 4.035 7.735 5.065 ;
         RECT 7.68 5.675 7.735 6.295 ;
         RECT 7.68 8.385 7.735 9.005 ;

@@ -797,38 +797,17 @@ MACRO sram8t_vcg_array_16x16
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met1 ;
-        RECT -0.14 0 130.42 0.295 ;
-        RECT 4.78 0.295 5.01 0.435 ;
-        RECT 10.61 0.295 10.84 0.435 ;
-        RECT 16.44 0.295 16.67 0.435 ;
-        RECT 22.27 0.295 22.5 0.435 ;
-        RECT 28.1 0.295 28.33 0.435 ;
-        RECT 34.7 0.295 34.93 0.435 ;
-        RECT 40.53 0.295 40.76 0.435 ;
-        RECT 46.36 0.295 46.59 0.435 ;
-        RECT 52.19 0.295 52.42 0.435 ;
-        RECT 58.02 0.295 58.25 0.435 ;
-        RECT 64.62 0.295 64.85 0.435 ;
-        RECT 70.45 0.295 70.68 0.435 ;
-        RECT 76.28 0.295 76.51 0.435 ;
-        RECT 82.11 0.295 82.34 0.435 ;
-        RECT 88.71 0.295 88.94 0.435 ;
-        RECT 94.54 0.295 94.77 0.435 ;
-        RECT 100.37 0.295 100.6 0.435 ;
-        RECT 106.2 0.295 106.43 0.435 ;
+      LAYER met2 ;
+        RECT 119.26 -0.01 119.52 114.19 ;
     END
   END VSS
   OBS
       LAYER li1 ;
         RECT -1.04 -1.04 131.32 121.405 ;
       LAYER met1 ;
-        RECT -1.04 -1.04 -0.14 117.28 ;
-        RECT -0.14 -1.04 130.42 -0.14 ;
-        RECT 130.42 -1.04 131.32 117.28 ;
-        RECT -0.14 0.435 6.46 117.28 ;
-        RECT 6.46 0.435 12.57 8.495 ;
-        RECT 12.57 0.435 130.42 117.28 ;
+        RECT -1.04 -1.04 6.46 117.28 ;
+        RECT 6.46 -1.04 12.57 8.495 ;
+        RECT 12.57 -1.04 131.32 121.405 ;
         RECT 6.46 9.375 12.57 9.975 ;
         RECT 6.46 11.945 12.57 13.395 ;
         RECT 6.46 15.365 12.57 15.965 ;
@@ -861,34 +840,14 @@ MACRO sram8t_vcg_array_16x16
         RECT 6.46 100.635 12.57 102.085 ;
         RECT 6.46 104.055 12.57 104.655 ;
         RECT 6.46 105.535 12.57 116.77 ;
-        RECT -1.04 117.28 131.32 121.405 ;
+        RECT -1.04 117.28 12.57 121.405 ;
       LAYER met2 ;
-        RECT -1.04 -1.04 130.56 -0.14 ;
-        RECT 130.56 -1.04 131.32 6.035 ;
-        RECT -1.04 -0.14 -0.28 0.575 ;
-        RECT -0.28 0.435 4.64 0.575 ;
-        RECT 5.15 0.435 10.47 0.575 ;
-        RECT 10.98 0.435 16.3 0.575 ;
-        RECT 16.81 0.435 22.13 0.575 ;
-        RECT 22.64 0.435 27.96 0.575 ;
-        RECT 28.47 0.435 34.56 0.575 ;
-        RECT 35.07 0.435 40.39 0.575 ;
-        RECT 40.9 0.435 46.22 0.575 ;
-        RECT 46.73 0.435 52.05 0.575 ;
-        RECT 52.56 0.435 57.88 0.575 ;
-        RECT 58.39 0.435 64.48 0.575 ;
-        RECT 64.99 0.435 70.31 0.575 ;
-        RECT 70.82 0.435 76.14 0.575 ;
-        RECT 76.65 0.435 81.97 0.575 ;
-        RECT 82.48 0.435 88.57 0.575 ;
-        RECT 89.08 0.435 94.4 0.575 ;
-        RECT 94.91 0.435 100.23 0.575 ;
-        RECT 100.74 0.435 106.06 0.575 ;
-        RECT 106.57 0.435 130.56 6.035 ;
-        RECT -1.04 0.575 106.57 6.035 ;
+        RECT -1.04 -1.04 131.32 -0.15 ;
+        RECT -1.04 -0.15 119.12 6.035 ;
+        RECT 119.66 -0.15 131.32 114.33 ;
         RECT -1.04 6.035 59.83 6.195 ;
         RECT 59.83 6.035 59.955 12.81 ;
-        RECT 60.495 6.035 131.32 6.195 ;
+        RECT 60.495 6.035 119.12 6.195 ;
         RECT -1.04 6.195 8.12 8.495 ;
         RECT 8.66 6.195 8.68 8.495 ;
         RECT 9.22 6.195 11.88 8.495 ;
@@ -937,7 +896,7 @@ MACRO sram8t_vcg_array_16x16
         RECT 96.35 6.195 97.88 12.81 ;
         RECT 98.42 6.195 98.44 12.81 ;
         RECT 98.98 6.195 101.64 12.81 ;
-        RECT 102.18 6.195 131.32 120.515 ;
+        RECT 102.18 6.195 119.12 114.33 ;
         RECT -1.04 8.495 6.46 11.945 ;
         RECT 12.71 8.495 13.95 11.945 ;
         RECT 6.46 9.375 8.12 9.975 ;
@@ -949,7 +908,7 @@ MACRO sram8t_vcg_array_16x16
         RECT 9.22 11.945 11.88 12.81 ;
         RECT 12.42 11.945 13.95 12.81 ;
         RECT -1.04 12.81 59.955 13.395 ;
-        RECT 60.495 12.81 102.18 120.515 ;
+        RECT 60.495 12.81 102.18 114.33 ;
         RECT -1.04 13.395 6.46 15.365 ;
         RECT 12.71 13.395 59.955 117.28 ;
         RECT -1.04 15.365 12.71 15.965 ;
@@ -1011,63 +970,10 @@ MACRO sram8t_vcg_array_16x16
         RECT -1.04 104.055 12.71 104.655 ;
         RECT -1.04 104.655 6.46 105.535 ;
         RECT -1.04 105.535 12.71 116.77 ;
+        RECT 60.495 114.33 131.32 120.515 ;
         RECT -1.04 116.77 6.32 117.28 ;
         RECT -1.04 117.28 59.955 120.515 ;
         RECT -1.04 120.515 131.32 121.405 ;
-        RECT 2.43 0 2.69 0.435 ;
-        RECT 2.99 0 3.25 0.435 ;
-        RECT 6.19 0 6.45 0.435 ;
-        RECT 8.26 0 8.52 0.435 ;
-        RECT 8.82 0 9.08 0.435 ;
-        RECT 12.02 0 12.28 0.435 ;
-        RECT 14.09 0 14.35 0.435 ;
-        RECT 14.65 0 14.91 0.435 ;
-        RECT 17.85 0 18.11 0.435 ;
-        RECT 19.92 0 20.18 0.435 ;
-        RECT 20.48 0 20.74 0.435 ;
-        RECT 23.68 0 23.94 0.435 ;
-        RECT 25.75 0 26.01 0.435 ;
-        RECT 26.31 0 26.57 0.435 ;
-        RECT 29.51 0 29.77 0.435 ;
-        RECT 32.35 0 32.61 0.435 ;
-        RECT 32.91 0 33.17 0.435 ;
-        RECT 36.11 0 36.37 0.435 ;
-        RECT 38.18 0 38.44 0.435 ;
-        RECT 38.74 0 39 0.435 ;
-        RECT 41.94 0 42.2 0.435 ;
-        RECT 44.01 0 44.27 0.435 ;
-        RECT 44.57 0 44.83 0.435 ;
-        RECT 47.77 0 48.03 0.435 ;
-        RECT 49.84 0 50.1 0.435 ;
-        RECT 50.4 0 50.66 0.435 ;
-        RECT 53.6 0 53.86 0.435 ;
-        RECT 55.67 0 55.93 0.435 ;
-        RECT 56.23 0 56.49 0.435 ;
-        RECT 59.43 0 59.69 0.435 ;
-        RECT 62.27 0 62.53 0.435 ;
-        RECT 62.83 0 63.09 0.435 ;
-        RECT 66.03 0 66.29 0.435 ;
-        RECT 68.1 0 68.36 0.435 ;
-        RECT 68.66 0 68.92 0.435 ;
-        RECT 71.86 0 72.12 0.435 ;
-        RECT 73.93 0 74.19 0.435 ;
-        RECT 74.49 0 74.75 0.435 ;
-        RECT 77.69 0 77.95 0.435 ;
-        RECT 79.76 0 80.02 0.435 ;
-        RECT 80.32 0 80.58 0.435 ;
-        RECT 83.52 0 83.78 0.435 ;
-        RECT 86.36 0 86.62 0.435 ;
-        RECT 86.92 0 87.18 0.435 ;
-        RECT 90.12 0 90.38 0.435 ;
-        RECT 92.19 0 92.45 0.435 ;
-        RECT 92.75 0 93.01 0.435 ;
-        RECT 95.95 0 96.21 0.435 ;
-        RECT 98.02 0 98.28 0.435 ;
-        RECT 98.58 0 98.84 0.435 ;
-        RECT 101.78 0 102.04 0.435 ;
-        RECT 103.85 0 104.11 0.435 ;
-        RECT 104.41 0 104.67 0.435 ;
-        RECT 107.61 0 107.87 0.435 ;
         RECT 8.26 13.395 8.52 15.365 ;
         RECT 8.82 13.395 9.08 15.365 ;
         RECT 12.02 13.395 12.28 15.365 ;
