@@ -1,5 +1,5 @@
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from frieze_tile.errors import InputError
@@ -12,6 +12,11 @@ EXTRA_KEYS = {"pre": ("fingers",)}
 # the foot driver's devices in [foot], by their key there: (role, kind)
 FOOT = {"nfet": ("fn", "foot_n"), "pfet": ("fp", "foot_p")}
 FOOT_KEYS = ("w_um", "l_um", "fingers")
+# the logic cells of the periphery in [logic], by their key there; a pfet may be the kit's
+# standard pfet or its [mos.pre] device
+LOGIC = ("inv", "nand2", "nand3", "dff")
+LOGIC_KEYS = ("fingers", "nfet", "pfet")
+LOGIC_PFETS = ("pfet", "pre")
 
 
 @dataclass(frozen=True)
@@ -22,9 +27,21 @@ class Size:
 
 
 @dataclass(frozen=True)
+class Logic:
+    """One logic cell's devices: every nfet and every pfet of it has the same finger, and fingers
+    counts the fingers of each device of the cell's driving stage."""
+
+    nfet: Size
+    pfet: Size
+    pfet_kind: str
+    fingers: int
+
+
+@dataclass(frozen=True)
 class Sizes:
     path: str
     devices: dict
+    logic: dict = field(default_factory=dict)
 
     def __getitem__(self, role):
         return self.devices[role]
@@ -78,6 +95,35 @@ def _foot(path, entry, kit):
     return found
 
 
+def _logic(path, entry, kit):
+    """The logic cells of the [logic] table. Every gate of a cell runs straight across both bands,
+    so its nfet and pfet have one length."""
+    if not isinstance(entry, dict) or set(entry) != set(LOGIC):
+        raise InputError(f"sizes file {path}: section [logic] must hold exactly the tables {', '.join(LOGIC)}")
+    found = {}
+    for cell in LOGIC:
+        table = entry[cell]
+        where = f"logic.{cell}"
+        if not isinstance(table, dict) or set(table) != set(LOGIC_KEYS):
+            raise InputError(f"sizes file {path}: {where} must hold exactly fingers, nfet and pfet")
+        fingers = _fingers(path, where, table["fingers"])
+        nfet, pfet = table["nfet"], table["pfet"]
+        if not isinstance(nfet, dict) or set(nfet) != {"w_um", "l_um"}:
+            raise InputError(f"sizes file {path}: {where}.nfet must hold exactly w_um and l_um")
+        if not isinstance(pfet, dict) or set(pfet) != {"kind", "w_um", "l_um"}:
+            raise InputError(f"sizes file {path}: {where}.pfet must hold exactly kind, w_um and l_um")
+        if pfet["kind"] not in LOGIC_PFETS:
+            raise InputError(f"sizes file {path}: {where}.pfet.kind must be one of {', '.join(LOGIC_PFETS)}, "
+                             f"got {pfet['kind']!r}")
+        n = _size(path, f"{where}.nfet", "nfet", nfet, kit)
+        p = _size(path, f"{where}.pfet", pfet["kind"], pfet, kit)
+        if n.l != p.l:
+            raise InputError(f"sizes file {path}: {where}.nfet.l_um and {where}.pfet.l_um must be equal, because "
+                             f"every gate of the cell runs straight across both bands")
+        found[cell] = Logic(n, p, pfet["kind"], fingers)
+    return found
+
+
 def load_sizes(path, kit):
     path = Path(path)
     if not path.is_file():
@@ -101,9 +147,12 @@ def load_sizes(path, kit):
                          f"stack is one diffusion")
     if "foot" in data:
         devices.update(_foot(path, data["foot"], kit))
+    logic = _logic(path, data["logic"], kit) if "logic" in data else {}
+    for cell, entry in logic.items():
+        devices[f"{cell}_n"], devices[f"{cell}_p"] = entry.nfet, entry.pfet
     if "timing" in data:
         timing_from(data["timing"], f"sizes file {path}")
-    unknown = set(data) - set(ROLES) - {"kit", "foot", "timing"}
+    unknown = set(data) - set(ROLES) - {"kit", "foot", "logic", "timing"}
     if unknown:
         raise InputError(f"sizes file {path} has unknown sections {', '.join(sorted(unknown))}")
-    return Sizes(str(path), devices)
+    return Sizes(str(path), devices, logic)
