@@ -49,6 +49,127 @@ def foot_devices(sizes):
             + tuple((f"FP{i}", "foot_p", "fp", "RGND", "RWL", "VDD") for i in range(sizes["fp"].fingers)))
 
 
+# Logic stages: the nets of the nfet and of the pfet diffusion regions, left to right, and the
+# input on each gate between them. The layout draws every stage in this order, so A lies next to
+# VSS in a NAND's nfet stack.
+NAND2 = (("VSS", "X1", "Y"), ("VDD", "Y", "VDD"), ("A", "B"))
+NAND3 = (("VSS", "X1", "X2", "Y"), ("VDD", "Y", "VDD", "Y"), ("A", "B", "C"))
+LOGIC_PORTS = {"inv": ("A", "Y", "VDD", "VSS"), "nand2": ("A", "B", "Y", "VDD", "VSS"),
+               "nand3": ("A", "B", "C", "Y", "VDD", "VSS"), "dff": ("D", "CLK", "Q", "VDD", "VSS")}
+SUPPLIES = ("VDD", "VSS")
+
+
+def inverter(fingers):
+    """An inverter stage of fingers gates on A, its outputs at every other region."""
+    n = tuple("Y" if i % 2 else "VSS" for i in range(fingers + 1))
+    p = tuple("Y" if i % 2 else "VDD" for i in range(fingers + 1))
+    return n, p, ("A",) * fingers
+
+
+def dff_stages(fingers):
+    """The rising-edge flip-flop of six NAND gates: two input latches, N1 with N2 and N3 with N4,
+    steer the output latch QI with QB, and an inverter of QB drives Q. While CLK is low N2 and N3
+    are high and the output latch holds."""
+    # the order and the inputs of each gate keep the flip-flop's nets on three track heights,
+    # which is all that the row of ihp-sg13g2 leaves between its bands
+    return (
+        ("G1_", NAND2, {"A": "N4", "B": "N2", "Y": "N1"}),
+        ("G2_", NAND2, {"A": "N1", "B": "CLK", "Y": "N2"}),
+        ("G3_", NAND3, {"A": "CLK", "B": "N2", "C": "N4", "Y": "N3"}),
+        ("G4_", NAND2, {"A": "N3", "B": "D", "Y": "N4"}),
+        ("G5_", NAND2, {"A": "N2", "B": "QB", "Y": "QI"}),
+        ("G6_", NAND2, {"A": "QI", "B": "N3", "Y": "QB"}),
+        ("G7_", inverter(fingers), {"A": "QB", "Y": "Q"}),
+    )
+
+
+def logic_stages(cell, fingers):
+    """The stages of a logic cell, each as (prefix, stage, nets). A NAND of more than one finger is
+    that many NAND stages side by side, each with its own stack."""
+    if cell == "inv":
+        return (("", inverter(fingers), {}),)
+    if cell == "dff":
+        return dff_stages(fingers)
+    stage = {"nand2": NAND2, "nand3": NAND3}[cell]
+    if fingers == 1:
+        return (("", stage, {}),)
+    return tuple((f"C{i}_", stage, {}) for i in range(fingers))
+
+
+def stage_net(prefix, nets, name):
+    if name in nets:
+        return nets[name]
+    if name in SUPPLIES or not prefix or name in LOGIC_PORTS["nand3"]:
+        return name
+    return prefix + name
+
+
+def logic_devices(sizes, cell, fingers=None):
+    """Every finger of a logic cell as a device of its own, from the stages that its layout draws."""
+    entry = sizes.logic[cell]
+    fingers = entry.fingers if fingers is None else fingers
+    devices = []
+    for prefix, (n_regions, p_regions, gates), nets in logic_stages(cell, fingers):
+        for band, kind, regions in (("N", "nfet", n_regions), ("P", entry.pfet_kind, p_regions)):
+            role = f"{cell}_{band.lower()}"
+            for i, gate in enumerate(gates):
+                devices.append((f"{prefix}{band}{i}", kind, role, stage_net(prefix, nets, regions[i + 1]),
+                                stage_net(prefix, nets, gate), stage_net(prefix, nets, regions[i])))
+    return tuple(devices)
+
+
+# The rows block that the checks read: every logic cell stands beside itself and beside each
+# other cell once in each order, between tap strips at most two dozen um apart, so that every
+# diffusion lies within the latch-up distance of a tap.
+LOGIC_ROWS = "sram8t_logic_rows"
+ROW_GROUPS = (("inv", "inv", "nand2", "inv", "nand3", "inv", "dff"), ("dff", "nand2", "nand2", "nand3", "nand2"),
+              ("nand2", "dff", "nand3", "nand3"), ("dff", "dff"), ("nand3", "dff", "inv"))
+LOGIC_ROW_COUNT = 3
+
+
+def row_kinds():
+    """The cells of one row of the rows block, left to right, with a tap strip before every group."""
+    kinds = []
+    for group in ROW_GROUPS:
+        kinds += ["tap", *group]
+    return kinds + ["tap"]
+
+
+def row_pin(row, slot, port):
+    return port if port in SUPPLIES else f"R{row}C{slot}_{port}"
+
+
+def logic_rows_subckt(kit, sizes):
+    """The rows block: every logic cell of each row, its ports named after its row and slot."""
+    lines = [subckt(kit, sizes, f"sram8t_{cell}") for cell in LOGIC_PORTS]
+    ports, instances = [], []
+    for row in range(LOGIC_ROW_COUNT):
+        for slot, kind in enumerate(row_kinds()):
+            if kind == "tap":
+                continue
+            nets = [row_pin(row, slot, port) for port in LOGIC_PORTS[kind]]
+            ports += [net for net in nets if net not in SUPPLIES]
+            instances.append(f"XR{row}C{slot} {' '.join(nets)} sram8t_{kind}")
+    lines.append(f".subckt {LOGIC_ROWS} {' '.join(ports + list(SUPPLIES))}")
+    return "\n".join(lines + instances + [f".ends {LOGIC_ROWS}\n"])
+
+
+def logic_name(sizes, cell, fingers=None):
+    """sram8t_<cell> at the fingers of its sizes, and sram8t_<cell>_x<fingers> at any other count."""
+    if fingers is None or fingers == sizes.logic[cell].fingers:
+        return f"sram8t_{cell}"
+    return f"sram8t_{cell}_x{fingers}"
+
+
+def logic_variant(name):
+    """The cell and the finger count of a logic cell of another size, or None."""
+    for cell in LOGIC_PORTS:
+        stem = f"sram8t_{cell}_x"
+        if name.startswith(stem) and name[len(stem):].isdigit() and int(name[len(stem):]) > 0:
+            return cell, int(name[len(stem):])
+    return None
+
+
 # cell: ports, and its devices or a function of the sizes that gives them
 TOPOLOGY = {
     "sram8t_xhalf": (("G", "D", "VDD", "VSS"), (
@@ -75,9 +196,24 @@ TOPOLOGY = {
     "sram8t_vcg_tap": (("VDD", "VSS"), ()),
     "sram8t_foot": (FOOT_PORTS, foot_devices),
     "sram8t_vcg_tile": (VCG_CELL_PORTS, lambda sizes: VCG_BITCELL + foot_devices(sizes)),
+    "sram8t_inv": (LOGIC_PORTS["inv"], lambda sizes: logic_devices(sizes, "inv")),
+    "sram8t_nand2": (LOGIC_PORTS["nand2"], lambda sizes: logic_devices(sizes, "nand2")),
+    "sram8t_nand3": (LOGIC_PORTS["nand3"], lambda sizes: logic_devices(sizes, "nand3")),
+    "sram8t_dff": (LOGIC_PORTS["dff"], lambda sizes: logic_devices(sizes, "dff")),
 }
 
 BODY = {"nfet": "VSS", "pfet": "VDD", "pre": "VDD", "foot_n": "VSS", "foot_p": "VDD"}
+
+
+def topology(name):
+    """Ports and devices of a cell of TOPOLOGY, or of a logic cell of another size."""
+    if name in TOPOLOGY:
+        return TOPOLOGY[name]
+    variant = logic_variant(name)
+    if variant is None:
+        raise KeyError(f"no topology for cell {name}")
+    cell, fingers = variant
+    return LOGIC_PORTS[cell], lambda sizes: logic_devices(sizes, cell, fingers)
 
 
 def um(nm):
@@ -91,7 +227,7 @@ def device(kit, sizes, dev, kind, role, d, g, s):
 
 
 def subckt(kit, sizes, name):
-    ports, devices = TOPOLOGY[name]
+    ports, devices = topology(name)
     if callable(devices):
         devices = devices(sizes)
     lines = [f".subckt {name} {' '.join(ports)}"]
@@ -158,5 +294,6 @@ def write_array_schematic(kit, sizes, name, rows, cols, path, family=RELEASE_ONE
 
 
 def write_schematic(kit, sizes, name, path):
-    text = f"* {name}, {kit.name}, written by frieze_tile.netlist from {Path(sizes.path).name}\n" + subckt(kit, sizes, name)
+    body = logic_rows_subckt(kit, sizes) if name == LOGIC_ROWS else subckt(kit, sizes, name)
+    text = f"* {name}, {kit.name}, written by frieze_tile.netlist from {Path(sizes.path).name}\n" + body
     write_atomic(path, lambda tmp: open(tmp, "w").write(text))
