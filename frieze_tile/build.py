@@ -8,10 +8,12 @@ from frieze_tile.floorplan import floorplan
 from frieze_tile.grids import technology
 from frieze_tile.kits import load_kit
 from frieze_tile.layout import Library
-from frieze_tile.netlist import array_ports, write_array_schematic, write_schematic
+from frieze_tile.netlist import LOGIC_ROWS, array_ports, write_array_schematic, write_schematic
 from frieze_tile.primitives.foot import foot
+from frieze_tile.primitives.logic import logic_cell, logic_rows
 from frieze_tile.primitives.precharge import precharge
-from frieze_tile.sizes import default_sizes_file, load_sizes
+from frieze_tile.primitives.tap import tap
+from frieze_tile.sizes import LOGIC, default_sizes_file, load_sizes
 from frieze_tile.views.lef import block_lef, macro_lef, site_lef, write_lef
 
 ROW_CELLS = ("sram8t_xhalf", "sram8t_wpair", "sram8t_rstack", "sram8t_tap", "sram8t_cell",
@@ -24,6 +26,10 @@ VCG_PRECHARGE = "sram8t_vcg_precharge"
 VCG_BLOCKS = ("sram8t_vcg_tile",)
 VCG_ARRAYS = (("sram8t_vcg_array_16x16", 16, 16),)
 VCG_SITE = "sram8t_vcg_site"
+# the logic cells of the periphery, one VCG row high, and the block of their rows that the
+# checks read
+LOGIC_CELLS = tuple(f"sram8t_{cell}" for cell in LOGIC)
+LOGIC_BLOCKS = (LOGIC_ROWS,)
 # arrays of every build, as (name, rows, columns); the column is an array one live column wide
 ARRAYS = (("sram8t_col16", 16, 1), ("sram8t_array_8x8", 8, 8), ("sram8t_array_12x8", 12, 8),
           ("sram8t_array_13x9", 13, 9), ("sram8t_array_16x16", 16, 16))
@@ -54,7 +60,7 @@ def array_name(rows, cols):
 
 def cell_list(text, arrays):
     cells = (ROW_CELLS + BLOCKS + tuple(name for name, _, _ in arrays + SLICES) + VCG_ROW_CELLS
-             + (VCG_PRECHARGE,) + VCG_BLOCKS + tuple(name for name, _, _ in VCG_ARRAYS))
+             + (VCG_PRECHARGE,) + VCG_BLOCKS + tuple(name for name, _, _ in VCG_ARRAYS) + LOGIC_CELLS + LOGIC_BLOCKS)
     if text is None:
         return cells
     names = tuple(n for n in text.split(",") if n)
@@ -120,6 +126,21 @@ def vcg_family(kit, sizes):
     return lib, fp, cells, family
 
 
+def logic_family(kit, sizes):
+    """The logic cells in a library of their own, on the floorplan of the VCG cells, with the rows
+    block, whose tap strips are the VCG tap strip."""
+    if not sizes.logic:
+        raise InputError(f"sizes file {sizes.path} has no [logic] section, which the logic cells need")
+    fp = floorplan(kit, sizes, rgnd=True)
+    lib = Library(kit)
+    grids = technology(lib, fp)
+    cells = {name: logic_cell(lib, fp, sizes, cell) for cell, name in zip(LOGIC, LOGIC_CELLS)}
+    parts = {cell: cells[name] for cell, name in zip(LOGIC, LOGIC_CELLS)}
+    parts["tap"] = tap(lib, fp, grids, sizes, name="sram8t_vcg_tap")
+    _, _, pins = logic_rows(lib, fp, parts)
+    return lib, fp, cells, pins
+
+
 def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
     """Generate every cell of one kit, or only the cells named, after all inputs are checked."""
     kit = load_kit(kit_name)
@@ -177,6 +198,20 @@ def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
             write_lef(root / "lef" / f"{name}.lef", block_lef(vcg_lib, name, pins, ports, {"RGND": "OUTPUT"}))
             write_array_schematic(kit, sizes, name, array_rows, array_cols, root / "spice" / f"{name}.spice", family)
             built[name] = plan
+    if set(wanted) & set(LOGIC_CELLS + LOGIC_BLOCKS):
+        logic_lib, logic_fp, logic, rows_pins = logic_family(kit, sizes)
+        for name, cell in logic.items():
+            if name not in wanted:
+                continue
+            logic_lib.write(name, root / "gds" / f"{name}.gds", cell.pins)
+            write_schematic(kit, sizes, name, root / "spice" / f"{name}.spice")
+            write_lef(root / "lef" / f"{name}.lef", macro_lef(logic_lib, cell, site=VCG_SITE))
+            built[name] = cell
+        write_lef(root / "lef" / f"{VCG_SITE}.lef", site_lef(kit, logic_fp.height, VCG_SITE))
+        if LOGIC_ROWS in wanted:
+            logic_lib.write(LOGIC_ROWS, root / "gds" / f"{LOGIC_ROWS}.gds", rows_pins)
+            write_schematic(kit, sizes, LOGIC_ROWS, root / "spice" / f"{LOGIC_ROWS}.spice")
+            built[LOGIC_ROWS] = rows_pins
     for name, array_rows, array_cols in arrays + SLICES:
         if name not in wanted:
             continue
