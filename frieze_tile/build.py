@@ -10,7 +10,7 @@ from frieze_tile.kits import load_kit
 from frieze_tile.layout import Library
 from frieze_tile.netlist import LOGIC_ROWS, array_ports, write_array_schematic, write_schematic
 from frieze_tile.primitives.foot import foot
-from frieze_tile.primitives.logic import logic_cell, logic_rows
+from frieze_tile.primitives.logic import logic_cell, logic_rows, row_groups
 from frieze_tile.primitives.precharge import precharge
 from frieze_tile.primitives.tap import tap
 from frieze_tile.sizes import LOGIC, default_sizes_file, load_sizes
@@ -137,8 +137,9 @@ def logic_family(kit, sizes):
     cells = {name: logic_cell(lib, fp, sizes, cell) for cell, name in zip(LOGIC, LOGIC_CELLS)}
     parts = {cell: cells[name] for cell, name in zip(LOGIC, LOGIC_CELLS)}
     parts["tap"] = tap(lib, fp, grids, sizes, name="sram8t_vcg_tap")
-    _, _, pins = logic_rows(lib, fp, parts)
-    return lib, fp, cells, pins
+    groups = row_groups(kit, parts)
+    _, pins = logic_rows(lib, fp, parts, groups)
+    return lib, fp, cells, (groups, pins)
 
 
 def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
@@ -199,7 +200,7 @@ def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
             write_array_schematic(kit, sizes, name, array_rows, array_cols, root / "spice" / f"{name}.spice", family)
             built[name] = plan
     if set(wanted) & set(LOGIC_CELLS + LOGIC_BLOCKS):
-        logic_lib, logic_fp, logic, rows_pins = logic_family(kit, sizes)
+        logic_lib, logic_fp, logic, (groups, rows_pins) = logic_family(kit, sizes)
         for name, cell in logic.items():
             if name not in wanted:
                 continue
@@ -210,7 +211,7 @@ def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
         write_lef(root / "lef" / f"{VCG_SITE}.lef", site_lef(kit, logic_fp.height, VCG_SITE))
         if LOGIC_ROWS in wanted:
             logic_lib.write(LOGIC_ROWS, root / "gds" / f"{LOGIC_ROWS}.gds", rows_pins)
-            write_schematic(kit, sizes, LOGIC_ROWS, root / "spice" / f"{LOGIC_ROWS}.spice")
+            write_schematic(kit, sizes, LOGIC_ROWS, root / "spice" / f"{LOGIC_ROWS}.spice", groups)
             built[LOGIC_ROWS] = rows_pins
     for name, array_rows, array_cols in arrays + SLICES:
         if name not in wanted:

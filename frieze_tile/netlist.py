@@ -67,19 +67,22 @@ def inverter(fingers):
 
 
 def dff_stages(fingers):
-    """The rising-edge flip-flop of six NAND gates: two input latches, N1 with N2 and N3 with N4,
-    steer the output latch QI with QB, and an inverter of QB drives Q. While CLK is low N2 and N3
-    are high and the output latch holds."""
-    # the order and the inputs of each gate keep the flip-flop's nets on three track heights,
-    # which is all that the row of ihp-sg13g2 leaves between its bands
+    """The master-slave flip-flop: two gated latches of four NAND gates each, the master open while
+    CLK is low and the slave while it is high, and an inverter of QSB that drives Q. The master
+    opens one inverter delay after the slave closes at the falling edge, so no value passes both
+    there. The order and the inputs of each gate keep the nets on four track heights, which is
+    all that the row of ihp-sg13g2 leaves between its bands."""
     return (
-        ("G1_", NAND2, {"A": "N4", "B": "N2", "Y": "N1"}),
-        ("G2_", NAND2, {"A": "N1", "B": "CLK", "Y": "N2"}),
-        ("G3_", NAND3, {"A": "CLK", "B": "N2", "C": "N4", "Y": "N3"}),
-        ("G4_", NAND2, {"A": "N3", "B": "D", "Y": "N4"}),
-        ("G5_", NAND2, {"A": "N2", "B": "QB", "Y": "QI"}),
-        ("G6_", NAND2, {"A": "QI", "B": "N3", "Y": "QB"}),
-        ("G7_", inverter(fingers), {"A": "QB", "Y": "Q"}),
+        ("G0_", inverter(1), {"A": "CLK", "Y": "CKB"}),
+        ("M1_", NAND2, {"A": "D", "B": "CKB", "Y": "SM"}),
+        ("M2_", NAND2, {"A": "SM", "B": "CKB", "Y": "RM"}),
+        ("M3_", NAND2, {"A": "SM", "B": "QMB", "Y": "QM"}),
+        ("M4_", NAND2, {"A": "RM", "B": "QM", "Y": "QMB"}),
+        ("S1_", NAND2, {"A": "QM", "B": "CLK", "Y": "SS"}),
+        ("S2_", NAND2, {"A": "QMB", "B": "CLK", "Y": "RS"}),
+        ("S3_", NAND2, {"A": "SS", "B": "QSB", "Y": "QS"}),
+        ("S4_", NAND2, {"A": "RS", "B": "QS", "Y": "QSB"}),
+        ("G9_", inverter(fingers), {"A": "QSB", "Y": "Q"}),
     )
 
 
@@ -119,18 +122,22 @@ def logic_devices(sizes, cell, fingers=None):
 
 
 # The rows block that the checks read: every logic cell stands beside itself and beside each
-# other cell once in each order, between tap strips at most two dozen um apart, so that every
-# diffusion lies within the latch-up distance of a tap.
+# other cell once in each order, between tap strips close enough that every diffusion lies within
+# the latch-up distance of a tap. Its rows are alike, each mirrored in y on the one below, so that
+# tap strips stand over tap strips as in the arrays.
 LOGIC_ROWS = "sram8t_logic_rows"
-ROW_GROUPS = (("inv", "inv", "nand2", "inv", "nand3", "inv", "dff"), ("dff", "nand2", "nand2", "nand3", "nand2"),
-              ("nand2", "dff", "nand3", "nand3"), ("dff", "dff"), ("nand3", "dff", "inv"))
+ROW_GROUPS = (("inv", "inv", "nand2", "inv", "nand3", "inv"), ("inv", "dff", "nand2"),
+              ("nand2", "nand2", "nand3", "nand2"), ("nand2", "dff", "nand3"), ("nand3", "nand3", "dff", "inv"))
+# two flip-flops side by side, where both lie within the latch-up distance of the tap strips at
+# their ends
+PAIRED = ("dff", "dff")
 LOGIC_ROW_COUNT = 3
 
 
-def row_kinds():
-    """The cells of one row of the rows block, left to right, with a tap strip before every group."""
+def row_kinds(groups):
+    """The cells of a row of the rows block, left to right, with a tap strip before every group."""
     kinds = []
-    for group in ROW_GROUPS:
+    for group in groups:
         kinds += ["tap", *group]
     return kinds + ["tap"]
 
@@ -139,12 +146,12 @@ def row_pin(row, slot, port):
     return port if port in SUPPLIES else f"R{row}C{slot}_{port}"
 
 
-def logic_rows_subckt(kit, sizes):
-    """The rows block: every logic cell of each row, its ports named after its row and slot."""
+def logic_rows_subckt(kit, sizes, groups):
+    """The rows block of groups: every logic cell of each row, its ports named after its row and slot."""
     lines = [subckt(kit, sizes, f"sram8t_{cell}") for cell in LOGIC_PORTS]
     ports, instances = [], []
     for row in range(LOGIC_ROW_COUNT):
-        for slot, kind in enumerate(row_kinds()):
+        for slot, kind in enumerate(row_kinds(groups)):
             if kind == "tap":
                 continue
             nets = [row_pin(row, slot, port) for port in LOGIC_PORTS[kind]]
@@ -293,7 +300,8 @@ def write_array_schematic(kit, sizes, name, rows, cols, path, family=RELEASE_ONE
     write_atomic(path, lambda tmp: open(tmp, "w").write(text))
 
 
-def write_schematic(kit, sizes, name, path):
-    body = logic_rows_subckt(kit, sizes) if name == LOGIC_ROWS else subckt(kit, sizes, name)
+def write_schematic(kit, sizes, name, path, groups=None):
+    """The schematic of one cell; the rows block takes the groups that its layout was drawn with."""
+    body = logic_rows_subckt(kit, sizes, groups) if name == LOGIC_ROWS else subckt(kit, sizes, name)
     text = f"* {name}, {kit.name}, written by frieze_tile.netlist from {Path(sizes.path).name}\n" + body
     write_atomic(path, lambda tmp: open(tmp, "w").write(text))

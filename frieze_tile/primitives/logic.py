@@ -1,10 +1,12 @@
 import dataclasses
 
+import klayout.db as kdb
+
 from frieze_tile.devices import mos
 from frieze_tile.errors import InputError
 from frieze_tile.grids import technology
-from frieze_tile.netlist import (LOGIC_PORTS, LOGIC_ROW_COUNT, LOGIC_ROWS, SUPPLIES, logic_name, logic_stages,
-                                 row_kinds, row_pin, stage_net)
+from frieze_tile.netlist import (LOGIC_PORTS, LOGIC_ROW_COUNT, LOGIC_ROWS, PAIRED, ROW_GROUPS, SUPPLIES,
+                                 logic_name, logic_stages, row_kinds, row_pin, stage_net)
 from frieze_tile.primitives.common import Builder, landing_width, margins, via_landing
 from frieze_tile.primitives.precharge import threshold_keepout
 
@@ -393,25 +395,32 @@ def logic_cell(lib, fp, sizes, cell, fingers=None, name=None):
     return out
 
 
-def row_slots(cells):
-    """The cells of one row of the rows block as (kind, x), the tap strips included, and its width."""
+def row_groups(kit, cells):
+    """The groups of the rows block: two flip-flops side by side join them where each lies within
+    the latch-up distance of the tap strip at its end, which a flip-flop wider than that distance
+    does not (sky130A)."""
+    if cells["dff"].width * kit.dbu_um <= kit.latchup_um:
+        return ROW_GROUPS + (PAIRED,)
+    return ROW_GROUPS
+
+
+def row_slots(cells, groups):
+    """The cells of a row of the rows block as (kind, x), the tap strips included, and its width."""
     slots, x = [], 0
-    for kind in row_kinds():
+    for kind in row_kinds(groups):
         slots.append((kind, x))
         x += cells[kind].width
     return slots, x
 
 
-def logic_rows(lib, fp, cells, name=LOGIC_ROWS):
-    """LOGIC_ROW_COUNT rows of the logic cells, each row mirrored in y on the one below, so that they
-    share their rails as the array's rows do. cells maps inv, nand2, nand3, dff and tap to
-    their cells. Each row's pins are named after its row and slot. Over every tap strip a strap
-    of the vertical layer joins the VSS rails and another the VDD rails."""
-    import klayout.db as kdb
-
+def logic_rows(lib, fp, cells, groups, name=LOGIC_ROWS):
+    """LOGIC_ROW_COUNT rows of the logic cells in groups, each row mirrored in y on the one below,
+    so that they share their rails as the array's rows do. cells maps inv, nand2, nand3, dff and
+    tap to their cells. Each row's pins are named after its row and slot. Over every tap strip a
+    strap of the vertical layer joins the VSS rails and another the VDD rails."""
     r = lib.kit.rules
     top = lib.layout.create_cell(name)
-    slots, width = row_slots(cells)
+    slots, width = row_slots(cells, groups)
     pins = {}
     for row in range(LOGIC_ROW_COUNT):
         mirrored = row % 2 == 1
@@ -432,20 +441,18 @@ def logic_rows(lib, fp, cells, name=LOGIC_ROWS):
 
     # rail straps: a rail's cut sits at its middle, or halfway into a rail at the block's edge
     height = LOGIC_ROW_COUNT * fp.height
+    edge = lib.kit.snap(fp.rail / 2)
     rails = {"VSS": [], "VDD": []}
     for k in range(LOGIC_ROW_COUNT + 1):
-        net = "VSS" if k % 2 == 0 else "VDD"
-        y = k * fp.height
-        edge = lib.kit.snap(fp.rail / 2)
-        rails[net].append(edge if k == 0 else height - edge if k == LOGIC_ROW_COUNT else y)
+        rails["VSS" if k % 2 == 0 else "VDD"].append(edge if k == 0 else height - edge if k == LOGIC_ROW_COUNT
+                                                     else k * fp.height)
     half = r["h_cut"] // 2
     side, end = r["v_cut_enclosure"], r["v_cut_enclosure_end"]
-    strap = 2 * (half + side)
+    offset = lib.kit.snap((2 * (half + side) + r["v_space"]) / 2)
     for kind, x in slots:
         if kind != "tap":
             continue
         middle = x + cells["tap"].width // 2
-        offset = lib.kit.snap((strap + r["v_space"]) / 2)
         for net, cx in (("VSS", middle - offset), ("VDD", middle + offset)):
             ys = rails[net]
             lib.box(top, "v", cx - half - side, min(ys) - half - end, cx + half + side, max(ys) + half + end)
@@ -453,4 +460,4 @@ def logic_rows(lib, fp, cells, name=LOGIC_ROWS):
                 lib.box(top, "h_cut", cx - half, cy - half, cx + half, cy + half)
     pins["VDD"] = ("h", (0, fp.height - fp.rail, width, fp.height))
     pins["VSS"] = ("h", (0, 0, width, fp.rail))
-    return slots, width, pins
+    return width, pins
