@@ -1,0 +1,67 @@
+# sram8t_nand2, ihp-sg13g2, written by frieze_tile.views.lef
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO sram8t_nand2
+  CLASS CORE ;
+  FOREIGN sram8t_nand2 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.94 BY 3.67 ;
+  SYMMETRY X Y ;
+  SITE sram8t_vcg_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.525 0.95 0.685 2.24 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.035 0.95 1.195 2.24 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.4 0.77 1.56 2.58 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0 3.335 1.94 3.67 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0 0 1.94 0.335 ;
+    END
+  END VSS
+  OBS
+      LAYER Metal1 ;
+        RECT 0.355 0.09 0.565 0.77 ;
+        RECT 0.88 0.27 1.06 0.77 ;
+        RECT 1.4 0.27 1.56 0.77 ;
+        RECT 0.89 2.42 1.4 2.58 ;
+        RECT 0.89 2.58 1.05 3.36 ;
+        RECT 0.355 2.76 0.565 3.58 ;
+        RECT 1.375 2.76 1.585 3.58 ;
+  END
+END sram8t_nand2
+
+END LIBRARY
