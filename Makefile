@@ -7,17 +7,19 @@ CONFIGS := signoff/sram8t_sky130.toml signoff/sram8t_sg13g2.toml
 # the read port with a virtual cell ground, run after the release-1 configurations so that each
 # run keeps the cores that its time-out was set for
 VCG_CONFIGS := signoff/sram8t_vcg_sky130.toml signoff/sram8t_vcg_sg13g2.toml
+# the periphery's logic cells beside the locked macro limits, run after the VCG configurations
+MACRO_CONFIGS := signoff/sram8t_macro_sky130.toml signoff/sram8t_macro_sg13g2.toml
 # The models configurations judge the column's Liberty at tt_27, ss_m40 and ff_125, and
 # signoff/*_lib_all.toml every cell at every corner. Neither fits CI's hour on two cores
 # (doc/ci_budget.md), so they run by make models, outside make test.
 MODELS := signoff/sram8t_sky130_lib.toml signoff/sram8t_sg13g2_lib.toml
-TIED := sram8t_tile sram8t_tap sram8t_vcg_tile sram8t_vcg_tap
+TIED := sram8t_tile sram8t_tap sram8t_vcg_tile sram8t_vcg_tap sram8t_logic_rows
 LIBERTY_CORNERS := tt_27,ss_m40,ff_125
 LIBERTY_ARRAYS := sram8t_array_8x8,sram8t_array_12x8,sram8t_array_13x9,sram8t_array_16x16
 JOBS ?= $(shell nproc)
 ARRAYS := sram8t_col16 sram8t_array_8x8 sram8t_array_12x8 sram8t_array_13x9 sram8t_array_16x16 \
 	sram8t_slice_8 sram8t_slice_12 sram8t_slice_13 sram8t_slice_16 sram8t_vcg_array_16x16
-BLOCKS := sram8t_tile sram8t_vcg_tile $(ARRAYS)
+BLOCKS := sram8t_tile sram8t_vcg_tile sram8t_logic_rows $(ARRAYS)
 # The build of both kits is stamped, so that the checks of one make test share it. It is made
 # again when a source or a designs file changes, and for another array size.
 BUILT := build/kits-$(ROWS)x$(COLS).stamp
@@ -67,6 +69,7 @@ ihp-rules: build-kits
 signoff: views
 	tools/signoff-all $(CONFIGS)
 	tools/signoff-all $(VCG_CONFIGS)
+	tools/signoff-all $(MACRO_CONFIGS)
 
 models: build-kits
 	SIGNOFF_TIMEOUT=$${SIGNOFF_TIMEOUT:-20000} tools/signoff-all $(MODELS)
