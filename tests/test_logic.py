@@ -393,3 +393,13 @@ def test_meas_statements_name_every_edge_that_moves_q():
     text, names = dff.measures(cycles, SUPPLY)
     assert names == ["edge2_rise", "edge3_fall", "edge4_rise"]
     assert "trig v(clk) val=0.45 rise=3 targ v(q) val=0.45 fall=1" in text
+
+
+def test_a_nand_whose_copies_need_more_tracks_than_the_gap_holds_fails_naming_the_key():
+    # the four nets of a NAND3 of several fingers need four heights, and the nfets and pfets of
+    # the ihp-sg13g2 NAND3 leave two between them
+    kit = load_kit("ihp-sg13g2")
+    sizes = load_sizes(default_sizes_file(kit.name), kit)
+    fp = floorplan(kit, sizes, rgnd=True)
+    with pytest.raises(InputError, match=r"logic\.nand3 of 2 fingers cannot join its gates"):
+        logic.logic_cell(Library(kit), fp, sizes, "nand3", fingers=2)

@@ -371,7 +371,12 @@ def logic_cell(lib, fp, sizes, cell, fingers=None, name=None):
     joined = {net: found for net, found in nets.items() if len(found) > 1}
     if joined:
         extension = r["local_cut"] // 2 + r["h_local_cut_enclosure_end"]
-        heights = route(joined, levels(fp, kit), geo.landing[1], extension, r["h_space"])
+        try:
+            heights = route(joined, levels(fp, kit), geo.landing[1], extension, r["h_space"])
+        except ValueError as err:
+            raise InputError(f"sizes file {sizes.path}: logic.{cell} of {fingers} finger{'s' if fingers > 1 else ''} "
+                             f"cannot join its gates on the row's tracks between bands of its nfets and pfets, "
+                             f"since {err}") from None
         half = fp.track_width // 2
         for net, height in sorted(heights.items()):
             xs = [pin.x for pin in joined[net]]
