@@ -33,6 +33,9 @@ The cells of the second release that are not built yet are listed in `signoff/pe
 | sram8t_foot | the foot driver of one row, an inverter from RWL to RGND | row cell, checked between tap strips |
 | sram8t_vcg_tile | one VCG cell, one tap strip and one foot driver, wells tied inside | block |
 | sram8t_vcg_array_16x16 | 16 rows and 16 columns of VCG cells with a foot driver at the end of every row, dummies, precharge, taps and guard ring | block |
+| sram8t_inv, sram8t_nand2, sram8t_nand3 | an inverter and NAND gates of two and three inputs, one VCG row high | row cell, checked between tap strips |
+| sram8t_dff | a static master-slave flip-flop on the rising edge of CLK, one VCG row high | row cell, checked between tap strips |
+| sram8t_logic_rows | three rows of the logic cells between VCG tap strips, in which each stands beside the others | block |
 
 The bitcell's ports:
 
@@ -296,6 +299,135 @@ restores it slowly at the cold corners. On sky130A a lone VCG cell on an ideal f
 RGND on VSS, on the 49.7 fF of a 16-row RBL. No foot recovers this, and with the low-threshold
 foot of the row of 16 the worst cell reads in 4.91 ns at ss, -40 C, close to the 5 ns limit of
 read_access. On ihp-sg13g2, whose RDG is of the least size, the same loss is 1% to 4%.
+
+## Logic cells of the periphery
+
+The row decoders, the input registers and the control of the macro are built from four logic
+cells, drawn by the project's own code (`frieze_tile/primitives/logic.py`) on the floorplan of
+the VCG cells. They have the VCG row's height, rails, wells, implant bands and horizontal track
+pitch, so that a decoder row stands beside an array row at its pitch and rows mirror in y as the
+array's do. No cell of a kit's standard-cell library is used, copied or read.
+
+A logic cell is a row of static CMOS gates. The nfets stand at the bottom of the nfet band and
+the pfets at the top of the pfet band, so that the gap between them is as high as the row
+allows. Every gate runs straight from its nfet across the gap to its pfet, so the nfet and the
+pfet of a cell have one gate length. Each input is contacted in the gap just left of its
+leftmost gate, and a bar of the local layer (li1 on sky130A, Metal1 on ihp-sg13g2) carries it
+over the gap's height. An output is a local strap at the right of its gate from the nfet drain
+to the pfet drain, with a local joiner below the pfets where the two drains lie in different
+columns. The gates of one cell are joined by tracks of the track layer (met1, Metal2) on the
+pitch of the row's named tracks, landed by local cuts on the bars and straps. The inputs and
+outputs are pins on the local layer that span the gap, so that a decoder can reach them at any
+of its track heights.
+
+| port | cells | direction | function |
+|---|---|---|---|
+| A, B, C | sram8t_inv, sram8t_nand2, sram8t_nand3 | input | gate inputs. A lies next to VSS in a NAND's nfet stack |
+| Y | sram8t_inv, sram8t_nand2, sram8t_nand3 | output | not A, not (A and B), not (A and B and C) |
+| D | sram8t_dff | input | data, taken at the rising edge of CLK |
+| CLK | sram8t_dff | input | clock |
+| Q | sram8t_dff | output | the value of D at the last rising edge of CLK |
+| VDD, VSS | every cell | supply | rails along the top and bottom edges, shared by abutment |
+
+### The flip-flop
+
+sram8t_dff is a static master-slave flip-flop made of two gated latches of four NAND gates each
+and two inverters. An inverter of CLK gives CKB. The master latch is open while CLK is low and
+takes D, and the slave latch is open while CLK is high and takes the master's two outputs. An
+inverter of the slave's QSB drives Q, so that the load on Q does not act on the latch. At the
+falling edge the slave closes at once and the master opens one inverter delay later, so no value
+passes both latches there. At the rising edge the master closes one inverter delay after the
+slave opens, so a change of D within about that time after the edge can still reach the master.
+Every node is driven at all
+times, and no gate needs both clock phases, so the cell has no dynamic node and no contention.
+The gates stand in the order clock inverter, master, slave, output inverter. Their nets take four
+track heights, which is all that the row of ihp-sg13g2 leaves between its bands at the
+flip-flop's sizes.
+
+### Sizes of the logic cells
+
+The table `[logic]` of `designs/<kit>.toml` holds for each cell `fingers` and the tables `nfet`
+(`w_um` and `l_um`) and `pfet` (`kind`, `w_um` and `l_um`). Every nfet of a cell is a finger of
+the nfet's size and every pfet one of the pfet's. `kind` is `pfet` for the kit's standard pfet or
+`pre` for the device of its `[mos.pre]`, and the two lengths must be equal. `fingers` counts the
+fingers of the cell's driving stage. An inverter of N fingers has N gates on A, joined by a poly
+bridge in the gap, and a NAND of N fingers is N NAND gates side by side, each with a stack of its
+own, joined on the tracks. In the flip-flop, `fingers` is that of the output inverter. A missing
+or garbled value stops the build with one line that names its key, and so does a finger that
+does not fit its band, with the width that the band holds. `logic_cell(lib, fp, sizes, cell,
+fingers=N)` draws a cell of another finger count, named sram8t_<cell>_xN, whose schematic the
+netlist writes under the same name, so that a decoder can ask for larger drivers. The build draws
+only the sizes of the designs file.
+
+| kit | cell | nfet (w/l) | pfet (w/l) | fingers | width x height |
+|---|---|---|---|---|---|
+| sky130A | sram8t_inv | 0.84/0.35 um | 1.26/0.35 um, low threshold | 1 | 1.66 x 6.335 um |
+| sky130A | sram8t_nand2 | 0.84/0.35 um | 1.00/0.35 um, low threshold | 1 | 2.29 x 6.335 um |
+| sky130A | sram8t_nand3 | 1.26/0.35 um | 1.00/0.35 um, low threshold | 1 | 2.92 x 6.335 um |
+| sky130A | sram8t_dff | 0.65/0.35 um | 0.84/0.35 um, low threshold | 1 | 18.22 x 6.335 um |
+| ihp-sg13g2 | sram8t_inv | 0.50/0.13 um | 0.80/0.13 um | 1 | 1.43 x 3.67 um |
+| ihp-sg13g2 | sram8t_nand2 | 0.50/0.13 um | 0.60/0.13 um | 1 | 1.94 x 3.67 um |
+| ihp-sg13g2 | sram8t_nand3 | 0.60/0.13 um | 0.60/0.13 um | 1 | 2.45 x 3.67 um |
+| ihp-sg13g2 | sram8t_dff | 0.30/0.13 um | 0.50/0.13 um | 1 | 14.69 x 3.67 um |
+
+On sky130A every pfet of the logic cells is the low-threshold pfet sky130_fd_pr__pfet_01v8_lvt
+(`kind = "pre"`, least length 0.35 um), because every pull-up of the periphery sets a time and
+the standard pfet is too weak at sf, -40 C (architecture, "The macro"). One lvtn box covers the
+pfets of a cell and keeps the implant's distances from the cell's sides, as in the precharge
+cell. The nfets take the same length of 0.35 um, so that the gates run straight. On ihp-sg13g2
+the logic cells use the kit's standard devices.
+
+The larger drivers sram8t_inv_x4 and _x7, sram8t_nand2_x2 and sram8t_dff_x3 of both kits and
+sram8t_nand3_x3 of sky130A passed signoff's DRC and LVS once, in a configuration of their own
+outside `signoff/` (run logic-variants-1). They are not in the macro configurations. A NAND3 of
+more than one finger does not fit on ihp-sg13g2 at the widths of its designs file, because its
+four nets need four track heights and its bands leave two, and the build says so.
+
+### Signoff of the logic cells
+
+The configurations `signoff/sram8t_macro_sky130.toml` and `signoff/sram8t_macro_sg13g2.toml`
+include the locked macro limits unchanged. They list the four logic cells as row cells, checked
+between VCG tap strips, and the block sram8t_logic_rows, in DRC, LVS, extraction and LEF, and
+`make signoff` runs them after the VCG configurations. The LEF abstracts of the four cells are
+written on `sram8t_vcg_site`, committed in `views/<kit>/` and compared by `[[rebuilt]]` entries.
+The locked rows of the macro have no bench yet and stand in `signoff/pending`.
+
+sram8t_logic_rows holds three rows of the logic cells between VCG tap strips, each mirrored in y
+on the one below, so that tap strips stand over tap strips and neighbouring rows share their
+rails. A strap of the vertical layer over every tap strip joins the rails of each supply. In each
+row every cell stands beside itself and beside each other cell in both orders, so the block's
+DRC checks the cells' abutment, which the configuration's kind does not check by itself, and
+`tests/test_logic.py` checks the pins and outlines of every pair. The pair of two flip-flops is
+left out on sky130A, where a flip-flop is wider than the latch-up distance of 15 um, so that two
+side by side would leave diffusion beyond it. The macro places a tap strip between them there.
+`make ties` and `make ihp-rules` read the block too.
+
+The flip-flop bench (`python -m frieze_tile.benches dff --kit KIT --cell sram8t_dff`) runs the
+extracted cell with 5 fF on Q and the design's edge time on CLK and D. CLK has a period of 20 ns,
+and four rising edges take 0, 1, 0 and 1. D takes each value 5 ns before its rising edge, turns
+to the other value 3 ns after it, and moves again 1 ns before and 1 ns after the falling edge. A
+capture passes when Q lies within 10% of the supply from the value's rail at the falling edge,
+and a hold passes when Q, from the first time it is there after the rising edge, stays there
+until the next rising edge. The bench prints the failed captures and holds as errors, the number
+judged as checks, and the clock-to-Q times from CLK at half the supply to Q at half the supply,
+rising and falling, each the slower of its edges. The configurations hold errors to 0 and checks
+to 8 at tt_27 and ss_m40 and print the slower clock-to-Q time. Run dff-corners-1 ran the bench
+at all fifteen corners of both kits (`signoff run --only pex,spec` on commit 07a2424). Every
+capture and hold passed, and the clock-to-Q time was longest at ss_m40 on both kits, with fs_m40
+next on sky130A (3.912 ns) and ss_27 on ihp-sg13g2 (1.774 ns). Run logic-so-1 gave the same
+figures at its two corners.
+
+| kit | corner | clock to Q rising | clock to Q falling |
+|---|---|---|---|
+| sky130A | tt_27 | 2.749 ns | 1.880 ns |
+| sky130A | ss_m40 | 4.588 ns | 2.998 ns |
+| ihp-sg13g2 | tt_27 | 1.118 ns | 0.761 ns |
+| ihp-sg13g2 | ss_m40 | 2.119 ns | 1.403 ns |
+
+After signoff, `tests/after_signoff/test_dff_second.py` measures the bench's stimulus on the same
+extracted netlist at tt_27 with ngspice's own meas statements, and both clock-to-Q times must
+agree within 2%. On the netlists of run logic-so-1 they agreed in all six digits that the bench
+prints.
 
 ## Timing rules
 
@@ -612,10 +744,10 @@ before the next one starts:
 |---|---|
 | `pytest -q` | every test under `tests/` except the second-method checks, on builds of both kits in temporary folders of their own |
 | `make views` | the build of both kits into `build/<kit>/`, then their Verilog and symbols |
-| `make ties` | `frieze_tile.checks.ties` on sram8t_tile, sram8t_tap, sram8t_vcg_tile and sram8t_vcg_tap of both kits |
+| `make ties` | `frieze_tile.checks.ties` on sram8t_tile, sram8t_tap, sram8t_vcg_tile, sram8t_vcg_tap and sram8t_logic_rows of both kits |
 | `make taps` | `frieze_tile.checks.taps` on the column, the slices, the listed arrays and sram8t_vcg_array_16x16 of both kits |
-| `make ihp-rules` | `frieze_tile.checks.ihp_rules` on both tiles, the column, the slices, the listed arrays and sram8t_vcg_array_16x16 of ihp-sg13g2 |
-| `make signoff` | `signoff/sram8t_sky130.toml` and `signoff/sram8t_sg13g2.toml`, whole and in parallel, then `signoff/sram8t_vcg_sky130.toml` and `signoff/sram8t_vcg_sg13g2.toml` the same way |
+| `make ihp-rules` | `frieze_tile.checks.ihp_rules` on both tiles, sram8t_logic_rows, the column, the slices, the listed arrays and sram8t_vcg_array_16x16 of ihp-sg13g2 |
+| `make signoff` | `signoff/sram8t_sky130.toml` and `signoff/sram8t_sg13g2.toml`, whole and in parallel, then `signoff/sram8t_vcg_sky130.toml` and `signoff/sram8t_vcg_sg13g2.toml` the same way, then `signoff/sram8t_macro_sky130.toml` and `signoff/sram8t_macro_sg13g2.toml` |
 | `make second` | the second-method checks in `tests/after_signoff`, on the figures of that signoff run |
 | `make liberty-check` | the column's precharge arc, setup, hold and leakage, which signoff's models group does not judge in CI, against fresh ngspice runs at tt_27, ss_m40 and ff_125, and the Liberty of sram8t_array_8x8 against the whole array at tt_27 (`compare --sample`) |
 | `cat signoff/pending` | prints the pending list |

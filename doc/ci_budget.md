@@ -200,6 +200,31 @@ hold beside release 1 (ci-17 took 38 minutes). Without a shunt at every node the
 operating point took 12 minutes, and writing the cells through the ports instead of `.ic` made
 each read longer than 12 minutes on both kits, so both trials were stopped.
 
+## The macro configurations
+
+`make signoff` runs signoff/sram8t_macro_sky130.toml and sram8t_macro_sg13g2.toml after the VCG
+configurations, in a third call of `tools/signoff-all`. Beside the locked macro limits they judge
+the four logic cells, the VCG tap strip and the block sram8t_logic_rows in DRC, LVS, extraction
+and LEF, compare the committed LEF views, and run the flip-flop bench at tt_27 and ss_m40. Run
+logic-so-1 (`taskset -c 4-7 /usr/bin/time -v tools/signoff-all signoff/sram8t_macro_sky130.toml
+signoff/sram8t_macro_sg13g2.toml` on commit c2040fc, both configurations at once, on four cores
+shared with other work) ended SIGNOFF OPEN on both kits in 31 s, with 43.7 s of user CPU and a
+peak of 0.42 GB. The groups of each run overlap, so their times below do not add up to the run's.
+
+| group | sram8t_macro_sky130 | sram8t_macro_sg13g2 |
+|---|---|---|
+| drc | 22 s | 29 s |
+| spec (the flip-flop bench at two corners) | 21 s | 30 s |
+| lvs | 12 s | 13 s |
+| pex | 12 s | 13 s |
+| lef | 5 s | 0 s |
+
+Both runs are open only by the pending rows of the macro's locked specification rows, which have
+no bench before the macro exists, and by the 'tool:' row of the VCG tap strip's LVS. The run of
+the flip-flop bench at all fifteen corners (run dff-corners-1, `signoff run --only pex,spec` on
+each configuration of commit 07a2424 with every corner, one after the other on the same four
+cores) took 76 s on sky130A and 67 s on ihp-sg13g2.
+
 ## Runs
 
 | run | what was run | where |
