@@ -222,8 +222,9 @@ peak of 0.42 GB. The groups of each run overlap, so their times below do not add
 Both runs are open only by the pending rows of the macro's locked specification rows, which have
 no bench before the macro exists, and by the 'tool:' row of the VCG tap strip's LVS. The run of
 the flip-flop bench at all fifteen corners (run dff-corners-1, `signoff run --only pex,spec` on
-each configuration of commit 07a2424 with every corner, one after the other on the same four
-cores) took 76 s on sky130A and 67 s on ihp-sg13g2.
+each configuration of commit 07a2424 with every corner, both at once on the same four cores)
+took 76 s on sky130A and 67 s on ihp-sg13g2. No whole CI run on two cores was made with the
+macro configurations.
 
 ## Runs
 
