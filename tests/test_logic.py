@@ -403,3 +403,23 @@ def test_a_nand_whose_copies_need_more_tracks_than_the_gap_holds_fails_naming_th
     fp = floorplan(kit, sizes, rgnd=True)
     with pytest.raises(InputError, match=r"logic\.nand3 of 2 fingers cannot join its gates"):
         logic.logic_cell(Library(kit), fp, sizes, "nand3", fingers=2)
+
+
+def test_q_reaching_its_rail_just_before_and_just_after_the_falling_edge():
+    # the second edge's Q ramp ends in the band 0.04 ns after its middle, and the falling edge
+    # comes 9.9 ns after the rising edge's middle
+    t, clk, q, cycles, stop = traces([0.5, 9.80, 0.6, 0.4])
+    assert dff.measure(t, clk, q, cycles, SUPPLY, stop)["errors"] == 0
+    t, clk, q, cycles, stop = traces([0.5, 9.92, 0.6, 0.4])
+    assert dff.measure(t, clk, q, cycles, SUPPLY, stop)["errors"] == 2
+
+
+def test_q_leaving_just_before_and_just_after_the_next_rising_edge():
+    # the third edge's Q ramp starts 0.05 ns before its middle, and the second edge's hold ends
+    # where CLK crosses half the supply at the third
+    t, clk, q, cycles, stop = traces([0.5, 0.7, -0.02, 0.4])
+    found = dff.measure(t, clk, q, cycles, SUPPLY, stop)
+    assert found["errors"] == 1 and "edge 2" in found.notes[0]
+    assert "clk_to_q_fall_ns" not in found
+    t, clk, q, cycles, stop = traces([0.5, 0.7, 0.06, 0.4])
+    assert dff.measure(t, clk, q, cycles, SUPPLY, stop)["errors"] == 0

@@ -104,8 +104,11 @@ def measure(t, clk, q, cycles, supply, stop):
             sense = "rise" if value else "fall"
             at = crossing(t, q, half, edge, fall, rising=bool(value))
             if at is None:
-                raise MeasureError(f"dff: Q reached {value} at edge {k + 1} without crossing half the supply")
-            delays[sense][f"edge{k + 1}"] = at - edge
+                # Q crossed before the edge, which the hold of the edge before has counted
+                missed.add(sense)
+                notes.append(f"edge {k + 1}: Q reached {value} without crossing half the supply after the edge")
+            else:
+                delays[sense][f"edge{k + 1}"] = at - edge
 
     # an edge that failed to capture has no time, so neither has the slowest of its sense
     figures = Figures({"errors": errors, "checks": checks}, notes=notes)
