@@ -311,9 +311,9 @@ array's do. No cell of a kit's standard-cell library is used, copied or read.
 A logic cell is a row of static CMOS gates. The nfets stand at the bottom of the nfet band and
 the pfets at the top of the pfet band, so that the gap between them is as high as the row
 allows. Every gate runs straight from its nfet across the gap to its pfet, so the nfet and the
-pfet of a cell have one gate length. Each input is contacted in the gap just left of its
-leftmost gate, and a bar of the local layer (li1 on sky130A, Metal1 on ihp-sg13g2) carries it
-over the gap's height. An output is a local strap at the right of its gate from the nfet drain
+pfet of a cell have one gate length. Each input is contacted in the gap on its leftmost gate, a
+little left of the gate's middle so that the contact clears an output strap on its right, and a
+bar of the local layer (li1 on sky130A, Metal1 on ihp-sg13g2) carries it over the gap's height. An output is a local strap at the right of its gate from the nfet drain
 to the pfet drain, with a local joiner below the pfets where the two drains lie in different
 columns. The gates of one cell are joined by tracks of the track layer (met1, Metal2) on the
 pitch of the row's named tracks, landed by local cuts on the bars and straps. The inputs and
