@@ -23,10 +23,10 @@ STEPS_PER_EDGE = 4
 # other cells store 1, which leaves RDN floating between two off devices, so a read of 1 is held
 # against the leakage of the accessed cell alone and a read of 0 sees the least leakage.
 PATTERNS = (("row0_most", lambda c: 0, 0), ("alternate_least", lambda c: c % 2, 1))
-# A shunt at every node lets the sky130A operating point converge without gmin stepping. On
-# ihp-sg13g2 it left a singular matrix at a noise node of the PSP model at ff_125, and that
-# kit's operating point needs none.
-SHUNT = {"sky130A": "1e15"}
+# A shunt at every node lets the operating point converge without gmin stepping. On
+# ihp-sg13g2 the array with the drawn foot and the VSS straps failed gmin and source stepping
+# at ss_m40 without it, and with it gave the same time at ff_125 to 0.01% (run vcg-access-4).
+SHUNT = {"sky130A": "1e15", "ihp-sg13g2": "1e15"}
 # RBL floats through the longest wait, where only leakage moves it
 MAX_STEP_NS = 0.5
 

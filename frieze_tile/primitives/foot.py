@@ -1,9 +1,13 @@
+import math
+
 from frieze_tile.devices import mos, tie
 from frieze_tile.errors import InputError
 from frieze_tile.primitives.common import Builder, landing_width, margins
 
 NAME = "sram8t_foot"
 PORTS = ("RWL", "RGND", "VDD", "VSS")
+# FN's gates are contacted from RWL at about this pitch along the bridge
+CONTACT_PITCH_NM = 4000
 
 
 def foot(lib, fp, grids, sizes, name=NAME):
@@ -93,6 +97,18 @@ def foot(lib, fp, grids, sizes, name=NAME):
     rwl = fp.tracks["RWL"]
     b.rect("local", pad[0], pad[1], pad[2], rwl)
     b.local_via(cx, rwl)
+
+    # Poly is resistive and the bridge runs the length of FN, so FN's gates are also contacted
+    # from above at intervals, through the empty pfet band right of FP, and carried up to RWL.
+    pitch = n_gates[1][0] - n_gates[0][0] if len(n_gates) > 1 else CONTACT_PITCH_NM
+    step = max(1, math.ceil(CONTACT_PITCH_NM / pitch))
+    yc = kit.snap((fp.p_bottom + fp.p_top) / 2)
+    for g0, g1 in n_gates[step // 2::step]:
+        gx = kit.snap((g0 + g1) / 2)
+        b.rect("poly", g0, cy, g1, yc)
+        top = b.poly_contact(gx, yc, "y", "y")
+        b.rect("local", top[0], top[1], top[2], rwl)
+        b.local_via(gx, rwl)
     b.pins["RWL"] = b.full_track("RWL", width)
     cell = b.finish()
     cell.ports = PORTS

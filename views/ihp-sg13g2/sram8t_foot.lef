@@ -118,7 +118,17 @@ MACRO sram8t_foot
         RECT 0.16 1.695 0.32 2.85 ;
         RECT 0.525 2.48 0.735 3.58 ;
         RECT 1.545 2.48 1.755 3.58 ;
+        RECT 4.885 2.5 5.045 2.85 ;
+        RECT 8.965 2.5 9.125 2.85 ;
+        RECT 13.045 2.5 13.205 2.85 ;
+        RECT 17.125 2.5 17.285 2.85 ;
+        RECT 21.205 2.5 21.365 2.85 ;
         RECT 0.135 2.85 0.345 3.14 ;
+        RECT 4.86 2.85 5.07 3.14 ;
+        RECT 8.94 2.85 9.15 3.14 ;
+        RECT 13.02 2.85 13.23 3.14 ;
+        RECT 17.1 2.85 17.31 3.14 ;
+        RECT 21.18 2.85 21.39 3.14 ;
   END
 END sram8t_foot
 

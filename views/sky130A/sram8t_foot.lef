@@ -93,6 +93,10 @@ MACRO sram8t_foot
         RECT 0.185 3.005 0.355 4.005 ;
         RECT 0.65 3.615 0.82 6.25 ;
         RECT 1.91 3.615 2.08 6.25 ;
+        RECT 5.465 3.835 5.635 4.635 ;
+        RECT 9.765 3.835 9.935 4.635 ;
+        RECT 14.065 3.835 14.235 4.635 ;
+        RECT 18.365 3.835 18.535 4.635 ;
   END
 END sram8t_foot
 
