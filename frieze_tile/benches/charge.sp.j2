@@ -2,7 +2,8 @@
 .include {{ header }}
 .include {{ netlist }}
 .param supply={{ supply }}
-
+{% if options %}.options {{ options }}
+{% endif %}
 {{ circuit }}
 vnode {{ node }} 0 dc {{ low }} ac 1
 {% if nodeset %}.nodeset {{ nodeset }}

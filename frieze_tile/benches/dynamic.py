@@ -192,7 +192,7 @@ def precharge(run):
     return {"time_ns": reached - start}
 
 
-def charge_curves(run, name, circuit, node, low, high, nodeset="", points=21, frequency=1e6):
+def charge_curves(run, name, circuit, node, low, high, nodeset="", points=21, frequency=1e6, options=""):
     """DC current into the source on node and the node's capacitance, each against the node voltage.
 
     Returns ((v, i), (v, c)), with i positive where the circuit drives current into the
@@ -204,7 +204,7 @@ def charge_curves(run, name, circuit, node, low, high, nodeset="", points=21, fr
     biases = np.linspace(low, high, points)
     folder, log = run.deck("charge.sp.j2", name, title=name, circuit=circuit, node=node, nodeset=nodeset,
                            low=f"{low:.6g}", high=f"{high:.6g}", step=f"{step:.6g}",
-                           biases=" ".join(f"{b:.6g}" for b in biases), frequency=f"{frequency:g}")
+                           biases=" ".join(f"{b:.6g}" for b in biases), frequency=f"{frequency:g}", options=options)
     volts, current = sim.table(folder / "current.txt", ["i"])
     found = re.findall(r"^cap\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
     if len(found) != points:
