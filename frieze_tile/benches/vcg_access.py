@@ -44,14 +44,15 @@ def stimulus(supply, timing, access_ns):
     return {"pre_n": pre_n.text(), "rwl": rwl.text()}, events, events["end"] + edge
 
 
-def ports():
-    """Deck nodes for the array's ports: the accessed row's RWL is driven, every other wordline is
-    held low, the write bitlines idle at the supply and each RGND is left to its foot."""
+def ports(accessed=ROW):
+    """Deck nodes for the array's ports: RWL of the accessed row is driven (none where accessed is
+    None), every other wordline is held low, the write bitlines idle at the supply and each RGND is
+    left to its foot."""
     nodes = []
     for port in netlist.array_ports(ROWS, COLS, rgnd=True):
         name, _, index = port.rstrip("]").partition("[")
         if name == "RWL":
-            nodes.append("rwl" if int(index) == ROW else "0")
+            nodes.append("rwl" if int(index) == accessed else "0")
         elif name == "WWL":
             nodes.append("0")
         elif name in ("WBL", "WBLB"):
