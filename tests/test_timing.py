@@ -10,6 +10,7 @@ from frieze_tile.timing import NAMES, Timing, load_timing, timing_from, timing_t
 
 from conftest import ROOT
 
+VCG_CONFIGS = {"sky130A": "sram8t_vcg_sky130", "ihp-sg13g2": "sram8t_vcg_sg13g2"}
 GOOD = {"edge_ns": 0.2, "write_pulse_ns": 2, "write_to_read_ns": 20, "precharge_min_ns": 4,
         "read_end_max_ns": 50}
 
@@ -79,6 +80,18 @@ def test_the_own_rows_of_signoff_hold_the_design_to_its_rules(name):
     assert timing.precharge_min_ns <= 5
     cells = {bench["name"]: bench["cell"] for bench in data["bench"]}
     assert cells["settle"] == "sram8t_tile" and cells["precharge"] == "sram8t_col16"
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_the_vcg_precharge_row_holds_the_array_to_the_least_pre_n_low_time(name):
+    config = ROOT / "signoff" / f"{VCG_CONFIGS[name]}.toml"
+    data = tomllib.loads(config.read_text())
+    rows = {row["name"]: row for row in data["spec"]}
+    timing = load_timing(default_sizes_file(name))
+    assert rows["vcg_precharge_time"]["max"] == timing.precharge_min_ns
+    assert rows["write_settle"]["max"] == timing.write_to_read_ns
+    cells = {bench["name"]: bench["cell"] for bench in data["bench"]}
+    assert cells["vcg_precharge"] == "sram8t_vcg_array_16x16"
 
 
 def test_the_read_under_mismatch_keeps_the_locked_read_access_limit():
