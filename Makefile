@@ -24,7 +24,7 @@ BUILT := build/kits-$(ROWS)x$(COLS).stamp
 SOURCES := $(shell find frieze_tile -type f -not -path '*/__pycache__/*') $(wildcard designs/*.toml)
 
 .PHONY: all build build-kits views refresh-views test ties taps ihp-rules signoff models second datasheet \
-	liberty-check liberty-arrays
+	liberty-check liberty-arrays vcg-second
 
 all: build-kits
 
@@ -77,6 +77,13 @@ second: .venv/done
 	$(PYTHON) -m pytest -q -p no:cacheprovider --after-signoff tests/after_signoff -k sky130A & sky=$$!; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider --after-signoff tests/after_signoff -k "not sky130A"; ihp=$$?; \
 	wait $$sky && exit $$ihp
+
+# The access time of a run of the VCG access study against C dV / I of RBL at ihp-sg13g2 tt_27,
+# named by RUN. It stays out of make second, because signoff does not run the access bench of the
+# VCG array yet, so CI has no figures for it to read.
+vcg-second: .venv/done
+	@test -n "$(RUN)" || { echo "name the VCG access study run, as in make vcg-second RUN=vcg-second-1"; exit 2; }
+	$(PYTHON) -m frieze_tile.studies.vcg_access_second --kit ihp-sg13g2 --corner tt_27 --run $(RUN)
 
 # doc/datasheet_<kit>.md of both kits from the last signoff run in build/signoff, named by RUN
 # (RUN_FROM reads the run from another copy of the project)

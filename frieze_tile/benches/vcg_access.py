@@ -7,8 +7,8 @@ import numpy as np
 
 from frieze_tile import netlist, sim
 from frieze_tile.benches.access import WINDOW_NS, access_limit_ns, read_figures
-from frieze_tile.benches.dynamic import Figures, Wave, timing_of
-from frieze_tile.measure import worst
+from frieze_tile.benches.dynamic import READ_LEVEL, Figures, Wave, charge_curves, timing_of
+from frieze_tile.measure import charge_time, worst
 
 ARRAY = "sram8t_vcg_array_16x16"
 LIMITS = {"sky130A": "sram8t_vcg_sky130", "ihp-sg13g2": "sram8t_vcg_sg13g2"}
@@ -130,3 +130,28 @@ def vcg_access(run):
     figures["qb_v"] = zeros[(name, figures[f"{name}_slowest_column"])]["qb_v"]
     order = sorted(figures, key=lambda key: (key not in ("time_ns", "rbl_before_rwl_mv", "swing_mv"), key))
     return Figures({key: figures[key] for key in order})
+
+
+def read_charge_time(run, column, rgnd_v):
+    """Read of one column of the row of zeros as the integral of C dV / I on its RBL, from the
+    supply down to the read criterion, on the array's own netlist.
+
+    RWL of the row is at the supply and RGND of the row is held at rgnd_v by its port, while the
+    foot stays in place. Every cell stores 0, as in the read of the row of zeros, and the other
+    RBLs follow the swept one, because the whole row reads at once."""
+    supply = run.supply
+    swept = f"rbl{column}"
+    lines = [f"xdut {ports()} {ARRAY}", "vdd vdd 0 {supply}", "vss vss 0 0", "vrwl rwl 0 {supply}",
+             "vpre pre_n 0 {supply}", f"vrgnd rgnd{ROW} 0 {rgnd_v:.6g}"]
+    lines += [f"erbl{c} rbl{c} 0 {swept} 0 1" for c in range(COLS) if c != column]
+    lines.append(".options klu")
+    shunt = SHUNT.get(run.kit.name)
+    if shunt:
+        lines.append(f".options rshunt={shunt}")
+    states = " ".join(f"v(xdut.q_r{r}_c{c + 1})=0 v(xdut.qb_r{r}_c{c + 1})={supply:.6g}"
+                      for r in range(ROWS) for c in range(COLS))
+    (v_i, current), (v_c, cap) = charge_curves(run, f"read_charge_c{column}", "\n".join(lines), swept, 0.0,
+                                               supply, nodeset=states)
+    seconds = charge_time(v_c, cap, v_i, -current, supply, READ_LEVEL)
+    return {"time_ns": 1e9 * seconds, "cap_ff": 1e15 * float(np.interp(supply, v_c, cap)),
+            "current_ua": 1e6 * float(-np.interp(supply, v_i, current))}
