@@ -95,21 +95,8 @@ def test_the_charge_time_holds_rgnd_and_lets_the_other_rbls_follow(monkeypatch):
     assert sum(line.startswith("erbl") and line.endswith(" rbl7 0 1") for line in lines) == 15
     assert not any(line.startswith("erbl7 ") for line in lines)
     assert "vrwl rwl 0 {supply}" in lines and "vpre pre_n 0 {supply}" in lines
-    assert not any("rshunt" in line for line in lines)
+    assert ".options rshunt=1e15" in lines
     assert caught["nodeset"].count("=0 ") == 256 and "v(xdut.qb_r15_c16)=0.8" in caught["nodeset"]
-
-
-def test_the_sky130a_charge_deck_carries_the_shunt(monkeypatch):
-    caught = {}
-
-    def curves(run, name, circuit, node, low, high, nodeset="", **kwargs):
-        caught["circuit"] = circuit
-        volts = np.linspace(low, high, 5)
-        return (volts, np.full(5, -10e-6)), (volts, np.full(5, 20e-15))
-
-    monkeypatch.setattr(vcg_access, "charge_curves", curves)
-    vcg_access.read_charge_time(CaughtRun("sky130A", 0.9), 0, 0.0167)
-    assert ".options rshunt=1e15" in caught["circuit"].splitlines()
 
 
 def test_a_current_that_stops_before_the_criterion_fails(monkeypatch):

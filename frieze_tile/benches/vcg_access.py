@@ -29,6 +29,10 @@ PATTERNS = (("row0_most", lambda c: 0, 0), ("alternate_least", lambda c: c % 2, 
 SHUNT = {"sky130A": "1e15"}
 # RBL floats through the longest wait, where only leakage moves it
 MAX_STEP_NS = 0.5
+# The charge deck's DC operating points take the shunt on both kits. Without it the first one
+# on ihp-sg13g2 at tt_27 printed a singular matrix at a Q node and fell back to gmin stepping
+# (run vcg-second-1), and whether it did changed with the last digits of RGND's level.
+CHARGE_SHUNT = "1e15"
 
 
 def stimulus(supply, timing, access_ns):
@@ -144,10 +148,7 @@ def read_charge_time(run, column, rgnd_v):
     lines = [f"xdut {ports()} {ARRAY}", "vdd vdd 0 {supply}", "vss vss 0 0", "vrwl rwl 0 {supply}",
              "vpre pre_n 0 {supply}", f"vrgnd rgnd{ROW} 0 {rgnd_v:.6g}"]
     lines += [f"erbl{c} rbl{c} 0 {swept} 0 1" for c in range(COLS) if c != column]
-    lines.append(".options klu")
-    shunt = SHUNT.get(run.kit.name)
-    if shunt:
-        lines.append(f".options rshunt={shunt}")
+    lines += [".options klu", f".options rshunt={CHARGE_SHUNT}"]
     states = " ".join(f"v(xdut.q_r{r}_c{c + 1})=0 v(xdut.qb_r{r}_c{c + 1})={supply:.6g}"
                       for r in range(ROWS) for c in range(COLS))
     (v_i, current), (v_c, cap) = charge_curves(run, f"read_charge_c{column}", "\n".join(lines), swept, 0.0,
