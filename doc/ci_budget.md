@@ -200,6 +200,45 @@ hold beside release 1 (ci-17 took 38 minutes). Without a shunt at every node the
 operating point took 12 minutes, and writing the cells through the ports instead of `.ic` made
 each read longer than 12 minutes on both kits, so both trials were stopped.
 
+### Run time of one access deck
+
+Run vcg-access-speed-1 took the deck of the row of zeros at tt_27, as the bench renders it on
+the array that the study extracts, and ran it by hand with `taskset -c 6 /usr/bin/time -v
+ngspice -b` (or core 7), one thread a run and at most two at once, with `rusage all` after the
+transient. Each attempt changed one line of the deck. ngspice-45 starts with Sparse 1.3 unless a
+deck asks for KLU, and neither kit's init file does (the IHP one has `option klu` commented
+out), so the bench's `.options klu` is what selects KLU.
+
+In the unchanged deck nearly all the time goes to LU factorisation. The matrix has 20688
+equations on ihp-sg13g2 and 28444 on sky130A, and its 0.22 and 0.25 million non-zeros fill in to
+2.3 and 2.9 million. Each Newton iteration therefore costs 0.47 s and 0.74 s of factorisation,
+while the device loads of a transient iteration take about 0.02 s. The transient needs at least
+two iterations a time point, and MAX_STEP_NS (0.5 ns) sets most of the 173 and 177 time points.
+About 90 of them fall in the 45 ns wait, where RBL floats and moved by less than 0.1 mV at this
+corner, and about 40 in the 20 ns window after RWL. The operating point with `.ic` took 23 s (30
+iterations) on ihp-sg13g2 and 137 s (71 iterations) on sky130A, where the device loads of its
+iterations took 91 s.
+
+| attempt | kit | elapsed | operating point | transient | time points | time_ns | rbl_before_rwl_mv |
+|---|---|---|---|---|---|---|---|
+| the bench's deck (KLU, largest step 0.5 ns) | ihp-sg13g2 | 242 s | 23 s | 213 s | 173 | 1.881 | 805.7 |
+| the bench's deck | sky130A | 502 s | 137 s | 351 s | 177 | 5.187 | 922.1 |
+| Sparse 1.3 in place of KLU | ihp-sg13g2 | stopped after 285 s in the operating point | | | | | |
+| largest step 2 ns | ihp-sg13g2 | 154 s | 31 s | 117 s | 79 | 1.981 | 795.8 |
+| largest step 5 ns with trtol 1 in place of 7 | ihp-sg13g2 | 142 s | 23 s | 113 s | 75 | 2.137 | 805.2 |
+| largest step 0.1 ns | ihp-sg13g2 | 808 s | 46 s | 752 s | 710 | 1.785 | 805.5 |
+
+The figures are those of the row of zeros alone, taken from each trace by the bench's own
+read_figures. No change was kept. A longer largest step shortens the wait but also thins the
+points where RBL passes 50 mV, and the crossing is interpolated between them, so time_ns moved
+by 5.3% at 2 ns, and rbl_before_rwl_mv by 1.2%, since the overshoot that PRE_N's rise leaves on
+RBL is integrated more coarsely. trtol 1 did not put points back into the read. The step of 0.1
+ns shows that the bench's own 0.5 ns is too coarse as well. At ihp-sg13g2 tt_27 it gives a
+time_ns 5.4% above that of 0.1 ns (1.881 against 1.785 ns), while rbl_before_rwl_mv agrees
+within 0.03%. ngspice keeps one largest step for a whole transient, so a fine step in the read
+cannot be had without paying for it through the wait. Neither reltol, abstol nor vntol was
+changed, and no attempt was run at a second corner, since none kept the figures at the first.
+
 ## Runs
 
 | run | what was run | where |
