@@ -237,6 +237,28 @@ G1). On ihp-sg13g2 the operating point at ff_125 printed a singular matrix at a 
 the PSP model, which the project's simulation runner refuses, so that corner has no figure.
 RBL before RWL stayed at 897 mV or more on sky130A and 804 mV or more on ihp-sg13g2.
 
+The bench's largest time step of 0.5 ns leaves its access times somewhat high. At ihp-sg13g2
+tt_27 the deck of the row of zeros gave 1.785 ns with a largest step of 0.1 ns against 1.881 ns
+with the bench's own, because the 50 mV crossing is interpolated between time points that lie
+up to 0.5 ns apart, while RBL before RWL agreed within 0.03% (run vcg-access-speed-1, CI budget,
+"Run time of one access deck"). The same run found no setting of ngspice that shortens a read
+and keeps its figures.
+
+`make vcg-second RUN=NAME` (`python -m frieze_tile.studies.vcg_access_second`) compares the
+access time of a study run at ihp-sg13g2 tt_27 with the integral of C dV / I on RBL, on the
+netlist and model header of the same run. It takes the slowest column of the row of zeros and
+RGND at the far end of the row when that column passed 50 mV (row0_most_rgnd_mv), both from the
+run's kept figures. I is the DC current into the column's RBL with RWL of row 0 at the supply,
+RGND[0] held at that level through its port and the foot left in place, and C is the
+small-signal capacitance of the same RBL at each bias. Every cell stores 0, and the other RBLs
+follow the swept one, as in the whole-row read. The integral runs from the supply down to 50 mV.
+The bench times a read from RWL at half the supply, so half of RWL's edge (0.1 ns) is added to
+the integral, which counts no discharge until RWL reaches the supply and so bounds the read from
+above by at most that half edge. The bench's time_ns must lie within 25% of the result, which
+rejects a factor of 2 in either sense, and it must be the time of the row of zeros. A missing
+run, corner or figure fails the command. The check runs outside `make second`, because signoff
+does not run the VCG access bench yet, so a CI run has no figures for it.
+
 ### Foot sizing
 
 `python -m frieze_tile.studies.foot --kit KIT --run NAME` sizes the foot on the read of a whole
