@@ -24,9 +24,11 @@ STEPS_PER_EDGE = 4
 # against the leakage of the accessed cell alone and a read of 0 sees the least leakage.
 PATTERNS = (("row0_most", lambda c: 0, 0), ("alternate_least", lambda c: c % 2, 1))
 # A shunt at every node lets the operating point converge without gmin stepping. On
-# ihp-sg13g2 the array with the drawn foot and the VSS straps failed gmin and source stepping
-# at ss_m40 without it, and with it gave the same time at ff_125 to 0.01% (run vcg-access-4).
-SHUNT = {"sky130A": "1e15", "ihp-sg13g2": "1e15"}
+# ihp-sg13g2 at ss_m40 the array with the VSS straps failed gmin and source stepping with no
+# shunt and with 1e15 ohm, and converged with 1e12 ohm, which moved time_ns at tt_27 by 0.014%
+# and RBL before RWL by 0.06 mV against 1e15 ohm (run vcg-shunt-1). Even 1e12 ohm carries
+# below 1 pA at the supply.
+SHUNT = {"sky130A": "1e15", "ihp-sg13g2": "1e12"}
 # RBL floats through the longest wait, where only leakage moves it
 MAX_STEP_NS = 0.5
 # The charge deck's DC operating points take the shunt on both kits. Without it the first one

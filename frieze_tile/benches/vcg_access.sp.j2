@@ -3,8 +3,8 @@
 .include {{ netlist }}
 .param supply={{ supply }}
 .options klu
-{% if shunt %}* Without a shunt of {{ shunt }} ohm at every node, the operating point of the rc-extracted
-* sky130A array fell back to gmin stepping and took 12 minutes; each shunt carries below 1 fA.
+{% if shunt %}* a shunt of {{ shunt }} ohm at every node, without which the operating point of the
+* rc-extracted array falls back to gmin stepping or fails
 .options rshunt={{ shunt }}
 {% endif %}
 xdut {{ ports }} {{ array }}

@@ -3,8 +3,8 @@
 .include {{ netlist }}
 .param supply={{ supply }}
 .options klu
-{% if shunt %}* the shunt of the access deck, without which the operating point of the rc-extracted sky130A
-* array fell back to gmin stepping there
+{% if shunt %}* the shunt of the access deck, without which the operating point of the rc-extracted
+* array falls back to gmin stepping or fails
 .options rshunt={{ shunt }}
 {% endif %}
 xdut {{ ports }} {{ array }}
