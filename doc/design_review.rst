@@ -6,9 +6,9 @@ fix or the reason for none, and the test or run that covers it. Cases S1 to S3 c
 second reading of the plan and the specification, M1 and M2 from the mismatch crossings of
 the corner crossings study (``doc/crossings.md``), L1 from the comparison of the arrays'
 Liberty with whole arrays, V1 from the review of the second release (design review of the
-architecture, "Review of the second release") and G1 from the foot sizing study
-(``doc/foot_sizing.md``). Where the covering test does not exist yet, the entry
-says so and the part is listed in ``signoff/pending``.
+architecture, "Review of the second release"), G1 from the foot sizing study
+(``doc/foot_sizing.md``) and G2 from the access runs of the VCG array. Where the covering test does not exist yet,
+the entry says so and the part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -360,28 +360,48 @@ says so and the part is listed in ``signoff/pending``.
        drop along RGND.
      - high
      - The foot is sized at every corner on the read of a whole row of zeros with the RGND
-       wire's resistance counted, against the read time and not the drop (run foot-sizing-2).
+       wire's resistance counted, against the read time and not the drop (run foot-sizing-2),
+       and drawn at those sizes, with the low-threshold devices on sky130A.
        sram8t_vcg_array_16x16 is extracted with resistance, and its access bench reads a whole
-       row of zeros in every column at once and prints RGND at the far end of the row. The
-       feet that meet the criterion do not fit the present foot cell (G1), so the designs
-       files keep the starting sizes, and the access bench is not in the configurations yet,
-       because one read of the rc-extracted array takes minutes. With the starting sizes the
-       row of zeros read in 5.187 ns at tt_27 on sky130A, above the 5 ns limit, and in 1.881 ns
-       on ihp-sg13g2, against 2.333 and 1.240 ns of release 1's column, and at ss_m40 in 8.390
-       and 3.372 ns (runs vcg-access-2 and ci-18).
+       row of zeros in every column at once and prints RGND at the far end of the row. In run
+       vcg-access-5 that RGND stayed at 5.5 mV or less on sky130A at the five corners of the
+       read rows, and in run vcg-access-6 within 2.9 mV on ihp-sg13g2. The read then
+       meets the 5 ns limit on ihp-sg13g2 at all five corners (3.289 ns at ss_m40) but misses
+       it on sky130A at ss_m40 (6.200 ns) and fs_m40 (6.117 ns), where the foot is no longer
+       the limit (G1, G2). The access bench is not in the configurations, because one read of
+       the rc-extracted array takes minutes.
      - ``doc/foot_sizing.md`` and ``tests/test_foot.py``; ``frieze_tile.benches.vcg_access``
-       with ``tests/test_vcg_access.py``; the rows read_access and read_rbl_before_rwl and the
-       row frieze:sizing:sram8t_foot are listed in ``signoff/pending``.
+       with ``tests/test_vcg_access.py``; runs vcg-access-5 and vcg-access-6; the rows
+       read_access and read_rbl_before_rwl of both VCG configurations are listed in
+       ``signoff/pending`` with these figures.
    * - G1
      - RGND stands at VDD until RWL rises, and its fall couples QB down by about 100 to 120 mV
        through the gate of RDG, which is on while the cell stores 0. QB returns through the
        pull-up, which is weak at the cold corners of sky130A, so a lone VCG cell on an ideal
        foot reads in 4.61 ns at ss_m40 against 3.38 ns for the same cell on VSS (run
-       foot-sizing-2). No size of the foot recovers this, and on sky130A no standard pfet FP
-       restores RGND within the least PRE_N low time at sf_m40.
+       foot-sizing-2). No size of the foot recovers this. In the array, where RBL also carries
+       its wire and the drains of 16 cells, the row of zeros reads in 5.98 to 6.20 ns at ss_m40
+       on sky130A, with QB at 0.80 V at its lowest (run vcg-access-5).
      - high
      - The foot sizing takes the lone cell on an ideal foot as its reference and prints the
-       cell on VSS beside it. It recommends a small foot at every tap strip, with a pull-up of
-       its own length on sky130A (a low-threshold pfet met 4 ns with three fingers in the bench
-       only). Neither is drawn yet.
-     - ``doc/foot_sizing.md``; the row frieze:sizing:sram8t_foot in ``signoff/pending``.
+       cell on VSS beside it. FP is the low-threshold pfet at its own length on sky130A, which
+       restores RGND within the least PRE_N low time. The read stack was examined by DC
+       operating points of RDA and RDG in series (sky130_fd_pr__nfet_01v8, gates and RBL at
+       0.9 V, ss at -40 C, run rstack-current-1 of ``studies/rstack_current.sp``). At 0.15 um
+       instead of 0.30 um they carry only 8% more current, and at 2.30 um wide, the most that
+       the row's height holds, 24% more, which would leave the read near the limit. The
+       bitcell keeps the kit's standard devices, so the sky130A read at ss_m40 and fs_m40
+       stays unmet.
+     - ``doc/foot_sizing.md``; run vcg-access-5; the row read_access of sram8t_vcg_sky130 in
+       ``signoff/pending``, with its best figure.
+   * - G2
+     - The foot's sources reached the VSS port of the VCG array only through the guard ring's
+       local interconnect, 220 ohm on sky130A in the extracted array of run vcg-access-3, so the
+       row's read current raised RGND by 17.8 mV at tt_27 in that run.
+     - high
+     - VSS straps run down the foot column and join every VSS rail of the array at each even
+       row boundary, and the array's VSS pin lies on the middle strap. The path fell to 8.65 ohm
+       on sky130A, and RGND of the row of zeros at tt_27 to 5.4 mV, with the read at 3.711 ns
+       against 4.823 ns (runs vcg-access-4 and vcg-access-5).
+     - ``tests/test_vcg_array.py::test_vss_straps_at_the_feet_join_every_vss_rail``; runs
+       vcg-access-3 and vcg-access-5.

@@ -16,21 +16,21 @@ CONFIGS = {"sky130A": "sram8t_vcg_sky130", "ihp-sg13g2": "sram8t_vcg_sg13g2"}
 CORNER = "tt_27"
 
 
-def printed(config, bench, names):
-    log = ROOT / "build" / "signoff" / config / "spec" / bench / CORNER / "command.log"
+def printed(config, bench, names, corner=CORNER):
+    log = ROOT / "build" / "signoff" / config / "spec" / bench / corner / "command.log"
     if not log.is_file():
         pytest.fail(f"{log} is missing: run signoff on {config} first")
     return sim.values(log.read_text(), names)
 
 
-def row_value(config, row):
+def row_value(config, row, corner=CORNER):
     table = ROOT / "build" / "signoff" / config / "spec" / "values.csv"
     if not table.is_file():
         pytest.fail(f"{table} is missing: run signoff on {config} first")
     with open(table, newline="") as handle:
-        hits = [float(r["value"]) for r in csv.DictReader(handle) if r["row"] == row and r["where"] == CORNER]
+        hits = [float(r["value"]) for r in csv.DictReader(handle) if r["row"] == row and r["where"] == corner]
     if len(hits) != 1:
-        pytest.fail(f"{row} at {CORNER}: {len(hits)} values in the signoff table, expected one")
+        pytest.fail(f"{row} at {corner}: {len(hits)} values in the signoff table, expected one")
     return hits[0]
 
 
@@ -43,18 +43,22 @@ def test_vcg_read_ratios_against_the_printed_currents(kit_name):
 
 
 # The slowest column's precharge against the integral of C dV / I on the same netlist, every other
-# RBL following it. Within 15%, about twice the 7% by which the bench exceeded C dV / I in run
-# vcg-precharge-second-1, where C dV / I holds PRE_N low throughout and takes RBL's wire as one node.
+# RBL following it, at the one corner where signoff runs the precharge bench. Within 15%, about
+# twice the 7% by which the bench exceeded C dV / I in run vcg-precharge-second-1 at tt_27, where
+# C dV / I holds PRE_N low throughout and takes RBL's wire as one node.
+PRECHARGE_CORNER = "ss_m40"
+
+
 def test_vcg_precharge_time_against_c_dv_over_i(tmp_path):
     kit = load_kit("ihp-sg13g2")
     config = CONFIGS[kit.name]
-    found = printed(config, "vcg_precharge", ["time_ns", "slowest_column"])
-    source = ROOT / "build" / "signoff" / config / "spec" / "vcg_precharge" / CORNER
+    found = printed(config, "vcg_precharge", ["time_ns", "slowest_column"], PRECHARGE_CORNER)
+    source = ROOT / "build" / "signoff" / config / "spec" / "vcg_precharge" / PRECHARGE_CORNER
     for name in ("header.spice", "cells.spice"):
         if not (source / name).is_file():
             pytest.fail(f"{source / name} is missing")
     run = Run(kit=kit, header=str(source / "header.spice"), netlist=str(source / "cells.spice"), folder=tmp_path,
-              corner=CORNER, supply=kit.vmin, timing=load_timing(default_sizes_file(kit.name)))
+              corner=PRECHARGE_CORNER, supply=kit.vmin, timing=load_timing(default_sizes_file(kit.name)))
     second = vcg_precharge.charge_time_of(run, int(found["slowest_column"]))["time_ns"]
     assert found["time_ns"] == pytest.approx(second, rel=0.15)
-    assert row_value(config, "vcg_precharge_time") == pytest.approx(found["time_ns"], rel=1e-5)
+    assert row_value(config, "vcg_precharge_time", PRECHARGE_CORNER) == pytest.approx(found["time_ns"], rel=1e-5)

@@ -230,29 +230,34 @@ through RGND and the foot, and every other cell of the column stores 0, which ch
 RBL through its off RDA. In the second, row 0 stores 0 and 1 in alternate columns and the other
 cells store 1. The access time is the slowest column of either read, by the 50 mV criterion of
 release 1, and RGND is printed at the far end of the row when the slowest 0 of each read passes
-50 mV. On sky130A the deck puts a shunt of 1e15 ohm at every node, without which the operating
-point fell back to gmin stepping and took 12 minutes. The bench is not in the configurations
-yet, because a read of the rc-extracted array takes minutes (`signoff/pending`).
+50 mV. The deck puts a shunt at every node, 1e15 ohm on sky130A and 1e12 ohm on ihp-sg13g2,
+without which the operating point fell back to gmin stepping and took 12 minutes on sky130A and
+failed at ss_m40 on ihp-sg13g2. The bench is not in the configurations, because a read of the
+rc-extracted array takes minutes (`signoff/pending`).
 `python -m frieze_tile.studies.vcg_access --kit KIT --corners LIST --run NAME --jobs N` runs it
 outside signoff on the array that `signoff extract` makes with the kit's VCG configuration, and
-keeps each corner's figures in `build/studies/vcg_access/NAME/KIT/results.csv`. Run vcg-access-2
-gave these figures at the five corners of the locked rows, with the foot's starting sizes.
+keeps each corner's figures in `build/studies/vcg_access/NAME/KIT/results.csv`. Runs
+vcg-access-5 (sky130A) and vcg-access-6 (ihp-sg13g2) gave these figures at the five corners of
+the locked rows, with the drawn foot of the designs files.
 
 | corner | sky130A access (ns) | sky130A RGND (mV) | ihp-sg13g2 access (ns) | ihp-sg13g2 RGND (mV) |
 |---|---|---|---|---|
-| tt_27 | 5.187 | 16.7 | 1.881 | 2.7 |
-| ss_m40 | 8.390 | 16.6 | 3.372 | 6.0 |
-| ff_125 | 4.624 | 22.3 | not measured | not measured |
-| sf_m40 | 5.426 | 18.1 | 2.587 | 1.8 |
-| fs_m40 | 8.980 | 15.0 | 1.581 | -2.1 |
+| tt_27 | 3.711 | 5.4 | 1.843 | 2.3 |
+| ss_m40 | 6.200 | 4.2 | 3.289 | 2.8 |
+| ff_125 | 3.012 | 5.5 | 1.279 | 2.3 |
+| sf_m40 | 4.235 | 2.4 | 2.553 | 1.4 |
+| fs_m40 | 6.117 | 3.6 | 1.541 | -2.9 |
 
 The access time is the slowest column, always in the read of the row of zeros, and RGND is
-taken at the far end of that row when its slowest column passes 50 mV. On sky130A the read
-misses the 5 ns limit at four of the five corners, against 2.333 ns at tt_27 for release 1's
-column (run ci-18), so the foot of the starting sizes cannot serve there (design review V1 and
-G1). On ihp-sg13g2 the operating point at ff_125 printed a singular matrix at a noise node of
-the PSP model, which the project's simulation runner refuses, so that corner has no figure.
-RBL before RWL stayed at 897 mV or more on sky130A and 804 mV or more on ihp-sg13g2.
+taken at the far end of that row when its slowest column passes 50 mV. The slowest was
+column 3 at every corner on both kits, and on sky130A at ss_m40 the row's columns read within
+3.8% of one another. On ihp-sg13g2 the read meets the 5 ns limit at every corner. On sky130A it misses the limit at
+ss_m40 and fs_m40, where the foot holds RGND within 4.2 mV and is no longer the limit. The read
+stack itself is slow there, and the fall of RGND couples QB down to 0.80 V through RDG's gate
+(design review G1). The same corners gave 8.390 and 8.980 ns with the foot's starting sizes (run
+vcg-access-2), 7.784 ns at ss_m40 with the low-threshold foot (run vcg-access-3) and 6.197 ns
+with the VSS straps at the feet (run vcg-access-4, design review G2). RBL before RWL stayed at
+899.8 mV or more on sky130A and 803.8 mV or more on ihp-sg13g2.
 
 The bench's largest time step of 0.5 ns leaves its access times somewhat high. At ihp-sg13g2
 tt_27 the deck of the row of zeros gave 1.785 ns with a largest step of 0.1 ns against 1.881 ns
@@ -274,7 +279,30 @@ the integral, which counts no discharge until RWL reaches the supply and so boun
 above by at most that half edge. The bench's time_ns must lie within 25% of the result, which
 rejects a factor of 2 in either sense, and it must be the time of the row of zeros. A missing
 run, corner or figure fails the command. The check runs outside `make second`, because signoff
-does not run the VCG access bench yet, so a CI run has no figures for it.
+does not run the VCG access bench, so a CI run has no figures for it. On run vcg-access-6 it
+gave IHP_SECOND.
+
+The precharge bench of the array (`vcg_precharge`) holds every RBL of the extracted
+sram8t_vcg_array_16x16 at 0 V through a switch until PRE_N starts to fall, with every cell
+storing 1, and times each column from PRE_N at half the supply until its RBL is within 10 mV of
+the supply, as release 1 times the column. A cell storing 1 leaves the node between RDA and RDG
+near 0 V, so RDA drains the rising RBL through the whole precharge, which a cell storing 0 does
+not. The row vcg_precharge_time holds the slowest column to the least PRE_N low time of the
+designs file. Run vcg-precharge-1 (`python -m frieze_tile.studies.vcg_precharge`, with the
+shunt of 1e15 ohm on both kits) gave these times at the five corners of the read rows, and
+each configuration judges the slowest of them.
+
+| corner | sky130A (ns, limit 4) | ihp-sg13g2 (ns, limit 2) |
+|---|---|---|
+| tt_27 | 2.064 | 1.025 |
+| ss_m40 | 3.432 | 1.719 (judged) |
+| ff_125 | SKY_FF | 0.729 |
+| sf_m40 | 3.593 (judged) | 0.798 |
+| fs_m40 | 1.819 | 1.252 |
+
+The slowest column was column 8 at every corner. After signoff, `make second` compares its time
+on ihp-sg13g2 with the integral of C dV / I on the same RBL, every other RBL following it and
+PRE_N held low, within 15%.
 
 ### Foot sizing
 

@@ -198,7 +198,16 @@ five corners of the locked rows). The five corners need two reads each, about 43
 core on ihp-sg13g2 and 103 minutes on sky130A, which the two-core budget of 110 minutes cannot
 hold beside release 1 (ci-17 took 38 minutes). Without a shunt at every node the sky130A
 operating point took 12 minutes, and writing the cells through the ports instead of `.ic` made
-each read longer than 12 minutes on both kits, so both trials were stopped.
+each read longer than 12 minutes on both kits, so both trials were stopped. With the drawn foot
+and the VSS straps, a read took 550 to 657 s on sky130A (run vcg-access-5, three at a time) and
+282 to 334 s on ihp-sg13g2 (run vcg-access-6, three at a time), about 98 and 50 minutes of one
+core for the ten reads, beside other work on all eight cores.
+
+The precharge bench of the VCG array runs in the configurations at one corner a kit, the
+slowest of the five corners of the read rows in run vcg-precharge-1 (`python -m
+frieze_tile.studies.vcg_precharge`, one corner at a time a kit, beside other work on all eight
+cores). There one run took 545 to 1365 s on sky130A and 300 to 1200 s on ihp-sg13g2. The
+judged corners, sf_m40 on sky130A and ss_m40 on ihp-sg13g2, took 545 and 784 s in that run.
 
 ### Run time of one access deck
 
