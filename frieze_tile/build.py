@@ -3,6 +3,7 @@ from pathlib import Path
 
 from frieze_tile.array import Family, array, plan
 from frieze_tile.cell import bitcell, primitives, tile, vcg_tile
+from frieze_tile import decoder
 from frieze_tile.errors import InputError
 from frieze_tile.floorplan import floorplan
 from frieze_tile.grids import technology
@@ -12,6 +13,7 @@ from frieze_tile.netlist import LOGIC_ROWS, array_ports, write_array_schematic, 
 from frieze_tile.primitives.foot import foot
 from frieze_tile.primitives.logic import logic_cell, logic_rows, row_groups
 from frieze_tile.primitives.precharge import precharge
+from frieze_tile.primitives.rowdec import build_all as build_decoders
 from frieze_tile.primitives.tap import tap
 from frieze_tile.sizes import LOGIC, default_sizes_file, load_sizes
 from frieze_tile.views.lef import block_lef, macro_lef, site_lef, write_lef
@@ -30,6 +32,11 @@ VCG_SITE = "sram8t_vcg_site"
 # checks read
 LOGIC_CELLS = tuple(f"sram8t_{cell}" for cell in LOGIC)
 LOGIC_BLOCKS = (LOGIC_ROWS,)
+# the predecoders and the row decoders, blocks one VCG row high for each of their rows
+DECODER_BLOCKS = tuple(decoder.PREDECODERS) + tuple(decoder.DECODERS)
+# ports of the decoders' blocks whose direction their name does not give
+DECODER_DIRECTIONS = {"A": "INPUT", "EN": "INPUT", "P": "OUTPUT", "WA": "INPUT", "RA": "INPUT", "WEN": "INPUT",
+                      "REN": "INPUT", "WWL": "OUTPUT", "RWL": "OUTPUT"}
 # arrays of every build, as (name, rows, columns); the column is an array one live column wide
 ARRAYS = (("sram8t_col16", 16, 1), ("sram8t_array_8x8", 8, 8), ("sram8t_array_12x8", 12, 8),
           ("sram8t_array_13x9", 13, 9), ("sram8t_array_16x16", 16, 16))
@@ -60,7 +67,7 @@ def array_name(rows, cols):
 
 def cell_list(text, arrays):
     cells = (ROW_CELLS + BLOCKS + tuple(name for name, _, _ in arrays + SLICES) + VCG_ROW_CELLS
-             + (VCG_PRECHARGE,) + VCG_BLOCKS + tuple(name for name, _, _ in VCG_ARRAYS) + LOGIC_CELLS + LOGIC_BLOCKS)
+             + (VCG_PRECHARGE,) + VCG_BLOCKS + tuple(name for name, _, _ in VCG_ARRAYS) + LOGIC_CELLS + LOGIC_BLOCKS + DECODER_BLOCKS)
     if text is None:
         return cells
     names = tuple(n for n in text.split(",") if n)
@@ -142,6 +149,23 @@ def logic_family(kit, sizes):
     return lib, fp, cells, (groups, pins)
 
 
+def decoder_family(kit, sizes, names=DECODER_BLOCKS):
+    """The predecoders and row decoders named, in a library of their own on the floorplan of the VCG
+    cells, with their gate cells and tap strip."""
+    if not sizes.rowdec:
+        raise InputError(f"sizes file {sizes.path} has no [rowdec] section, which the decoders need")
+    fp = floorplan(kit, sizes, rgnd=True)
+    lib = Library(kit)
+    _, blocks = build_decoders(lib, fp, sizes, names)
+    return lib, fp, blocks
+
+
+def block_ports(name):
+    if name in decoder.PREDECODERS:
+        return decoder.PREDECODERS[name].ports()
+    return decoder.DECODERS[name].ports()
+
+
 def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
     """Generate every cell of one kit, or only the cells named, after all inputs are checked."""
     kit = load_kit(kit_name)
@@ -213,6 +237,15 @@ def build(kit_name, rows=16, cols=16, sizes_file=None, out="build", only=None):
             logic_lib.write(LOGIC_ROWS, root / "gds" / f"{LOGIC_ROWS}.gds", rows_pins)
             write_schematic(kit, sizes, LOGIC_ROWS, root / "spice" / f"{LOGIC_ROWS}.spice", groups)
             built[LOGIC_ROWS] = rows_pins
+    chosen = [name for name in DECODER_BLOCKS if name in wanted]
+    if chosen:
+        decoder_lib, _, blocks = decoder_family(kit, sizes, chosen)
+        for name, (width, pins) in blocks.items():
+            decoder_lib.write(name, root / "gds" / f"{name}.gds", pins)
+            decoder.write_schematic(kit, sizes, name, root / "spice" / f"{name}.spice")
+            write_lef(root / "lef" / f"{name}.lef", block_lef(decoder_lib, name, pins, block_ports(name),
+                                                                DECODER_DIRECTIONS))
+            built[name] = pins
     for name, array_rows, array_cols in arrays + SLICES:
         if name not in wanted:
             continue

@@ -17,6 +17,10 @@ FOOT_KEYS = ("w_um", "l_um", "fingers")
 LOGIC = ("inv", "nand2", "nand3", "dff")
 LOGIC_KEYS = ("fingers", "nfet", "pfet")
 LOGIC_PFETS = ("pfet", "pre")
+# the gates of the predecoders and row decoders in [rowdec], by their key there, with the logic
+# cell that each is drawn as; the wordline driver is three inverters, each with its own fingers
+ROWDEC = {"address": "inv", "predecode": "nand3", "line": "inv", "select": "nand2", "driver": "inv"}
+DRIVER_STAGES = 3
 
 
 @dataclass(frozen=True)
@@ -42,6 +46,7 @@ class Sizes:
     path: str
     devices: dict
     logic: dict = field(default_factory=dict)
+    rowdec: dict = field(default_factory=dict)
 
     def __getitem__(self, role):
         return self.devices[role]
@@ -95,32 +100,53 @@ def _foot(path, entry, kit):
     return found
 
 
+def _gate(path, where, table, kit, stages=None):
+    """One gate's devices from its table: fingers, nfet and pfet. Every gate of a cell runs
+    straight across both bands, so its nfet and pfet have one length. With stages, fingers is a
+    list of that many counts, one for each inverter of a chain."""
+    if not isinstance(table, dict) or set(table) != set(LOGIC_KEYS):
+        raise InputError(f"sizes file {path}: {where} must hold exactly fingers, nfet and pfet")
+    if stages is None:
+        fingers = _fingers(path, where, table["fingers"])
+    else:
+        counts = table["fingers"]
+        if not isinstance(counts, list) or len(counts) != stages:
+            raise InputError(f"sizes file {path}: {where}.fingers must be a list of {stages} counts, got {counts!r}")
+        fingers = tuple(_fingers(path, where, count) for count in counts)
+    nfet, pfet = table["nfet"], table["pfet"]
+    if not isinstance(nfet, dict) or set(nfet) != {"w_um", "l_um"}:
+        raise InputError(f"sizes file {path}: {where}.nfet must hold exactly w_um and l_um")
+    if not isinstance(pfet, dict) or set(pfet) != {"kind", "w_um", "l_um"}:
+        raise InputError(f"sizes file {path}: {where}.pfet must hold exactly kind, w_um and l_um")
+    if pfet["kind"] not in LOGIC_PFETS:
+        raise InputError(f"sizes file {path}: {where}.pfet.kind must be one of {', '.join(LOGIC_PFETS)}, "
+                         f"got {pfet['kind']!r}")
+    n = _size(path, f"{where}.nfet", "nfet", nfet, kit)
+    p = _size(path, f"{where}.pfet", pfet["kind"], pfet, kit)
+    if n.l != p.l:
+        raise InputError(f"sizes file {path}: {where}.nfet.l_um and {where}.pfet.l_um must be equal, because "
+                         f"every gate of the cell runs straight across both bands")
+    return Logic(n, p, pfet["kind"], fingers)
+
+
 def _logic(path, entry, kit):
-    """The logic cells of the [logic] table. Every gate of a cell runs straight across both bands,
-    so its nfet and pfet have one length."""
+    """The logic cells of the [logic] table."""
     if not isinstance(entry, dict) or set(entry) != set(LOGIC):
         raise InputError(f"sizes file {path}: section [logic] must hold exactly the tables {', '.join(LOGIC)}")
+    return {cell: _gate(path, f"logic.{cell}", entry[cell], kit) for cell in LOGIC}
+
+
+def _rowdec(path, entry, kit):
+    """The gates of the [rowdec] table. A NAND is one stage, so its fingers must be 1."""
+    if not isinstance(entry, dict) or set(entry) != set(ROWDEC):
+        raise InputError(f"sizes file {path}: section [rowdec] must hold exactly the tables {', '.join(ROWDEC)}")
     found = {}
-    for cell in LOGIC:
-        table = entry[cell]
-        where = f"logic.{cell}"
-        if not isinstance(table, dict) or set(table) != set(LOGIC_KEYS):
-            raise InputError(f"sizes file {path}: {where} must hold exactly fingers, nfet and pfet")
-        fingers = _fingers(path, where, table["fingers"])
-        nfet, pfet = table["nfet"], table["pfet"]
-        if not isinstance(nfet, dict) or set(nfet) != {"w_um", "l_um"}:
-            raise InputError(f"sizes file {path}: {where}.nfet must hold exactly w_um and l_um")
-        if not isinstance(pfet, dict) or set(pfet) != {"kind", "w_um", "l_um"}:
-            raise InputError(f"sizes file {path}: {where}.pfet must hold exactly kind, w_um and l_um")
-        if pfet["kind"] not in LOGIC_PFETS:
-            raise InputError(f"sizes file {path}: {where}.pfet.kind must be one of {', '.join(LOGIC_PFETS)}, "
-                             f"got {pfet['kind']!r}")
-        n = _size(path, f"{where}.nfet", "nfet", nfet, kit)
-        p = _size(path, f"{where}.pfet", pfet["kind"], pfet, kit)
-        if n.l != p.l:
-            raise InputError(f"sizes file {path}: {where}.nfet.l_um and {where}.pfet.l_um must be equal, because "
-                             f"every gate of the cell runs straight across both bands")
-        found[cell] = Logic(n, p, pfet["kind"], fingers)
+    for role, cell in ROWDEC.items():
+        where = f"rowdec.{role}"
+        found[role] = _gate(path, where, entry[role], kit, DRIVER_STAGES if role == "driver" else None)
+        if cell != "inv" and found[role].fingers != 1:
+            raise InputError(f"sizes file {path}: {where}.fingers must be 1, because the decoder's NAND gates "
+                             f"are drawn as one stage")
     return found
 
 
@@ -148,11 +174,12 @@ def load_sizes(path, kit):
     if "foot" in data:
         devices.update(_foot(path, data["foot"], kit))
     logic = _logic(path, data["logic"], kit) if "logic" in data else {}
+    rowdec = _rowdec(path, data["rowdec"], kit) if "rowdec" in data else {}
     for cell, entry in logic.items():
         devices[f"{cell}_n"], devices[f"{cell}_p"] = entry.nfet, entry.pfet
     if "timing" in data:
         timing_from(data["timing"], f"sizes file {path}")
-    unknown = set(data) - set(ROLES) - {"kit", "foot", "logic", "timing"}
+    unknown = set(data) - set(ROLES) - {"kit", "foot", "logic", "rowdec", "timing"}
     if unknown:
         raise InputError(f"sizes file {path} has unknown sections {', '.join(sorted(unknown))}")
-    return Sizes(str(path), devices, logic)
+    return Sizes(str(path), devices, logic, rowdec)
