@@ -3,8 +3,8 @@ import shutil
 import sys
 from pathlib import Path
 
-from frieze_tile.build import (ARRAYS, LOGIC_CELLS, ROW_CELLS, VCG_ARRAYS, VCG_PRECHARGE, VCG_ROW_CELLS, VCG_SITE,
-                                vcg_precharge_name)
+from frieze_tile.build import (ARRAYS, DECODER_BLOCKS, LOGIC_CELLS, ROW_CELLS, VCG_ARRAYS, VCG_PRECHARGE,
+                                VCG_ROW_CELLS, VCG_SITE, vcg_precharge_name)
 from frieze_tile.errors import InputError
 from frieze_tile.kits import load_kit
 from frieze_tile.sizes import default_sizes_file, load_sizes
@@ -17,7 +17,7 @@ SYMBOLS = ("sram8t_cell",) + tuple(name for name, _, _ in ARRAYS)
 def committed(kit):
     """The built files that views/<kit>/ holds copies of, by the folder of build/<kit>/ they are in."""
     arrays = tuple(name for name, _, _ in ARRAYS)
-    vcg = VCG_ROW_CELLS + tuple(name for name, _, _ in VCG_ARRAYS) + (VCG_SITE,) + LOGIC_CELLS
+    vcg = VCG_ROW_CELLS + tuple(name for name, _, _ in VCG_ARRAYS) + (VCG_SITE,) + LOGIC_CELLS + DECODER_BLOCKS
     if vcg_precharge_name(kit, load_sizes(default_sizes_file(kit.name), kit)) == VCG_PRECHARGE:
         vcg += (VCG_PRECHARGE,)
     return {"lef": [f"{name}.lef" for name in ROW_CELLS + arrays + (kit.site["name"],) + vcg],
