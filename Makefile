@@ -19,7 +19,9 @@ LIBERTY_ARRAYS := sram8t_array_8x8,sram8t_array_12x8,sram8t_array_13x9,sram8t_ar
 JOBS ?= $(shell nproc)
 ARRAYS := sram8t_col16 sram8t_array_8x8 sram8t_array_12x8 sram8t_array_13x9 sram8t_array_16x16 \
 	sram8t_slice_8 sram8t_slice_12 sram8t_slice_13 sram8t_slice_16 sram8t_vcg_array_16x16
-BLOCKS := sram8t_tile sram8t_vcg_tile sram8t_logic_rows $(ARRAYS)
+# the predecoders and row decoders, which have no dummies, so make taps judges their distances alone
+DECODERS := sram8t_predecode_2x4 sram8t_predecode_3x8 sram8t_rowdec_16 sram8t_rowdec_32
+BLOCKS := sram8t_tile sram8t_vcg_tile sram8t_logic_rows $(ARRAYS) $(DECODERS)
 # The build of both kits is stamped, so that the checks of one make test share it. It is made
 # again when a source or a designs file changes, and for another array size.
 BUILT := build/kits-$(ROWS)x$(COLS).stamp
@@ -60,7 +62,10 @@ ties: build-kits
 
 # every diffusion within the latch-up distance of a tap of its well, and the dummy edge on all sides
 taps: build-kits
-	for kit in $(KITS); do $(PYTHON) -m frieze_tile.checks.taps --kit $$kit $(ARRAYS:%=build/$$kit/gds/%.gds) || exit 1; done
+	for kit in $(KITS); do \
+		$(PYTHON) -m frieze_tile.checks.taps --kit $$kit $(ARRAYS:%=build/$$kit/gds/%.gds) || exit 1; \
+		$(PYTHON) -m frieze_tile.checks.taps --kit $$kit --periphery $(DECODERS:%=build/$$kit/gds/%.gds) || exit 1; \
+	done
 
 # LU.b and the spaces beside wide lines of ihp-sg13g2, on every block with its wells tied
 ihp-rules: build-kits

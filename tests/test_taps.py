@@ -16,7 +16,7 @@ def cases(tmp_path_factory):
 
 
 def check(capsys, cases, kit, *names):
-    code = main(["--kit", kit, *(str(cases / name) for name in names)])
+    code = main(["--kit", kit, *(name if name.startswith("--") else str(cases / name) for name in names)])
     out = capsys.readouterr()
     return code, out.out.splitlines(), out.err
 
@@ -97,6 +97,48 @@ def test_inputs_it_cannot_judge_stop_the_check(capsys, cases):
     # read with the other kit's layers the array holds no diffusion at all
     code, _, err = check(capsys, cases, "sky130A", "ihp-sg13g2_array.gds")
     assert code == 2 and "no diffusion" in err
+
+
+# periphery blocks, which have no live cells and no dummies
+
+@pytest.mark.parametrize("kit", KITS)
+def test_periphery_block_just_inside_the_distance_passes(capsys, cases, kit):
+    code, lines, _ = check(capsys, cases, kit, "--periphery", f"{kit}_block_inside.gds")
+    assert code == 0
+    assert lines == [f"taps: 1 layout keeps every diffusion within {load_kit(kit).latchup_um:.2f} um of a tap "
+                     "of its well"]
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_periphery_block_just_past_the_distance_is_reported(capsys, cases, kit):
+    limit = load_kit(kit).latchup_um
+    code, lines, _ = check(capsys, cases, kit, "--periphery", f"{kit}_block_past.gds")
+    path = cases / f"{kit}_block_past.gds"
+    far = 0.7 + limit + 0.05
+    assert code == 1
+    assert lines == [
+        f"taps: {path}: p-diffusion at ({far - 0.4:.3f}, -4.900)-({far:.3f}, -4.100) um "
+        f"lies {limit + 0.05:.2f} um from an n-tap of its well (limit {limit:.2f} um)",
+        f"taps: {path}: n-diffusion at ({far - 0.4:.3f}, {-9.9 - 2 * limit:.3f})-({far:.3f}, {-9.1 - 2 * limit:.3f}) um "
+        f"lies {limit + 0.05:.2f} um from a p-tap (limit {limit:.2f} um)",
+    ]
+
+
+def test_periphery_mode_refuses_arrays_and_empty_blocks(capsys, cases):
+    # an array judged as a block would lose its dummy check, even where its dummies are missing
+    for name, words in (("sky130A_array.gds", "places live cells"), ("sky130A_no_top_dummies.gds", "places live cells"),
+                        ("sky130A_empty_block.gds", "no diffusion"), ("garbled.gds", "garbled.gds")):
+        code, lines, err = check(capsys, cases, "sky130A", "--periphery", name)
+        assert code == 2, name
+        assert words in err and not lines, name
+
+
+def test_built_decoders_pass_as_periphery_blocks(built):
+    kit = built.name
+    names = ("sram8t_predecode_2x4", "sram8t_predecode_3x8", "sram8t_rowdec_16", "sram8t_rowdec_32")
+    assert main(["--kit", kit, "--periphery", *(str(built / "gds" / f"{name}.gds") for name in names)]) == 0
+    # without the flag a decoder is no array, which the check cannot judge
+    assert main(["--kit", kit, str(built / "gds" / "sram8t_rowdec_32.gds")]) == 2
 
 
 def test_command_exit_codes(cases):

@@ -237,9 +237,14 @@ def dummy_edge(path, layout, top, kit):
     return problems
 
 
-def judge(path, kit):
-    """Violations of one array or column layout."""
+def judge(path, kit, periphery=False):
+    """Violations of one array or column layout, or of a periphery block, which has no dummies."""
     layout, top = read_layout(path)
+    if periphery:
+        if placed_boxes(layout, top, kit, LIVE):
+            raise CheckError(f"{path}: {top.name} places live cells, so its dummy edge must be judged too "
+                             f"(leave out --periphery)")
+        return latchup(path, layout, top, kit)
     problems = dummy_edge(path, layout, top, kit)
     return latchup(path, layout, top, kit) + problems
 
@@ -249,6 +254,8 @@ def main(argv=None):
                                      description="every diffusion lies within the latch-up distance of a tap "
                                                  "of its own well, and dummies surround the live cells")
     parser.add_argument("--kit", required=True)
+    parser.add_argument("--periphery", action="store_true",
+                        help="the layouts are periphery blocks without live cells, judged for the distance only")
     parser.add_argument("gds", nargs="+")
     args = parser.parse_args(argv)
     try:
@@ -257,9 +264,10 @@ def main(argv=None):
         print(f"taps: cannot check: {err}", file=sys.stderr)
         return 2
 
-    kept = (f"every diffusion within {kit.latchup_um:.2f} um of a tap of its well, "
-            "with dummies on all four sides")
-    return judge_files("taps", args.gds, lambda path: judge(path, kit), kept)
+    kept = f"every diffusion within {kit.latchup_um:.2f} um of a tap of its well"
+    if not args.periphery:
+        kept += ", with dummies on all four sides"
+    return judge_files("taps", args.gds, lambda path: judge(path, kit, args.periphery), kept)
 
 
 if __name__ == "__main__":

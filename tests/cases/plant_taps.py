@@ -131,6 +131,14 @@ def reach(kit, offset):
     return sheet
 
 
+def block(kit, offset):
+    """A periphery block without live cells or dummies: a planted pair of each well type alone."""
+    sheet = Sheet(kit)
+    tap_and_diffusion(sheet, True, -5000, offset)
+    tap_and_diffusion(sheet, False, -10000 - 2 * round(kit.latchup_um / kit.dbu_um), offset)
+    return sheet
+
+
 def other_well(kit):
     """A p-diffusion in a well of its own beside an n-tap in the next well."""
     sheet = array(kit)
@@ -157,6 +165,8 @@ def plant(folder):
         reach(kit, -MARGIN).write(folder / f"{name}_reach_inside.gds")
         reach(kit, MARGIN).write(folder / f"{name}_reach_past.gds")
         other_well(kit).write(folder / f"{name}_other_well.gds")
+        block(kit, -MARGIN).write(folder / f"{name}_block_inside.gds")
+        block(kit, MARGIN).write(folder / f"{name}_block_past.gds")
 
     # the dummy edge depends on cell names only, so one kit is enough
     kit = load_kit("sky130A")
@@ -172,5 +182,6 @@ def plant(folder):
     array(kit, sides["right"], VCG_NAMES).write(folder / "sky130A_vcg_no_right_dummies.gds")
     no_live = [(row, column) for row in live_rows for column in live_columns]
     array(kit, no_live).write(folder / "sky130A_no_live_cell.gds")
+    Sheet(kit).write(folder / "sky130A_empty_block.gds")
     (folder / "garbled.gds").write_text("a text file, not a GDS stream\n")
     return folder

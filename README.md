@@ -80,7 +80,8 @@ sram8t_tap), so that `make taps` can tell the live cells from the dummies. That 
 (`frieze_tile.checks.taps`) reads the listed arrays, the column sram8t_col16 and the slices
 sram8t_slice_8, _12, _13 and _16 and the VCG array of both kits, and fails when a diffusion lies farther than D from a
 tap of its own well or when the dummies are missing on a side. It exits 2 when it cannot judge a
-file.
+file. With `--periphery` it judges blocks that have no dummies, such as the row decoders, for
+the distance alone, and it cannot judge a file that places a live cell in that mode.
 
 On ihp-sg13g2, `make ihp-rules` (`frieze_tile.checks.ihp_rules`) measures two of the kit's rules on
 the tile, the column, the slices and the listed arrays, with the layers and derivations of the kit's
@@ -745,8 +746,8 @@ before the next one starts:
 | `pytest -q` | every test under `tests/` except the second-method checks, on builds of both kits in temporary folders of their own |
 | `make views` | the build of both kits into `build/<kit>/`, then their Verilog and symbols |
 | `make ties` | `frieze_tile.checks.ties` on sram8t_tile, sram8t_tap, sram8t_vcg_tile, sram8t_vcg_tap and sram8t_logic_rows of both kits |
-| `make taps` | `frieze_tile.checks.taps` on the column, the slices, the listed arrays and sram8t_vcg_array_16x16 of both kits |
-| `make ihp-rules` | `frieze_tile.checks.ihp_rules` on both tiles, sram8t_logic_rows, the column, the slices, the listed arrays and sram8t_vcg_array_16x16 of ihp-sg13g2 |
+| `make taps` | `frieze_tile.checks.taps` on the column, the slices, the listed arrays and sram8t_vcg_array_16x16 of both kits, and with `--periphery` on the predecoders and row decoders |
+| `make ihp-rules` | `frieze_tile.checks.ihp_rules` on both tiles, sram8t_logic_rows, the column, the slices, the listed arrays, sram8t_vcg_array_16x16, the predecoders and the row decoders of ihp-sg13g2 |
 | `make signoff` | `signoff/sram8t_sky130.toml` and `signoff/sram8t_sg13g2.toml`, whole and in parallel, then `signoff/sram8t_vcg_sky130.toml` and `signoff/sram8t_vcg_sg13g2.toml` the same way, then `signoff/sram8t_macro_sky130.toml` and `signoff/sram8t_macro_sg13g2.toml` |
 | `make second` | the second-method checks in `tests/after_signoff`, on the figures of that signoff run |
 | `make liberty-check` | the column's precharge arc, setup, hold and leakage, which signoff's models group does not judge in CI, against fresh ngspice runs at tt_27, ss_m40 and ff_125, and the Liberty of sram8t_array_8x8 against the whole array at tt_27 (`compare --sample`) |
