@@ -7,7 +7,7 @@ MACRO sram8t_predecode_2x4
   CLASS BLOCK ;
   FOREIGN sram8t_predecode_2x4 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 11.27 BY 14.68 ;
+  SIZE 11.78 BY 14.68 ;
   SYMMETRY X Y ;
   PIN A[1]
     DIRECTION INPUT ;
@@ -38,7 +38,7 @@ MACRO sram8t_predecode_2x4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 9.84 11.855 11.27 12.055 ;
+        RECT 10.35 11.855 11.78 12.055 ;
     END
   END P[3]
   PIN P[2]
@@ -46,7 +46,7 @@ MACRO sram8t_predecode_2x4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 9.84 9.965 11.27 10.165 ;
+        RECT 10.35 9.965 11.78 10.165 ;
     END
   END P[2]
   PIN P[1]
@@ -54,7 +54,7 @@ MACRO sram8t_predecode_2x4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 9.84 4.515 11.27 4.715 ;
+        RECT 10.35 4.515 11.78 4.715 ;
     END
   END P[1]
   PIN P[0]
@@ -62,7 +62,7 @@ MACRO sram8t_predecode_2x4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 9.84 2.625 11.27 2.825 ;
+        RECT 10.35 2.625 11.78 2.825 ;
     END
   END P[0]
   PIN VDD
@@ -83,33 +83,33 @@ MACRO sram8t_predecode_2x4
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0 0 11.27 14.68 ;
+        RECT 0 0 11.78 14.68 ;
       LAYER Metal2 ;
-        RECT 0 0 11.27 2.415 ;
-        RECT 0 2.415 9.84 12.265 ;
-        RECT 9.84 3.035 11.27 4.305 ;
-        RECT 9.84 4.925 11.27 9.755 ;
-        RECT 9.84 10.375 11.27 11.645 ;
-        RECT 0 12.265 11.27 14.68 ;
+        RECT 0 0 11.78 2.415 ;
+        RECT 0 2.415 10.35 12.265 ;
+        RECT 10.35 3.035 11.78 4.305 ;
+        RECT 10.35 4.925 11.78 9.755 ;
+        RECT 10.35 10.375 11.78 11.645 ;
+        RECT 0 12.265 11.78 14.68 ;
       LAYER Metal3 ;
         RECT 0 0 0.095 11.365 ;
         RECT 0.095 0 0.505 3.315 ;
         RECT 1.125 0 2.59 14.68 ;
         RECT 3.21 0 3.59 14.68 ;
         RECT 4.21 0 7.04 14.68 ;
-        RECT 7.66 0 11.27 2.415 ;
-        RECT 7.66 2.415 9.63 12.265 ;
-        RECT 9.63 3.035 11.27 4.305 ;
-        RECT 9.63 4.925 11.27 9.755 ;
-        RECT 9.63 10.375 11.27 11.645 ;
+        RECT 7.66 0 11.78 2.415 ;
+        RECT 7.66 2.415 10.14 12.265 ;
+        RECT 10.14 3.035 11.78 4.305 ;
+        RECT 10.14 4.925 11.78 9.755 ;
+        RECT 10.14 10.375 11.78 11.645 ;
         RECT 0 11.365 0.505 14.68 ;
-        RECT 7.66 12.265 11.27 14.68 ;
-        RECT 10.765 2.415 10.965 3.035 ;
-        RECT 10.355 4.305 10.555 4.925 ;
-        RECT 10.765 4.305 10.965 4.925 ;
-        RECT 10.355 9.755 10.555 10.375 ;
-        RECT 10.765 9.755 10.965 10.375 ;
-        RECT 10.765 11.645 10.965 12.265 ;
+        RECT 7.66 12.265 11.78 14.68 ;
+        RECT 11.275 2.415 11.475 3.035 ;
+        RECT 10.865 4.305 11.065 4.925 ;
+        RECT 11.275 4.305 11.475 4.925 ;
+        RECT 10.865 9.755 11.065 10.375 ;
+        RECT 11.275 9.755 11.475 10.375 ;
+        RECT 11.275 11.645 11.475 12.265 ;
   END
 END sram8t_predecode_2x4
 

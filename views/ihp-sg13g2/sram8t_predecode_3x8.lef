@@ -7,7 +7,7 @@ MACRO sram8t_predecode_3x8
   CLASS BLOCK ;
   FOREIGN sram8t_predecode_3x8 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 13.2 BY 29.36 ;
+  SIZE 13.71 BY 29.36 ;
   SYMMETRY X Y ;
   PIN A[2]
     DIRECTION INPUT ;
@@ -38,7 +38,7 @@ MACRO sram8t_predecode_3x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.77 26.535 13.2 26.735 ;
+        RECT 12.28 26.535 13.71 26.735 ;
     END
   END P[7]
   PIN P[6]
@@ -46,7 +46,7 @@ MACRO sram8t_predecode_3x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.77 24.645 13.2 24.845 ;
+        RECT 12.28 24.645 13.71 24.845 ;
     END
   END P[6]
   PIN P[5]
@@ -54,7 +54,7 @@ MACRO sram8t_predecode_3x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.77 19.195 13.2 19.395 ;
+        RECT 12.28 19.195 13.71 19.395 ;
     END
   END P[5]
   PIN P[4]
@@ -62,7 +62,7 @@ MACRO sram8t_predecode_3x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.77 16.485 13.2 16.685 ;
+        RECT 12.28 16.485 13.71 16.685 ;
     END
   END P[4]
   PIN P[3]
@@ -70,7 +70,7 @@ MACRO sram8t_predecode_3x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.77 11.855 13.2 12.055 ;
+        RECT 12.28 11.855 13.71 12.055 ;
     END
   END P[3]
   PIN P[2]
@@ -78,7 +78,7 @@ MACRO sram8t_predecode_3x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.77 9.965 13.2 10.165 ;
+        RECT 12.28 9.965 13.71 10.165 ;
     END
   END P[2]
   PIN P[1]
@@ -86,7 +86,7 @@ MACRO sram8t_predecode_3x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.77 4.515 13.2 4.715 ;
+        RECT 12.28 4.515 13.71 4.715 ;
     END
   END P[1]
   PIN P[0]
@@ -94,7 +94,7 @@ MACRO sram8t_predecode_3x8
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.77 2.625 13.2 2.825 ;
+        RECT 12.28 2.625 13.71 2.825 ;
     END
   END P[0]
   PIN VDD
@@ -115,49 +115,49 @@ MACRO sram8t_predecode_3x8
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0 0 13.2 29.36 ;
+        RECT 0 0 13.71 29.36 ;
       LAYER Metal2 ;
-        RECT 0 0 13.2 2.415 ;
-        RECT 0 2.415 11.77 26.945 ;
-        RECT 11.77 3.035 13.2 4.305 ;
-        RECT 11.77 4.925 13.2 9.755 ;
-        RECT 11.77 10.375 13.2 11.645 ;
-        RECT 11.77 12.265 13.2 16.275 ;
-        RECT 11.77 16.895 13.2 18.985 ;
-        RECT 11.77 19.605 13.2 24.435 ;
-        RECT 11.77 25.055 13.2 26.325 ;
-        RECT 0 26.945 13.2 29.36 ;
+        RECT 0 0 13.71 2.415 ;
+        RECT 0 2.415 12.28 26.945 ;
+        RECT 12.28 3.035 13.71 4.305 ;
+        RECT 12.28 4.925 13.71 9.755 ;
+        RECT 12.28 10.375 13.71 11.645 ;
+        RECT 12.28 12.265 13.71 16.275 ;
+        RECT 12.28 16.895 13.71 18.985 ;
+        RECT 12.28 19.605 13.71 24.435 ;
+        RECT 12.28 25.055 13.71 26.325 ;
+        RECT 0 26.945 13.71 29.36 ;
       LAYER Metal3 ;
         RECT 0 0 0.505 3.315 ;
         RECT 1.125 0 2.59 29.36 ;
         RECT 3.21 0 3.59 29.36 ;
         RECT 4.21 0 7.54 29.36 ;
-        RECT 8.16 0 13.2 2.415 ;
-        RECT 8.16 2.415 11.56 26.945 ;
-        RECT 11.56 3.035 13.2 4.305 ;
+        RECT 8.16 0 13.71 2.415 ;
+        RECT 8.16 2.415 12.07 26.945 ;
+        RECT 12.07 3.035 13.71 4.305 ;
         RECT 0 3.315 0.095 26.045 ;
-        RECT 11.56 4.925 13.2 9.755 ;
-        RECT 11.56 10.375 13.2 11.645 ;
-        RECT 11.56 12.265 13.2 16.275 ;
-        RECT 11.56 16.895 13.2 18.985 ;
-        RECT 11.56 19.605 13.2 24.435 ;
-        RECT 11.56 25.055 13.2 26.325 ;
+        RECT 12.07 4.925 13.71 9.755 ;
+        RECT 12.07 10.375 13.71 11.645 ;
+        RECT 12.07 12.265 13.71 16.275 ;
+        RECT 12.07 16.895 13.71 18.985 ;
+        RECT 12.07 19.605 13.71 24.435 ;
+        RECT 12.07 25.055 13.71 26.325 ;
         RECT 0 26.045 0.505 29.36 ;
-        RECT 8.16 26.945 13.2 29.36 ;
-        RECT 12.695 2.415 12.895 3.035 ;
-        RECT 12.285 4.305 12.485 4.925 ;
-        RECT 12.695 4.305 12.895 4.925 ;
-        RECT 12.285 9.755 12.485 10.375 ;
-        RECT 12.695 9.755 12.895 10.375 ;
-        RECT 12.285 11.645 12.485 12.265 ;
-        RECT 12.695 11.645 12.895 12.265 ;
-        RECT 12.285 16.275 12.485 16.895 ;
-        RECT 12.695 16.275 12.895 16.895 ;
-        RECT 12.285 18.985 12.485 19.605 ;
-        RECT 12.695 18.985 12.895 19.605 ;
-        RECT 12.285 24.435 12.485 25.055 ;
-        RECT 12.695 24.435 12.895 25.055 ;
-        RECT 12.695 26.325 12.895 26.945 ;
+        RECT 8.16 26.945 13.71 29.36 ;
+        RECT 13.205 2.415 13.405 3.035 ;
+        RECT 12.795 4.305 12.995 4.925 ;
+        RECT 13.205 4.305 13.405 4.925 ;
+        RECT 12.795 9.755 12.995 10.375 ;
+        RECT 13.205 9.755 13.405 10.375 ;
+        RECT 12.795 11.645 12.995 12.265 ;
+        RECT 13.205 11.645 13.405 12.265 ;
+        RECT 12.795 16.275 12.995 16.895 ;
+        RECT 13.205 16.275 13.405 16.895 ;
+        RECT 12.795 18.985 12.995 19.605 ;
+        RECT 13.205 18.985 13.405 19.605 ;
+        RECT 12.795 24.435 12.995 25.055 ;
+        RECT 13.205 24.435 13.405 25.055 ;
+        RECT 13.205 26.325 13.405 26.945 ;
   END
 END sram8t_predecode_3x8
 

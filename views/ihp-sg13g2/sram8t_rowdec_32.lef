@@ -7,7 +7,7 @@ MACRO sram8t_rowdec_32
   CLASS BLOCK ;
   FOREIGN sram8t_rowdec_32 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 57.24 BY 117.44 ;
+  SIZE 57.75 BY 117.44 ;
   SYMMETRY X Y ;
   PIN WA[4]
     DIRECTION INPUT ;
@@ -110,7 +110,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 116.255 57.24 116.455 ;
+        RECT 56.32 116.255 57.75 116.455 ;
     END
   END WWL[31]
   PIN WWL[30]
@@ -118,7 +118,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 111.085 57.24 111.285 ;
+        RECT 56.32 111.085 57.75 111.285 ;
     END
   END WWL[30]
   PIN WWL[29]
@@ -126,7 +126,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 108.915 57.24 109.115 ;
+        RECT 56.32 108.915 57.75 109.115 ;
     END
   END WWL[29]
   PIN WWL[28]
@@ -134,7 +134,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 103.745 57.24 103.945 ;
+        RECT 56.32 103.745 57.75 103.945 ;
     END
   END WWL[28]
   PIN WWL[27]
@@ -142,7 +142,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 101.575 57.24 101.775 ;
+        RECT 56.32 101.575 57.75 101.775 ;
     END
   END WWL[27]
   PIN WWL[26]
@@ -150,7 +150,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 96.405 57.24 96.605 ;
+        RECT 56.32 96.405 57.75 96.605 ;
     END
   END WWL[26]
   PIN WWL[25]
@@ -158,7 +158,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 94.235 57.24 94.435 ;
+        RECT 56.32 94.235 57.75 94.435 ;
     END
   END WWL[25]
   PIN WWL[24]
@@ -166,7 +166,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 89.065 57.24 89.265 ;
+        RECT 56.32 89.065 57.75 89.265 ;
     END
   END WWL[24]
   PIN WWL[23]
@@ -174,7 +174,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 86.895 57.24 87.095 ;
+        RECT 56.32 86.895 57.75 87.095 ;
     END
   END WWL[23]
   PIN WWL[22]
@@ -182,7 +182,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 81.725 57.24 81.925 ;
+        RECT 56.32 81.725 57.75 81.925 ;
     END
   END WWL[22]
   PIN WWL[21]
@@ -190,7 +190,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 79.555 57.24 79.755 ;
+        RECT 56.32 79.555 57.75 79.755 ;
     END
   END WWL[21]
   PIN WWL[20]
@@ -198,7 +198,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 74.385 57.24 74.585 ;
+        RECT 56.32 74.385 57.75 74.585 ;
     END
   END WWL[20]
   PIN WWL[19]
@@ -206,7 +206,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 72.215 57.24 72.415 ;
+        RECT 56.32 72.215 57.75 72.415 ;
     END
   END WWL[19]
   PIN WWL[18]
@@ -214,7 +214,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 67.045 57.24 67.245 ;
+        RECT 56.32 67.045 57.75 67.245 ;
     END
   END WWL[18]
   PIN WWL[17]
@@ -222,7 +222,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 64.875 57.24 65.075 ;
+        RECT 56.32 64.875 57.75 65.075 ;
     END
   END WWL[17]
   PIN WWL[16]
@@ -230,7 +230,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 59.705 57.24 59.905 ;
+        RECT 56.32 59.705 57.75 59.905 ;
     END
   END WWL[16]
   PIN WWL[15]
@@ -238,7 +238,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 57.535 57.24 57.735 ;
+        RECT 56.32 57.535 57.75 57.735 ;
     END
   END WWL[15]
   PIN WWL[14]
@@ -246,7 +246,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 52.365 57.24 52.565 ;
+        RECT 56.32 52.365 57.75 52.565 ;
     END
   END WWL[14]
   PIN WWL[13]
@@ -254,7 +254,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 50.195 57.24 50.395 ;
+        RECT 56.32 50.195 57.75 50.395 ;
     END
   END WWL[13]
   PIN WWL[12]
@@ -262,7 +262,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 45.025 57.24 45.225 ;
+        RECT 56.32 45.025 57.75 45.225 ;
     END
   END WWL[12]
   PIN WWL[11]
@@ -270,7 +270,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 42.855 57.24 43.055 ;
+        RECT 56.32 42.855 57.75 43.055 ;
     END
   END WWL[11]
   PIN WWL[10]
@@ -278,7 +278,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 37.685 57.24 37.885 ;
+        RECT 56.32 37.685 57.75 37.885 ;
     END
   END WWL[10]
   PIN WWL[9]
@@ -286,7 +286,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 35.515 57.24 35.715 ;
+        RECT 56.32 35.515 57.75 35.715 ;
     END
   END WWL[9]
   PIN WWL[8]
@@ -294,7 +294,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 30.345 57.24 30.545 ;
+        RECT 56.32 30.345 57.75 30.545 ;
     END
   END WWL[8]
   PIN WWL[7]
@@ -302,7 +302,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 28.175 57.24 28.375 ;
+        RECT 56.32 28.175 57.75 28.375 ;
     END
   END WWL[7]
   PIN WWL[6]
@@ -310,7 +310,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 23.005 57.24 23.205 ;
+        RECT 56.32 23.005 57.75 23.205 ;
     END
   END WWL[6]
   PIN WWL[5]
@@ -318,7 +318,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 20.835 57.24 21.035 ;
+        RECT 56.32 20.835 57.75 21.035 ;
     END
   END WWL[5]
   PIN WWL[4]
@@ -326,7 +326,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 15.665 57.24 15.865 ;
+        RECT 56.32 15.665 57.75 15.865 ;
     END
   END WWL[4]
   PIN WWL[3]
@@ -334,7 +334,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 13.495 57.24 13.695 ;
+        RECT 56.32 13.495 57.75 13.695 ;
     END
   END WWL[3]
   PIN WWL[2]
@@ -342,7 +342,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 8.325 57.24 8.525 ;
+        RECT 56.32 8.325 57.75 8.525 ;
     END
   END WWL[2]
   PIN WWL[1]
@@ -350,7 +350,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 6.155 57.24 6.355 ;
+        RECT 56.32 6.155 57.75 6.355 ;
     END
   END WWL[1]
   PIN WWL[0]
@@ -358,7 +358,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 0.985 57.24 1.185 ;
+        RECT 56.32 0.985 57.75 1.185 ;
     END
   END WWL[0]
   PIN RWL[31]
@@ -366,7 +366,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 116.665 57.24 116.865 ;
+        RECT 56.32 116.665 57.75 116.865 ;
     END
   END RWL[31]
   PIN RWL[30]
@@ -374,7 +374,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 110.675 57.24 110.875 ;
+        RECT 56.32 110.675 57.75 110.875 ;
     END
   END RWL[30]
   PIN RWL[29]
@@ -382,7 +382,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 109.325 57.24 109.525 ;
+        RECT 56.32 109.325 57.75 109.525 ;
     END
   END RWL[29]
   PIN RWL[28]
@@ -390,7 +390,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 103.335 57.24 103.535 ;
+        RECT 56.32 103.335 57.75 103.535 ;
     END
   END RWL[28]
   PIN RWL[27]
@@ -398,7 +398,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 101.985 57.24 102.185 ;
+        RECT 56.32 101.985 57.75 102.185 ;
     END
   END RWL[27]
   PIN RWL[26]
@@ -406,7 +406,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 95.995 57.24 96.195 ;
+        RECT 56.32 95.995 57.75 96.195 ;
     END
   END RWL[26]
   PIN RWL[25]
@@ -414,7 +414,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 94.645 57.24 94.845 ;
+        RECT 56.32 94.645 57.75 94.845 ;
     END
   END RWL[25]
   PIN RWL[24]
@@ -422,7 +422,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 88.655 57.24 88.855 ;
+        RECT 56.32 88.655 57.75 88.855 ;
     END
   END RWL[24]
   PIN RWL[23]
@@ -430,7 +430,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 87.305 57.24 87.505 ;
+        RECT 56.32 87.305 57.75 87.505 ;
     END
   END RWL[23]
   PIN RWL[22]
@@ -438,7 +438,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 81.315 57.24 81.515 ;
+        RECT 56.32 81.315 57.75 81.515 ;
     END
   END RWL[22]
   PIN RWL[21]
@@ -446,7 +446,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 79.965 57.24 80.165 ;
+        RECT 56.32 79.965 57.75 80.165 ;
     END
   END RWL[21]
   PIN RWL[20]
@@ -454,7 +454,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 73.975 57.24 74.175 ;
+        RECT 56.32 73.975 57.75 74.175 ;
     END
   END RWL[20]
   PIN RWL[19]
@@ -462,7 +462,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 72.625 57.24 72.825 ;
+        RECT 56.32 72.625 57.75 72.825 ;
     END
   END RWL[19]
   PIN RWL[18]
@@ -470,7 +470,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 66.635 57.24 66.835 ;
+        RECT 56.32 66.635 57.75 66.835 ;
     END
   END RWL[18]
   PIN RWL[17]
@@ -478,7 +478,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 65.285 57.24 65.485 ;
+        RECT 56.32 65.285 57.75 65.485 ;
     END
   END RWL[17]
   PIN RWL[16]
@@ -486,7 +486,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 59.295 57.24 59.495 ;
+        RECT 56.32 59.295 57.75 59.495 ;
     END
   END RWL[16]
   PIN RWL[15]
@@ -494,7 +494,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 57.945 57.24 58.145 ;
+        RECT 56.32 57.945 57.75 58.145 ;
     END
   END RWL[15]
   PIN RWL[14]
@@ -502,7 +502,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 51.955 57.24 52.155 ;
+        RECT 56.32 51.955 57.75 52.155 ;
     END
   END RWL[14]
   PIN RWL[13]
@@ -510,7 +510,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 50.605 57.24 50.805 ;
+        RECT 56.32 50.605 57.75 50.805 ;
     END
   END RWL[13]
   PIN RWL[12]
@@ -518,7 +518,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 44.615 57.24 44.815 ;
+        RECT 56.32 44.615 57.75 44.815 ;
     END
   END RWL[12]
   PIN RWL[11]
@@ -526,7 +526,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 43.265 57.24 43.465 ;
+        RECT 56.32 43.265 57.75 43.465 ;
     END
   END RWL[11]
   PIN RWL[10]
@@ -534,7 +534,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 37.275 57.24 37.475 ;
+        RECT 56.32 37.275 57.75 37.475 ;
     END
   END RWL[10]
   PIN RWL[9]
@@ -542,7 +542,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 35.925 57.24 36.125 ;
+        RECT 56.32 35.925 57.75 36.125 ;
     END
   END RWL[9]
   PIN RWL[8]
@@ -550,7 +550,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 29.935 57.24 30.135 ;
+        RECT 56.32 29.935 57.75 30.135 ;
     END
   END RWL[8]
   PIN RWL[7]
@@ -558,7 +558,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 28.585 57.24 28.785 ;
+        RECT 56.32 28.585 57.75 28.785 ;
     END
   END RWL[7]
   PIN RWL[6]
@@ -566,7 +566,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 22.595 57.24 22.795 ;
+        RECT 56.32 22.595 57.75 22.795 ;
     END
   END RWL[6]
   PIN RWL[5]
@@ -574,7 +574,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 21.245 57.24 21.445 ;
+        RECT 56.32 21.245 57.75 21.445 ;
     END
   END RWL[5]
   PIN RWL[4]
@@ -582,7 +582,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 15.255 57.24 15.455 ;
+        RECT 56.32 15.255 57.75 15.455 ;
     END
   END RWL[4]
   PIN RWL[3]
@@ -590,7 +590,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 13.905 57.24 14.105 ;
+        RECT 56.32 13.905 57.75 14.105 ;
     END
   END RWL[3]
   PIN RWL[2]
@@ -598,7 +598,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 7.915 57.24 8.115 ;
+        RECT 56.32 7.915 57.75 8.115 ;
     END
   END RWL[2]
   PIN RWL[1]
@@ -606,7 +606,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 6.565 57.24 6.765 ;
+        RECT 56.32 6.565 57.75 6.765 ;
     END
   END RWL[1]
   PIN RWL[0]
@@ -614,7 +614,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.81 0.575 57.24 0.775 ;
+        RECT 56.32 0.575 57.75 0.775 ;
     END
   END RWL[0]
   PIN VDD
@@ -622,7 +622,7 @@ MACRO sram8t_rowdec_32
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 40.105 0.025 40.305 117.415 ;
+        RECT 40.615 0.025 40.815 117.415 ;
     END
   END VDD
   PIN VSS
@@ -630,155 +630,155 @@ MACRO sram8t_rowdec_32
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 39.695 3.525 39.895 113.915 ;
+        RECT 40.205 3.525 40.405 113.915 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0 0 57.24 117.44 ;
+        RECT 0 0 57.75 117.44 ;
       LAYER Metal2 ;
-        RECT 0 0 57.24 0.365 ;
-        RECT 0 0.365 55.81 117.075 ;
-        RECT 55.81 1.395 57.24 5.945 ;
-        RECT 55.81 6.975 57.24 7.705 ;
-        RECT 55.81 8.735 57.24 13.285 ;
-        RECT 55.81 14.315 57.24 15.045 ;
-        RECT 55.81 16.075 57.24 20.625 ;
-        RECT 55.81 21.655 57.24 22.385 ;
-        RECT 55.81 23.415 57.24 27.965 ;
-        RECT 55.81 28.995 57.24 29.725 ;
-        RECT 55.81 30.755 57.24 35.305 ;
-        RECT 55.81 36.335 57.24 37.065 ;
-        RECT 55.81 38.095 57.24 42.645 ;
-        RECT 55.81 43.675 57.24 44.405 ;
-        RECT 55.81 45.435 57.24 49.985 ;
-        RECT 55.81 51.015 57.24 51.745 ;
-        RECT 55.81 52.775 57.24 57.325 ;
-        RECT 55.81 58.355 57.24 59.085 ;
-        RECT 55.81 60.115 57.24 64.665 ;
-        RECT 55.81 65.695 57.24 66.425 ;
-        RECT 55.81 67.455 57.24 72.005 ;
-        RECT 55.81 73.035 57.24 73.765 ;
-        RECT 55.81 74.795 57.24 79.345 ;
-        RECT 55.81 80.375 57.24 81.105 ;
-        RECT 55.81 82.135 57.24 86.685 ;
-        RECT 55.81 87.715 57.24 88.445 ;
-        RECT 55.81 89.475 57.24 94.025 ;
-        RECT 55.81 95.055 57.24 95.785 ;
-        RECT 55.81 96.815 57.24 101.365 ;
-        RECT 55.81 102.395 57.24 103.125 ;
-        RECT 55.81 104.155 57.24 108.705 ;
-        RECT 55.81 109.735 57.24 110.465 ;
-        RECT 55.81 111.495 57.24 116.045 ;
-        RECT 0 117.075 57.24 117.44 ;
+        RECT 0 0 57.75 0.365 ;
+        RECT 0 0.365 56.32 117.075 ;
+        RECT 56.32 1.395 57.75 5.945 ;
+        RECT 56.32 6.975 57.75 7.705 ;
+        RECT 56.32 8.735 57.75 13.285 ;
+        RECT 56.32 14.315 57.75 15.045 ;
+        RECT 56.32 16.075 57.75 20.625 ;
+        RECT 56.32 21.655 57.75 22.385 ;
+        RECT 56.32 23.415 57.75 27.965 ;
+        RECT 56.32 28.995 57.75 29.725 ;
+        RECT 56.32 30.755 57.75 35.305 ;
+        RECT 56.32 36.335 57.75 37.065 ;
+        RECT 56.32 38.095 57.75 42.645 ;
+        RECT 56.32 43.675 57.75 44.405 ;
+        RECT 56.32 45.435 57.75 49.985 ;
+        RECT 56.32 51.015 57.75 51.745 ;
+        RECT 56.32 52.775 57.75 57.325 ;
+        RECT 56.32 58.355 57.75 59.085 ;
+        RECT 56.32 60.115 57.75 64.665 ;
+        RECT 56.32 65.695 57.75 66.425 ;
+        RECT 56.32 67.455 57.75 72.005 ;
+        RECT 56.32 73.035 57.75 73.765 ;
+        RECT 56.32 74.795 57.75 79.345 ;
+        RECT 56.32 80.375 57.75 81.105 ;
+        RECT 56.32 82.135 57.75 86.685 ;
+        RECT 56.32 87.715 57.75 88.445 ;
+        RECT 56.32 89.475 57.75 94.025 ;
+        RECT 56.32 95.055 57.75 95.785 ;
+        RECT 56.32 96.815 57.75 101.365 ;
+        RECT 56.32 102.395 57.75 103.125 ;
+        RECT 56.32 104.155 57.75 108.705 ;
+        RECT 56.32 109.735 57.75 110.465 ;
+        RECT 56.32 111.495 57.75 116.045 ;
+        RECT 0 117.075 57.75 117.44 ;
       LAYER Metal3 ;
         RECT 0 0 2.59 88.185 ;
         RECT 3.21 0 3.59 88.185 ;
         RECT 4.21 0 7.04 58.825 ;
-        RECT 7.66 0 39.895 3.315 ;
-        RECT 40.515 0 57.24 0.365 ;
-        RECT 40.515 0.365 55.6 117.075 ;
-        RECT 55.6 1.395 57.24 5.945 ;
-        RECT 7.66 3.315 39.485 14.575 ;
-        RECT 55.6 6.975 57.24 7.705 ;
-        RECT 55.6 8.735 57.24 13.285 ;
-        RECT 55.6 14.315 57.24 15.045 ;
-        RECT 8.16 14.575 39.485 88.185 ;
+        RECT 7.66 0 40.405 3.315 ;
+        RECT 41.025 0 57.75 0.365 ;
+        RECT 41.025 0.365 56.11 117.075 ;
+        RECT 56.11 1.395 57.75 5.945 ;
+        RECT 7.66 3.315 39.995 14.575 ;
+        RECT 56.11 6.975 57.75 7.705 ;
+        RECT 56.11 8.735 57.75 13.285 ;
+        RECT 56.11 14.315 57.75 15.045 ;
+        RECT 8.16 14.575 39.995 88.185 ;
         RECT 7.04 14.785 7.54 43.935 ;
-        RECT 55.6 16.075 57.24 20.625 ;
-        RECT 55.6 21.655 57.24 22.385 ;
-        RECT 55.6 23.415 57.24 27.965 ;
-        RECT 55.6 28.995 57.24 29.725 ;
-        RECT 55.6 30.755 57.24 35.305 ;
-        RECT 55.6 36.335 57.24 37.065 ;
-        RECT 55.6 38.095 57.24 42.645 ;
-        RECT 55.6 43.675 57.24 44.405 ;
+        RECT 56.11 16.075 57.75 20.625 ;
+        RECT 56.11 21.655 57.75 22.385 ;
+        RECT 56.11 23.415 57.75 27.965 ;
+        RECT 56.11 28.995 57.75 29.725 ;
+        RECT 56.11 30.755 57.75 35.305 ;
+        RECT 56.11 36.335 57.75 37.065 ;
+        RECT 56.11 38.095 57.75 42.645 ;
+        RECT 56.11 43.675 57.75 44.405 ;
         RECT 7.66 44.145 8.16 58.615 ;
-        RECT 55.6 45.435 57.24 49.985 ;
-        RECT 55.6 51.015 57.24 51.745 ;
-        RECT 55.6 52.775 57.24 57.325 ;
-        RECT 55.6 58.355 57.24 59.085 ;
+        RECT 56.11 45.435 57.75 49.985 ;
+        RECT 56.11 51.015 57.75 51.745 ;
+        RECT 56.11 52.775 57.75 57.325 ;
+        RECT 56.11 58.355 57.75 59.085 ;
         RECT 4.21 58.825 7.54 88.185 ;
-        RECT 55.6 60.115 57.24 64.665 ;
-        RECT 55.6 65.695 57.24 66.425 ;
-        RECT 55.6 67.455 57.24 72.005 ;
-        RECT 55.6 73.035 57.24 73.765 ;
-        RECT 55.6 74.795 57.24 79.345 ;
-        RECT 55.6 80.375 57.24 81.105 ;
-        RECT 55.6 82.135 57.24 86.685 ;
-        RECT 55.6 87.715 57.24 88.445 ;
-        RECT 0 88.185 39.485 114.125 ;
-        RECT 55.6 89.475 57.24 94.025 ;
-        RECT 55.6 95.055 57.24 95.785 ;
-        RECT 55.6 96.815 57.24 101.365 ;
-        RECT 55.6 102.395 57.24 103.125 ;
-        RECT 55.6 104.155 57.24 108.705 ;
-        RECT 55.6 109.735 57.24 110.465 ;
-        RECT 55.6 111.495 57.24 116.045 ;
-        RECT 0 114.125 39.895 117.44 ;
-        RECT 40.515 117.075 57.24 117.44 ;
-        RECT 56.735 0.365 56.935 1.395 ;
-        RECT 56.325 5.945 56.525 6.975 ;
-        RECT 56.735 5.945 56.935 6.975 ;
-        RECT 56.325 7.705 56.525 8.735 ;
-        RECT 56.735 7.705 56.935 8.735 ;
-        RECT 56.325 13.285 56.525 14.315 ;
-        RECT 56.735 13.285 56.935 14.315 ;
-        RECT 56.325 15.045 56.525 16.075 ;
-        RECT 56.735 15.045 56.935 16.075 ;
-        RECT 56.325 20.625 56.525 21.655 ;
-        RECT 56.735 20.625 56.935 21.655 ;
-        RECT 56.325 22.385 56.525 23.415 ;
-        RECT 56.735 22.385 56.935 23.415 ;
-        RECT 56.325 27.965 56.525 28.995 ;
-        RECT 56.735 27.965 56.935 28.995 ;
-        RECT 56.325 29.725 56.525 30.755 ;
-        RECT 56.735 29.725 56.935 30.755 ;
-        RECT 56.325 35.305 56.525 36.335 ;
-        RECT 56.735 35.305 56.935 36.335 ;
-        RECT 56.325 37.065 56.525 38.095 ;
-        RECT 56.735 37.065 56.935 38.095 ;
-        RECT 56.325 42.645 56.525 43.675 ;
-        RECT 56.735 42.645 56.935 43.675 ;
-        RECT 56.325 44.405 56.525 45.435 ;
-        RECT 56.735 44.405 56.935 45.435 ;
-        RECT 56.325 49.985 56.525 51.015 ;
-        RECT 56.735 49.985 56.935 51.015 ;
-        RECT 56.325 51.745 56.525 52.775 ;
-        RECT 56.735 51.745 56.935 52.775 ;
-        RECT 56.325 57.325 56.525 58.355 ;
-        RECT 56.735 57.325 56.935 58.355 ;
-        RECT 56.325 59.085 56.525 60.115 ;
-        RECT 56.735 59.085 56.935 60.115 ;
-        RECT 56.325 64.665 56.525 65.695 ;
-        RECT 56.735 64.665 56.935 65.695 ;
-        RECT 56.325 66.425 56.525 67.455 ;
-        RECT 56.735 66.425 56.935 67.455 ;
-        RECT 56.325 72.005 56.525 73.035 ;
-        RECT 56.735 72.005 56.935 73.035 ;
-        RECT 56.325 73.765 56.525 74.795 ;
-        RECT 56.735 73.765 56.935 74.795 ;
-        RECT 56.325 79.345 56.525 80.375 ;
-        RECT 56.735 79.345 56.935 80.375 ;
-        RECT 56.325 81.105 56.525 82.135 ;
-        RECT 56.735 81.105 56.935 82.135 ;
-        RECT 56.325 86.685 56.525 87.715 ;
-        RECT 56.735 86.685 56.935 87.715 ;
-        RECT 56.325 88.445 56.525 89.475 ;
-        RECT 56.735 88.445 56.935 89.475 ;
-        RECT 56.325 94.025 56.525 95.055 ;
-        RECT 56.735 94.025 56.935 95.055 ;
-        RECT 56.325 95.785 56.525 96.815 ;
-        RECT 56.735 95.785 56.935 96.815 ;
-        RECT 56.325 101.365 56.525 102.395 ;
-        RECT 56.735 101.365 56.935 102.395 ;
-        RECT 56.325 103.125 56.525 104.155 ;
-        RECT 56.735 103.125 56.935 104.155 ;
-        RECT 56.325 108.705 56.525 109.735 ;
-        RECT 56.735 108.705 56.935 109.735 ;
-        RECT 56.325 110.465 56.525 111.495 ;
-        RECT 56.735 110.465 56.935 111.495 ;
-        RECT 56.735 116.045 56.935 117.075 ;
+        RECT 56.11 60.115 57.75 64.665 ;
+        RECT 56.11 65.695 57.75 66.425 ;
+        RECT 56.11 67.455 57.75 72.005 ;
+        RECT 56.11 73.035 57.75 73.765 ;
+        RECT 56.11 74.795 57.75 79.345 ;
+        RECT 56.11 80.375 57.75 81.105 ;
+        RECT 56.11 82.135 57.75 86.685 ;
+        RECT 56.11 87.715 57.75 88.445 ;
+        RECT 0 88.185 39.995 114.125 ;
+        RECT 56.11 89.475 57.75 94.025 ;
+        RECT 56.11 95.055 57.75 95.785 ;
+        RECT 56.11 96.815 57.75 101.365 ;
+        RECT 56.11 102.395 57.75 103.125 ;
+        RECT 56.11 104.155 57.75 108.705 ;
+        RECT 56.11 109.735 57.75 110.465 ;
+        RECT 56.11 111.495 57.75 116.045 ;
+        RECT 0 114.125 40.405 117.44 ;
+        RECT 41.025 117.075 57.75 117.44 ;
+        RECT 57.245 0.365 57.445 1.395 ;
+        RECT 56.835 5.945 57.035 6.975 ;
+        RECT 57.245 5.945 57.445 6.975 ;
+        RECT 56.835 7.705 57.035 8.735 ;
+        RECT 57.245 7.705 57.445 8.735 ;
+        RECT 56.835 13.285 57.035 14.315 ;
+        RECT 57.245 13.285 57.445 14.315 ;
+        RECT 56.835 15.045 57.035 16.075 ;
+        RECT 57.245 15.045 57.445 16.075 ;
+        RECT 56.835 20.625 57.035 21.655 ;
+        RECT 57.245 20.625 57.445 21.655 ;
+        RECT 56.835 22.385 57.035 23.415 ;
+        RECT 57.245 22.385 57.445 23.415 ;
+        RECT 56.835 27.965 57.035 28.995 ;
+        RECT 57.245 27.965 57.445 28.995 ;
+        RECT 56.835 29.725 57.035 30.755 ;
+        RECT 57.245 29.725 57.445 30.755 ;
+        RECT 56.835 35.305 57.035 36.335 ;
+        RECT 57.245 35.305 57.445 36.335 ;
+        RECT 56.835 37.065 57.035 38.095 ;
+        RECT 57.245 37.065 57.445 38.095 ;
+        RECT 56.835 42.645 57.035 43.675 ;
+        RECT 57.245 42.645 57.445 43.675 ;
+        RECT 56.835 44.405 57.035 45.435 ;
+        RECT 57.245 44.405 57.445 45.435 ;
+        RECT 56.835 49.985 57.035 51.015 ;
+        RECT 57.245 49.985 57.445 51.015 ;
+        RECT 56.835 51.745 57.035 52.775 ;
+        RECT 57.245 51.745 57.445 52.775 ;
+        RECT 56.835 57.325 57.035 58.355 ;
+        RECT 57.245 57.325 57.445 58.355 ;
+        RECT 56.835 59.085 57.035 60.115 ;
+        RECT 57.245 59.085 57.445 60.115 ;
+        RECT 56.835 64.665 57.035 65.695 ;
+        RECT 57.245 64.665 57.445 65.695 ;
+        RECT 56.835 66.425 57.035 67.455 ;
+        RECT 57.245 66.425 57.445 67.455 ;
+        RECT 56.835 72.005 57.035 73.035 ;
+        RECT 57.245 72.005 57.445 73.035 ;
+        RECT 56.835 73.765 57.035 74.795 ;
+        RECT 57.245 73.765 57.445 74.795 ;
+        RECT 56.835 79.345 57.035 80.375 ;
+        RECT 57.245 79.345 57.445 80.375 ;
+        RECT 56.835 81.105 57.035 82.135 ;
+        RECT 57.245 81.105 57.445 82.135 ;
+        RECT 56.835 86.685 57.035 87.715 ;
+        RECT 57.245 86.685 57.445 87.715 ;
+        RECT 56.835 88.445 57.035 89.475 ;
+        RECT 57.245 88.445 57.445 89.475 ;
+        RECT 56.835 94.025 57.035 95.055 ;
+        RECT 57.245 94.025 57.445 95.055 ;
+        RECT 56.835 95.785 57.035 96.815 ;
+        RECT 57.245 95.785 57.445 96.815 ;
+        RECT 56.835 101.365 57.035 102.395 ;
+        RECT 57.245 101.365 57.445 102.395 ;
+        RECT 56.835 103.125 57.035 104.155 ;
+        RECT 57.245 103.125 57.445 104.155 ;
+        RECT 56.835 108.705 57.035 109.735 ;
+        RECT 57.245 108.705 57.445 109.735 ;
+        RECT 56.835 110.465 57.035 111.495 ;
+        RECT 57.245 110.465 57.445 111.495 ;
+        RECT 57.245 116.045 57.445 117.075 ;
   END
 END sram8t_rowdec_32
 

@@ -7,7 +7,7 @@ MACRO sram8t_rowdec_16
   CLASS BLOCK ;
   FOREIGN sram8t_rowdec_16 0 0 ;
   ORIGIN 0 0.01 ;
-  SIZE 64.39 BY 101.38 ;
+  SIZE 61.87 BY 101.38 ;
   SYMMETRY X Y ;
   PIN WA[3]
     DIRECTION INPUT ;
@@ -94,7 +94,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 98.46 64.39 98.69 ;
+        RECT 60.96 98.46 61.87 98.69 ;
     END
   END WWL[15]
   PIN WWL[14]
@@ -102,7 +102,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 91.36 64.39 91.59 ;
+        RECT 60.96 91.36 61.87 91.59 ;
     END
   END WWL[14]
   PIN WWL[13]
@@ -110,7 +110,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 85.79 64.39 86.02 ;
+        RECT 60.96 85.79 61.87 86.02 ;
     END
   END WWL[13]
   PIN WWL[12]
@@ -118,7 +118,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 78.69 64.39 78.92 ;
+        RECT 60.96 78.69 61.87 78.92 ;
     END
   END WWL[12]
   PIN WWL[11]
@@ -126,7 +126,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 73.12 64.39 73.35 ;
+        RECT 60.96 73.12 61.87 73.35 ;
     END
   END WWL[11]
   PIN WWL[10]
@@ -134,7 +134,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 66.02 64.39 66.25 ;
+        RECT 60.96 66.02 61.87 66.25 ;
     END
   END WWL[10]
   PIN WWL[9]
@@ -142,7 +142,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 60.45 64.39 60.68 ;
+        RECT 60.96 60.45 61.87 60.68 ;
     END
   END WWL[9]
   PIN WWL[8]
@@ -150,7 +150,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 53.35 64.39 53.58 ;
+        RECT 60.96 53.35 61.87 53.58 ;
     END
   END WWL[8]
   PIN WWL[7]
@@ -158,7 +158,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 47.78 64.39 48.01 ;
+        RECT 60.96 47.78 61.87 48.01 ;
     END
   END WWL[7]
   PIN WWL[6]
@@ -166,7 +166,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 40.68 64.39 40.91 ;
+        RECT 60.96 40.68 61.87 40.91 ;
     END
   END WWL[6]
   PIN WWL[5]
@@ -174,7 +174,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 35.11 64.39 35.34 ;
+        RECT 60.96 35.11 61.87 35.34 ;
     END
   END WWL[5]
   PIN WWL[4]
@@ -182,7 +182,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 28.01 64.39 28.24 ;
+        RECT 60.96 28.01 61.87 28.24 ;
     END
   END WWL[4]
   PIN WWL[3]
@@ -190,7 +190,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 22.44 64.39 22.67 ;
+        RECT 60.96 22.44 61.87 22.67 ;
     END
   END WWL[3]
   PIN WWL[2]
@@ -198,7 +198,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 15.34 64.39 15.57 ;
+        RECT 60.96 15.34 61.87 15.57 ;
     END
   END WWL[2]
   PIN WWL[1]
@@ -206,7 +206,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 9.77 64.39 10 ;
+        RECT 60.96 9.77 61.87 10 ;
     END
   END WWL[1]
   PIN WWL[0]
@@ -214,7 +214,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 2.67 64.39 2.9 ;
+        RECT 60.96 2.67 61.87 2.9 ;
     END
   END WWL[0]
   PIN RWL[15]
@@ -222,7 +222,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 98.83 64.39 99.06 ;
+        RECT 60.96 98.83 61.87 99.06 ;
     END
   END RWL[15]
   PIN RWL[14]
@@ -230,7 +230,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 90.99 64.39 91.22 ;
+        RECT 60.96 90.99 61.87 91.22 ;
     END
   END RWL[14]
   PIN RWL[13]
@@ -238,7 +238,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 86.16 64.39 86.39 ;
+        RECT 60.96 86.16 61.87 86.39 ;
     END
   END RWL[13]
   PIN RWL[12]
@@ -246,7 +246,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 78.32 64.39 78.55 ;
+        RECT 60.96 78.32 61.87 78.55 ;
     END
   END RWL[12]
   PIN RWL[11]
@@ -254,7 +254,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 73.49 64.39 73.72 ;
+        RECT 60.96 73.49 61.87 73.72 ;
     END
   END RWL[11]
   PIN RWL[10]
@@ -262,7 +262,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 65.65 64.39 65.88 ;
+        RECT 60.96 65.65 61.87 65.88 ;
     END
   END RWL[10]
   PIN RWL[9]
@@ -270,7 +270,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 60.82 64.39 61.05 ;
+        RECT 60.96 60.82 61.87 61.05 ;
     END
   END RWL[9]
   PIN RWL[8]
@@ -278,7 +278,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 52.98 64.39 53.21 ;
+        RECT 60.96 52.98 61.87 53.21 ;
     END
   END RWL[8]
   PIN RWL[7]
@@ -286,7 +286,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 48.15 64.39 48.38 ;
+        RECT 60.96 48.15 61.87 48.38 ;
     END
   END RWL[7]
   PIN RWL[6]
@@ -294,7 +294,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 40.31 64.39 40.54 ;
+        RECT 60.96 40.31 61.87 40.54 ;
     END
   END RWL[6]
   PIN RWL[5]
@@ -302,7 +302,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 35.48 64.39 35.71 ;
+        RECT 60.96 35.48 61.87 35.71 ;
     END
   END RWL[5]
   PIN RWL[4]
@@ -310,7 +310,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 27.64 64.39 27.87 ;
+        RECT 60.96 27.64 61.87 27.87 ;
     END
   END RWL[4]
   PIN RWL[3]
@@ -318,7 +318,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 22.81 64.39 23.04 ;
+        RECT 60.96 22.81 61.87 23.04 ;
     END
   END RWL[3]
   PIN RWL[2]
@@ -326,7 +326,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 14.97 64.39 15.2 ;
+        RECT 60.96 14.97 61.87 15.2 ;
     END
   END RWL[2]
   PIN RWL[1]
@@ -334,7 +334,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 10.14 64.39 10.37 ;
+        RECT 60.96 10.14 61.87 10.37 ;
     END
   END RWL[1]
   PIN RWL[0]
@@ -342,7 +342,7 @@ MACRO sram8t_rowdec_16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 63.48 2.3 64.39 2.53 ;
+        RECT 60.96 2.3 61.87 2.53 ;
     END
   END RWL[0]
   PIN VDD
@@ -350,7 +350,7 @@ MACRO sram8t_rowdec_16
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 52.195 -0.01 52.455 101.37 ;
+        RECT 49.675 -0.01 49.935 101.37 ;
     END
   END VDD
   PIN VSS
@@ -358,86 +358,86 @@ MACRO sram8t_rowdec_16
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 51.795 6.175 52.055 95.185 ;
+        RECT 49.275 6.175 49.535 95.185 ;
     END
   END VSS
   OBS
       LAYER li1 ;
-        RECT 0 -0.01 64.39 101.37 ;
+        RECT 0 -0.01 61.87 101.37 ;
       LAYER met1 ;
-        RECT 0 -0.01 64.39 2.16 ;
-        RECT 0 2.16 63.48 99.2 ;
-        RECT 63.48 3.04 64.39 9.63 ;
-        RECT 63.48 10.51 64.39 14.83 ;
-        RECT 63.48 15.71 64.39 22.3 ;
-        RECT 63.48 23.18 64.39 27.5 ;
-        RECT 63.48 28.38 64.39 34.97 ;
-        RECT 63.48 35.85 64.39 40.17 ;
-        RECT 63.48 41.05 64.39 47.64 ;
-        RECT 63.48 48.52 64.39 52.84 ;
-        RECT 63.48 53.72 64.39 60.31 ;
-        RECT 63.48 61.19 64.39 65.51 ;
-        RECT 63.48 66.39 64.39 72.98 ;
-        RECT 63.48 73.86 64.39 78.18 ;
-        RECT 63.48 79.06 64.39 85.65 ;
-        RECT 63.48 86.53 64.39 90.85 ;
-        RECT 63.48 91.73 64.39 98.32 ;
-        RECT 0 99.2 64.39 101.37 ;
+        RECT 0 -0.01 61.87 2.16 ;
+        RECT 0 2.16 60.96 99.2 ;
+        RECT 60.96 3.04 61.87 9.63 ;
+        RECT 60.96 10.51 61.87 14.83 ;
+        RECT 60.96 15.71 61.87 22.3 ;
+        RECT 60.96 23.18 61.87 27.5 ;
+        RECT 60.96 28.38 61.87 34.97 ;
+        RECT 60.96 35.85 61.87 40.17 ;
+        RECT 60.96 41.05 61.87 47.64 ;
+        RECT 60.96 48.52 61.87 52.84 ;
+        RECT 60.96 53.72 61.87 60.31 ;
+        RECT 60.96 61.19 61.87 65.51 ;
+        RECT 60.96 66.39 61.87 72.98 ;
+        RECT 60.96 73.86 61.87 78.18 ;
+        RECT 60.96 79.06 61.87 85.65 ;
+        RECT 60.96 86.53 61.87 90.85 ;
+        RECT 60.96 91.73 61.87 98.32 ;
+        RECT 0 99.2 61.87 101.37 ;
       LAYER met2 ;
         RECT 0 -0.01 2.39 101.37 ;
         RECT 2.93 -0.01 3.31 101.37 ;
         RECT 3.85 -0.01 7.15 101.37 ;
-        RECT 7.69 -0.01 52.055 6.035 ;
-        RECT 52.595 -0.01 64.39 2.16 ;
-        RECT 52.595 2.16 63.34 99.2 ;
-        RECT 63.34 3.04 64.39 9.63 ;
-        RECT 7.69 6.035 51.655 95.325 ;
-        RECT 63.34 10.51 64.39 14.83 ;
-        RECT 63.34 15.71 64.39 22.3 ;
-        RECT 63.34 23.18 64.39 27.5 ;
-        RECT 63.34 28.38 64.39 34.97 ;
-        RECT 63.34 35.85 64.39 40.17 ;
-        RECT 63.34 41.05 64.39 47.64 ;
-        RECT 63.34 48.52 64.39 52.84 ;
-        RECT 63.34 53.72 64.39 60.31 ;
-        RECT 63.34 61.19 64.39 65.51 ;
-        RECT 63.34 66.39 64.39 72.98 ;
-        RECT 63.34 73.86 64.39 78.18 ;
-        RECT 63.34 79.06 64.39 85.65 ;
-        RECT 63.34 86.53 64.39 90.85 ;
-        RECT 63.34 91.73 64.39 98.32 ;
-        RECT 7.69 95.325 52.055 101.37 ;
-        RECT 52.595 99.2 64.39 101.37 ;
-        RECT 64.075 2.16 64.335 3.04 ;
-        RECT 63.675 9.63 63.935 10.51 ;
-        RECT 64.075 9.63 64.335 10.51 ;
-        RECT 63.675 14.83 63.935 15.71 ;
-        RECT 64.075 14.83 64.335 15.71 ;
-        RECT 63.675 22.3 63.935 23.18 ;
-        RECT 64.075 22.3 64.335 23.18 ;
-        RECT 63.675 27.5 63.935 28.38 ;
-        RECT 64.075 27.5 64.335 28.38 ;
-        RECT 63.675 34.97 63.935 35.85 ;
-        RECT 64.075 34.97 64.335 35.85 ;
-        RECT 63.675 40.17 63.935 41.05 ;
-        RECT 64.075 40.17 64.335 41.05 ;
-        RECT 63.675 47.64 63.935 48.52 ;
-        RECT 64.075 47.64 64.335 48.52 ;
-        RECT 63.675 52.84 63.935 53.72 ;
-        RECT 64.075 52.84 64.335 53.72 ;
-        RECT 63.675 60.31 63.935 61.19 ;
-        RECT 64.075 60.31 64.335 61.19 ;
-        RECT 63.675 65.51 63.935 66.39 ;
-        RECT 64.075 65.51 64.335 66.39 ;
-        RECT 63.675 72.98 63.935 73.86 ;
-        RECT 64.075 72.98 64.335 73.86 ;
-        RECT 63.675 78.18 63.935 79.06 ;
-        RECT 64.075 78.18 64.335 79.06 ;
-        RECT 63.675 85.65 63.935 86.53 ;
-        RECT 64.075 85.65 64.335 86.53 ;
-        RECT 63.675 90.85 63.935 91.73 ;
-        RECT 64.075 90.85 64.335 91.73 ;
-        RECT 64.075 98.32 64.335 99.2 ;
+        RECT 7.69 -0.01 49.535 6.035 ;
+        RECT 50.075 -0.01 61.87 2.16 ;
+        RECT 50.075 2.16 60.82 99.2 ;
+        RECT 60.82 3.04 61.87 9.63 ;
+        RECT 7.69 6.035 49.135 95.325 ;
+        RECT 60.82 10.51 61.87 14.83 ;
+        RECT 60.82 15.71 61.87 22.3 ;
+        RECT 60.82 23.18 61.87 27.5 ;
+        RECT 60.82 28.38 61.87 34.97 ;
+        RECT 60.82 35.85 61.87 40.17 ;
+        RECT 60.82 41.05 61.87 47.64 ;
+        RECT 60.82 48.52 61.87 52.84 ;
+        RECT 60.82 53.72 61.87 60.31 ;
+        RECT 60.82 61.19 61.87 65.51 ;
+        RECT 60.82 66.39 61.87 72.98 ;
+        RECT 60.82 73.86 61.87 78.18 ;
+        RECT 60.82 79.06 61.87 85.65 ;
+        RECT 60.82 86.53 61.87 90.85 ;
+        RECT 60.82 91.73 61.87 98.32 ;
+        RECT 7.69 95.325 49.535 101.37 ;
+        RECT 50.075 99.2 61.87 101.37 ;
+        RECT 61.555 2.16 61.815 3.04 ;
+        RECT 61.155 9.63 61.415 10.51 ;
+        RECT 61.555 9.63 61.815 10.51 ;
+        RECT 61.155 14.83 61.415 15.71 ;
+        RECT 61.555 14.83 61.815 15.71 ;
+        RECT 61.155 22.3 61.415 23.18 ;
+        RECT 61.555 22.3 61.815 23.18 ;
+        RECT 61.155 27.5 61.415 28.38 ;
+        RECT 61.555 27.5 61.815 28.38 ;
+        RECT 61.155 34.97 61.415 35.85 ;
+        RECT 61.555 34.97 61.815 35.85 ;
+        RECT 61.155 40.17 61.415 41.05 ;
+        RECT 61.555 40.17 61.815 41.05 ;
+        RECT 61.155 47.64 61.415 48.52 ;
+        RECT 61.555 47.64 61.815 48.52 ;
+        RECT 61.155 52.84 61.415 53.72 ;
+        RECT 61.555 52.84 61.815 53.72 ;
+        RECT 61.155 60.31 61.415 61.19 ;
+        RECT 61.555 60.31 61.815 61.19 ;
+        RECT 61.155 65.51 61.415 66.39 ;
+        RECT 61.555 65.51 61.815 66.39 ;
+        RECT 61.155 72.98 61.415 73.86 ;
+        RECT 61.555 72.98 61.815 73.86 ;
+        RECT 61.155 78.18 61.415 79.06 ;
+        RECT 61.555 78.18 61.815 79.06 ;
+        RECT 61.155 85.65 61.415 86.53 ;
+        RECT 61.555 85.65 61.815 86.53 ;
+        RECT 61.155 90.85 61.415 91.73 ;
+        RECT 61.555 90.85 61.815 91.73 ;
+        RECT 61.555 98.32 61.815 99.2 ;
   END
 END sram8t_rowdec_16
 

@@ -7,7 +7,7 @@ MACRO sram8t_rowdec_32
   CLASS BLOCK ;
   FOREIGN sram8t_rowdec_32 0 0 ;
   ORIGIN 0 0.01 ;
-  SIZE 70.19 BY 202.74 ;
+  SIZE 67.67 BY 202.74 ;
   SYMMETRY X Y ;
   PIN WA[4]
     DIRECTION INPUT ;
@@ -110,7 +110,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 199.82 70.19 200.05 ;
+        RECT 66.76 199.82 67.67 200.05 ;
     END
   END WWL[31]
   PIN WWL[30]
@@ -118,7 +118,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 192.72 70.19 192.95 ;
+        RECT 66.76 192.72 67.67 192.95 ;
     END
   END WWL[30]
   PIN WWL[29]
@@ -126,7 +126,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 187.15 70.19 187.38 ;
+        RECT 66.76 187.15 67.67 187.38 ;
     END
   END WWL[29]
   PIN WWL[28]
@@ -134,7 +134,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 180.05 70.19 180.28 ;
+        RECT 66.76 180.05 67.67 180.28 ;
     END
   END WWL[28]
   PIN WWL[27]
@@ -142,7 +142,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 174.48 70.19 174.71 ;
+        RECT 66.76 174.48 67.67 174.71 ;
     END
   END WWL[27]
   PIN WWL[26]
@@ -150,7 +150,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 167.38 70.19 167.61 ;
+        RECT 66.76 167.38 67.67 167.61 ;
     END
   END WWL[26]
   PIN WWL[25]
@@ -158,7 +158,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 161.81 70.19 162.04 ;
+        RECT 66.76 161.81 67.67 162.04 ;
     END
   END WWL[25]
   PIN WWL[24]
@@ -166,7 +166,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 154.71 70.19 154.94 ;
+        RECT 66.76 154.71 67.67 154.94 ;
     END
   END WWL[24]
   PIN WWL[23]
@@ -174,7 +174,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 149.14 70.19 149.37 ;
+        RECT 66.76 149.14 67.67 149.37 ;
     END
   END WWL[23]
   PIN WWL[22]
@@ -182,7 +182,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 142.04 70.19 142.27 ;
+        RECT 66.76 142.04 67.67 142.27 ;
     END
   END WWL[22]
   PIN WWL[21]
@@ -190,7 +190,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 136.47 70.19 136.7 ;
+        RECT 66.76 136.47 67.67 136.7 ;
     END
   END WWL[21]
   PIN WWL[20]
@@ -198,7 +198,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 129.37 70.19 129.6 ;
+        RECT 66.76 129.37 67.67 129.6 ;
     END
   END WWL[20]
   PIN WWL[19]
@@ -206,7 +206,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 123.8 70.19 124.03 ;
+        RECT 66.76 123.8 67.67 124.03 ;
     END
   END WWL[19]
   PIN WWL[18]
@@ -214,7 +214,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 116.7 70.19 116.93 ;
+        RECT 66.76 116.7 67.67 116.93 ;
     END
   END WWL[18]
   PIN WWL[17]
@@ -222,7 +222,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 111.13 70.19 111.36 ;
+        RECT 66.76 111.13 67.67 111.36 ;
     END
   END WWL[17]
   PIN WWL[16]
@@ -230,7 +230,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 104.03 70.19 104.26 ;
+        RECT 66.76 104.03 67.67 104.26 ;
     END
   END WWL[16]
   PIN WWL[15]
@@ -238,7 +238,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 98.46 70.19 98.69 ;
+        RECT 66.76 98.46 67.67 98.69 ;
     END
   END WWL[15]
   PIN WWL[14]
@@ -246,7 +246,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 91.36 70.19 91.59 ;
+        RECT 66.76 91.36 67.67 91.59 ;
     END
   END WWL[14]
   PIN WWL[13]
@@ -254,7 +254,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 85.79 70.19 86.02 ;
+        RECT 66.76 85.79 67.67 86.02 ;
     END
   END WWL[13]
   PIN WWL[12]
@@ -262,7 +262,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 78.69 70.19 78.92 ;
+        RECT 66.76 78.69 67.67 78.92 ;
     END
   END WWL[12]
   PIN WWL[11]
@@ -270,7 +270,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 73.12 70.19 73.35 ;
+        RECT 66.76 73.12 67.67 73.35 ;
     END
   END WWL[11]
   PIN WWL[10]
@@ -278,7 +278,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 66.02 70.19 66.25 ;
+        RECT 66.76 66.02 67.67 66.25 ;
     END
   END WWL[10]
   PIN WWL[9]
@@ -286,7 +286,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 60.45 70.19 60.68 ;
+        RECT 66.76 60.45 67.67 60.68 ;
     END
   END WWL[9]
   PIN WWL[8]
@@ -294,7 +294,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 53.35 70.19 53.58 ;
+        RECT 66.76 53.35 67.67 53.58 ;
     END
   END WWL[8]
   PIN WWL[7]
@@ -302,7 +302,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 47.78 70.19 48.01 ;
+        RECT 66.76 47.78 67.67 48.01 ;
     END
   END WWL[7]
   PIN WWL[6]
@@ -310,7 +310,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 40.68 70.19 40.91 ;
+        RECT 66.76 40.68 67.67 40.91 ;
     END
   END WWL[6]
   PIN WWL[5]
@@ -318,7 +318,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 35.11 70.19 35.34 ;
+        RECT 66.76 35.11 67.67 35.34 ;
     END
   END WWL[5]
   PIN WWL[4]
@@ -326,7 +326,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 28.01 70.19 28.24 ;
+        RECT 66.76 28.01 67.67 28.24 ;
     END
   END WWL[4]
   PIN WWL[3]
@@ -334,7 +334,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 22.44 70.19 22.67 ;
+        RECT 66.76 22.44 67.67 22.67 ;
     END
   END WWL[3]
   PIN WWL[2]
@@ -342,7 +342,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 15.34 70.19 15.57 ;
+        RECT 66.76 15.34 67.67 15.57 ;
     END
   END WWL[2]
   PIN WWL[1]
@@ -350,7 +350,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 9.77 70.19 10 ;
+        RECT 66.76 9.77 67.67 10 ;
     END
   END WWL[1]
   PIN WWL[0]
@@ -358,7 +358,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 2.67 70.19 2.9 ;
+        RECT 66.76 2.67 67.67 2.9 ;
     END
   END WWL[0]
   PIN RWL[31]
@@ -366,7 +366,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 200.19 70.19 200.42 ;
+        RECT 66.76 200.19 67.67 200.42 ;
     END
   END RWL[31]
   PIN RWL[30]
@@ -374,7 +374,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 192.35 70.19 192.58 ;
+        RECT 66.76 192.35 67.67 192.58 ;
     END
   END RWL[30]
   PIN RWL[29]
@@ -382,7 +382,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 187.52 70.19 187.75 ;
+        RECT 66.76 187.52 67.67 187.75 ;
     END
   END RWL[29]
   PIN RWL[28]
@@ -390,7 +390,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 179.68 70.19 179.91 ;
+        RECT 66.76 179.68 67.67 179.91 ;
     END
   END RWL[28]
   PIN RWL[27]
@@ -398,7 +398,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 174.85 70.19 175.08 ;
+        RECT 66.76 174.85 67.67 175.08 ;
     END
   END RWL[27]
   PIN RWL[26]
@@ -406,7 +406,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 167.01 70.19 167.24 ;
+        RECT 66.76 167.01 67.67 167.24 ;
     END
   END RWL[26]
   PIN RWL[25]
@@ -414,7 +414,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 162.18 70.19 162.41 ;
+        RECT 66.76 162.18 67.67 162.41 ;
     END
   END RWL[25]
   PIN RWL[24]
@@ -422,7 +422,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 154.34 70.19 154.57 ;
+        RECT 66.76 154.34 67.67 154.57 ;
     END
   END RWL[24]
   PIN RWL[23]
@@ -430,7 +430,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 149.51 70.19 149.74 ;
+        RECT 66.76 149.51 67.67 149.74 ;
     END
   END RWL[23]
   PIN RWL[22]
@@ -438,7 +438,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 141.67 70.19 141.9 ;
+        RECT 66.76 141.67 67.67 141.9 ;
     END
   END RWL[22]
   PIN RWL[21]
@@ -446,7 +446,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 136.84 70.19 137.07 ;
+        RECT 66.76 136.84 67.67 137.07 ;
     END
   END RWL[21]
   PIN RWL[20]
@@ -454,7 +454,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 129 70.19 129.23 ;
+        RECT 66.76 129 67.67 129.23 ;
     END
   END RWL[20]
   PIN RWL[19]
@@ -462,7 +462,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 124.17 70.19 124.4 ;
+        RECT 66.76 124.17 67.67 124.4 ;
     END
   END RWL[19]
   PIN RWL[18]
@@ -470,7 +470,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 116.33 70.19 116.56 ;
+        RECT 66.76 116.33 67.67 116.56 ;
     END
   END RWL[18]
   PIN RWL[17]
@@ -478,7 +478,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 111.5 70.19 111.73 ;
+        RECT 66.76 111.5 67.67 111.73 ;
     END
   END RWL[17]
   PIN RWL[16]
@@ -486,7 +486,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 103.66 70.19 103.89 ;
+        RECT 66.76 103.66 67.67 103.89 ;
     END
   END RWL[16]
   PIN RWL[15]
@@ -494,7 +494,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 98.83 70.19 99.06 ;
+        RECT 66.76 98.83 67.67 99.06 ;
     END
   END RWL[15]
   PIN RWL[14]
@@ -502,7 +502,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 90.99 70.19 91.22 ;
+        RECT 66.76 90.99 67.67 91.22 ;
     END
   END RWL[14]
   PIN RWL[13]
@@ -510,7 +510,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 86.16 70.19 86.39 ;
+        RECT 66.76 86.16 67.67 86.39 ;
     END
   END RWL[13]
   PIN RWL[12]
@@ -518,7 +518,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 78.32 70.19 78.55 ;
+        RECT 66.76 78.32 67.67 78.55 ;
     END
   END RWL[12]
   PIN RWL[11]
@@ -526,7 +526,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 73.49 70.19 73.72 ;
+        RECT 66.76 73.49 67.67 73.72 ;
     END
   END RWL[11]
   PIN RWL[10]
@@ -534,7 +534,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 65.65 70.19 65.88 ;
+        RECT 66.76 65.65 67.67 65.88 ;
     END
   END RWL[10]
   PIN RWL[9]
@@ -542,7 +542,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 60.82 70.19 61.05 ;
+        RECT 66.76 60.82 67.67 61.05 ;
     END
   END RWL[9]
   PIN RWL[8]
@@ -550,7 +550,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 52.98 70.19 53.21 ;
+        RECT 66.76 52.98 67.67 53.21 ;
     END
   END RWL[8]
   PIN RWL[7]
@@ -558,7 +558,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 48.15 70.19 48.38 ;
+        RECT 66.76 48.15 67.67 48.38 ;
     END
   END RWL[7]
   PIN RWL[6]
@@ -566,7 +566,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 40.31 70.19 40.54 ;
+        RECT 66.76 40.31 67.67 40.54 ;
     END
   END RWL[6]
   PIN RWL[5]
@@ -574,7 +574,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 35.48 70.19 35.71 ;
+        RECT 66.76 35.48 67.67 35.71 ;
     END
   END RWL[5]
   PIN RWL[4]
@@ -582,7 +582,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 27.64 70.19 27.87 ;
+        RECT 66.76 27.64 67.67 27.87 ;
     END
   END RWL[4]
   PIN RWL[3]
@@ -590,7 +590,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 22.81 70.19 23.04 ;
+        RECT 66.76 22.81 67.67 23.04 ;
     END
   END RWL[3]
   PIN RWL[2]
@@ -598,7 +598,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 14.97 70.19 15.2 ;
+        RECT 66.76 14.97 67.67 15.2 ;
     END
   END RWL[2]
   PIN RWL[1]
@@ -606,7 +606,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 10.14 70.19 10.37 ;
+        RECT 66.76 10.14 67.67 10.37 ;
     END
   END RWL[1]
   PIN RWL[0]
@@ -614,7 +614,7 @@ MACRO sram8t_rowdec_32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 69.28 2.3 70.19 2.53 ;
+        RECT 66.76 2.3 67.67 2.53 ;
     END
   END RWL[0]
   PIN VDD
@@ -622,7 +622,7 @@ MACRO sram8t_rowdec_32
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 57.995 -0.01 58.255 202.73 ;
+        RECT 55.475 -0.01 55.735 202.73 ;
     END
   END VDD
   PIN VSS
@@ -630,155 +630,155 @@ MACRO sram8t_rowdec_32
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 57.595 6.175 57.855 196.545 ;
+        RECT 55.075 6.175 55.335 196.545 ;
     END
   END VSS
   OBS
       LAYER li1 ;
-        RECT 0 -0.01 70.19 202.73 ;
+        RECT 0 -0.01 67.67 202.73 ;
       LAYER met1 ;
-        RECT 0 -0.01 70.19 2.16 ;
-        RECT 0 2.16 69.28 200.56 ;
-        RECT 69.28 3.04 70.19 9.63 ;
-        RECT 69.28 10.51 70.19 14.83 ;
-        RECT 69.28 15.71 70.19 22.3 ;
-        RECT 69.28 23.18 70.19 27.5 ;
-        RECT 69.28 28.38 70.19 34.97 ;
-        RECT 69.28 35.85 70.19 40.17 ;
-        RECT 69.28 41.05 70.19 47.64 ;
-        RECT 69.28 48.52 70.19 52.84 ;
-        RECT 69.28 53.72 70.19 60.31 ;
-        RECT 69.28 61.19 70.19 65.51 ;
-        RECT 69.28 66.39 70.19 72.98 ;
-        RECT 69.28 73.86 70.19 78.18 ;
-        RECT 69.28 79.06 70.19 85.65 ;
-        RECT 69.28 86.53 70.19 90.85 ;
-        RECT 69.28 91.73 70.19 98.32 ;
-        RECT 69.28 99.2 70.19 103.52 ;
-        RECT 69.28 104.4 70.19 110.99 ;
-        RECT 69.28 111.87 70.19 116.19 ;
-        RECT 69.28 117.07 70.19 123.66 ;
-        RECT 69.28 124.54 70.19 128.86 ;
-        RECT 69.28 129.74 70.19 136.33 ;
-        RECT 69.28 137.21 70.19 141.53 ;
-        RECT 69.28 142.41 70.19 149 ;
-        RECT 69.28 149.88 70.19 154.2 ;
-        RECT 69.28 155.08 70.19 161.67 ;
-        RECT 69.28 162.55 70.19 166.87 ;
-        RECT 69.28 167.75 70.19 174.34 ;
-        RECT 69.28 175.22 70.19 179.54 ;
-        RECT 69.28 180.42 70.19 187.01 ;
-        RECT 69.28 187.89 70.19 192.21 ;
-        RECT 69.28 193.09 70.19 199.68 ;
-        RECT 0 200.56 70.19 202.73 ;
+        RECT 0 -0.01 67.67 2.16 ;
+        RECT 0 2.16 66.76 200.56 ;
+        RECT 66.76 3.04 67.67 9.63 ;
+        RECT 66.76 10.51 67.67 14.83 ;
+        RECT 66.76 15.71 67.67 22.3 ;
+        RECT 66.76 23.18 67.67 27.5 ;
+        RECT 66.76 28.38 67.67 34.97 ;
+        RECT 66.76 35.85 67.67 40.17 ;
+        RECT 66.76 41.05 67.67 47.64 ;
+        RECT 66.76 48.52 67.67 52.84 ;
+        RECT 66.76 53.72 67.67 60.31 ;
+        RECT 66.76 61.19 67.67 65.51 ;
+        RECT 66.76 66.39 67.67 72.98 ;
+        RECT 66.76 73.86 67.67 78.18 ;
+        RECT 66.76 79.06 67.67 85.65 ;
+        RECT 66.76 86.53 67.67 90.85 ;
+        RECT 66.76 91.73 67.67 98.32 ;
+        RECT 66.76 99.2 67.67 103.52 ;
+        RECT 66.76 104.4 67.67 110.99 ;
+        RECT 66.76 111.87 67.67 116.19 ;
+        RECT 66.76 117.07 67.67 123.66 ;
+        RECT 66.76 124.54 67.67 128.86 ;
+        RECT 66.76 129.74 67.67 136.33 ;
+        RECT 66.76 137.21 67.67 141.53 ;
+        RECT 66.76 142.41 67.67 149 ;
+        RECT 66.76 149.88 67.67 154.2 ;
+        RECT 66.76 155.08 67.67 161.67 ;
+        RECT 66.76 162.55 67.67 166.87 ;
+        RECT 66.76 167.75 67.67 174.34 ;
+        RECT 66.76 175.22 67.67 179.54 ;
+        RECT 66.76 180.42 67.67 187.01 ;
+        RECT 66.76 187.89 67.67 192.21 ;
+        RECT 66.76 193.09 67.67 199.68 ;
+        RECT 0 200.56 67.67 202.73 ;
       LAYER met2 ;
         RECT 0 -0.01 2.39 152.11 ;
         RECT 2.93 -0.01 3.31 152.11 ;
         RECT 3.85 -0.01 7.15 101.43 ;
-        RECT 7.69 -0.01 57.855 6.035 ;
-        RECT 58.395 -0.01 70.19 2.16 ;
-        RECT 58.395 2.16 69.14 200.56 ;
-        RECT 69.14 3.04 70.19 9.63 ;
-        RECT 7.69 6.035 57.455 25.27 ;
-        RECT 69.14 10.51 70.19 14.83 ;
-        RECT 69.14 15.71 70.19 22.3 ;
-        RECT 69.14 23.18 70.19 27.5 ;
-        RECT 8.15 25.27 57.455 152.11 ;
+        RECT 7.69 -0.01 55.335 6.035 ;
+        RECT 55.875 -0.01 67.67 2.16 ;
+        RECT 55.875 2.16 66.62 200.56 ;
+        RECT 66.62 3.04 67.67 9.63 ;
+        RECT 7.69 6.035 54.935 25.27 ;
+        RECT 66.62 10.51 67.67 14.83 ;
+        RECT 66.62 15.71 67.67 22.3 ;
+        RECT 66.62 23.18 67.67 27.5 ;
+        RECT 8.15 25.27 54.935 152.11 ;
         RECT 7.15 25.41 7.61 75.95 ;
-        RECT 69.14 28.38 70.19 34.97 ;
-        RECT 69.14 35.85 70.19 40.17 ;
-        RECT 69.14 41.05 70.19 47.64 ;
-        RECT 69.14 48.52 70.19 52.84 ;
-        RECT 69.14 53.72 70.19 60.31 ;
-        RECT 69.14 61.19 70.19 65.51 ;
-        RECT 69.14 66.39 70.19 72.98 ;
-        RECT 69.14 73.86 70.19 78.18 ;
+        RECT 66.62 28.38 67.67 34.97 ;
+        RECT 66.62 35.85 67.67 40.17 ;
+        RECT 66.62 41.05 67.67 47.64 ;
+        RECT 66.62 48.52 67.67 52.84 ;
+        RECT 66.62 53.72 67.67 60.31 ;
+        RECT 66.62 61.19 67.67 65.51 ;
+        RECT 66.62 66.39 67.67 72.98 ;
+        RECT 66.62 73.86 67.67 78.18 ;
         RECT 7.69 76.09 8.15 101.29 ;
-        RECT 69.14 79.06 70.19 85.65 ;
-        RECT 69.14 86.53 70.19 90.85 ;
-        RECT 69.14 91.73 70.19 98.32 ;
-        RECT 69.14 99.2 70.19 103.52 ;
+        RECT 66.62 79.06 67.67 85.65 ;
+        RECT 66.62 86.53 67.67 90.85 ;
+        RECT 66.62 91.73 67.67 98.32 ;
+        RECT 66.62 99.2 67.67 103.52 ;
         RECT 3.85 101.43 7.61 152.11 ;
-        RECT 69.14 104.4 70.19 110.99 ;
-        RECT 69.14 111.87 70.19 116.19 ;
-        RECT 69.14 117.07 70.19 123.66 ;
-        RECT 69.14 124.54 70.19 128.86 ;
-        RECT 69.14 129.74 70.19 136.33 ;
-        RECT 69.14 137.21 70.19 141.53 ;
-        RECT 69.14 142.41 70.19 149 ;
-        RECT 69.14 149.88 70.19 154.2 ;
-        RECT 0 152.11 57.455 196.685 ;
-        RECT 69.14 155.08 70.19 161.67 ;
-        RECT 69.14 162.55 70.19 166.87 ;
-        RECT 69.14 167.75 70.19 174.34 ;
-        RECT 69.14 175.22 70.19 179.54 ;
-        RECT 69.14 180.42 70.19 187.01 ;
-        RECT 69.14 187.89 70.19 192.21 ;
-        RECT 69.14 193.09 70.19 199.68 ;
-        RECT 0 196.685 57.855 202.73 ;
-        RECT 58.395 200.56 70.19 202.73 ;
-        RECT 69.875 2.16 70.135 3.04 ;
-        RECT 69.475 9.63 69.735 10.51 ;
-        RECT 69.875 9.63 70.135 10.51 ;
-        RECT 69.475 14.83 69.735 15.71 ;
-        RECT 69.875 14.83 70.135 15.71 ;
-        RECT 69.475 22.3 69.735 23.18 ;
-        RECT 69.875 22.3 70.135 23.18 ;
-        RECT 69.475 27.5 69.735 28.38 ;
-        RECT 69.875 27.5 70.135 28.38 ;
-        RECT 69.475 34.97 69.735 35.85 ;
-        RECT 69.875 34.97 70.135 35.85 ;
-        RECT 69.475 40.17 69.735 41.05 ;
-        RECT 69.875 40.17 70.135 41.05 ;
-        RECT 69.475 47.64 69.735 48.52 ;
-        RECT 69.875 47.64 70.135 48.52 ;
-        RECT 69.475 52.84 69.735 53.72 ;
-        RECT 69.875 52.84 70.135 53.72 ;
-        RECT 69.475 60.31 69.735 61.19 ;
-        RECT 69.875 60.31 70.135 61.19 ;
-        RECT 69.475 65.51 69.735 66.39 ;
-        RECT 69.875 65.51 70.135 66.39 ;
-        RECT 69.475 72.98 69.735 73.86 ;
-        RECT 69.875 72.98 70.135 73.86 ;
-        RECT 69.475 78.18 69.735 79.06 ;
-        RECT 69.875 78.18 70.135 79.06 ;
-        RECT 69.475 85.65 69.735 86.53 ;
-        RECT 69.875 85.65 70.135 86.53 ;
-        RECT 69.475 90.85 69.735 91.73 ;
-        RECT 69.875 90.85 70.135 91.73 ;
-        RECT 69.475 98.32 69.735 99.2 ;
-        RECT 69.875 98.32 70.135 99.2 ;
-        RECT 69.475 103.52 69.735 104.4 ;
-        RECT 69.875 103.52 70.135 104.4 ;
-        RECT 69.475 110.99 69.735 111.87 ;
-        RECT 69.875 110.99 70.135 111.87 ;
-        RECT 69.475 116.19 69.735 117.07 ;
-        RECT 69.875 116.19 70.135 117.07 ;
-        RECT 69.475 123.66 69.735 124.54 ;
-        RECT 69.875 123.66 70.135 124.54 ;
-        RECT 69.475 128.86 69.735 129.74 ;
-        RECT 69.875 128.86 70.135 129.74 ;
-        RECT 69.475 136.33 69.735 137.21 ;
-        RECT 69.875 136.33 70.135 137.21 ;
-        RECT 69.475 141.53 69.735 142.41 ;
-        RECT 69.875 141.53 70.135 142.41 ;
-        RECT 69.475 149 69.735 149.88 ;
-        RECT 69.875 149 70.135 149.88 ;
-        RECT 69.475 154.2 69.735 155.08 ;
-        RECT 69.875 154.2 70.135 155.08 ;
-        RECT 69.475 161.67 69.735 162.55 ;
-        RECT 69.875 161.67 70.135 162.55 ;
-        RECT 69.475 166.87 69.735 167.75 ;
-        RECT 69.875 166.87 70.135 167.75 ;
-        RECT 69.475 174.34 69.735 175.22 ;
-        RECT 69.875 174.34 70.135 175.22 ;
-        RECT 69.475 179.54 69.735 180.42 ;
-        RECT 69.875 179.54 70.135 180.42 ;
-        RECT 69.475 187.01 69.735 187.89 ;
-        RECT 69.875 187.01 70.135 187.89 ;
-        RECT 69.475 192.21 69.735 193.09 ;
-        RECT 69.875 192.21 70.135 193.09 ;
-        RECT 69.875 199.68 70.135 200.56 ;
+        RECT 66.62 104.4 67.67 110.99 ;
+        RECT 66.62 111.87 67.67 116.19 ;
+        RECT 66.62 117.07 67.67 123.66 ;
+        RECT 66.62 124.54 67.67 128.86 ;
+        RECT 66.62 129.74 67.67 136.33 ;
+        RECT 66.62 137.21 67.67 141.53 ;
+        RECT 66.62 142.41 67.67 149 ;
+        RECT 66.62 149.88 67.67 154.2 ;
+        RECT 0 152.11 54.935 196.685 ;
+        RECT 66.62 155.08 67.67 161.67 ;
+        RECT 66.62 162.55 67.67 166.87 ;
+        RECT 66.62 167.75 67.67 174.34 ;
+        RECT 66.62 175.22 67.67 179.54 ;
+        RECT 66.62 180.42 67.67 187.01 ;
+        RECT 66.62 187.89 67.67 192.21 ;
+        RECT 66.62 193.09 67.67 199.68 ;
+        RECT 0 196.685 55.335 202.73 ;
+        RECT 55.875 200.56 67.67 202.73 ;
+        RECT 67.355 2.16 67.615 3.04 ;
+        RECT 66.955 9.63 67.215 10.51 ;
+        RECT 67.355 9.63 67.615 10.51 ;
+        RECT 66.955 14.83 67.215 15.71 ;
+        RECT 67.355 14.83 67.615 15.71 ;
+        RECT 66.955 22.3 67.215 23.18 ;
+        RECT 67.355 22.3 67.615 23.18 ;
+        RECT 66.955 27.5 67.215 28.38 ;
+        RECT 67.355 27.5 67.615 28.38 ;
+        RECT 66.955 34.97 67.215 35.85 ;
+        RECT 67.355 34.97 67.615 35.85 ;
+        RECT 66.955 40.17 67.215 41.05 ;
+        RECT 67.355 40.17 67.615 41.05 ;
+        RECT 66.955 47.64 67.215 48.52 ;
+        RECT 67.355 47.64 67.615 48.52 ;
+        RECT 66.955 52.84 67.215 53.72 ;
+        RECT 67.355 52.84 67.615 53.72 ;
+        RECT 66.955 60.31 67.215 61.19 ;
+        RECT 67.355 60.31 67.615 61.19 ;
+        RECT 66.955 65.51 67.215 66.39 ;
+        RECT 67.355 65.51 67.615 66.39 ;
+        RECT 66.955 72.98 67.215 73.86 ;
+        RECT 67.355 72.98 67.615 73.86 ;
+        RECT 66.955 78.18 67.215 79.06 ;
+        RECT 67.355 78.18 67.615 79.06 ;
+        RECT 66.955 85.65 67.215 86.53 ;
+        RECT 67.355 85.65 67.615 86.53 ;
+        RECT 66.955 90.85 67.215 91.73 ;
+        RECT 67.355 90.85 67.615 91.73 ;
+        RECT 66.955 98.32 67.215 99.2 ;
+        RECT 67.355 98.32 67.615 99.2 ;
+        RECT 66.955 103.52 67.215 104.4 ;
+        RECT 67.355 103.52 67.615 104.4 ;
+        RECT 66.955 110.99 67.215 111.87 ;
+        RECT 67.355 110.99 67.615 111.87 ;
+        RECT 66.955 116.19 67.215 117.07 ;
+        RECT 67.355 116.19 67.615 117.07 ;
+        RECT 66.955 123.66 67.215 124.54 ;
+        RECT 67.355 123.66 67.615 124.54 ;
+        RECT 66.955 128.86 67.215 129.74 ;
+        RECT 67.355 128.86 67.615 129.74 ;
+        RECT 66.955 136.33 67.215 137.21 ;
+        RECT 67.355 136.33 67.615 137.21 ;
+        RECT 66.955 141.53 67.215 142.41 ;
+        RECT 67.355 141.53 67.615 142.41 ;
+        RECT 66.955 149 67.215 149.88 ;
+        RECT 67.355 149 67.615 149.88 ;
+        RECT 66.955 154.2 67.215 155.08 ;
+        RECT 67.355 154.2 67.615 155.08 ;
+        RECT 66.955 161.67 67.215 162.55 ;
+        RECT 67.355 161.67 67.615 162.55 ;
+        RECT 66.955 166.87 67.215 167.75 ;
+        RECT 67.355 166.87 67.615 167.75 ;
+        RECT 66.955 174.34 67.215 175.22 ;
+        RECT 67.355 174.34 67.615 175.22 ;
+        RECT 66.955 179.54 67.215 180.42 ;
+        RECT 67.355 179.54 67.615 180.42 ;
+        RECT 66.955 187.01 67.215 187.89 ;
+        RECT 67.355 187.01 67.615 187.89 ;
+        RECT 66.955 192.21 67.215 193.09 ;
+        RECT 67.355 192.21 67.615 193.09 ;
+        RECT 67.355 199.68 67.615 200.56 ;
   END
 END sram8t_rowdec_32
 

@@ -36,6 +36,8 @@ The cells of the second release that are not built yet are listed in `signoff/pe
 | sram8t_inv, sram8t_nand2, sram8t_nand3 | an inverter and NAND gates of two and three inputs, one VCG row high | row cell, checked between tap strips |
 | sram8t_dff | a static master-slave flip-flop on the rising edge of CLK, one VCG row high | row cell, checked between tap strips |
 | sram8t_logic_rows | three rows of the logic cells between VCG tap strips, in which each stands beside the others | block |
+| sram8t_predecode_2x4, sram8t_predecode_3x8 | predecoders of two bits into four lines, gated by an enable, and of three bits into eight lines | block |
+| sram8t_rowdec_16, sram8t_rowdec_32 | the write and the read row decoder of 16 or 32 rows side by side, with their predecoders, select gates and wordline drivers, one VCG row high a row | block |
 
 The bitcell's ports:
 
@@ -429,6 +431,218 @@ After signoff, `tests/after_signoff/test_dff_second.py` measures the bench's sti
 extracted netlist at tt_27 with ngspice's own meas statements, and both clock-to-Q times must
 agree within 2%. On the netlists of run logic-so-1 they agreed in all six digits that the bench
 prints.
+
+## Row decoders
+
+sram8t_rowdec_16 and sram8t_rowdec_32 each hold the write decoder and the read decoder of one
+array, side by side, in one VCG row for each array row. Their rows have the VCG row's height and
+are mirrored in y where the row number is even, as the live rows of the VCG array are, so that
+each row of the decoder stands beside its row of the array. The write decoder drives WWL and the
+read decoder RWL, each from a driver of three inverters whose output lands on the row's WWL or
+RWL track. That track runs to the block's right side, where the array abuts. RWL drives the gate
+of RDA in every cell of the row and the foot driver at the row's end, so a rising RWL also pulls
+the row's RGND low.
+
+Each side takes its address through two predecoders, the low bits first. sram8t_rowdec_16 uses
+two sram8t_predecode_2x4, and sram8t_rowdec_32 one sram8t_predecode_2x4 (bits 0 and 1) and one
+sram8t_predecode_3x8 (bits 2 to 4). A line of a predecoder is a NAND3 of one literal of each bit,
+followed by an inverter. In sram8t_predecode_2x4 the third input of every NAND3 is the enable EN,
+so none of its lines rises while EN is low. The select NAND2 of a row takes one line of each
+predecoder, and the line of the first predecoder is on input B, whose nfet lies next to the
+output. Every wordline is therefore gated by the enable of its side (WEN or REN), and no wordline
+rises while the address settles as long as the enable is low. In sram8t_rowdec_16 both
+predecoders take the enable.
+
+The predecoders' cores stand over each other in the block's first column, the write decoder's
+from the bottom and then the read decoder's. The predecoded lines of each side run the whole
+height of the block on the vertical layer (met2, Metal3), followed by the select NAND2 and the
+three driver stages of that side. Tap strips stand at both sides of the block and between its
+columns, as few as keep every diffusion within the latch-up distance of a tap, and each carries a
+VDD and a VSS strap of the vertical layer that joins the rails of every row. The gates are the
+logic cells of the periphery, drawn by the same generator with the sizes of `[rowdec]`.
+
+| port | width (16 rows, 32 rows) | direction | function |
+|---|---|---|---|
+| WA, RA | 4, 5 | input | write and read row address |
+| WEN, REN | 1 | input | write and read enable, active high |
+| WWL, RWL | 16, 32 | output | write and read wordlines |
+| VDD, VSS | supply | | straps over the middle tap strip |
+
+The address and enable pins are the vertical lines over the rows of their predecoder, and each
+wordline pin lies on its row's track at the block's right side. The predecoders are built as
+blocks of their own too, with the ports A, EN (sram8t_predecode_2x4 only), P and the supplies.
+
+| block | sky130A | ihp-sg13g2 |
+|---|---|---|
+| sram8t_predecode_2x4 | 11.97 x 25.36 um | 11.78 x 14.68 um |
+| sram8t_predecode_3x8 | 14.09 x 50.7 um | 13.71 x 29.36 um |
+| sram8t_rowdec_16 | 61.87 x 101.38 um | 51.82 x 58.72 um |
+| sram8t_rowdec_32 | 67.67 x 202.74 um | 57.75 x 117.44 um |
+
+On sky130A the VDD and VSS straps reach 10 nm past the block's lower and upper rows, so the LEF
+outline is 20 nm higher than the rows.
+
+### Sizes of the decoders
+
+The table `[rowdec]` of `designs/<kit>.toml` holds one entry for each gate role, in the form of
+the `[logic]` entries: `address` (the address inverters of the predecoders), `predecode` (their
+NAND3), `line` (the inverter that drives each predecoded line), `select` (the row's NAND2) and
+`driver` (the three inverters of the wordline driver, whose `fingers` is a list of three counts).
+A NAND is drawn as one stage, so its `fingers` must be 1. A finger wider than its band, or a size
+whose nets find no track heights in the row, stops the build with one line.
+
+On sky130A every pfet of the decoders is the low-threshold pfet sky130_fd_pr__pfet_01v8_lvt
+(`kind = "pre"`, least length 0.35 um): the address inverters, the NAND3 and line inverters of
+the predecoders, the select NAND2 and the three driver stages. Every pull-up on the path of a
+wordline's rise is one of them, because the standard pfet carries about 0.7 uA per um at sf,
+-40 C and 0.9 V (architecture, "The macro"). The nfets are the standard nfet at the same length.
+On ihp-sg13g2 the decoders use the kit's standard devices. The bitcell keeps the kit's standard
+devices on both kits.
+
+### Decoder sizing
+
+Each wordline driver is sized for a row of 32 VCG cells. RWL carries the gate of RDA in every
+cell and the gates of FN and FP of the row's sram8t_foot, and WWL the gates of both access nfets
+of every cell. The load below is the charge that a ramp of one wordline delivers into 32
+extracted sram8t_vcg_cell and one extracted sram8t_foot, with the other wordline held still,
+divided by VDD (run rowdec-size-load-1). It includes the wire inside the cells and the foot, but
+not the RWL track over the row's tap strips. The hand calculation beside it is the gate area
+times the oxide capacitance of the kit's models (an oxide of 4.148 nm for the nfets and 4.23 nm
+for the pfet on sky130A, 2.24 nm on ihp-sg13g2), plus the extracted wire capacitance of the same
+cells.
+
+| kit | wordline | simulated at tt_27 | hand calculation | of which wire |
+|---|---|---|---|---|
+| sky130A | RWL | 318.6 fF | 370.3 fF | 63.9 fF |
+| sky130A | WWL | 255.7 fF | 251.6 fF | 67.8 fF |
+| ihp-sg13g2 | RWL | 195.4 fF | 212.4 fF | 121.8 fF |
+| ihp-sg13g2 | WWL | 221.7 fF | 214.6 fF | 112.0 fF |
+
+On ihp-sg13g2 the same run gave 193.0 fF for RWL at ss_m40 and 198.0 fF at ff_125. The hand
+calculation leaves out the overlap capacitance and takes the full oxide capacitance in
+inversion, and the two agree within 17%. A foot at every tap strip of the row, which run
+foot-sizing-2 recommends for the rows of 32 (see Foot sizing), would add about 286 fF of FN gate
+to RWL on sky130A and 40 fF on ihp-sg13g2 by the same hand calculation, and the driver is not
+sized for it.
+
+The gates of the decoders have these sizes (nfet and pfet as w/l of one finger). The RWL and WWL
+drivers of a row are the same.
+
+| kit | gate | nfet | pfet | fingers |
+|---|---|---|---|---|
+| sky130A | address | 0.84/0.35 um | 1.26/0.35 um | 1 |
+| sky130A | predecode | 2.60/0.35 um | 1.20/0.35 um | 1 |
+| sky130A | line | 1.60/0.35 um | 2.40/0.35 um | 4 |
+| sky130A | select | 1.60/0.35 um | 1.40/0.35 um | 1 |
+| sky130A | driver | 1.60/0.35 um | 2.40/0.35 um | 2, 6 and 16 |
+| ihp-sg13g2 | address | 0.50/0.13 um | 0.80/0.13 um | 1 |
+| ihp-sg13g2 | predecode | 0.70/0.13 um | 0.60/0.13 um | 1 |
+| ihp-sg13g2 | line | 0.60/0.13 um | 0.80/0.13 um | 4 |
+| ihp-sg13g2 | select | 0.70/0.13 um | 0.80/0.13 um | 1 |
+| ihp-sg13g2 | driver | 0.60/0.13 um | 0.80/0.13 um | 2, 5 and 14 |
+
+The decoder's share of the macro's time comes from a budget of the read access of 12 ns
+(macro_read_access) and of the cycle of 20 ns (macro_cycle). Both are split into stages that
+follow each other, and each stage is timed between the points where its signals cross VDD/2
+unless the table says otherwise. The read decoder's stage starts at REN, because the control
+raises REN only after the address has passed the predecoders, so the address path belongs to the
+first stage.
+
+| read access stage | from | to | budget |
+|---|---|---|---|
+| input registers and address | CLK rising | REN rising, with every predecoded line of the address settled | 3.0 ns |
+| read decoder | REN rising | the far end of the selected RWL, and the row's RGND below 10% of VDD | 3.0 ns |
+| read bitline | RWL rising | RBL 50 mV below its precharge | 4.5 ns |
+| sense and output | RBL 50 mV low | the last DOUT bit | 1.5 ns |
+
+| read cycle stage | from | to | budget |
+|---|---|---|---|
+| read access | CLK rising | the last DOUT bit | 12.0 ns |
+| control | the last DOUT bit | REN falling and SAE low | 1.5 ns |
+| read decoder, falling | REN falling | every RWL below 10% of VDD | 2.5 ns |
+| restore | RWL low | RBL and RGND within 10 mV of VDD | 4.0 ns |
+
+A write cycle takes the first two stages of a read with WEN and WWL, then the write pulse
+(write_pulse_ns, 2 ns) and the falling decoder's 2.5 ns, 10.5 ns in all, so the read cycle sets
+macro_cycle. The decoder's own limits are therefore 3.0 ns from the enable to the far end of the
+selected wordline, with RGND low within the same time, and 2.5 ns for the wordline to fall.
+
+The budget does not close on sky130A with the figures measured so far. The flip-flop's clock-to-Q
+time alone is 4.588 ns at ss_m40 (run dff-corners-1), above the first stage, and the 16-row VCG
+array read in up to 8.980 ns with the foot's starting sizes (run vcg-access-2), above the read
+bitline's stage. On ihp-sg13g2 the same figures are 2.119 ns and 3.372 ns.
+
+The sizes were found with decks outside the repository that run one thread of ngspice each. A
+deck holds the schematics of both read predecoders, the select NAND2 of all 32 rows, so that
+each predecoded line carries its fanout, and the driver of row 31. Each net of that path carries
+its wire capacitance from `signoff extract` of sram8t_rowdec_32, every coupling taken to ground,
+and the driver's output drives the row of 32 extracted cells with the foot at its far end. The
+cells are joined by the resistance of the RWL track over one column of the array plan (3.47 ohm
+on sky130A and 3.25 ohm on ihp-sg13g2, from the sheet resistance of the kit's Magic extraction).
+Every cell stores 0 with RBL held at VDD, so the whole row's read current flows through RGND into
+the foot. The address selects row 31 throughout, and REN rises and falls with the design's edge
+time of 0.2 ns. Run rowdec-size-4 gave these figures with the present sizes.
+
+| kit | corner | REN to the far end of RWL | REN to RGND below 10% of VDD | REN falling to RWL below 10% of VDD |
+|---|---|---|---|---|
+| sky130A | tt_27 | 3.964 ns | 4.221 ns | 4.268 ns |
+| sky130A | ss_m40 | 5.560 ns | 6.003 ns | 6.234 ns |
+| sky130A | ff_125 | 3.314 ns | 3.494 ns | 3.526 ns |
+| sky130A | sf_m40 | 4.499 ns | 4.831 ns | 5.663 ns |
+| sky130A | fs_m40 | 5.046 ns | 5.422 ns | 4.942 ns |
+| ihp-sg13g2 | tt_27 | 1.736 ns | 1.930 ns | 1.617 ns |
+| ihp-sg13g2 | ss_m40 | 3.038 ns | 3.398 ns | 2.780 ns |
+| ihp-sg13g2 | ff_125 | 1.067 ns | 1.170 ns | 1.009 ns |
+| ihp-sg13g2 | sf_m40 | 2.048 ns | 2.270 ns | 1.876 ns |
+| ihp-sg13g2 | fs_m40 | 2.002 ns | 2.237 ns | 1.853 ns |
+
+The run covered all fifteen corners on ihp-sg13g2, where ss_m40 is the slowest in all three
+figures, and the five corners of the table on sky130A, where ss_m40 is the slowest of them.
+
+Run rowdec-size-5 ran the same stimulus on the whole extracted sram8t_rowdec_32 with the row on
+RWL[31] at tt_27 on ihp-sg13g2, as a second simulation. It gave 1.571 ns to the far end, 1.761
+ns to RGND below 10% of VDD and 1.458 ns for the fall, against 1.736, 1.930 and 1.617 ns from the
+deck of rowdec-size-4, which counts every coupling of the path to ground. The other wordlines
+of the read side stayed below 0.1 mV.
+
+The first sizes of the decoders (run rowdec-size-1) took 5.268 ns to the far end of RWL at tt_27
+and 7.563 ns at ss_m40 on sky130A, and 3.306 ns at ss_m40 on ihp-sg13g2. The NAND3 and NAND2
+stacks of the standard nfet were the slowest stages, so their nfets were widened as far as the
+band holds or the rows still route, in steps of 0.1 um (2.6 and 1.6 um on sky130A, 0.7 and
+0.7 um on ihp-sg13g2). A NAND3 nfet of 0.8 um on ihp-sg13g2, or a select nfet of 1.7 um on
+sky130A and 0.8 um on ihp-sg13g2, does not route. The line inverter of ihp-sg13g2 went from 3 to
+4 fingers (runs rowdec-size-2a to rowdec-size-2c, at ss_m40) and the first two driver stages of
+sky130A from 3 and 7 fingers to 2 and 6 (runs rowdec-size-3a to rowdec-size-3c, at tt_27). Six
+line fingers were slower on sky130A (run rowdec-size-3b). On ihp-sg13g2 a first driver stage of
+one finger was slower, and driver stages of 2, 6 and 18 fingers gained less than 2% (runs
+rowdec-size-2d and rowdec-size-2e). These runs took the wire capacitances from the extraction of
+the first sizes, and run rowdec-size-4 from that of the present ones.
+
+On ihp-sg13g2 the decoder meets its rise of 3.0 ns at every corner but ss_m40, where RWL takes
+3.038 ns and RGND 3.398 ns, and its fall of 2.5 ns at every corner but ss_m40 (2.780 ns). On
+sky130A it meets neither at any corner that was run. The NAND stacks are the slow stages there.
+Their nfets are the standard nfet at 0.35 um, the least length of the low-threshold pfet, which
+every device of a logic cell shares so that its gates run straight, and their widths are bounded
+by the band and by the row's tracks. The fall, whose path runs through the NAND pfets, did not
+gain from the widened nfets. Faster stacks need a change of the gates themselves, such as the
+low-threshold nfet in the stacks or the enable on a gate nearer the wordline, and neither was
+tried. The gap stands in `signoff/pending` as frieze:sizing:sram8t_rowdec.
+
+### Signoff of the decoders
+
+The macro configurations list both predecoders and both row decoders as blocks with their wells
+tied inside, in DRC, LVS, extraction and LEF. Their LEF abstracts are committed in `views/<kit>/`
+and compared by `[[rebuilt]]` entries. `make taps` judges them with `--periphery`, for the
+latch-up distance alone, because they have no dummies, and `make ihp-rules` reads them on
+ihp-sg13g2. The fault decoder_short (`tests/faults/decoder_short.patch`) joins the predecoded
+lines WP0 and WP1 of the write side in row 0 of sram8t_rowdec_32, and lvs of sram8t_rowdec_32
+must fail on both kits. `tests/test_decoder.py` evaluates both decoders' schematics at switch
+level for every address with each enable low and high, checks every wordline pin against its
+row's track and the wordlines of sram8t_rowdec_16 against those of sram8t_vcg_array_16x16, and
+builds a fresh copy with decoder_short applied to check that exactly two predecoded lines are
+joined.
+
+The decoders have no timing bench in the configurations yet.
 
 ## Timing rules
 
