@@ -466,7 +466,7 @@ logic cells of the periphery, drawn by the same generator with the sizes of `[ro
 | WA, RA | 4, 5 | input | write and read row address |
 | WEN, REN | 1 | input | write and read enable, active high |
 | WWL, RWL | 16, 32 | output | write and read wordlines |
-| VDD, VSS | supply | | straps over the middle tap strip |
+| VDD, VSS | 1 | supply | straps over the middle tap strip |
 
 The address and enable pins are the vertical lines over the rows of their predecoder, and each
 wordline pin lies on its row's track at the block's right side. The predecoders are built as
