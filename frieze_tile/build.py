@@ -156,7 +156,10 @@ def decoder_family(kit, sizes, names=DECODER_BLOCKS):
         raise InputError(f"sizes file {sizes.path} has no [rowdec] section, which the decoders need")
     fp = floorplan(kit, sizes, rgnd=True)
     lib = Library(kit)
-    _, blocks = build_decoders(lib, fp, sizes, names)
+    try:
+        _, blocks = build_decoders(lib, fp, sizes, names)
+    except ValueError as err:
+        raise InputError(f"sizes file {sizes.path}: the [rowdec] sizes leave a decoder unroutable: {err}") from None
     return lib, fp, blocks
 
 

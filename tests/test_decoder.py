@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_build
 from frieze_tile import decoder
 from frieze_tile.errors import InputError
 from frieze_tile.floorplan import floorplan
@@ -273,3 +273,18 @@ def test_garbled_rowdec_sizes_fail_naming_the_key(kit_name, pattern, new, messag
     with pytest.raises(InputError) as err:
         load_sizes(path, load_kit(kit_name))
     assert message in str(err.value)
+
+
+@pytest.mark.parametrize("kit_name,width", [("sky130A", "1.80"), ("ihp-sg13g2", "0.90")])
+def test_a_select_gate_too_wide_to_route_stops_the_build_with_one_line(kit_name, width, tmp_path):
+    text = default_sizes_file(kit_name).read_text()
+    text, count = re.subn(r"(select = \{ fingers = 1, nfet = \{ w_um = )[0-9.]+", rf"\g<1>{width}", text)
+    assert count == 1
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    out = tmp_path / "out"
+    result = run_build("--kit", kit_name, "--out", str(out), "--sizes", str(path), "--cells", "sram8t_rowdec_32")
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and "[rowdec] sizes leave a decoder unroutable" in lines[0]
+    assert not (out / kit_name / "gds" / "sram8t_rowdec_32.gds").exists()
