@@ -506,7 +506,7 @@ cell and the gates of FN and FP of the row's sram8t_foot, and WWL the gates of b
 of every cell. The load below is the charge that a ramp of one wordline delivers into 32
 extracted sram8t_vcg_cell and one extracted sram8t_foot, with the other wordline held still,
 divided by VDD (run rowdec-size-load-1). It includes the wire inside the cells and the foot, but
-not the RWL track over the row's tap strips. The hand calculation beside it is the gate area
+not the RWL track over the row's tap strips nor the dummy that carries RWL to the foot. The hand calculation beside it is the gate area
 times the oxide capacitance of the kit's models (an oxide of 4.148 nm for the nfets and 4.23 nm
 for the pfet on sky130A, 2.24 nm on ihp-sg13g2), plus the extracted wire capacitance of the same
 cells.
@@ -602,8 +602,8 @@ figures, and the five corners of the table on sky130A, where ss_m40 is the slowe
 Run rowdec-size-5 ran the same stimulus on the whole extracted sram8t_rowdec_32 with the row on
 RWL[31] at tt_27 on ihp-sg13g2, as a second simulation. It gave 1.571 ns to the far end, 1.761
 ns to RGND below 10% of VDD and 1.458 ns for the fall, against 1.736, 1.930 and 1.617 ns from the
-deck of rowdec-size-4, which counts every coupling of the path to ground. The other wordlines
-of the read side stayed below 0.1 mV.
+deck of rowdec-size-4, which counts every coupling of the path to ground. RWL[30], the only other
+wordline that the run recorded, stayed below 0.1 mV.
 
 The first sizes of the decoders (run rowdec-size-1) took 5.268 ns to the far end of RWL at tt_27
 and 7.563 ns at ss_m40 on sky130A, and 3.306 ns at ss_m40 on ihp-sg13g2. The NAND3 and NAND2
