@@ -283,7 +283,8 @@ above by at most that half edge. The bench's time_ns must lie within 25% of the 
 rejects a factor of 2 in either sense, and it must be the time of the row of zeros. A missing
 run, corner or figure fails the command. The check runs outside `make second`, because signoff
 does not run the VCG access bench, so a CI run has no figures for it. On run vcg-access-6 it
-gave IHP_SECOND.
+took 17.4 fF and 10.97 uA on RBL at the supply, with RGND held at 2.307 mV, and gave 1.62 ns
+from RWL at half the supply against the bench's 1.843 ns, which lies 13.8% above it.
 
 The precharge bench of the array (`vcg_precharge`) holds every RBL of the extracted
 sram8t_vcg_array_16x16 at 0 V through a switch until PRE_N starts to fall, with every cell
@@ -299,7 +300,7 @@ each configuration judges the slowest of them.
 |---|---|---|
 | tt_27 | 2.064 | 1.025 |
 | ss_m40 | 3.432 | 1.719 (judged) |
-| ff_125 | SKY_FF | 0.729 |
+| ff_125 | 1.571 | 0.729 |
 | sf_m40 | 3.593 (judged) | 0.798 |
 | fs_m40 | 1.819 | 1.252 |
 

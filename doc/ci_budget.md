@@ -206,7 +206,7 @@ core for the ten reads, beside other work on all eight cores.
 The precharge bench of the VCG array runs in the configurations at one corner a kit, the
 slowest of the five corners of the read rows in run vcg-precharge-1 (`python -m
 frieze_tile.studies.vcg_precharge`, one corner at a time a kit, beside other work on all eight
-cores). There one run took 545 to 1365 s on sky130A and 300 to 1200 s on ihp-sg13g2. The
+cores). There one run took 545 to 1917 s on sky130A and 300 to 1572 s on ihp-sg13g2. The
 judged corners, sf_m40 on sky130A and ss_m40 on ihp-sg13g2, took 545 and 784 s in that run.
 
 ### Run time of one access deck
