@@ -1,5 +1,5 @@
 """Cell benches on the extracted sram8t_tile or sram8t_vcg_tile (hold, write, read, drv and settle), sram8t_col16
-(precharge and access), sram8t_array_16x16 (pattern) and sram8t_dff (dff).
+(precharge and access), sram8t_array_16x16 (pattern), sram8t_dff (dff) and the row decoders (rowdec).
 
 Each bench renders its Jinja2 decks into the run folder that signoff gives, runs them in
 batch ngspice, and prints its figures as 'name = value'."""
@@ -9,7 +9,7 @@ from pathlib import Path
 
 from frieze_tile import netlist, sim
 from frieze_tile.cell import CELL_PORTS, VCG_CELL_PORTS
-from frieze_tile.benches import access, dff, dynamic, pattern, vcg_access
+from frieze_tile.benches import access, dff, dynamic, pattern, rowdec, vcg_access
 from frieze_tile.measure import MeasureError, bisect, first_crossing, snm_lobes, value_at, worst
 
 # a storage node is forced through a shorted resistor and left free through an open one
@@ -225,7 +225,7 @@ def drv(run):
 
 BENCHES = {"hold": hold, "write": write, "read": read, "vcg_read": vcg_read, "drv": drv, "settle": dynamic.write_settle,
            "precharge": dynamic.precharge, "access": access.access, "vcg_access": vcg_access.vcg_access,
-           "pattern": pattern.pattern, "dff": dff.dff}
+           "pattern": pattern.pattern, "dff": dff.dff, "rowdec": rowdec.rowdec}
 
 
 def schematic(kit, sizes, process, temp, folder, supply=None):

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from frieze_tile.benches import BENCHES, TILE_PORTS, Run, dff
+from frieze_tile.decoder import DECODERS
 from frieze_tile.errors import InputError
 from frieze_tile.kits import load_kit
 from frieze_tile.measure import MeasureError
@@ -18,8 +19,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m frieze_tile.benches")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--kit", required=True)
-    parser.add_argument("--cell", choices=sorted(TILE_PORTS) + [dff.CELL], default="sram8t_tile",
-                        help="the tile that the tile benches instantiate, or the flip-flop of its bench")
+    parser.add_argument("--cell", choices=sorted(TILE_PORTS) + [dff.CELL] + sorted(DECODERS),
+                        default="sram8t_tile",
+                        help="the tile that the tile benches instantiate, or the flip-flop or decoder of its bench")
     args = parser.parse_args(argv)
     try:
         kit = load_kit(args.kit)

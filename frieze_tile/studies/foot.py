@@ -142,6 +142,12 @@ def magic_sheet_ohms(path, layer):
 
 def rgnd_width_nm(kit, gds):
     """Width of the RGND track of a built sram8t_vcg_cell and the cell's width, from its pin shape."""
+    return track_width_nm(kit, gds, "RGND")
+
+
+def track_width_nm(kit, gds, label):
+    """Width of the row track that label names in a built cell and the cell's width, from the pin
+    shape under the label, which must span the cell."""
     layout = db.Layout()
     try:
         layout.read(str(gds))
@@ -151,17 +157,17 @@ def rgnd_width_nm(kit, gds):
     spot = None
     for index in layout.layer_indexes():
         for shape in top.shapes(index).each():
-            if shape.is_text() and shape.text.string == "RGND":
+            if shape.is_text() and shape.text.string == label:
                 spot = shape.text.trans.disp
     if spot is None:
-        raise InputError(f"{gds}: no RGND label")
+        raise InputError(f"{gds}: no {label} label")
     pin = layout.find_layer(*kit.pins["h"])
     boxes = [] if pin is None else [s.bbox() for s in top.shapes(pin).each() if s.bbox().contains(spot)]
     if len(boxes) != 1:
-        raise InputError(f"{gds}: {len(boxes)} pin shapes of the track layer under the RGND label, expected one")
+        raise InputError(f"{gds}: {len(boxes)} pin shapes of the track layer under the {label} label, expected one")
     box, outline = boxes[0], top.bbox()
     if box.left != outline.left or box.right != outline.right:
-        raise InputError(f"{gds}: the RGND pin does not span the cell")
+        raise InputError(f"{gds}: the {label} pin does not span the cell")
     return box.height(), outline.width()
 
 
