@@ -13,6 +13,7 @@ from frieze_tile.measure import MeasureError
 from frieze_tile.sim import SimulationError
 from frieze_tile.sizes import default_sizes_file, load_sizes
 from frieze_tile.studies import foot
+from frieze_tile.tracks import magic_sheet_ohms, sheet_ohms
 
 CASES = Path(__file__).parent / "cases" / "foot"
 SUPPLY = 0.9
@@ -188,18 +189,18 @@ def test_hand_rise():
 
 
 def test_magic_sheet_resistance():
-    assert foot.magic_sheet_ohms(CASES / "magic_ok.tech", "allm1") == pytest.approx(0.125)
+    assert magic_sheet_ohms(CASES / "magic_ok.tech", "allm1") == pytest.approx(0.125)
     with pytest.raises(InputError):
-        foot.magic_sheet_ohms(CASES / "magic_no_style.tech", "allm1")
+        magic_sheet_ohms(CASES / "magic_no_style.tech", "allm1")
     with pytest.raises(InputError):
-        foot.magic_sheet_ohms(CASES / "magic_ok.tech", "allm5")
+        magic_sheet_ohms(CASES / "magic_ok.tech", "allm5")
     with pytest.raises(InputError):
-        foot.magic_sheet_ohms(CASES / "missing.tech", "allm1")
+        magic_sheet_ohms(CASES / "missing.tech", "allm1")
 
 
 @pytest.mark.parametrize("kit_name, ohms", [("sky130A", 0.125), ("ihp-sg13g2", 0.088)])
 def test_kit_sheet_resistance(kit_name, ohms):
-    assert foot.sheet_ohms(load_kit(kit_name)) == pytest.approx(ohms)
+    assert sheet_ohms(load_kit(kit_name)) == pytest.approx(ohms)
 
 
 @pytest.mark.parametrize("option", ["end", "taps"])

@@ -14,7 +14,7 @@ from frieze_tile.decoder import ADDRESSES, DECODERS, ENABLES, READ, WORDLINES, W
 from frieze_tile.extracted import extract
 from frieze_tile.measure import MeasureError, worst
 from frieze_tile.sizes import default_sizes_file, load_sizes
-from frieze_tile.studies.foot import sheet_ohms, track_width_nm
+from frieze_tile.tracks import sheet_ohms, track_width_nm
 
 COLUMNS = 32
 # the drawn cells of the load, extracted by the kit's VCG configuration into the run's folder

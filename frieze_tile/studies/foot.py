@@ -13,7 +13,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
 import numpy as np
 
 from frieze_tile import sim
@@ -27,6 +26,7 @@ from frieze_tile.layout import write_atomic
 from frieze_tile.measure import MeasureError, entry_time, first_crossing, worst
 from frieze_tile.sizes import Size, Sizes, default_sizes_file, load_sizes
 from frieze_tile.timing import load_timing
+from frieze_tile.tracks import sheet_ohms, track_width_nm
 
 CONFIGS = {"sky130A": "sram8t_vcg_sky130", "ihp-sg13g2": "sram8t_vcg_sg13g2"}
 REPORT = ROOT / "doc" / "foot_sizing.md"
@@ -44,9 +44,6 @@ WIDEST_CELLS = 4
 # RBL of a 16-row column on the extracted sram8t_col16, the largest over the corners of runs
 # sizing-sky130A-mismatch-2 and sizing-ihp-sg13g2-mismatch of the bitcell sizing report
 RBL_FF = {"sky130A": 49.7, "ihp-sg13g2": 13.7}
-# Magic's sheet resistance of the layer that carries RGND (met1, Metal2), from the default
-# variant of the kit's ngspice extraction style, in milliohm per square
-MAGIC = {"sky130A": ("sky130A.tech", "allm1"), "ihp-sg13g2": ("ihp-sg13g2-extract.tech", "allm2")}
 # the low-threshold nfet of a kit, where it has one
 LVT_NFET = {"sky130A": ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")}
 OPTIONS = {
@@ -119,56 +116,9 @@ def corners_of(kit):
     return corners
 
 
-def sheet_ohms(kit):
-    """Sheet resistance in ohm of the layer that carries RGND, from the kit's Magic tech file."""
-    name, layer = MAGIC[kit.name]
-    return magic_sheet_ohms(kit.root("Magic tech file") / "libs.tech" / "magic" / name, layer)
-
-
-def magic_sheet_ohms(path, layer):
-    """The first sheet resistance of layer after the start of the ngspice extraction style, in ohm."""
-    try:
-        text = Path(path).read_text()
-    except OSError as err:
-        raise InputError(f"Magic tech file {path} cannot be read: {err}") from None
-    style = re.search(r"^\s*style\s+ngspice\b", text, re.MULTILINE)
-    if style is None:
-        raise InputError(f"{path} has no ngspice extraction style")
-    found = re.search(rf"^\s*resist\s+\({layer}\)/\w+\s+([0-9.]+)\s*$", text[style.end():], re.MULTILINE)
-    if found is None:
-        raise InputError(f"{path}: no sheet resistance of {layer} in the ngspice style")
-    return float(found.group(1)) / 1000
-
-
 def rgnd_width_nm(kit, gds):
     """Width of the RGND track of a built sram8t_vcg_cell and the cell's width, from its pin shape."""
     return track_width_nm(kit, gds, "RGND")
-
-
-def track_width_nm(kit, gds, label):
-    """Width of the row track that label names in a built cell and the cell's width, from the pin
-    shape under the label, which must span the cell."""
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as err:
-        raise InputError(f"{gds} cannot be read: {err}") from None
-    top = layout.top_cell()
-    spot = None
-    for index in layout.layer_indexes():
-        for shape in top.shapes(index).each():
-            if shape.is_text() and shape.text.string == label:
-                spot = shape.text.trans.disp
-    if spot is None:
-        raise InputError(f"{gds}: no {label} label")
-    pin = layout.find_layer(*kit.pins["h"])
-    boxes = [] if pin is None else [s.bbox() for s in top.shapes(pin).each() if s.bbox().contains(spot)]
-    if len(boxes) != 1:
-        raise InputError(f"{gds}: {len(boxes)} pin shapes of the track layer under the {label} label, expected one")
-    box, outline = boxes[0], top.bbox()
-    if box.left != outline.left or box.right != outline.right:
-        raise InputError(f"{gds}: the {label} pin does not span the cell")
-    return box.height(), outline.width()
 
 
 def with_foot(base, fn, fp):
