@@ -429,6 +429,47 @@ extracted netlist at tt_27 with ngspice's own meas statements, and both clock-to
 agree within 2%. On the netlists of run logic-so-1 they agreed in all six digits that the bench
 prints.
 
+### Decoder bench
+
+The decoder bench (`python -m frieze_tile.benches rowdec --kit KIT --cell sram8t_rowdec_32`) runs
+the extracted decoder with each wordline on the row that it drives in the macro. The row is made
+of the extracted sram8t_vcg_cell, sram8t_vcg_dummy_through and sram8t_foot, which the bench
+builds from the designs file and extracts with the kit's VCG configuration in its own run folder.
+Thirty-two cells stand at the column positions of the array plan for 32 columns, with the dummy
+and the tap strips between them, and the wires between them are resistors of the drawn track
+widths and Magic's sheet resistance. WWL[r] and RWL[r] drive the same row, as they do in the
+macro. WWL ends at the last live cell, and RWL passes over the dummy to the foot. Every cell
+stores 0, with WBL at VSS, WBLB at VDD and RBL held at VDD, so that a write keeps the data and a
+read draws the current of the whole row through RGND.
+
+Each cycle moves the address of both sides while WEN and REN are low, raises both enables after
+a settling window, and lowers them again. The write side selects every row once and the read
+side every row once, never the row that is written in the same cycle. The 32 cycles run in four
+decks of eight rows. Only those eight rows carry their load in a deck, and the other wordlines
+are left without load, which can only make a glitch on them larger.
+
+| figure | meaning |
+|---|---|
+| time_ns | WEN or REN at half the supply to the far end of the selected wordline at half the supply, slowest of every address of both sides |
+| unselected_share | highest level of any unselected wordline, at its pin or far end, over the whole run, as a share of the supply. A selected wordline counts as unselected until its enable crosses half the supply |
+| rgnd_ns | REN at half the supply until RGND, at the cell farthest from the foot, is within 10% of the supply of VSS for good, up to the fall of REN |
+| rises, rgnd_falls | wordline rises and RGND falls that were timed |
+| errors | wordlines that did not rise within the enable's window or did not fall by the end of their cycle, and RGND falls that did not come |
+
+A failed rise or fall is printed with its reason and leaves every time out, so that the rows fail
+as not measured. The rows rowdec_time and rowdec_rgnd hold both times to 3 ns, rowdec_unselected
+holds the share to 0.1, and rowdec_rises asks for all 64 rises, at tt_27 and at the slowest
+corner of each kit.
+
+The limit of 3 ns is the decoder's share of macro_read_access (12 ns). A read crosses four
+stages in series from the clock edge: the address register, the row decoder, the bitline and the
+sense stage with its output latch. The bitline is given half of the access time (6 ns), the
+decoder a quarter (3 ns), and the register and the sense stage the remaining 3 ns between them.
+RGND must be low within the same 3 ns, because the bitline's time counts from a wordline whose
+row can already sink its current. Within macro_cycle (20 ns) the read wordline rises and falls
+once, so the decoder's two edges take 6 ns of the cycle and leave 14 ns for the read, the
+sense and the restore of RBL and RGND.
+
 ## Timing rules
 
 The array is used under five timing rules, which sizing chooses per kit and writes into the
