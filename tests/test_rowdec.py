@@ -122,12 +122,9 @@ def test_the_address_moves_only_while_the_enable_is_low():
                 assert at == pytest.approx(SUPPLY * ((cycle.rows[side] >> b) & 1))
 
 
-@pytest.mark.parametrize("kit_name", ["sky130A", "ihp-sg13g2"])
-def test_the_row_wire_follows_the_array_plan(kit_name, built):
-    if built.name != kit_name:
-        pytest.skip("the build of the other kit")
-    kit = load_kit(kit_name)
-    sizes = load_sizes(default_sizes_file(kit_name), kit)
+def test_the_row_wire_follows_the_array_plan(built):
+    kit = load_kit(built.name)
+    sizes = load_sizes(default_sizes_file(built.name), kit)
     wire = rowdec.row_wire(kit, sizes, built / "gds" / "sram8t_vcg_cell.gds")
     assert [place for _, place in wire.wwl] == ["pin"] + [f"c{k}" for k in range(rowdec.COLUMNS)]
     assert [place for _, place in wire.rwl][-2:] == ["d", "f"]
