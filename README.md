@@ -470,6 +470,48 @@ row can already sink its current. Within macro_cycle (20 ns) the read wordline r
 once, so the decoder's two edges take 6 ns of the cycle and leave 14 ns for the read, the
 sense and the restore of RBL and RGND.
 
+The address settles for 5 ns on sky130A and 2 ns on ihp-sg13g2 before the enables rise, and the
+enables stay high for 20 and 8 ns and low for 10 and 4 ns, which is more than the slowest corner
+needs. The slowest corner was found by run decbench-corners-1, which ran one deck of the bench
+outside signoff at each corner named below, on the decoder that `signoff extract` made with the
+macro configuration and the corner models that `frieze_tile.sim.model_header` names. That deck
+selects rows 0 and 31 of both sides. On ihp-sg13g2 all fifteen corners were run, and ss_m40 was
+slowest (3.245 ns, against 2.871 ns at ss_27 and 1.869 ns at tt_27). On sky130A only tt_27
+(5.925 ns), sf_m40 (6.288 ns), ss_m40 (8.661 ns), fs_m40 (7.965 ns) and ss_27 (7.341 ns) were
+run, because one corner took 2.3 to 7.5 minutes on cores shared with other work. On ihp-sg13g2
+every process corner was slower cold than hot, which is why the hot sky130A corners were left
+out.
+
+Run decbench-2 (`signoff run --only pex,spec` on both macro configurations) gave these figures
+with the bench's first step control, ngspice's default trtol of 7 with steps of up to 0.5 ns.
+
+| kit | corner | time_ns | unselected_share | rgnd_ns | rises |
+|---|---|---|---|---|---|
+| sky130A | tt_27 | 5.927 (read, row 22) | 0.0134 | 6.534 (row 22) | 64 |
+| sky130A | ss_m40 | not measured | | | |
+| ihp-sg13g2 | tt_27 | 1.874 (read, row 22) | 0.0297 | 2.356 (row 15) | 64 |
+| ihp-sg13g2 | ss_m40 | 3.338 (read, row 9) | 0.0351 | 3.909 (row 7) | 64 |
+
+The second method then showed that this step control made the times long and the unselected
+level low. On one cycle of ihp-sg13g2 at tt_27 (WWL[13] and RWL[22]), steps of up to 0.5 ns
+gave 1.837 and 1.874 ns, 2.355 ns for RGND and 0.029 for the unselected share, against 1.688,
+1.724, 1.927 ns and 0.044 with steps of up to 10 ps. The decks now run with a trtol of 1, which
+gave 1.711, 1.764, 1.965 ns and 0.045 on the same cycle at 1.7 times the time points. The
+figures above are therefore upper bounds on the times and may miss a third of a glitch.
+@RERUN@
+On sky130A the operating point of the first deck at ss_m40 fell back to gmin stepping and was
+stopped after 11 minutes of CPU, so ss_m40 is not judged there, and its rows hold tt_27 only
+(signoff/pending). rowdec_time and rowdec_rgnd miss 3 ns on sky130A at tt_27 and on ihp-sg13g2
+at ss_m40, and both stand in signoff/pending, while rowdec_unselected and rowdec_rises are met.
+The decoder's sizes are those of the
+[rowdec] table of commit f9223d0, which is not the end of its sizing.
+
+After signoff, `tests/after_signoff/test_rowdec_second.py` runs one cycle at tt_27 on the
+netlists of the signoff run, writing the slowest write row and reading the slowest read row that
+the bench printed, with steps of up to 0.05 ns. ngspice's meas statements and the bench's own
+measurement of that run must agree within 1% on each time and within 0.002 on the unselected
+share, and the bench's printed times must lie within 5% of the meas statements' times.
+
 ## Timing rules
 
 The array is used under five timing rules, which sizing chooses per kit and writes into the

@@ -226,6 +226,47 @@ each configuration of commit 07a2424 with every corner, both at once on the same
 took 76 s on sky130A and 67 s on ihp-sg13g2. No whole CI run on two cores was made with the
 macro configurations.
 
+## The decoder bench
+
+The macro configurations run the decoder bench (`rowdec`) at tt_27 on sky130A and at tt_27 and
+ss_m40 on ihp-sg13g2. Each
+run is four decks, and each deck holds the extracted sram8t_rowdec_32 (3,940 devices on both
+kits) and eight rows of 32 extracted VCG cells with their dummy and foot, about 6,400 devices in
+all, over eight cycles of both sides. The sky130A run of run decbench-2 peaked at 4.25 GB,
+the ihp-sg13g2 run at 0.58 GB.
+
+Run decbench-1 (`taskset -c 0,1 /usr/bin/time -v signoff run` on both macro configurations of
+commit bf45a84, both at once, with the corner run decbench-corners-1 and the whole pytest on the
+same two cores, and other work on core 0 at times) did not finish the bench. Each bench command
+shared its core with two to four other processes, and signoff ended the commands of both corners
+of both kits after its default of 30 minutes, before their last deck. The sky130A run used 631 s of user CPU in 31 min 27 s and the ihp-sg13g2 run
+1091 s in 31 min 51 s. The bench entry now allows 60 minutes.
+
+Run decbench-2 (`taskset -c 0,1 /usr/bin/time -v signoff run --only pex,spec` on both macro
+configurations of commit 671fbb2 with the bench's 60 minutes, both at once on cores 0 and 1,
+where other work ran at times) ran the bench with ngspice's default trtol. The sky130A run took
+33 min 19 s and 1869 s of user CPU, of which 694 s went to the operating point of the first deck
+at ss_m40, which fell back to gmin stepping and was stopped. The ihp-sg13g2 run took 27 min 5 s
+and 1613 s. The decks at sky130A tt_27 took these times from the writing of the deck to the last
+write of its trace, the first three beside the other runs and the last one alone:
+
+| deck | rows | time |
+|---|---|---|
+| rowdec_0 | 0, 29, 7, 26, 10, 23, 13, 16 | 578 s |
+| rowdec_1 | 1, 30, 4, 27, 11, 20, 14, 17 | 602 s |
+| rowdec_2 | 2, 31, 5, 24, 8, 21, 15, 18 | 500 s |
+| rowdec_3 | 3, 28, 6, 25, 9, 22, 12, 19 | 277 s |
+
+The decks now run with a trtol of 1 (README, Decoder bench), which took 1.7 times the time points
+of the default on one ihp-sg13g2 cycle, so a sky130A corner is estimated at 25 to 30 minutes of
+one core and an ihp-sg13g2 corner at 15 to 25 minutes. The sky130A rows hold tt_27 only.
+
+No whole CI run was made with the decoder bench. On two cores its three runs (sky130A at tt_27,
+ihp-sg13g2 at tt_27 and ss_m40) are estimated at 55 to 80 minutes of CPU, which puts the macro
+step near the 50-minute time-out of `tools/signoff-all`. On eight cores each bench run has a core
+of its own, and the macro step takes about as long as the sky130A run. Both estimates are to be
+measured by the next CI run.
+
 ## Runs
 
 | run | what was run | where |
