@@ -458,8 +458,8 @@ are left without load, which can only make a glitch on them larger.
 
 A failed rise or fall is printed with its reason and leaves every time out, so that the rows fail
 as not measured. The rows rowdec_time and rowdec_rgnd hold both times to 3 ns, rowdec_unselected
-holds the share to 0.1, and rowdec_rises asks for all 64 rises, at tt_27 and at the slowest
-corner of each kit.
+holds the share to 0.1, and rowdec_rises asks for all 64 rises. They are judged at tt_27 on both
+kits and at ss_m40, the slowest corner, on ihp-sg13g2.
 
 The limit of 3 ns is the decoder's share of macro_read_access (12 ns). A read crosses four
 stages in series from the clock edge: the address register, the row decoder, the bitline and the
@@ -498,7 +498,6 @@ gave 1.837 and 1.874 ns, 2.355 ns for RGND and 0.029 for the unselected share, a
 1.724, 1.927 ns and 0.044 with steps of up to 10 ps. The decks now run with a trtol of 1, which
 gave 1.711, 1.764, 1.965 ns and 0.045 on the same cycle at 1.7 times the time points. The
 figures above are therefore upper bounds on the times and may miss a third of a glitch.
-@RERUN@
 On sky130A the operating point of the first deck at ss_m40 fell back to gmin stepping and was
 stopped after 11 minutes of CPU, so ss_m40 is not judged there, and its rows hold tt_27 only
 (signoff/pending). rowdec_time and rowdec_rgnd miss 3 ns on sky130A at tt_27 and on ihp-sg13g2
