@@ -496,8 +496,11 @@ The second method then showed that this step control made the times long and the
 level low. On one cycle of ihp-sg13g2 at tt_27 (WWL[13] and RWL[22]), steps of up to 0.5 ns
 gave 1.837 and 1.874 ns, 2.355 ns for RGND and 0.029 for the unselected share, against 1.688,
 1.724, 1.927 ns and 0.044 with steps of up to 10 ps. The decks now run with a trtol of 1, which
-gave 1.711, 1.764, 1.965 ns and 0.045 on the same cycle at 1.7 times the time points. The
-figures above are therefore upper bounds on the times and may miss a third of a glitch.
+gave 1.711, 1.764, 1.965 ns and 0.045 on the same cycle at 1.7 times the time points. On one
+cycle of sky130A at tt_27 (WWL[2] and RWL[22]) a trtol of 1 gave 5.734, 5.830 and 6.095 ns and
+0.0161, against 5.720, 5.814, 6.077 ns and 0.0171 with steps of up to 10 ps, while the bench of
+decbench-2 had printed 5.795, 5.927 and 6.534 ns for the same rows. The figures above are
+therefore upper bounds on the times and may miss a third of a glitch.
 On sky130A the operating point of the first deck at ss_m40 fell back to gmin stepping and was
 stopped after 11 minutes of CPU, so ss_m40 is not judged there, and its rows hold tt_27 only
 (signoff/pending). rowdec_time and rowdec_rgnd miss 3 ns on sky130A at tt_27 and on ihp-sg13g2
