@@ -305,3 +305,32 @@ def test_the_bench_needs_a_decoder():
         cell = "sram8t_vcg_tile"
     with pytest.raises(MeasureError, match="not one of"):
         rowdec.rowdec(Stub())
+
+
+@pytest.mark.parametrize("kit_name", sorted(CONFIGS))
+@pytest.mark.parametrize("delay, fails", [(3.01, True), (2.99, False)])
+def test_a_wordline_near_the_time_limit(kit_name, delay, fails):
+    row = Deck().cycles[5].rows[WRITE]
+    figures = Deck(delays={(WRITE, row): delay}).measure()
+    assert figures["time_ns"] == pytest.approx(delay, abs=0.005)
+    assert (figures["time_ns"] > limit(kit_name, "rowdec_time")) == fails
+
+
+@pytest.mark.parametrize("kit_name", sorted(CONFIGS))
+@pytest.mark.parametrize("delay, fails", [(3.01, True), (2.99, False)])
+def test_an_rgnd_near_the_time_limit(kit_name, delay, fails):
+    row = Deck().cycles[2].rows[READ]
+    figures = Deck(rgnd_delays={row: delay}).measure()
+    assert figures["rgnd_ns"] == pytest.approx(delay, abs=0.005)
+    assert (figures["rgnd_ns"] > limit(kit_name, "rowdec_rgnd")) == fails
+
+
+@pytest.mark.parametrize("level, low", [(0.101, False), (0.099, True)])
+def test_an_rgnd_that_settles_near_a_tenth_of_the_supply(level, low):
+    deck = Deck()
+    cycle = deck.cycles[4]
+    name = rowdec.rgnd_far(cycle.rows[READ], WIRE)
+    window = (deck.t > cycle.rise + 3) & (deck.t < cycle.fall + 1)
+    deck.traces[name] = np.where(window, level * SUPPLY, deck.traces[name])
+    figures = deck.measure()
+    assert ("rgnd_ns" in figures) == low
