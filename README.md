@@ -437,7 +437,9 @@ of the extracted sram8t_vcg_cell, sram8t_vcg_dummy_through and sram8t_foot, whic
 builds from the designs file and extracts with the kit's VCG configuration in its own run folder.
 Thirty-two cells stand at the column positions of the array plan for 32 columns, with the dummy
 and the tap strips between them, and the wires between them are resistors of the drawn track
-widths and Magic's sheet resistance. WWL[r] and RWL[r] drive the same row, as they do in the
+widths and Magic's sheet resistance. The wire over the tap strips and the first dummy, 6% of the
+row's length on sky130A and 7% on ihp-sg13g2, is counted by its resistance only, since those
+cells carry no wordline of their own. WWL[r] and RWL[r] drive the same row, as they do in the
 macro. WWL ends at the last live cell, and RWL passes over the dummy to the foot. Every cell
 stores 0, with WBL at VSS, WBLB at VDD and RBL held at VDD, so that a write keeps the data and a
 read draws the current of the whole row through RGND.
