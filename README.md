@@ -693,7 +693,92 @@ row's track and the wordlines of sram8t_rowdec_16 against those of sram8t_vcg_ar
 builds a fresh copy with decoder_short applied to check that exactly two predecoded lines are
 joined.
 
-The decoders have no timing bench in the configurations yet.
+### Decoder bench
+
+The decoder bench (`python -m frieze_tile.benches rowdec --kit KIT --cell sram8t_rowdec_32`) runs
+the extracted decoder with each wordline on the row that it drives in the macro. The row is made
+of the extracted sram8t_vcg_cell, sram8t_vcg_dummy_through and sram8t_foot, which the bench
+builds from the designs file and extracts with the kit's VCG configuration in its own run folder.
+Thirty-two cells stand at the column positions of the array plan for 32 columns, with the dummy
+and the tap strips between them, and the wires between them are resistors of the drawn track
+widths and Magic's sheet resistance. The wire over the tap strips and the first dummy, 6% of the
+row's length on sky130A and 7% on ihp-sg13g2, is counted by its resistance only, since those
+cells carry no wordline of their own. WWL[r] and RWL[r] drive the same row, as they do in the
+macro. WWL ends at the last live cell, and RWL passes over the dummy to the foot. Every cell
+stores 0, with WBL at VSS, WBLB at VDD and RBL held at VDD, so that a write keeps the data and a
+read draws the current of the whole row through RGND.
+
+Each cycle moves the address of both sides while WEN and REN are low, raises both enables after
+a settling window, and lowers them again. The write side selects every row once and the read
+side every row once, never the row that is written in the same cycle. The 32 cycles run in four
+decks of eight rows. Only those eight rows carry their load in a deck, and the other wordlines
+are left without load, which can only make a glitch on them larger.
+
+| figure | meaning |
+|---|---|
+| time_ns | WEN or REN at half the supply to the far end of the selected wordline at half the supply, slowest of every address of both sides |
+| unselected_share | highest level of any unselected wordline, at its pin or far end, over the whole run, as a share of the supply. A selected wordline counts as unselected until its enable crosses half the supply |
+| rgnd_ns | REN at half the supply until RGND, at the cell farthest from the foot, is within 10% of the supply of VSS for good, up to the fall of REN |
+| rises, rgnd_falls | wordline rises and RGND falls that were timed |
+| errors | wordlines that did not rise within the enable's window or did not fall by the end of their cycle, and RGND falls that did not come |
+
+A failed rise or fall is printed with its reason and leaves every time out, so that the rows fail
+as not measured. The rows rowdec_time and rowdec_rgnd hold both times to 3 ns, rowdec_unselected
+holds the share to 0.1, and rowdec_rises asks for all 64 rises. They are judged at tt_27 on both
+kits and at ss_m40, the slowest corner, on ihp-sg13g2.
+
+The limit of 3 ns is the decoder's share of macro_read_access (12 ns). A read crosses four
+stages in series from the clock edge: the address register, the row decoder, the bitline and the
+sense stage with its output latch. The bitline is given half of the access time (6 ns), the
+decoder a quarter (3 ns), and the register and the sense stage the remaining 3 ns between them.
+RGND must be low within the same 3 ns, because the bitline's time counts from a wordline whose
+row can already sink its current. Within macro_cycle (20 ns) the read wordline rises and falls
+once, so the decoder's two edges take 6 ns of the cycle and leave 14 ns for the read, the
+sense and the restore of RBL and RGND.
+
+The address settles for 5 ns on sky130A and 2 ns on ihp-sg13g2 before the enables rise, and the
+enables stay high for 20 and 8 ns and low for 10 and 4 ns, which is more than the slowest corner
+needs. The slowest corner was found by run decbench-corners-1, which ran one deck of the bench
+outside signoff at each corner named below, on the decoder that `signoff extract` made with the
+macro configuration and the corner models that `frieze_tile.sim.model_header` names. That deck
+selects rows 0 and 31 of both sides. On ihp-sg13g2 all fifteen corners were run, and ss_m40 was
+slowest (3.245 ns, against 2.871 ns at ss_27 and 1.869 ns at tt_27). On sky130A only tt_27
+(5.925 ns), sf_m40 (6.288 ns), ss_m40 (8.661 ns), fs_m40 (7.965 ns) and ss_27 (7.341 ns) were
+run, because one corner took 2.3 to 7.5 minutes on cores shared with other work. On ihp-sg13g2
+every process corner was slower cold than hot, which is why the hot sky130A corners were left
+out.
+
+Run decbench-2 (`signoff run --only pex,spec` on both macro configurations) gave these figures
+with the bench's first step control, ngspice's default trtol of 7 with steps of up to 0.5 ns.
+
+| kit | corner | time_ns | unselected_share | rgnd_ns | rises |
+|---|---|---|---|---|---|
+| sky130A | tt_27 | 5.927 (read, row 22) | 0.0134 | 6.534 (row 22) | 64 |
+| sky130A | ss_m40 | not measured | | | |
+| ihp-sg13g2 | tt_27 | 1.874 (read, row 22) | 0.0297 | 2.356 (row 15) | 64 |
+| ihp-sg13g2 | ss_m40 | 3.338 (read, row 9) | 0.0351 | 3.909 (row 7) | 64 |
+
+The second method then showed that this step control made the times long and the unselected
+level low. On one cycle of ihp-sg13g2 at tt_27 (WWL[13] and RWL[22]), steps of up to 0.5 ns
+gave 1.837 and 1.874 ns, 2.355 ns for RGND and 0.029 for the unselected share, against 1.688,
+1.724, 1.927 ns and 0.044 with steps of up to 10 ps. The decks now run with a trtol of 1, which
+gave 1.711, 1.764, 1.965 ns and 0.045 on the same cycle at 1.7 times the time points. On one
+cycle of sky130A at tt_27 (WWL[2] and RWL[22]) a trtol of 1 gave 5.734, 5.830 and 6.095 ns and
+0.0161, against 5.720, 5.814, 6.077 ns and 0.0171 with steps of up to 10 ps, while the bench of
+decbench-2 had printed 5.795, 5.927 and 6.534 ns for the same rows. The figures above are
+therefore upper bounds on the times and may miss a third of a glitch.
+On sky130A the operating point of the first deck at ss_m40 fell back to gmin stepping and was
+stopped after 11 minutes of CPU, so ss_m40 is not judged there, and its rows hold tt_27 only
+(signoff/pending). rowdec_time and rowdec_rgnd miss 3 ns on sky130A at tt_27 and on ihp-sg13g2
+at ss_m40, and both stand in signoff/pending, while rowdec_unselected and rowdec_rises are met.
+The decoder's sizes are those of the
+[rowdec] table of commit f9223d0, which is not the end of its sizing.
+
+After signoff, `tests/after_signoff/test_rowdec_second.py` runs one cycle at tt_27 on the
+netlists of the signoff run, writing the slowest write row and reading the slowest read row that
+the bench printed, with steps of up to 0.05 ns. ngspice's meas statements and the bench's own
+measurement of that run must agree within 1% on each time and within 0.002 on the unselected
+share, and the bench's printed times must lie within 5% of the meas statements' times.
 
 ## Timing rules
 
