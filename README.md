@@ -503,6 +503,15 @@ cycle of sky130A at tt_27 (WWL[2] and RWL[22]) a trtol of 1 gave 5.734, 5.830 an
 0.0161, against 5.720, 5.814, 6.077 ns and 0.0171 with steps of up to 10 ps, while the bench of
 decbench-2 had printed 5.795, 5.927 and 6.534 ns for the same rows. The figures above are
 therefore upper bounds on the times and may miss a third of a glitch.
+
+Run decbench-3 ran the ihp-sg13g2 configuration again in the same way with a trtol of 1. The
+second method (`tests/after_signoff/test_rowdec_second.py`) passed on its netlists. No sky130A
+run was made with a trtol of 1.
+
+| kit | corner | time_ns | unselected_share | rgnd_ns | rises |
+|---|---|---|---|---|---|
+| ihp-sg13g2 | tt_27 | 1.767 (read, row 29) | 0.0476 | 1.970 (row 29) | 64 |
+| ihp-sg13g2 | ss_m40 | 3.158 (read, row 31) | 0.0407 | 3.528 (row 31) | 64 |
 On sky130A the operating point of the first deck at ss_m40 fell back to gmin stepping and was
 stopped after 11 minutes of CPU, so ss_m40 is not judged there, and its rows hold tt_27 only
 (signoff/pending). rowdec_time and rowdec_rgnd miss 3 ns on sky130A at tt_27 and on ihp-sg13g2

@@ -258,8 +258,11 @@ write of its trace, the first three beside the other runs and the last one alone
 | rowdec_3 | 3, 28, 6, 25, 9, 22, 12, 19 | 277 s |
 
 The decks now run with a trtol of 1 (README, Decoder bench), which took 1.7 times the time points
-of the default on one ihp-sg13g2 cycle, so a sky130A corner is estimated at 25 to 30 minutes of
-one core and an ihp-sg13g2 corner at 15 to 25 minutes. The sky130A rows hold tt_27 only.
+of the default on one ihp-sg13g2 cycle. Run decbench-3 (the same command on the ihp-sg13g2
+configuration of commit adb8347, alone on cores 0 and 1 but for short one-cycle runs) took
+23 min 19 s and 2087 s of user CPU with a peak of 0.63 GB, so an ihp-sg13g2 corner takes about
+17 minutes of one core. A sky130A corner is estimated at 25 to 30 minutes of one core from the
+decks of decbench-2, and the sky130A rows hold tt_27 only.
 
 No whole CI run was made with the decoder bench. On two cores its three runs (sky130A at tt_27,
 ihp-sg13g2 at tt_27 and ss_m40) are estimated at 55 to 80 minutes of CPU, which puts the macro
