@@ -9,6 +9,9 @@ CONFIGS := signoff/sram8t_sky130.toml signoff/sram8t_sg13g2.toml
 VCG_CONFIGS := signoff/sram8t_vcg_sky130.toml signoff/sram8t_vcg_sg13g2.toml
 # the periphery's logic cells beside the locked macro limits, run after the VCG configurations
 MACRO_CONFIGS := signoff/sram8t_macro_sky130.toml signoff/sram8t_macro_sg13g2.toml
+# The row decoder's timing bench takes 17 to 30 minutes of one core a corner, which CI's budget
+# cannot hold beside the other configurations, so make rowdec runs it outside make test.
+ROWDEC_CONFIGS := signoff/sram8t_rowdec_sky130.toml signoff/sram8t_rowdec_sg13g2.toml
 # The models configurations judge the column's Liberty at tt_27, ss_m40 and ff_125, and
 # signoff/*_lib_all.toml every cell at every corner. Neither fits CI's hour on two cores
 # (doc/ci_budget.md), so they run by make models, outside make test.
@@ -28,7 +31,7 @@ BUILT := build/kits-$(ROWS)x$(COLS).stamp
 SOURCES := $(shell find frieze_tile -type f -not -path '*/__pycache__/*') $(wildcard designs/*.toml)
 
 .PHONY: all build build-kits views refresh-views test ties taps ihp-rules signoff models second datasheet \
-	liberty-check liberty-arrays vcg-second
+	liberty-check liberty-arrays vcg-second rowdec
 
 all: build-kits
 
@@ -82,9 +85,14 @@ models: build-kits
 # figures of the last signoff runs against a second method
 # one pytest for each kit, in parallel, and both must pass
 second: .venv/done
-	$(PYTHON) -m pytest -q -p no:cacheprovider --after-signoff tests/after_signoff -k sky130A & sky=$$!; \
-	$(PYTHON) -m pytest -q -p no:cacheprovider --after-signoff tests/after_signoff -k "not sky130A"; ihp=$$?; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider --after-signoff tests/after_signoff --ignore=tests/after_signoff/test_rowdec_second.py -k sky130A & sky=$$!; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider --after-signoff tests/after_signoff --ignore=tests/after_signoff/test_rowdec_second.py -k "not sky130A"; ihp=$$?; \
 	wait $$sky && exit $$ihp
+
+# the decoder bench and its second simulation
+rowdec: views
+	tools/signoff-all $(ROWDEC_CONFIGS)
+	$(PYTHON) -m pytest -q -p no:cacheprovider --after-signoff tests/after_signoff/test_rowdec_second.py
 
 # The access time of a run of the VCG access study against C dV / I of RBL at ihp-sg13g2 tt_27,
 # named by RUN. It stays out of make second, because signoff does not run the access bench of the

@@ -22,7 +22,7 @@ WIRE = rowdec.RowWire(wwl=((0, "pin"), (10, "c0"), (20, "c1")),
                       rwl=((0, "pin"), (10, "c0"), (20, "c1"), (25, "d"), (30, "f")),
                       rgnd=((10, "c0"), (20, "c1"), (25, "d"), (30, "f")),
                       ohms_per_nm={"wwl": 0.01, "rwl": 0.01, "rgnd": 0.001})
-CONFIGS = {"sky130A": "sram8t_macro_sky130", "ihp-sg13g2": "sram8t_macro_sg13g2"}
+CONFIGS = {"sky130A": "sram8t_rowdec_sky130", "ihp-sg13g2": "sram8t_rowdec_sg13g2"}
 
 
 def ramp(t, start, low, high, width=EDGE):

@@ -11,7 +11,7 @@ from frieze_tile.sizes import default_sizes_file
 from frieze_tile.timing import load_timing
 
 ROOT = Path(__file__).resolve().parents[2]
-CONFIGS = {"sky130A": "sram8t_macro_sky130", "ihp-sg13g2": "sram8t_macro_sg13g2"}
+CONFIGS = {"sky130A": "sram8t_rowdec_sky130", "ihp-sg13g2": "sram8t_rowdec_sg13g2"}
 CELL = "sram8t_rowdec_32"
 CORNER = "tt_27"
 # measure() and the meas statements read the same waveforms

@@ -783,6 +783,13 @@ at ss_m40, and both stand in signoff/pending, while rowdec_unselected and rowdec
 The decoder's sizes are those of the
 [rowdec] table of commit f9223d0, which is not the end of its sizing.
 
+The bench and its four rows stand in `signoff/sram8t_rowdec_sky130.toml` and
+`signoff/sram8t_rowdec_sg13g2.toml`, which `make rowdec` runs with the second simulation after
+them, and not in the macro configurations. One corner of the bench takes 17 to 30 minutes of one
+core, so the three judged corners would take CI past its hour on eight cores and its 110 minutes
+on two (doc/ci_budget.md), and CI does not run them. The runs above were made while the rows
+stood in the macro configurations.
+
 After signoff, `tests/after_signoff/test_rowdec_second.py` runs one cycle at tt_27 on the
 netlists of the signoff run, writing the slowest write row and reading the slowest read row that
 the bench printed, with steps of up to 0.05 ns. ngspice's meas statements and the bench's own
@@ -1108,7 +1115,7 @@ before the next one starts:
 | `make taps` | `frieze_tile.checks.taps` on the column, the slices, the listed arrays and sram8t_vcg_array_16x16 of both kits, and with `--periphery` on the predecoders and row decoders |
 | `make ihp-rules` | `frieze_tile.checks.ihp_rules` on both tiles, sram8t_logic_rows, the column, the slices, the listed arrays, sram8t_vcg_array_16x16, the predecoders and the row decoders of ihp-sg13g2 |
 | `make signoff` | `signoff/sram8t_sky130.toml` and `signoff/sram8t_sg13g2.toml`, whole and in parallel, then `signoff/sram8t_vcg_sky130.toml` and `signoff/sram8t_vcg_sg13g2.toml` the same way, then `signoff/sram8t_macro_sky130.toml` and `signoff/sram8t_macro_sg13g2.toml` |
-| `make second` | the second-method checks in `tests/after_signoff`, on the figures of that signoff run |
+| `make second` | the second-method checks in `tests/after_signoff`, on the figures of that signoff run, except the decoder's |
 | `make liberty-check` | the column's precharge arc, setup, hold and leakage, which signoff's models group does not judge in CI, against fresh ngspice runs at tt_27, ss_m40 and ff_125, and the Liberty of sram8t_array_8x8 against the whole array at tt_27 (`compare --sample`) |
 | `cat signoff/pending` | prints the pending list |
 
@@ -1116,7 +1123,8 @@ The build of both kits is made once in `make test`. Its stamp `build/kits-16x16.
 every file under `frieze_tile/` and on `designs/*.toml`, so the build is made again only when one
 of them changes, and `make refresh-views` removes it with the build. `make test` does not run the
 models configurations. `make models` runs `signoff/sram8t_sky130_lib.toml` and
-`signoff/sram8t_sg13g2_lib.toml` outside `make test`.
+`signoff/sram8t_sg13g2_lib.toml` outside `make test`, and `make rowdec` runs the decoder bench's
+configurations `signoff/sram8t_rowdec_<kit>.toml` and then its second simulation.
 
 `make build KIT=sky130A ROWS=16 COLS=16` builds one kit into `build/<kit>/` (GDS, SPICE and LEF),
 with the array of the size asked for beside the listed ones.

@@ -276,8 +276,10 @@ macro configurations.
 
 ## The decoder bench
 
-The macro configurations run the decoder bench (`rowdec`) at tt_27 on sky130A and at tt_27 and
-ss_m40 on ihp-sg13g2. Each
+The decoder bench (`rowdec`) runs at tt_27 on sky130A and at tt_27 and ss_m40 on ihp-sg13g2, in
+signoff/sram8t_rowdec_sky130.toml and sram8t_rowdec_sg13g2.toml, which `make rowdec` runs and CI
+does not, by the times below. The runs below were made while the bench stood in the macro
+configurations. Each
 run is four decks, and each deck holds the extracted sram8t_rowdec_32 (3,940 devices on both
 kits) and eight rows of 32 extracted VCG cells with their dummy and foot, about 6,400 devices in
 all, over eight cycles of both sides. The sky130A run of run decbench-2 peaked at 4.25 GB,
