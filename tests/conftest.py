@@ -32,6 +32,9 @@ def pytest_addoption(parser):
 
 
 def pytest_ignore_collect(collection_path, config):
-    # the second-method checks need a whole signoff run, so make test runs them after it
+    # The second-method checks need a whole signoff run, so make test runs them after it. Any
+    # other path is left to pytest's own rules (None), so that --ignore still works.
     inside = AFTER_SIGNOFF == collection_path or AFTER_SIGNOFF in collection_path.parents
-    return inside and not config.getoption("--after-signoff")
+    if inside and not config.getoption("--after-signoff"):
+        return True
+    return None
