@@ -620,8 +620,8 @@ selected wordline, with RGND low within the same time, and 2.5 ns for the wordli
 
 The budget does not close on sky130A with the figures measured so far. The flip-flop's clock-to-Q
 time alone is 4.588 ns at ss_m40 (run dff-corners-1), above the first stage, and the 16-row VCG
-array read in up to 8.980 ns with the foot's starting sizes (run vcg-access-2), above the read
-bitline's stage. On ihp-sg13g2 the same figures are 2.119 ns and 3.372 ns.
+array read in up to 6.200 ns with the drawn foot (run vcg-access-5), above the read bitline's
+stage. On ihp-sg13g2 the same figures are 2.119 ns and 3.289 ns (run vcg-access-6).
 
 The sizes were found with decks outside the repository that run one thread of ngspice each. A
 deck holds the schematics of both read predecoders, the select NAND2 of all 32 rows, so that

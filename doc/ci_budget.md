@@ -324,6 +324,9 @@ measured by the next CI run.
 
 | run | what was run | where |
 |---|---|---|
+| ci-25 | `git clone -q . ../ci-25 && cd ../ci-25 && HOME=$(mktemp -d) taskset -c 2-7 /usr/bin/time -v bash .ci/run` on commit 7a83176, with the precharge bench of the VCG array and the decoders in the macro configurations | cores 2 to 7, beside ci-23 on cores 0 and 1 and, for its first 15 minutes, one sky130A deck of the crossings study |
+| ci-23 | the same with `taskset -c 0,1` on commit a56339d, started 55 s before ci-24. tests/conftest.py of commit 7a83176 was copied into its clone before its `make second` step, because ci-24 showed that the conftest of a56339d made `make second` run the decoder's second simulation, whose signoff runs CI no longer makes; the two commits differ in that file alone | cores 0 and 1 only, beside ci-24 and then ci-25 on the six other cores and two or three sky130A decks of the crossings study |
+| ci-24 | the same as ci-25 with `taskset -c 2-7` on commit a56339d, started 55 s after ci-23 | failed after 39 min 4 s in `make second`: the conftest hook that hides the second-method checks from a plain pytest returned False for every other path, which overrode `--ignore`, so the decoder's second simulation ran and found no signoff run of the decoder bench. Every signoff run before it ended SIGNOFF OPEN |
 | ci-21 | `git clone -q . ../ci-21 && cd ../ci-21 && HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on commit 3de3f0e, with the VCG configurations in `make signoff` | cores 0 and 1 only, while ci-22 ran on the six other cores |
 | ci-22 | the same in ../ci-22 with `taskset -c 2-7`, started 55 s after ci-21 | cores 2 to 7, beside ci-21 |
 | ci-19, ci-20 | the same as ci-21 and ci-22 on commit 5d70008 | both failed in 29 and 13 minutes: the patches of the faults rbl_contact_open and tap_strip_deleted no longer applied to the read stack and array code of the VCG cells, so both release-1 configurations ended SIGNOFF FAIL in their faults group. ci-19 shared its machine with two runs of the VCG access study on cores 2 to 7 |

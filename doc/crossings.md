@@ -120,6 +120,53 @@ With the new sizes the read of sky130A at ff, 125 C is slower than before (1.893
 1.112 ns, and 0.4853 against 0.2513 ns at 1.8 V); the read stack is now 0.30 um long. Its slowest
 corner is still fs, -40 C.
 
+### sram8t_vcg_array_16x16
+
+CI judges the read rows of the VCG array at tt_27, ss_m40, ff_125, sf_m40 and fs_m40 only, and
+its access bench is not in the configurations (runs vcg-access-5 and vcg-access-6 give those
+corners). The same bench ran once at the ten other corners, at Vmin with the kits' typical
+resistor and capacitor models and without mismatch, by `python -m frieze_tile.studies.vcg_access`
+on the array that the VCG configuration extracts with resistance. Runs vcg-crossings-1 and
+vcg-crossings-2 were made on the VCG array of commit 4581dfa, with two or three decks at a time
+beside other work on the same cores. On sky130A, vcg-crossings-2 ran fs_27 and fs_125 alone, and
+their decks in vcg-crossings-1 were ended.
+
+| kit | corner | read_access (ns) | read_rbl_before_rwl (mV) | read_bitline_swing (mV) | RGND (mV) | run |
+|---|---|---|---|---|---|---|
+| | limit | at most 5 | at least 50 | stretch | | |
+| ihp-sg13g2 | tt_m40 | 1.955 | 806.1 | 803.2 | 6.2 | vcg-crossings-1 |
+| ihp-sg13g2 | tt_125 | not measured | not measured | not measured | | vcg-crossings-1 |
+| ihp-sg13g2 | ss_27 | 2.931 | 803.8 | 801.4 | 4.4 | vcg-crossings-1 |
+| ihp-sg13g2 | ss_125 | 2.512 | 805.1 | 800.2 | -1.6 | vcg-crossings-1 |
+| ihp-sg13g2 | ff_m40 | 1.354 | 805.5 | 799.8 | 1.9 | vcg-crossings-1 |
+| ihp-sg13g2 | ff_27 | 1.294 | 805.9 | 798.7 | 1.7 | vcg-crossings-1 |
+| ihp-sg13g2 | sf_27 | 2.287 | 806.3 | 802.1 | 0.1 | vcg-crossings-1 |
+| ihp-sg13g2 | sf_125 | 2.030 | 805.8 | 798.4 | 4.5 | vcg-crossings-1 |
+| ihp-sg13g2 | fs_27 | not measured | not measured | not measured | | vcg-crossings-1 |
+| ihp-sg13g2 | fs_125 | not measured | not measured | not measured | | vcg-crossings-1 |
+| sky130A | tt_m40 | 4.456 | 919.1 | 909.8 | 3.3 | vcg-crossings-1 |
+| sky130A | tt_125 | 3.499 | 905.3 | 890.9 | 3.7 | vcg-crossings-1 |
+| sky130A | ss_27 | 4.636 | 917.6 | 892.1 | 4.0 | vcg-crossings-1 |
+| sky130A | ss_125 | 4.286 | 921.6 | 900.1 | 2.7 | vcg-crossings-1 |
+| sky130A | ff_m40 | 3.396 | 923.4 | 930.9 | 3.6 | vcg-crossings-1 |
+| sky130A | ff_27 | 2.991 | 919.6 | 912.2 | 3.2 | vcg-crossings-1 |
+| sky130A | sf_27 | 2.841 | 917.5 | 918.2 | 2.6 | vcg-crossings-1 |
+| sky130A | sf_125 | 2.761 | 922.6 | 921.3 | 4.3 | vcg-crossings-1 |
+| sky130A | fs_27 | 5.170 | 906.1 | 833.8 | 2.5 | vcg-crossings-2 |
+| sky130A | fs_125 | 5.532 | 899.9 | 820.7 | 4.7 | vcg-crossings-2 |
+
+RGND is taken at the far end of the row when the slowest column of the row of zeros passes
+50 mV. On ihp-sg13g2 the operating point at tt_125, fs_27 and fs_125 printed a singular matrix
+at a node of the extracted wiring before gmin stepping converged, which the project's simulation
+runner refuses, so those three corners have no figure. They are listed in `signoff/pending`.
+
+On sky130A the read misses the 5 ns limit at fs_27 (5.170 ns) and fs_125 (5.532 ns), as it does
+at ss_m40 and fs_m40 among the corners of the configurations (design review G1), and meets it at
+the eight other corners. At fs_125 the alternate pattern also took 5.159 ns. RBL before RWL stayed
+at 899.9 mV or more on sky130A and 803.8 mV or more on ihp-sg13g2, far above the 50 mV limit,
+and no read failed the 50 mV criterion. The ihp-sg13g2 read meets the limit at the seven corners
+measured, with 2.931 ns at ss_27 the slowest.
+
 ## Misses of crossings-1
 
 Both misses were on sky130A under mismatch, at the slowest corner of a timing row, with the sizes
