@@ -324,7 +324,7 @@ measured by the next CI run.
 
 | run | what was run | where |
 |---|---|---|
-| ci-25 | `git clone -q . ../ci-25 && cd ../ci-25 && HOME=$(mktemp -d) taskset -c 2-7 /usr/bin/time -v bash .ci/run` on commit 7a83176, with the precharge bench of the VCG array and the decoders in the macro configurations | cores 2 to 7, beside ci-23 on cores 0 and 1 and, for its first 15 minutes, one sky130A deck of the crossings study |
+| ci-25 | `git clone -q . ../ci-25 && cd ../ci-25 && HOME=$(mktemp -d) taskset -c 2-7 /usr/bin/time -v bash .ci/run` on commit 7a83176, with the precharge bench of the VCG array and the decoders in the macro configurations | cores 2 to 7, beside ci-23 on cores 0 and 1 and, for its first 9 minutes, one sky130A deck of the crossings study |
 | ci-23 | the same with `taskset -c 0,1` on commit a56339d, started 55 s before ci-24. tests/conftest.py of commit 7a83176 was copied into its clone before its `make second` step, because ci-24 showed that the conftest of a56339d made `make second` run the decoder's second simulation, whose signoff runs CI no longer makes; the two commits differ in that file alone | cores 0 and 1 only, beside ci-24 and then ci-25 on the six other cores and two or three sky130A decks of the crossings study |
 | ci-24 | the same as ci-25 with `taskset -c 2-7` on commit a56339d, started 55 s after ci-23 | failed after 39 min 4 s in `make second`: the conftest hook that hides the second-method checks from a plain pytest returned False for every other path, which overrode `--ignore`, so the decoder's second simulation ran and found no signoff run of the decoder bench. Every signoff run before it ended SIGNOFF OPEN |
 | ci-21 | `git clone -q . ../ci-21 && cd ../ci-21 && HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on commit 3de3f0e, with the VCG configurations in `make signoff` | cores 0 and 1 only, while ci-22 ran on the six other cores |
@@ -345,6 +345,34 @@ measured by the next CI run.
 | ci-5 | `bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 2 to 7 |
 | ci-4 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6098b64 (both kits, six cells, no benches) | cores 0 and 1 |
 | ci-3 | `bash .ci/run` on a fresh clone of commit 6098b64 | all 8 cores |
+
+## Times of ci-23 and ci-25
+
+ci-23 exited 0 in 75 min 42 s on two cores, with 7168 s of user CPU time and a peak memory of
+2.5 GB. ci-25, the next commit on six cores, exited 0 in 42 min 2 s with 7313 s. In both, every
+signoff run ended SIGNOFF OPEN, open only by rows of `signoff/pending`. The release-1 runs met
+every specification row, the VCG runs met every row that they judge, among them
+vcg_precharge_time at the slowest corner of each kit, and the macro runs are open by the locked
+macro rows that have no bench yet and the tap strip's 'tool:' row. ci-23 stays 34 minutes under
+its budget of 110 minutes. ci-25 stays 18 minutes under the hour, on six of the eight cores. The
+crossings study shared the machine with both, with three sky130A decks when ci-23 started and one
+for the first 9 minutes of ci-25, and ci-24 ran beside ci-23 until it failed after 39 minutes.
+
+| step | ci-23 (2 cores) | ci-25 (6 cores) |
+|---|---|---|
+| install, pytest (1196 tests, 7 listed misses), views, ties, taps and IHP rules | 5 min 12 s, pytest 236 s | 3 min 22 s, pytest 150 s |
+| signoff run of sram8t_sky130, whole | 1985 s | 804 s |
+| signoff run of sram8t_sg13g2, whole, in parallel with it | 1532 s | 686 s |
+| signoff run of sram8t_vcg_sky130, whole, after them | 1263 s | 821 s |
+| signoff run of sram8t_vcg_sg13g2, whole, in parallel with it | 784 s | 437 s |
+| signoff runs of sram8t_macro_sky130 and sram8t_macro_sg13g2, after them | 64 s | 25 s |
+| second-method checks after signoff, one pytest for each kit in parallel | 116 s and 450 s | 96 s and 372 s |
+| Liberty check, both kits at three corners and sram8t_array_8x8 at tt_27 | about 8 min | about 5 min |
+
+The times of each signoff run are taken from the earliest file of its folder to its report. The
+VCG precharge bench at sf_m40 sets the time of sram8t_vcg_sky130, and the comparison of the VCG
+precharge with C dV / I at ss_m40 sets the ihp-sg13g2 half of the second-method step. The decoder
+bench is not in these runs (The decoder bench).
 
 ## Times of ci-21 and ci-22
 
