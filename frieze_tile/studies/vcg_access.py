@@ -9,7 +9,6 @@ import argparse
 import csv
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from pathlib import Path
 
 from frieze_tile import sim
 from frieze_tile.benches import Run, vcg_access
@@ -58,6 +57,46 @@ def keep(path, corner, figures):
         writer.writerows((corner, name, f"{value:.6g}") for name, value in figures.items())
 
 
+def run_corners(kit, wanted, folder, measure, jobs, netlist_of, label):
+    """Run measure(run) on the extracted array at every corner of wanted that folder/results.csv
+    does not hold yet, jobs at a time, and keep each corner's figures as its run ends.
+
+    Returns the kept figures of every finished corner and the reason of each corner that failed."""
+    corners = ch.corners_of(kit.name)
+    unknown = [name for name in wanted if name not in corners]
+    if unknown:
+        raise InputError(f"corners {', '.join(unknown)} are not in the limits file of {kit.name}")
+    results = folder / "results.csv"
+    done = kept(results)
+    timing = load_timing(default_sizes_file(kit.name))
+    todo = [name for name in wanted if name not in done]
+    netlist = netlist_of(kit.name, folder / "netlists") if todo else None
+
+    def bench(name):
+        corner = corners[name]
+        where = folder / name
+        where.mkdir(parents=True, exist_ok=True)
+        (where / "header.spice").write_text(sim.model_header(kit, corner.process, int(corner.temp)))
+        run = Run(kit=kit, header=str(where / "header.spice"), netlist=str(netlist), folder=where,
+                  corner=name, supply=corner.vdd, timing=timing)
+        return name, measure(run)
+
+    failed = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(bench, name): name for name in todo}
+        for future in as_completed(futures):
+            try:
+                name, figures = future.result()
+            except (MeasureError, SimulationError) as err:
+                failed[futures[future]] = str(err)
+                continue
+            for note in figures.notes:
+                print(f"{label}: {name}: {note}", file=sys.stderr)
+            keep(results, name, figures)
+            done[name] = dict(figures)
+    return done, failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m frieze_tile.studies.vcg_access")
     parser.add_argument("--kit", required=True)
@@ -65,43 +104,11 @@ def main(argv=None):
     parser.add_argument("--run", required=True)
     parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args(argv)
+    wanted = args.corners.split(",")
     try:
         kit = load_kit(args.kit)
-        corners = ch.corners_of(kit.name)
-        wanted = args.corners.split(",")
-        unknown = [name for name in wanted if name not in corners]
-        if unknown:
-            raise InputError(f"corners {', '.join(unknown)} are not in the limits file of {kit.name}")
         folder = (ROOT / "build" / "studies" / "vcg_access" / args.run / kit.name).resolve()
-        results = folder / "results.csv"
-        done = kept(results)
-        timing = load_timing(default_sizes_file(kit.name))
-        todo = [name for name in wanted if name not in done]
-        netlist = extract(kit.name, folder / "netlists") if todo else None
-
-        def bench(name):
-            corner = corners[name]
-            where = folder / name
-            where.mkdir(parents=True, exist_ok=True)
-            (where / "header.spice").write_text(sim.model_header(kit, corner.process, int(corner.temp)))
-            run = Run(kit=kit, header=str(where / "header.spice"), netlist=str(netlist), folder=where,
-                      corner=name, supply=corner.vdd, timing=timing)
-            figures = vcg_access.vcg_access(run)
-            return name, figures
-
-        failed = {}
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            futures = {pool.submit(bench, name): name for name in todo}
-            for future in as_completed(futures):
-                try:
-                    name, figures = future.result()
-                except (MeasureError, SimulationError) as err:
-                    failed[futures[future]] = str(err)
-                    continue
-                for note in figures.notes:
-                    print(f"vcg_access: {name}: {note}", file=sys.stderr)
-                keep(results, name, figures)
-                done[name] = dict(figures)
+        done, failed = run_corners(kit, wanted, folder, vcg_access.vcg_access, args.jobs, extract, "vcg_access")
     except (InputError, MeasureError, SimulationError, ValueError) as err:
         print(f"vcg_access: {err}", file=sys.stderr)
         return 1

@@ -8,19 +8,14 @@ printed with its reason and fails the command, and the next run tries it again."
 import argparse
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 
-from frieze_tile import sim
-from frieze_tile.benches import Run, vcg_precharge
+from frieze_tile.benches import vcg_precharge
 from frieze_tile.errors import InputError
 from frieze_tile.extracted import ROOT
 from frieze_tile.kits import load_kit
-from frieze_tile.liberty import characterise as ch
 from frieze_tile.measure import MeasureError
 from frieze_tile.sim import SimulationError
-from frieze_tile.sizes import default_sizes_file
-from frieze_tile.studies.vcg_access import extract, keep, kept
-from frieze_tile.timing import load_timing
+from frieze_tile.studies.vcg_access import extract, run_corners
 
 CELL = vcg_precharge.ARRAY
 
@@ -34,44 +29,18 @@ def main(argv=None):
     parser.add_argument("--stored", type=int, choices=(0, 1), default=vcg_precharge.STORED,
                         help="the value that every cell stores")
     args = parser.parse_args(argv)
+    wanted = args.corners.split(",")
+
+    def measure(run):
+        begun = time.monotonic()
+        figures = vcg_precharge.precharge_array(run, stored=args.stored)
+        figures["seconds"] = time.monotonic() - begun
+        return figures
+
     try:
         kit = load_kit(args.kit)
-        corners = ch.corners_of(kit.name)
-        wanted = args.corners.split(",")
-        unknown = [name for name in wanted if name not in corners]
-        if unknown:
-            raise InputError(f"corners {', '.join(unknown)} are not in the limits file of {kit.name}")
         folder = (ROOT / "build" / "studies" / "vcg_precharge" / args.run / kit.name).resolve()
-        results = folder / "results.csv"
-        done = kept(results)
-        timing = load_timing(default_sizes_file(kit.name))
-        todo = [name for name in wanted if name not in done]
-        netlist = extract(kit.name, folder / "netlists") if todo else None
-
-        def bench(name):
-            corner = corners[name]
-            where = folder / name
-            where.mkdir(parents=True, exist_ok=True)
-            (where / "header.spice").write_text(sim.model_header(kit, corner.process, int(corner.temp)))
-            run = Run(kit=kit, header=str(where / "header.spice"), netlist=str(netlist), folder=where,
-                      corner=name, supply=corner.vdd, timing=timing)
-            begun = time.monotonic()
-            figures = vcg_precharge.precharge_array(run, stored=args.stored)
-            return name, figures, time.monotonic() - begun
-
-        failed = {}
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            futures = {pool.submit(bench, name): name for name in todo}
-            for future in as_completed(futures):
-                try:
-                    name, figures, seconds = future.result()
-                except (MeasureError, SimulationError) as err:
-                    failed[futures[future]] = str(err)
-                    continue
-                for note in figures.notes:
-                    print(f"vcg_precharge: {name}: {note}", file=sys.stderr)
-                keep(results, name, {**figures, "seconds": seconds})
-                done[name] = {**figures, "seconds": seconds}
+        done, failed = run_corners(kit, wanted, folder, measure, args.jobs, extract, "vcg_precharge")
     except (InputError, MeasureError, SimulationError, ValueError) as err:
         print(f"vcg_precharge: {err}", file=sys.stderr)
         return 1
