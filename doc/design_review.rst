@@ -353,6 +353,12 @@ the entry says so and the part is listed in ``signoff/pending``.
      - ``make liberty-arrays`` (run liberty-arrays-4); signoff drc, lvs and pex of the slices;
        ``make taps`` and ``make ihp-rules`` on them;
        ``tests/test_liberty.py::test_the_sampled_column_has_a_tap_strip_beside_its_rbl``.
+   * - L2
+     - Setup and hold were each searched with the other held ideal, so data meeting both was not
+       written.
+     - high
+     - The hold is searched with the data arriving at the setup (run liberty-12).
+     - Hold rows of ``compare --unjudged`` (``make liberty-check``).
    * - V1
      - A foot sized at ff 125 C for a 10% drop holds RGND at 37 mV when a row of 32 zeros is read
        at sky130A fs -40 C, where a 45 mV rise alone halves the read stack's current. A column

@@ -397,7 +397,7 @@ def test_a_cell_is_assembled_from_its_column_and_its_own_pins(tmp_path, monkeypa
     slow, fast = table(), table()
     fast.values = fast.values / 2
     column = {"read_r0_c0": (fast, fast), "read_r11_c0": (slow, slow), "precharge": (fast, slow),
-              "setup0": 0.1, "setup1": 0.2, "hold0": -0.1, "hold1": -0.2}
+              "write0": {"setup": 0.1, "hold": -0.1}, "write1": {"setup": 0.2, "hold": -0.2}}
     monkeypatch.setattr(characterise, "ROOT", tmp_path)
     job.kit = type("Kit", (), {"name": "nokit"})()
     result = characterise.assemble(job, column, {"capacitance": {"WWL": 0.01}, "leakage": {"PRE_N": 3.0}})
@@ -440,3 +440,153 @@ def test_a_sampled_comparison_judges_both_arcs_of_its_column(tmp_path, monkeypat
         "PRE_N to RBL[3] cell_rise", "PRE_N to RBL[3] rise_transition",
         "RWL[0] to RBL[3] cell_fall", "RWL[0] to RBL[3] fall_transition"]
     assert [good for _, good in lines] == [ok, True, ok, True]
+
+
+def written_model(setup_ns, hold_ns, needed_ns):
+    """A planted cell that takes a write when the new data crosses half the supply setup_ns or more
+    before WWL falls through it, leaves hold_ns or more after, and stays needed_ns or more in all;
+    each write's q and qb are read off the waves of its run."""
+    def levels(run, port):
+        wave = next(line for line in run["alter"] if line.startswith(f"alter @v{port}[pwl]"))
+        points = [float(x) for x in wave.split("[ ")[1].split(" ]")[0].split()]
+        return [t * 1e9 for t in points[0::2]], points[1::2]
+
+    def plant(path, run):
+        times, volts = levels(run, "wbl_0")
+        wwl_times, wwl_volts = levels(run, "wwl_0")
+        fall = [t for t, _ in half_crossings(wwl_times, wwl_volts)][1]
+        found = half_crossings(times, volts)
+        arrive = found[0][0]
+        leave = found[1][0] if len(found) > 1 else float("inf")
+        value = found[0][1]
+        taken = arrive <= fall - setup_ns and leave >= fall + hold_ns and leave - arrive >= needed_ns
+        q = float(value) if taken else float(not value)
+        t = np.linspace(0.0, 1e-8, 11)
+        np.savetxt(path, np.column_stack([t, np.full_like(t, q * VDD), t, np.full_like(t, (1 - q) * VDD)]))
+    return plant
+
+
+def half_crossings(times, volts):
+    """(ns, rising) where a pwl wave crosses half the supply."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(zip(times, volts), zip(times[1:], volts[1:])):
+        if min(v0, v1) < VDD / 2 <= max(v0, v1) and v0 != v1:
+            found.append((t0 + (t1 - t0) * (VDD / 2 - v0) / (v1 - v0), v1 > v0))
+    return found
+
+
+@pytest.mark.parametrize("hold", [None, 0.4, 0.05, -0.05])
+def test_the_data_crosses_half_the_supply_at_its_setup_and_hold(hold):
+    points = characterise.data_points(3.1, 0.2, 0.0, VDD, 0.25, hold)
+    times, volts = zip(*points)
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert max(volts) == VDD and volts[0] == volts[-1] or hold is None
+    found = half_crossings(times, volts)
+    assert found[0][0] == pytest.approx(3.1 - 0.25) and found[0][1]
+    if hold is None:
+        assert len(found) == 1
+    else:
+        assert len(found) == 2 and not found[1][1]
+        assert found[1][0] == pytest.approx(3.1 + hold)
+
+
+def test_a_data_window_shorter_than_an_edge_fails():
+    with pytest.raises(InputError):
+        characterise.data_points(3.1, 0.2, VDD, 0.0, 0.25, -0.06)
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_the_hold_is_searched_with_the_data_arriving_at_the_setup(tmp_path, value):
+    # the cell needs the data 0.4 ns in all: more than its least setup and hold, 0.3 and -0.2 ns,
+    # add up to, so a hold taken with the data present from the start would be 0.3 ns short
+    job = Planted(tmp_path, written_model(0.3, -0.2, 0.4))
+    found = characterise.constraints(job, 0, 0, value)
+    step = (characterise.SETUP_SPAN[1] - characterise.SETUP_SPAN[0]) / (characterise.COARSE - 1) / (
+        characterise.FINE - 1)
+    assert 0.3 - 1e-9 <= found["setup"] <= 0.3 + step
+    assert 0.4 - found["setup"] <= found["hold"] <= 0.4 - found["setup"] + 0.01
+    # data valid from the setup to the hold is written, and a hold 0.01 ns shorter is not
+    plant = written_model(0.3, -0.2, 0.4)
+    assert characterise.writes(Planted(tmp_path / "again", plant), 0, 0, value,
+                               [(found["setup"], found["hold"]), (found["setup"], found["hold"] - 0.01)],
+                               "check", "check") == [True, False]
+
+
+def test_a_hold_that_a_window_of_one_edge_meets_is_that_window(tmp_path):
+    job = Planted(tmp_path, written_model(0.3, -0.2, 0.0))
+    found = characterise.constraints(job, 0, 0, 1)
+    assert found["hold"] == pytest.approx(TIMING.edge_ns - found["setup"])
+
+
+def test_a_setup_that_leaves_no_hold_to_search_fails():
+    job = Planted(None, None)
+    with pytest.raises(MeasureError):
+        characterise.hold_span(job, TIMING.edge_ns - characterise.HOLD_LATEST)
+
+
+def test_a_missing_write_result_fails(tmp_path):
+    job = Planted(tmp_path, lambda path, run: None)
+    with pytest.raises(SimulationError):
+        characterise.writes(job, 0, 0, 1, [(0.3, None)], "write", "write")
+
+
+def test_a_garbled_write_result_fails(tmp_path):
+    job = Planted(tmp_path, lambda path, run: path.write_text("0 0.9 0 nonsense\n1e-9 0.9 1e-9 0\n"))
+    with pytest.raises(SimulationError):
+        characterise.writes(job, 0, 0, 1, [(0.3, None)], "write", "write")
+
+
+def stated_liberty(path, setup, hold):
+    """A Liberty of one column cell stating setup[value] and hold[value] for writing value."""
+    c = cell()
+    c.setup = {("WBL", "rise"): setup[1], ("WBLB", "fall"): setup[1], ("WBL", "fall"): setup[0],
+               ("WBLB", "rise"): setup[0]}
+    c.hold = {("WBL", "fall"): hold[1], ("WBLB", "rise"): hold[1], ("WBL", "rise"): hold[0],
+              ("WBLB", "fall"): hold[0]}
+    path.write_text(library.liberty_text(c))
+    return path
+
+
+def test_the_checks_pair_each_hold_with_the_setup_of_its_value(tmp_path):
+    job = Planted(tmp_path, None)
+    job.rows = 2
+    path = stated_liberty(tmp_path / "case.lib", {0: 0.35, 1: 0.3}, {0: 0.1, 1: 0.05})
+    assert compare.constraint_cases(job, path) == [("setup", 0, 0.35, None), ("setup", 1, 0.3, None),
+                                                   ("hold", 0, 0.35, 0.1), ("hold", 1, 0.3, 0.05)]
+
+
+@pytest.mark.parametrize("stated, ok", [(0.1, True), (0.1 - 0.01, False), (0.1 + compare.LEAST_SHORTER_NS + 0.01, False)],
+                         ids=["at the limit", "just short", "loose"])
+def test_a_hold_check_passes_only_at_a_tight_hold_with_the_data_arriving_at_the_setup(tmp_path, stated, ok):
+    job = Planted(tmp_path, written_model(0.3, -0.2, 0.4))
+    text, good = compare.constraint_check(job, "hold", 1, 0.3, stated)
+    assert good == ok
+    assert "valid only from the stated setup of 0.3 ns" in text
+
+
+@pytest.mark.parametrize("hold, needed, ok", [(-0.1, 0.0, True), (-0.25, 0.0, True), (-0.25, 0.4, False),
+                                              (-0.1, 0.4, False)],
+                         ids=["one edge, written", "shorter, written", "shorter, needs more", "one edge, needs more"])
+def test_a_hold_check_of_a_window_of_one_edge_or_less_writes_both_windows_that_cover_it(tmp_path, hold, needed, ok):
+    job = Planted(tmp_path, written_model(0.3, -0.3, needed))
+    text, good = compare.constraint_check(job, "hold", 0, 0.3, hold)
+    assert good == ok
+    assert "no shorter hold can be drawn" in text
+
+
+@pytest.mark.parametrize("stated, ok", [(0.3, True), (0.29, False), (0.3 / (1 - compare.SHORTER) + 0.01, False)],
+                         ids=["at the limit", "just short", "loose"])
+def test_a_setup_check_passes_only_at_a_tight_setup(tmp_path, stated, ok):
+    job = Planted(tmp_path, written_model(0.3, -0.2, 0.4))
+    assert compare.constraint_check(job, "setup", 0, stated, None)[1] == ok
+
+
+def test_a_check_of_an_unknown_constraint_fails(tmp_path):
+    with pytest.raises(InputError):
+        compare.constraint_check(Planted(tmp_path, None), "recovery", 0, 0.3, None)
+
+
+@pytest.mark.parametrize("found, expected", [(0.24999999999999994, 0.25), (5.551115123125783e-17, 0.0),
+                                             (-0.00078125, -0.0007), (0.0132813, 0.0133), (0.25000001, 0.2501)])
+def test_a_stated_constraint_is_rounded_up_onto_its_grid(found, expected):
+    assert characterise.stated(found) == pytest.approx(expected, abs=1e-12)

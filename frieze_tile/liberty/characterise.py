@@ -49,9 +49,21 @@ QUIET = 1
 # a precharge is slowest against rows that store 0, whose read stacks are on below RDA
 LEAKY = 0
 # setup and hold searches: a coarse sweep, then a fine one inside the step where the write
-# turns from failing to passing
-SETUP_SPAN = (-0.4, 1.2)
-HOLD_SPAN = (-1.2, 0.4)
+# turns from failing to passing. The setup is searched with the new data leaving HOLD_LATEST
+# after WWL falls, when WWL has long reached 0 V, and the hold with the new data arriving at
+# that setup, so that data valid from the setup before WWL falls to the hold after it is
+# written. The setup is not searched with the data held to the end: at its least value the cell
+# was left so near its balance on sky130A at ss_m40 (Q 0.096 V, QB 0.121 V 2 ns after WWL fell,
+# run liberty-probe-2) that the data leaving even 0.4 ns after WWL fell turned the write back.
+# The hold's sweep starts where the data is valid for one edge only, the shortest window that
+# the design's edges draw, and a write that passes there has that window for its hold.
+SETUP_SPAN = (-0.2, 1.4)
+HOLD_LATEST = 0.4
+# a data window within this of one edge is drawn as one edge
+WINDOW_TOLERANCE_NS = 1e-6
+# a stated setup or hold is rounded up onto this grid, so that the sums of the sweeps' steps
+# leave no remainder of rounding in the Liberty
+STATED_STEP_NS = 1e-4
 COARSE = 9
 FINE = 9
 # a write is judged this long after WWL falls, by the sign of Q - QB
@@ -293,46 +305,59 @@ def precharge_arc(job, col):
                       falling_in=True, falling_out=False, at=START_NS + edge + PRECHARGE_GAP_NS)
 
 
-def write_waves(job, row, col, value, kind, offset):
+def data_points(fall, edge, old, new, setup, hold=None):
+    """Points (ns, V) of a write bitline that carries new from setup ns before fall until hold ns
+    after it, or to the end of the run where hold is None, and old outside; each time is where an
+    edge crosses half the way. A window of one edge is a triangle that reaches new at one instant;
+    a shorter one cannot be drawn with the design's edges and fails."""
+    arrive = fall - setup
+    points = [(0, old), (arrive - edge / 2, old)]
+    if hold is None:
+        return points + [(arrive + edge / 2, new)]
+    leave = fall + hold
+    if leave - arrive < edge - WINDOW_TOLERANCE_NS:
+        raise InputError(f"a data window of {leave - arrive:.4g} ns from a setup of {setup:g} ns to a hold of "
+                         f"{hold:g} ns is shorter than one edge of {edge:g} ns")
+    if leave - arrive <= edge + WINDOW_TOLERANCE_NS:
+        return points + [((arrive + leave) / 2, new), (leave + edge / 2, old)]
+    return points + [(arrive + edge / 2, new), (leave - edge / 2, new), (leave + edge / 2, old)]
+
+
+def write_waves(job, row, col, value, setup, hold=None):
     """WWL[row] and the bitline pair of col for one write of value against a cell storing the other.
 
-    For setup, the pair turns to value offset ns before WWL falls through half the supply. For
-    hold, it holds value from the start and turns back offset ns after that crossing. Returns
-    the waves and the time of the WWL crossing, in ns."""
+    The pair turns to value setup ns before WWL falls through half the supply, and back hold ns
+    after that crossing, or never where hold is None (data_points). Returns the waves and the
+    time of the WWL crossing, in ns."""
     supply, edge, pulse = job.supply, job.timing.edge_ns, job.timing.write_pulse_ns
     rise = 1.0
     fall = rise + edge / 2 + pulse
     wwl = pwl([(0, 0), (rise, 0), (rise + edge, supply), (fall - edge / 2, supply), (fall + edge / 2, 0)])
     old, new = (1 - value) * supply, value * supply
-    if kind == "setup":
-        turn, first, second = fall - offset, old, new
-    elif kind == "hold":
-        turn, first, second = fall + offset, new, old
-    else:
-        raise InputError(f"no constraint {kind!r}")
-    wbl = pwl([(0, first), (turn - edge / 2, first), (turn + edge / 2, second)])
-    wblb = pwl([(0, supply - first), (turn - edge / 2, supply - first), (turn + edge / 2, supply - second)])
-    return {f"WWL[{row}]": wwl, f"WBL[{col}]": wbl, f"WBLB[{col}]": wblb}, fall
+    wbl = data_points(fall, edge, old, new, setup, hold)
+    wblb = [(t, supply - v) for t, v in wbl]
+    return {f"WWL[{row}]": wwl, f"WBL[{col}]": pwl(wbl), f"WBLB[{col}]": pwl(wblb)}, fall
 
 
-def writes(job, row, col, value, kind, offsets, name):
-    """Whether each write of the sweep leaves value stored; one deck for the whole sweep."""
+def writes(job, row, col, value, windows, name, title):
+    """Whether each write leaves value stored; windows holds a (setup, hold) pair for each write,
+    as write_waves takes them. One deck for the whole sweep."""
     values = {(r, c): QUIET for r in range(job.rows) for c in range(job.cols)}
     values[(row, col)] = 1 - value
     ic = stored(job, values)
     waves = {port: constant(level) for port, level in job.levels().items()}
     runs = []
     q, qb = state_node("q", row, col), state_node("qb", row, col)
-    for k, offset in enumerate(offsets):
-        changed, fall = write_waves(job, row, col, value, kind, offset)
+    for k, (setup, hold) in enumerate(windows):
+        changed, fall = write_waves(job, row, col, value, setup, hold)
         if k == 0:
             waves.update(changed)
         runs.append(transient(f"write_{k}.txt", [f"v({q})", f"v({qb})"], job.timing.edge_ns / 20,
                               fall + JUDGE_AFTER_NS, WRITE_STEP_NS,
                               alter=[f"alter @v{node(port)}[pwl] = [ {wave} ]" for port, wave in changed.items()]))
-    folder = job.deck(name, f"{kind} of writing {value} into row {row}, column {col}", waves, runs, ic)
+    folder = job.deck(name, title, waves, runs, ic)
     results = []
-    for k in range(len(offsets)):
+    for k in range(len(windows)):
         _, trace = sim.table(folder / f"write_{k}.txt", ["q", "qb"])
         results.append(bool(trace["q"][-1] > trace["qb"][-1]) == bool(value))
     return results
@@ -350,16 +375,45 @@ def boundary(offsets, passed, what):
     return offsets[last_fail], offsets[last_fail + 1]
 
 
-def constraint(job, row, col, value, kind):
-    """Least setup or hold time of writing value, to the fine step, in ns."""
-    span = SETUP_SPAN if kind == "setup" else HOLD_SPAN
-    coarse = [float(x) for x in np.linspace(*span, COARSE)]
+def search(job, row, col, value, kind, span, window, floor=False):
+    """Least offset of span that writes value, to the fine step, in ns; window(offset) gives the
+    (setup, hold) pair of each write. Where floor is set, a write that passes already at the
+    start of span gives that start; otherwise it fails the search."""
     what = f"{kind} of writing {value} into row {row}, column {col}"
-    low, high = boundary(coarse, writes(job, row, col, value, kind, coarse, f"{kind}{value}_r{row}_c{col}_a"),
-                         what)
+    coarse = [float(x) for x in np.linspace(*span, COARSE)]
+    passed = writes(job, row, col, value, [window(x) for x in coarse], f"{kind}{value}_r{row}_c{col}_a", what)
+    if floor and passed[0] and all(passed):
+        return coarse[0]
+    low, high = boundary(coarse, passed, what)
     fine = [float(x) for x in np.linspace(low, high, FINE)]
-    low, high = boundary(fine, writes(job, row, col, value, kind, fine, f"{kind}{value}_r{row}_c{col}_b"), what)
+    low, high = boundary(fine, writes(job, row, col, value, [window(x) for x in fine],
+                                      f"{kind}{value}_r{row}_c{col}_b", what), what)
     return high
+
+
+def hold_span(job, setup):
+    """The hold's sweep for data arriving setup ns before WWL falls: from a window of one edge to
+    HOLD_LATEST."""
+    first = job.timing.edge_ns - setup
+    if first >= HOLD_LATEST:
+        raise MeasureError(f"a setup of {setup:g} ns leaves no hold to search below {HOLD_LATEST:g} ns")
+    return first, HOLD_LATEST
+
+
+def constraints(job, row, col, value):
+    """Least setup and hold of writing value, in ns: the setup with the new data leaving
+    HOLD_LATEST after WWL falls, then the hold with the new data arriving at that setup, each
+    rounded up onto STATED_STEP_NS."""
+    # the sweep starts no earlier than a window of one edge before the data leaves
+    span = (max(SETUP_SPAN[0], job.timing.edge_ns - HOLD_LATEST), SETUP_SPAN[1])
+    setup = stated(search(job, row, col, value, "setup", span, lambda x: (x, HOLD_LATEST)))
+    hold = stated(search(job, row, col, value, "hold", hold_span(job, setup), lambda x: (setup, x), floor=True))
+    return {"setup": setup, "hold": hold}
+
+
+def stated(found):
+    """A constraint in ns rounded up onto STATED_STEP_NS, the way that only lengthens it."""
+    return math.ceil(round(found / STATED_STEP_NS, 6)) * STATED_STEP_NS
 
 
 def capacitance(job):
@@ -464,13 +518,12 @@ def ends(job):
 
 def column_tasks(job):
     """The figures that a column's netlist gives for every cell of its row count: the read arcs of
-    both ends of the column, the precharge arc and the four write constraints."""
+    both ends of the column, the precharge arc and the setup and hold of writing each value."""
     tasks = {}
     for row, col in ends(job):
         tasks[f"read_r{row}_c{col}"] = (read_arc, (job, row, col))
-    for kind in ("setup", "hold"):
-        for value in (0, 1):
-            tasks[f"{kind}{value}"] = (constraint, (job, *WRITTEN, value, kind))
+    for value in (0, 1):
+        tasks[f"write{value}"] = (constraints, (job, *WRITTEN, value))
     tasks["precharge"] = (precharge_arc, (job, 0))
     return tasks
 
@@ -514,8 +567,8 @@ def assemble(job, column, pins):
         for value in (0, 1):
             # a setup is taken on the edge that brings the value, a hold on the one that takes it away
             edge = edge_of(kind, value)
-            found[("WBL", edge)] = column[f"{kind}{value}"]
-            found[("WBLB", "fall" if edge == "rise" else "rise")] = column[f"{kind}{value}"]
+            found[("WBL", edge)] = column[f"write{value}"][kind]
+            found[("WBLB", "fall" if edge == "rise" else "rise")] = column[f"write{value}"][kind]
     timing = job.timing
     rules = {"write_pulse_ns": timing.write_pulse_ns, "write_to_read_ns": timing.write_to_read_ns,
              "precharge_min_ns": timing.precharge_min_ns, "read_end_max_ns": timing.read_end_max_ns,

@@ -12,7 +12,8 @@ from frieze_tile.array import LIVE, TAP
 from frieze_tile.build import array_plan
 from frieze_tile.errors import InputError
 from frieze_tile.liberty import measure, reader
-from frieze_tile.liberty.characterise import (ARC_STEP_NS, PRECHARGE_GAP_NS, PRECHARGE_NS, READ_WAIT_NS, WRITTEN,
+from frieze_tile.liberty.characterise import (ARC_STEP_NS, COARSE, FINE, PRECHARGE_GAP_NS, PRECHARGE_NS,
+                                              READ_WAIT_NS, SETUP_SPAN, WINDOW_TOLERANCE_NS, WRITTEN,
                                               constant, edge_of,
                                               node, on_grid, pwl, ramp, stored, transient, writes)
 from frieze_tile.measure import MeasureError
@@ -20,8 +21,10 @@ from frieze_tile.measure import MeasureError
 # bounds of the models group's arcs check, used here as they stand in for it
 ERROR_PCT = 5.0
 ERROR_NS = 0.002
-# a constraint shortened by this share of its size must disturb the write
+# a constraint shortened by this share of its size, and by at least twice the fine step of the
+# setup search, must disturb the write
 SHORTER = 0.3
+LEAST_SHORTER_NS = 2 * (SETUP_SPAN[1] - SETUP_SPAN[0]) / (COARSE - 1) / (FINE - 1)
 # the read that discharges RBL before a precharge arc keeps RWL high this long
 DISCHARGE_NS = 30.0
 DISCHARGED_PCT = 2.0
@@ -207,29 +210,66 @@ def compare(job, path, workers=1, pins=None, sampled=None):
 
 
 def constraint_cases(job, path, written=WRITTEN):
-    """(kind, value, stated ns) of each setup and hold of writing into the cell written (row, column)."""
+    """(kind, value, setup, hold) of each check of writing into the cell written (row, column),
+    from the stated setup and hold: a setup with the data held (hold None), and a hold with the data
+    arriving at the stated setup of the same value."""
     top = reader.parse(Path(path).read_text(errors="replace"), str(path))
     found = reader.constraints(top.one("cell", job.cell))
     row, col = written
-    cases = []
+    stated = {}
     for kind, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
         for value in (0, 1):
             key = (f"WBL[{col}]", f"WWL[{row}]", timing_type, edge_of(kind, value))
             if key not in found:
                 raise InputError(f"{path}: no {timing_type} of {key[0]} against {key[1]} for its {key[3]} edge")
-            cases.append((kind, value, found[key]))
-    return cases
+            stated[(kind, value)] = found[key]
+    return [(kind, value, stated[("setup", value)], stated[("hold", value)] if kind == "hold" else None)
+            for kind in ("setup", "hold") for value in (0, 1)]
 
 
-def constraint_check(job, kind, value, stated, written=WRITTEN):
-    """(text, as expected): the write passes at the stated setup or hold and fails when it is
-    SHORTER of its size shorter, in fresh runs."""
+def shortened(stated):
+    """A constraint just past its stated value: SHORTER of its size shorter, and at least
+    LEAST_SHORTER_NS."""
+    return stated - max(SHORTER * abs(stated), LEAST_SHORTER_NS)
+
+
+def constraint_check(job, kind, value, setup, hold, written=WRITTEN):
+    """(text, as expected) of fresh writes at the stated constraints.
+
+    A setup is written with the data held: the write passes at the stated setup and fails when it
+    is shortened. A hold is written with the data valid only from the stated setup before WWL
+    falls: the write passes at the stated hold and fails when the hold is shortened, at most to a
+    window of one edge, the shortest that the design's edges draw. Where the stated setup and hold
+    leave a window of one edge or less, every drawn window of one edge that covers it must write:
+    the one that starts at the stated setup and the one that ends at the stated hold."""
     row, col = written
-    offsets = [stated, stated - SHORTER * abs(stated)]
-    results = writes(job, row, col, value, kind, offsets, f"check_{kind}{value}")
-    return (f"{kind} of writing {value} into row {row}, column {col}: the write "
-            f"{'passes' if results[0] else 'fails'} at the stated {stated:g} ns and "
-            f"{'passes' if results[1] else 'fails'} at {offsets[1]:.4g} ns", results == [True, False])
+    edge = job.timing.edge_ns
+    title = f"check of the {kind} of writing {value} into row {row}, column {col}"
+    what = f"{kind} of writing {value} into row {row}, column {col}"
+    if kind == "setup":
+        short = shortened(setup)
+        results = writes(job, row, col, value, [(setup, None), (short, None)], f"check_{kind}{value}", title)
+        return (f"{what}: the write {said(results[0])} at the stated {setup:g} ns and {said(results[1])} at "
+                f"{short:.4g} ns", results == [True, False])
+    if kind != "hold":
+        raise InputError(f"no constraint {kind!r}")
+    window = setup + hold
+    if window <= edge + WINDOW_TOLERANCE_NS:
+        windows = [(setup, edge - setup), (edge - hold, hold)]
+        results = writes(job, row, col, value, windows, f"check_{kind}{value}", title)
+        return (f"{what}: the stated setup of {setup:g} ns and hold of {hold:g} ns leave the data a window of "
+                f"{window:.4g} ns, no longer than one edge of {edge:g} ns, so no shorter hold can be drawn; the "
+                f"write {said(results[0])} with the data valid for one edge from the stated setup and "
+                f"{said(results[1])} with it valid for one edge up to the stated hold", all(results))
+    short = max(shortened(hold), edge - setup)
+    results = writes(job, row, col, value, [(setup, hold), (setup, short)], f"check_{kind}{value}", title)
+    return (f"{what}, the data valid only from the stated setup of {setup:g} ns before WWL falls: the write "
+            f"{said(results[0])} at the stated {hold:g} ns and {said(results[1])} at {short:.4g} ns",
+            results == [True, False])
+
+
+def said(passed):
+    return "passes" if passed else "fails"
 
 
 def constraint_checks(job, path, written=WRITTEN):

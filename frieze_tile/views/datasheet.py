@@ -423,7 +423,10 @@ class Datasheet:
                   [[m.corner, s.pins, s.related, s.kind, s.count, figure(s.least), figure(s.greatest), name]
                    for name, m in models for s in spans(m.delays, arc_group, lambda arc: arc.table)])
         doc.heading(3, "Setup and hold")
-        doc.paragraph("Each row covers the rise and fall constraint tables of both write bitlines.")
+        doc.paragraph("Each row covers the rise and fall constraint tables of both write bitlines. The setup and the",
+                      "hold of one value hold together: data that reaches WBL and WBLB at the setup before WWL falls",
+                      "and stays until the hold after it is written. A negative hold lets the data leave before WWL",
+                      "falls.")
         doc.table(["corner", "pin", "related pin", "type", "count", "least (ns)", "greatest (ns)", "file"],
                   [[m.corner, s.pins, s.related, s.kind, s.count, figure(s.least), figure(s.greatest), name]
                    for name, m in models for s in spans(m.constraints, constraint_group, lambda arc: arc.timing_type)])

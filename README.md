@@ -1001,7 +1001,7 @@ writes the Liberty files again from the kept figures.
 |---|---|---|
 | read arc, cell_fall and fall_transition | RWL[r] to RBL[c] | a stored 0 on the row and 1 in every other cell, which leaks least into RBL, so the read is slowest. The slower of row 0 and the last row, point by point, stands for every row |
 | precharge arc, cell_rise and rise_transition | PRE_N to RBL[c] | RBL at 0 V and every cell storing 0, whose read stacks leak against the precharge |
-| setup_falling and hold_falling | WBL[c] and WBLB[c] against WWL[r] | sweeps of the bitline pair's edge against WWL falling, with the design's edge and write pulse, on row 0. The stated time is the least offset that leaves the new value stored, to 25 ps |
+| setup_falling and hold_falling | WBL[c] and WBLB[c] against WWL[r] | sweeps of the bitline pair's edges against WWL falling, with the design's edge and write pulse, on row 0. The setup is the least time before WWL falls at which new data that leaves 0.4 ns after WWL falls is stored, to 25 ps. The hold is the least time after WWL falls at which data that arrived at that setup may leave, to 8 ps or less. Both are rounded up to 0.1 ps, so data that meets both is written. Where data valid for one edge from the setup is written, the hold gives that window |
 | min_pulse_width | WWL (high), RWL (high), PRE_N (low) | the design's write pulse, the read access limit (the latest sample of RBL) and the least PRE_N low time |
 | capacitance | every input | charge over swing of bit 0 of each bus and of PRE_N, the bitline pair moving together |
 | leakage_power | PRE_N high and low | power from VDD and the inputs held high, the mean over all-0, all-1 and checkerboard data |
@@ -1050,7 +1050,7 @@ whole extracted array at tt_27, ss_m40 and ff_125, outside `make test`, and `mak
 does so on sram8t_array_8x8 at tt_27 in every CI run. On the live column beside a tap strip nearest
 the middle of the array, it compares the read arc of row 0 and the precharge arc at the middle
 point of their tables with a fresh ngspice run within 5% or 2 ps, and writes row 0 at every
-stated setup and hold, which must pass, and at 30% of its size shorter, which must fail. The
+stated setup and hold as `compare --unjudged` does (Models configurations and own checks). The
 fresh read writes its 0 through WWL and waits the design's write-to-read time before RWL rises. In run
 liberty-arrays-4, with the Liberty of run liberty-11, all 96 comparisons of each kit passed,
 and every delay lay within 1% of its fresh run.
@@ -1091,7 +1091,7 @@ runs, stands in for what they leave out, at tt_27, ss_m40 and ff_125 on both kit
 
 | command | what it compares |
 |---|---|
-| `python -m frieze_tile.liberty compare --unjudged` | the precharge delay and slew at one grid point against a fresh run that precharges RBL from a read of a stored 0 written through WWL, within 5% or 2 ps. Each cell is written through its ports at every stated setup and hold, which must pass, and at 30% of its size shorter, which must fail |
+| `python -m frieze_tile.liberty compare --unjudged` | the precharge delay and slew at one grid point against a fresh run that precharges RBL from a read of a stored 0 written through WWL, within 5% or 2 ps. Row 0 is written at each stated setup with the data held, and at each stated hold with the data valid only from the stated setup of the same value. Each write must pass, and must fail with the constraint 30% of its size shorter, and at least 50 ps, though never below a data window of one edge. Where the stated setup and hold leave a window of one edge or less, both windows of one edge that cover it, from the setup and up to the hold, must be written |
 | `python -m frieze_tile.liberty leakage` | each leakage_power of the column and its cell_leakage_power against fresh operating points of the extracted column with PRE_N at the level its `when` states and each stored pattern of the mean, within a factor of 1.35, the bound of signoff's leakage item. The power is summed over every source of the deck |
 
 Without `--unjudged` and `--sample`, `compare` compares one grid point of every arc, the grid
