@@ -261,7 +261,7 @@ the entry says so and the part is listed in ``signoff/pending``.
        after the release, where the arc lies within 4.5% of reads 0.1 ns and 45 ns after it at
        ff_125 on sky130A (run read-wait-1), and every precharge after a read's RWL has fallen.
        The arrays are characterised on slices of their row count (L1), and their pin
-       capacitances and leakage on the whole array (run liberty-11, all fifteen corners of both
+       capacitances and leakage on the whole array (run liberty-12, all fifteen corners of both
        kits). RBL is a three-state output that holds its precharge until a read is over and
        then floats, in the Liberty and the Verilog model alike. The models
        configurations of the column run by ``make models`` outside CI. Signoff's leakage item

@@ -250,7 +250,7 @@ def constraint_check(job, kind, value, setup, hold, written=WRITTEN):
         short = shortened(setup)
         results = writes(job, row, col, value, [(setup, None), (short, None)], f"check_{kind}{value}", title)
         return (f"{what}: the write {said(results[0])} at the stated {setup:g} ns and {said(results[1])} at "
-                f"{short:.4g} ns", results == [True, False])
+                f"{round(short, 6):.4g} ns", results == [True, False])
     if kind != "hold":
         raise InputError(f"no constraint {kind!r}")
     window = setup + hold
@@ -264,7 +264,7 @@ def constraint_check(job, kind, value, setup, hold, written=WRITTEN):
     short = max(shortened(hold), edge - setup)
     results = writes(job, row, col, value, [(setup, hold), (setup, short)], f"check_{kind}{value}", title)
     return (f"{what}, the data valid only from the stated setup of {setup:g} ns before WWL falls: the write "
-            f"{said(results[0])} at the stated {hold:g} ns and {said(results[1])} at {short:.4g} ns",
+            f"{said(results[0])} at the stated {hold:g} ns and {said(results[1])} at {round(short, 6):.4g} ns",
             results == [True, False])
 
 

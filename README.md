@@ -1001,7 +1001,7 @@ writes the Liberty files again from the kept figures.
 |---|---|---|
 | read arc, cell_fall and fall_transition | RWL[r] to RBL[c] | a stored 0 on the row and 1 in every other cell, which leaks least into RBL, so the read is slowest. The slower of row 0 and the last row, point by point, stands for every row |
 | precharge arc, cell_rise and rise_transition | PRE_N to RBL[c] | RBL at 0 V and every cell storing 0, whose read stacks leak against the precharge |
-| setup_falling and hold_falling | WBL[c] and WBLB[c] against WWL[r] | sweeps of the bitline pair's edges against WWL falling, with the design's edge and write pulse, on row 0. The setup is the least time before WWL falls at which new data that leaves 0.4 ns after WWL falls is stored, to 25 ps. The hold is the least time after WWL falls at which data that arrived at that setup may leave, to 8 ps or less. Both are rounded up to 0.1 ps, so data that meets both is written. Where data valid for one edge from the setup is written, the hold gives that window |
+| setup_falling and hold_falling | WBL[c] and WBLB[c] against WWL[r] | sweeps of the bitline pair's edges against WWL falling, with the design's edge and write pulse, on row 0. The setup is the least time before WWL falls at which new data that leaves 0.4 ns after WWL falls is stored, to 25 ps. The hold is the least time after WWL falls at which data that arrived at that setup may leave, to 10 ps or less. Both are rounded up to 0.1 ps, so data that meets both is written. Where data valid for one edge from the setup is written, the hold gives that window |
 | min_pulse_width | WWL (high), RWL (high), PRE_N (low) | the design's write pulse, the read access limit (the latest sample of RBL) and the least PRE_N low time |
 | capacitance | every input | charge over swing of bit 0 of each bus and of PRE_N, the bitline pair moving together |
 | leakage_power | PRE_N high and low | power from VDD and the inputs held high, the mean over all-0, all-1 and checkerboard data |
@@ -1053,7 +1053,10 @@ point of their tables with a fresh ngspice run within 5% or 2 ps, and writes row
 stated setup and hold as `compare --unjudged` does (Models configurations and own checks). The
 fresh read writes its 0 through WWL and waits the design's write-to-read time before RWL rises. In run
 liberty-arrays-4, with the Liberty of run liberty-11, all 96 comparisons of each kit passed,
-and every delay lay within 1% of its fresh run.
+and every delay lay within 1% of its fresh run. The Liberty of run liberty-12 has the same read
+and precharge tables and takes its setups and holds by the present method; `make liberty-arrays`
+was not run on it, so its setups and holds were checked on a whole array only on
+sram8t_array_8x8 at tt_27, in `make liberty-check`.
 
 ### RBL and the stored bits
 

@@ -66,6 +66,13 @@ other cores carried other runs of this list.
 | liberty-arrays-4 | the same as liberty-arrays-3 with the Liberty of liberty-11 | sky130A: all 96 comparisons passed in 20 min 42 s, 5009 s user CPU, peak 2.8 GB. ihp-sg13g2, run again from the start after the machine restarted in its first run, on cores 2 to 7 with `--jobs 6`: all 96 comparisons passed, every delay within 0.3% of the fresh runs, in 54 min 24 s, 6575 s user CPU, peak 0.73 GB |
 | models-5 | the same as models-4 with the Liberty of liberty-11 | ihp-sg13g2: SIGNOFF OPEN, its logic check in 205 s and every arcs item passed (303 of 303, 827 s). The sky130A run was lost in its arcs group when the machine restarted |
 | models-6 | the same as models-5, sky130A on cores 0 and 1 while liberty-arrays-4 ran on the other six with `--jobs 6`, then ihp-sg13g2 on cores 0 and 1. The sky130A run's processes had an OOM score adjustment of 1000, so that the kernel would end them before the runs beside them | sky130A: SIGNOFF OPEN in 30 min 16 s, 2751 s user CPU, peak 11.1 GB, arcs 300 of 303 items passed. Its leakage runs ended by the time-out at tt_27 and ff_125 and by the kernel for memory at ss_m40, the 'tool:' row. ihp-sg13g2: SIGNOFF OPEN in 20 min 30 s, 2164 s user CPU, peak 1.2 GB, logic 3 of 3 and arcs 303 of 303 passed. On both kits the liberty check is open only by the rows of the twelve corners that the configuration leaves out |
+| window-check-1 | `python -m frieze_tile.liberty compare --unjudged --kit KIT --cells sram8t_col16 --corners tt_27,ss_m40,ff_125 --run window-check-1 --jobs 4` on the Liberty of liberty-11, both kits at once, with a first form of the hold check that widened a data window shorter than one edge about its middle | all twelve hold rows failed on both kits; every setup and precharge row passed |
+| window-check-2 | the same with the hold check as committed (both windows of one edge that cover a shorter stated window), in a worktree of commit f4676bc with the new check copied in | all twelve hold rows failed |
+| liberty-probe-1 | `characterise --kit sky130A --cells sram8t_col16 --corners tt_27 --run liberty-probe-1 --jobs 8` with the characteriser of liberty-11 on the present build | 263 s of ngspice; every entry equalled liberty-11 |
+| liberty-probe-2 | `characterise` of sram8t_col16 at tt_27, ss_m40 and ff_125 on both kits, with the hold searched at the setup found with the data held | on sky130A at ss_m40 no hold was found below 0.4 ns, and on ihp-sg13g2 at tt_27 and ff_125 a window of one edge already wrote (README, "Liberty views") |
+| liberty-probe-3 | the same with the characteriser as committed (`--jobs 4` a kit), then `compare --unjudged` on it | 21 results a kit; every setup and hold row passed, and every entry but the setups and holds equalled liberty-11 |
+| liberty-12 | `python -m frieze_tile.liberty characterise --kit KIT --cells sram8t_col16,sram8t_array_8x8,sram8t_array_12x8,sram8t_array_13x9,sram8t_array_16x16 --corners all --run liberty-12 --jobs 4`, both kits at once from 05:45. Both were stopped after 42 minutes and resumed from their kept results with `--large-jobs 4`, because workers waited on the two large-job slots of the arrays' pin tasks; sky130A was stopped again after ihp-sg13g2 had ended and resumed with `--jobs 8` | 525 results a kit: ihp-sg13g2 24265 s of ngspice in 108 minutes, sky130A 34345 s in 138 minutes. Every entry but the setups and holds equals liberty-11 in all 150 files |
+| liberty-check-12 | `compare --unjudged --corners tt_27,ss_m40,ff_125` and `compare --sample --cells sram8t_array_8x8 --corners tt_27` on the Liberty of liberty-12, both kits (`--jobs 6`), as `make liberty-check` runs them | every row passed on both kits |
 
 Every figure of the column in liberty-8 equals that of the earlier runs (liberty-4 on
 ihp-sg13g2, liberty-7 on sky130A) to the printed digit. The characteriser simulates each array's
