@@ -359,6 +359,12 @@ the entry says so and the part is listed in ``signoff/pending``.
      - high
      - The hold is searched with the data arriving at the setup (run liberty-12).
      - Hold rows of ``compare --unjudged`` (``make liberty-check``).
+   * - L3
+     - Datasheets gave sram8t_col16's read figures as the array's, and no RBL load for the read
+       access limit.
+     - low
+     - Those rows name sram8t_col16 and an unloaded RBL; the Liberty times the array's columns.
+     - ``tests/test_datasheet.py``.
    * - V1
      - A foot sized at ff 125 C for a 10% drop holds RGND at 37 mV when a row of 32 zeros is read
        at sky130A fs -40 C, where a 45 mV rise alone halves the read stack's current. A column

@@ -50,6 +50,27 @@ def test_the_operating_rules_are_stated(planted):
     assert "RWL rise at most 45 ns after the release" in text
 
 
+def test_the_rows_of_the_column_say_so_and_where_the_array_is_timed(planted):
+    project, run, out = planted
+    assert generate(project, run, out) == 0
+    text = text_of(out)
+    summary = [line for line in text.splitlines() if line.startswith("| read_access |")][0]
+    assert "; measured on sram8t_col16, with no load on RBL beyond the column's own |" in summary
+    for name in ("precharge_time", "read_access_mismatch", "read_rbl_before_rwl"):
+        line = [line for line in text.splitlines() if line.startswith(f"| {name} | ")
+                and "measured on" in line]
+        assert line and "no load" not in line[0], name
+    hold = [line for line in text.splitlines() if line.startswith("| hold_snm |")][0]
+    assert "measured on" not in hold
+    assert "of row 0 of the extracted sram8t_col16 at" in text
+    assert "Read access time of the extracted sram8t_col16 at every corner" in text
+    assert text.count("which is characterised on sram8t_slice_16.") == 2
+    assert "within the read access time, with no load on RBL beyond the column's own" in text
+    assert "up to their max_capacitance of 32 fF" in text
+    assert "at fs_m40 with that load, later than the limit." in text
+    assert "The rows read_access, read_rbl_before_rwl, read_bitline_swing, precharge_time and" in text
+
+
 def test_unmet_and_listed_items_appear_with_their_reason(tmp_path):
     project, run = case.plant(tmp_path / "case", unmet="write_margin")
     out = tmp_path / "out"
@@ -184,6 +205,8 @@ BREAKS = {
     "no pending list": lambda project, run: (project / "signoff" / "pending").unlink(),
     "garbled pending": lambda project, run: (project / "signoff" / "pending").write_text("frieze:view:lef\n"),
     "no configuration": lambda project, run: (project / "signoff" / f"{case.CONFIG}.toml").unlink(),
+    "bench without its cell": lambda project, run: (project / "signoff" / f"{case.CONFIG}.toml").write_text(
+        (project / "signoff" / f"{case.CONFIG}.toml").read_text().replace('cell = "sram8t_col16"', "", 1)),
     "limit differs": lambda project, run: (project / "signoff" / f"{case.CONFIG}.limits.toml").write_text(
         (project / "signoff" / f"{case.CONFIG}.limits.toml").read_text().replace("min = 100", "min = 90", 1)),
     "no Liberty file": lambda project, run: case.liberty_path(project, "ss_125").unlink(),

@@ -19,7 +19,7 @@ from frieze_tile import sim
 from frieze_tile.benches.access import WINDOW_NS
 from frieze_tile.benches.dynamic import READ_LEVEL
 from frieze_tile.build import ARRAYS
-from frieze_tile.liberty.characterise import column_of
+from frieze_tile.liberty.characterise import LOADS, column_of
 from frieze_tile.errors import InputError
 from frieze_tile.extracted import CONFIGS, ROOT
 from frieze_tile.kits import KITS, load_kit
@@ -40,6 +40,11 @@ COLUMN = "sram8t_col16"
 RULE_ROWS = {"edge_ns": "read_access", "write_pulse_ns": "write_settle", "write_to_read_ns": "write_settle",
              "precharge_min_ns": "precharge_time", "read_end_max_ns": "read_rbl_before_rwl"}
 SIZING_NAMES = {"pu": "PU", "pd": "PD", "ax": "AX", "rdg": "RDG", "rda": "RDA", "pre": "PRE"}
+# the corner at which a read of 0 on the first live column of the extracted sram8t_slice_16, under
+# the access bench's conditions with the tables' largest load of 32 fF on RBL, is still above 50 mV
+# when RWL falls 5.5 ns after rising; it was read off such a run on sky130A, which no project run
+# repeats, and is not known on ihp-sg13g2, whose tables at fs_m40 give 1.56 ns to half the supply
+LOADED_READ_MISS = {"sky130A": "fs_m40"}
 PICTURES = {"timing": "timing.png", "butterfly": "butterfly.png", "reads": "reads.png", "access": "access.png",
             "bitcell": "bitcell.png", "array": "array.png"}
 
@@ -109,7 +114,11 @@ class Datasheet:
         config = self.config = CONFIGS[kit_name]
         self.report = read_report(places.path("report", config=config), config)
         self.values = read_values(places.path("values", config=config))
-        specification, corners = read_specification(places.path("configuration", config=config), places.project)
+        specification, corners, benches = read_specification(places.path("configuration", config=config),
+                                                             places.project)
+        # the cell that each row's bench simulates, by the bench that names the row's figure
+        self.cells = {spec["name"]: benches[spec["figure"].split(".")[0]] for spec in specification
+                      if spec["figure"].split(".")[0] in benches}
         supplies = {float(corner["vdd"]) for corner in corners}
         if len(supplies) != 1:
             raise DatasheetError(f"the corners of {config} are at more than one supply")
@@ -210,7 +219,8 @@ class Datasheet:
         doc.paragraph(
             "A read starts with PRE_N low for at least the least precharge time, which restores RBL to VDD. PRE_N",
             "then rises and RWL of one row rises. A cell that stores 0 pulls RBL below 50 mV within the read",
-            "access time, and a cell that stores 1 leaves it high. RBL has no keeper, so RBL must be sampled within",
+            "access time, with no load on RBL beyond the column's own, and a cell that stores 1 leaves it high.",
+            "RBL has no keeper, so RBL must be sampled within",
             f"the longest time from PRE_N release, which lets RWL rise at most {figure(wait)} ns after the release",
             f"for a read of the access limit of {figure(access_ns)} ns. A later read can lose a stored 1 to the",
             "leakage of the other cells on RBL.")
@@ -224,8 +234,9 @@ class Datasheet:
             rows.append([name, figure(getattr(timing, name)), ABOUT[name], row.name, figure(row.worst), row.unit,
                          row.where, limit_text(row), self.run])
         doc.table(["rule", "value (ns)", "meaning", "row", "worst", "unit", "corner", "limit", "run"], rows)
+        doc.paragraph(*self.column_note(sorted({RULE_ROWS[name] for name in NAMES})))
         doc.paragraph(f"Sizing chose the sizes for these rules in run {self.sizing.run}, which gives these worst",
-                      "corners.")
+                      f"corners. Its extracted column is {COLUMN}.")
         doc.table(["figure", "worst", "corner", "target", "netlist", "run"],
                   [cells + [self.sizing.run] for cells in self.sizing.worst])
         pictures.timing_diagram(folder / PICTURES["timing"], timing, access_ns)
@@ -247,9 +258,10 @@ class Datasheet:
         rows = []
         for row in self.rows.values():
             worst = figure(row.worst) if row.worst is not None else "none"
-            rows.append([row.name, row.about, limit_text(row), worst, row.unit, row.where or "none",
+            rows.append([row.name, self.meaning(row), limit_text(row), worst, row.unit, row.where or "none",
                          self.status(row), self.run])
         doc.table(["row", "meaning", "limit", "worst", "unit", "corner", "status", "run"], rows)
+        doc.paragraph(*self.column_note(list(self.rows)))
 
         doc.heading(3, "Every corner")
         rows = []
@@ -294,6 +306,25 @@ class Datasheet:
         self.faults(doc)
         self.checks(doc)
         self.plots(doc, folder)
+
+    def meaning(self, row):
+        """The row's meaning, with the cell it is measured on where that is the column."""
+        if self.cells.get(row.name) != COLUMN:
+            return row.about
+        load = ", with no load on RBL beyond the column's own" if row.name == "read_access" else ""
+        return f"{row.about}; measured on {COLUMN}{load}"
+
+    def column_note(self, names):
+        """Sentences on the rows among names that are measured on the column and not on the array."""
+        on_column = [name for name in names if self.cells.get(name) == COLUMN]
+        if not on_column:
+            return [f"No row among {', '.join(names)} is measured on {COLUMN}."]
+        listed = on_column[0] if len(on_column) == 1 else f"{', '.join(on_column[:-1])} and {on_column[-1]}"
+        return [f"The row{'' if len(on_column) == 1 else 's'} {listed} {'is' if len(on_column) == 1 else 'are'} "
+                f"measured on {COLUMN}, whose RBL",
+                f"has a dummy column beside it, with no load on RBL beyond the column's own. The columns of {ARRAY}",
+                "beside a tap strip carry the strip's VDD strap beside RBL and read and precharge more slowly. Their",
+                f"delays are given by the Liberty (Timing models), which is characterised on {column_of(ARRAY)}."]
 
     def status(self, row):
         if row.stretch:
@@ -372,13 +403,14 @@ class Datasheet:
         pictures.reads(folder / PICTURES["reads"], traces, self.supply, READ_LEVEL, WINDOW_NS)
         doc.image(f"RBL of a 0 and a 1 read at {corner}", self.picture("reads"))
         doc.paragraph(f"RBL of a read of 0 ({zero}, {figure(slowest)} ns) and of a read of 1 (read1_most) of row 0",
-                      f"of the extracted column at {corner}, the corner of the slowest read, run {self.run}.")
+                      f"of the extracted {self.cells['read_access']} at {corner}, the corner of the slowest read, run",
+                      f"{self.run}.")
 
         times = {where: value for where, value, _ in access.values}
         pictures.access_times(folder / PICTURES["access"], times, access.limit)
         doc.image("read access time at every corner", self.picture("access"))
-        doc.paragraph(f"Read access time at every corner against its limit of {figure(access.limit)} ns,",
-                      f"run {self.run}.")
+        doc.paragraph(f"Read access time of the extracted {self.cells['read_access']} at every corner against its",
+                      f"limit of {figure(access.limit)} ns, run {self.run}.")
 
     def slower_zero_read(self, corner, worst):
         log = self.places.path("access", config=self.config, corner=corner) / "command.log"
@@ -417,6 +449,14 @@ class Datasheet:
             "on the whole array. The tables below group its timing tables by bus and kind, and each row gives the",
             "least and greatest entry over the tables of its group, with their count. A bus of several bits is",
             "written as in RWL[*].")
+        access_ns = self.row("read_access").limit
+        doc.paragraph(
+            "The read tables time RBL at half the supply. The library's read_sample_ns is the read access limit",
+            f"of {figure(access_ns)} ns, which holds with no load on RBL beyond the column's own. With the larger",
+            f"loads of the tables, up to their max_capacitance of {figure(max(LOADS) * 1000)} fF, a read of 0",
+            "reaches 50 mV later than the row read_access measures it"
+            + (f", and, on a column beside a tap strip at {LOADED_READ_MISS[self.kit.name]} with that load, later"
+               f" than the limit." if self.kit.name in LOADED_READ_MISS else "."))
 
         doc.heading(3, "Read and precharge arcs")
         doc.table(["corner", "pin", "related pin", "table", "count", "least (ns)", "greatest (ns)", "file"],

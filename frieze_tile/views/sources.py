@@ -147,8 +147,8 @@ def read_values(path):
 
 def read_specification(path, project):
     """The [[spec]] rows and the [[corner]] entries of a signoff configuration and the files that
-    it includes, in order."""
-    rows, corners = [], []
+    it includes, in order, and the cell of each [[bench]] by the bench's name."""
+    rows, corners, benches = [], [], {}
     seen = set()
 
     def load(file):
@@ -170,11 +170,15 @@ def read_specification(path, project):
             if "name" not in corner or "vdd" not in corner:
                 raise SourceError(f"signoff configuration {file}: a [[corner]] lacks its name or vdd")
             corners.append(corner)
+        for bench in data.get("bench", []):
+            if not isinstance(bench.get("name"), str) or not isinstance(bench.get("cell"), str):
+                raise SourceError(f"signoff configuration {file}: a [[bench]] lacks its name or cell")
+            benches[bench["name"]] = bench["cell"]
 
     load(Path(path))
     if not rows or not corners:
         raise SourceError(f"signoff configuration {path} holds no [[spec]] row or no [[corner]]")
-    return rows, corners
+    return rows, corners, benches
 
 
 def bound_of(spec):

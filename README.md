@@ -812,7 +812,9 @@ from there. `doc/sizing.md` gives their values and the corners that set them.
 
 Times between two events are taken where the signals cross half the supply. A read ends when
 RBL is sampled, at the latest the read access limit of the specification after RWL rises, so
-RWL may rise up to read_end_max_ns less that limit after PRE_N is released. RBL has no keeper,
+RWL may rise up to read_end_max_ns less that limit after PRE_N is released. The read access
+limit, and the Liberty's read_sample_ns that carries it, hold with no load on RBL beyond the
+column's own. RBL has no keeper,
 and a later read can lose a stored 1 to the leakage of the other cells on RBL.
 
 ## Sizing
@@ -862,6 +864,12 @@ spicelib with one thread, and prints its figures as `name = value`.
 | precharge | column | every row written with Q = 0 through the ports, RBL held at 0 V through its port, then PRE_N falls; the time until RBL is within 10 mV of VDD | time_ns |
 | access | column | every row written to the neighbours' value, then row 0 (the row farthest from the precharge) to its own, through the ports; RBL held at 0 V through its port, precharged for the least PRE_N low time and released; RWL of row 0 rises the longest wait after the release, which is exactly the write-to-read time after the write of row 0; a 0 is read with the neighbours storing 1 and storing 0, a 1 with the neighbours storing 0. A read of a 0 that falls below 50 mV before RWL rises or not within 20 ns, or a read of a 1 that falls below 50 mV or ends below VDD/2, prints its reason and no time | time_ns, rbl_before_rwl_mv, swing_mv |
 | pattern | 16x16 array | every row but 0 and 15 written with 0, the value that leaks most into RBL; then for each of checkerboard, inverse checkerboard, all 0 and all 1, a write of row 0 and of row 15 and a read of both, and last a read of row 1. Every write drives complementary bitlines in all sixteen columns. Every read precharges for the least PRE_N low time, raises RWL 1 ns after the release and no sooner than the write-to-read time after the row's last write, and samples RBL of every column at RWL at VDD/2 plus the read_access limit. Below 50 mV is a 0, above VDD/2 a 1, and a level between is an error; a sample outside the trace is not read | errors, bits_read, and the errors of each read |
+
+The precharge and access benches, and so the rows read_access, read_access_mismatch and
+precharge_time, run on sram8t_col16, whose RBL has a dummy column beside it, with no load on RBL
+beyond the column's own. The array's columns beside a tap strip carry the VDD strap beside RBL
+and read and precharge more slowly. Their delays are given by the Liberty, which is
+characterised on sram8t_slice_16 (section Liberty views).
 
 The access bench prints the slower of the two times for a 0 as time_ns, the lowest RBL
 between the release of PRE_N and RWL at half the supply in the reads with the leakiest
@@ -1074,7 +1082,11 @@ it. The Verilog model follows the same rules (section Views).
 Each cell carries the design's timing rules as attributes: write_pulse_ns, write_to_read_ns,
 precharge_min_ns, read_end_max_ns, rwl_wait_max_ns (the longest wait from PRE_N release to RWL,
 for a read sampled at read_sample_ns) and read_sample_ns. The least pulse widths equal the
-first, the third and the last of them.
+first, the third and the last of them. read_sample_ns is the read access limit, which holds
+with no load on RBL beyond the column's own. The read tables time RBL at half the supply. With
+their larger loads, up to the max_capacitance of 32 fF, a read of 0 reaches 50 mV later than the
+read access rows measure it, and on sky130A, on a column beside a tap strip at fs_m40 with 32 fF,
+later than the 5 ns limit.
 
 ### Models configurations and own checks
 
