@@ -41,9 +41,10 @@ RULE_ROWS = {"edge_ns": "read_access", "write_pulse_ns": "write_settle", "write_
              "precharge_min_ns": "precharge_time", "read_end_max_ns": "read_rbl_before_rwl"}
 SIZING_NAMES = {"pu": "PU", "pd": "PD", "ax": "AX", "rdg": "RDG", "rda": "RDA", "pre": "PRE"}
 # the corner at which a read of 0 on the first live column of the extracted sram8t_slice_16, under
-# the access bench's conditions with the tables' largest load of 32 fF on RBL, is still above 50 mV
-# when RWL falls 5.5 ns after rising; it was read off such a run on sky130A, which no project run
-# repeats, and is not known on ihp-sg13g2, whose tables at fs_m40 give 1.56 ns to half the supply
+# the access bench's conditions with the tables' largest load of 32 fF on RBL, was still above 50 mV
+# when RWL fell 5.5 ns after rising on sky130A. No project run made that read, so the clause names
+# no run; on ihp-sg13g2 the case is not known (its tables give 1.56 ns to half the supply at fs_m40
+# with 32 fF)
 LOADED_READ_MISS = {"sky130A": "fs_m40"}
 PICTURES = {"timing": "timing.png", "butterfly": "butterfly.png", "reads": "reads.png", "access": "access.png",
             "bitcell": "bitcell.png", "array": "array.png"}

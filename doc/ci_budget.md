@@ -331,6 +331,8 @@ measured by the next CI run.
 
 | run | what was run | where |
 |---|---|---|
+| ci-29 | `git clone -q . ../ci-29 && cd ../ci-29 && HOME=$(mktemp -d) taskset -c 2-7 /usr/bin/time -v bash .ci/run` on commit 10b93e4, with the Liberty of run liberty-12 and its hold check, started 55 s after ci-28 | cores 2 to 7, beside ci-28 on cores 0 and 1 |
+| ci-28 | the same with `taskset -c 0,1` in ../ci-28 | cores 0 and 1 only, beside ci-29 on the six other cores and, after it, the datasheet generator on cores 2 to 7 |
 | ci-25 | `git clone -q . ../ci-25 && cd ../ci-25 && HOME=$(mktemp -d) taskset -c 2-7 /usr/bin/time -v bash .ci/run` on commit 7a83176, with the precharge bench of the VCG array and the decoders in the macro configurations | cores 2 to 7, beside ci-23 on cores 0 and 1 and, for its first 9 minutes, one sky130A deck of the crossings study |
 | ci-23 | the same with `taskset -c 0,1` on commit a56339d, started 55 s before ci-24. tests/conftest.py of commit 7a83176 was copied into its clone before its `make second` step, because ci-24 showed that the conftest of a56339d made `make second` run the decoder's second simulation, whose signoff runs CI no longer makes; the two commits differ in that file alone | cores 0 and 1 only, beside ci-24 and then ci-25 on the six other cores and two or three sky130A decks of the crossings study |
 | ci-24 | the same as ci-25 with `taskset -c 2-7` on commit a56339d, started 55 s after ci-23 | failed after 39 min 4 s in `make second`: the conftest hook that hides the second-method checks from a plain pytest returned False for every other path, which overrode `--ignore`, so the decoder's second simulation ran and found no signoff run of the decoder bench. Every signoff run before it ended SIGNOFF OPEN |
@@ -352,6 +354,32 @@ measured by the next CI run.
 | ci-5 | `bash .ci/run` on a fresh clone of commit 043da44, with an empty HOME | cores 2 to 7 |
 | ci-4 | `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6098b64 (both kits, six cells, no benches) | cores 0 and 1 |
 | ci-3 | `bash .ci/run` on a fresh clone of commit 6098b64 | all 8 cores |
+
+## Times of ci-28 and ci-29
+
+ci-28 exited 0 in 95 min 16 s on two cores, with 8847 s of user CPU time and a peak memory of
+2.5 GB. ci-29, on six cores beside it, exited 0 in 44 min 40 s with 8139 s and 2.5 GB. In both, every
+signoff run ended SIGNOFF OPEN, open only by rows of `signoff/pending`, lock passed (the clones lay
+beside the project's folder), and every precharge, setup, hold and leakage row of
+`make liberty-check` passed. ci-28 stays 14 minutes under its budget of 110 minutes, and
+ci-29 15 minutes under the hour on six of the eight cores.
+
+| step | ci-28 (2 cores) | ci-29 (6 cores) |
+|---|---|---|
+| install, pytest (1226 tests, 7 listed misses), views, ties, taps and IHP rules | 4 min 51 s, pytest 225 s | 4 min 42 s, pytest 216 s |
+| signoff run of sram8t_sky130, whole | 2221 s | 915 s |
+| signoff run of sram8t_sg13g2, whole, in parallel with it | 1821 s | 837 s |
+| signoff run of sram8t_vcg_sky130, whole, after them | 1493 s | 663 s |
+| signoff run of sram8t_vcg_sg13g2, whole, in parallel with it | 1020 s | 363 s |
+| signoff runs of sram8t_macro_sky130 and sram8t_macro_sg13g2, after them | 62 s and 65 s | 29 s and 31 s |
+| second-method checks after signoff, one pytest for each kit in parallel | 119 s and 1202 s | 120 s and 435 s |
+| Liberty check, both kits at three corners and sram8t_array_8x8 at tt_27 | about 7 min | about 6 min |
+
+The times of each signoff run are taken from the earliest file of its folder to its report, and
+the Liberty check from the end of the second-method step to the end of the run. The ihp-sg13g2
+half of ci-28's second-method step took 1202 s against 450 s in ci-23, almost all of it one deck of
+the VCG precharge's C dV / I at ss_m40 (over 14 minutes alone), which leaves ci-28 14 minutes
+under its budget against 34 for ci-23.
 
 ## Times of ci-23 and ci-25
 
