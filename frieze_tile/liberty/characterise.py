@@ -221,9 +221,9 @@ def pattern(job, name):
     raise InputError(f"no stored pattern {name!r}")
 
 
-def on_grid(stop):
-    """A stop time in ns rounded up to a whole number of STOP_GRID_NS."""
-    return math.ceil(round(stop / STOP_GRID_NS, 6)) * STOP_GRID_NS
+def on_grid(value, step=STOP_GRID_NS):
+    """A time in ns rounded up to a whole number of step, a stop time by default."""
+    return math.ceil(round(value / step, 6)) * step
 
 
 def transient(file, vectors, step, stop, tmax, alter=(), until=""):
@@ -413,7 +413,7 @@ def constraints(job, row, col, value):
 
 def stated(found):
     """A constraint in ns rounded up onto STATED_STEP_NS, the way that only lengthens it."""
-    return math.ceil(round(found / STATED_STEP_NS, 6)) * STATED_STEP_NS
+    return on_grid(found, STATED_STEP_NS)
 
 
 def capacitance(job):
